@@ -1,0 +1,72 @@
+# Planted faults. A fault is a small declared edit of a copy of a reference
+# (a device resized in a schematic, a bench input such as a challenge, later a
+# layout-script edit), handed to the same grader as any student design. It is
+# caught only if the grader exits non-zero AND the named check fails.
+namespace eval fault {
+    variable list {}
+}
+
+# fault::declare name {lab .. what .. kits .. args {..} design {cell .. edit {..}} expect {..}}
+#   edit:   {resize INST FACTOR} scales the width of device INST in a copy of cell
+#   expect: {row ROW} or {failure NAME}: what must show as FAIL in the verdicts
+proc fault::declare {name body} {
+    variable list
+    foreach need {lab what expect} {
+        if {![dict exists $body $need]} { error "fault $name lacks '$need'" }
+    }
+    lappend list [dict merge [dict create name $name kits {sky130A ihp-sg13g2} args {} design {}] $body]
+}
+
+proc fault::load_all {} {
+    variable list
+    set list {}
+    foreach f [lsort [glob -nocomplain [file join $::rp::root labs * faults.tcl]]] {
+        namespace eval ::fault [list source $f]
+    }
+    return $list
+}
+
+# Scale the width of one device instance in xschem schematic text; both kits'
+# attribute styles (W=0.84 and w=0.84u). An edit that changes nothing is an error.
+proc fault::resize {text inst factor} {
+    set at [string first "name=$inst\n" $text]
+    if {$at < 0} { set at [string first "name=$inst " $text] }
+    if {$at < 0 || ![regexp -start $at -indices {\m[Ww]=([0-9.]+)} $text -> num]} {
+        rp::fail BAD_INPUT "fault edit: no device $inst with a width in the schematic"
+    }
+    set old [string range $text {*}$num]
+    set new [format %g [expr {$old * $factor}]]
+    string replace $text {*}$num $new
+}
+
+# Write the faulty copy of a reference cell (and its symbol) into dir.
+proc fault::make_design {design dir} {
+    set cell [dict get $design cell]
+    set src [netlist::reference_sch $cell]
+    set text [rp::read_file $src]
+    set edit [dict get $design edit]
+    switch -- [lindex $edit 0] {
+        resize { set text [fault::resize $text [lindex $edit 1] [lindex $edit 2]] }
+        default { rp::fail BAD_INPUT "unknown fault edit '[lindex $edit 0]'" }
+    }
+    file mkdir $dir
+    rp::write_file [file join $dir $cell.sch] $text
+    file copy -force [file rootname $src].sym [file join $dir $cell.sym]
+    return [file join $dir $cell.sch]
+}
+
+# Read a lab's verdicts.tsv: lines  pass<TAB>row<TAB>what<TAB>value<TAB>note
+proc fault::caught {tsv expect} {
+    if {![file exists $tsv]} { return 0 }
+    lassign $expect kind want
+    foreach line [split [rp::read_file $tsv] \n] {
+        set f [split $line \t]
+        if {[llength $f] < 5 || [lindex $f 0] ne "FAIL"} continue
+        switch -- $kind {
+            row     { if {[lindex $f 1] eq $want} { return 1 } }
+            failure { if {[lindex $f 3] eq $want} { return 1 } }
+            what    { if {[string match $want [lindex $f 2]]} { return 1 } }
+        }
+    }
+    return 0
+}

@@ -1,0 +1,106 @@
+# The ring bench shared by the labs: one ring, one condition, one ngspice run.
+# Measures f_osc, enabled supply current (over whole periods) and idle leakage
+# (operating point with en=0), and the output swing that proves oscillation.
+#
+# Ring convention (documented in design/README.md): loop nodes n[0], n[1], ...;
+# a configurable ring has challenge pins ch[24:0] and stage k drives n[k+1]
+# from n[k], inverting when ch[k]=1; the conventional and gated rings alternate.
+namespace eval ringbench {
+    variable max_rises 24
+    variable tmax_s 25e-12     ;# step bound: 25 ps keeps f_osc within ~0.5 % of a 10 ps run
+    variable settle_s 5e-9
+}
+
+# Condition helpers: {corner tt temp_c 27 vdd_scale 1.0}
+proc ringbench::cond {corner temp_c vdd_scale} {
+    dict create corner $corner temp_c $temp_c vdd_scale $vdd_scale
+}
+proc ringbench::cond_name {c} {
+    format "%s/%sC/%.2fV" [dict get $c corner] [dict get $c temp_c] [expr {[dict get $c vdd_scale] * [kit::vdd_v]}]
+}
+
+# Window long enough for 3 periods of the slowest ring the f_osc row accepts.
+proc ringbench::window_s {} {
+    lassign [spec::limit f_osc_hz [kit::key]] fmin fmax
+    expr {3.5 / $fmin}
+}
+
+# Initial state with a single wavefront: walk the loop from n[0]=0.
+proc ringbench::initial_nodes {kind challenge} {
+    set v 0
+    set nodes {}
+    switch -- $kind {
+        ring4t {
+            lappend nodes n\[0\] 0
+            for {set k 0} {$k < 25} {incr k} {
+                set v [expr {$v ^ [string index $challenge [expr {24 - $k}]]}]
+                lappend nodes n\[[expr {$k + 1}]\] $v
+            }
+        }
+        default {
+            for {set k 0} {$k < 25} {incr k} { lappend nodes n\[$k\] [expr {$k % 2}] }
+        }
+    }
+    return $nodes
+}
+
+# Challenge words are written MSB first: bit 24 ... bit 0, "1" = inverting stage.
+proc ringbench::deck {dut cond challenge} {
+    lassign $dut file cell pins
+    set vdd [expr {[dict get $cond vdd_scale] * [kit::vdd_v]}]
+    set kind [expr {"ch\[0\]" in $pins ? "ring4t" : "ring"}]
+    set conn [dict create en en out out vdd vdd vss 0]
+    set src [list "Vvdd vdd 0 $vdd" "Ven en 0 $vdd"]
+    if {$kind eq "ring4t"} {
+        for {set k 0} {$k < 25} {incr k} {
+            dict set conn ch\[$k\] ch$k
+            lappend src "Vch$k ch$k 0 [expr {[string index $challenge [expr {24 - $k}]] * $vdd}]"
+        }
+    }
+    set ic {}
+    foreach {n v} [ringbench::initial_nodes $kind $challenge] {
+        lappend ic "v(xdut.$n)=[expr {$v * $vdd}]"
+    }
+    variable max_rises
+    variable tmax_s
+    variable settle_s
+    set tstop [expr {$settle_s + [ringbench::window_s]}]
+    set keys {v_hi v_lo i_idle_a}
+    for {set k 1} {$k <= $max_rises} {incr k} { lappend keys t_$k }
+    set c ".control\n[spice::preset [concat $keys i_avg_a t_last n_per]]"
+    append c "tran 5p $tstop 0 $tmax_s\n"
+    for {set k 1} {$k <= $max_rises} {incr k} {
+        append c "meas tran t_$k when v(out)=[expr {$vdd/2}] rise=$k td=$settle_s\n"
+        append c "if t_$k > 0\n  let t_last = t_$k\n  let n_per = [expr {$k - 1}]\nend\n"
+    }
+    append c "meas tran v_hi max v(out) from=$settle_s\nmeas tran v_lo min v(out) from=$settle_s\n"
+    append c "if n_per > 0\n  meas tran i_avg_a avg i(vvdd) from=\$&t_1 to=\$&t_last\nend\n"
+    append c "alter ven dc=0\nop\nlet i_idle_a = -i(vvdd)\n"
+    append c [spice::emit [concat $keys i_avg_a t_last n_per]] [spice::end_marker] ".endc"
+    set body [join [list {*}$src [netlist::instance Xdut $cell $pins $conn] ".ic [join $ic { }]" $c] \n]
+    spice::deck "ring bench: $cell [ringbench::cond_name $cond]" $cond [list $file] $body
+}
+
+# Figures from one run: {f_osc_hz .. i_enabled_a .. i_idle_a .. swing_v .. periods ..}.
+# Fewer than two rising crossings or a swing below half VDD is NO_OSCILLATION.
+proc ringbench::figures {result cond} {
+    set vdd [expr {[dict get $cond vdd_scale] * [kit::vdd_v]}]
+    set hi [spice::value $result v_hi]
+    set lo [spice::value $result v_lo]
+    set swing [expr {$hi - $lo}]
+    set n [dict get [dict get $result values] n_per]
+    if {$swing < 0.5 * $vdd || ![string is double -strict $n] || $n < 1} {
+        rp::fail NO_OSCILLATION [format "output swing %.3f V, %s rising edges after settling" $swing \
+            [expr {$n > 0 ? int($n) + 1 : 0}]]
+    }
+    if {$n < 2} {
+        rp::fail MEAS_FAILED [format "only %d period in the %.0f ns window: f_osc below the row's range" \
+            [expr {int($n)}] [expr {[ringbench::window_s] * 1e9}]]
+    }
+    set t1 [spice::value $result t_1]
+    set tl [spice::value $result t_last]
+    set f [expr {$n / ($tl - $t1)}]
+    set i [expr {-[spice::value $result i_avg_a]}]
+    dict create f_osc_hz $f i_enabled_a $i i_idle_a [spice::value $result i_idle_a] \
+        swing_v $swing periods [expr {int($n)}] energy_per_cycle_j [expr {$i * $vdd / $f}]
+}

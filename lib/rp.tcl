@@ -1,0 +1,98 @@
+# ring-proctor shared Tcl library: kit layer, simulation runner, measurement
+# reader, specification table and verdicts. Every lab sources this file only.
+package require Tcl 8.6
+
+namespace eval rp {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    # Named failures: a failure is never read as a number.
+    variable failure_names {
+        BAD_INPUT       "the input is malformed or not allowed"
+        KIT_MISSING     "the process kit is not installed"
+        TOOL_MISSING    "a required tool is not on PATH"
+        NETLIST_ERROR   "the schematic did not netlist cleanly"
+        SIM_ERROR       "the simulator stopped with an error"
+        NON_CONVERGENCE "the simulation did not converge"
+        NO_OSCILLATION  "the ring does not oscillate"
+        MEAS_FAILED     "a measurement found no value"
+        LIMIT           "a figure is outside its limit"
+    }
+}
+
+# Raise a named failure. Callers catch with: try {...} trap {RP NAME} {msg} {...}
+proc rp::fail {name msg} {
+    variable failure_names
+    if {![dict exists $failure_names $name]} { set name SIM_ERROR }
+    return -code error -errorcode [list RP $name] "$name: $msg"
+}
+
+proc rp::failure_name {errorcode} {
+    if {[lindex $errorcode 0] eq "RP"} { return [lindex $errorcode 1] }
+    return SIM_ERROR
+}
+
+proc rp::build_dir {args} {
+    set d [file join $::rp::root build {*}$args]
+    file mkdir $d
+    return $d
+}
+
+proc rp::need_tool {name} {
+    if {[auto_execok $name] eq ""} { rp::fail TOOL_MISSING "'$name' is not on PATH (run setup/install.sh)" }
+}
+
+proc rp::say {msg} { puts stdout $msg; flush stdout }
+
+proc rp::write_file {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    return $path
+}
+
+proc rp::read_file {path} {
+    set f [open $path r]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+proc rp::cores {} {
+    if {[info exists ::env(RP_JOBS)] && [string is integer -strict $::env(RP_JOBS)]} { return $::env(RP_JOBS) }
+    if {![catch {exec nproc} n] && [string is integer -strict $n]} { return $n }
+    return 2
+}
+
+# Options of the front door: KIT=.. FORM=.. DESIGN=.. VIEW=.. arrive as argv words.
+proc rp::options {argv defaults} {
+    set opts $defaults
+    foreach a $argv {
+        if {![regexp {^([A-Za-z_]+)=(.*)$} $a -> k v]} { rp::fail BAD_INPUT "argument '$a' is not KEY=VALUE" }
+        if {$v eq ""} continue
+        if {![dict exists $defaults $k]} { rp::fail BAD_INPUT "unknown option $k (known: [dict keys $defaults])" }
+        dict set opts $k $v
+    }
+    if {[dict exists $opts FORM] && [dict get $opts FORM] ni {short full}} {
+        rp::fail BAD_INPUT "FORM must be short or full"
+    }
+    return $opts
+}
+
+# Run a lab main body; a named failure outside the verdict table exits 2 with its name.
+proc rp::main {body} {
+    try {
+        uplevel #0 $body
+    } on error {msg opts} {
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] eq "RP"} {
+            puts stderr "FAIL $msg"
+        } else {
+            puts stderr "FAIL SIM_ERROR: internal error: $msg\n[dict get $opts -errorinfo]"
+        }
+        exit 2
+    }
+}
+
+foreach part {kit spice netlist spec verdict fault ringbench} {
+    source [file join $::rp::root lib $part.tcl]
+}

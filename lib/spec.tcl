@@ -1,0 +1,110 @@
+# The specification table (spec/spec.tcl): every row of the brief, per kit, with
+# the brief's figure beside the project's limit and the reason for it. The table
+# was fixed at the first milestone; spec/frozen.txt records it and a test fails
+# on any difference.
+namespace eval spec {
+    variable rows [dict create]
+    variable order {}
+}
+
+proc spec::row {id body} {
+    variable rows
+    variable order
+    foreach need {figure brief unit applies limits reason} {
+        if {![dict exists $body $need]} { error "spec row $id lacks '$need'" }
+    }
+    dict set rows $id $body
+    lappend order $id
+}
+
+proc spec::load {{file ""}} {
+    variable rows
+    variable order
+    set rows [dict create]
+    set order {}
+    if {$file eq ""} { set file [file join $::rp::root spec spec.tcl] }
+    namespace eval ::spec [list source $file]
+    return $order
+}
+
+proc spec::ids {} { variable order; return $order }
+
+proc spec::field {id f} {
+    variable rows
+    if {![dict exists $rows $id]} { rp::fail BAD_INPUT "no specification row '$id'" }
+    dict get $rows $id $f
+}
+
+# {min max} for a kit; an empty bound is open.
+proc spec::limit {id kit} {
+    set l [spec::field $id limits]
+    if {![dict exists $l $kit]} { rp::fail BAD_INPUT "row $id has no limit for kit $kit" }
+    set lim [dict get $l $kit]
+    return [list [dict get $lim min] [dict get $lim max]]
+}
+
+proc spec::passes {id kit value} {
+    lassign [spec::limit $id $kit] lo hi
+    if {![string is double -strict $value]} { return 0 }
+    if {$lo ne "" && $value < $lo} { return 0 }
+    if {$hi ne "" && $value > $hi} { return 0 }
+    return 1
+}
+
+# Engineering notation with the row's unit: 2.3e-9 A -> "2.30 nA".
+proc spec::fmt {value unit} {
+    if {![string is double -strict $value]} { return $value }
+    if {$unit eq "%"} { return [format "%.1f %%" $value] }
+    if {$value == 0} { return "0 $unit" }
+    set prefixes {-15 f -12 p -9 n -6 µ -3 m 0 "" 3 k 6 M 9 G}
+    set e [expr {int(floor(log10(abs($value)) / 3.0) * 3)}]
+    set e [expr {max(-15, min(9, $e))}]
+    format "%.3g %s%s" [expr {$value / pow(10, $e)}] [dict get $prefixes $e] $unit
+}
+
+proc spec::limit_text {id kit} {
+    lassign [spec::limit $id $kit] lo hi
+    set u [spec::field $id unit]
+    if {$lo ne "" && $hi ne ""} { return "[spec::fmt $lo $u] – [spec::fmt $hi $u]" }
+    if {$lo ne ""} { return "≥ [spec::fmt $lo $u]" }
+    return "≤ [spec::fmt $hi $u]"
+}
+
+# One line per row and kit, sorted: what the freeze test compares.
+proc spec::canonical {} {
+    set out {}
+    foreach id [spec::ids] {
+        foreach kit [lsort [dict keys [spec::field $id limits]]] {
+            lassign [spec::limit $id $kit] lo hi
+            lappend out [format "%s %s min=%s max=%s" $id $kit $lo $hi]
+        }
+    }
+    join $out \n
+}
+
+proc spec::print {} {
+    foreach id [spec::ids] {
+        rp::say [format "%-22s %s" $id [spec::field $id figure]]
+        rp::say [format "    brief:   %s" [spec::field $id brief]]
+        foreach kit [lsort [dict keys [spec::field $id limits]]] {
+            rp::say [format "    %-10s %s" $kit [spec::limit_text $id $kit]]
+        }
+        rp::say [format "    applies: %s" [spec::field $id applies]]
+        rp::say [format "    status:  %s" [spec::field $id reason]]
+        rp::say ""
+    }
+}
+
+proc spec::check_frozen {{frozen ""}} {
+    if {$frozen eq ""} { set frozen [file join $::rp::root spec frozen.txt] }
+    set want [string trim [rp::read_file $frozen]]
+    set have [string trim [spec::canonical]]
+    if {$want ne $have} {
+        set diff {}
+        set w [split $want \n]
+        foreach line [split $have \n] { if {$line ni $w} { lappend diff "changed: $line" } }
+        foreach line $w { if {$line ni [split $have \n]} { lappend diff "frozen:  $line" } }
+        rp::fail LIMIT "the specification table differs from its frozen revision:\n[join $diff \n]"
+    }
+    return 1
+}

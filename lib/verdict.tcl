@@ -1,0 +1,74 @@
+# Verdicts: each measured figure against its specification row, or a named
+# failure in its place. A lab's exit status is non-zero if any verdict fails.
+namespace eval verdict {
+    variable list {}
+}
+
+proc verdict::reset {} { variable list; set list {} }
+
+# A measured figure held against a specification row.
+proc verdict::figure {lab kit row what cond value} {
+    variable list
+    set ok [spec::passes $row $kit $value]
+    lappend list [dict create lab $lab kit $kit row $row what $what cond $cond \
+        value [spec::fmt $value [spec::field $row unit]] limit [spec::limit_text $row $kit] \
+        pass $ok note ""]
+    return $ok
+}
+
+# A figure held against a lab's own tolerance (not a table row), e.g. Lab 1's
+# prediction error: limit_text says what it was held to.
+proc verdict::check {lab kit what cond value_text limit_text ok {note ""}} {
+    variable list
+    lappend list [dict create lab $lab kit $kit row - what $what cond $cond \
+        value $value_text limit $limit_text pass [expr {$ok ? 1 : 0}] note $note]
+    return $ok
+}
+
+# A named failure where a figure should be: never a number.
+proc verdict::failure {lab kit row what cond errorcode msg {cause ""}} {
+    variable list
+    set name [rp::failure_name $errorcode]
+    set lim [expr {$row eq "-" ? "-" : [spec::limit_text $row $kit]}]
+    lappend list [dict create lab $lab kit $kit row $row what $what cond $cond \
+        value $name limit $lim pass 0 note [string trim "$cause [lindex [split $msg \n] 0]"]]
+    return 0
+}
+
+# Evaluate body (which returns a value) and hold it to a row; a named failure
+# inside body becomes a failing verdict carrying its name.
+proc verdict::measure {lab kit row what cond body {cause ""}} {
+    try {
+        set v [uplevel 1 $body]
+    } trap {RP} {msg opts} {
+        return [verdict::failure $lab $kit $row $what $cond [dict get $opts -errorcode] $msg $cause]
+    }
+    verdict::figure $lab $kit $row $what $cond $v
+}
+
+proc verdict::all {} { variable list; return $list }
+
+proc verdict::failed {} {
+    set n 0
+    foreach v [verdict::all] { if {![dict get $v pass]} { incr n } }
+    return $n
+}
+
+proc verdict::print {{title ""}} {
+    if {$title ne ""} { rp::say "\n== $title ==" }
+    rp::say [format "%-5s %-10s %-34s %-18s %-14s %-22s %s" lab kit figure condition value limit verdict]
+    foreach v [verdict::all] {
+        set mark [expr {[dict get $v pass] ? "PASS" : "FAIL"}]
+        rp::say [format "%-5s %-10s %-34s %-18s %-14s %-22s %s%s" [dict get $v lab] [dict get $v kit] \
+            [dict get $v what] [dict get $v cond] [dict get $v value] [dict get $v limit] $mark \
+            [expr {[dict get $v note] ne "" ? "  ([dict get $v note])" : ""}]]
+    }
+    set n [llength [verdict::all]]
+    set f [verdict::failed]
+    rp::say [format "%d passed, %d failed" [expr {$n - $f}] $f]
+}
+
+proc verdict::exit_code {} {
+    if {[llength [verdict::all]] == 0} { return 1 }
+    expr {[verdict::failed] > 0 ? 1 : 0}
+}
