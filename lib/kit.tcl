@@ -116,3 +116,18 @@ proc kit::device {type name d g s b w_um l_um} {
 proc kit::xschem_lib_path {} {
     file join [kit::root] libs.tech xschem
 }
+
+# Parse one netlisted kit device line: {inst type w_um l_um} or "" if not a fet.
+proc kit::parse_device {line} {
+    if {![regexp -nocase {^(X\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+(.*)$} $line -> inst model params]} { return "" }
+    if {[string match *[kit::get nmos] $model]} { set t n } elseif {[string match *[kit::get pmos] $model]} { set t p } else { return "" }
+    foreach {key var} {w w l l} {
+        if {![regexp -nocase "\\m${key}=(\[0-9.eE+-\]+)(u?)" $params -> v u]} { return "" }
+        if {$u ne ""} {
+            set $var $v
+        } else {
+            set $var [expr {$v / ([kit::get unit_scale] == 1 ? 1.0 : 1e-6)}]
+        }
+    }
+    list $inst $t [expr {double($w)}] [expr {double($l)}]
+}

@@ -106,3 +106,27 @@ proc netlist::instance {name cell pins conn} {
     }
     return "$name $nets $cell"
 }
+
+# Devices of each subckt of a netlist: dict cell -> {inst {type w_um l_um} ...}.
+proc netlist::devices {file} {
+    set text [rp::read_file $file]
+    regsub -all {\n\+} $text " " text
+    set cells [dict create]
+    set cell ""
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> cell]} { dict set cells $cell {}; continue }
+        if {[regexp -nocase {^\.ends} $line]} { set cell ""; continue }
+        if {$cell eq ""} continue
+        set d [kit::parse_device $line]
+        if {$d ne ""} { dict set cells $cell [lindex $d 0] [lrange $d 1 end] }
+    }
+    return $cells
+}
+
+# {type w_um l_um} of instance inst in cell, or a named failure.
+proc netlist::device {devices cell inst} {
+    if {![dict exists $devices $cell $inst]} {
+        rp::fail BAD_INPUT "design has no device $inst in cell $cell (the hand model needs it)"
+    }
+    dict get $devices $cell $inst
+}

@@ -9,6 +9,11 @@ namespace eval ringbench {
     variable max_rises 24
     variable tmax_s 25e-12     ;# step bound: 25 ps keeps f_osc within ~0.5 % of a 10 ps run
     variable settle_s 5e-9
+    # edges are timed where the output crosses this fraction of VDD: low enough
+    # for the gated ring, whose output swings only to its virtual rail (~VDD - Vtn)
+    variable cross_frac 0.35
+    # an output that swings less than this fraction of VDD does not oscillate
+    variable swing_frac 0.3
 }
 
 # Condition helpers: {corner tt temp_c 27 vdd_scale 1.0}
@@ -19,10 +24,11 @@ proc ringbench::cond_name {c} {
     format "%s/%sC/%.2fV" [dict get $c corner] [dict get $c temp_c] [expr {[dict get $c vdd_scale] * [kit::vdd_v]}]
 }
 
-# Window long enough for 3 periods of the slowest ring the f_osc row accepts.
-proc ringbench::window_s {} {
-    lassign [spec::limit f_osc_hz [kit::key]] fmin fmax
-    expr {3.5 / $fmin}
+# Window long enough for 3 periods of the slowest ring the f_osc row accepts,
+# or of a stated floor for a ring the row does not hold (the gated ring).
+proc ringbench::window_s {{f_floor_hz ""}} {
+    if {$f_floor_hz eq ""} { lassign [spec::limit f_osc_hz [kit::key]] f_floor_hz }
+    expr {3.5 / $f_floor_hz}
 }
 
 # Initial state with a single wavefront: walk the loop from n[0]=0.
@@ -45,7 +51,7 @@ proc ringbench::initial_nodes {kind challenge} {
 }
 
 # Challenge words are written MSB first: bit 24 ... bit 0, "1" = inverting stage.
-proc ringbench::deck {dut cond challenge} {
+proc ringbench::deck {dut cond challenge {f_floor_hz ""}} {
     lassign $dut file cell pins
     set vdd [expr {[dict get $cond vdd_scale] * [kit::vdd_v]}]
     set kind [expr {"ch\[0\]" in $pins ? "ring4t" : "ring"}]
@@ -64,13 +70,13 @@ proc ringbench::deck {dut cond challenge} {
     variable max_rises
     variable tmax_s
     variable settle_s
-    set tstop [expr {$settle_s + [ringbench::window_s]}]
+    set tstop [expr {$settle_s + [ringbench::window_s $f_floor_hz]}]
     set keys {v_hi v_lo i_idle_a}
     for {set k 1} {$k <= $max_rises} {incr k} { lappend keys t_$k }
     set c ".control\n[spice::preset [concat $keys i_avg_a t_last n_per]]"
     append c "tran 5p $tstop 0 $tmax_s\n"
     for {set k 1} {$k <= $max_rises} {incr k} {
-        append c "meas tran t_$k when v(out)=[expr {$vdd/2}] rise=$k td=$settle_s\n"
+        append c "meas tran t_$k when v(out)=[expr {$ringbench::cross_frac * $vdd}] rise=$k td=$settle_s\n"
         append c "if t_$k > 0\n  let t_last = t_$k\n  let n_per = [expr {$k - 1}]\nend\n"
     }
     append c "meas tran v_hi max v(out) from=$settle_s\nmeas tran v_lo min v(out) from=$settle_s\n"
@@ -82,20 +88,20 @@ proc ringbench::deck {dut cond challenge} {
 }
 
 # Figures from one run: {f_osc_hz .. i_enabled_a .. i_idle_a .. swing_v .. periods ..}.
-# Fewer than two rising crossings or a swing below half VDD is NO_OSCILLATION.
-proc ringbench::figures {result cond} {
+# No rising crossing after settling, or a swing below 30 % of VDD, is NO_OSCILLATION.
+proc ringbench::figures {result cond {f_floor_hz ""}} {
     set vdd [expr {[dict get $cond vdd_scale] * [kit::vdd_v]}]
     set hi [spice::value $result v_hi]
     set lo [spice::value $result v_lo]
     set swing [expr {$hi - $lo}]
     set n [dict get [dict get $result values] n_per]
-    if {$swing < 0.5 * $vdd || ![string is double -strict $n] || $n < 1} {
+    if {$swing < $ringbench::swing_frac * $vdd || ![string is double -strict $n] || $n < 1} {
         rp::fail NO_OSCILLATION [format "output swing %.3f V, %s rising edges after settling" $swing \
             [expr {$n > 0 ? int($n) + 1 : 0}]]
     }
     if {$n < 2} {
         rp::fail MEAS_FAILED [format "only %d period in the %.0f ns window: f_osc below the row's range" \
-            [expr {int($n)}] [expr {[ringbench::window_s] * 1e9}]]
+            [expr {int($n)}] [expr {[ringbench::window_s $f_floor_hz] * 1e9}]]
     }
     set t1 [spice::value $result t_1]
     set tl [spice::value $result t_last]
@@ -103,4 +109,22 @@ proc ringbench::figures {result cond} {
     set i [expr {-[spice::value $result i_avg_a]}]
     dict create f_osc_hz $f i_enabled_a $i i_idle_a [spice::value $result i_idle_a] \
         swing_v $swing periods [expr {int($n)}] energy_per_cycle_j [expr {$i * $vdd / $f}]
+}
+
+# Lab 1's reference challenge: 19 inverting stages of 25 (paper 000 uses 17-21),
+# buffers spread out: 1101 repeated, MSB = ch[24].
+proc ringbench::reference_challenge {} { return 1101110111011101110111011 }
+
+# Condition sets: short = typical + the two extremes; full = corners x T x VDD.
+proc ringbench::conditions {form} {
+    if {$form eq "short"} {
+        return [list [ringbench::cond tt 27 1.0] [ringbench::cond ss 125 0.9] [ringbench::cond ff -40 1.1]]
+    }
+    set out {}
+    foreach c {tt ss ff sf fs} {
+        foreach t {-40 27 125} {
+            foreach v {0.9 1.0 1.1} { lappend out [ringbench::cond $c $t $v] }
+        }
+    }
+    return $out
 }

@@ -72,3 +72,13 @@ proc verdict::exit_code {} {
     if {[llength [verdict::all]] == 0} { return 1 }
     expr {[verdict::failed] > 0 ? 1 : 0}
 }
+
+# Machine-readable verdicts for the fault runner: pass row what value note.
+proc verdict::write_tsv {path} {
+    set lines {}
+    foreach v [verdict::all] {
+        lappend lines [join [list [expr {[dict get $v pass] ? "PASS" : "FAIL"}] [dict get $v row] \
+            [dict get $v what] [dict get $v value] [dict get $v cond] [dict get $v note]] \t]
+    }
+    rp::write_file $path [join $lines \n]\n
+}

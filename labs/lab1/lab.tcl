@@ -1,0 +1,166 @@
+# Lab 1: hand analysis as code. Predict f_osc, enabled current and idle leakage
+# of the three reference rings from single-device figures, simulate the rings,
+# print prediction vs simulation, and grade: the predictions (the hand model's,
+# or a student's PREDICTIONS file) within the stated tolerance, and the rings'
+# figures against the specification table.
+#
+#   tclsh labs/lab1/lab.tcl KIT=sky130A [FORM=short|full] [DESIGN=x.sch]
+#                           [PREDICTIONS=file] [RUN=name]
+source [file join [file dirname [info script]] .. .. lib rp.tcl]
+source [file join [file dirname [info script]] hand.tcl]
+
+namespace eval lab1 {
+    variable rings {ring4t ring_conv ring_gated}
+    # Tolerance of a prediction against simulation, stated in the handout:
+    # delay and current from a current-source model are good to ~25-30 %,
+    # leakage (exponential in Vt) to a factor of two.
+    variable tolerance {f_osc_hz {rel 0.25} i_enabled_a {rel 0.30} i_idle_a {factor 2.0}}
+    # Which rings each specification row holds (the others are reported):
+    # the PUF ring is the 4T ring; the gated ring is held to the idle rows it was built for.
+    variable held {f_osc_hz {ring4t} i_enabled_a {ring4t ring_gated} i_idle_a {ring4t ring_gated}}
+    # the gated ring runs from VDD - Vtn and is not held to the f_osc row: measure down to 30 MHz
+    variable f_floor_hz {ring4t "" ring_conv "" ring_gated 30e6}
+}
+
+proc lab1::within {figure pred sim} {
+    variable tolerance
+    lassign [dict get $tolerance $figure] kind tol
+    if {$kind eq "rel"} { return [expr {abs($pred - $sim) <= $tol * abs($sim)}] }
+    expr {$pred > 0 && $sim > 0 && max($pred/$sim, $sim/$pred) <= $tol}
+}
+proc lab1::tol_text {figure} {
+    variable tolerance
+    lassign [dict get $tolerance $figure] kind tol
+    expr {$kind eq "rel" ? "±[expr {round($tol*100)}] %" : "within ×$tol"}
+}
+
+# A student's predictions: a Tcl dict  ring -> {f_osc_hz .. i_enabled_a .. i_idle_a ..}
+# for the typical condition (tt, 27 C, nominal VDD).
+proc lab1::read_predictions {file} {
+    variable rings
+    if {![file exists $file]} { rp::fail BAD_INPUT "PREDICTIONS file $file not found" }
+    set d [string trim [rp::read_file $file]]
+    if {[catch {dict size $d}]} { rp::fail BAD_INPUT "PREDICTIONS $file is not a Tcl dict ring -> figures" }
+    dict for {ring figs} $d {
+        if {$ring ni $rings} { rp::fail BAD_INPUT "PREDICTIONS: unknown ring '$ring' (rings: $rings)" }
+        dict for {k v} $figs {
+            if {$k ni {f_osc_hz i_enabled_a i_idle_a}} { rp::fail BAD_INPUT "PREDICTIONS: unknown figure '$k'" }
+            if {![string is double -strict $v] || $v <= 0} { rp::fail BAD_INPUT "PREDICTIONS: $ring $k = '$v' is not a positive number" }
+        }
+    }
+    return $d
+}
+
+proc lab1::run {opts} {
+    variable rings
+    variable held
+    set kit [kit::load [dict get $opts KIT]]
+    spec::load
+    verdict::reset
+    set form [dict get $opts FORM]
+    set run [dict get $opts RUN]
+    set out [rp::build_dir $kit lab1 $run]
+    set challenge [ringbench::reference_challenge]
+    set student {}
+    if {[dict get $opts PREDICTIONS] ne ""} { set student [lab1::read_predictions [dict get $opts PREDICTIONS]] }
+
+    rp::say "Lab 1 on $kit ($form form): netlisting the rings"
+    set duts [dict create]
+    set sizes [dict create]
+    foreach ring $rings {
+        dict set duts $ring [netlist::dut $ring [dict get $opts DESIGN] [file join $out net]]
+        set sizes [dict merge $sizes [hand::sizes [netlist::devices [lindex [dict get $duts $ring] 0]]]]
+    }
+    set conds [ringbench::conditions $form]
+    set jobs {}
+    foreach cond $conds {
+        set cn [ringbench::cond_name $cond]
+        set tag [string map {/ _} $cn]
+        lappend jobs [dict create name char/$cn dir [file join $out char $tag] deck [hand::char_deck $sizes $cond]]
+        foreach ring $rings {
+            lappend jobs [dict create name $ring/$cn dir [file join $out $ring $tag] \
+                deck [ringbench::deck [dict get $duts $ring] $cond $challenge [dict get $lab1::f_floor_hz $ring]]]
+        }
+    }
+    set res [spice::run_all $jobs "lab1 $kit"]
+
+    set table {}
+    foreach cond $conds {
+        set cn [ringbench::cond_name $cond]
+        set typical [expr {[dict get $cond corner] eq "tt" && [dict get $cond temp_c] == 27 && [dict get $cond vdd_scale] == 1.0}]
+        set pred {}
+        try {
+            set figs [hand::figures [dict get $res char/$cn] $sizes $cond]
+        } trap {RP} {msg o} {
+            verdict::failure lab1 $kit - "device characterisation" $cn [dict get $o -errorcode] $msg
+            continue
+        }
+        foreach ring $rings {
+            set p [hand::predict $ring $figs $sizes $cond $challenge]
+            set who hand
+            if {$typical && [dict exists $student $ring]} { set p [dict merge $p [dict get $student $ring]]; set who student }
+            try {
+                set sim [ringbench::figures [dict get $res $ring/$cn] $cond [dict get $lab1::f_floor_hz $ring]]
+            } trap {RP} {msg o} {
+                set cause [expr {$ring eq "ring4t" ? "challenge [ringbench::reference_challenge]" : ""}]
+                verdict::failure lab1 $kit f_osc_hz "$ring f_osc" $cn [dict get $o -errorcode] $msg $cause
+                continue
+            }
+            foreach fig {f_osc_hz i_enabled_a i_idle_a} {
+                set pv [dict get $p $fig]
+                set sv [dict get $sim $fig]
+                set err [expr {100.0 * ($pv - $sv) / $sv}]
+                lappend table [list $ring $cn $fig $pv $sv $err $who]
+                # a prediction is graded where it was made: the hand model at every
+                # condition, a student's at the typical one
+                if {$who eq "hand" && [llength $student] > 0} continue
+                verdict::check lab1 $kit "$ring $fig prediction" $cn \
+                    [format "%+.0f %%" $err] [lab1::tol_text $fig] [lab1::within $fig $pv $sv] $who
+            }
+            foreach fig {f_osc_hz i_enabled_a i_idle_a} {
+                if {$ring ni [dict get $held $fig]} continue
+                if {$fig eq "i_idle_a" && [dict get $cond temp_c] != 27} continue
+                verdict::figure lab1 $kit $fig "$ring $fig" $cn [dict get $sim $fig]
+            }
+        }
+    }
+    lab1::print_table $kit $table
+    verdict::print "Lab 1 verdicts, $kit"
+    verdict::write_tsv [file join $out verdicts.tsv]
+    lab1::write_report $kit $form $table [file join $out report.md]
+    return [verdict::exit_code]
+}
+
+proc lab1::print_table {kit table} {
+    rp::say "\nPrediction vs simulation ($kit)"
+    rp::say [format "%-11s %-18s %-12s %12s %12s %8s" ring condition figure predicted simulated error]
+    foreach row $table {
+        lassign $row ring cn fig pv sv err who
+        set u [dict get {f_osc_hz Hz i_enabled_a A i_idle_a A} $fig]
+        rp::say [format "%-11s %-18s %-12s %12s %12s %+7.1f%%" $ring $cn $fig [spec::fmt $pv $u] [spec::fmt $sv $u] $err]
+    }
+}
+
+proc lab1::write_report {kit form table path} {
+    set md "# Lab 1 results, $kit ($form form)\n\nGenerated by `make lab1 KIT=$kit FORM=$form`. "
+    append md "Predictions from the hand model (labs/lab1/hand.tcl) with single-device figures; "
+    append md "simulation of the rings at the reference challenge [ringbench::reference_challenge].\n\n"
+    append md "| ring | condition | figure | predicted | simulated | error |\n|---|---|---|---|---|---|\n"
+    foreach row $table {
+        lassign $row ring cn fig pv sv err
+        set u [dict get {f_osc_hz Hz i_enabled_a A i_idle_a A} $fig]
+        append md [format "| %s | %s | %s | %s | %s | %+.1f %% |\n" $ring $cn $fig [spec::fmt $pv $u] [spec::fmt $sv $u] $err]
+    }
+    append md "\n| verdict | figure | condition | value | limit |\n|---|---|---|---|---|\n"
+    foreach v [verdict::all] {
+        append md [format "| %s | %s | %s | %s | %s |\n" [expr {[dict get $v pass] ? "PASS" : "FAIL"}] \
+            [dict get $v what] [dict get $v cond] [dict get $v value] [dict get $v limit]]
+    }
+    append md "\n[expr {[llength [verdict::all]] - [verdict::failed]}] passed, [verdict::failed] failed\n"
+    rp::write_file $path $md
+}
+
+rp::main {
+    set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" PREDICTIONS "" RUN reference}]
+    exit [lab1::run $opts]
+}
