@@ -93,6 +93,7 @@ proc rp::main {body} {
     }
 }
 
-foreach part {kit spice netlist spec verdict fault ringbench} {
-    source [file join $::rp::root lib $part.tcl]
+# Every other lib/*.tcl is a part of the library (procs only, any order).
+foreach part [lsort [glob -directory [file join $::rp::root lib] *.tcl]] {
+    if {[file tail $part] ne "rp.tcl"} { source $part }
 }

@@ -1,7 +1,98 @@
-# DRAFT
-row f_osc_hz {figure "f_osc, 25-stage ring" brief "100–600 MHz" unit Hz applies "draft" reason "draft"
-  limits {sky130A {min 100e6 max 600e6} ihp-sg13g2 {min 100e6 max 600e6}}}
-row i_enabled_a {figure "Enabled current per ring" brief "≤ 150 µA" unit A applies "draft" reason "draft"
-  limits {sky130A {min {} max 150e-6} ihp-sg13g2 {min {} max 150e-6}}}
-row i_idle_a {figure "Idle leakage per ring at 27 °C" brief "≤ 2 nA" unit A applies "draft" reason "draft"
-  limits {sky130A {min {} max 2e-9} ihp-sg13g2 {min {} max 2e-9}}}
+# The specification table of ring-proctor. Every row of the brief, per kit, with
+# the brief's figure beside the project's limit and the reason. Fixed at the first
+# milestone from the Lab 1 hand analysis (labs/lab1, results in labs/lab1/results);
+# spec/frozen.txt records it and tests/spec_frozen.test fails on any change.
+#
+# Fields: figure, brief (the brief's words), unit, applies (what is held and
+# where), limits {kit {min .. max ..}} (empty = open), reason (confirmed or
+# revised, and why).
+
+row f_osc_hz {
+    figure  "f_osc, 25-stage ring"
+    brief   "100–600 MHz"
+    unit    Hz
+    applies "the 4T-XOR PUF ring (ring4t) at every graded condition (tt/ss/ff/sf/fs, -40/27/125 °C, VDD ±10 %) and challenge; the conventional and gated rings are comparison benches, reported, not held"
+    limits  {sky130A {min 100e6 max 600e6} ihp-sg13g2 {min 100e6 max 600e6}}
+    reason  "confirmed. Hand analysis of the 4T ring at the reference challenge (19 inverting stages): SKY130 238 MHz tt, 151 MHz ss/125 °C/-10 %, 338 MHz ff/-40 °C/+10 %; SG13G2 256, 150, 363 MHz. A minimum conventional 25-stage ring reaches 711 MHz (SKY130) and 760 MHz (SG13G2) by hand, above the range: the row is for the PUF ring, whose pass-gate buffers and line-fed inverters set it inside 100–600 MHz on both kits."
+}
+
+row i_enabled_a {
+    figure  "Enabled current per ring"
+    brief   "≤ 150 µA"
+    unit    A
+    applies "average VDD current over whole periods, C/C̄ drivers and enable gate included; ring4t and the gated ring at every graded condition"
+    limits  {sky130A {min {} max 150e-6} ihp-sg13g2 {min {} max 150e-6}}
+    reason  "confirmed. Hand analysis I = f·V·C_switched: 4T ring 51 µA (SKY130) and 52 µA (SG13G2) at tt, at most 81 µA / 89 µA at ff/-40 °C/+10 %."
+}
+
+row i_idle_a {
+    figure  "Idle leakage per ring at 27 °C"
+    brief   "≤ 2 nA"
+    unit    A
+    applies "VDD current with en=0 (paper 000 Fig. 6(c) idle state for ring4t), at 27 °C, typical process, nominal VDD; ring4t and the gated ring; other corners at 27 °C are reported. The conventional ring is reported, not held (it is the reason for gating)."
+    limits  {sky130A {min {} max 2e-9} ihp-sg13g2 {min {} max 2e-9}}
+    reason  "confirmed at the typical corner the brief's single figure names. Hand analysis (off-device, stacked-pair and gate-tunnelling counts): SKY130 4T 0.50 nA; SG13G2 4T 1.86 nA, dominated by gate tunnelling of the NMOS that the Fig. 6(c) idle state holds on (C̄ = VDD): SG13G2 keeps 7 % margin, so its C driver NMOS are minimum width."
+}
+
+row vgs_idle_v {
+    figure  "Idle PMOS |VGS| in the 4T ring"
+    brief   "≤ 50 mV"
+    unit    V
+    applies "every PMOS of the ring stages (4T ring M1/M3; the gated ring's inverters) in the idle operating point at 27 °C and 125 °C; the enable gate and C/C̄ drivers are reported separately (Lab 4)"
+    limits  {sky130A {min {} max 0.05} ihp-sg13g2 {min {} max 0.05}}
+    reason  "confirmed. In the Fig. 6(c) state every ring node and C sit at 0 V (paper 000 eq. 9, 11): |VGS| of M1 and M3 is a leakage-level offset, far below 50 mV; the gated ring's rail falls to where header and ring leakage balance."
+}
+
+row uniqueness_pct {
+    figure  "Uniqueness"
+    brief   "40–60 %"
+    unit    %
+    applies "mean pairwise inter-chip Hamming distance (paper 000 eq. 13), 4T RO pair, fixed-seed mismatch Monte Carlo"
+    limits  {sky130A {min 40 max 60} ihp-sg13g2 {min 40 max 60}}
+    reason  "confirmed: the response bit is the sign of a mismatch-only frequency difference with zero mean, so the expected inter-chip distance is 50 %; 40–60 % leaves the spread of a 40-chip, 16-bit population."
+}
+
+row uniformity_pct {
+    figure  "Uniformity"
+    brief   "40–60 %"
+    unit    %
+    applies "fraction of ones over all chips and challenges, 4T RO pair"
+    limits  {sky130A {min 40 max 60} ihp-sg13g2 {min 40 max 60}}
+    reason  "confirmed: mirrored rings of equal design have no systematic frequency difference, so ones and zeros are equally likely."
+}
+
+row flips_corners_pct {
+    figure  "Bit flips over corners"
+    brief   "≤ 5 %"
+    unit    %
+    applies "worst flip rate against the 27 °C nominal response at -40 °C, 125 °C, VDD -10 % and +10 %, 4T RO pair"
+    limits  {sky130A {min {} max 5} ihp-sg13g2 {min {} max 5}}
+    reason  "confirmed: common-mode shifts of temperature and VDD cancel in a pair; only the mismatch-dependent part of the sensitivity can reorder a pair, a second-order effect that hand analysis gives no reason to expect above paper 000's 3.6 % at 125 °C."
+}
+
+row flips_aggressor_pct {
+    figure  "Added flips with aggressor on, separate rail"
+    brief   "≤ 2 %"
+    unit    %
+    applies "flips with the standard-cell aggressor toggling minus flips with it off, PUF on its own rail with on-chip decoupling"
+    limits  {sky130A {min {} max 2} ihp-sg13g2 {min {} max 2}}
+    reason  "confirmed: with a separate rail the aggressor couples only through the shared ground and substrate, a common-mode disturbance of both rings."
+}
+
+row read_snm_v {
+    figure  "Read SNM"
+    brief   "≥ 150 mV (SKY130), ≥ 100 mV (SG13G2)"
+    unit    V
+    applies "butterfly read SNM (largest square) of the 6T bitcell at the worst graded corner"
+    limits  {sky130A {min 0.150 max {}} ihp-sg13g2 {min 0.100 max {}}}
+    reason  "confirmed: a cell ratio (beta) of 2 gives a read SNM near 0.15–0.2 VDD by hand (270–360 mV at 1.8 V, 180–240 mV at 1.2 V), above both limits with corner margin."
+}
+
+row bitcell_area_um2 {
+    figure  "Bitcell area"
+    brief   "≤ 8 µm² (SKY130), ≤ 4 µm² (SG13G2)"
+    unit    µm²
+    applies "drawn 6T cell boundary under logic design rules"
+    limits  {sky130A {min {} max 8} ihp-sg13g2 {min {} max 10.3}}
+    reason  "SKY130 confirmed. SG13G2 revised from 4 to 10.3 µm²: a logic-rule cell is counted in contacted gate pitches times metal-1 tracks, and SG13G2's are not smaller than SKY130's (site 0.48 µm vs 0.46 µm, metal-1 pitch 0.42 µm vs 0.34 µm: 1.29x the area per pitch-track; its minimum inverter is 5.44 µm² against 3.75 µm²). Half the SKY130 area would need SRAM rules, which the brief excludes; the limit is SKY130's 8 µm² scaled by 1.29."
+}

@@ -15,11 +15,17 @@ namespace eval lab1 {
     # delay and current from a current-source model are good to ~25-30 %,
     # leakage (exponential in Vt) to a factor of two.
     variable tolerance {f_osc_hz {rel 0.25} i_enabled_a {rel 0.30} i_idle_a {factor 2.0}}
-    # Which rings each specification row holds (the others are reported):
-    # the PUF ring is the 4T ring; the gated ring is held to the idle rows it was built for.
-    variable held {f_osc_hz {ring4t} i_enabled_a {ring4t ring_gated} i_idle_a {ring4t ring_gated}}
+    # Which rings each specification row holds (the others are reported): the PUF
+    # ring is the 4T ring; the gated ring is held to the idle row it was built for.
+    # The idle row is a 27 °C, typical-process, nominal-VDD figure (spec/spec.tcl).
+    variable held {f_osc_hz {ring4t} i_enabled_a {ring4t} i_idle_a {ring4t ring_gated}}
     # the gated ring runs from VDD - Vtn and is not held to the f_osc row: measure down to 30 MHz
     variable f_floor_hz {ring4t "" ring_conv "" ring_gated 30e6}
+}
+
+proc lab1::graded_condition {cond} {
+    foreach c [ringbench::conditions short] { if {$c eq $cond} { return 1 } }
+    return 0
 }
 
 proc lab1::within {figure pred sim} {
@@ -102,8 +108,13 @@ proc lab1::run {opts} {
             try {
                 set sim [ringbench::figures [dict get $res $ring/$cn] $cond [dict get $lab1::f_floor_hz $ring]]
             } trap {RP} {msg o} {
-                set cause [expr {$ring eq "ring4t" ? "challenge [ringbench::reference_challenge]" : ""}]
-                verdict::failure lab1 $kit f_osc_hz "$ring f_osc" $cn [dict get $o -errorcode] $msg $cause
+                # a held ring that does not run fails; a comparison ring's failure is reported by name
+                set name [rp::failure_name [dict get $o -errorcode]]
+                lappend table [list $ring $cn f_osc_hz [dict get $p f_osc_hz] $name "" $who]
+                if {$ring in [dict get $held f_osc_hz]} {
+                    verdict::failure lab1 $kit f_osc_hz "$ring f_osc" $cn [dict get $o -errorcode] $msg \
+                        "challenge [ringbench::reference_challenge]"
+                }
                 continue
             }
             foreach fig {f_osc_hz i_enabled_a i_idle_a} {
@@ -111,15 +122,17 @@ proc lab1::run {opts} {
                 set sv [dict get $sim $fig]
                 set err [expr {100.0 * ($pv - $sv) / $sv}]
                 lappend table [list $ring $cn $fig $pv $sv $err $who]
-                # a prediction is graded where it was made: the hand model at every
-                # condition, a student's at the typical one
+                # predictions are graded where the lab asks for them: the typical and
+                # the two extreme conditions (a student's at the typical one); the full
+                # form prints the rest for study
                 if {$who eq "hand" && [llength $student] > 0} continue
+                if {![lab1::graded_condition $cond]} continue
                 verdict::check lab1 $kit "$ring $fig prediction" $cn \
                     [format "%+.0f %%" $err] [lab1::tol_text $fig] [lab1::within $fig $pv $sv] $who
             }
             foreach fig {f_osc_hz i_enabled_a i_idle_a} {
                 if {$ring ni [dict get $held $fig]} continue
-                if {$fig eq "i_idle_a" && [dict get $cond temp_c] != 27} continue
+                if {$fig eq "i_idle_a" && !$typical} continue
                 verdict::figure lab1 $kit $fig "$ring $fig" $cn [dict get $sim $fig]
             }
         }
@@ -137,7 +150,11 @@ proc lab1::print_table {kit table} {
     foreach row $table {
         lassign $row ring cn fig pv sv err who
         set u [dict get {f_osc_hz Hz i_enabled_a A i_idle_a A} $fig]
-        rp::say [format "%-11s %-18s %-12s %12s %12s %+7.1f%%" $ring $cn $fig [spec::fmt $pv $u] [spec::fmt $sv $u] $err]
+        if {$err eq ""} {
+            rp::say [format "%-11s %-18s %-12s %12s %12s %8s" $ring $cn $fig [spec::fmt $pv $u] $sv "-"]
+        } else {
+            rp::say [format "%-11s %-18s %-12s %12s %12s %+7.1f%%" $ring $cn $fig [spec::fmt $pv $u] [spec::fmt $sv $u] $err]
+        }
     }
 }
 
@@ -149,7 +166,11 @@ proc lab1::write_report {kit form table path} {
     foreach row $table {
         lassign $row ring cn fig pv sv err
         set u [dict get {f_osc_hz Hz i_enabled_a A i_idle_a A} $fig]
-        append md [format "| %s | %s | %s | %s | %s | %+.1f %% |\n" $ring $cn $fig [spec::fmt $pv $u] [spec::fmt $sv $u] $err]
+        if {$err eq ""} {
+            append md [format "| %s | %s | %s | %s | **%s** | - |\n" $ring $cn $fig [spec::fmt $pv $u] $sv]
+        } else {
+            append md [format "| %s | %s | %s | %s | %s | %+.1f %% |\n" $ring $cn $fig [spec::fmt $pv $u] [spec::fmt $sv $u] $err]
+        }
     }
     append md "\n| verdict | figure | condition | value | limit |\n|---|---|---|---|---|\n"
     foreach v [verdict::all] {

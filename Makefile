@@ -1,0 +1,39 @@
+# ring-proctor front door.
+#   make reference              all labs, short form, default kit, verdict table
+#   make labN KIT=.. [FORM=short|full] [DESIGN=x.sch] [VIEW=schematic|pex]
+#   make spec                   the specification table
+#   make faults [KIT=..]        plant every fault; fails unless each is caught
+#   make test                   what CI runs
+KIT    ?= sky130A
+FORM   ?= short
+DESIGN ?=
+VIEW   ?=
+RUN    ?=
+export PDK_ROOT ?= /opt/pdk
+
+LABS := $(sort $(notdir $(wildcard labs/lab[0-9])))
+TCL  := tclsh
+ARGS  = KIT=$(KIT) FORM=$(FORM) DESIGN=$(DESIGN) VIEW=$(VIEW) RUN=$(RUN)
+
+.PHONY: setup reference spec faults test clean $(LABS)
+
+setup:
+	@bash setup/install.sh
+
+$(LABS): setup
+	$(TCL) labs/$@/lab.tcl $(ARGS)
+
+reference: setup
+	$(TCL) bin/reference.tcl KIT=$(KIT) FORM=$(FORM)
+
+spec:
+	@$(TCL) bin/spec.tcl
+
+faults: setup
+	$(TCL) bin/faults.tcl $(if $(filter command line,$(origin KIT)),KIT=$(KIT))
+
+test: setup
+	$(TCL) tests/all.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,7 @@
+# Lab 1 planted faults: defective designs handed to the Lab 1 grader.
+fault::declare lab1_missized_stage {
+    lab    lab1
+    what   "key device mis-sized: the 4T stage's inverter PMOS M1 made 20x wider"
+    design {cell stage4t edit {resize M1 20}}
+    expect {row f_osc_hz}
+}

@@ -1,0 +1,124 @@
+# Unit tests of the shared library: parsing, named failures, kit layer, faults.
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. lib rp.tcl]
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc errname {script} {
+    if {[catch {uplevel 1 $script} msg opts]} { return [rp::failure_name [dict get $opts -errorcode]] }
+    return "no error"
+}
+
+test parse-ok {a complete run reads back its values} -body {
+    set r [spice::parse "x\n@RP f 1.5e8\n@RP i 2e-5\n@RPEND\n" 0 log]
+    list [dict get $r status] [spice::value $r f] [spice::value $r i]
+} -result {ok 1.5e8 2e-5}
+
+test parse-unset {a measurement left at the preset sentinel is MEAS_FAILED, not a number} -body {
+    set r [spice::parse "@RP t_1 $spice::UNSET\n@RPEND\n" 0 log]
+    errname {spice::value $r t_1}
+} -result MEAS_FAILED
+
+test parse-missing-key {a key never printed is MEAS_FAILED} -body {
+    errname {spice::value [spice::parse "@RPEND\n" 0 log] f}
+} -result MEAS_FAILED
+
+test parse-nonnumber {a value that is not a number is MEAS_FAILED} -body {
+    errname {spice::value [spice::parse "@RP f nan(x)\n@RPEND\n" 0 log] f}
+} -result MEAS_FAILED
+
+test parse-nonconvergence {a convergence message is NON_CONVERGENCE whatever else was printed} -body {
+    set r [spice::parse "Error: Timestep too small; time = 1e-9\n@RP f 1\n@RPEND\n" 0 log]
+    list [dict get $r failure] [errname {spice::value $r f}]
+} -result {NON_CONVERGENCE NON_CONVERGENCE}
+
+test parse-no-end {a run that stopped before its end marker is SIM_ERROR} -body {
+    dict get [spice::parse "@RP f 1\n" 1 log] failure
+} -result SIM_ERROR
+
+test parse-timeout {a run killed by its time limit is SIM_ERROR} -body {
+    dict get [spice::parse "@RP f 1\n" 124 log] failure
+} -result SIM_ERROR
+
+test kit-unknown {an unknown kit is BAD_INPUT} -body {
+    errname {kit::load gf180}
+} -result BAD_INPUT
+
+test kit-missing-root {no PDK_ROOT is KIT_MISSING} -body {
+    set keep $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    set e [errname {kit::load sky130A}]
+    set ::env(PDK_ROOT) $keep
+    set e
+} -result KIT_MISSING
+
+test kit-missing-dir {a PDK_ROOT without the kit is KIT_MISSING} -body {
+    set keep $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $::cases no_such_pdk_root]
+    set e [errname {kit::load ihp-sg13g2}]
+    set ::env(PDK_ROOT) $keep
+    set e
+} -result KIT_MISSING
+
+test kit-model-lines {each kit gives its own corner and mismatch sections} -body {
+    kit::load sky130A
+    set a [kit::model_line ss 1]
+    kit::load ihp-sg13g2
+    list [string match "*sky130.lib.spice\" ss_mm" $a] [kit::model_line ff 0] [errname {kit::model_line xx}]
+} -result {1 {.lib cornerMOSlv.lib mos_ff} BAD_INPUT}
+
+test kit-device-units {device lines follow each kit's unit style} -body {
+    kit::load sky130A
+    set a [kit::device n M1 d g s b 0.42 0.15]
+    set pa [kit::parse_device $a]
+    kit::load ihp-sg13g2
+    set b [kit::device p M2 d g s b 0.84 0.13]
+    list [lrange $pa 1 end] [lrange [kit::parse_device $b] 1 end] [string match "*w=0.84u l=0.13u*" $b]
+} -result {{n 0.42 0.15} {p 0.84 0.13} 1}
+
+test kit-spiceinit {a run folder gets the kit's spice init file as .spiceinit} -body {
+    kit::load ihp-sg13g2
+    set d [kit::prepare_run_dir [rp::build_dir test spiceinit]]
+    list [file exists [file join $d .spiceinit]] [dict get [kit::spice_env] PDK]
+} -result {1 ihp-sg13g2}
+
+test options-bad {malformed front-door arguments are BAD_INPUT} -body {
+    list [errname {rp::options {KIT} {KIT a}}] [errname {rp::options {FOO=1} {KIT a}}] \
+         [errname {rp::options {FORM=long} {FORM short}}]
+} -result {BAD_INPUT BAD_INPUT BAD_INPUT}
+
+test seed-invalid {an invalid seed is refused before it reaches the simulator} -body {
+    kit::load sky130A
+    errname {spice::deck t {corner tt temp_c 27 seed -3} {} ""}
+} -result BAD_INPUT
+
+test fault-resize {a resize edit scales exactly one device width, in both kits' styles} -body {
+    set out {}
+    foreach k {sky130A ihp-sg13g2} {
+        kit::load $k
+        set t [rp::read_file [netlist::reference_sch stage4t]]
+        set t2 [fault::resize $t M2 10]
+        lappend out [regexp {name=M2\s[^\}]*?\m[Ww]=4\.2} $t2] [regexp {name=M1\s[^\}]*?\m[Ww]=0\.84} $t2]
+    }
+    lappend out [errname {fault::resize $t M9 2}]
+} -result {1 1 1 1 BAD_INPUT}
+
+test netlist-missing-symbol {a schematic with a missing symbol is NETLIST_ERROR, not a silently empty cell} -body {
+    kit::load sky130A
+    errname {netlist::xschem [file join $cases missing_symbol.sch] [rp::build_dir test netlist]}
+} -result NETLIST_ERROR
+
+test netlist-empty-subckt {a subcircuit with no elements is NETLIST_ERROR} -body {
+    errname {netlist::check_subckts ".subckt a x y\n.ends\n" test}
+} -result NETLIST_ERROR
+
+test netlist-pin-mismatch {a design lacking a pin the bench needs is BAD_INPUT} -body {
+    errname {netlist::instance X1 ring {en out vdd} {en en out out vdd vdd vss 0}}
+} -result BAD_INPUT
+
+test initial-state {the 4T ring starts with exactly one wavefront: n[k+1] = n[k] xor ch[k]} -body {
+    set nodes [ringbench::initial_nodes ring4t 0000000000000000000000111]
+    list [dict get $nodes n\[0\]] [dict get $nodes n\[1\]] [dict get $nodes n\[2\]] [dict get $nodes n\[3\]] [dict get $nodes n\[25\]]
+} -result {0 1 0 1 1}
+
+cleanupTests

@@ -1,0 +1,70 @@
+# ring-proctor
+
+A graded lab set, driven by Tcl, that takes a student from hand analysis to an
+extracted, LVS-clean ring-oscillator PUF, and the 6T SRAM beside it, on two open
+process kits: SKY130 (1.8 V, `nfet_01v8`/`pfet_01v8`) and IHP SG13G2 (1.2 V,
+`sg13_lv_nmos`/`sg13_lv_pmos`). Each lab has a handout, reference circuits for both
+kits, a bench, a grader that passes the reference and fails planted faults, and a
+committed results report per kit.
+
+## Set-up on a fresh machine
+
+Run the labs' reference flow on the default kit (SKY130, short form), with a verdict table:
+
+    make reference
+
+Run the tests (what CI runs):
+
+    make test
+
+Both install what they need first (`setup/install.sh`: the EDA tools from Debian's
+packages where the machine image lacks them, and a Python venv `.venv` with `cace` and
+`numpy` from `setup/requirements.txt`). They need the kits under `$PDK_ROOT`
+(default `/opt/pdk`: `sky130A`, `ihp-sg13g2`) and Magic 8.3, which Debian does not
+package. Every package the brief names is used as named; none is substituted.
+
+## The front door
+
+| command | what it does |
+|---|---|
+| `make labN KIT=sky130A\|ihp-sg13g2 [FORM=short\|full] [DESIGN=x.sch] [VIEW=schematic\|pex]` | runs lab N's benches and grader on a design (the reference by default); exits non-zero on any failed figure |
+| `make spec` | prints the specification table: the brief's figure, the limit per kit, and the reason |
+| `make faults [KIT=..]` | plants every fault and fails unless each is caught by its named check |
+| `make test` | unit tests, the frozen table, every lab's short form on both kits, the faults |
+
+`DESIGN=` hands a student's schematic to the same benches and limits: a schematic named
+like the lab's top cell replaces it, one named like a leaf cell (e.g. `stage4t.sch`,
+with its `.sym` beside it) replaces that cell inside the reference. A planted fault is
+exactly that: a declared edit of a copy of a reference, handed to the grader.
+
+Generated files (netlists, decks, waveforms, layouts, extraction) go to `build/`, which
+is not committed. Each run's verdicts are in `build/<kit>/<lab>/<run>/verdicts.tsv` and
+its report in `report.md` beside them; the committed reports are in `labs/labN/results/`.
+
+## Layout of the project
+
+```
+kits/<kit>.tcl         the kit layer: supply, devices and unit style, model sections per corner,
+                       .spiceinit, xschemrc, Magic rc, netgen set-up, DRC decks, standard cells
+lib/                   the shared Tcl library: simulation runner and measurement reader (spice),
+                       xschem netlisting (netlist), the ring bench (ringbench), specification
+                       table (spec), verdicts (verdict), planted faults (fault)
+spec/spec.tcl          the specification table; spec/frozen.txt its frozen revision
+design/                reference schematics: design/common (rings), design/<kit> (leaf cells)
+labs/labN/             one folder per lab: README.md (handout), lab.tcl (benches + grader),
+                       faults.tcl (planted faults), results/ (committed reports per kit)
+tests/                 *.test (tcltest), cases/ (inputs the project writes), fixtures/ (taken from elsewhere)
+bin/                   reference flow, spec printer, fault runner
+```
+
+## Named failures
+
+A figure that cannot be measured is never read as a number. The grader prints one of
+`BAD_INPUT`, `KIT_MISSING`, `TOOL_MISSING`, `NETLIST_ERROR`, `SIM_ERROR`,
+`NON_CONVERGENCE`, `NO_OSCILLATION`, `MEAS_FAILED` in its place, and the lab fails.
+
+## Labs
+
+| lab | topic | state |
+|---|---|---|
+| [lab1](labs/lab1/README.md) | hand analysis as code: f_osc, current, leakage of three rings | graded, both kits |

@@ -1,0 +1,40 @@
+# Reference design library
+
+xschem schematics of every reference block, drawn from kit devices only.
+
+```
+design/common/xschem/   kit-neutral compositions: ring4t, ring_conv, ring_gated (and later the PUF pair)
+design/<kit>/xschem/    leaf cells in the kit's devices: inv, nand2, nor2, stage4t, header
+```
+
+A composition names its leaf cells by symbol (`stage4t.sym`); the netlister's library
+path puts `design/<kit>/xschem` first, so one ring schematic serves both kits. A design
+handed to a grader with `DESIGN=path/cell.sch` goes in front of that path: a cell of the
+same name replaces the reference cell (a sub-cell needs its `.sym` beside it).
+
+## Conventions every ring design follows (the benches rely on them)
+
+| item | convention |
+|---|---|
+| pins | `en`, `out`, `vdd`, `vss`; the configurable ring also `ch[24:0]` |
+| loop nodes | `n[0]`, `n[1]`, ...: the bench starts the ring with one wavefront by setting them |
+| 4T ring | stage k drives `n[k+1]` from `n[k]`; `ch[k]=1` makes it invert; `n[0] = en AND n[25]` |
+| challenge words | written MSB first: the leftmost character is `ch[24]` |
+| idle | `en=0`; the 4T ring then forces every stage to a buffer (paper 000, Fig. 6(c)) |
+
+## First sizing, with reasons (W/L in µm)
+
+| cell | device | SKY130 | SG13G2 | reason |
+|---|---|---|---|---|
+| stage4t | M1 (PMOS, source = C) | 0.84/0.15 | 0.84/0.13 | minimum length and near-minimum width: Pelgrom mismatch σ(ΔVt) ∝ 1/√(WL) is the PUF's entropy, so the ring devices are small; PMOS twice the NMOS width balances rise and fall |
+| stage4t | M2 (NMOS, source = C̄) | 0.42/0.15 | 0.42/0.13 | as above |
+| stage4t | M3 (PMOS pass, gate C), M4 (NMOS pass, gate C̄) | 0.84, 0.42 | 0.84, 0.42 | the pass pair of a buffer stage matches the inverter's devices, so both modes load a node alike |
+| nor2 (C driver) | M1, M2 series PMOS | 1.68 | 1.68 | the C line sources an inverting stage's pull-up current: two in series at 2x equal one stage PMOS |
+| nor2 | M3, M4 NMOS | 0.42 | 0.15 | only hold C low. On SG13G2 their gates sit at VDD in the idle state and gate tunnelling through the thin oxide dominates idle leakage, so they are minimum |
+| nand2 (C̄ driver, enable) | M1, M2 PMOS; M3, M4 series NMOS | 0.84; 0.84 | 0.84; 0.84 | the C̄ line sinks the pull-down current: two NMOS in series at 2x equal one stage NMOS |
+| inv | M1 PMOS, M2 NMOS | 0.84, 0.42 | 0.84, 0.42 | conventional ring, gated ring and logic: the same minimum inverter as the 4T stage |
+| header | M1 NMOS | 4.2/0.15 | 4.2/0.13 | paper 001 header: ten unit widths keep the source follower's drop close to Vtn at the ring's current |
+
+The C/C̄ drivers are `C̄ = NAND(ch, en)` and `C = NOR(C̄, /en)`: `en=0` forces every stage
+to a buffer whatever the challenge register holds, so the idle state of Fig. 6(c) never
+depends on clearing the challenge, and each driver's idle leakage path is a stacked pair.
