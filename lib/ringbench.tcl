@@ -88,20 +88,22 @@ proc ringbench::deck {dut cond challenge {f_floor_hz ""}} {
 }
 
 # Figures from one run: {f_osc_hz .. i_enabled_a .. i_idle_a .. swing_v .. periods ..}.
-# No rising crossing after settling, or a swing below 30 % of VDD, is NO_OSCILLATION.
+# A swing below 30 % of VDD after settling is NO_OSCILLATION; a moving output with
+# fewer than three rising edges in the window is MEAS_FAILED (too slow to time).
 proc ringbench::figures {result cond {f_floor_hz ""}} {
     set vdd [expr {[dict get $cond vdd_scale] * [kit::vdd_v]}]
     set hi [spice::value $result v_hi]
     set lo [spice::value $result v_lo]
     set swing [expr {$hi - $lo}]
-    set n [dict get [dict get $result values] n_per]
-    if {$swing < $ringbench::swing_frac * $vdd || ![string is double -strict $n] || $n < 1} {
-        rp::fail NO_OSCILLATION [format "output swing %.3f V, %s rising edges after settling" $swing \
-            [expr {$n > 0 ? int($n) + 1 : 0}]]
+    set values [dict get $result values]
+    set n [expr {[dict exists $values n_per] ? [dict get $values n_per] : 0}]
+    if {$swing < $ringbench::swing_frac * $vdd} {
+        rp::fail NO_OSCILLATION [format "output swing %.3f V after settling (below %.0f %% of VDD)" $swing [expr {100 * $ringbench::swing_frac}]]
     }
-    if {$n < 2} {
-        rp::fail MEAS_FAILED [format "only %d period in the %.0f ns window: f_osc below the row's range" \
-            [expr {int($n)}] [expr {[ringbench::window_s $f_floor_hz] * 1e9}]]
+    if {![string is double -strict $n] || $n < 2} {
+        set edges [expr {[string is double -strict $n] && $n > 0 ? int($n) + 1 : 0}]
+        rp::fail MEAS_FAILED [format "the output moves (%.2f V) but shows only %d rising edges in the %.0f ns window: f_osc below the range measured" \
+            $swing $edges [expr {[ringbench::window_s $f_floor_hz] * 1e9}]]
     }
     set t1 [spice::value $result t_1]
     set tl [spice::value $result t_last]

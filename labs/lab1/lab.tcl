@@ -5,7 +5,7 @@
 # figures against the specification table.
 #
 #   tclsh labs/lab1/lab.tcl KIT=sky130A [FORM=short|full] [DESIGN=x.sch]
-#                           [PREDICTIONS=file] [RUN=name]
+#                           [PREDICTIONS=file] [RUN=name] [CONDS=typical]
 source [file join [file dirname [info script]] .. .. lib rp.tcl]
 source [file join [file dirname [info script]] hand.tcl]
 
@@ -78,6 +78,8 @@ proc lab1::run {opts} {
         set sizes [dict merge $sizes [hand::sizes [netlist::devices [lindex [dict get $duts $ring] 0]]]]
     }
     set conds [ringbench::conditions $form]
+    # CONDS=typical: the typical condition only (a student's predictions are for it)
+    if {[dict get $opts CONDS] eq "typical"} { set conds [lrange [ringbench::conditions short] 0 0] }
     set jobs {}
     foreach cond $conds {
         set cn [ringbench::cond_name $cond]
@@ -138,6 +140,9 @@ proc lab1::run {opts} {
         }
     }
     lab1::print_table $kit $table
+    set tsv {}
+    foreach row $table { lappend tsv [join $row \t] }
+    rp::write_file [file join $out table.tsv] [join $tsv \n]\n
     verdict::print "Lab 1 verdicts, $kit"
     verdict::write_tsv [file join $out verdicts.tsv]
     lab1::write_report $kit $form $table [file join $out report.md]
@@ -182,6 +187,6 @@ proc lab1::write_report {kit form table path} {
 }
 
 rp::main {
-    set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" PREDICTIONS "" RUN reference}]
+    set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" PREDICTIONS "" RUN reference CONDS ""}]
     exit [lab1::run $opts]
 }
