@@ -13,7 +13,7 @@ row f_osc_hz {
     unit    Hz
     applies "the 4T-XOR PUF ring (ring4t) at every graded condition (tt/ss/ff/sf/fs, -40/27/125 °C, VDD ±10 %) and challenge; the conventional and gated rings are comparison benches, reported, not held"
     limits  {sky130A {min 100e6 max 600e6} ihp-sg13g2 {min 100e6 max 600e6}}
-    reason  "confirmed. Hand analysis of the 4T ring at the reference challenge (19 inverting stages): SKY130 238 MHz tt, 151 MHz ss/125 °C/-10 %, 338 MHz ff/-40 °C/+10 %; SG13G2 256, 150, 363 MHz. A minimum conventional 25-stage ring reaches 711 MHz (SKY130) and 760 MHz (SG13G2) by hand, above the range: the row is for the PUF ring, whose pass-gate buffers and line-fed inverters set it inside 100–600 MHz on both kits."
+    reason  "confirmed. Hand analysis (Lab 1) of the 4T ring at the reference challenge (19 inverting stages of 25): SKY130 238 MHz at tt/27 °C, 152 MHz at ss/125 °C/-10 %, 336 MHz at ff/-40 °C/+10 %; SG13G2 257, 156 and 402 MHz. The range holds the PUF ring with margin at both ends on both kits. It is not a limit for a minimum conventional ring: by hand 614 MHz (SKY130) and 579 MHz (SG13G2) at tt, 848 and 893 MHz at the fast extreme."
 }
 
 row i_enabled_a {
@@ -22,7 +22,7 @@ row i_enabled_a {
     unit    A
     applies "average VDD current over whole periods, C/C̄ drivers and enable gate included; ring4t and the gated ring at every graded condition"
     limits  {sky130A {min {} max 150e-6} ihp-sg13g2 {min {} max 150e-6}}
-    reason  "confirmed. Hand analysis I = f·V·C_switched: 4T ring 51 µA (SKY130) and 52 µA (SG13G2) at tt, at most 81 µA / 89 µA at ff/-40 °C/+10 %."
+    reason  "confirmed. Hand analysis I = f·V·C_switched of the 4T ring: 50.7 µA (SKY130) and 51.7 µA (SG13G2) at tt/27 °C, at most 74 µA and 89 µA at ff/-40 °C/+10 %: half the limit or less."
 }
 
 row i_idle_a {
@@ -31,7 +31,7 @@ row i_idle_a {
     unit    A
     applies "VDD current with en=0 (paper 000 Fig. 6(c) idle state for ring4t), at 27 °C, typical process, nominal VDD; ring4t and the gated ring; other corners at 27 °C are reported. The conventional ring is reported, not held (it is the reason for gating)."
     limits  {sky130A {min {} max 2e-9} ihp-sg13g2 {min {} max 2e-9}}
-    reason  "confirmed at the typical corner the brief's single figure names. Hand analysis (off-device, stacked-pair and gate-tunnelling counts): SKY130 4T 0.50 nA; SG13G2 4T 1.86 nA, dominated by gate tunnelling of the NMOS that the Fig. 6(c) idle state holds on (C̄ = VDD): SG13G2 keeps 7 % margin, so its C driver NMOS are minimum width."
+    reason  "confirmed as a typical figure, the condition the brief's single 27 °C figure names. Hand analysis of the idle state (off devices, stacked pairs, gate tunnelling): 4T ring 0.51 nA (SKY130) and 1.86 nA (SG13G2) at tt; gated ring 2 pA and 38 pA. The corners are reported, not held: at 27 °C and ff the hand model gives 3.1 nA (SKY130) and 11.8 nA (SG13G2), mostly in the C/C̄ drivers' off paths (NOR PMOS stack, /C NAND NMOS), which the Fig. 6(c) idle state (C̄ = VDD) cannot switch off."
 }
 
 row vgs_idle_v {
@@ -40,7 +40,7 @@ row vgs_idle_v {
     unit    V
     applies "every PMOS of the ring stages (4T ring M1/M3; the gated ring's inverters) in the idle operating point at 27 °C and 125 °C; the enable gate and C/C̄ drivers are reported separately (Lab 4)"
     limits  {sky130A {min {} max 0.05} ihp-sg13g2 {min {} max 0.05}}
-    reason  "confirmed. In the Fig. 6(c) state every ring node and C sit at 0 V (paper 000 eq. 9, 11): |VGS| of M1 and M3 is a leakage-level offset, far below 50 mV; the gated ring's rail falls to where header and ring leakage balance."
+    reason  "confirmed. In the Fig. 6(c) state every ring node and C sit at 0 V (paper 000 eq. 9, 11): the gate and source of M1 and M3 are both at 0 V, so |VGS| is a leakage-level offset far below 50 mV; the gated ring's rail falls to where header and ring leakage balance."
 }
 
 row uniqueness_pct {
@@ -94,5 +94,5 @@ row bitcell_area_um2 {
     unit    µm²
     applies "drawn 6T cell boundary under logic design rules"
     limits  {sky130A {min {} max 8} ihp-sg13g2 {min {} max 10.3}}
-    reason  "SKY130 confirmed. SG13G2 revised from 4 to 10.3 µm²: a logic-rule cell is counted in contacted gate pitches times metal-1 tracks, and SG13G2's are not smaller than SKY130's (site 0.48 µm vs 0.46 µm, metal-1 pitch 0.42 µm vs 0.34 µm: 1.29x the area per pitch-track; its minimum inverter is 5.44 µm² against 3.75 µm²). Half the SKY130 area would need SRAM rules, which the brief excludes; the limit is SKY130's 8 µm² scaled by 1.29."
+    reason  "revised for SG13G2 from 4 to 10.3 µm², confirmed for SKY130. A logic-rule cell is counted in contacted gate pitches times metal-1 tracks, and SG13G2's are not smaller than SKY130's (site 0.48 µm vs 0.46 µm, metal-1 pitch 0.42 µm vs 0.34 µm: 1.29x the area per pitch-track; its minimum inverter is 5.44 µm² against 3.75 µm²). Half the SKY130 area would need SRAM rules, which the brief excludes; the limit is SKY130's 8 µm² scaled by 1.29."
 }
