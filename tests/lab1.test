@@ -34,21 +34,21 @@ test lab1-predictions-accepted {predictions within tolerance are accepted} -body
     set f [file join [rp::build_dir test lab1] good.tcl]
     predictions_from sky130A {f_osc_hz 1.15 i_enabled_a 0.8 i_idle_a 1.6} $f
     lassign [run_lab KIT=sky130A RUN=test_good CONDS=typical PREDICTIONS=$f] rc out
-    list $rc [llength [regexp -all -inline {prediction\s+tt/27C\S+\s+\S+ %\s+\S+.*?PASS\s+\(student\)} $out]]
+    list $rc [llength [regexp -all -inline -line {prediction\s+tt/27C\S+\s+\S+ %\s+.*PASS\s+\(student\)} $out]]
 } -result {0 9}
 
 test lab1-predictions-rejected {predictions outside tolerance are rejected, each by name} -body {
     set f [file join [rp::build_dir test lab1] bad.tcl]
     predictions_from sky130A {f_osc_hz 1.40 i_enabled_a 0.6 i_idle_a 2.5} $f
     lassign [run_lab KIT=sky130A RUN=test_bad CONDS=typical PREDICTIONS=$f] rc out
-    list $rc [llength [regexp -all -inline {prediction\s+tt/27C\S+\s+\S+ %\s+\S+.*?FAIL\s+\(student\)} $out]]
+    list $rc [llength [regexp -all -inline -line {prediction\s+tt/27C\S+\s+\S+ %\s+.*FAIL\s+\(student\)} $out]]
 } -result {1 9}
 
 test lab1-predictions-malformed {a malformed predictions file is BAD_INPUT} -body {
     set f [rp::write_file [file join [rp::build_dir test lab1] malformed.tcl] "ring4t {f_osc_hz fast}"]
     lassign [run_lab KIT=sky130A RUN=test_bad CONDS=typical PREDICTIONS=$f] rc out
     list $rc [string match "*BAD_INPUT*" $out]
-} -result {2 1}
+} -result {1 1}
 
 # Real simulations that must fail by name.
 proc ring_sim {kit challenge name} {

@@ -29,7 +29,7 @@ test spec-frozen {the table equals its frozen revision} -body {
 
 test spec-frozen-catches-edit {a widened limit is caught by the freeze check} -body {
     set text [rp::read_file [file join $::rp::root spec spec.tcl]]
-    set edited [string map {{max 150e-6}} {max 300e-6}} $text]
+    set edited [string map {{max 150e-6} {max 300e-6}} $text]
     if {$edited eq $text} { error "edit did not apply" }
     set f [rp::write_file [file join [rp::build_dir test spec] spec_edited.tcl] $edited]
     spec::load $f

@@ -3,5 +3,6 @@ fault::declare lab1_missized_stage {
     lab    lab1
     what   "key device mis-sized: the 4T stage's inverter PMOS M1 made 20x wider"
     design {cell stage4t edit {resize M1 20}}
+    args   {CONDS=typical}
     expect {row f_osc_hz}
 }

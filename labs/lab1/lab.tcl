@@ -46,7 +46,7 @@ proc lab1::read_predictions {file} {
     variable rings
     if {![file exists $file]} { rp::fail BAD_INPUT "PREDICTIONS file $file not found" }
     set d [string trim [rp::read_file $file]]
-    if {[catch {dict size $d}]} { rp::fail BAD_INPUT "PREDICTIONS $file is not a Tcl dict ring -> figures" }
+    if {[catch {dict size $d} n] || $n == 0} { rp::fail BAD_INPUT "PREDICTIONS $file is not a Tcl dict ring -> figures" }
     dict for {ring figs} $d {
         if {$ring ni $rings} { rp::fail BAD_INPUT "PREDICTIONS: unknown ring '$ring' (rings: $rings)" }
         dict for {k v} $figs {
