@@ -97,3 +97,23 @@ proc rp::main {body} {
 foreach part [lsort [glob -directory [file join $::rp::root lib] *.tcl]] {
     if {[file tail $part] ne "rp.tcl"} { source $part }
 }
+
+# Start a lab run: load the kit and the table, clear the verdicts. Returns the
+# options with kit, form, run and out (the run's build folder) filled in.
+proc rp::lab_start {lab opts} {
+    set kit [kit::load [dict get $opts KIT]]
+    spec::load
+    verdict::reset
+    set run [expr {[dict exists $opts RUN] && [dict get $opts RUN] ne "" ? [dict get $opts RUN] : "reference"}]
+    dict merge $opts [dict create kit $kit form [dict get $opts FORM] run $run out [rp::build_dir $kit $lab $run]]
+}
+
+# Finish a lab run: print the verdicts, write verdicts.tsv and report.md (the
+# lab's own Markdown head followed by the verdict table). Returns the exit code.
+proc rp::lab_finish {lab ctx report_head} {
+    set kit [dict get $ctx kit]
+    verdict::print "[string totitle $lab] verdicts, $kit"
+    verdict::write_tsv [file join [dict get $ctx out] verdicts.tsv]
+    rp::write_file [file join [dict get $ctx out] report.md] "$report_head\n[verdict::markdown]"
+    verdict::exit_code
+}

@@ -7,12 +7,13 @@ namespace eval verdict {
 proc verdict::reset {} { variable list; set list {} }
 
 # A measured figure held against a specification row.
-proc verdict::figure {lab kit row what cond value} {
+# An optional cause names the likely reason, printed only when the figure fails.
+proc verdict::figure {lab kit row what cond value {cause ""}} {
     variable list
     set ok [spec::passes $row $kit $value]
     lappend list [dict create lab $lab kit $kit row $row what $what cond $cond \
         value [spec::fmt $value [spec::field $row unit]] limit [spec::limit_text $row $kit] \
-        pass $ok note ""]
+        pass $ok note [expr {$ok ? "" : $cause}]]
     return $ok
 }
 
@@ -81,4 +82,14 @@ proc verdict::write_tsv {path} {
             [dict get $v what] [dict get $v value] [dict get $v cond] [dict get $v note]] \t]
     }
     rp::write_file $path [join $lines \n]\n
+}
+
+# The verdicts as a Markdown table with the closing count, for a lab's report.
+proc verdict::markdown {} {
+    set md "| verdict | figure | condition | value | limit | note |\n|---|---|---|---|---|---|\n"
+    foreach v [verdict::all] {
+        append md [format "| %s | %s | %s | %s | %s | %s |\n" [expr {[dict get $v pass] ? "PASS" : "FAIL"}] \
+            [dict get $v what] [dict get $v cond] [dict get $v value] [dict get $v limit] [dict get $v note]]
+    }
+    append md "\n[expr {[llength [verdict::all]] - [verdict::failed]}] passed, [verdict::failed] failed\n"
 }
