@@ -14,15 +14,22 @@ namespace eval challenge {
 }
 
 proc challenge::check {word} {
+    challenge::check_form $word
+    set ones [challenge::ones $word]
+    if {$ones % 2 == 0} {
+        rp::fail BAD_INPUT "challenge $word has $ones ones (even parity): an even number of inverting stages cannot oscillate"
+    }
+    return $word
+}
+
+# Length and alphabet only (a 25-character binary word), parity not checked: the
+# form every word fed to a bench must have, even one that bypasses the parity rule.
+proc challenge::check_form {word} {
     variable width
     if {[string length $word] != $width} {
         rp::fail BAD_INPUT "challenge '$word' has [string length $word] bits, not $width"
     }
     if {![regexp {^[01]+$} $word]} { rp::fail BAD_INPUT "challenge '$word' is not a binary word" }
-    set ones [challenge::ones $word]
-    if {$ones % 2 == 0} {
-        rp::fail BAD_INPUT "challenge $word has $ones ones (even parity): an even number of inverting stages cannot oscillate"
-    }
     return $word
 }
 
@@ -48,6 +55,7 @@ proc challenge::word {state} {
 proc challenge::generate {n {ones ""} {seed ""}} {
     variable default_seed
     variable width
+    if {![string is integer -strict $n] || $n < 1} { rp::fail BAD_INPUT "challenge count '$n' must be a positive integer" }
     if {$seed eq ""} { set seed $default_seed }
     if {![string is integer -strict $seed] || $seed <= 0 || $seed >= (1 << $width)} {
         rp::fail BAD_INPUT "LFSR seed '$seed' must be a non-zero $width-bit integer"

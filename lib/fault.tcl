@@ -8,7 +8,12 @@ namespace eval fault {
 
 # fault::declare name {lab .. what .. kits .. args {..} design {cell .. edit {..}} expect {..}}
 #   edit:   {resize INST FACTOR} scales the width of device INST in a copy of cell
-#   expect: {row ROW} or {failure NAME}: what must show as FAIL in the verdicts
+#           {subst {OLD NEW ..}} replaces text in a copy of cell's schematic
+#           {layout SCRIPT} a Magic Tcl edit applied to the drawn layout of cell before
+#           it is saved and checked (the lab sources it with the cell open for editing;
+#           the generator's procs and named rectangles, lay::anchor, are at hand)
+#   expect: {row ROW}, {failure NAME} or {what GLOB}: what must show as FAIL in the
+#           verdicts; {all {EXPECT ...}}: every one of them must
 proc fault::declare {name body} {
     variable list
     foreach need {lab what expect} {
@@ -39,14 +44,33 @@ proc fault::resize {text inst factor} {
     string replace $text {*}$num $new
 }
 
+# Replace text in a schematic: pairs {OLD NEW ..}, every OLD must be there (an
+# edit that changes nothing is an error). Adds or rewires instances, e.g. an
+# extra cell inserted after the header line "E {}".
+proc fault::subst {text pairs cell} {
+    foreach {old new} $pairs {
+        if {[string first $old $text] < 0} { rp::fail BAD_INPUT "fault edit: '$old' is not in $cell" }
+        set text [string map [list $old $new] $text]
+    }
+    return $text
+}
+
 # Write the faulty copy of a reference cell (and its symbol) into dir.
 proc fault::make_design {design dir} {
     set cell [dict get $design cell]
+    set edit [dict get $design edit]
+    if {[lindex $edit 0] eq "layout"} {
+        # a layout edit: the lab's DESIGN= takes the Magic Tcl file itself
+        file mkdir $dir
+        return [rp::write_file [file join $dir ${cell}_edit.tcl] \
+            "# planted layout fault: edit of $cell after it is drawn\n[lindex $edit 1]\n"]
+    }
     set src [netlist::reference_sch $cell]
     set text [rp::read_file $src]
     set edit [dict get $design edit]
     switch -- [lindex $edit 0] {
         resize { set text [fault::resize $text [lindex $edit 1] [lindex $edit 2]] }
+        subst  { set text [fault::subst $text [lindex $edit 1] $cell] }
         default { rp::fail BAD_INPUT "unknown fault edit '[lindex $edit 0]'" }
     }
     file mkdir $dir
@@ -59,6 +83,11 @@ proc fault::make_design {design dir} {
 proc fault::caught {tsv expect} {
     if {![file exists $tsv]} { return 0 }
     lassign $expect kind want
+    if {$kind eq "all"} {
+        if {[llength $want] == 0} { return 0 }
+        foreach e $want { if {![fault::caught $tsv $e]} { return 0 } }
+        return 1
+    }
     foreach line [split [rp::read_file $tsv] \n] {
         set f [split $line \t]
         if {[llength $f] < 5 || [lindex $f 0] ne "FAIL"} continue

@@ -16,6 +16,20 @@ proc kit::define {key body} {
     dict set defs $key [dict create {*}$clean]
 }
 
+# Add items to a kit defined above in the same file (a later section, e.g. the
+# layout items); an item already defined is an error, never a silent override.
+proc kit::extend {key body} {
+    variable defs
+    set clean {}
+    foreach line [split $body \n] {
+        if {![string match "#*" [string trim $line]]} { append clean $line \n }
+    }
+    dict for {k v} [dict create {*}$clean] {
+        if {[dict exists $defs $key $k]} { error "kit $key: item '$k' is defined twice" }
+        dict set defs $key $k $v
+    }
+}
+
 proc kit::known {} {
     set keys {}
     foreach f [lsort [glob -nocomplain -directory [file join $::rp::root kits] *.tcl]] {

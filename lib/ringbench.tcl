@@ -51,7 +51,9 @@ proc ringbench::initial_nodes {kind challenge} {
 }
 
 # Challenge words are written MSB first: bit 24 ... bit 0, "1" = inverting stage.
-proc ringbench::deck {dut cond challenge {f_floor_hz ""}} {
+# extra (optional): {keys {k ..} control {..}}: more measurements made in the idle
+# operating point (en=0), preset and reported like the bench's own.
+proc ringbench::deck {dut cond challenge {f_floor_hz ""} {extra {}}} {
     lassign $dut file cell pins
     set vdd [expr {[dict get $cond vdd_scale] * [kit::vdd_v]}]
     set kind [expr {"ch\[0\]" in $pins ? "ring4t" : "ring"}]
@@ -73,6 +75,8 @@ proc ringbench::deck {dut cond challenge {f_floor_hz ""}} {
     set tstop [expr {$settle_s + [ringbench::window_s $f_floor_hz]}]
     set keys {v_hi v_lo i_idle_a}
     for {set k 1} {$k <= $max_rises} {incr k} { lappend keys t_$k }
+    set xkeys [expr {[dict exists $extra keys] ? [dict get $extra keys] : {}}]
+    set keys [concat $keys $xkeys]
     set c ".control\n[spice::preset [concat $keys i_avg_a t_last n_per]]"
     append c "tran 5p $tstop 0 $tmax_s\n"
     for {set k 1} {$k <= $max_rises} {incr k} {
@@ -82,6 +86,7 @@ proc ringbench::deck {dut cond challenge {f_floor_hz ""}} {
     append c "meas tran v_hi max v(out) from=$settle_s\nmeas tran v_lo min v(out) from=$settle_s\n"
     append c "if n_per > 0\n  meas tran i_avg_a avg i(vvdd) from=\$&t_1 to=\$&t_last\nend\n"
     append c "alter ven dc=0\nop\nlet i_idle_a = -i(vvdd)\n"
+    if {[dict exists $extra control]} { append c [dict get $extra control] }
     append c [spice::emit [concat $keys i_avg_a t_last n_per]] [spice::end_marker] ".endc"
     set body [join [list {*}$src [netlist::instance Xdut $cell $pins $conn] ".ic [join $ic { }]" $c] \n]
     spice::deck "ring bench: $cell [ringbench::cond_name $cond]" $cond [list $file] $body

@@ -51,11 +51,14 @@ proc spice::end_marker {} { return "echo \"@RPEND\"\n" }
 
 # Run jobs: a list of dicts {name .. dir .. deck ..}. Returns a dict name -> result,
 # where a result is {status ok|fail failure NAME message .. values {k v ..} log path}.
-proc spice::run_all {jobs {label "simulations"}} {
+# on_done, if given, is a command prefix called with (name result) as each job ends,
+# so a caller can keep what finished (e.g. write it to disk) before the rest are done.
+proc spice::run_all {jobs {label "simulations"} {on_done ""}} {
     rp::need_tool ngspice
     variable running 0
     variable done 0
     variable results [dict create]
+    variable done_cmd $on_done
     set total [llength $jobs]
     set max [rp::cores]
     set queue $jobs
@@ -112,6 +115,12 @@ proc spice::finish {chan name log} {
         if {[lindex $ec 0] eq "CHILDSTATUS"} { set exitcode [lindex $ec 2] } else { set exitcode 1 }
     }
     dict set results $name [spice::parse [rp::read_file $log] $exitcode $log]
+    variable done_cmd
+    if {[info exists done_cmd] && $done_cmd ne ""} {
+        if {[catch {{*}$done_cmd $name [dict get $results $name]} msg]} {
+            puts stderr "on_done of $name: $msg"
+        }
+    }
     incr running -1
     incr done
 }

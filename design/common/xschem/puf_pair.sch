@@ -25,3 +25,16 @@ C {iopin.sym} -300 -300 0 0 {name=p6 lab=vss}
 T {puf_pair: the RO PUF pair, two 4T rings under one challenge (response = ring A faster)} -300 -400 0 0 0.4 0.4 {}
 T {each ring has its own enable gate and C/C-bar drivers: nothing of one ring loads the other} -300 700 0 0 0.25 0.25 {}
 T {the response bit is 1 when ring A (outa) oscillates faster than ring B (outb)} -300 730 0 0 0.25 0.25 {}
+C {dummy4t.sym} 0 300 0 0 {name=xdum_al}
+C {lab_pin.sym} 80 280 0 1 {name=ld0 lab=vdd}
+C {lab_pin.sym} 80 320 0 1 {name=ld1 lab=vss}
+C {dummy4t.sym} 0 420 0 0 {name=xdum_ar}
+C {lab_pin.sym} 80 400 0 1 {name=ld2 lab=vdd}
+C {lab_pin.sym} 80 440 0 1 {name=ld3 lab=vss}
+C {dummy4t.sym} 400 300 0 0 {name=xdum_bl}
+C {lab_pin.sym} 480 280 0 1 {name=ld4 lab=vdd}
+C {lab_pin.sym} 480 320 0 1 {name=ld5 lab=vss}
+C {dummy4t.sym} 400 420 0 0 {name=xdum_br}
+C {lab_pin.sym} 480 400 0 1 {name=ld6 lab=vdd}
+C {lab_pin.sym} 480 440 0 1 {name=ld7 lab=vss}
+T {row-end dummies of the layout (Lab 6), two per ring, all terminals on the rails: real devices in both views, no electrical function} -300 760 0 0 0.25 0.25 {}

@@ -4,7 +4,10 @@ xschem schematics of every reference block, drawn from kit devices only.
 
 ```
 design/common/xschem/   kit-neutral compositions: ring4t, ring_conv, ring_gated (and later the PUF pair)
-design/<kit>/xschem/    leaf cells in the kit's devices: inv, nand2, nor2, stage4t, header
+design/<kit>/xschem/    leaf cells in the kit's devices: inv, nand2, nor2, stage4t, header, dummy4t
+design/common/mag/      layout (Magic Tcl): lay.tcl the generator, cells.tcl the floorplans of
+                        the leaf cells, ring4t and puf_pair (Lab 6); the scripts are the source,
+                        the .mag/GDS they write go to build/
 ```
 
 A composition names its leaf cells by symbol (`stage4t.sym`); the netlister's library
@@ -34,7 +37,17 @@ same name replaces the reference cell (a sub-cell needs its `.sym` beside it).
 | nand2 (C̄ driver, enable) | M1, M2 PMOS; M3, M4 series NMOS | 0.84; 0.84 | 0.84; 0.84 | the C̄ line sinks the pull-down current: two NMOS in series at 2x equal one stage NMOS |
 | inv | M1 PMOS, M2 NMOS | 0.84, 0.42 | 0.84, 0.42 | conventional ring, gated ring and logic: the same minimum inverter as the 4T stage |
 | header | M1 NMOS | 4.2/0.15 | 4.2/0.13 | paper 001 header: ten unit widths keep the source follower's drop close to Vtn at the ring's current |
+| dummy4t | M1, M2 PMOS; M3, M4 NMOS | 0.84; 0.42 | 0.84; 0.42 | the stage's four devices as row-end dummies of the layout (Lab 6), every terminal on its rail: real devices in layout and schematic, no current, no function |
 
 The C/C̄ drivers are `C̄ = NAND(ch, en)` and `C = NOR(C̄, /en)`: `en=0` forces every stage
 to a buffer whatever the challenge register holds, so the idle state of Fig. 6(c) never
 depends on clearing the challenge, and each driver's idle leakage path is a stacked pair.
+
+## The PUF pair and its dummies
+
+`puf_pair` is two `ring4t` under one challenge, plus four `dummy4t` (`xdum_al`, `xdum_ar`,
+`xdum_bl`, `xdum_br`): the layout closes each ring's row with a stage-shaped dummy at
+both ends (Lab 6), and a dummy is a real device in both views, so the schematic has them
+too. Their gates, drains, sources and bulks sit on the rails (PMOS on vdd, NMOS on
+vss): they carry no current and the pair's function is unchanged; LVS matches them
+device for device. The layout generator takes every W/L from these schematics.

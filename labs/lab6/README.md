@@ -1,0 +1,189 @@
+# Lab 6a: layout of the 4T stage and of the whole RO PUF pair
+
+The PUF pair is the central block of the chip: its two rings must be as alike as
+the process lets them be, because the response bit is the sign of their frequency
+difference. A systematic difference drawn into the layout (one ring longer wired,
+nearer a well edge, at the hot end of a gradient) becomes a bias that every chip
+shares, and it kills uniformity. This lab draws the whole block — both rings, their
+enable gates and challenge drivers, dummies, guard rings and pins — in Magic Tcl,
+and proves it clean with two DRC tools, LVS and a script for the block's own rules.
+
+```
+make lab6 KIT=sky130A                 # short form: draw, Magic + KLayout DRC, LVS, layout rules
+make lab6 KIT=ihp-sg13g2 FORM=full    # adds the KLayout DRC of the stage cell alone
+tclsh labs/lab6/lab.tcl KIT=sky130A DOCS=1        # also refresh the renders in docs/
+tclsh labs/lab6/lab.tcl KIT=sky130A DESIGN=my_edit.tcl   # grade an edited layout
+tclsh labs/lab6/lab.tcl KIT=sky130A DESIGN=stage4t.sch   # a resized stage: layout follows it
+```
+
+Options: `CHECKS=all|magic,klayout,lvs,rules` runs a subset (the planted faults use it
+to run only the check they are aimed at; the DRC fault runs both DRC tools);
+`RUN=name` names the run folder `build/<kit>/lab6/<name>/`. There you find the layout
+(`layout/*.mag`, `*.gds`, the extracted `puf_pair.spice`), the DRC and LVS reports,
+`verdicts.tsv`, `report.md` and the renders. Nothing generated is committed.
+
+## Where the layout comes from
+
+The layout has no hand-edited `.mag` or GDS: Magic runs the scripts and writes them.
+
+| file | what it is |
+|---|---|
+| `design/common/mag/lay.tcl` | the generator: device placement from Magic's device generators (`magic::gencell`), taps, guard rings, vias, the row frame, the leaf-cell builder and the row router |
+| `design/common/mag/cells.tcl` | the floorplans: `inv`, `nand2`, `nor2`, `stage4t`, `dummy4t` (columns, strip nets, middle-channel tracks, pins), `ring4t` (the row), `puf_pair` (the block) |
+| `kits/<kit>.tcl`, item `layout` | generator names and parameters, layer names, rule values the generator draws with, guard-ring layer names |
+| `kits/<kit>.tcl`, item `layout_flow` | Magic extraction style, the KLayout DRC command, layer colours for renders |
+| `lib/layout.tcl` | the flow shared with Labs 6b, 7 and 8: Magic in batch with a time limit, DRC count, extraction, netgen with its `Property errors` line, KLayout DRC count, renders |
+| `labs/lab6/layout_rules.tcl` | the layout-rule script (Magic Tcl) |
+
+Device sizes are not typed twice: the lab netlists the schematic `puf_pair` with
+xschem and hands every leaf cell's W/L to the generator (`::lay::sizes`). A student's
+`stage4t.sch` with other widths therefore gets a layout with those widths, and LVS
+compares against the same schematic. No cell of the kits' libraries is used; every
+transistor is drawn by the kit's own generator (`sky130::sky130_fd_pr__nfet_01v8`,
+`sg13g2::sg13_lv_nmos`, ... with `guard 0`; on SG13G2 with `doports 0` and metal1 only
+on the terminals), and the taps are drawn by the lab's own code.
+
+## Floorplan
+
+Every leaf cell is a column cell of one common height, like a standard cell:
+
+```
+ n-tap strip (vdd), n-well ......................................... top
+ P gate contacts (each can carry a via stack to its pin)
+ P devices            metal2 VDD rail over them
+ middle channel       metal1 strip extensions, metal2 tracks (up to four)
+ N devices            metal2 VSS rail over them
+ N gate contacts
+ p-tap strip (vss) ................................................. bottom
+```
+
+A column holds one PMOS above one NMOS; equal gate nets share a poly line across the
+middle channel. Source/drain strips on the rail go to the rail by a via; the others
+extend into the middle channel and meet on metal2 tracks. Each cell pin is a vertical
+metal3 segment on an x grid (slot pitch 0.64 µm on SKY130, 0.54 µm on SG13G2), so pins
+of abutted cells never collide. Every cell carries its own taps tied to its rails: a
+cell is DRC- and LVS-clean on its own (the stage cell is checked so).
+
+The ring `ring4t` is one row of abutted cells, in the order of the schematic's signal
+flow:
+
+```
+| xen | xa xai | xdb_0 xdc_0 xs_0 | xdb_1 xdc_1 xs_1 | ... | xdb_24 xdc_24 xs_24 | xbuf |
+  /en   n[0] = en AND n[25]        per stage: /C driver (NAND2), C driver (NOR2), 4T stage
+```
+
+A row router joins the pins with metal4 tracks over the row (greedy left-edge
+assignment, metal3 drops to the pins). Stage k's output n[k+1] runs one slice to
+stage k+1; the loop closes with one track from stage 24 back to the NAND at the head.
+
+The block `puf_pair`:
+
+```
+ pins: vdd vss (straps) ... en, ch[24] ... ch[0], outa (metal3 lines to the top edge)
+ ┌ guard ring A (p+, vss) ───────────────────────────────────────────────┐
+ │ dummy4t │ ring4t A  (n-well on top, vss side down)          │ dummy4t │
+ └───────────────────────────────────────────────────────────────────────┘
+   ─ ─ ─ ─ axis of symmetry ─ ─ ─ ─
+ ┌ guard ring B ─────────────────────────────────────────────────────────┐
+ │ dummy4t │ ring4t B  = ring A upside down (vss side up)      │ dummy4t │
+ └───────────────────────────────────────────────────────────────────────┘
+                                                        outb (bottom edge)
+```
+
+The challenge lines ch[k] and en are metal3 lines running the full height of the
+block through both rings, so both rings see the same wiring; outa leaves at the top,
+outb at the bottom, each over its own ring only. Power straps (metal3) at both ends
+join the rails of the two rows; the left ones carry the vdd and vss pins.
+
+## Why mirrored, why dummies, why guard rings
+
+**Mirroring.** A process gradient (oxide thickness, dopant, temperature, stress)
+changes every device's threshold a little along the die. Ring B is ring A flipped
+about the horizontal axis between them: stage k of both rings sits at the same x,
+with the same neighbours and the same wiring. A gradient along the rows (x), the long
+direction of the block (about 300 µm), therefore moves both rings alike and cancels in
+the frequency ratio. A gradient across the rows (y) is not cancelled: the two rows'
+centres are one row pitch apart (about 10 µm). A full common-centroid pair would
+interleave half-rings (ABBA), at the price of a guard ring that can no longer close
+around each ring and of longer, unequal loop wiring; this block keeps each ring
+whole and in its own guard ring, and keeps the residual small by keeping the rows
+close. The mirror also cancels the well-edge and tap-distance effects, which are
+identical for both rings by construction.
+
+**Dummies.** The devices at the end of a row see different surroundings (no
+neighbour poly, an STI edge, a well edge) than those in the middle, and their
+threshold and mobility shift. A `dummy4t` cell — the stage's four devices, every
+terminal on its rail, gates tied off — closes each end of each row, so that the
+outermost active cells see the same neighbours as the inner ones. The dummies are
+real devices, so they are in the schematic too: `design/<kit>/xschem/dummy4t.sch`,
+four instances in `design/common/xschem/puf_pair.sch` (`xdum_al`, `xdum_ar`,
+`xdum_bl`, `xdum_br`). Every terminal on a rail, they carry no current and change
+nothing of the pair's function; LVS matches them device for device, none is waived.
+
+**Guard rings.** Each ring is enclosed by its own closed p+ ring on vss (diffusion,
+contacts and metal1), which collects substrate current injected by the other ring or
+by logic nearby (Lab 5's aggressor) before it reaches the ring's wells, and fixes the
+substrate potential around the ring. The rows' own tap strips (p-tap under each
+cell, n-tap in the n-well) tie the wells locally.
+
+## What each check catches
+
+| check | tool | catches | planted fault that proves it |
+|---|---|---|---|
+| Magic DRC | Magic, `drc(full)` on a flattened copy of `stage4t` and `puf_pair` | every rule of the kit's Magic deck, including taps and latch-up (nwell/LU rules) | `lab6_cut_spacing` (the vdd strap's edge moved to half the metal3 spacing from the vss strap) |
+| KLayout DRC | SKY130: `sky130A_mr.drc` with `feol=1 beol=1 offgrid=1`; SG13G2: `run_drc.py` (full rule set, `--antenna`) with `--no_density` | the foundry decks as KLayout runs them; a block must pass both tools (they disagree on details) | `lab6_cut_spacing` (both DRC tools must fail it) |
+| LVS | Magic extraction (`ext2spice lvs`; SG13G2 in the `ngspice()` style), netgen with the kit's set-up file, against xschem's netlist of `puf_pair` | missing/extra devices, shorts, opens, wrong W or L (the `Property errors` line, not only "match"), pins, an own cell left as a black box | `lab6_short_net` (ch[3] bridged to ch[4]), `lab6_open_net` (ch[5] cut between the rings) |
+| layout rules | `labs/lab6/layout_rules.tcl` in Magic | a ring without a dummy at either end, a dummy that is not stage-shaped, a guard ring missing a side or with a gap (diffusion or metal1), rings that are not mirror images (device count, W, L, position, orientation) | `lab6_no_guard_ring` (ring A's guard ring erased), `lab6_no_dummy` (a dummy deleted) |
+
+The Magic DRC is run on a flattened copy: Magic checks each cell of a hierarchy on
+its own, and a generator's device cell alone has errors that vanish in its context
+(for instance "N-diff distance to P-tap" and the gate contact's metal1 area). The
+flat copy is checked as the mask is made. Density and fill rules are a finished
+tile's: the SG13G2 deck is run with `--no_density`, and `sky130A_mr.drc` has no
+density rules (SKY130's density check is a separate script of the kit, for the
+finished tile). A block cannot meet density alone. On SKY130 the deck's `feol`,
+`beol` and `offgrid` groups run; its `seal` and `floating_met` groups are for a chip
+top with a seal ring and pads. SG13G2 runs everything but density, antenna rules
+included.
+
+LVS is hierarchical: `puf_pair`, `ring4t`, `stage4t`, `nand2`, `nor2`, `inv` and
+`dummy4t` exist in both netlists and are matched cell by cell; the generators' device
+cells are flattened into them. The grader fails on any of: no unique match, a
+property error (W/L beyond netgen's 1 % tolerance), different pins, an own cell
+treated as a black box. The extracted top cell's pins are the schematic's, in its
+order (`en ch[24] ... ch[0] outa outb vdd vss`), so Lab 6b can drop the extracted
+netlist into the Lab 3/5 benches.
+
+The layout-rule script reads the `.mag` files Magic wrote (uses, transforms,
+the generators' parameters) and a flattened copy for the guard rings; a guard ring
+is closed when each of its four sides is found next to the block and the union of
+its shapes covers each side's centre line from corner to corner.
+
+## Planted faults
+
+`make faults` (or `tclsh bin/faults.tcl ONLY=lab6_*`) applies each edit in
+`labs/lab6/faults.tcl` to the drawn layout — a `layout` edit, a Magic Tcl snippet run
+after the reference is drawn, using the generator's named rectangles (`lay::anchor`)
+— and hands it to this grader. A fault counts as caught only if the lab exits
+non-zero and the named check fails; `lab6_cut_spacing` must fail both DRC tools.
+
+## Results
+
+Areas, DRC/LVS outcomes and runtimes per kit: [results/sky130A.md](results/sky130A.md),
+[results/ihp-sg13g2.md](results/ihp-sg13g2.md). Renders (KLayout):
+
+| | SKY130 | SG13G2 |
+|---|---|---|
+| stage | ![](docs/sky130A_stage4t.png) | ![](docs/ihp-sg13g2_stage4t.png) |
+| pair, left end | ![](docs/sky130A_puf_pair_end.png) | ![](docs/ihp-sg13g2_puf_pair_end.png) |
+| pair | ![](docs/sky130A_puf_pair.png) | ![](docs/ihp-sg13g2_puf_pair.png) |
+
+## Exercises
+
+1. Measure the y offset between the two rings' centres and estimate, from a
+   threshold gradient of 1 mV per 100 µm, the systematic frequency difference it
+   leaves; compare with the mismatch sigma of Lab 3.
+2. Remove the dummies in a copy (`DESIGN=` an edit that deletes them) and read which
+   checks fail and why only those.
+3. Halve the slot pitch in the kit's `layout` item and read which rules fire first,
+   in Magic and in KLayout.

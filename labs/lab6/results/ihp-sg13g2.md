@@ -1,0 +1,64 @@
+# Lab 6a results, ihp-sg13g2
+
+`make lab6 KIT=ihp-sg13g2` (short form) and `FORM=full`, reference layout drawn by
+`design/common/mag` with the kit's Magic device generators (`guard 0`, `doports 0`,
+metal1 only on the terminals), extracted in the `ngspice()` style; measured December
+2026 on an 8-core machine shared with other jobs (load average about 12 during the
+runs: the times below are upper bounds; `run_drc.py` ran with `--mp=2`).
+
+## Areas
+
+| cell | width (µm) | height (µm) | area (µm²) |
+|---|---|---|---|
+| stage4t (4T stage, with its own taps) | 3.24 | 6.94 | 22.5 |
+| ring4t (25 stages, drivers, enable, buffer) | 252.72 | 6.94 | 1753.9 |
+| puf_pair (two rings, 4 dummies, 2 guard rings, straps, pins) | 266.82 | 19.48 | 5197.7 |
+
+No specification row holds these areas (the bitcell row is Lab 7's).
+
+## Checks
+
+| verdict | check | condition | value |
+|---|---|---|---|
+| PASS | stage4t Magic DRC | drc(full), flattened | 0 errors |
+| PASS | stage4t KLayout DRC (full form) | run_drc.py full rule set + antenna, no density | 0 errors |
+| PASS | stage4t LVS | netgen, W/L, pins | match, 0 property errors |
+| PASS | puf_pair Magic DRC | drc(full), flattened | 0 errors |
+| PASS | puf_pair KLayout DRC | run_drc.py full rule set + antenna, no density | 0 errors |
+| PASS | puf_pair LVS | netgen, W/L, pins | match, 0 property errors (hierarchical: puf_pair, ring4t, stage4t, nand2, nor2, inv, dummy4t) |
+| PASS | layout rule: dummies | | each ring has a stage-shaped dummy at both ends |
+| PASS | layout rule: guard | | a closed guard ring (diffusion and metal1) around each ring |
+| PASS | layout rule: mirror | | 318 devices per ring (310 + 8 in the dummies), mirrored about y = 9.74 µm |
+
+Nothing waived. Density is the only rule group left out (`--no_density`): density
+and fill are checked on a finished tile with its fill, not on a block.
+
+## Planted faults (`tclsh bin/faults.tcl KIT=ihp-sg13g2 ONLY=lab6_*`)
+
+| fault | must fail | result |
+|---|---|---|
+| lab6_short_net (ch[3] bridged to ch[4]) | puf_pair LVS | caught |
+| lab6_open_net (ch[5] cut between the rings) | puf_pair LVS | caught |
+| lab6_cut_spacing (vdd strap to half the metal3 spacing from the vss strap) | Magic DRC and KLayout DRC | caught (Magic M3.b/M3.e, KLayout M3.b) |
+| lab6_no_guard_ring (ring A's guard ring erased) | layout rule: guard | caught |
+| lab6_no_dummy (ring A's right dummy deleted) | layout rule: dummies | caught (mirror fails too) |
+
+## Runtimes (s)
+
+| step | short form | full form |
+|---|---|---|
+| netlist (xschem) | 0.1 | 0.2 |
+| draw (Magic) | 1.1 | 1.3 |
+| Magic DRC, stage + pair, flat | 6.2 | 6.6 |
+| KLayout DRC, stage | — | 106.5 |
+| KLayout DRC, pair | 114.5 | 116.5 |
+| extraction | 4.7 | 3.9 |
+| LVS stage + pair | 0.1 | 0.1 |
+| layout rules | 1.4 | 1.2 |
+| renders | 7.3 | 7.0 |
+| **wall time, `make lab6`** | **136.5** | **243.4** |
+| planted faults (5 runs) | 141.3 | |
+
+The KLayout deck dominates: most of its time is the fixed cost of its rule tables
+(the 22.5 µm² stage alone takes about as long as the 5200 µm² pair), which is why the
+short form checks the stage with KLayout only inside the pair.

@@ -1,0 +1,60 @@
+# Lab 6a results, sky130A
+
+`make lab6 KIT=sky130A` (short form) and `FORM=full`, reference layout drawn by
+`design/common/mag` with the kit's Magic device generators; measured December 2026 on
+an 8-core machine shared with other jobs (KLayout with 2 threads, Magic and netgen
+single-threaded).
+
+## Areas
+
+| cell | width (µm) | height (µm) | area (µm²) |
+|---|---|---|---|
+| stage4t (4T stage, with its own taps) | 3.84 | 6.93 | 26.6 |
+| ring4t (25 stages, drivers, enable, buffer) | 299.52 | 6.93 | 2075.7 |
+| puf_pair (two rings, 4 dummies, 2 guard rings, straps, pins) | 315.22 | 19.90 | 6272.9 |
+
+No specification row holds these areas (the bitcell row is Lab 7's).
+
+## Checks
+
+| verdict | check | condition | value |
+|---|---|---|---|
+| PASS | stage4t Magic DRC | drc(full), flattened | 0 errors |
+| PASS | stage4t KLayout DRC (full form) | sky130A_mr.drc feol beol offgrid | 0 errors |
+| PASS | stage4t LVS | netgen, W/L, pins | match, 0 property errors |
+| PASS | puf_pair Magic DRC | drc(full), flattened | 0 errors |
+| PASS | puf_pair KLayout DRC | sky130A_mr.drc feol beol offgrid | 0 errors |
+| PASS | puf_pair LVS | netgen, W/L, pins | match, 0 property errors (hierarchical: puf_pair, ring4t, stage4t, nand2, nor2, inv, dummy4t) |
+| PASS | layout rule: dummies | | each ring has a stage-shaped dummy at both ends |
+| PASS | layout rule: guard | | a closed guard ring (diffusion and metal1) around each ring |
+| PASS | layout rule: mirror | | 318 devices per ring (310 + 8 in the dummies), mirrored about y = 9.95 µm |
+
+Nothing waived; no check of either deck is switched off except what is not a
+block's (the deck has no density rules; its seal-ring and floating-metal groups are
+for a chip top).
+
+## Planted faults (`tclsh bin/faults.tcl KIT=sky130A ONLY=lab6_*`)
+
+| fault | must fail | result |
+|---|---|---|
+| lab6_short_net (ch[3] bridged to ch[4]) | puf_pair LVS | caught (top level fails pin matching) |
+| lab6_open_net (ch[5] cut between the rings) | puf_pair LVS | caught (netlists do not match) |
+| lab6_cut_spacing (vdd strap to half the metal3 spacing from the vss strap) | Magic DRC and KLayout DRC | caught (met3.2 in both) |
+| lab6_no_guard_ring (ring A's guard ring erased) | layout rule: guard | caught |
+| lab6_no_dummy (ring A's right dummy deleted) | layout rule: dummies | caught (mirror fails too) |
+
+## Runtimes (s)
+
+| step | short form | full form |
+|---|---|---|
+| netlist (xschem) | 0.1 | 0.2 |
+| draw (Magic) | 1.0 | 1.0 |
+| Magic DRC, stage + pair, flat | 3.9 | 4.1 |
+| KLayout DRC, stage | — | 5.9 |
+| KLayout DRC, pair | 13.1 | 12.3 |
+| extraction | 6.8 | 6.5 |
+| LVS stage + pair | 0.1 | 0.1 |
+| layout rules | 1.6 | 1.6 |
+| renders | 7.7 | 7.3 |
+| **wall time, `make lab6`** | **35.0** | **39.2** |
+| planted faults (5 runs) | 41.3 | |
