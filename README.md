@@ -47,10 +47,12 @@ its report in `report.md` beside them; the committed reports are in `labs/labN/r
 kits/<kit>.tcl         the kit layer: supply, devices and unit style, model sections per corner,
                        .spiceinit, xschemrc, Magic rc, netgen set-up, DRC decks, standard cells
 lib/                   the shared Tcl library: simulation runner and measurement reader (spice),
-                       xschem netlisting (netlist), the ring bench (ringbench), specification
+                       xschem netlisting (netlist), the ring bench (ringbench), the layout
+                       flow: Magic, DRC, extraction, LVS, KLayout (layout), specification
                        table (spec), verdicts (verdict), planted faults (fault)
 spec/spec.tcl          the specification table; spec/frozen.txt its frozen revision
-design/                reference schematics: design/common (rings), design/<kit> (leaf cells)
+design/                reference schematics: design/common (rings, pair), design/<kit> (leaf cells);
+                       design/common/mag: the Magic Tcl layout generator of the stage and the pair
 labs/labN/             one folder per lab: README.md (handout), lab.tcl (benches + grader),
                        faults.tcl (planted faults), results/ (committed reports per kit)
 tests/                 *.test (tcltest), cases/ (inputs the project writes), fixtures/ (taken from elsewhere)
@@ -68,3 +70,4 @@ A figure that cannot be measured is never read as a number. The grader prints on
 | lab | topic | state |
 |---|---|---|
 | [lab1](labs/lab1/README.md) | hand analysis as code: f_osc, current, leakage of three rings | graded, both kits |
+| [lab6](labs/lab6/README.md) | layout of the 4T stage and the whole PUF pair in Magic Tcl: mirrored rings, dummies, guard rings; Magic + KLayout DRC, netgen LVS, layout-rule script | graded, both kits |
