@@ -130,3 +130,16 @@ proc netlist::device {devices cell inst} {
     }
     dict get $devices $cell $inst
 }
+
+# The design under test in a view: schematic (xschem netlist) or pex (the block
+# extracted from its layout with R and C, lib/pex.tcl; pex_c: C only). Returns
+# {file cell pins}; the extracted netlist keeps the schematic's pins and net names,
+# so a bench takes either view unchanged.
+proc netlist::view {top view outdir {design ""}} {
+    switch -- $view {
+        "" - schematic { netlist::dut $top $design $outdir }
+        pex   { pex::extract $top $outdir rc $design }
+        pex_c { pex::extract $top $outdir c $design }
+        default { rp::fail BAD_INPUT "VIEW must be schematic, pex or pex_c, got '$view'" }
+    }
+}

@@ -1,0 +1,29 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
+W=5
+L=2
+nf=1
+mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {iopin.sym} -200 -200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 -240 0 0 {name=p2 lab=vss}
+T {decap: on-chip decoupling of the PUF rail (Lab 5), NMOS capacitor of kit devices} -200 -420 0 0 0.4 0.4 {}
+T {gate on vdd, drain/source/body on vss: inverted channel, about 8.3 fF/um2 (tox 4.1 nm); 24 x 5 um x 2 um = 240 um2, about 2 pF} -200 120 0 0 0.25 0.25 {}
+T {L = 2 um keeps the channel resistance low (RC of a finger about 10 ps) and the area per contact reasonable} -200 150 0 0 0.25 0.25 {}

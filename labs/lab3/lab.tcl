@@ -1,0 +1,420 @@
+# Lab 3: Monte Carlo statistics of the RO PUF pair. A fixed-seed mismatch
+# population of the pair (40 chips x 16 challenges x 5 conditions in the full
+# form) through lib/population.tcl; uniqueness, uniformity, bit aliasing and
+# reliability over temperature and supply with numpy (stats.py); graded against
+# the specification table.
+#
+#   tclsh labs/lab3/lab.tcl KIT=sky130A [FORM=short|full] [DESIGN=x.sch] [RUN=name]
+#                           [COMPARE=0|1] [CACE=0|1]
+#
+# DESIGN replaces the pair (puf_pair.sch) or one of its cells (e.g. stage4t.sch with
+# its .sym beside it). COMPARE runs the conventional and the NMOS-header pairs too,
+# CACE the CACE datasheet of the pair's statistics (both default: on in the full
+# form, off in the short form, which CI runs).
+source [file join [file dirname [info script]] .. .. lib rp.tcl]
+source [file join [file dirname [info script]] cace.tcl]
+
+namespace eval lab3 {
+    # chip k draws its mismatch with .option seed=[expr {seed_base + k}]: fixed.
+    variable seed_base 7300
+    # the full population; the short form is the first chips and challenges of it
+    variable full  {chips 40 challenges 16}
+    variable short {chips 6 challenges 3}
+    # operating conditions (process: typical, with per-device mismatch). The first is
+    # the reference response; the others are the reliability conditions of the
+    # flips_corners_pct row. The short form runs the reference and two extremes.
+    variable conditions {
+        nominal {temp_c 27  vdd_scale 1.0 text "27 °C, VDD"}
+        cold    {temp_c -40 vdd_scale 1.0 text "-40 °C, VDD"}
+        hot     {temp_c 125 vdd_scale 1.0 text "125 °C, VDD"}
+        vlow    {temp_c 27  vdd_scale 0.9 text "27 °C, VDD -10 %"}
+        vhigh   {temp_c 27  vdd_scale 1.1 text "27 °C, VDD +10 %"}
+    }
+    variable short_conditions {nominal hot vlow}
+    # periods measured per ring and point, and the step bound (1/350 of a period):
+    # labs/lab3/precision.tcl puts the error of Δf/f at 0.006 % (SG13G2) and 0.010 %
+    # (SKY130) at most against a 1/1200-period, three-period reference; two periods
+    # halve it on SG13G2 for 1.6 times the time. Both forms use the same settings, so
+    # the short form is exactly the first chips and challenges of the full one.
+    variable nper {full 1 short 1}
+    # timing precision of the bench (labs/lab3/precision.tcl, README): the relative
+    # frequency difference of a pair is resolved to about this, in %. A pair whose
+    # rings differ by no more than ten times this is not two independent rings.
+    variable noise_floor_pct 0.01
+    # the pairs: the graded 4T pair and the two comparison pairs (each bit of a
+    # conventional RO PUF comes from its own pair: 16 pairs per chip)
+    variable pairs {
+        puf_pair   {label "4T-XOR pair" mode challenge ring_kind ring4t rise0 1 cross_frac 0.5
+                    probes {xa.xen.xm1 p xb.xen.xm1 p xa.xs[3].xm1 p xb.xs[3].xm1 p xa.xs[3].xm2 n xb.xs[3].xm2 n}}
+        pair_conv  {label "conventional pair" mode copies ring_kind ring rise0 2 cross_frac 0.5
+                    probes {xa.xi[3].xm1 p xb.xi[3].xm1 p xa.xi[3].xm2 n xb.xi[3].xm2 n}}
+        pair_gated {label "NMOS-header pair" mode copies ring_kind ring rise0 2 cross_frac 0.35
+                    probes {xa.xi[3].xm1 p xb.xi[3].xm1 p xa.xh.xm1 n xb.xh.xm1 n}}
+    }
+}
+
+proc lab3::conditions {form} {
+    variable conditions
+    variable short_conditions
+    set out {}
+    dict for {name c} $conditions {
+        if {$form eq "short" && $name ni $short_conditions} continue
+        lappend out $name $c
+    }
+    return $out
+}
+
+proc lab3::sample {form} {
+    variable full
+    variable short
+    set s [expr {$form eq "full" ? $full : $short}]
+    set chips {}
+    for {set k 0} {$k < [dict get $s chips]} {incr k} { lappend chips $k }
+    # the challenges: the Lab 2 LFSR with its default seed (odd parity only)
+    set ch [lrange [challenge::generate [dict get $full challenges]] 0 [expr {[dict get $s challenges] - 1}]]
+    list $chips $ch
+}
+
+proc lab3::cond_text {name} {
+    variable conditions
+    dict get $conditions $name text
+}
+
+# The population of one pair type.
+proc lab3::pair_spec {pair out design form} {
+    variable pairs
+    variable seed_base
+    set p [dict get $pairs $pair]
+    lassign [lab3::sample $form] chips challenges
+    set dut [netlist::dut $pair [expr {$pair eq "puf_pair" ? $design : ""}] [file join $out net]]
+    set spec [dict create name "[kit::key] $pair" dir [file join $out $pair] dut $dut chips $chips \
+        seed_base $seed_base conditions [lab3::conditions $form] mode [dict get $p mode] \
+        nper [dict get $lab3::nper $form] \
+        ring_kind [dict get $p ring_kind] rise0 [dict get $p rise0] cross_frac [dict get $p cross_frac] \
+        probes [dict get $p probes]]
+    if {[dict get $p mode] eq "challenge"} {
+        dict set spec challenges $challenges
+    } else {
+        dict set spec copies [llength $challenges]
+        # slow rings (the header pair) start from a slower guess
+        if {$pair eq "pair_gated"} { dict set spec f_guess_hz 100e6 } else { dict set spec f_guess_hz 500e6 }
+    }
+    population::spec $spec
+}
+
+# Drawn mismatch: the two rings of a chip differ device by device, chips differ.
+proc lab3::mismatch_checks {kit probes spec} {
+    set pairs 0; set same 0
+    dict for {chip ps} $probes {
+        dict for {label pv} $ps {
+            if {![string match xa.* $label]} continue
+            set other xb.[string range $label 3 end]
+            if {![dict exists $ps $other]} continue
+            dict for {p v} $pv {
+                incr pairs
+                if {$v == [dict get $ps $other $p]} { incr same }
+            }
+        }
+    }
+    verdict::check lab3 $kit "mismatch: ring A vs ring B of a chip" "drawn per device" \
+        "$same of $pairs equal" "every device pair differs" [expr {$pairs > 0 && $same == 0}] \
+        "delvto read back from each chip's simulator"
+    set vals [dict create]
+    dict for {chip ps} $probes { dict for {label pv} $ps { dict for {p v} $pv { dict lappend vals $label.$p $v } } }
+    set dup 0; set n 0
+    dict for {k vs} $vals { incr n [llength $vs]; incr dup [expr {[llength $vs] - [llength [lsort -unique -real $vs]]}] }
+    verdict::check lab3 $kit "mismatch: chips differ" "[dict size $probes] chips" \
+        "$dup repeated of $n" "no value repeated" [expr {[dict size $probes] > 1 && $n > 0 && $dup == 0}]
+}
+
+proc lab3::run {opts} {
+    variable noise_floor_pct
+    set kit [kit::load [dict get $opts KIT]]
+    spec::load
+    verdict::reset
+    set form [dict get $opts FORM]
+    set run [dict get $opts RUN]
+    set view [dict get $opts VIEW]
+    if {$view ni {"" schematic}} {
+        rp::fail BAD_INPUT "Lab 3 runs the schematic view; the extracted pair (VIEW=pex) is run through the same population by Lab 6"
+    }
+    set compare [dict get $opts COMPARE]
+    if {$compare eq ""} { set compare [expr {$form eq "full"}] }
+    set cace [dict get $opts CACE]
+    if {$cace eq ""} { set cace [expr {$form eq "full"}] }
+    if {$cace} { lab3cace::check_sources }
+    set out [rp::build_dir $kit lab3 $run]
+    set t0 [clock milliseconds]
+    lassign [lab3::sample $form] chips challenges
+    rp::say "Lab 3 on $kit ($form form): [llength $chips] chips x [llength $challenges] challenges x [expr {[llength [lab3::conditions $form]]/2}] conditions, [rp::cores] parallel"
+
+    set spec [lab3::pair_spec puf_pair $out [dict get $opts DESIGN] $form]
+    set pop [population::run $spec]
+    set results [dict create puf_pair [dict create spec $spec pop $pop]]
+    set failed [dict get $pop failures]
+    if {[llength $failed] == 0} {
+        dict set results puf_pair summary [population::stats $spec]
+    }
+    if {$compare} {
+        foreach pair {pair_conv pair_gated} {
+            set s [lab3::pair_spec $pair $out "" $form]
+            set p [population::run $s]
+            dict set results $pair [dict create spec $s pop $p]
+            if {[llength [dict get $p failures]] == 0} { dict set results $pair summary [population::stats $s] }
+        }
+    }
+    set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set cres {}
+    if {$cace && [llength $failed] == 0} {
+        set cres [lab3::run_cace $kit $out [dict get $opts DESIGN] $spec $pop]
+    }
+    set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+
+    # grading: the 4T pair against the specification table
+    set nom "nominal ([lab3::cond_text nominal])"
+    if {[llength $failed] > 0} {
+        lassign [lindex $failed 0] chip code msg
+        set cause "[llength $failed] of [llength $chips] chips failed"
+        foreach row {uniqueness_pct uniformity_pct} {
+            verdict::failure lab3 $kit $row [string map {_pct ""} $row] $nom $code $msg $cause
+        }
+        foreach {c -} [lrange [lab3::conditions $form] 2 end] {
+            verdict::failure lab3 $kit flips_corners_pct "flips $c" [lab3::cond_text $c] $code $msg $cause
+        }
+    } else {
+        set S [dict get $results puf_pair summary]
+        verdict::figure lab3 $kit uniqueness_pct "uniqueness (eq. 13)" $nom [dict get $S uniqueness_pct] \
+            "chips too alike: rings not independent or mismatch not drawn per chip"
+        verdict::figure lab3 $kit uniformity_pct "uniformity (eq. 10)" $nom [dict get $S uniformity_pct] \
+            "one ring systematically faster: the pair is not matched"
+        foreach {c -} [lrange [lab3::conditions $form] 2 end] {
+            verdict::figure lab3 $kit flips_corners_pct "flips vs nominal ($c)" [lab3::cond_text $c] \
+                [dict get $S flips_pct.$c] "the environment reorders pairs closer than its shift"
+        }
+        lab3::mismatch_checks $kit [dict get $pop probes] $spec
+        set med [dict get $S dfrel_abs_median_pct]
+        verdict::check lab3 $kit "ring independence: median |Δf/f|" $nom [format "%.4f %%" $med] \
+            [format "≥ %.3f %% (10x timing floor)" [expr {10 * $noise_floor_pct}]] \
+            [expr {$med >= 10 * $noise_floor_pct}] "the two outputs must come from two rings"
+    }
+    if {[llength $cres]} { lab3::cace_verdicts $kit $cres }
+    verdict::print "Lab 3 verdicts, $kit ($form form)"
+    verdict::write_tsv [file join $out verdicts.tsv]
+    lab3::write_report $kit $form $opts $results $wall $cres [file join $out report.md]
+    rp::say [format "Lab 3 %s %s form: %.0f s wall; report %s" $kit $form $wall [file join $out report.md]]
+    return [verdict::exit_code]
+}
+
+# ---------------------------------------------------------------- report
+proc lab3::hist {out kind cond} {
+    set f [file join $out hist.tsv]
+    set rows {}
+    if {![file exists $f]} { return {} }
+    foreach line [lrange [split [string trim [rp::read_file $f]] \n] 1 end] {
+        lassign [split $line \t] k c b n
+        if {$k eq $kind && $c eq $cond} { lappend rows $b $n }
+    }
+    return $rows
+}
+
+proc lab3::bars {rows unit} {
+    set max 1
+    foreach {b n} $rows { if {$n > $max} { set max $n } }
+    set t "```\n"
+    foreach {b n} $rows {
+        append t [format "%9s %s | %-40s %d\n" $b $unit [string repeat # [expr {int(round(40.0 * $n / $max))}]] $n]
+    }
+    append t "```\n"
+}
+
+proc lab3::num {S key {fmt "%.2f"}} {
+    if {![dict exists $S $key]} { return "-" }
+    set v [dict get $S $key]
+    if {![string is double -strict $v]} { return $v }
+    format $fmt $v
+}
+
+# The CACE datasheet (labs/lab3/cace): its chips are the population's first chips
+# over the short form's challenges and conditions, so its per-chip figures must be
+# those of the population's responses; the same subset goes through stats.py.
+proc lab3::run_cace {kit out design spec pop} {
+    rp::say "Lab 3 on $kit: CACE datasheet [lab3cace::yaml_name]"
+    set t0 [clock milliseconds]
+    set yaml [lab3cace::prepare [file join $out cace] $design]
+    set r [lab3cace::run $yaml]
+    dict set r wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set cs [lab3cace::spec]
+    set keep [dict create]
+    foreach c [dict get $cs chips] { dict set keep c$c 1 }
+    foreach w [dict get $cs challenges] { dict set keep w$w 1 }
+    foreach {n -} [dict get $cs conditions] { dict set keep k$n 1 }
+    set sub {}
+    foreach row [dict get $pop rows] {
+        lassign $row chip slot cname
+        if {[dict exists $keep c$chip] && [dict exists $keep w$slot] && [dict exists $keep k$cname]} { lappend sub $row }
+    }
+    set sdir [file join $out cace_subset]
+    file mkdir $sdir
+    set sspec [dict merge $spec [dict create dir $sdir conditions [dict get $cs conditions]]]
+    population::write_tables $sspec $sub {}
+    dict set r population [population::stats $sspec]
+    dict set r chips [llength [dict get $cs chips]]
+    return $r
+}
+
+proc lab3::cace_verdicts {kit r} {
+    set rc [dict get $r rc]
+    verdict::check lab3 $kit "CACE datasheet [lab3cace::yaml_name]" "[dict get $r chips] MC iterations" "exit $rc" "exit 0" \
+        [expr {$rc == 0}] [dict get {0 "" 1 "CACE error (see cace.log)" 2 "a datasheet spec failed in CACE" 3 "CACE: unknown result" 4 "CACE cancelled"} [expr {min($rc,4)}]]
+    set vals [dict get $r values]
+    set P [dict get $r population]
+    set ok [expr {[llength $vals] == [dict get $r chips]}]
+    set diffs {}
+    if {$ok} {
+        foreach {k pk} [list uniformity uniformity_pct {*}[concat {*}[lmap c [lrange [dict keys [dict filter $P key flips_pct.*]] 0 end] {list flips_[lindex [split $c .] 1] $c}]]] {
+            set sum 0
+            foreach v $vals { set sum [expr {$sum + [dict get $v $k]}] }
+            set cace_pct [expr {100.0 * $sum / [llength $vals]}]
+            lappend diffs [format "%s %.2f/%.2f" $k $cace_pct [dict get $P $pk]]
+            if {abs($cace_pct - [dict get $P $pk]) > 1e-6 * 100} { set ok 0 }
+        }
+    }
+    verdict::check lab3 $kit "CACE reproduces the population" "chips 0-[expr {[dict get $r chips] - 1}], short sample" \
+        [expr {$ok ? "equal" : "differs"}] "same per-chip figures" $ok [join $diffs {; }]
+}
+
+proc lab3::write_report {kit form opts results wall cres path} {
+    variable seed_base
+    variable noise_floor_pct
+    set P [dict get $results puf_pair]
+    set spec [dict get $P spec]
+    set pop [dict get $P pop]
+    lassign [lab3::sample $form] chips challenges
+    set conds [lab3::conditions $form]
+    set md "# Lab 3 results, $kit ($form form)\n\n"
+    append md "Generated by `make lab3 KIT=$kit FORM=$form`"
+    if {[dict get $opts DESIGN] ne ""} { append md " with DESIGN=[dict get $opts DESIGN]" }
+    append md ". Monte Carlo of the RO PUF pair (design/common/xschem/puf_pair.sch) with per-device mismatch "
+    append md "(model section [kit::model_line tt 1]), typical process.\n\n"
+    append md "- chips: [llength $chips] (chip k draws with `.option seed=[expr {$seed_base}]+k`, seeds $seed_base–[expr {$seed_base + [llength $chips] - 1}])\n"
+    append md "- challenges: [llength $challenges] from the Lab 2 LFSR (x^25+x^22+1, seed $challenge::default_seed), MSB = ch\[24\]: [join $challenges {, }]\n"
+    append md "- conditions: "
+    set ct {}
+    foreach {c d} $conds { lappend ct "$c ([dict get $d text])" }
+    append md "[join $ct {; }]; the first is the reference response\n"
+    set npts [expr {[llength $challenges] * [llength $conds] / 2}]
+    append md [format "- simulation: %d chips simulated, %d kept from an earlier run; %d transients per chip (both rings in each); %d parallel processes\n" \
+        [dict get $pop simulated] [dict get $pop reused] $npts [rp::cores]]
+    append md [format "- wall time of this run: 4T pair population %.0f s; whole run (all pairs, CACE) %.0f s\n" [dict get $pop wall_s] $wall]
+    set runs [dict get $pop history]
+    if {[llength $runs]} {
+        set tot 0
+        foreach h $runs { set tot [expr {$tot + [dict get $h wall_s]}] }
+        append md [format "- the 4T pair's chips were simulated in %d run(s), %.0f s of wall time in all: %s\n" [llength $runs] $tot \
+            [join [lmap h $runs {format "%s, %d chips in %.0f s on %d processes" [dict get $h date] [dict get $h simulated] [dict get $h wall_s] [dict get $h jobs]}] {; }]]
+    }
+    append md "\n"
+    if {[dict exists $P summary]} {
+        set S [dict get $P summary]
+        append md "## Figures of the 4T pair\n\n| figure | value | equation |\n|---|---|---|\n"
+        append md "| uniqueness (mean inter-chip HD) | [lab3::num $S uniqueness_pct] % (sd [lab3::num $S uniqueness_sd_pct] %, range [lab3::num $S inter_hd_min_pct]–[lab3::num $S inter_hd_max_pct] %) | paper 000 eq. 13, paper 001 eq. 9 |\n"
+        append md "| uniformity (mean over chips) | [lab3::num $S uniformity_pct] % (chips [lab3::num $S uniformity_chip_min_pct]–[lab3::num $S uniformity_chip_max_pct] %) | paper 001 eq. 10 |\n"
+        append md "| bit aliasing (per challenge, over chips) | mean [lab3::num $S bit_aliasing_mean_pct] %, range [lab3::num $S bit_aliasing_min_pct]–[lab3::num $S bit_aliasing_max_pct] % | |\n"
+        if {[dict exists $S flips_worst_pct]} {
+            append md "| worst flips vs nominal | [lab3::num $S flips_worst_pct] % at [dict get $S flips_worst_condition] (reliability [lab3::num $S reliability_worst_pct] %) | paper 001 eq. 6, 8; paper 000 eq. 14 |\n"
+        }
+        append md "| pair frequency difference Δf/f = (fA-fB)/mean | mean [lab3::num $S dfrel_mean_pct %.3f] %, sd [lab3::num $S dfrel_sd_pct %.3f] %, median \\|Δf/f\\| [lab3::num $S dfrel_abs_median_pct %.3f] %, smallest [lab3::num $S dfrel_abs_min_pct %.4f] % | |\n"
+        append md "| single-ring f_osc | mean [spec::fmt [dict get $S f_mean_hz] Hz], range [spec::fmt [dict get $S f_min_hz] Hz]–[spec::fmt [dict get $S f_max_hz] Hz]; mismatch sigma [lab3::num $S f_sigma_rel_pct %.3f] % | |\n"
+        if {[dict exists $S close_bits]} {
+            append md "| close bits (\\|Δf/f\\| at nominal below the largest environmental shift of that bit) | [dict get $S close_bits] of [dict get $S bits] ([lab3::num $S close_bits_pct] %); flipped at some condition: [dict get $S flipped_any_bits] (every one of them close: [expr {[dict get $S flips_not_close] == 0 ? "yes" : "no"}]) | |\n"
+        }
+        append md "\nTiming precision of the bench: Δf/f is resolved to about $noise_floor_pct % (labs/lab3/precision.tcl), "
+        append md "[format %.0f [expr {[dict get $S dfrel_abs_median_pct] / $noise_floor_pct}]] times below the median |Δf/f|.\n\n"
+        append md "## Reliability per condition\n\n| condition | flips % (eq. 6) | reliability % (eq. 8) | worst chip flips % | flipped bits | rms shift of Δf/f % | mean f / f(nominal) |\n|---|---|---|---|---|---|---|\n"
+        foreach {c d} [lrange $conds 2 end] {
+            append md "| $c ([dict get $d text]) | [lab3::num $S flips_pct.$c] | [lab3::num $S reliability_pct.$c] | [lab3::num $S flips_chip_max_pct.$c] | [dict get $S flipped_bits.$c] of [dict get $S bits] | [lab3::num $S shift_rms_pct.$c %.4f] | [lab3::num $S f_ratio_mean.$c %.4f] |\n"
+        }
+        set out [dict get $spec dir]
+        append md "\n## Histograms\n\nInter-chip Hamming distance at the reference condition (pairs of chips; bits differing of [llength $challenges]):\n\n"
+        append md [lab3::bars [lab3::hist $out inter_hd nominal] bits]
+        foreach {c d} [lrange $conds 2 end] {
+            append md "\nIntra-chip Hamming distance, $c vs nominal (chips; flipped bits of [llength $challenges]):\n\n"
+            append md [lab3::bars [lab3::hist $out intra_hd $c] bits]
+        }
+        append md "\nRelative frequency difference of the pair at the reference condition (all chips and challenges; bin start):\n\n"
+        append md [lab3::bars [lab3::hist $out dfrel_pct nominal] %]
+        append md "\nThe data: `responses.tsv` (chip, challenge, condition, fA, fB, bit), `summary.tsv`, `hist.tsv`, `mismatch.tsv` in build/$kit/lab3/[dict get $opts RUN]/puf_pair/.\n"
+    }
+    # drawn mismatch of chip 0 and 1 (the same chip at every condition: tests/lab3.test)
+    set probes [dict get $pop probes]
+    if {[dict size $probes] > 0} {
+        append md "\n## Drawn mismatch (read back from the simulator)\n\n| chip | device | parameter | value |\n|---|---|---|---|\n"
+        foreach chip [lrange [lsort -integer [dict keys $probes]] 0 1] {
+            dict for {label pv} [dict get $probes $chip] { dict for {p v} $pv { append md "| $chip | $label | $p | $v |\n" } }
+        }
+    }
+    # comparison
+    if {[dict size $results] > 1} {
+        append md "\n## Comparison of the three pairs\n\nThe 4T pair gives its 16 bits from one pair under 16 challenges; the conventional and the "
+        append md "NMOS-header RO PUFs have no challenge, so each of their 16 bits comes from its own pair (16 pairs per chip). Same chips (seeds), same conditions.\n\n"
+        set cols {{uniqueness_pct "uniqueness %"} {uniformity_pct "uniformity %"} {bit_aliasing_min_pct "bit aliasing min %"} {bit_aliasing_max_pct "bit aliasing max %"}}
+        foreach {c -} [lrange $conds 2 end] { lappend cols [list flips_pct.$c "flips $c %"] }
+        lappend cols {flips_worst_pct "worst flips %"} {dfrel_sd_pct "sd Δf/f %"} {close_bits_pct "close bits %"} {f_mean_hz "mean f_osc"} {f_sigma_rel_pct "f mismatch sigma %"}
+        append md "| pair | [join [lmap c $cols {lindex $c 1}] { | }] | wall s |\n|[string repeat ---| [expr {[llength $cols] + 2}]]\n"
+        foreach pair {puf_pair pair_conv pair_gated} {
+            if {![dict exists $results $pair]} continue
+            set R [dict get $results $pair]
+            set label [dict get $lab3::pairs $pair label]
+            if {![dict exists $R summary]} {
+                set f [lindex [dict get $R pop failures] 0]
+                append md "| $label | [rp::failure_name [lindex $f 1]]: [lindex $f 2] |\n"
+                continue
+            }
+            set S [dict get $R summary]
+            set cells {}
+            foreach c $cols {
+                set k [lindex $c 0]
+                if {$k eq "f_mean_hz"} { lappend cells [spec::fmt [dict get $S $k] Hz] } else { lappend cells [lab3::num $S $k] }
+            }
+            append md "| $label | [join $cells { | }] | [format %.0f [dict get $R pop wall_s]] |\n"
+        }
+    }
+    if {[llength $cres]} {
+        append md "\n## CACE datasheet\n\n`cace cace/[lab3cace::yaml_name] -s schematic` (labs/lab3/cace/), [dict get $cres chips] Monte Carlo iterations "
+        append md "(chips 0–[expr {[dict get $cres chips] - 1}], the short form's challenges and conditions), exit status [dict get $cres rc], [format %.0f [dict get $cres wall_s]] s. "
+        append md "Per iteration: the chip's uniformity and flips (fractions; CACE averages them and holds the averages to the table).\n\n"
+        set names [dict keys [lindex [dict get $cres values] 0]]
+        append md "| iteration | [join $names { | }] |\n|[string repeat ---| [expr {[llength $names] + 1}]]\n"
+        set i 0
+        foreach v [dict get $cres values] {
+            incr i
+            append md "| $i | [join [lmap n $names {format %.4g [dict get $v $n]}] { | }] |\n"
+        }
+    }
+    # the speed benchmark, if it was run on this kit
+    set bench [file join $::rp::root build $kit lab3 bench summary.tsv]
+    if {[file exists $bench]} {
+        set B [population::read_summary $bench]
+        append md "\n## Speed (labs/lab3/bench_speed.tcl, run [dict get $B date])\n\n"
+        append md "Same sub-population ([dict get $B chips] chips x [dict get $B challenges] challenges x [dict get $B conditions] conditions, both rings) both ways, [dict get $B jobs] parallel processes:\n\n"
+        append md "| way | wall s | transients/s |\n|---|---|---|\n"
+        append md "| one ngspice process per point (fixed window, default solver) | [dict get $B naive_s] | [dict get $B naive_rate] |\n"
+        append md "| population engine (one process per chip) | [dict get $B engine_s] | [dict get $B engine_rate] |\n"
+        append md "\nThroughput ratio: **[dict get $B ratio]x** (goal 5x). Bits agree: [dict get $B bits_agree]; largest difference of Δf/f between the two ways: [dict get $B max_ddf_pct] %.\n"
+    }
+    append md "\n## Verdicts\n\n| verdict | figure | condition | value | limit |\n|---|---|---|---|---|\n"
+    foreach v [verdict::all] {
+        append md [format "| %s | %s | %s | %s | %s |\n" [expr {[dict get $v pass] ? "PASS" : "FAIL"}] \
+            [dict get $v what] [dict get $v cond] [dict get $v value] [dict get $v limit]]
+    }
+    append md "\n[expr {[llength [verdict::all]] - [verdict::failed]}] passed, [verdict::failed] failed\n"
+    rp::write_file $path $md
+}
+
+# run as a script (not when sourced by the benchmark or the precision study)
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    rp::main {
+        set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" VIEW "" RUN reference COMPARE "" CACE ""}]
+        exit [lab3::run $opts]
+    }
+}

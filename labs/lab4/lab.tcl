@@ -1,0 +1,567 @@
+# Lab 4: idle stress. The disabled-state (en = 0) operating point of the 4T
+# ring, the conventional ring and the NMOS-header gated ring at 27 °C and
+# 125 °C, |VGS| of every PMOS, the ring stages held to the vgs_idle_v row; the
+# NBTI shift of paper 000 eq. (1)-(2) per device from its own idle stress; the
+# Lab 3 population of the three pairs aged 1, 5 and 10 years, bit flips against
+# the fresh responses.
+#
+#   tclsh labs/lab4/lab.tcl KIT=sky130A [FORM=short|full] [DESIGN=x.sch] [RUN=name]
+#                           [AGING=1|0] [LIFE_T=125] [VARIABILITY=1|0]
+#
+# DESIGN replaces one ring (ring4t.sch, ring_conv.sch, ring_gated.sch) or a leaf
+# cell (stage4t.sch, inv.sch, header.sch, ... with its .sym beside it) in every
+# ring and pair of the lab. AGING=0 runs part 1 only. LIFE_T is the temperature
+# of the stress life (°C); VARIABILITY=0 gives every device its mean shift.
+source [file join [file dirname [info script]] .. .. lib rp.tcl]
+source [file join [file dirname [info script]] idle.tcl]
+source [file join [file dirname [info script]] nbti.tcl]
+source [file join [file dirname [info script]] aged.tcl]
+
+namespace eval lab4 {
+    variable temps {27 125}
+    variable rings {ring4t ring_conv ring_gated}
+    variable pair_of {ring4t puf_pair ring_conv pair_conv ring_gated pair_gated}
+    variable label {ring4t "4T-XOR ring" ring_conv "conventional ring" ring_gated "NMOS-header gated ring"}
+    # the PMOS the vgs_idle_v row holds (spec/spec.tcl, 'applies'): the ring stages
+    # of the 4T ring (M1, M3) and the gated ring's inverters (all on the virtual
+    # rail, the output buffer included). The conventional ring is not held (the
+    # row is the 4T ring's); it is measured beside them.
+    variable held {ring4t {^xs\[\d+\]\.xm[13]$} ring_gated {^(xi\[\d+\]|xbuf)\.xm1$} ring_conv {}}
+    # roles of the PMOS of each ring, first match wins: {regexp group text}
+    variable roles {
+        ring4t {
+            {^xs\[\d+\]\.xm1$}  stage  "stage M1 (inverter PMOS, source on C)"
+            {^xs\[\d+\]\.xm3$}  stage  "stage M3 (pass PMOS, gate on C)"
+            {^xdb\[\d+\]\.}     driver "C̄ driver NAND2(ch, en)"
+            {^xdc\[\d+\]\.}     driver "C driver NOR2(C̄, /en)"
+            {^xa\.}             enable "enable gate NAND2(en, n[25]) (in the loop)"
+            {^xen\.}            enable "/en inverter"
+            {^xai\.}            enable "loop inverter after the enable gate"
+            {^xbuf\.}           output "output buffer"
+        }
+        ring_conv {
+            {^xi\[\d+\]\.}      stage  "stage inverter"
+            {^xa\.}             enable "enable gate NAND2(en, n[24]) (in the loop)"
+            {^xbuf\.}           output "output buffer"
+        }
+        ring_gated {
+            {^xi\[\d+\]\.}      stage  "stage inverter (virtual rail)"
+            {^xbuf\.}           stage  "output buffer (virtual rail)"
+        }
+    }
+    # the aged population: Lab 3's chips (seeds) and challenges, the first ones
+    variable form_size {short {chips 2 slots 1} full {chips 20 slots 8}}
+    variable years {1 5 10}
+}
+
+# ---------------------------------------------------------------- designs
+# DESIGN: a ring or a leaf cell, replacing it in every ring and pair; the
+# override folder is first on the library path of every netlist of the lab.
+proc lab4::designs {design} {
+    variable rings
+    set tops [concat $rings puf_pair pair_conv pair_gated]
+    set out [dict create]
+    set override ""
+    set own ""
+    if {$design ne "" && $design ne "reference"} {
+        if {![file exists $design] || [file extension $design] ne ".sch"} {
+            rp::fail BAD_INPUT "DESIGN '$design' is not an xschem .sch file"
+        }
+        set override [file dirname [file normalize $design]]
+        set own [file rootname [file tail $design]]
+        if {$own ni $rings && ![file exists [file join $override $own.sym]]} {
+            rp::fail BAD_INPUT "DESIGN $design replaces cell '$own': put $own.sym beside it"
+        }
+        if {$own in $rings && ![file exists [file join $override $own.sym]]} {
+            rp::fail BAD_INPUT "DESIGN $design replaces the ring '$own' inside its pair too: put $own.sym beside it"
+        }
+    }
+    foreach top $tops {
+        set sch [expr {$top eq $own ? [file normalize $design] : [netlist::reference_sch $top]}]
+        dict set out $top [list $sch $override]
+    }
+    return $out
+}
+
+proc lab4::netlist_all {designs dir} {
+    set out [dict create]
+    dict for {top d} $designs {
+        lassign $d sch override
+        dict set out $top [netlist::xschem $sch $dir $override]
+    }
+    return $out
+}
+
+proc lab4::role {ring rel} {
+    variable roles
+    foreach {re group text} [dict get $roles $ring] {
+        if {[regexp $re $rel]} { return [list $group $text] }
+    }
+    return [list other "other"]
+}
+
+proc lab4::is_held {ring rel} {
+    variable held
+    set re [dict get $held $ring]
+    expr {$re ne "" && [regexp $re $rel]}
+}
+
+proc lab4::rel {path} { join [lrange [split $path .] 1 end] . }
+
+# ---------------------------------------------------------------- run
+proc lab4::run {opts} {
+    variable temps
+    variable rings
+    variable pair_of
+    variable label
+    variable years
+    set kit [kit::load [dict get $opts KIT]]
+    spec::load
+    verdict::reset
+    set form [dict get $opts FORM]
+    if {[dict exists $opts VIEW] && [dict get $opts VIEW] ni {"" schematic}} {
+        rp::fail BAD_INPUT "Lab 4 runs the schematic view (VIEW=schematic)"
+    }
+    foreach {k ok} {AGING {0 1} VARIABILITY {0 1}} {
+        if {[dict get $opts $k] ni $ok} { rp::fail BAD_INPUT "$k must be one of $ok" }
+    }
+    set life_t [dict get $opts LIFE_T]
+    if {![string is double -strict $life_t] || $life_t < -40 || $life_t > 150} {
+        rp::fail BAD_INPUT "LIFE_T must be a temperature in °C between -40 and 150"
+    }
+    set life_t [format %g $life_t]
+    set out [rp::build_dir $kit lab4 [dict get $opts RUN]]
+    set t0 [clock milliseconds]
+    rp::say "Lab 4 on $kit ($form form), [rp::cores] parallel"
+
+    # part 1 (and the PMOS threshold of part 2): one op deck per ring and pair
+    set designs [lab4::designs [dict get $opts DESIGN]]
+    set duts [lab4::netlist_all $designs [file join $out net]]
+    set op_temps [lsort -unique -real [concat $temps $life_t]]
+    set jobs {}
+    foreach ring $rings {
+        set duts2 [list xr [dict get $duts $ring] xp [dict get $duts [dict get $pair_of $ring]]]
+        lappend jobs [dict create name $ring dir [file join $out op $ring] deck [lab4::idle_deck $duts2 $op_temps]]
+        dict set benches $ring $duts2
+    }
+    lappend jobs [dict create name vt dir [file join $out op vt] deck [lab4::nbti::vt_deck $op_temps]]
+    set res [spice::run_all $jobs "operating points"]
+
+    # every PMOS of each ring (xr) and of its pair (xp), from the same op
+    set tables [dict create]
+    set pair_rows [dict create]
+    set fallback {}
+    foreach ring $rings {
+        try {
+            lassign [lab4::idle_bench [dict get $benches $ring]] - conns
+            set ops [lab4::read_ops [dict get $res $ring] $op_temps]
+            lassign [dict get $duts $ring] file cell pins
+            set devs [lab4::pmos_of $file $cell [dict get $conns xr] xr]
+            foreach t $temps { dict set tables $ring $t [lab4::pmos_table $devs [dict get $ops $t]] }
+            lassign [dict get $duts [dict get $pair_of $ring]] file cell pins
+            set devs [lab4::pmos_of $file $cell [dict get $conns xp] xp]
+            dict set pair_rows $ring [lab4::pmos_table $devs [dict get $ops $life_t]]
+        } trap {RP NON_CONVERGENCE} {msg o} {
+            dict set tables $ring error [list [dict get $o -errorcode] $msg]
+            lappend fallback $ring
+        } trap {RP} {msg o} {
+            dict set tables $ring error [list [dict get $o -errorcode] $msg]
+        }
+    }
+    # no DC idle state: watch the ring with en = 0 instead (idle.tcl)
+    if {[llength $fallback]} {
+        set jobs {}
+        foreach ring $fallback {
+            lappend jobs [dict create name $ring dir [file join $out tran $ring] deck [lab4::idle_tran_deck [dict get $duts $ring] $temps]]
+        }
+        set tres [spice::run_all $jobs "idle transients"]
+        foreach ring $fallback {
+            try {
+                lassign [dict get $duts $ring] file cell pins
+                lassign [lab4::idle_bench [list xr [dict get $duts $ring]]] - conns
+                set devs [lab4::pmos_of $file $cell [dict get $conns xr] xr]
+                set samples [lab4::read_tran [dict get $tres $ring] $temps]
+                set op_error [dict get $tables $ring error]
+                dict set tables $ring [dict create mode tran op_error $op_error]
+                foreach t $temps { dict set tables $ring $t [lab4::pmos_table_tran $devs [dict get $samples $t] [kit::vdd_v]] }
+            } trap {RP} {msg o} {
+                dict set tables $ring error [list [dict get $o -errorcode] "[lindex [dict get $tables $ring error] 1]; idle transient: $msg"]
+            }
+        }
+    }
+    lab4::grade_idle $kit $tables
+    lab4::write_tsv $tables [file join $out idle_pmos.tsv]
+
+    # part 2: the NBTI model on this kit
+    set model [dict create]
+    try {
+        set vt [lab4::nbti::read_vt [dict get $res vt] $op_temps]
+        dict set model vt $vt
+        lab4::grade_model $kit $vt
+    } trap {RP} {msg o} {
+        verdict::failure lab4 $kit - "PMOS threshold (constant current)" "tt" [dict get $o -errorcode] $msg
+        set vt ""
+    }
+
+    # part 3: the aged population
+    set aged [dict create]
+    if {[dict get $opts AGING] && $vt ne ""} {
+        set aged [lab4::aged_run $kit $form $out $duts $pair_rows $vt $life_t [dict get $opts VARIABILITY]]
+    }
+    set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+    verdict::print "Lab 4 verdicts, $kit ($form form)"
+    verdict::write_tsv [file join $out verdicts.tsv]
+    lab4::write_report $kit $form $opts $tables $model $aged $life_t $wall [file join $out report.md]
+    rp::say [format "Lab 4 %s %s form: %.0f s wall; report %s" $kit $form $wall [file join $out report.md]]
+    return [verdict::exit_code]
+}
+
+# The vgs_idle_v row: worst |VGS| over the held PMOS of the 4T and the gated ring.
+proc lab4::grade_idle {kit tables} {
+    variable temps
+    variable label
+    foreach ring {ring4t ring_gated} {
+        foreach t $temps {
+            set what "worst |VGS|, $ring stages"
+            if {[dict exists $tables $ring error]} {
+                lassign [dict get $tables $ring error] code msg
+                verdict::failure lab4 $kit vgs_idle_v $what "idle, tt, $t °C" $code $msg
+                continue
+            }
+            set worst -1; set at ""; set n 0
+            foreach r [dict get $tables $ring $t] {
+                set rel [lab4::rel [dict get $r path]]
+                if {![lab4::is_held $ring $rel]} continue
+                incr n
+                if {[dict get $r avgs] > $worst} { set worst [dict get $r avgs]; set at $rel }
+            }
+            if {$n == 0} {
+                verdict::failure lab4 $kit vgs_idle_v $what "idle, tt, $t °C" {RP MEAS_FAILED} \
+                    "MEAS_FAILED: no PMOS of the ring stages found (instance names of design/README.md expected)"
+                continue
+            }
+            set how [expr {[dict exists $tables $ring mode] ? "idle transient (no DC idle state: the ring does not stop)" : "idle"}]
+            verdict::figure lab4 $kit vgs_idle_v "$what ($n PMOS)" "$how, tt, $t °C, at $at" $worst \
+                [expr {$ring eq "ring_gated" ? "the gated ring's rail is not cut off in the idle state (header missing or on?)" : "a ring stage is not in the Fig. 6(c) state (C, ring nodes not at 0 V)"}]
+        }
+    }
+    # the conventional ring is read too (every PMOS), and not held
+    foreach ring {ring_conv} {
+        if {[dict exists $tables $ring error]} {
+            lassign [dict get $tables $ring error] code msg
+            verdict::failure lab4 $kit - "idle op, $ring" "idle, tt" $code $msg
+        }
+    }
+}
+
+# The constant A_NBTI reproduces its anchor on the anchor kit (the anchor is
+# a stated figure, README); on the other kit the same constant is used as is.
+proc lab4::grade_model {kit vt} {
+    set a $lab4::nbti::anchor
+    if {$kit ne [dict get $a kit]} return
+    set t [dict get $a temp_c]
+    set A [lab4::nbti::calibrate [dict get $vt $t]]
+    set err [expr {abs($A / $lab4::nbti::A_nbti - 1.0)}]
+    verdict::check lab4 $kit "A_NBTI reproduces its anchor" "DC stress, $t °C, [dict get $a years] y" \
+        [format "A = %.4g (fit %.4g)" $lab4::nbti::A_nbti $A] "within 1 % of the anchor fit" [expr {$err < 0.01}] \
+        "the kit's PMOS threshold moved: refit A_NBTI and restate it in the README"
+}
+
+proc lab4::aged_run {kit form out duts pair_rows vt life_t vary} {
+    variable pair_of
+    variable label
+    variable form_size
+    variable years
+    variable aged_ctx
+    lab4::load_lab3
+    set size [dict get $form_size $form]
+    set chips {}
+    for {set k 0} {$k < [dict get $size chips]} {incr k} { lappend chips $k }
+    set challenges [lrange [challenge::generate [dict get $lab3::full challenges]] 0 [expr {[dict get $size slots] - 1}]]
+    set vt_life [dict get $vt $life_t]
+    set result [dict create]
+    foreach ring {ring4t ring_conv ring_gated} {
+        set pair [dict get $pair_of $ring]
+        try {
+            # the Lab 3 population of this pair, its bench copy and aged conditions
+            set spec [lab3::pair_spec $pair [file join $out lab3spec] "" $form]
+            lassign [dict get $duts $pair] file cell pins
+            set copy [lab4::bench_copy $file [file join $out bench [file tail $file]]]
+            if {![dict exists $pair_rows $ring]} { rp::fail MEAS_FAILED "no idle operating point of $pair" }
+            set rows [dict get $pair_rows $ring]
+            dict set spec dut [list $copy $cell $pins]
+            dict set spec name "$kit $pair aged"
+            dict set spec dir [file join $out aged $pair]
+            dict set spec chips $chips
+            if {[dict get $spec mode] eq "challenge"} {
+                dict set spec challenges $challenges
+            } else {
+                dict set spec copies [llength $challenges]
+            }
+            dict set spec probes {}
+            # straight to gmin stepping (which every chip of the population needs anyway):
+            # the plain first Newton attempt stops on a singular matrix at a gate-source
+            # node on some chips, and the runner counts that warning as a failure
+            dict lappend spec bench ".option noopiter"
+            set devices [lab4::aged_devices $rows [population::instances $spec] $vt_life $life_t $years]
+            dict set aged_ctx $pair [dict create devices $devices vary $vary]
+            dict set spec conditions [lab4::aged_conditions $pair $years]
+            dict set spec per_chip [list lab4::aged_per_chip $pair]
+            set spec [population::spec $spec]
+            rp::say "  $pair: [llength $devices] PMOS gate sources, [llength $chips] chips x [llength [population::slots $spec]] [expr {[dict get $spec mode] eq "challenge" ? "challenges" : "pairs"}]"
+            set pop [population::run $spec]
+            set entry [dict create spec $spec pop $pop rows $rows devices $devices]
+            if {[llength [dict get $pop failures]] > 0} {
+                lassign [lindex [dict get $pop failures] 0] chip code msg
+                verdict::failure lab4 $kit - "aged flips, $pair" "27 °C read, life at $life_t °C" $code $msg \
+                    "[llength [dict get $pop failures]] of [llength $chips] chips failed"
+            } else {
+                set F [lab4::flips [dict get $pop rows] [concat ref [lmap y $years { lab4::age_name $y }]]]
+                dict set entry flips [dict create]
+                foreach y $years { dict set entry flips $y [dict get $F [lab4::age_name $y]] }
+                dict set entry repeat [dict get $F ref]
+            }
+            dict set result $ring $entry
+        } trap {RP} {msg o} {
+            verdict::failure lab4 $kit - "aged population, $pair" "life at $life_t °C" [dict get $o -errorcode] $msg
+        }
+    }
+    # the gate sources reach the devices: the conventional pair, half of whose
+    # stage PMOS sit at |VGS| = VDD in the idle state, must run slower aged
+    if {[dict exists $result ring_conv flips]} {
+        set y [lindex $years end]
+        set df [dict get $result ring_conv flips $y df_pct]
+        verdict::check lab4 $kit "aging reaches the devices: conventional pair" "$y y, life at $life_t °C" \
+            [format "mean Δf/f %.4f %%" $df] "< -0.01 % (slower)" [expr {$df < -0.01}] \
+            "the gate sources of the bench copy do not move the rings"
+    }
+    return $result
+}
+
+# Lab 3's definitions (chips, seeds, challenges, the pairs' population set-up),
+# read from labs/lab3/lab.tcl without running it.
+proc lab4::load_lab3 {} {
+    if {[info exists ::lab3::pairs] && [info procs ::lab3::pair_spec] ne ""} return
+    set f [file join $::rp::root labs lab3 lab.tcl]
+    if {![file exists $f]} { rp::fail BAD_INPUT "Lab 3 ($f) is needed for the aged population" }
+    # its definitions only: not the library again, not its main program
+    set keep {}
+    foreach line [split [rp::read_file $f] \n] {
+        if {[regexp {^source .*rp\.tcl\]\s*$} $line]} continue
+        if {[regexp {^(rp::main \{|if \{\[file normalize \[info script\]\])} $line]} break
+        lappend keep $line
+    }
+    set was [info script]
+    info script $f
+    try { namespace eval :: [join $keep \n] } finally { info script $was }
+    if {![info exists ::lab3::pairs] || [info procs ::lab3::pair_spec] eq ""} {
+        rp::fail BAD_INPUT "labs/lab3/lab.tcl does not define lab3::pairs and lab3::pair_spec"
+    }
+}
+
+# ---------------------------------------------------------------- outputs
+proc lab4::write_tsv {tables path} {
+    variable temps
+    set t "ring\ttemp_c\tinstance\trole\tgate_net\tw_um\tl_um\tvg\tvs\tvd\tvb\tvgs\tabs_vgs\theld\n"
+    dict for {ring bt} $tables {
+        if {[dict exists $bt error]} continue
+        foreach temp $temps {
+            foreach r [dict get $bt $temp] {
+                set rel [lab4::rel [dict get $r path]]
+                append t [format "%s\t%s\t%s\t%s\t%s\t%g\t%g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%d\n" $ring $temp $rel \
+                    [lindex [lab4::role $ring $rel] 1] "" [dict get $r w] [dict get $r l] [dict get $r vg] [dict get $r vs] \
+                    [dict get $r vd] [dict get $r vb] [dict get $r vgs] [dict get $r avgs] [lab4::is_held $ring $rel]]
+            }
+        }
+    }
+    rp::write_file $path $t
+}
+
+proc lab4::mv {v} { format %.4g [expr {$v * 1000.0}] }
+
+proc lab4::write_report {kit form opts tables model aged life_t wall path} {
+    variable temps
+    variable label
+    variable years
+    variable pair_of
+    set vdd [kit::vdd_v]
+    set md "# Lab 4 results, $kit ($form form)\n\n"
+    append md "Generated by `make lab4 KIT=$kit FORM=$form`"
+    if {[dict get $opts DESIGN] ne ""} { append md " with DESIGN=[dict get $opts DESIGN]" }
+    append md " (labs/lab4/lab.tcl). Idle state: en = 0, every challenge bit 0, VDD = $vdd V, typical models "
+    append md "([kit::model_line tt]); one ngspice op per ring, every node printed and each PMOS's terminals read by name "
+    append md "from the netlisted hierarchy. The source of a PMOS is its higher diffusion; VGS = vG - vS; "
+    append md "mV throughout. Held to vgs_idle_v ([spec::limit_text vgs_idle_v $kit]): [spec::field vgs_idle_v applies].\n\n"
+
+    # summary per ring and group
+    append md "## Worst |VGS| per ring and group\n\n| ring | group | PMOS | worst \\|VGS\\| 27 °C | at | worst \\|VGS\\| 125 °C | at | held |\n|---|---|---|---|---|---|---|---|\n"
+    dict for {ring bt} $tables {
+        if {[dict exists $bt error]} {
+            append md "| $ring | [rp::failure_name [lindex [dict get $bt error] 0]]: [lindex [dict get $bt error] 1] |||||||\n"
+            continue
+        }
+        set groups [dict create]
+        foreach r [dict get $bt 27] { dict lappend groups [lindex [lab4::role $ring [lab4::rel [dict get $r path]]] 1] [lab4::rel [dict get $r path]] }
+        dict for {g paths} $groups {
+            set cells [list $ring $g [llength $paths]]
+            foreach t $temps {
+                set w -1; set at ""
+                foreach r [dict get $bt $t] {
+                    set rel [lab4::rel [dict get $r path]]
+                    if {$rel ni $paths} continue
+                    if {[dict get $r avgs] > $w} { set w [dict get $r avgs]; set at $rel }
+                }
+                lappend cells [lab4::mv $w] $at
+            }
+            lappend cells [expr {[lab4::is_held $ring [lindex $paths 0]] ? "yes" : "reported"}]
+            append md "| [join $cells { | }] |\n"
+        }
+    }
+    append md "\n"
+    dict for {ring bt} $tables {
+        if {[dict exists $bt mode]} {
+            append md "**$ring has no DC idle state**: its operating point failed ([lindex [dict get $bt op_error] 1]); its |VGS| are "
+            append md "the largest over $lab4::tran_samples samples in the last [format %g [expr {$lab4::tran_window_s * 5e8}]] ns of an idle transient (en = 0 throughout, loop started in one wavefront): the ring does not stop.\n\n"
+        }
+    }
+    append md [lab4::explain_text]
+
+    # every PMOS
+    append md "\n## Every PMOS in the idle state\n\nNode voltages in mV (vG gate, vS the higher diffusion, vD the lower); held = held to vgs_idle_v.\n\n"
+    dict for {ring bt} $tables {
+        if {[dict exists $bt error]} continue
+        append md "### [dict get $label $ring] ($ring)\n\n| instance | role | W/L µm | vG 27 | vS 27 | vD 27 | \\|VGS\\| 27 | vG 125 | vS 125 | vD 125 | \\|VGS\\| 125 | held |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+        set hot [dict create]
+        foreach r [dict get $bt 125] { dict set hot [dict get $r path] $r }
+        foreach r [dict get $bt 27] {
+            set rel [lab4::rel [dict get $r path]]
+            set h [dict get $hot [dict get $r path]]
+            append md "| $rel | [lindex [lab4::role $ring $rel] 1] | [format %g/%g [dict get $r w] [dict get $r l]] | "
+            append md "[lab4::mv [dict get $r vg]] | [lab4::mv [dict get $r vs]] | [lab4::mv [dict get $r vd]] | **[lab4::mv [dict get $r avgs]]** | "
+            append md "[lab4::mv [dict get $h vg]] | [lab4::mv [dict get $h vs]] | [lab4::mv [dict get $h vd]] | **[lab4::mv [dict get $h avgs]]** | "
+            append md "[expr {[lab4::is_held $ring $rel] ? "yes" : ""}] |\n"
+        }
+        append md "\n"
+    }
+
+    # the model
+    append md "## NBTI model (labs/lab4/README.md)\n\n"
+    set o [lab4::nbti::oxide]
+    append md [format "- oxide: tox = %.4g nm, Cox = %.4g fF/µm² (%s)\n" [expr {[dict get $o tox_m] * 1e9}] [expr {[dict get $o cox] * 1e3}] [dict get $o source]]
+    append md [format "- constants: A_NBTI = %.4g, E0 = %g V/nm, Ea = %g eV, η = %g, t^%g, n = %g; enabled %g %% of life (recovery), idle the rest\n" \
+        $lab4::nbti::A_nbti $lab4::nbti::E0_v_per_nm $lab4::nbti::Ea_ev $lab4::nbti::eta $lab4::nbti::t_exp $lab4::nbti::slope_n [expr {100 * $lab4::nbti::active_frac}]]
+    if {[dict exists $model vt]} {
+        set vt [dict get $model vt]
+        append md "- PMOS threshold (constant current, [format %g [expr {$lab4::nbti::vt_icrit_a * 1e9}]] nA·W/L at |VDS| = [format %g [expr {1000 * $lab4::nbti::vt_vds_v}]] mV, W/L = $lab4::nbti::vt_w_um/[kit::get lmin_um]): "
+        append md [join [lmap t [dict keys $vt] { format "%s °C %.1f mV" $t [expr {1000 * [dict get $vt $t]}] }] ", "]
+        append md "\n\nMean ΔVth (mV) of a PMOS stressed at |VGS| = VDD = $vdd V whenever idle (90 % of life; eq. (1) then eq. (2)), and without recovery (100 % DC stress, eq. (1) alone):\n\n"
+        append md "| life temperature | 1 y | 5 y | 10 y | 10 y DC, no recovery | 10 y at \\|VGS\\| = 50 mV |\n|---|---|---|---|---|---|\n"
+        foreach t $temps {
+            if {![dict exists $vt $t]} continue
+            set v [dict get $vt $t]
+            set cells [lmap y $years { lab4::mv [lab4::nbti::shift $vdd $v $t $y] }]
+            lappend cells [lab4::mv [lab4::nbti::shift $vdd $v $t 10 0.0]]
+            lappend cells [format %.2g [expr {1000 * [lab4::nbti::shift 0.05 $v $t 10]}]]
+            append md "| $t °C | [join $cells { | }] |\n"
+        }
+        set eta0 [lab4::nbti::trap_impact 0.84 [kit::get lmin_um]]
+        set m10 [lab4::nbti::shift $vdd [dict get $vt 125] 125 10]
+        append md [format "\nDevice-to-device variability: %s. One trap moves a 0.84/%g µm PMOS by η0 = q/(Cox·W·L) = %.3g mV on average; a fully stressed one at 10 y, 125 °C (%.3g mV) then has σ = √(2·η0·ΔVth) = %.3g mV.\n" \
+            [expr {[dict get $opts VARIABILITY] ? "modelled (Poisson number of traps, exponential impact per trap, drawn per chip with a fixed seed)" : "off in this run (VARIABILITY=0: every device its mean)"}] \
+            [kit::get lmin_um] [expr {1000 * $eta0}] [expr {1000 * $m10}] [expr {1000 * sqrt(2 * $eta0 * $m10)}]]
+    }
+
+    # aged population
+    if {[dict size $aged] > 0} {
+        set any [lindex [dict values $aged] 0]
+        set spec [dict get $any spec]
+        append md "\n## Aged population (life at $life_t °C, read at 27 °C, VDD)\n\n"
+        append md "Lab 3's chips (seeds [dict get $spec seed_base]+k, k = 0..[expr {[llength [dict get $spec chips]] - 1}]) "
+        append md "and challenges (the first [llength [population::slots $spec]] of the Lab 2 LFSR for the 4T pair; as many pairs per chip for the conventional and gated RO PUFs). "
+        append md "Each device's shift comes from its own idle stress at $life_t °C (its pair's op, en = 0); the bench copy of each pair "
+        append md "puts it on a series gate source (build/$kit/lab4/[dict get $opts RUN]/bench/). Flips: bits differing from the fresh response of the same chip and challenge.\n\n"
+        append md "| pair | PMOS | stressed (\\|VGS\\| > 0.5 VDD) | bits | "
+        foreach y $years { append md "flips $y y | " }
+        foreach y $years { append md "mean Δf/f $y y % | " }
+        append md "rms Δ(Δf/f) 10 y % | repeat: flips, rms Δ(Δf/f) % | wall s |\n|[string repeat ---| [expr {4 + 2 * [llength $years] + 3}]]\n"
+        foreach ring {ring4t ring_conv ring_gated} {
+            set pair [dict get $pair_of $ring]
+            if {![dict exists $aged $ring]} { append md "| $pair | not run |\n"; continue }
+            set A [dict get $aged $ring]
+            set nstr 0
+            foreach r [dict get $A rows] { if {[dict get $r stress] > 0.5 * $vdd} { incr nstr } }
+            if {![dict exists $A flips]} {
+                set f [lindex [dict get $A pop failures] 0]
+                append md "| $pair | [llength [dict get $A rows]] | $nstr | [rp::failure_name [lindex $f 1]]: [lindex $f 2] |\n"
+                continue
+            }
+            set F [dict get $A flips]
+            set cells [list $pair [llength [dict get $A rows]] $nstr [dict get $F [lindex $years 0] bits]]
+            foreach y $years { lappend cells [format "%d (%.2f %%)" [dict get $F $y flips] [dict get $F $y flips_pct]] }
+            foreach y $years { lappend cells [format %.4f [dict get $F $y df_pct]] }
+            set R [dict get $A repeat]
+            lappend cells [format %.4f [dict get $F [lindex $years end] ddfrel_rms_pct]] \
+                [format "%d, %.4f" [dict get $R flips] [dict get $R ddfrel_rms_pct]] [format %.0f [dict get $A pop wall_s]]
+            append md "| [join $cells { | }] |\n"
+        }
+        append md "\nrepeat: the fresh circuit run twice by the same process (ref, the population's first condition, which sets its time window; fresh, run with the step bounds of the aged conditions): the bench's own repeatability, to hold the aged shifts against. Δ(Δf/f): shift of the pair's relative frequency difference (fA - fB)/mean against fresh.\n"
+        append md "\nFlips vs years:\n\n```\n"
+        foreach ring {ring4t ring_conv ring_gated} {
+            if {![dict exists $aged $ring flips]} continue
+            set F [dict get $aged $ring flips]
+            foreach y $years {
+                set p [dict get $F $y flips_pct]
+                append md [format "%-11s %3s y | %-40s %.2f %%\n" [dict get $pair_of $ring] $y [string repeat # [expr {int(round($p * 2))}]] $p]
+            }
+        }
+        append md "```\n(one # per 0.5 %)\n"
+        append md "\nStressed PMOS of each pair in the idle state (mean ΔVth at 10 y, life at $life_t °C):\n\n| pair | device (ring A; ring B alike) | \\|VGS\\| mV | mean ΔVth 10 y mV |\n|---|---|---|---|\n"
+        foreach ring {ring4t ring_conv ring_gated} {
+            if {![dict exists $aged $ring]} continue
+            set A [dict get $aged $ring]
+            set shown 0
+            foreach d [dict get $A devices] {
+                if {![string match xdut.xa.* [dict get $d path]] && ![string match xdut0.xa.* [dict get $d path]]} continue
+                if {[dict get $d stress] < 0.5 * $vdd} continue
+                append md "| [dict get $pair_of $ring] | [lab4::rel [dict get $d path]] | [lab4::mv [dict get $d stress]] | [lab4::mv [lindex [dict get $d means] end]] |\n"
+                incr shown
+            }
+            if {$shown == 0} { append md "| [dict get $pair_of $ring] | none | | |\n" }
+        }
+    }
+    append md "\n## Verdicts\n\n| verdict | row | figure | condition | value | limit |\n|---|---|---|---|---|---|\n"
+    foreach v [verdict::all] {
+        append md [format "| %s | %s | %s | %s | %s | %s |\n" [expr {[dict get $v pass] ? "PASS" : "FAIL"}] [dict get $v row] \
+            [dict get $v what] [dict get $v cond] [dict get $v value] [dict get $v limit]]
+    }
+    append md [format "\n%d passed, %d failed; wall time %.0f s with %d parallel processes\n" \
+        [expr {[llength [verdict::all]] - [verdict::failed]}] [verdict::failed] $wall [rp::cores]]
+    rp::write_file $path $md
+}
+
+proc lab4::explain_text {} {
+    return {How the design keeps the PMOS outside the held stages unstressed, or why it cannot:
+
+- **C driver NOR2(C̄, /en)**: both inputs are at VDD in the idle state (C̄ = VDD, /en = VDD), so both series PMOS
+  have their gates at or above their sources: unstressed by construction (the inner one shows |VGS| of about
+  0.15 V / 0.05 V on SKY130 / SG13G2, but of the other sign: gate above source, no NBTI).
+- **C̄ driver NAND2(ch, en)**: its output must hold C̄ = VDD, and in static CMOS a node held high is held by a
+  conducting PMOS, whose gate is low: the PMOS on en (and the one on ch when ch = 0) sits at |VGS| = VDD. It cannot
+  be avoided without giving up C̄ = VDD (which keeps M2/M4 off). It is outside the ring's timing: when enabled its
+  en-PMOS is off and its ch-PMOS only holds C̄ at VDD statically, so its ΔVth moves no edge of the ring.
+- **/en inverter** and **enable gate NAND2(en, n[25])**: en = 0 turns their PMOS fully on (|VGS| = VDD); same reason.
+  The enable gate's PMOS on n[25] is the one stressed device inside the loop (its gate sits at n[25] = 0 V): its
+  ΔVth slows one edge per period in both rings of a pair alike; its device-to-device spread is what can flip a bit.
+- **output buffer** (4T and conventional rings): input 0 V, output VDD: fully stressed, outside the loop.
+- **gated ring**: every inverter runs from the virtual rail, which the cut-off header lets fall to where header and
+  ring leakage balance (tens of mV): no PMOS sees more than that rail.
+
+}
+}
+
+# run as a program (sourced by the unit tests, it only defines its procs)
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
+rp::main {
+    set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" VIEW "" RUN reference AGING 1 LIFE_T 125 VARIABILITY 1}]
+    exit [lab4::run $opts]
+}

@@ -1,0 +1,50 @@
+# Lab 2 with the simulator: the short form passes on both kits (Tcl benches and
+# the CACE datasheet), a 24-inverter challenge fed past the parity rule is caught
+# by the simulation as NO_OSCILLATION with its cause, and a CACE measurement that
+# fails makes the datasheet fail.
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. lib rp.tcl]
+source [file join $::rp::root labs lab2 lab.tcl]
+set lab [file join $::rp::root labs lab2 lab.tcl]
+
+proc run_lab {args} {
+    set rc [catch {exec tclsh $::lab {*}$args 2>@1} out]
+    return [list $rc $out]
+}
+
+foreach kit {sky130A ihp-sg13g2} {
+    test lab2-short-$kit "the reference passes Lab 2's short form on $kit, CACE included" -body {
+        lassign [run_lab KIT=$kit RUN=test] rc out
+        set tsv [rp::read_file [file join $::rp::root build $kit lab2 test verdicts.tsv]]
+        list $rc [regexp {(\d+) passed, 0 failed} $out] \
+            [regexp {PASS\tf_osc_hz\tring4t\[17a\] f_osc_hz} $tsv] \
+            [regexp {PASS\tf_osc_hz\tring4t\[21a\] f_osc_hz\t\S+ MHz\tff/} $tsv] \
+            [regexp {PASS\ti_idle_a\tring_gated i_idle_a} $tsv] \
+            [regexp {PASS\t-\tCACE datasheet ring4t_\S+\.yaml\texit 0} $tsv] \
+            [llength [regexp -all -inline {PASS\t-\tstage4t} $tsv]]
+    } -result {0 1 1 1 1 1 18}
+}
+
+test lab2-24-inverters {a 24-inverter challenge past the parity rule does not oscillate, and the grader says why} -body {
+    lassign [run_lab KIT=sky130A RUN=test_24 CHALLENGE=1111111111111111111111110 BYPASS_PARITY=1] rc out
+    set tsv [rp::read_file [file join $::rp::root build sky130A lab2 test_24 verdicts.tsv]]
+    list $rc [llength [regexp -all -inline {FAIL\tf_osc_hz\t[^\t]+\tNO_OSCILLATION\t[^\t]+\tno oscillation: even number of inverting stages} $tsv]]
+} -result {1 3}
+
+# A failed measurement fails the datasheet: the CACE bench with an even challenge
+# (the ring cannot oscillate) leaves f_osc and the enabled current at their preset,
+# failing values, and cace exits 2.
+foreach kit {sky130A ihp-sg13g2} {
+    test lab2-cace-failed-measurement-$kit "on $kit a CACE measurement that fails fails its spec" -body {
+        kit::load $kit
+        spec::load
+        set yaml [lab2cace::prepare [file join [rp::build_dir test lab2_cace_fail $kit] cace] "" 1111111111111111111111110]
+        set r [lab2cace::run $yaml ring_typ]
+        set v [dict get $r values ring_typ]
+        list [dict get $r rc] [expr {[dict get $v fosc] == $lab2cace::unset}] [expr {[dict get $v ienab] == $lab2cace::unset}] \
+            [regexp {Fail} [rp::read_file [dict get $r log]]]
+    } -result {2 1 1 1}
+}
+
+cleanupTests

@@ -1,0 +1,214 @@
+# Lab 2 without the simulator: the LFSR challenge generator and the parity rule,
+# the lab's refusal of bad words before any simulation, the grader's named causes,
+# and the CACE sources against the specification table.
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. lib rp.tcl]
+source [file join $::rp::root labs lab2 lab.tcl]
+set lab [file join $::rp::root labs lab2 lab.tcl]
+
+proc errname {script} {
+    if {[catch {uplevel 1 $script} msg opts]} { return [rp::failure_name [dict get $opts -errorcode]] }
+    return "no error"
+}
+
+# ---- the parity rule
+test lfsr-check-odd {an odd-parity 25-bit word is accepted unchanged} -body {
+    challenge::check 1010110011111111111100111
+} -result 1010110011111111111100111
+
+test lfsr-check-even {an even-parity word is BAD_INPUT, with the reason} -body {
+    set r [catch {challenge::check 1111111111111111111111110} msg opts]
+    list $r [rp::failure_name [dict get $opts -errorcode]] [string match "*24 ones (even parity)*" $msg]
+} -result {1 BAD_INPUT 1}
+
+test lfsr-check-zero {the all-zero word (no inverting stage) is even and refused} -body {
+    errname {challenge::check [string repeat 0 25]}
+} -result BAD_INPUT
+
+test lfsr-check-length {a word of the wrong length is BAD_INPUT, whatever its parity} -body {
+    list [errname {challenge::check 111}] [errname {challenge::check [string repeat 1 27]}] \
+         [errname {challenge::check ""}] [errname {challenge::check_form [string repeat 0 24]}]
+} -result {BAD_INPUT BAD_INPUT BAD_INPUT BAD_INPUT}
+
+test lfsr-check-binary {a non-binary word is BAD_INPUT} -body {
+    list [errname {challenge::check 101011001111111111110011x}] [errname {challenge::check 1010110011111111111100112}] \
+         [errname {challenge::check_form "10101100111111111111 0111"}]
+} -result {BAD_INPUT BAD_INPUT BAD_INPUT}
+
+test lfsr-check-form-even {the form check alone (the instructors' bypass) lets an even word through} -body {
+    challenge::check_form 1111111111111111111111110
+} -result 1111111111111111111111110
+
+# ---- the generator
+test lfsr-odd-only {every generated word is 25 binary digits with an odd number of ones} -body {
+    set bad 0
+    foreach w [challenge::generate 200] {
+        if {![regexp {^[01]{25}$} $w] || [challenge::ones $w] % 2 == 0} { incr bad }
+    }
+    set bad
+} -result 0
+
+test lfsr-fixed-ones {with ones=K every word has exactly K ones (paper 000 Fig. 8(b))} -body {
+    set out {}
+    foreach k {3 17 19 21 23} {
+        set n [lsort -unique [lmap w [challenge::generate 5 $k] {challenge::ones $w}]]
+        lappend out $n
+    }
+    set out
+} -result {3 17 19 21 23}
+
+test lfsr-distinct {the words of a sequence are distinct} -body {
+    set w [challenge::generate 300]
+    expr {[llength [lsort -unique $w]] == 300}
+} -result 1
+
+test lfsr-deterministic {the same seed gives the same words; another seed others} -body {
+    set a [challenge::generate 10 19]
+    set b [challenge::generate 10 19 0x0ACE1F5]
+    set c [challenge::generate 10 19 12345]
+    list [expr {$a eq $b}] [expr {$a ne $c}] [lindex $a 0]
+} -result {1 1 1010110011111111111100111}
+
+test lfsr-bad-arguments {an even or out-of-range ones count, a bad seed or count is BAD_INPUT} -body {
+    list [errname {challenge::generate 1 18}] [errname {challenge::generate 1 27}] [errname {challenge::generate 1 0}] \
+         [errname {challenge::generate 1 x}] [errname {challenge::generate 1 "" 0}] \
+         [errname {challenge::generate 1 "" [expr {1 << 25}]}] [errname {challenge::generate 0}] \
+         [errname {challenge::generate abc}]
+} -result {BAD_INPUT BAD_INPUT BAD_INPUT BAD_INPUT BAD_INPUT BAD_INPUT BAD_INPUT BAD_INPUT}
+
+# The implementation is the stated polynomial: its output bits (the bit shifted
+# out each step) obey o(n+25) = o(n) xor o(n+3), the recurrence of x^25 + x^22 + 1
+# (Fibonacci form, taps 25 and 22).
+test lfsr-recurrence {the LFSR's bit stream follows x^25 + x^22 + 1} -body {
+    set s $challenge::default_seed
+    set o {}
+    for {set i 0} {$i < 2000} {incr i} { lappend o [expr {$s & 1}]; set s [challenge::lfsr_next $s] }
+    set bad 0
+    for {set n 0} {$n + 25 < 2000} {incr n} {
+        if {[lindex $o [expr {$n + 25}]] != ([lindex $o $n] ^ [lindex $o [expr {$n + 3}]])} { incr bad }
+    }
+    list $challenge::taps $bad
+} -result {{25 22} 0}
+
+# Maximal length: x^25 + x^22 + 1 is primitive over GF(2), so the LFSR visits all
+# 2^25 - 1 non-zero states: x^(2^25-1) = 1 modulo it, and x^((2^25-1)/q) != 1 for
+# each prime factor q of 2^25 - 1 = 31 * 601 * 1801.
+proc gf2_mulmod {a b p deg} {
+    set r 0
+    while {$b} {
+        if {$b & 1} { set r [expr {$r ^ $a}] }
+        set b [expr {$b >> 1}]
+        set a [expr {$a << 1}]
+        if {($a >> $deg) & 1} { set a [expr {$a ^ $p}] }
+    }
+    return $r
+}
+proc gf2_powmod {e p deg} {
+    set r 1; set x 2
+    while {$e} {
+        if {$e & 1} { set r [gf2_mulmod $r $x $p $deg] }
+        set x [gf2_mulmod $x $x $p $deg]
+        set e [expr {$e >> 1}]
+    }
+    return $r
+}
+test lfsr-maximal-length {the stated polynomial is primitive: period 2^25 - 1} -body {
+    set p [expr {(1 << 25) | (1 << 22) | 1}]
+    set order [expr {(1 << 25) - 1}]
+    set out [list [expr {31 * 601 * 1801 == $order}] [gf2_powmod $order $p 25]]
+    foreach q {31 601 1801} { lappend out [expr {[gf2_powmod [expr {$order / $q}] $p 25] != 1}] }
+    set out
+} -result {1 1 1 1 1}
+
+# ---- the lab refuses bad words before any simulation
+proc lab_run {run args} {
+    set rc [catch {exec tclsh $::lab KIT=sky130A RUN=$run {*}$args 2>@1} out]
+    set dir [file join $::rp::root build sky130A lab2 $run]
+    set sims [glob -nocomplain -directory $dir -type d *]
+    set tsv [file join $dir verdicts.tsv]
+    list $rc $out [llength $sims] [expr {[file exists $tsv] ? [rp::read_file $tsv] : ""}]
+}
+
+test lab2-refuses-even {an even word is refused with BAD_INPUT, nothing netlisted or simulated} -body {
+    lassign [lab_run test_even CHALLENGE=1111111111111111111111110] rc out nsims tsv
+    list $rc [regexp {BAD_INPUT.*even parity} $out] $nsims [regexp {^FAIL\t-\tchallenge \d+\tBAD_INPUT} $tsv]
+} -result {1 1 0 1}
+
+test lab2-refuses-malformed {a wrong-length or non-binary word is refused even with BYPASS_PARITY=1} -body {
+    set out {}
+    foreach w {101 10101100111111111111001121 101011001111111111110011a} {
+        lassign [lab_run test_bad CHALLENGE=$w BYPASS_PARITY=1] rc o nsims
+        lappend out $rc [regexp {BAD_INPUT} $o] $nsims
+    }
+    set out
+} -result {1 1 0 1 1 0 1 1 0}
+
+test lab2-bad-option {BYPASS_PARITY other than 0 or 1 is refused} -body {
+    lassign [lab_run test_bad CHALLENGE=1111111111111111111111110 BYPASS_PARITY=yes] rc o nsims
+    list $rc [regexp {BAD_INPUT} $o] $nsims
+} -result {1 1 0}
+
+# ---- the grader's named causes
+test lab2-cause-even {no oscillation with an even word names the even number of inverting stages} -body {
+    kit::load sky130A
+    spec::load
+    list [lab2::cause NO_OSCILLATION 0 sky130A 1111111111111111111111110] \
+         [string match "*odd*" [lab2::cause NO_OSCILLATION 0 sky130A 1010110011111111111100111]]
+} -result {{no oscillation: even number of inverting stages (24 ones)} 1}
+
+test lab2-cause-limits {a figure outside its row names a likely cause} -body {
+    kit::load sky130A
+    spec::load
+    list [string match "too slow*" [lab2::cause f_osc_hz 50e6 sky130A]] \
+         [string match "too fast*" [lab2::cause f_osc_hz 900e6 sky130A]] \
+         [string match "*oversized*" [lab2::cause i_enabled_a 200e-6 sky130A]] \
+         [string match "*Fig. 6(c)*" [lab2::cause i_idle_a 5e-9 sky130A]]
+} -result {1 1 1 1}
+
+test lab2-stage-levels {the stage level check: inverter and buffer, pass and fail} -body {
+    kit::load ihp-sg13g2
+    list [lindex [stage::levels_ok inv {v0 1.2 v1 0.0}] 0] [lindex [stage::levels_ok inv {v0 0.0 v1 1.2}] 0] \
+         [lindex [stage::levels_ok buf {v0 0.0 v1 1.2}] 0] [lindex [stage::levels_ok buf {v0 0.0 v1 0.9}] 0]
+} -result {1 0 1 0}
+
+test lab2-challenge-set {the results table's challenges: 17, 19 and 21 ones from the LFSR} -body {
+    lmap c [lab2::challenges short] { list [lindex $c 0] [challenge::ones [lindex $c 1]] }
+} -result {{17a 17} {19a 19} {21a 21}}
+
+# ---- CACE sources
+test lab2-cace-sources-current {the committed datasheets and templates are what labs/lab2/cace.tcl generates} -body {
+    spec::load
+    set out {}
+    foreach kit {sky130A ihp-sg13g2} {
+        kit::load $kit
+        lappend out [errname lab2cace::check_sources]
+    }
+    set out
+} -result {{no error} {no error}}
+
+test lab2-cace-limits {each datasheet holds the specification table's limits: f_osc, enabled current, idle at tt} -body {
+    spec::load
+    set out {}
+    foreach kit {sky130A ihp-sg13g2} {
+        set y [rp::read_file [file join $::rp::root labs lab2 cace ring4t_$kit.yaml]]
+        lassign [spec::limit f_osc_hz $kit] fmin fmax
+        lappend out [regexp -all "minimum:\n          value: [format %g [expr {$fmin/1e6}]]\n        maximum:\n          value: [format %g [expr {$fmax/1e6}]]\n" $y]
+        lappend out [regexp -all {unit: uA\n        maximum:\n          value: 150\n} $y]
+        lappend out [regexp -all {unit: nA\n        maximum:\n          value: 2\n} $y]
+        lappend out [regexp -all {typical:\n          value: any} $y]
+    }
+    set out
+} -result {3 3 1 2 3 3 1 2}
+
+test lab2-cace-preset {the testbench presets every result to a failing value before measuring} -body {
+    set out {}
+    foreach kit {sky130A ihp-sg13g2} {
+        set t [rp::read_file [file join $::rp::root labs lab2 cace ring4t_tb_$kit.sch]]
+        set pre [string first "tran " $t]
+        foreach v {fosc ienab iidle} { lappend out [expr {[string first "let $v = 1e30" $t] < $pre}] }
+    }
+    set out
+} -result {1 1 1 1 1 1}
+
+cleanupTests

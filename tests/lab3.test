@@ -1,0 +1,195 @@
+# Lab 3: the population engine (lib/population.tcl), the statistics (stats.py),
+# the same chip at every condition, resume after an interruption, the CACE
+# sources, and the short form of the lab on both kits.
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. lib rp.tcl]
+source [file join $::rp::root labs lab3 lab.tcl]
+set cases [file join [file dirname [file normalize [info script]]] cases]
+if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+spec::load
+
+proc errname {script} {
+    if {[catch {uplevel 1 $script} msg opts]} { return [rp::failure_name [dict get $opts -errorcode]] }
+    return "no error"
+}
+
+# A small population of the reference pair on a kit: chips, challenges, conditions.
+proc small_spec {kit dir chips nch conds} {
+    kit::load $kit
+    set dut [netlist::dut puf_pair "" [file join $dir net]]
+    set all [lab3::conditions full]
+    set c {}
+    foreach n $conds { lappend c $n [dict get $all $n] }
+    population::spec [dict create name "test $kit" dir $dir dut $dut chips $chips seed_base $lab3::seed_base \
+        challenges [lrange [challenge::generate 16] 0 [expr {$nch - 1}]] conditions $c \
+        probes [dict get $lab3::pairs puf_pair probes]]
+}
+
+proc summary {file} { population::read_summary $file }
+
+# ------------------------------------------------------------------ no simulation
+test lab3-spec-even-parity {an even-parity challenge is refused before any simulation} -body {
+    kit::load sky130A
+    errname {population::spec dir /tmp/x dut {f c {}} chips {0} challenges {0000000000000000000000011} \
+        conditions {nominal {temp_c 27 vdd_scale 1}}}
+} -result BAD_INPUT
+
+test lab3-spec-duplicate-chip {a chip listed twice is refused} -body {
+    errname {population::spec dir /tmp/x dut {f c {}} chips {0 0} challenges {0000000000000000000000001} \
+        conditions {nominal {temp_c 27 vdd_scale 1}}}
+} -result BAD_INPUT
+
+test lab3-spec-condition {a condition without a temperature is refused} -body {
+    errname {population::spec dir /tmp/x dut {f c {}} chips {0} challenges {0000000000000000000000001} \
+        conditions {nominal {vdd_scale 1}}}
+} -result BAD_INPUT
+
+test lab3-stats-equations {stats.py: uniqueness, uniformity, bit aliasing, flips and close bits of a hand-made population} -body {
+    set out [rp::build_dir test lab3_stats]
+    exec [file join $::rp::root .venv bin python] [file join $::rp::root labs lab3 stats.py] \
+        [file join $::cases lab3_responses.tsv] nominal $out
+    set S [summary [file join $out summary.tsv]]
+    lmap k {uniqueness_pct uniformity_pct bit_aliasing_min_pct bit_aliasing_max_pct flips_pct.hot flipped_bits.hot close_bits flips_not_close} {dict get $S $k}
+} -result {62.5 56.25 50 75 12.5 2 2 0}
+
+test lab3-stats-bit-check {a bit that disagrees with its frequencies is refused} -body {
+    set out [rp::build_dir test lab3_stats_bad]
+    set t [rp::read_file [file join $::cases lab3_responses.tsv]]
+    set lines [split [string trim $t] \n]
+    set f [split [lindex $lines 1] \t]
+    lset f 5 [expr {1 - [lindex $f 5]}]
+    lset lines 1 [join $f \t]
+    rp::write_file [file join $out bad.tsv] [join $lines \n]\n
+    catch {exec [file join $::rp::root .venv bin python] [file join $::rp::root labs lab3 stats.py] \
+        [file join $out bad.tsv] nominal $out} msg
+    string match "*disagrees*" $msg
+} -result 1
+
+test lab3-deck-same-netlist {a chip's netlist is the same for every subset of points; only the control differs} -body {
+    set spec [small_spec sky130A [rp::build_dir test lab3_decks] {3} 2 {nominal hot vlow}]
+    set pts [population::points $spec]
+    set nets {}
+    foreach sub [list $pts [list [lindex $pts 1]] [list [lindex $pts 5] [lindex $pts 0]]] {
+        set d [population::deck $spec 3 $sub]
+        lappend nets [string range $d 0 [string first .control $d]]
+    }
+    list [llength [lsort -unique $nets]] [regexp {\.option seed=7303\n} [lindex $nets 0]]
+} -result {1 1}
+
+test lab3-deck-seeds {every chip draws with its own fixed seed} -body {
+    set spec [small_spec sky130A [rp::build_dir test lab3_decks] {0 1 39} 1 {nominal}]
+    lmap c {0 1 39} { lindex [regexp -inline {\.option seed=\d+} [population::deck $spec $c]] 0 }
+} -result {{.option seed=7300} {.option seed=7301} {.option seed=7339}}
+
+test lab3-cache-stale {a finished chip is kept only while its deck is unchanged} -body {
+    set spec [small_spec sky130A [rp::build_dir test lab3_cache] {0} 1 {nominal}]
+    set d [population::chip_dir $spec 0]
+    file delete -force $d
+    file mkdir $d
+    set deck [population::deck $spec 0]
+    rp::write_file [file join $d deck.spice] $deck
+    population::write_chip $spec 0 {{w nominal 2e8 1.9e8}} {}
+    set kept [expr {[population::cached $spec 0 $deck] ne ""}]
+    set stale [expr {[population::cached $spec 0 "$deck*"] ne ""}]
+    list $kept $stale
+} -result {1 0}
+
+test lab3-cace-sources {the committed CACE datasheets and testbenches are what lab3/cace.tcl generates, limits from the table} -body {
+    set out {}
+    foreach kit {sky130A ihp-sg13g2} {
+        kit::load $kit
+        lab3cace::check_sources
+        set y [rp::read_file [file join [lab3cace::dir] [lab3cace::yaml_name]]]
+        lassign [spec::limit uniformity_pct $kit] lo hi
+        lassign [spec::limit flips_corners_pct $kit] - fmax
+        lappend out [regexp "minimum:\\s+value: [format %g $lo]\\s+calculation: average" $y] \
+            [regexp "maximum:\\s+value: [format %g $hi]\\s+calculation: average" $y] \
+            [regexp -all "maximum:\\s+value: [format %g $fmax]\\s+calculation: average" $y]
+    }
+    set out
+} -result {1 1 2 1 1 2}
+
+# ------------------------------------------------------------------ simulation
+# The same chip at every condition: chip 2 run over two conditions in one process,
+# and each condition alone in its own process (fresh parse, fresh draws), gives
+# the same drawn mismatch device by device and the same frequencies; another chip
+# and the other ring differ.
+foreach kit {sky130A ihp-sg13g2} {
+    test lab3-same-chip-$kit "one chip is the same chip at every condition ($kit)" -body {
+        set dir [rp::build_dir test lab3_same_chip $kit]
+        file delete -force $dir
+        set spec [small_spec $kit $dir {2 5} 1 {nominal vlow}]
+        # fixed windows and step bound: every run integrates alike
+        dict set spec window fixed
+        dict set spec f_floor_hz 150e6
+        set pts [population::points $spec]
+        set jobs {}
+        foreach {name chip sub} [list both 2 $pts nom 2 [list [lindex $pts 0]] low 2 [list [lindex $pts 1]] other 5 [list [lindex $pts 0]]] {
+            lappend jobs [dict create name $name dir [file join $dir $name] deck [population::deck $spec $chip $sub fixed]]
+            dict set subs $name $sub
+            dict set chipof $name $chip
+        }
+        set res [spice::run_all $jobs "same chip"]
+        foreach name {both nom low other} {
+            set r [dict get $res $name]
+            dict set rows $name [population::parse_chip $spec [dict get $chipof $name] $r [dict get $subs $name]]
+            dict set mm $name [population::parse_probes $spec $r]
+        }
+        set f {}
+        foreach row [concat [dict get $rows nom] [dict get $rows low]] { lappend f [lrange $row 2 3] }
+        set fboth [lmap row [dict get $rows both] {lrange $row 2 3}]
+        set m [dict get $mm both]
+        set ringdiff [expr {[dict get $m xa.xs\[3\].xm1 delvto] != [dict get $m xb.xs\[3\].xm1 delvto]}]
+        set chipdiff [expr {[dict get $m xa.xs\[3\].xm1 delvto] != [dict get $mm other xa.xs\[3\].xm1 delvto]}]
+        list [expr {[dict size $m] > 0 && $m eq [dict get $mm nom] && $m eq [dict get $mm low]}] \
+            [expr {$f eq $fboth}] $ringdiff $chipdiff
+    } -result {1 1 1 1}
+}
+
+# Resume: a run stopped after its first chip keeps that chip; the rerun simulates
+# only the rest and ends with the same responses as an uninterrupted run.
+test lab3-resume "an interrupted population resumes without losing a finished chip" -body {
+    set dir [rp::build_dir test lab3_resume]
+    file delete -force $dir
+    set script [file join $dir run.tcl]
+    rp::write_file $script [string map [list @ROOT@ $::rp::root @DIR@ $dir] {
+        source @ROOT@/lib/rp.tcl
+        source @ROOT@/labs/lab3/lab.tcl
+        kit::load sky130A
+        set c [dict create nominal [dict get $lab3::conditions nominal]]
+        set spec [population::spec [dict create name resume dir @DIR@/pop chips {0 1 2} seed_base $lab3::seed_base \
+            dut [netlist::dut puf_pair "" @DIR@/net] challenges [challenge::generate 1] conditions $c]]
+        set r [population::run $spec]
+        puts "RESULT [dict get $r simulated] [dict get $r reused] [llength [dict get $r rows]]"
+    }]
+    # first run, one process at a time, stopped once chip 0 is on disk
+    set ::env(RP_JOBS) 1
+    set pid [exec tclsh $script > [file join $dir first.log] 2>@1 &]
+    set first [file join $dir pop chips 000 result.tsv]
+    for {set i 0} {$i < 600 && ![file exists $first]} {incr i} { after 500 }
+    # stop the run and the simulators it started (by process id)
+    set kill [list $pid]
+    for {set k 0} {$k < [llength $kill]} {incr k} {
+        catch {lappend kill {*}[exec ps -o pid= --ppid [lindex $kill $k]]}
+    }
+    foreach p [lreverse $kill] { catch {exec kill [string trim $p]} }
+    after 1000
+    set had [file exists $first]
+    set before [rp::read_file $first]
+    unset ::env(RP_JOBS)
+    set out [exec tclsh $script 2>@1]
+    regexp {RESULT (\d+) (\d+) (\d+)} $out -> sim reused nrows
+    list $had $reused $sim $nrows [expr {[rp::read_file $first] eq $before}]
+} -result {1 1 2 3 1}
+
+# The lab's short form on both kits: exits 0 (every figure within the table).
+foreach kit {sky130A ihp-sg13g2} {
+    test lab3-short-$kit "make lab3 KIT=$kit (short form) passes" -body {
+        set rc [catch {exec tclsh [file join $::rp::root labs lab3 lab.tcl] KIT=$kit RUN=test_short 2>@1} out]
+        if {$rc} { puts $out }
+        set rc
+    } -result 0
+}
+
+cleanupTests

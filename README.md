@@ -49,10 +49,10 @@ kits/<kit>.tcl         the kit layer: supply, devices and unit style, model sect
 lib/                   the shared Tcl library: simulation runner and measurement reader (spice),
                        xschem netlisting (netlist), the ring bench (ringbench), the layout
                        flow: Magic, DRC, extraction, LVS, KLayout (layout), specification
-                       table (spec), verdicts (verdict), planted faults (fault)
+                       table (spec), verdicts (verdict), planted faults (fault), Monte Carlo
+                       populations of the RO pair (population)
 spec/spec.tcl          the specification table; spec/frozen.txt its frozen revision
-design/                reference schematics: design/common (rings, pair), design/<kit> (leaf cells);
-                       design/common/mag: the Magic Tcl layout generator of the stage and the pair
+design/                reference schematics: design/common (rings), design/<kit> (leaf cells)
 labs/labN/             one folder per lab: README.md (handout), lab.tcl (benches + grader),
                        faults.tcl (planted faults), results/ (committed reports per kit)
 tests/                 *.test (tcltest), cases/ (inputs the project writes), fixtures/ (taken from elsewhere)
@@ -70,4 +70,8 @@ A figure that cannot be measured is never read as a number. The grader prints on
 | lab | topic | state |
 |---|---|---|
 | [lab1](labs/lab1/README.md) | hand analysis as code: f_osc, current, leakage of three rings | graded, both kits |
+| [lab2](labs/lab2/README.md) | the 4T-XOR stage, the 25-stage ring, LFSR challenges, comparison rings, CACE datasheet | graded, both kits |
+| [lab3](labs/lab3/README.md) | Monte Carlo statistics of the RO PUF pair: 40 fixed-seed mismatch chips x 16 challenges x 5 conditions (lib/population.tcl), uniqueness, uniformity, bit aliasing, flips over temperature and supply, comparison pairs, CACE datasheet | graded, both kits |
+| [lab4](labs/lab4/README.md) | idle stress: \|VGS\| of every PMOS in the disabled state, NBTI (paper 000 eq. 1–2) as a per-device gate offset, aged bit flips of the Lab 3 population | graded, both kits |
 | [lab6](labs/lab6/README.md) | layout of the 4T stage and the whole PUF pair in Magic Tcl: mirrored rings, dummies, guard rings; Magic + KLayout DRC, netgen LVS, layout-rule script | graded, both kits |
+| [lab7](labs/lab7/README.md) | the 6T SRAM bitcell under logic rules: butterfly hold/read SNM (largest square), write trip, DRV over corners and mismatch MC; Magic layout, DRC, LVS, area; 8x8 array pattern test before and after extraction; power-up entropy beside the RO PUF | graded, both kits |

@@ -10,6 +10,12 @@ design/common/mag/      layout (Magic Tcl): lay.tcl the generator, cells.tcl the
                         the .mag/GDS they write go to build/
 ```
 
+The 6T SRAM of Lab 7: `design/<kit>/xschem/sram6t.sch` (the bitcell; pins wl, bl, blb, q,
+qb, vdd, vss), `design/common/xschem/sram_row8.sch` and `sram8x8.sch` (eight cells on a
+word line, eight word lines: the 8x8 array of the pattern test), and the bitcell layout
+`design/<kit>/mag/sram6t.tcl` on the floorplan `design/common/mag/sram6t_floorplan.tcl`
+(sizes, beta and gamma: labs/lab7/README.md).
+
 A composition names its leaf cells by symbol (`stage4t.sym`); the netlister's library
 path puts `design/<kit>/xschem` first, so one ring schematic serves both kits. A design
 handed to a grader with `DESIGN=path/cell.sch` goes in front of that path: a cell of the

@@ -1,0 +1,203 @@
+# Lab 2: the configurable 4T-XOR stage and the 25-stage ring
+
+In this lab you meet the circuit at the heart of the PUF: a ring oscillator whose
+25 stages can each be set, by one bit of a challenge, to invert or to pass its
+input. You bench the stage in both modes, run the ring at challenges drawn from
+an LFSR, and compare it with a conventional ring and with a ring gated by an NMOS
+header, on both kits. The grader holds the ring to the specification table
+(`make spec`) and tells you the likely cause of any failure.
+
+## 1. The stage (paper 000, Fig. 5)
+
+```
+            C                        in ──┬── M3 (PMOS, gate C)  ──┬── out
+            │                             └── M4 (NMOS, gate C̄) ──┘
+   in ──┬── M1 (PMOS) ──┐
+        │               ├── out      M1/M2: an inverter whose "supply" terminals
+        └── M2 (NMOS) ──┘                   are the control lines C and C̄
+            │
+            C̄
+```
+
+Schematics: `design/<kit>/xschem/stage4t.sch` (kit devices only, W/L and reasons in
+`design/README.md`).
+
+| mode | C | C̄ | what conducts | out |
+|---|---|---|---|---|
+| inverter (challenge bit 1) | VDD | 0 | M1/M2 form an inverter between C = VDD and C̄ = 0; M3 (gate at VDD) and M4 (gate at 0) are off | NOT in |
+| buffer (challenge bit 0) | 0 | VDD | M3 and M4 form a transmission gate from in to out; the inverter pair's sources sit at C = 0 and C̄ = VDD, so M1 (on when in = 0) pulls out to 0 and M2 (on when in = 1) pulls out towards VDD: it helps the pass gate | in |
+
+So out = in XOR C: a 4-transistor XOR whose second input is the control pair.
+Two things to notice in your results:
+
+* **Levels.** Both modes give full logic levels (out reaches both rails, DC, unloaded)
+  at every corner and temperature: the pass gate restores what a single pass device
+  would lose by a threshold.
+* **Delay.** The buffer is not free. On SKY130 it is slower than the inverter
+  (about 66/53 ps against 45/45 ps, rising/falling, at tt and 27 °C); on SG13G2 the
+  two modes are nearly equal (about 37/40 ps against 38/43 ps). The ring's
+  frequency therefore depends on how many stages invert (see section 2).
+
+## 2. The ring (paper 000, Fig. 6)
+
+`design/common/xschem/ring4t.sch`: 25 stages in a loop; stage k drives `n[k+1]` from
+`n[k]`; the loop closes through an enable gate, `n[0] = en AND n[25]`. Each stage's
+control pair comes from a driver pair, `C̄[k] = NAND(ch[k], en)` and
+`C[k] = NOR(C̄[k], /en)`. Challenge bit `ch[k] = 1` makes stage k an inverter.
+
+* **Odd parity.** The ring oscillates only if the loop inverts, i.e. an odd number
+  of inverting stages: the challenge must have an odd number of ones (the enable
+  AND gate does not invert).
+* **Idle state (Fig. 6(c)).** With `en = 0` every C̄ goes high and every C low
+  whatever the challenge register holds, so every stage is a buffer; the AND gate
+  drives `n[0] = 0` and the buffers carry that 0 round the ring: every node, and
+  every C line, sits at 0 V. No PMOS then has a gate-source voltage (no NBTI stress,
+  Lab 4) and the ring leaks through off devices only.
+
+Comparison rings, same bench and same measurements: `ring_conv.sch` (25 plain
+inverters with the same enable gate) and `ring_gated.sch` (the same ring behind an
+NMOS header, paper 001).
+
+## 3. Challenges
+
+`lib/challenge.tcl`: a 25-bit Fibonacci LFSR, polynomial **x^25 + x^22 + 1**
+(primitive: period 2^25 − 1), seed **0x0ACE1F5**. Each candidate word is the state
+after 25 shifts (25 fresh bits); words with an even number of ones are skipped,
+and with a requested count of ones (paper 000 Fig. 8(b)) so is every word without
+that count. Words are written MSB first: the leftmost character is `ch[24]`.
+
+```tcl
+challenge::generate 3 19     ;# three 19-ones challenges from the default seed
+challenge::check $word       ;# BAD_INPUT on wrong length, non-binary or even parity
+```
+
+The lab uses the first LFSR word with 17, 19 and 21 ones (three of each in the full
+form). Any word the lab is given is checked before anything is netlisted or
+simulated; an even, short, long or non-binary word is refused with `BAD_INPUT`.
+
+## 4. Running the lab
+
+```
+make lab2 KIT=sky130A            # short form (CI): ~2 min on 2 cores
+make lab2 KIT=ihp-sg13g2
+make lab2 KIT=sky130A FORM=full  # every challenge at the graded extremes, the whole corner grid
+make lab2 KIT=sky130A DESIGN=my/stage4t.sch   # your stage (its .sym beside it) inside the reference ring
+tclsh labs/lab2/lab.tcl KIT=sky130A CHALLENGE=0110100101111111101100111   # one challenge of your own
+tclsh labs/lab2/lab.tcl KIT=sky130A CACE=0     # skip the CACE datasheet
+```
+
+Use `RP_JOBS=2` to limit parallel simulations. Results go to
+`build/<kit>/lab2/<run>/` (`verdicts.tsv`, `report.md`, the CACE project in `cace/`);
+the committed short-form reports are `results/sky130A.md` and `results/ihp-sg13g2.md`.
+
+What runs:
+
+| form | stage bench | 4T ring | comparison rings | CACE |
+|---|---|---|---|---|
+| short | tt/ss/ff × −40/27/125 °C, both modes | 17a, 19a, 21a at tt/27 °C/VDD; 17a (slowest, least current) and 21a (fastest, most current) at ss/125 °C/−10 % and ff/−40 °C/+10 % | conventional and gated at the same three conditions | the datasheet, three conditions |
+| full | as short | all nine challenges at the three conditions above; 17a, 19a, 21a over the whole grid (tt/ss/ff/sf/fs × −40/27/125 °C × VDD ±10 %) | the whole grid | as short |
+
+A comparison ring too slow for its measuring window (the gated ring reaches down to
+30 MHz; at −40 °C and VDD −10 % on SKY130 it runs at 5–19 MHz) is run once more with a
+window ten times longer, so its figures are measured rather than missing.
+
+**For instructors**: `CHALLENGE=<word> BYPASS_PARITY=1` feeds a word straight to the
+bench and skips only the parity rule (length and alphabet are still checked). An
+even word then reaches the simulator, and the simulation itself must report that
+the ring does not oscillate. `CHALLENGE=` alone grades only the 4T ring at that
+word (no stage bench, comparison rings or CACE).
+
+## 5. What the grader checks
+
+The Tcl grader (`labs/lab2/lab.tcl`) is the verdict authority. It prints each figure
+with its limit, condition and verdict, names the likely cause of a failure, and
+exits non-zero if any check fails.
+
+| check | held where | limit |
+|---|---|---|
+| `f_osc_hz` (spec row) | 4T ring, every challenge run, every graded condition | 100–600 MHz |
+| `i_enabled_a` (spec row) | 4T ring and gated ring, every graded condition | ≤ 150 µA |
+| `i_idle_a` (spec row) | 4T ring and gated ring at tt, 27 °C, nominal VDD (the row's condition; other corners reported) | ≤ 2 nA |
+| stage levels | stage, each mode, 9 corner/temperature points | out within 10 % of VDD of the right rail at in = 0 and in = VDD |
+| idle state (Fig. 6(c)) | 4T ring, every run | every node and C line ≤ 5 % VDD, every C̄ ≥ 95 % VDD with en = 0 |
+| CACE datasheet | `cace` exit status | 0 |
+| CACE vs Tcl bench | f_osc and enabled current of the datasheet's challenge at tt | within ±2 % |
+
+The conventional ring is reported, never held (on both kits it runs faster than 600
+MHz: the f_osc row is for the PUF ring). The gated ring's f_osc is reported.
+
+Named failures instead of numbers: a ring that does not oscillate is
+`NO_OSCILLATION` (never 0 Hz), a ring too slow for the measuring window is
+`MEAS_FAILED`, and both fail the f_osc row. Likely causes printed with a failure:
+
+| failure | cause printed |
+|---|---|
+| `NO_OSCILLATION`, even word | no oscillation: even number of inverting stages (N ones) |
+| `NO_OSCILLATION`, odd word | a stage neither inverts nor buffers (C/C̄ swapped, a pass device missing?) |
+| f_osc below 100 MHz | too slow: a stage device loads every node (oversized?) or the stage drives too weakly |
+| enabled current above 150 µA | oversized stage or C/C̄ driver devices (I = f·C·VDD) |
+| idle leakage above 2 nA | the idle state must be all-buffer with every node at 0; a device held on in idle is oversized or mis-connected |
+
+## 6. Planted faults (CI, `make faults`)
+
+Declared in `labs/lab2/faults.tcl`, each handed to this grader on both kits:
+
+| fault | caught by |
+|---|---|
+| a 24-inverter challenge fed straight to the bench (`BYPASS_PARITY=1`) | `NO_OSCILLATION` on the f_osc row, cause "even number of inverting stages" |
+| the same even word without the bypass | `BAD_INPUT` before any simulation |
+| the stage's pass NMOS M4 made 20× wider | f_osc row: 62 MHz (SKY130), 77 MHz (SG13G2) at tt; on SG13G2 also the idle row (9.3 nA: M4's gate, held on at C̄ = VDD in idle, tunnels) |
+
+## 7. CACE, and what stays in Tcl
+
+`labs/lab2/cace/ring4t_<kit>.yaml` is the ring's CACE datasheet: f_osc, enabled current
+and idle leakage at tt/27 °C/nominal VDD, ss/125 °C/−10 % and ff/−40 °C/+10 %, limits
+from the frozen table (idle held at tt only, reported at the extremes). Its xschem
+testbench is `ring4t_tb_<kit>.sch`. Both are generated by `labs/lab2/cace.tcl`
+(`tclsh labs/lab2/cace/generate.tcl`) from `spec/spec.tcl` and `lib/ringbench.tcl`,
+and a test fails if the committed files differ from what it generates.
+`make lab2` prepares a CACE project in `build/<kit>/lab2/<run>/cace/` (the reference
+`ring4t.sch`/`.sym` copied from `design/`, an xschemrc putting the design folders on
+xschem's path; nothing of the kits is copied) and runs the stock CLI:
+
+```
+cd build/sky130A/lab2/reference/cace
+PDK_ROOT=/opt/pdk PDK=sky130A ../../../../../.venv/bin/cace cace/ring4t_sky130A.yaml -s schematic
+```
+
+Every measured variable is preset to 1e30 before the simulation, outside every
+limit, so a measurement that fails (a ring that does not oscillate) fails its spec
+and `cace` exits 2; a test proves this with an even challenge. (Zero would not do:
+CACE skips the limit check of a result that is exactly 0.)
+
+What the Tcl/ngspice fallback does, and why not CACE:
+
+* **The challenge sweep.** A challenge is 25 source values plus a 26-node initial
+  state; CACE conditions are scalars substituted into one template, so each
+  challenge would need its own template. The datasheet holds one LFSR word (the
+  first with 19 ones); the Tcl bench runs the 17/19/21-ones set from the same bench
+  code, and the grader checks that CACE and Tcl agree on the shared word.
+* **Refusing a bad challenge before simulation.** CACE has no input check ahead of
+  a run; the parity rule is Tcl (`challenge::check`).
+* **Named failures and causes.** CACE can only show the preset failing value; the
+  Tcl grader names `NO_OSCILLATION` and says why.
+* **The stage bench, the idle-state node probe and the comparison rings** are not
+  rows of the specification table (or, for the comparison rings, not held): they
+  run on the Tcl bench beside the ring, with the same measurement code.
+
+## 8. Results (short form, `results/`)
+
+| kit | 4T ring f_osc (tt; 17/19/21 ones) | 4T enabled current (tt) | 4T idle (tt) | conventional f / I / idle | gated f / I / idle |
+|---|---|---|---|---|---|
+| SKY130 | 215 / 229 / 236 MHz (136 MHz at ss/125 °C, 350 MHz at ff/−40 °C) | 44.7–50.0 µA | 0.74 nA | 622 MHz / 84.2 µA / 3.17 nA | 140 MHz / 9.4 µA / 3.0 pA |
+| SG13G2 | 248 / 257 / 260 MHz (151 MHz at ss/125 °C, 400 MHz at ff/−40 °C) | 45.2–50.2 µA | 1.90 nA | 669 MHz / 87.1 µA / 0.96 nA | 134 MHz / 9.7 µA / 70 pA |
+
+Things to discuss in your write-up: f_osc rises with the number of ones on both
+kits, although on SG13G2 the isolated stage is no faster as an inverter than as a
+buffer (what differs between the stage bench, with ideal C and C̄, and the ring,
+where C and C̄ come from NOR/NAND drivers?); the 4T ring draws less current than the conventional ring but
+spends more energy per cycle (378 fJ against 244 fJ on SKY130, 225 fJ against 156 fJ
+on SG13G2: the C/C̄ lines and the pass pair add switched capacitance); its idle
+leakage is a quarter of the conventional ring's on SKY130 but twice it on SG13G2,
+where the NMOS held on by C̄ = VDD in the idle state leaks through its thin gate
+oxide. The header-gated ring of paper 001 leaks least of the three.
