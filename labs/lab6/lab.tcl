@@ -9,6 +9,7 @@
 #
 #   tclsh labs/lab6/lab.tcl KIT=sky130A [FORM=short|full] [DESIGN=x.sch|edit.tcl]
 #                           [RUN=name] [CHECKS=all|magic,klayout,lvs,rules] [DOCS=0|1]
+#   tclsh labs/lab6/lab.tcl KIT=sky130A VIEW=pex [FORM=..] [PARTS=..]   Lab 6b (pex.tcl)
 # DESIGN=cell.sch replaces a schematic cell (the layout follows its sizes, LVS
 # compares against it); DESIGN=edit.tcl is a Magic Tcl edit applied to the drawn
 # puf_pair before it is saved and checked (how planted layout faults arrive).
@@ -262,6 +263,15 @@ proc lab6::write_report {kit form areas times path} {
 }
 
 rp::main {
-    set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" RUN reference CHECKS all DOCS 0}]
+    # VIEW=pex (or pex_c): Lab 6b, the post-layout re-run (labs/lab6/pex.tcl)
+    set view ""
+    regexp {(?:^| )VIEW=(\S+)} $argv -> view
+    if {$view ni {"" schematic}} {
+        source [file join $lab6::here pex.tcl]
+        set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" VIEW "" RUN pex PARTS ""}]
+        if {[dict get $opts DESIGN] ne ""} { rp::fail BAD_INPUT "VIEW=$view extracts the reference layout; DESIGN is not taken here" }
+        exit [pexlab::run $opts]
+    }
+    set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" VIEW "" RUN reference CHECKS all DOCS 0}]
     exit [lab6::run $opts]
 }

@@ -178,6 +178,61 @@ Areas, DRC/LVS outcomes and runtimes per kit: [results/sky130A.md](results/sky13
 | pair, left end | ![](docs/sky130A_puf_pair_end.png) | ![](docs/ihp-sg13g2_puf_pair_end.png) |
 | pair | ![](docs/sky130A_puf_pair.png) | ![](docs/ihp-sg13g2_puf_pair.png) |
 
+## Lab 6b: parasitic extraction and the post-layout re-run
+
+```
+make lab6 KIT=sky130A VIEW=pex                  # post-layout short form (CI)
+make lab6 KIT=ihp-sg13g2 VIEW=pex FORM=full     # full form: R+C netlist, Lab 3 and Lab 5 full
+tclsh labs/lab6/pex.tcl KIT=sky130A VIEW=pex_rc PARTS=lab5   # one part, R+C
+```
+
+`VIEW=pex` hands the run to `labs/lab6/pex.tcl`. It draws the reference layout as
+Lab 6a does, flattens `puf_pair` (and `ring4t` for the ring bench) and extracts it with
+Magic: `extract do resistance`, `extresist all`, `ext2spice extresist on`,
+`ext2spice cthresh 0` (R+C), or capacitance only. Everything goes to
+`build/<kit>/lab6/<run>/pex/`; nothing extracted is committed. With `VIEW=pex` the
+short form uses the C-only netlist (its simulations are the slow part, not the
+extraction: Magic takes under 10 s for R+C on both kits) and the full form the R+C
+one; `VIEW=pex_c` and `VIEW=pex_rc` force one.
+
+**One switch.** `netlist::view top schematic|pex|pex_c outdir` (pex: R+C, pex_c: C only) (lib/netlist.tcl,
+lib/pex.tcl) returns `{file cell pins}` like `netlist::dut`, so a bench takes either
+view with a one-line change. The extracted `.subckt` has the schematic's name and
+pins in the schematic's order, and the rings' nets carry the schematic's names:
+each extracted net is found through the pins of the schematic instances it joins
+(`xa.n[3]` is the net at `xa.xs_3.in`) and renamed whole, resistor nodes included
+(`xa.n[3].t2`); no connection changes. A bench that starts the ring on `xa.n[3]`
+(Lab 3, Lab 5) or sets `.ic v(xdut.n[3])` (Lab 2) therefore runs the extracted block
+unchanged. Each extraction is checked: same pins, same transistor count as the
+schematic, only kit devices, R and C, every PMOS body on vdd and every NMOS body on
+vss (a vdd–vss short, as Magic makes on SG13G2 when the hierarchical cell is
+extracted with `extract do resistance`, fails here; the flat extraction has none).
+
+**Mismatch stays per device.** Magic writes every transistor as one line calling the
+kit's device subcircuit (`X12 ... sky130_fd_pr__nfet_01v8 w=.. l=..`,
+`... sg13_lv_nmos ...`), so the kit's mismatch corner draws each extracted device
+separately. Proved by `tests/lab6_pex.test`: under the mismatch corner the two
+rings of a chip differ, two chips differ and every device of ring A reads back a
+delvto different from its mirrored twin in ring B; with the plain corner in the same
+deck two chips are the same chip. The post-layout run checks the same on its
+population ("mismatch per extracted device").
+
+**What runs where.** Labs 3 and 5 keep their schematic benches (`VIEW=pex` is
+refused there and sent here); `pex.tcl` calls their own code on the extracted
+netlist: `lab3::pair_spec` + `population::run/stats` and `lab5::main_spec`,
+`lab5::run_benches`, `lab5::compare`. Lab 2's figures come from `ringbench::deck`
+on the extracted `ring4t` at the reference challenge; its window is sized for rings
+down to 40 MHz so that a slowed extracted ring is measured (and fails the f_osc row)
+rather than reported as too slow to time.
+
+| form | extraction | Lab 2 ring | Lab 3 population | Lab 5 |
+|---|---|---|---|---|
+| short (CI) | C only | tt/27 °C/VDD | chips 0–2, 2 challenges, nominal + hot | not run (PARTS=lab5 offline) |
+| full | R + C | Lab 2's 45 conditions | Lab 3's full sample | Lab 5's full form |
+
+Results, schematic and extracted side by side with the shifts explained:
+[results/pex_sky130A.md](results/pex_sky130A.md), [results/pex_ihp-sg13g2.md](results/pex_ihp-sg13g2.md).
+
 ## Exercises
 
 1. Measure the y offset between the two rings' centres and estimate, from a
