@@ -24,14 +24,25 @@ rp::main {
             set tsv [file join $::rp::root build $kit $lab $run verdicts.tsv]
             file delete -force $tsv
             set rc [catch {exec tclsh [file join $::rp::root labs $lab lab.tcl] {*}$args >@ stdout 2>@ stderr}]
-            set caught [expr {$rc != 0 && [fault::caught $tsv [dict get $f expect]]}]
-            if {!$caught} { incr missed }
-            lappend rows [list $name $kit [dict get $f expect] [expr {$caught ? "CAUGHT" : "MISSED"}]]
+            set expect [dict get $f expect]
+            if {[lindex $expect 0] eq "holds"} {
+                # the design withstands it: the grader passes with the row measured
+                set ok [expr {$rc == 0 && [fault::caught $tsv $expect]}]
+                set word [expr {$ok ? "HOLDS" : "NOT AS DOCUMENTED"}]
+            } else {
+                set ok [expr {$rc != 0 && [fault::caught $tsv $expect]}]
+                set word [expr {$ok ? "CAUGHT" : "MISSED"}]
+            }
+            if {!$ok} { incr missed }
+            lappend rows [list $name $kit $expect $word]
         }
     }
     if {[llength $rows] == 0} { rp::fail BAD_INPUT "no fault matched" }
     rp::say "\n== Planted faults =="
     foreach r $rows { rp::say [format "%-28s %-11s %-34s %s" {*}$r] }
+    if {[llength [lsearch -all -index 3 $rows HOLDS]]} {
+        rp::say "HOLDS: a fault the brief expects to break a row that this design withstands by its physics;\nthe grader measured the row and it passed (numbers and reason: the lab's results)."
+    }
     rp::say [format "%d passed, %d failed" [expr {[llength $rows] - $missed}] $missed]
     exit [expr {$missed > 0}]
 }

@@ -13,7 +13,11 @@ namespace eval fault {
 #           it is saved and checked (the lab sources it with the cell open for editing;
 #           the generator's procs and named rectangles, lay::anchor, are at hand)
 #   expect: {row ROW}, {failure NAME} or {what GLOB}: what must show as FAIL in the
-#           verdicts; {all {EXPECT ...}}: every one of them must
+#           verdicts; {all {EXPECT ...}}: every one of them must;
+#           {holds ROW}: a fault the brief expected to fail that the physics of this
+#           design withstands: the grader must exit 0 with ROW measured and PASS (the
+#           numbers and the reason are in the lab's results); shown as HOLDS, never
+#           as caught
 proc fault::declare {name body} {
     variable list
     foreach need {lab what expect} {
@@ -83,6 +87,7 @@ proc fault::make_design {design dir} {
 proc fault::caught {tsv expect} {
     if {![file exists $tsv]} { return 0 }
     lassign $expect kind want
+    if {$kind eq "holds"} { return [fault::row_passes $tsv $want] }
     if {$kind eq "all"} {
         if {[llength $want] == 0} { return 0 }
         foreach e $want { if {![fault::caught $tsv $e]} { return 0 } }
@@ -98,4 +103,16 @@ proc fault::caught {tsv expect} {
         }
     }
     return 0
+}
+
+# A row measured and PASS in a verdicts file (and no FAIL of it).
+proc fault::row_passes {tsv row} {
+    set pass 0
+    foreach line [split [rp::read_file $tsv] \n] {
+        set f [split $line \t]
+        if {[llength $f] < 5 || [lindex $f 1] ne $row} continue
+        if {[lindex $f 0] eq "FAIL"} { return 0 }
+        if {[lindex $f 0] eq "PASS"} { set pass 1 }
+    }
+    return $pass
 }

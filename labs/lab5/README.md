@@ -148,6 +148,13 @@ k · 3.4 mV and their ratio only by (k_A − k_B) · 3.4 mV; the added flips sta
 zero on both kits, far below 2 %. A pair whose rings tap the rail at different points
 would be caught; this pair, by design, is not exposed that way.
 
+`make faults` therefore plants this fault with the expectation **holds**: the grader must
+measure the added flips on the merged rail and pass the row, and the fault table prints
+`HOLDS` (never `CAUGHT`). If a change of the pair or the bench ever made the merged rail
+flip bits, `make faults` would fail and this section would have to be revisited. That the
+flips row itself can fail is shown by the same comparison code on a population with
+flips (`tests/lab5.test`, lab5-compare).
+
 ## Running it
 
     make lab5 KIT=sky130A                 # short form: 2 chips x 1 challenge, rail bench (about 2–3 min on 2 cores)
