@@ -4,8 +4,10 @@
 # max_gap) before sourcing this file. Prints one line per rule:
 #   @RULE <name> PASS|FAIL <detail>
 # Rules:
-#   dummies  every ring instance has a dummy cell abutting each end of its row,
-#            in the same orientation, holding the stage's devices (same count, W, L)
+#   dummies  every ring instance has a dummy cell abutting each end of its stage row
+#            (the row of its stage cells: same height, flush with the ring's ends), in
+#            the same orientation as that row, holding the stage's devices (same
+#            count, W, L)
 #   guard    a closed guard ring (tap diffusion and its metal1) surrounds each ring
 #            with its dummies: all four sides present, no gap along any side
 #   mirror   the two rings (with their dummies) are mirror images about the
@@ -121,6 +123,18 @@ proc rules::run {} {
     foreach r $rings {
         lassign $r inst t box
         lassign $box x1 y1 x2 y2
+        # the stage row: the band of the ring's stage cells, and their orientation
+        set sy1 ""; set sy2 ""; set st ""
+        foreach u [dict get [mag $ring] uses] {
+            lassign $u def sinst ut
+            if {$def ne $stage} continue
+            set ct [compose $t $ut]
+            lassign [tbox $ct [bbox $stage]] - b - e
+            if {$sy1 eq "" || $b < $sy1} { set sy1 $b }
+            if {$sy2 eq "" || $e > $sy2} { set sy2 $e }
+            set st $ct
+        }
+        if {$st eq ""} { set ok 0; lappend notes "$inst: no $stage cells"; continue }
         # the block a guard ring must enclose: the ring and the places of its dummies
         set blk [list [expr {$x1 - $dw}] $y1 [expr {$x2 + $dw}] $y2]
         set members [list $inst]
@@ -129,7 +143,7 @@ proc rules::run {} {
             foreach d $dums {
                 lassign $d dinst dt dbox
                 lassign $dbox a b c e
-                if {$b != $y1 || $e != $y2} continue
+                if {$b != $sy1 || $e != $sy2} continue
                 if {($side eq "left" && $c == $x1) || ($side eq "right" && $a == $x2)} { set found $d }
             }
             if {$found eq ""} {
@@ -137,8 +151,8 @@ proc rules::run {} {
                 continue
             }
             lassign $found dinst dt dbox
-            # same orientation as the ring (mirrored row -> mirrored dummy)
-            if {[lindex $dt 4] != [lindex $t 4] || [lindex $dt 0] != [lindex $t 0]} {
+            # same orientation as the stage row (mirrored row -> mirrored dummy)
+            if {[lindex $dt 4] != [lindex $st 4] || [lindex $dt 0] != [lindex $st 0]} {
                 set ok 0; lappend notes "$dinst: orientation differs from $inst"
             }
             set dd [lsort [lmap x [devices $dummy $I] {lrange $x 0 2}]]

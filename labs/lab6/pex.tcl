@@ -30,9 +30,15 @@ namespace eval pexlab {
     # (and fails the row) rather than reported as too slow to time
     variable f_floor_hz 40e6
     # the post-layout short form (CI): Lab 3's first chips, challenges and its
-    # nominal and hot conditions, Lab 2's typical condition, C-only extraction by
-    # default; the full form is Lab 3's and Lab 5's full forms on the R+C netlist
-    variable short {chips {0 1 2} challenges 2 conditions {nominal hot} ring_conds 1 parts {ring lab3}}
+    # nominal and hot conditions, Lab 2's short conditions (typical and the two
+    # extremes ss/125 °C/-10 % and ff/-40 °C/+10 %), C-only extraction by default;
+    # the full form is Lab 3's and Lab 5's full forms on the R+C netlist
+    variable short {chips {0 1 2} challenges 2 conditions {nominal hot} ring_conds 3 parts {ring lab3}}
+}
+
+# the typical condition: tt, 27 °C, nominal VDD
+proc pexlab::typical {cond} {
+    expr {[dict get $cond corner] eq "tt" && [dict get $cond temp_c] == 27 && [dict get $cond vdd_scale] == 1.0}
 }
 
 proc pexlab::secs {t0} { format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}] }
@@ -115,7 +121,11 @@ proc pexlab::run {opts} {
             }
             verdict::figure lab6 $kit f_osc_hz "extracted ring4t f_osc" $cn [dict get $f f_osc_hz] "the wiring load slows the ring out of range"
             verdict::figure lab6 $kit i_enabled_a "extracted ring4t current" $cn [dict get $f i_enabled_a] "the wiring load raises the switching current"
-            verdict::figure lab6 $kit i_idle_a "extracted ring4t idle current" $cn [dict get $f i_idle_a] "leakage of the extracted block"
+            # idle leakage is held at 27 °C, tt, nominal VDD (the row's condition, as in
+            # Lab 2); at the extremes it is reported in the table only
+            if {[pexlab::typical $c]} {
+                verdict::figure lab6 $kit i_idle_a "extracted ring4t idle current" $cn [dict get $f i_idle_a] "leakage of the extracted block"
+            }
         }
         dict set times ring [pexlab::secs $t0]
     }

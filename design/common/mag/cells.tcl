@@ -41,18 +41,111 @@ proc cells::nor2 {} {
     }
 }
 
-# stage4t: M1 (P, gate in) c-out, M2 (N, gate in) cb-out: the inverter on rails C, /C;
-# M3 (P, gate c) out-in, M4 (N, gate cb) out-in: the pass pair.
+# stage4t: the 4T stage drawn for a short loop (its own floorplan, not lay::leaf):
+#   column A (slot 2): M1 (P, gate in) c-out, M2 (N, gate in) cb-out: the inverter on
+#     rails C, /C; one poly line; the gate is contacted only on the N side, towards the
+#     middle channel, so 'in' reaches it there;
+#   column B (slot 4): M3 (P, gate c) out-in, M4 (N, gate cb) out-in: the pass pair.
+# 'out' = A's right strips bridged to B's left strips, B's left strip carried through
+# the channel; 'in' = B's right strip carried through the channel, joined to A's gate
+# pad by one metal2 piece on the lowest track. The upper three tracks are left free
+# for the ring's links (metal2, vias on A's gate pad and on the out strip). C and /C
+# arrive as vertical metal3 (slot 5 at the P gate row, slot 2 at the N gate row).
 proc cells::stage4t {} {
-    lay::leaf stage4t {
-        width 6
-        cols {
-            {slot 2 p {m M1 g in l c r out} n {m M2 g in l cb r out}}
-            {slot 4 p {m M3 g c l out r in} n {m M4 g cb l out r in}}
+    set F [lay::frame]
+    set g [lay::r g]
+    set H [dict get $F H]
+    set W [expr {6 * $g}]
+    set yNt [dict get $F yNt]; set yPb [dict get $F yPb]
+    set tys [dict get $F tracks]
+    set tw [lay::track_w]
+    set sm [lay::stack_m1]
+    lay::edit stage4t
+    lay::leaf_frame $W
+    set xA [expr {2.5 * $g}]; set xB [expr {4.5 * $g}]
+    set devlist {}
+    set geo [dict create]
+    foreach {col m type side x} [list A M1 p none $xA A M2 n top $xA B M3 p top $xB B M4 n bot $xB] {
+        lassign [lay::size stage4t $m] st w l
+        if {$st ne $type} { error "lay: stage4t/$m is type $st, placed as $type" }
+        set G [lay::devdef $type $w $l $side]
+        lassign [dict get $G diff] dx1 dy1 dx2 dy2
+        set oy [expr {$type eq "p" ? $yPb - $dy1 : $yNt - $dy2}]
+        lay::place [dict get $G def] $m $x $oy
+        lappend devlist [list $m $type $w $l $x $oy]
+        foreach s {l r} {
+            lassign [dict get $G strip_$s] a b c d
+            dict set geo $col$type$s [list [expr {$x + $a}] [expr {$oy + $b}] [expr {$x + $c}] [expr {$oy + $d}]]
         }
-        tracks {c out in cb}
-        pins {in {slot 2 pad {{0 p}}} c {slot 4 pad {{1 p}}} cb {slot 5 pad {{1 n}}} out {slot 3}}
+        dict set geo $col$type [list $G $oy $x]
     }
+    # column A's poly: from the N gate contact up to the P gate
+    lassign [dict get $geo An] GnA oyn
+    lassign [dict get $geo Ap] GpA oyp
+    lassign [dict get $GnA gate] gx1 - gx2 -
+    lassign [dict get $GnA gpoly] - - - pt
+    lassign [dict get $GpA gate] - pg1 - -
+    lay::rect poly [expr {$xA + $gx1}] [expr {$oyn + $pt}] [expr {$xA + $gx2}] [expr {$oyp + $pg1}]
+    # A's gate pad, carried up through the channel to the top track
+    lassign [dict get $GnA gpad] a b c d
+    set ttop [lindex $tys end]
+    lay::rect m1 [expr {$xA + $a}] [expr {$oyn + $b}] [expr {$xA + $c}] [expr {max($oyn + $d, $ttop + $sm)}]
+    # out: A's right strips bridged to B's left strips; B's left strip through the channel
+    foreach t {p n} {
+        lassign [dict get $geo A${t}r] ax1 ay1 ax2 ay2
+        lassign [dict get $geo B${t}l] bx1 by1 bx2 by2
+        lay::rect m1 $ax1 [expr {max($ay1, $by1)}] $bx2 [expr {min($ay2, $by2)}]
+    }
+    lassign [dict get $geo Bnl] ox1 - ox2 oyb
+    lassign [dict get $geo Bpl] - oyt - -
+    lay::rect m1 $ox1 $oyb $ox2 $oyt
+    set xOut [expr {($ox1 + $ox2) / 2.0}]
+    # in: B's right strip through the channel, joined to A's gate pad on the lowest track
+    lassign [dict get $geo Bnr] ix1 - ix2 iyb
+    lassign [dict get $geo Bpr] - iyt - -
+    lay::rect m1 $ix1 $iyb $ix2 $iyt
+    set xIn [expr {($ix1 + $ix2) / 2.0}]
+    set t0 [lindex $tys 0]
+    lay::via v1 $xA $t0
+    lay::via v1 $xIn $t0
+    lay::rect m2 $xA [expr {$t0 - $tw/2}] $xIn [expr {$t0 + $tw/2}]
+    # C: A's P left strip and B's P gate, joined above the P devices; stack at slot 5
+    # /C: A's N left strip and B's N gate, joined below the N devices; stack at slot 2
+    set x5 [expr {5.5 * $g}]
+    set pins [dict create]
+    foreach {net t strip stackx grow} [list c p Apl $x5 up cb n Anl $xA down] {
+        lassign [dict get $geo B$t] G oy
+        lassign [lay::gate_reach $G $t] ys b1 b2
+        set ys [expr {$oy + $ys}]
+        lassign [dict get $G gpad] gx1 gy1 gx2 gy2
+        lay::rect m1 [expr {$xB + $gx1}] [expr {$oy + $b1}] [expr {$xB + $gx2}] [expr {$oy + $b2}]
+        lassign [dict get $geo $strip] sx1 sy1 sx2 sy2
+        if {$t eq "p"} { lay::rect m1 $sx1 $sy2 $sx2 [expr {$ys + $sm}] } else { lay::rect m1 $sx1 [expr {$ys - $sm}] $sx2 $sy1 }
+        lay::rect m1 $sx1 [expr {$ys - $sm}] [expr {max($stackx, $xB)}] [expr {$ys + $sm}]
+        lay::stack $stackx $ys $grow
+        lassign [lay::r v2] v2s v2a v2d v2b v2e
+        set lv [expr {$v2s/2.0 + $v2b + $v2e}]
+        set m3w [lay::r m3_w]
+        set minl [expr {ceil(200.0 * [lay::r area_m3] / $m3w) / 200.0 + 0.01}]
+        if {$grow eq "up"} { set y1 [expr {$ys - $lv}]; set y2 [expr {$y1 + max(2*$lv, $minl)}] } else { set y2 [expr {$ys + $lv}]; set y1 [expr {$y2 - max(2*$lv, $minl)}] }
+        set y1 [lay::snap $y1]; set y2 [lay::snap $y2]
+        lay::rect m3 [expr {$stackx - $m3w/2}] $y1 [expr {$stackx + $m3w/2}] $y2
+        dict set pins $net [list $stackx $y1 $y2]
+        dict set geo y_$net $ys
+    }
+    set rw [lay::r rail_w]
+    lay::label in m2 $xA [expr {$t0 - $tw/2}] $xIn [expr {$t0 + $tw/2}] 1
+    lassign [dict get $pins c] px y1 y2
+    lay::label c m3 [expr {$px - [lay::r m3_w]/2}] $y1 [expr {$px + [lay::r m3_w]/2}] $y2 2
+    lassign [dict get $pins cb] px y1 y2
+    lay::label cb m3 [expr {$px - [lay::r m3_w]/2}] $y1 [expr {$px + [lay::r m3_w]/2}] $y2 3
+    lay::label out m1 $ox1 $oyb $ox2 $oyt 4
+    lay::label vdd m2 0 [expr {[dict get $F yVDD] - $rw/2}] $W [expr {[dict get $F yVDD] + $rw/2}] 5
+    lay::label vss m2 0 [expr {[dict get $F yVSS] - $rw/2}] $W [expr {[dict get $F yVSS] + $rw/2}] 6
+    property FIXED_BBOX "0 0 [lay::iu $W] [lay::iu $H]"
+    dict set geo xA $xA; dict set geo xOut $xOut; dict set geo xIn $xIn
+    dict set lay::cells stage4t [dict create w $W h $H pins $pins devices $devlist geo $geo]
+    return stage4t
 }
 
 # dummy4t: the stage's four devices, every terminal on its rail (gates tied off)
@@ -68,37 +161,234 @@ proc cells::dummy4t {} {
     }
 }
 
-# ring4t: the 25-stage ring of the schematic design/common/xschem/ring4t.sch in one
-# row: enable inverter, loop NAND + inverter, then per stage k its /C driver
-# (NAND2 of ch[k], en), C driver (NOR2 of /C, /en) and the 4T stage, then the
-# output buffer. Stage k drives n[k+1]; n[0] = en AND n[25].
+# ring4t: the 25-stage ring of the schematic design/common/xschem/ring4t.sch, folded so
+# that its head and tail meet. Three rows of the common frame, stacked so that the
+# wells and taps of neighbours merge:
+#   top     (flipped, mirrored) the /C drivers: NAND2 of ch[k] and en
+#   middle  the C drivers: NOR2 of /C and /en
+#   bottom  (flipped) the head (enable inverter, output buffer, loop NAND and its
+#           inverter) and the 25 stages, in the order 0, 24, 1, 23, ... 13, 12
+# Column c (6 slots) holds one stage and its two drivers. The stages run out along
+# the even columns (0 .. 12) and back along the odd ones (13 .. 24), so each loop
+# node n[k] is a metal2 link over one neighbouring stage, drawn in the stage row's
+# middle channel (stage 0 -> 12 on one track, 13 -> 24 alternating on the other two),
+# and the loop closes next to the head. C, /C and ch[k] are straight metal3 lines
+# within the column (slots 5, 2, 3); en and /en are one metal4 track over their
+# driver rows; the head is routed on metal4 over its own part of the stage row.
 proc cells::ring4t {{n 25}} {
-    set items {}
-    lappend items {inv xen {in en out enb}}
-    lappend items [list nand2 xa [list a en b n\[$n\] y na]]
-    lappend items {inv xai {in na out n[0]}}
-    for {set k 0} {$k < $n} {incr k} {
-        set k1 [expr {$k + 1}]
-        lappend items [list nand2 xdb_$k [list a ch\[$k\] b en y cb\[$k\]]]
-        lappend items [list nor2 xdc_$k [list a cb\[$k\] b enb y c\[$k\]]]
-        lappend items [list stage4t xs_$k [list in n\[$k\] c c\[$k\] cb cb\[$k\] out n\[$k1\]]]
+    set F [lay::frame]
+    set H [dict get $F H]
+    set g [lay::r g]
+    set S [dict get $lay::cells stage4t]
+    set Wc [dict get $S w]
+    set geo [dict get $S geo]
+    set tw [lay::track_w]
+    set m3w [lay::r m3_w]
+    lassign [lay::r v3] v3s v3a v3d v3b v3e
+    set e4 [expr {$v3s/2.0 + $v3b + $v3e}]
+    set lv3 [expr {$v3s/2.0 + $v3a + $v3d}]
+    set m4w [lay::r m4_w]
+    lay::edit ring4t
+    # ---- placement: pins in ring coordinates {net {x y1 y2} ...} per instance
+    set pins [dict create]
+    # orient: n (as drawn), v (flipped: y -> Y - y), 180 (x -> X - x, y -> Y - y)
+    proc ::cells::xfpin {orient X Y p} {
+        lassign $p px y1 y2
+        set r [switch -- $orient {
+            n   { list [expr {$X + $px}] [expr {$Y + $y1}] [expr {$Y + $y2}] }
+            v   { list [expr {$X + $px}] [expr {$Y - $y2}] [expr {$Y - $y1}] }
+            180 { list [expr {$X - $px}] [expr {$Y - $y2}] [expr {$Y - $y1}] }
+        }]
+        lmap v $r {lay::snap $v}
     }
-    lappend items [list inv xbuf [list in n\[$n\] out out]]
+    set head {
+        {inv xen {in en out enb}}
+        {inv xbuf {in n[25] out out}}
+        {nand2 xa {a en b n[25] y na}}
+        {inv xai {in na out n[0]}}
+    }
+    set x 0.0
+    set hpins {}
+    foreach it $head {
+        lassign $it cell inst map
+        set c [dict get $lay::cells $cell]
+        lay::place $cell $inst $x $H v
+        dict for {pin p} [dict get $c pins] {
+            lappend hpins [list [dict get $map $pin] {*}[::cells::xfpin v $x $H $p] $inst]
+        }
+        set x [expr {$x + [dict get $c w]}]
+    }
+    set x0 $x
+    set order {}
+    for {set j 0} {$j < ($n + 1) / 2} {incr j} {
+        lappend order $j
+        if {$n - 1 - $j > $j} { lappend order [expr {$n - 1 - $j}] }
+    }
+    set col [dict create]
+    set i 0
+    foreach k $order {
+        set xc [expr {$x0 + $i * $Wc}]
+        dict set col $k $xc
+        lay::place stage4t xs_$k $xc $H v
+        lay::place nor2 xdc_$k $xc $H
+        lay::place nand2 xdb_$k [expr {$xc + $Wc}] [expr {3 * $H}] 180
+        set nd [dict get $lay::cells nand2 pins]; set nr [dict get $lay::cells nor2 pins]
+        set sp [dict get $S pins]
+        dict set pins ch\[$k\] [::cells::xfpin 180 [expr {$xc + $Wc}] [expr {3 * $H}] [dict get $nd a]]
+        set ny [::cells::xfpin 180 [expr {$xc + $Wc}] [expr {3 * $H}] [dict get $nd y]]
+        set nb [::cells::xfpin 180 [expr {$xc + $Wc}] [expr {3 * $H}] [dict get $nd b]]
+        set ra [::cells::xfpin n $xc $H [dict get $nr a]]
+        set ry [::cells::xfpin n $xc $H [dict get $nr y]]
+        set rb [::cells::xfpin n $xc $H [dict get $nr b]]
+        set sc [::cells::xfpin v $xc $H [dict get $sp c]]
+        set scb [::cells::xfpin v $xc $H [dict get $sp cb]]
+        # /C: NAND y, NOR a, stage /C on one vertical; C: NOR y and stage C
+        foreach {net a b c2} [list cb\[$k\] $ny $ra $scb c\[$k\] $ry $ry $sc] {
+            set xs [lsort -unique -real [lmap q [list $a $b $c2] {lay::snap [lindex $q 0]}]]
+            if {[llength $xs] != 1} { error "lay: ring4t $net pins not aligned: $xs" }
+            set ys [list {*}[lrange $a 1 2] {*}[lrange $b 1 2] {*}[lrange $c2 1 2]]
+            lay::rect m3 [expr {$xs - $m3w/2}] [tcl::mathfunc::min {*}$ys] [expr {$xs + $m3w/2}] [tcl::mathfunc::max {*}$ys]
+        }
+        dict lappend pins en_b $nb
+        dict lappend pins enb_b $rb
+        incr i
+    }
+    set Wr [expr {$x0 + $i * $Wc}]
+    # ---- en over the NAND row, /en over the NOR row (metal4), fed from the head
+    set hp [dict create]
+    foreach h $hpins { lassign $h net px y1 y2 inst; dict lappend hp $net [list $px $y1 $y2 $inst] }
+    foreach {net key src} [list en en_b xen enb enb_b xen] {
+        set bl [dict get $pins $key]
+        lassign [lindex $bl 0] - by1 by2
+        set ty [lay::snap [expr {($by1 + $by2) / 2.0}]]
+        set xs [lmap b $bl {lindex $b 0}]
+        foreach b $bl { lay::via v3 [lindex $b 0] $ty }
+        # the head's pin of this net on the enable inverter rises to the track
+        set hx ""
+        foreach p [dict get $hp $net] { if {[lindex $p 3] eq $src} { lassign $p hx hy1 hy2 } }
+        lay::rect m3 [expr {$hx - $m3w/2}] $hy1 [expr {$hx + $m3w/2}] [expr {$ty + $lv3}]
+        lay::via v3 $hx $ty
+        lay::rect m4 [expr {$hx - $e4}] [expr {$ty - $m4w/2}] [expr {[tcl::mathfunc::max {*}$xs] + $e4}] [expr {$ty + $m4w/2}]
+    }
+    # ---- loop links in the stage row's channel (metal2), the row is flipped
+    set tys [dict get $F tracks]
+    set ty [lmap t $tys {expr {$H - $t}}]
+    set xA [dict get $geo xA]; set xO [dict get $geo xOut]
+    set bt 0
+    set ends [dict create]
+    for {set j 1} {$j <= $n} {incr j} {
+        set from [expr {[dict get $col [expr {$j - 1}]] + $xO}]
+        if {$j < $n} {
+            set to [expr {[dict get $col $j] + $xA}]
+        } else {
+            set to [expr {$x0 + 0.5 * $g}]   ;# n[25]: to the head, slot 0 of column 0
+        }
+        if {$j <= ($n + 1) / 2 - 1} {
+            set y [lindex $ty 1]
+        } else {
+            set y [lindex $ty [expr {2 + $bt}]]; set bt [expr {1 - $bt}]
+        }
+        lay::via v1 $from $y
+        if {$j < $n} { lay::via v1 $to $y } else { lay::via v2 $to $y; dict set ends n\[$n\] [list $to $y] }
+        lay::rect m2 [expr {min($from, $to)}] [expr {$y - $tw/2}] [expr {max($from, $to)}] [expr {$y + $tw/2}]
+    }
+    # n[0]: from the head (slot 1 of column 0) to stage 0's gate pad
+    set y [lindex $ty 1]
+    set xf [expr {$x0 + 1.5 * $g}]
+    lay::via v2 $xf $y
+    lay::via v1 [expr {$x0 + $xA}] $y
+    lay::rect m2 $xf [expr {$y - $tw/2}] [expr {$x0 + $xA}] [expr {$y + $tw/2}]
+    dict set ends n\[0\] [list $xf $y]
+    # ---- the head: metal4 tracks over its part of the stage row
+    set nets [dict create]
+    foreach h $hpins {
+        lassign $h net px y1 y2
+        if {$net in {enb out}} continue
+        dict lappend nets $net [list $px $y1 $y2]
+    }
+    dict for {net e} $ends {
+        lassign $e ex ey
+        lassign [lay::r v2] v2s v2a v2d v2b v2e
+        set lv [expr {$v2s/2.0 + $v2b + $v2e}]
+        dict lappend nets $net [list $ex [expr {$ey - $lv}] [expr {$ey + $lv}]]
+    }
+    set p4 [lay::r m4_p]
+    set ntr [expr {int(floor(($H - 2*[lay::r m4_edge] - $m4w) / $p4)) + 1}]
+    set ty0 [expr {[lay::r m4_edge] + $m4w/2.0}]
+    set spans {}
+    dict for {net pl} $nets {
+        set xs [lmap p $pl {lindex $p 0}]
+        lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set free [lrepeat $ntr -1e9]
+    foreach sp [lsort -real -index 1 $spans] {
+        lassign $sp net xa xb
+        set t -1
+        for {set k 0} {$k < $ntr} {incr k} { if {[lindex $free $k] + $p4 < $xa - $e4} { set t $k; break } }
+        if {$t < 0} { error "lay: ring4t head: no free metal4 track for $net" }
+        lset free $t [expr {$xb + $e4}]
+        set yt [lay::snap [expr {$ty0 + $t * $p4}]]
+        lay::rect m4 [expr {$xa - $e4}] [expr {$yt - $m4w/2}] [expr {$xb + $e4}] [expr {$yt + $m4w/2}]
+        foreach p [dict get $nets $net] {
+            lassign $p px y1 y2
+            lay::rect m3 [expr {$px - $m3w/2}] [expr {min($y1, $yt - $lv3)}] [expr {$px + $m3w/2}] [expr {max($y2, $yt + $lv3)}]
+            lay::via v3 $px $yt
+        }
+    }
+    # ---- rails: the driver rows' rails cross the head's columns; every rail is listed
+    set rw [lay::r rail_w]
+    set rails {}
+    foreach {net yl} [list vdd [dict get $F yVDD] vss [dict get $F yVSS]] {
+        lappend rails $net [expr {$H - $yl}] $net [expr {$H + $yl}] $net [expr {3 * $H - $yl}]
+        foreach y [list [expr {$H + $yl}] [expr {3 * $H - $yl}]] {
+            lay::rect m2 0 [expr {$y - $rw/2}] $x0 [expr {$y + $rw/2}]
+        }
+    }
+    # the rows' rails joined at the head's left end (metal3, slots 0 and 1)
+    foreach {net sx} [list vdd [expr {0.5 * $g}] vss [expr {1.5 * $g}]] {
+        set ys [lmap {nn y} $rails {expr {$nn eq $net ? $y : [continue]}}]
+        foreach y $ys { lay::via v2 $sx $y }
+        lay::rect m3 [expr {$sx - $m3w/2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$sx + $m3w/2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    }
+    # ---- ports: a metal3 copy of a pin segment carries the label
+    set idx 1
+    set portinfo [dict create]
     set ports {en}
     for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} { lappend ports ch\[$k\] }
-    lappend ports out vdd vss
-    lay::row ring4t $items $ports
+    lappend ports out
+    foreach net $ports {
+        if {[dict exists $pins $net]} {
+            lassign [dict get $pins $net] px y1 y2
+        } else {
+            lassign [lindex [dict get $hp $net] 0] px y1 y2
+        }
+        lay::rect m3 [expr {$px - $m3w/2}] $y1 [expr {$px + $m3w/2}] $y2
+        lay::label $net m3 [expr {$px - $m3w/2}] $y1 [expr {$px + $m3w/2}] $y2 $idx
+        dict set portinfo $net [list $px $y1 $y2]
+        incr idx
+    }
+    foreach {net y} [list vdd [expr {$H - [dict get $F yVDD]}] vss [expr {$H - [dict get $F yVSS]}]] {
+        lay::label $net m2 0 [expr {$y - $rw/2}] $g [expr {$y + $rw/2}] $idx
+        incr idx
+    }
+    property FIXED_BBOX "0 0 [lay::iu $Wr] [lay::iu [expr {3 * $H}]]"
+    dict set lay::cells ring4t [dict create w $Wr h [expr {3 * $H}] pins $portinfo rails $rails \
+        stage_row [list 0 $H] stage_orient v]
+    return ring4t
 }
 
-# puf_pair: two ring4t rows mirrored about the horizontal axis between them (ring B
-# is ring A upside down: stage k of both rings at the same x), each row closed by a
-# dummy4t at both ends and enclosed by its own p+ guard ring tied to vss. The
+# puf_pair: two ring4t blocks mirrored about the horizontal axis between them (ring B
+# is ring A upside down: stage k of both rings at the same x), each ring's stage row
+# closed by a dummy4t at both ends (in the row's orientation) and each ring enclosed
+# by its own p+ guard ring tied to vss. The
 # challenge lines ch[k] and en run vertically (metal3) through both rows, so both
 # rings see the same wiring; outa leaves at the top, outb at the bottom.
 proc cells::puf_pair {{n 25}} {
     set F [lay::frame]
     set H [dict get $F H]
     set R [dict get $lay::cells ring4t]
+    set Rh [dict get $R h]
+    lassign [dict get $R stage_row] sr0 -
     set D [dict get $lay::cells dummy4t]
     set Rw [dict get $R w]; set Dw [dict get $D w]
     set th [lay::r tap_h]; set gg [lay::r gr_gap]; set ig [lay::r gr_between]
@@ -117,33 +407,35 @@ proc cells::puf_pair {{n 25}} {
     set Wp [expr {$rx_vdd + $sw/2 + $margin}]
     # y: guard B, ring B (flipped), guard B, gap, guard A, ring A, guard A
     set yB [expr {$margin + $th + $gg}]
-    set yA [expr {$yB + $H + $gg + $th + $ig + $th + $gg}]
-    set Yt [expr {$yA + $H + $gg + $th + $margin}]
+    set yA [expr {$yB + $Rh + $gg + $th + $ig + $th + $gg}]
+    set Yt [expr {$yA + $Rh + $gg + $th + $margin}]
     lay::edit puf_pair
     set xr [expr {$bx0 + $Dw}]
-    lay::place dummy4t xdum_al $bx0 $yA
+    # the stage row is flipped in the ring: A's dummies flipped, B's (ring flipped) upright
+    set ysa [expr {$yA + $sr0 + $H}]
+    set ysb [expr {$yB + $Rh - $sr0 - $H}]
+    lay::place dummy4t xdum_al $bx0 $ysa v
     lay::place ring4t xa $xr $yA
-    lay::place dummy4t xdum_ar [expr {$xr + $Rw}] $yA
-    lay::place dummy4t xdum_bl $bx0 [expr {$yB + $H}] v
-    lay::place ring4t xb $xr [expr {$yB + $H}] v
-    lay::place dummy4t xdum_br [expr {$xr + $Rw}] [expr {$yB + $H}] v
+    lay::place dummy4t xdum_ar [expr {$xr + $Rw}] $ysa v
+    lay::place dummy4t xdum_bl $bx0 $ysb
+    lay::place ring4t xb $xr [expr {$yB + $Rh}] v
+    lay::place dummy4t xdum_br [expr {$xr + $Rw}] $ysb
     # guard rings (inner edge gg away from the row block)
     foreach {ring y0} [list A $yA B $yB] {
-        set box [list [expr {$bx0 - $gg}] [expr {$y0 - $gg}] [expr {$bx1 + $gg}] [expr {$y0 + $H + $gg}]]
+        set box [list [expr {$bx0 - $gg}] [expr {$y0 - $gg}] [expr {$bx1 + $gg}] [expr {$y0 + $Rh + $gg}]]
         lay::guard_ring ptap {*}$box
         lay::anchor guard_$ring {*}$box
     }
     # rails: extend to the straps, tie the guard ring at both sides, strap A to B
     set rails [dict create]
     foreach {ring y0 flip} [list A $yA 0 B $yB 1] {
-        foreach net {vdd vss} {
-            set yl [dict get $F [expr {$net eq "vdd" ? "yVDD" : "yVSS"}]]
-            set y [expr {$flip ? $y0 + $H - $yl : $y0 + $yl}]
-            dict set rails $ring $net $y
+        foreach {net yl} [dict get $R rails] {
+            set y [expr {$flip ? $y0 + $Rh - $yl : $y0 + $yl}]
+            dict lappend rails $ring $net $y
             set xl [expr {$net eq "vdd" ? $sx_vdd : $sx_vss}]
             set xh [expr {$net eq "vdd" ? $rx_vdd : $rx_vss}]
-            lay::rect m2 [expr {$xl - $sw/2}] [expr {$y - $rw/2}] $bx0 [expr {$y + $rw/2}]
-            lay::rect m2 $bx1 [expr {$y - $rw/2}] [expr {$xh + $sw/2}] [expr {$y + $rw/2}]
+            lay::rect m2 [expr {$xl - $sw/2}] [expr {$y - $rw/2}] $xr [expr {$y + $rw/2}]
+            lay::rect m2 [expr {$xr + $Rw}] [expr {$y - $rw/2}] [expr {$xh + $sw/2}] [expr {$y + $rw/2}]
             lay::via v2 $xl $y
             lay::via v2 $xh $y
             if {$net eq "vss"} {
@@ -169,11 +461,12 @@ proc cells::puf_pair {{n 25}} {
     set x [expr {$xr + $ox}]
     lay::rect m3 [expr {$x - $m3w/2}] [expr {$yA + $oy1}] [expr {$x + $m3w/2}] $Yt
     lay::label outa m3 [expr {$x - $m3w/2}] [expr {$Yt - $lmin}] [expr {$x + $m3w/2}] $Yt $idx; incr idx
-    lay::rect m3 [expr {$x - $m3w/2}] 0 [expr {$x + $m3w/2}] [expr {$yB + $H - $oy1}]
+    lay::rect m3 [expr {$x - $m3w/2}] 0 [expr {$x + $m3w/2}] [expr {$yB + $Rh - $oy1}]
     lay::label outb m3 [expr {$x - $m3w/2}] 0 [expr {$x + $m3w/2}] $lmin $idx; incr idx
     # power straps: left ones carry the pins up to the top edge
     foreach {net xl xh} [list vdd $sx_vdd $rx_vdd vss $sx_vss $rx_vss] {
-        set yb [dict get $rails B $net]; set ya [dict get $rails A $net]
+        set yb [tcl::mathfunc::min {*}[lmap {n y} [dict get $rails B] {expr {$n eq $net ? $y : 1e9}}]]
+        set ya [tcl::mathfunc::max {*}[lmap {n y} [dict get $rails A] {expr {$n eq $net ? $y : -1e9}}]]
         lay::rect m3 [expr {$xl - $sw/2}] [expr {$yb - 0.3}] [expr {$xl + $sw/2}] $Yt
         lay::rect m3 [expr {$xh - $sw/2}] [expr {$yb - 0.3}] [expr {$xh + $sw/2}] [expr {$ya + 0.3}]
         lay::anchor strap_$net [expr {$xl - $sw/2}] [expr {$yb - 0.3}] [expr {$xl + $sw/2}] $Yt
@@ -181,9 +474,9 @@ proc cells::puf_pair {{n 25}} {
         incr idx
     }
     lay::anchor pair 0 0 $Wp $Yt
-    lay::anchor gap $bx0 [expr {$yB + $H + $gg + $th}] $bx1 [expr {$yA - $gg - $th}]
-    lay::anchor row_A $bx0 $yA $bx1 [expr {$yA + $H}]
-    lay::anchor row_B $bx0 $yB $bx1 [expr {$yB + $H}]
+    lay::anchor gap $bx0 [expr {$yB + $Rh + $gg + $th}] $bx1 [expr {$yA - $gg - $th}]
+    lay::anchor row_A $bx0 $yA $bx1 [expr {$yA + $Rh}]
+    lay::anchor row_B $bx0 $yB $bx1 [expr {$yB + $Rh}]
     property FIXED_BBOX "0 0 [lay::iu $Wp] [lay::iu $Yt]"
     dict set lay::cells puf_pair [dict create w $Wp h $Yt]
     return puf_pair

@@ -104,7 +104,7 @@ proc lay::devdef {type w l side} {
     if {[dict exists $devs $key]} { return [dict get $devs $key] }
     set gen [k gen $type]
     set args [dict merge [k gen_args] [list w $w l $l] \
-        [expr {$side eq "top" ? {topc 1 botc 0} : {topc 0 botc 1}}]]
+        [dict get {top {topc 1 botc 0} bot {topc 0 botc 1} none {topc 0 botc 0}} $side]]
     set back $cur
     edit lay_scratch
     box values 0 0 0 0
@@ -122,7 +122,11 @@ proc lay::devdef {type w l side} {
     dict set g diff [lay::bbox_of $dt -20 -20 20 20]
     dict set g strip_l [lay::bbox_of [ly m1all] -20 $gy1 $gx1 $gy2]
     dict set g strip_r [lay::bbox_of [ly m1all] $gx2 $gy1 20 $gy2]
-    if {$side eq "top"} {
+    if {$side eq "none"} {
+        # no gate contact: the gate is reached through its poly (both ends bare)
+        dict set g gend_top [lay::bbox_of poly -20 $gy2 20 20]
+        dict set g gend_bot [lay::bbox_of poly -20 -20 20 $gy1]
+    } elseif {$side eq "top"} {
         dict set g gpad [lay::bbox_of [ly m1all] $gx1 $gy2 $gx2 20]
         dict set g gpoly [lay::bbox_of poly,pc -20 $gy2 20 20]
         dict set g gend [lay::bbox_of poly -20 -20 20 $gy1]
@@ -133,8 +137,10 @@ proc lay::devdef {type w l side} {
     }
     if {$type eq "p"} { dict set g well [lay::bbox_of nwell -20 -20 20 20] }
     # the gate pad's full metal1 extent (the window above clipped it to the gate width)
-    lassign [dict get $g gpad] a b c d
-    dict set g gpad [lay::bbox_of [ly m1all] -20 $b 20 $d]
+    if {$side ne "none"} {
+        lassign [dict get $g gpad] a b c d
+        dict set g gpad [lay::bbox_of [ly m1all] -20 $b 20 $d]
+    }
     edit $back
     dict set devs $key $g
     return $g
@@ -333,6 +339,29 @@ proc lay::guard_ring {kind x1 y1 x2 y2} {
 }
 
 # ---------------------------------------------------------------- leaf cells
+# The row frame of a leaf cell W wide: taps, rails, n-well, the taps' ties to the
+# rails at slot 0.
+proc lay::leaf_frame {W} {
+    set F [frame]
+    set g [r g]
+    set H [dict get $F H]
+    set yVSS [dict get $F yVSS]; set yVDD [dict get $F yVDD]
+    set ypt [dict get $F ypt]; set yNtap [dict get $F yNtap]
+    set rw [r rail_w]
+    tap ptap 0 $W $ypt [r tap_e]
+
+    tap ntap 0 $W $yNtap [r tap_e]
+    rect nwell 0 [dict get $F nw_y1] $W $H
+    rect m2 0 [expr {$yVSS - $rw/2}] $W [expr {$yVSS + $rw/2}]
+    rect m2 0 [expr {$yVDD - $rw/2}] $W [expr {$yVDD + $rw/2}]
+    set x0 [expr {0.5 * $g}]
+    set tw1 [r tie_w]
+    rect m1 [expr {$x0 - $tw1/2}] $ypt [expr {$x0 + $tw1/2}] $yVSS
+    via v1 $x0 $yVSS
+    rect m1 [expr {$x0 - $tw1/2}] $yVDD [expr {$x0 + $tw1/2}] $yNtap
+    via v1 $x0 $yVDD
+}
+
 # spec:  width SLOTS
 #        cols {{slot S p {m INST g NET l NET r NET} n {m INST g NET l NET r NET}} ...}
 #        tracks {NET ...}              middle-channel nets, top to bottom
@@ -353,18 +382,7 @@ proc lay::leaf {name spec} {
     set ypt [dict get $F ypt]; set yNtap [dict get $F yNtap]
     set rw [r rail_w]
     set tw [track_w]
-    # ---- frame: taps, rails, n-well, the taps' ties to the rails at slot 0
-    tap ptap 0 $W $ypt [r tap_e]
-    tap ntap 0 $W $yNtap [r tap_e]
-    rect nwell 0 [dict get $F nw_y1] $W $H
-    rect m2 0 [expr {$yVSS - $rw/2}] $W [expr {$yVSS + $rw/2}]
-    rect m2 0 [expr {$yVDD - $rw/2}] $W [expr {$yVDD + $rw/2}]
-    set x0 [expr {0.5 * $g}]
-    set tw1 [r tie_w]
-    rect m1 [expr {$x0 - $tw1/2}] $ypt [expr {$x0 + $tw1/2}] $yVSS
-    via v1 $x0 $yVSS
-    rect m1 [expr {$x0 - $tw1/2}] $yVDD [expr {$x0 + $tw1/2}] $yNtap
-    via v1 $x0 $yVDD
+    leaf_frame $W
     # ---- devices
     set terms [dict create]   ;# net -> {{x type width} ...} strip terminals off the rails
     set gates [dict create]   ;# {col type} -> {x ycentre net y1 y2}
