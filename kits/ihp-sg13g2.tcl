@@ -59,7 +59,7 @@ proc ::kit::ihp-sg13g2::device {type name d g s b w_um l_um} {
             rail_w 0.20 tie_w 0.26 track_p 0.48 ext_min 0.30 m2_edge 0.11
             ndiff_nw_s 0.31 nw_pdiff_e 0.31 nw_ntap_e 0.24
             poly_tap_s 0.25 diff_tap_s 0.33
-            m4_p 0.45 m4_edge 0.25 gr_gap 0.60 gr_between 1.00 strap_w 0.80 pair_margin 0.50
+            m4_p 0.45 m4_edge 0.25 gr_gap 0.60 gr_between 1.00 strap_w 0.80 pair_margin 0.50 row_gap 0.24
         }
     }
     # how the layout flow runs on this kit: the ngspice() extraction style (the

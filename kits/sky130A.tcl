@@ -62,7 +62,7 @@ proc ::kit::sky130A::device {type name d g s b w_um l_um} {
             rail_w 0.26 tie_w 0.26 track_p 0.46 ext_min 0.30 m2_edge 0.07
             ndiff_nw_s 0.34 nw_pdiff_e 0.18 nw_ntap_e 0.18
             poly_tap_s 0.25 diff_tap_s 0.27
-            m4_p 0.64 m4_edge 0.25 gr_gap 0.60 gr_between 1.00 strap_w 0.80 pair_margin 0.50
+            m4_p 0.64 m4_edge 0.25 gr_gap 0.60 gr_between 1.00 strap_w 0.80 pair_margin 0.50 row_gap 0
         }
     }
     # how the layout flow runs on this kit: Magic extraction style command, the KLayout

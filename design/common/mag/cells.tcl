@@ -188,6 +188,13 @@ proc cells::ring4t {{n 25}} {
     set e4 [expr {$v3s/2.0 + $v3b + $v3e}]
     set lv3 [expr {$v3s/2.0 + $v3a + $v3d}]
     set m4w [lay::r m4_w]
+    # rows: stage row [0, H] flipped, NOR row from yR, NAND row (flipped) up to yD;
+    # where the kit's tap strips may not simply abut, the rows stand row_gap apart
+    # and the taps are joined by diffusion (and n-well) across the gap
+    set rg [lay::r row_gap]
+    set yR [expr {$H + $rg}]
+    set yD [expr {3 * $H + 2 * $rg}]
+    set Rh $yD
     lay::edit ring4t
     # ---- placement: pins in ring coordinates {net {x y1 y2} ...} per instance
     set pins [dict create]
@@ -230,16 +237,16 @@ proc cells::ring4t {{n 25}} {
         set xc [expr {$x0 + $i * $Wc}]
         dict set col $k $xc
         lay::place stage4t xs_$k $xc $H v
-        lay::place nor2 xdc_$k $xc $H
-        lay::place nand2 xdb_$k [expr {$xc + $Wc}] [expr {3 * $H}] 180
+        lay::place nor2 xdc_$k $xc $yR
+        lay::place nand2 xdb_$k [expr {$xc + $Wc}] $yD 180
         set nd [dict get $lay::cells nand2 pins]; set nr [dict get $lay::cells nor2 pins]
         set sp [dict get $S pins]
-        dict set pins ch\[$k\] [::cells::xfpin 180 [expr {$xc + $Wc}] [expr {3 * $H}] [dict get $nd a]]
-        set ny [::cells::xfpin 180 [expr {$xc + $Wc}] [expr {3 * $H}] [dict get $nd y]]
-        set nb [::cells::xfpin 180 [expr {$xc + $Wc}] [expr {3 * $H}] [dict get $nd b]]
-        set ra [::cells::xfpin n $xc $H [dict get $nr a]]
-        set ry [::cells::xfpin n $xc $H [dict get $nr y]]
-        set rb [::cells::xfpin n $xc $H [dict get $nr b]]
+        dict set pins ch\[$k\] [::cells::xfpin 180 [expr {$xc + $Wc}] $yD [dict get $nd a]]
+        set ny [::cells::xfpin 180 [expr {$xc + $Wc}] $yD [dict get $nd y]]
+        set nb [::cells::xfpin 180 [expr {$xc + $Wc}] $yD [dict get $nd b]]
+        set ra [::cells::xfpin n $xc $yR [dict get $nr a]]
+        set ry [::cells::xfpin n $xc $yR [dict get $nr y]]
+        set rb [::cells::xfpin n $xc $yR [dict get $nr b]]
         set sc [::cells::xfpin v $xc $H [dict get $sp c]]
         set scb [::cells::xfpin v $xc $H [dict get $sp cb]]
         # /C: NAND y, NOR a, stage /C on one vertical; C: NOR y and stage C
@@ -339,10 +346,18 @@ proc cells::ring4t {{n 25}} {
     set rw [lay::r rail_w]
     set rails {}
     foreach {net yl} [list vdd [dict get $F yVDD] vss [dict get $F yVSS]] {
-        lappend rails $net [expr {$H - $yl}] $net [expr {$H + $yl}] $net [expr {3 * $H - $yl}]
-        foreach y [list [expr {$H + $yl}] [expr {3 * $H - $yl}]] {
+        lappend rails $net [expr {$H - $yl}] $net [expr {$yR + $yl}] $net [expr {$yD - $yl}]
+        foreach y [list [expr {$yR + $yl}] [expr {$yD - $yl}]] {
             lay::rect m2 0 [expr {$y - $rw/2}] $x0 [expr {$y + $rw/2}]
         }
+    }
+    if {$rg > 0} {
+        set th [lay::r tap_h]
+        set F0 [lay::frame]
+        set te [lay::r tap_e]
+        lay::rect ptap [expr {$x0 + $te}] [expr {$H - $th}] [expr {$Wr - $te}] [expr {$yR + $th}]
+        lay::rect ntap [expr {$x0 + $te}] [expr {2 * $H + $rg - $th}] [expr {$Wr - $te}] [expr {2 * $H + 2 * $rg + $th}]
+        lay::rect nwell $x0 [expr {$yR + [dict get $F0 nw_y1]}] $Wr [expr {$yD - [dict get $F0 nw_y1]}]
     }
     # the rows' rails joined at the head's left end (metal3, slots 0 and 1)
     foreach {net sx} [list vdd [expr {0.5 * $g}] vss [expr {1.5 * $g}]] {
@@ -371,8 +386,8 @@ proc cells::ring4t {{n 25}} {
         lay::label $net m2 0 [expr {$y - $rw/2}] $g [expr {$y + $rw/2}] $idx
         incr idx
     }
-    property FIXED_BBOX "0 0 [lay::iu $Wr] [lay::iu [expr {3 * $H}]]"
-    dict set lay::cells ring4t [dict create w $Wr h [expr {3 * $H}] pins $portinfo rails $rails \
+    property FIXED_BBOX "0 0 [lay::iu $Wr] [lay::iu $Rh]"
+    dict set lay::cells ring4t [dict create w $Wr h $Rh pins $portinfo rails $rails \
         stage_row [list 0 $H] stage_orient v]
     return ring4t
 }
