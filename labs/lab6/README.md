@@ -29,7 +29,7 @@ The layout has no hand-edited `.mag` or GDS: Magic runs the scripts and writes t
 | file | what it is |
 |---|---|
 | `design/common/mag/lay.tcl` | the generator: device placement from Magic's device generators (`magic::gencell`), taps, guard rings, vias, the row frame, the leaf-cell builder and the row router |
-| `design/common/mag/cells.tcl` | the floorplans: `inv`, `nand2`, `nor2`, `stage4t`, `dummy4t` (columns, strip nets, middle-channel tracks, pins), `ring4t` (the row), `puf_pair` (the block) |
+| `design/common/mag/cells.tcl` | the floorplans: `inv`, `nand2`, `nor2`, `dummy4t` (columns, strip nets, middle-channel tracks, pins), `stage4t` (its own short-loop floorplan), `ring4t` (the folded three-row ring), `puf_pair` (the block) |
 | `kits/<kit>.tcl`, item `layout` | generator names and parameters, layer names, rule values the generator draws with, guard-ring layer names |
 | `kits/<kit>.tcl`, item `layout_flow` | Magic extraction style, the KLayout DRC command, layer colours for renders |
 | `lib/layout.tcl` | the flow shared with Labs 6b, 7 and 8: Magic in batch with a time limit, DRC count, extraction, netgen with its `Property errors` line, KLayout DRC count, renders |
@@ -64,36 +64,66 @@ metal3 segment on an x grid (slot pitch 0.64 µm on SKY130, 0.54 µm on SG13G2),
 of abutted cells never collide. Every cell carries its own taps tied to its rails: a
 cell is DRC- and LVS-clean on its own (the stage cell is checked so).
 
-The ring `ring4t` is one row of abutted cells, in the order of the schematic's signal
-flow:
+The 4T stage `stage4t` has a floorplan of its own (same frame, same taps and rails),
+drawn for a short loop: its inverter column (M1/M2) contacts its gate only on the N
+side, towards the middle channel; `out` is the inverter's right strips bridged to the
+pass pair's left strips, carried through the channel on the pass pair's left strip;
+`in` is the pass pair's right strip, joined to the gate contact by one metal2 piece on
+the lowest track. C and /C arrive as vertical metal3 at the P and N gate rows. The
+upper three channel tracks stay free for the ring's loop links. Loop node n[k] is thus
+only metal1/metal2 inside the stage row, with no metal3/metal4 and no C, /C or enable
+line beside it.
+
+The ring `ring4t` is folded so that its head and its tail meet, in three rows of the
+common frame (stacked so that neighbouring rows share their n-well or their p-tap;
+on SG13G2 the rows stand 0.24 µm apart and the tap strips are joined by diffusion
+across the gap, because two abutted tap strips break M1.b/Cnt.b there):
 
 ```
-| xen | xa xai | xdb_0 xdc_0 xs_0 | xdb_1 xdc_1 xs_1 | ... | xdb_24 xdc_24 xs_24 | xbuf |
-  /en   n[0] = en AND n[25]        per stage: /C driver (NAND2), C driver (NOR2), 4T stage
+ NAND row (flipped, mirrored) |        | xdb_0  xdb_24 xdb_1  xdb_23 ... xdb_13 xdb_12 |  /C = NAND(ch[k], en)
+ NOR row                      |        | xdc_0  xdc_24 xdc_1  xdc_23 ... xdc_13 xdc_12 |  C  = NOR(/C, /en)
+ stage row (flipped)          |  head  | xs_0   xs_24  xs_1   xs_23  ... xs_13  xs_12  |
+                               xen xbuf xa xai
+                              column c: 6 slots, one stage and its two drivers
 ```
 
-A row router joins the pins with metal4 tracks over the row (greedy left-edge
-assignment, metal3 drops to the pins). Stage k's output n[k+1] runs one slice to
-stage k+1; the loop closes with one track from stage 24 back to the NAND at the head.
+The stages run out along the even columns (stage 0 .. 12) and back along the odd
+ones (13 .. 24): every loop node is a metal2 link over one neighbouring stage in the
+stage row's channel (stages 0 → 12 on one track, 13 → 24 alternating on the other
+two), the turn (n[13]) joins neighbours, and the loop closes next to the head (n[25]
+from stage 24 in column 1, n[0] to stage 0 in column 0). Within a column C (slot 5),
+/C (slot 2) and ch[k] (slot 3) are straight metal3 lines; en and /en are one metal4
+track each over their driver row, fed from the enable inverter at the head; the head
+(enable inverter, output buffer, loop NAND and inverter) is routed on metal4 over its
+own part of the stage row. The rows' rails are joined at the head's left end.
+
+The previous floorplan (one row, drivers between the stages, metal4 tracks, the loop
+closed by a track the length of the row) put about 6.4 fF of wiring on every loop node
+and 66 fF on n[25] (Lab 6b); this one puts about 5 fF on a node and 7 fF on n[25]
+(C-only extraction, SKY130): see [results/pex_sky130A.md](results/pex_sky130A.md).
 
 The block `puf_pair`:
 
 ```
  pins: vdd vss (straps) ... en, ch[24] ... ch[0], outa (metal3 lines to the top edge)
- ┌ guard ring A (p+, vss) ───────────────────────────────────────────────┐
- │ dummy4t │ ring4t A  (n-well on top, vss side down)          │ dummy4t │
- └───────────────────────────────────────────────────────────────────────┘
+ ┌ guard ring A (p+, vss) ─────────────────────────────────────┐
+ │         │ ring4t A: NAND row                      │         │
+ │         │           NOR row                       │         │
+ │ dummy4t │           head + stage row              │ dummy4t │
+ └─────────────────────────────────────────────────────────────┘
    ─ ─ ─ ─ axis of symmetry ─ ─ ─ ─
- ┌ guard ring B ─────────────────────────────────────────────────────────┐
- │ dummy4t │ ring4t B  = ring A upside down (vss side up)      │ dummy4t │
- └───────────────────────────────────────────────────────────────────────┘
+ ┌ guard ring B ───────────────────────────────────────────────┐
+ │ dummy4t │ ring4t B = ring A upside down           │ dummy4t │
+ │         │           ...                           │         │
+ └─────────────────────────────────────────────────────────────┘
                                                         outb (bottom edge)
 ```
 
 The challenge lines ch[k] and en are metal3 lines running the full height of the
 block through both rings, so both rings see the same wiring; outa leaves at the top,
-outb at the bottom, each over its own ring only. Power straps (metal3) at both ends
-join the rails of the two rows; the left ones carry the vdd and vss pins.
+outb at the bottom, each over its own ring only. Each stage row is closed by a dummy
+at both ends, in the row's orientation. Power straps (metal3) at both ends join the
+rails of all rows; the left ones carry the vdd and vss pins.
 
 ## Why mirrored, why dummies, why guard rings
 
@@ -101,9 +131,10 @@ join the rails of the two rows; the left ones carry the vdd and vss pins.
 changes every device's threshold a little along the die. Ring B is ring A flipped
 about the horizontal axis between them: stage k of both rings sits at the same x,
 with the same neighbours and the same wiring. A gradient along the rows (x), the long
-direction of the block (about 300 µm), therefore moves both rings alike and cancels in
+direction of the block (about 100 µm), therefore moves both rings alike and cancels in
 the frequency ratio. A gradient across the rows (y) is not cancelled: the two rows'
-centres are one row pitch apart (about 10 µm). A full common-centroid pair would
+centres are one ring pitch apart (about 24 µm; the stage rows, where the loop
+nodes are, about 6 µm). A full common-centroid pair would
 interleave half-rings (ABBA), at the price of a guard ring that can no longer close
 around each ring and of longer, unequal loop wiring; this block keeps each ring
 whole and in its own guard ring, and keeps the residual small by keeping the rows
@@ -133,7 +164,7 @@ cell, n-tap in the n-well) tie the wells locally.
 | Magic DRC | Magic, `drc(full)` on a flattened copy of `stage4t` and `puf_pair` | every rule of the kit's Magic deck, including taps and latch-up (nwell/LU rules) | `lab6_cut_spacing` (the vdd strap's edge moved to half the metal3 spacing from the vss strap) |
 | KLayout DRC | SKY130: `sky130A_mr.drc` with `feol=1 beol=1 offgrid=1`; SG13G2: `run_drc.py` (full rule set, `--antenna`) with `--no_density` | the foundry decks as KLayout runs them; a block must pass both tools (they disagree on details) | `lab6_cut_spacing` (both DRC tools must fail it) |
 | LVS | Magic extraction (`ext2spice lvs`; SG13G2 in the `ngspice()` style), netgen with the kit's set-up file, against xschem's netlist of `puf_pair` | missing/extra devices, shorts, opens, wrong W or L (the `Property errors` line, not only "match"), pins, an own cell left as a black box | `lab6_short_net` (ch[3] bridged to ch[4]), `lab6_open_net` (ch[5] cut between the rings) |
-| layout rules | `labs/lab6/layout_rules.tcl` in Magic | a ring without a dummy at either end, a dummy that is not stage-shaped, a guard ring missing a side or with a gap (diffusion or metal1), rings that are not mirror images (device count, W, L, position, orientation) | `lab6_no_guard_ring` (ring A's guard ring erased), `lab6_no_dummy` (a dummy deleted) |
+| layout rules | `labs/lab6/layout_rules.tcl` in Magic | a ring whose stage row lacks a dummy at either end (same height, same orientation as the row), a dummy that is not stage-shaped, a guard ring missing a side or with a gap (diffusion or metal1), rings that are not mirror images (device count, W, L, position, orientation) | `lab6_no_guard_ring` (ring A's guard ring erased), `lab6_no_dummy` (a dummy deleted) |
 
 The Magic DRC is run on a flattened copy: Magic checks each cell of a hierarchy on
 its own, and a generator's device cell alone has errors that vanish in its context
@@ -227,7 +258,7 @@ rather than reported as too slow to time.
 
 | form | extraction | Lab 2 ring | Lab 3 population | Lab 5 |
 |---|---|---|---|---|
-| short (CI) | C only | tt/27 °C/VDD | chips 0–2, 2 challenges, nominal + hot | not run (PARTS=lab5 offline) |
+| short (CI) | C only | tt/27 °C/VDD, ss/125 °C/−10 %, ff/−40 °C/+10 % (idle held at tt/27 °C only, as the row says) | chips 0–2, 2 challenges, nominal + hot | not run (PARTS=lab5 offline) |
 | full | R + C | Lab 2's 45 conditions | Lab 3's full sample | Lab 5's full form |
 
 Results, schematic and extracted side by side with the shifts explained:
