@@ -11,8 +11,8 @@ runs: the times below are upper bounds; `run_drc.py` ran with `--mp=2`).
 | cell | width (µm) | height (µm) | area (µm²) |
 |---|---|---|---|
 | stage4t (4T stage, with its own taps) | 3.24 | 6.94 | 22.5 |
-| ring4t (25 stages, drivers, enable, buffer) | 252.72 | 6.94 | 1753.9 |
-| puf_pair (two rings, 4 dummies, 2 guard rings, straps, pins) | 266.82 | 19.48 | 5197.7 |
+| ring4t (25 stages, drivers, enable, buffer; folded, three rows) | 90.72 | 21.30 | 1932.3 |
+| puf_pair (two rings, 4 dummies, 2 guard rings, straps, pins) | 104.82 | 48.20 | 5052.3 |
 
 No specification row holds these areas (the bitcell row is Lab 7's).
 
@@ -26,9 +26,9 @@ No specification row holds these areas (the bitcell row is Lab 7's).
 | PASS | puf_pair Magic DRC | drc(full), flattened | 0 errors |
 | PASS | puf_pair KLayout DRC | run_drc.py full rule set + antenna, no density | 0 errors |
 | PASS | puf_pair LVS | netgen, W/L, pins | match, 0 property errors (hierarchical: puf_pair, ring4t, stage4t, nand2, nor2, inv, dummy4t) |
-| PASS | layout rule: dummies | | each ring has a stage-shaped dummy at both ends |
+| PASS | layout rule: dummies | | each ring's stage row has a stage-shaped dummy at both ends |
 | PASS | layout rule: guard | | a closed guard ring (diffusion and metal1) around each ring |
-| PASS | layout rule: mirror | | 318 devices per ring (310 + 8 in the dummies), mirrored about y = 9.74 µm |
+| PASS | layout rule: mirror | | 318 devices per ring (310 + 8 in the dummies), mirrored about y = 24.1 µm |
 
 Nothing waived. Density is the only rule group left out (`--no_density`): density
 and fill are checked on a finished tile with its fill, not on a block.
@@ -62,3 +62,5 @@ and fill are checked on a finished tile with its fill, not on a block.
 The KLayout deck dominates: most of its time is the fixed cost of its rule tables
 (the 22.5 µm² stage alone takes about as long as the 5200 µm² pair), which is why the
 short form checks the stage with KLayout only inside the pair.
+
+After the fold of `ring4t` (short form, `make lab6 KIT=ihp-sg13g2`, machine shared): netlist 0.1, draw 1.2, magic_drc 12.8, klayout_puf_pair 172.5, extract 5.8, lvs_stage4t 0.1, lvs_puf_pair 0.1, rules 1.3, render 10.0. The full-form column and the fault timings above are from the previous floorplan; the five planted faults were re-run on the folded layout and are all caught.

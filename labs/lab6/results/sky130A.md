@@ -10,8 +10,8 @@ single-threaded).
 | cell | width (µm) | height (µm) | area (µm²) |
 |---|---|---|---|
 | stage4t (4T stage, with its own taps) | 3.84 | 6.93 | 26.6 |
-| ring4t (25 stages, drivers, enable, buffer) | 299.52 | 6.93 | 2075.7 |
-| puf_pair (two rings, 4 dummies, 2 guard rings, straps, pins) | 315.22 | 19.90 | 6272.9 |
+| ring4t (25 stages, drivers, enable, buffer; folded, three rows) | 107.52 | 20.79 | 2235.3 |
+| puf_pair (two rings, 4 dummies, 2 guard rings, straps, pins) | 123.22 | 47.62 | 5867.7 |
 
 No specification row holds these areas (the bitcell row is Lab 7's).
 
@@ -25,9 +25,9 @@ No specification row holds these areas (the bitcell row is Lab 7's).
 | PASS | puf_pair Magic DRC | drc(full), flattened | 0 errors |
 | PASS | puf_pair KLayout DRC | sky130A_mr.drc feol beol offgrid | 0 errors |
 | PASS | puf_pair LVS | netgen, W/L, pins | match, 0 property errors (hierarchical: puf_pair, ring4t, stage4t, nand2, nor2, inv, dummy4t) |
-| PASS | layout rule: dummies | | each ring has a stage-shaped dummy at both ends |
+| PASS | layout rule: dummies | | each ring's stage row has a stage-shaped dummy at both ends |
 | PASS | layout rule: guard | | a closed guard ring (diffusion and metal1) around each ring |
-| PASS | layout rule: mirror | | 318 devices per ring (310 + 8 in the dummies), mirrored about y = 9.95 µm |
+| PASS | layout rule: mirror | | 318 devices per ring (310 + 8 in the dummies), mirrored about y = 23.81 µm |
 
 Nothing waived; no check of either deck is switched off except what is not a
 block's (the deck has no density rules; its seal-ring and floating-metal groups are
@@ -58,3 +58,5 @@ for a chip top).
 | renders | 7.7 | 7.3 |
 | **wall time, `make lab6`** | **35.0** | **39.2** |
 | planted faults (5 runs) | 41.3 | |
+
+After the fold of `ring4t` (short form, `make lab6 KIT=sky130A`, machine shared): netlist 0.1, draw 1.1, magic_drc 3.3, klayout_puf_pair 6.7, extract 7.9, lvs_stage4t 0.0, lvs_puf_pair 0.0, rules 2.0, render 8.5. The full-form column and the fault timings above are from the previous floorplan; the five planted faults were re-run on the folded layout and are all caught.
