@@ -17,6 +17,41 @@ proc verdict::figure {lab kit row what cond value {cause ""}} {
     return $ok
 }
 
+# 95 % Wilson score interval, in %, of a proportion measured as pct % of n bits.
+proc verdict::wilson_pct {pct n} {
+    set z 1.96
+    set p [expr {$pct / 100.0}]
+    set d [expr {1.0 + $z*$z/$n}]
+    set c [expr {($p + $z*$z/(2.0*$n)) / $d}]
+    set h [expr {$z * sqrt($p*(1.0-$p)/$n + $z*$z/(4.0*$n*$n)) / $d}]
+    list [expr {100.0 * max(0.0, $c - $h)}] [expr {100.0 * min(1.0, $c + $h)}]
+}
+
+# A percentage of bits (uniqueness, uniformity, flips) measured on a sample of n
+# bits, held to its row. With full = 1 the point figure is held to the row as
+# verdict::figure does. A short sample (full = 0) cannot resolve a row to better
+# than its sampling error (one bit of 18 is 5.6 %): it passes if the point figure
+# meets the row, or if the row's range lies within the figure's 95 % Wilson
+# interval; it fails when the whole interval is outside the row. n is the number
+# of response bits, which overstates the independent information of correlated
+# bits: the interval is, if anything, too narrow, so the test errs towards failing.
+proc verdict::figure_sampled {lab kit row what cond value n full {cause ""}} {
+    variable list
+    if {$full || ![string is double -strict $value] || $n < 1} {
+        return [verdict::figure $lab $kit $row $what $cond $value $cause]
+    }
+    lassign [verdict::wilson_pct $value $n] lo hi
+    lassign [spec::limit $row $kit] min max
+    set point [spec::passes $row $kit $value]
+    set reach [expr {($min eq "" || $hi >= $min) && ($max eq "" || $lo <= $max)}]
+    set ok [expr {$point || $reach}]
+    set vtext [format "%.1f %% (95 %% %.0f–%.0f %%, %d bits)" $value $lo $hi $n]
+    set note [expr {$ok ? ($point ? "" : "short sample: the row lies within the sampling error") : $cause}]
+    lappend list [dict create lab $lab kit $kit row $row what $what cond $cond \
+        value $vtext limit [spec::limit_text $row $kit] pass $ok note $note]
+    return $ok
+}
+
 # A figure held against a lab's own tolerance (not a table row), e.g. Lab 1's
 # prediction error: limit_text says what it was held to.
 proc verdict::check {lab kit what cond value_text limit_text ok {note ""}} {

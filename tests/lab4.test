@@ -19,7 +19,7 @@ foreach kit {sky130A ihp-sg13g2} {
             [llength [regexp -all -line -inline {^PASS\tvgs_idle_v\tworst \|VGS\|, ring_gated stages \(26 PMOS\)\t} $tsv]] \
             [regexp -line {^PASS\t-\taging reaches the devices: conventional pair\t} $tsv] \
             [expr {$kit eq "ihp-sg13g2" ? [regexp -line {^PASS\t-\tA_NBTI reproduces its anchor\t} $tsv] : 1}] \
-            [llength [regexp -all -line -inline {^\| (puf_pair|pair_conv|pair_gated) \| \d+ \| \d+ \| \d+ \| \d+ \(} $md]] \
+            [llength [regexp -all -line -inline {^\| (?:puf_pair|pair_conv|pair_gated) \| \d+ \| \d+ \| \d+ \| \d+ \(} $md]] \
             [regexp {\| xs\[3\]\.xm1 \| stage M1} $md]
     } -result {0 1 2 2 1 1 3 1}
 }

@@ -136,15 +136,6 @@ foreach kit {sky130A ihp-sg13g2} {
     } -result {0 1 1 1 1 1}
 }
 
-foreach kit {sky130A ihp-sg13g2} {
-    test lab7-beta1-$kit "the beta = 1 cell (pull-down M2 x 0.5) fails the read-SNM row on $kit" -body {
-        kit::load $kit
-        foreach f [fault::load_all] { if {[dict get $f name] eq "lab7_beta1"} break }
-        set sch [fault::make_design [dict get $f design] [rp::build_dir $kit test lab7_beta1]]
-        lassign [run_lab KIT=$kit RUN=test_beta1 DESIGN=$sch ENTROPY=0 LAYOUT=0] rc out
-        set tsv [file join $::rp::root build $kit lab7 test_beta1 verdicts.tsv]
-        list $rc [fault::caught $tsv {row read_snm_v}] [regexp {beta = \(W/L\)PD/\(W/L\)PG = 1.00} [rp::read_file [file join $::rp::root build $kit lab7 test_beta1 report.md]]]
-    } -result {1 1 1}
-}
+# The beta = 1 fault (labs/lab7/faults.tcl) is planted by tests/faults.test.
 
 cleanupTests

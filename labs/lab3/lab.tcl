@@ -183,13 +183,16 @@ proc lab3::run {opts} {
         }
     } else {
         set S [dict get $results puf_pair summary]
-        verdict::figure lab3 $kit uniqueness_pct "uniqueness (eq. 13)" $nom [dict get $S uniqueness_pct] \
+        # the short form's sample is graded within its sampling error (verdict::figure_sampled)
+        set nbits [expr {[llength $chips] * [llength $challenges]}]
+        set full [expr {$form eq "full"}]
+        verdict::figure_sampled lab3 $kit uniqueness_pct "uniqueness (eq. 13)" $nom [dict get $S uniqueness_pct] $nbits $full \
             "chips too alike: rings not independent or mismatch not drawn per chip"
-        verdict::figure lab3 $kit uniformity_pct "uniformity (eq. 10)" $nom [dict get $S uniformity_pct] \
+        verdict::figure_sampled lab3 $kit uniformity_pct "uniformity (eq. 10)" $nom [dict get $S uniformity_pct] $nbits $full \
             "one ring systematically faster: the pair is not matched"
         foreach {c -} [lrange [lab3::conditions $form] 2 end] {
-            verdict::figure lab3 $kit flips_corners_pct "flips vs nominal ($c)" [lab3::cond_text $c] \
-                [dict get $S flips_pct.$c] "the environment reorders pairs closer than its shift"
+            verdict::figure_sampled lab3 $kit flips_corners_pct "flips vs nominal ($c)" [lab3::cond_text $c] \
+                [dict get $S flips_pct.$c] $nbits $full "the environment reorders pairs closer than its shift"
         }
         lab3::mismatch_checks $kit [dict get $pop probes] $spec
         set med [dict get $S dfrel_abs_median_pct]

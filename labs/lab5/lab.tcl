@@ -42,7 +42,7 @@ namespace eval lab5 {
     # push_chips chips (challenge 0). The full form takes Lab 3's 40 chips and the
     # first 4 of its 16 challenges (160 bits; about 1000 transients per kit).
     variable forms {
-        short {chips 2 challenges 1 push_chips 0}
+        short {chips 4 challenges 1 push_chips 0}
         full  {chips 40 challenges 4 push_chips 40}
     }
     # pushing: pad VDD stepped by +-push_step (relative)

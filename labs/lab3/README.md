@@ -146,10 +146,18 @@ times are in `results/<kit>.md`.
 
 The short form is the first chips and challenges of the full population with the same
 seeds and settings: its bits are the full form's bits. With 18 bits its figures are
-coarse (one flipped bit is 5.6 %, above the 5 % limit; uniformity moves in 5.6 % steps):
-it is a deterministic regression check of the whole chain against the table, and the full
-form gives the figures. Options: `COMPARE=1` runs the comparison pairs, `CACE=1` the CACE
-datasheet, in the short form too.
+coarse (one flipped bit is 5.6 %, above the 5 % limit; uniformity moves in 5.6 % steps),
+so the short form grades each statistical row **within its sampling error**: the row
+passes if the point figure meets it, or if the row's range lies inside the figure's 95 %
+Wilson interval over the sample's bits; it fails when the whole interval lies outside
+the row (e.g. uniformity 100 % of 18 bits: interval 82–100 %, fails 40–60 %; 3 flips of
+18: interval 6–39 %, fails ≤ 5 %). The verdict line prints the interval and the number of
+bits. The limits are the table's; only the full form's 640 bits grade the point figures,
+and its report is the one committed. Options: `COMPARE=1` runs the comparison pairs,
+`CACE=1` the CACE datasheet, in the short form too.
+
+Question: how many bits would the short form need before one flipped bit stayed under
+the 5 % row, and how wide would the uniqueness interval still be?
 
 ## CACE datasheet
 

@@ -157,7 +157,7 @@ flips (`tests/lab5.test`, lab5-compare).
 
 ## Running it
 
-    make lab5 KIT=sky130A                 # short form: 2 chips x 1 challenge, rail bench (about 2–3 min on 2 cores)
+    make lab5 KIT=sky130A                 # short form: 4 chips x 1 challenge, rail bench
     make lab5 KIT=ihp-sg13g2 FORM=full    # full form: Lab 3's 40 chips x the first 4 challenges (160 bits), pushing on 40 chips
     tclsh labs/lab5/lab.tcl KIT=sky130A PLAN=tests/cases/lab5_plan_merged.tcl RUN=merged
     make faults KIT=sky130A               # plants the merged-rail fault among the others
