@@ -1,7 +1,5 @@
 # Lab 2 with the simulator: the short form passes on both kits (Tcl benches and
-# the CACE datasheet), a 24-inverter challenge fed past the parity rule is caught
-# by the simulation as NO_OSCILLATION with its cause, and a CACE measurement that
-# fails makes the datasheet fail.
+# the CACE datasheet), and a CACE measurement that fails makes the datasheet fail.
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib rp.tcl]
@@ -26,11 +24,9 @@ foreach kit {sky130A ihp-sg13g2} {
     } -result {0 1 1 1 1 1 18}
 }
 
-test lab2-24-inverters {a 24-inverter challenge past the parity rule does not oscillate, and the grader says why} -body {
-    lassign [run_lab KIT=sky130A RUN=test_24 CHALLENGE=1111111111111111111111110 BYPASS_PARITY=1] rc out
-    set tsv [rp::read_file [file join $::rp::root build sky130A lab2 test_24 verdicts.tsv]]
-    list $rc [llength [regexp -all -inline {FAIL\tf_osc_hz\t[^\t]+\tNO_OSCILLATION\t[^\t]+\tno oscillation: even number of inverting stages} $tsv]]
-} -result {1 3}
+# The 24-inverter challenge fed past the parity rule (labs/lab2/faults.tcl,
+# lab2_24_inverters) is planted by tests/faults.test on both kits; the grader's
+# cause text is checked in tests/lab2_unit.test.
 
 # A failed measurement fails the datasheet: the CACE bench with an even challenge
 # (the ring cannot oscillate) leaves f_osc and the enabled current at their preset,

@@ -28,8 +28,6 @@ namespace eval lab3cace {
 proc lab3cace::dir {} { variable here; file join $here cace }
 proc lab3cace::yaml_name {} { return puf_pair_mc_[kit::key].yaml }
 proc lab3cace::template_name {} { return puf_pair_mc_tb_[kit::key].sch }
-proc lab3cace::ph {name} { return "CACE\\{$name\\}" }
-proc lab3cace::attr {text} { string map {\" \\\"} $text }
 
 # The population of the datasheet: the short form's challenges and conditions.
 proc lab3cace::spec {} {
@@ -48,10 +46,10 @@ proc lab3cace::setup_text {} {
     set mm [kit::model_line tt 1]
     set lib [kit::get model_lib]
     if {[file pathtype $lib] ne "absolute" && [string first / $lib] >= 0} {
-        set mm [format [kit::get model_fmt] "[lab3cace::ph PDK_ROOT]/[lab3cace::ph PDK]/$lib" [dict get [kit::get mm_corners] tt]]
+        set mm [format [kit::get model_fmt] "[cace::ph PDK_ROOT]/[cace::ph PDK]/$lib" [dict get [kit::get mm_corners] tt]]
     }
     set t [list "* RO pair Monte Carlo bench (lib/population.tcl): chip = iteration - 1" $mm \
-        ".include [lab3cace::ph DUT_path]" ".temp 27" \
+        ".include [cace::ph DUT_path]" ".temp 27" \
         ".option seed=CACE\[CACE\\{mc_iter\\} + [expr {$lab3::seed_base - 1}]\]"]
     # the population's bench lines, without its pair instance (the symbol here);
     # challenge sources drive the bus nets of the symbol
@@ -89,7 +87,7 @@ proc lab3cace::control_text {} {
     lappend C "if \$cfail > 0" "  let uniformity = $unset"
     foreach n $names { lappend C "  let $n = $unset" }
     lappend C "  let dfrel = $unset" "end"
-    lappend C "echo \$&uniformity [join [lmap n $names {format "\$&%s" $n}] { }] \$&dfrel > [lab3cace::ph simpath]/[lab3cace::ph filename]_[lab3cace::ph N].data"
+    lappend C "echo \$&uniformity [join [lmap n $names {format "\$&%s" $n}] { }] \$&dfrel > [cace::ph simpath]/[cace::ph filename]_[cace::ph N].data"
     lappend C .endc
     set C [linsert $C 1 "set cfail = 0"]
     join $C \n
@@ -116,12 +114,11 @@ proc lab3cace::template {} {
     lappend s "C {lab_pin.sym} 80 -10 0 1 {name=l4 sig_type=std_logic lab=ob0}"
     lappend s "C {lab_pin.sym} 80 10 0 1 {name=l5 sig_type=std_logic lab=vdd}"
     lappend s "C {lab_pin.sym} 80 30 0 1 {name=l6 sig_type=std_logic lab=GND}"
-    lappend s "C {code.sym} -400 100 0 0 {name=SETUP only_toplevel=false value=\"[lab3cace::attr [lab3cace::setup_text]]\"}"
-    lappend s "C {code.sym} 0 100 0 0 {name=CONTROL only_toplevel=false value=\"[lab3cace::attr [lab3cace::control_text]]\"}"
+    lappend s "C {code.sym} -400 100 0 0 {name=SETUP only_toplevel=false value=\"[cace::attr [lab3cace::setup_text]]\"}"
+    lappend s "C {code.sym} 0 100 0 0 {name=CONTROL only_toplevel=false value=\"[cace::attr [lab3cace::control_text]]\"}"
     return "[join $s \n]\n"
 }
 
-proc lab3cace::num {v} { format %g $v }
 
 proc lab3cace::datasheet {} {
     set kit [kit::key]
@@ -144,7 +141,7 @@ proc lab3cace::datasheet {} {
         append y "  $p:\n    description: $desc\n    type: [expr {$p in {vdd vss} ? "power" : "signal"}]\n    direction: $d\n"
     }
     append y "\ndefault_conditions:\n"
-    append y "  vdd:\n    description: supply voltage\n    display: VDD\n    unit: V\n    typical: [lab3cace::num [kit::vdd_v]]\n"
+    append y "  vdd:\n    description: supply voltage\n    display: VDD\n    unit: V\n    typical: [cace::num [kit::vdd_v]]\n"
     append y "  corner:\n    description: process corner (with per-device mismatch)\n    display: Corner\n    typical: tt\n"
     append y "  temperature:\n    description: reference temperature (the bench sets each condition itself)\n    display: Temp\n    unit: °C\n    typical: 27\n\n"
     append y "parameters:\n  pair_population:\n"
@@ -152,13 +149,13 @@ proc lab3cace::datasheet {} {
     append y "    description: per chip (iteration) the uniformity of its response over the challenges and its flips against 27 °C nominal; averaged over the chips\n"
     append y "    spec:\n"
     append y "      uniformity:\n        display: uniformity (paper 001 eq. 10, mean over chips)\n        unit: '%'\n"
-    append y "        minimum:\n          value: [lab3cace::num $umin]\n          calculation: average\n"
-    append y "        maximum:\n          value: [lab3cace::num $umax]\n          calculation: average\n"
+    append y "        minimum:\n          value: [cace::num $umin]\n          calculation: average\n"
+    append y "        maximum:\n          value: [cace::num $umax]\n          calculation: average\n"
     set vars {uniformity}
     for {set k 1} {$k < [llength $conds] / 2} {incr k} {
         set c [lindex $conds [expr {2*$k}]]
         append y "      flips_$c:\n        display: flips vs nominal at [dict get [lindex $conds [expr {2*$k+1}]] text] (paper 001 eq. 6, mean over chips)\n        unit: '%'\n"
-        append y "        maximum:\n          value: [lab3cace::num $fmax]\n          calculation: average\n"
+        append y "        maximum:\n          value: [cace::num $fmax]\n          calculation: average\n"
         lappend vars flips_$c
     }
     append y "      dfrel:\n        display: Δf/f of the pair, challenge 1, nominal\n        unit: '%'\n        typical:\n          value: any\n"
@@ -171,67 +168,24 @@ proc lab3cace::datasheet {} {
     return $y
 }
 
-proc lab3cace::write_sources {} {
-    rp::write_file [file join [lab3cace::dir] [lab3cace::yaml_name]] [lab3cace::datasheet]
-    rp::write_file [file join [lab3cace::dir] [lab3cace::template_name]] [lab3cace::template]
+proc lab3cace::sources {} {
+    list [lab3cace::yaml_name] [lab3cace::datasheet] [lab3cace::template_name] [lab3cace::template]
 }
-
-proc lab3cace::check_sources {} {
-    foreach {name text} [list [lab3cace::yaml_name] [lab3cace::datasheet] [lab3cace::template_name] [lab3cace::template]] {
-        set f [file join [lab3cace::dir] $name]
-        if {![file exists $f]} { rp::fail BAD_INPUT "CACE source $f is missing (tclsh labs/lab3/cace/generate.tcl)" }
-        if {[rp::read_file $f] ne $text} {
-            rp::fail BAD_INPUT "CACE source $f is stale: regenerate with tclsh labs/lab3/cace/generate.tcl"
-        }
-    }
-}
+proc lab3cace::write_sources {} { cace::write_sources [lab3cace::dir] [lab3cace::sources] }
+proc lab3cace::check_sources {} { cace::check_sources [lab3cace::dir] [lab3cace::sources] labs/lab3/cace/generate.tcl }
 
 # A CACE project folder for the pair (reference or DESIGN): returns the datasheet path.
 proc lab3cace::prepare {dir design} {
     lab3cace::check_sources
-    file delete -force $dir
-    file mkdir [file join $dir xschem] [file join $dir cace]
-    lassign [netlist::resolve_design puf_pair $design] sch override
-    file copy $sch [file join $dir xschem puf_pair.sch]
-    set sym [file rootname $sch].sym
-    if {![file exists $sym]} { set sym [file rootname [netlist::reference_sch puf_pair]].sym }
-    file copy $sym [file join $dir xschem puf_pair.sym]
-    set libs [join [netlist::search_path $override] :]
-    rp::write_file [file join $dir xschem xschemrc] \
-        "source [kit::path xschemrc]\nset XSCHEM_LIBRARY_PATH \"$libs:\$XSCHEM_LIBRARY_PATH\"\n"
-    file copy [file join [lab3cace::dir] [lab3cace::yaml_name]] [file join $dir cace]
-    file copy [file join [lab3cace::dir] [lab3cace::template_name]] [file join $dir cace]
-    return [file join $dir cace [lab3cace::yaml_name]]
+    cace::prepare $dir puf_pair $design [lab3cace::dir] [lab3cace::yaml_name] [lab3cace::template_name]
 }
 
 # Run the datasheet. Returns {rc .. log .. values {{uniformity .. flips_hot .. ..} ..}}
 # one dict per iteration, in iteration order (fractions, not %).
 proc lab3cace::run {yaml} {
-    set dir [file dirname [file dirname $yaml]]
-    set log [file join $dir cace.log]
-    set c [file join $::rp::root .venv bin cace]
-    if {![file executable $c]} { rp::fail TOOL_MISSING "cace is not in .venv (run bash setup/install.sh)" }
-    set envs [list PDK_ROOT=$::env(PDK_ROOT) PDK=[kit::key]]
-    set rc [catch {exec env {*}$envs $c $yaml -s schematic -j [rp::cores] --no-progress-bar --max-runs 1 >& $log} msg opts]
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
-    }
-    set spec [lab3cace::spec]
+    lassign [cace::run $yaml] rc log run
     set names {uniformity}
-    foreach {c -} [lrange [dict get $spec conditions] 2 end] { lappend names flips_$c }
+    foreach {c -} [lrange [dict get [lab3cace::spec] conditions] 2 end] { lappend names flips_$c }
     lappend names dfrel
-    set values {}
-    set runs [lsort [glob -nocomplain -directory [file join $dir runs] -type d *]]
-    if {[llength $runs]} {
-        foreach f [lsort -dictionary [glob -nocomplain [file join [lindex $runs end] parameters pair_population run_0 * *.data]]] {
-            set w [regexp -all -inline {\S+} [rp::read_file $f]]
-            if {[llength $w] == [llength $names]} {
-                set d [dict create]
-                foreach n $names v $w { dict set d $n $v }
-                lappend values $d
-            }
-        }
-    }
-    dict create rc $rc log $log values $values
+    dict create rc $rc log $log values [cace::values $run pair_population $names]
 }

@@ -26,8 +26,6 @@ namespace eval lab5cace {
 proc lab5cace::dir {} { variable here; file join $here cace }
 proc lab5cace::yaml_name {} { return puf_pair_supply_[kit::key].yaml }
 proc lab5cace::template_name {} { return puf_pair_supply_tb_[kit::key].sch }
-proc lab5cace::ph {name} { return "CACE\\{$name\\}" }
-proc lab5cace::attr {text} { string map {\" \\\"} $text }
 
 # The population of the datasheet: the short form, the reference plan.
 proc lab5cace::spec {} {
@@ -47,10 +45,10 @@ proc lab5cace::setup_text {} {
     set mm [kit::model_line tt 1]
     set lib [kit::get model_lib]
     if {[file pathtype $lib] ne "absolute" && [string first / $lib] >= 0} {
-        set mm [format [kit::get model_fmt] "[lab5cace::ph PDK_ROOT]/[lab5cace::ph PDK]/$lib" [dict get [kit::get mm_corners] tt]]
+        set mm [format [kit::get model_fmt] "[cace::ph PDK_ROOT]/[cace::ph PDK]/$lib" [dict get [kit::get mm_corners] tt]]
     }
     set t [list "* PUF pair beside a toggling aggressor (labs/lab5/lab.tcl): chip = iteration - 1" $mm \
-        ".include [lab5cace::ph DUT_path]" ".temp 27" \
+        ".include [cace::ph DUT_path]" ".temp 27" \
         ".option seed=CACE\[CACE\\{mc_iter\\} + [expr {$lab5::seed_base - 1}]\]"]
     foreach line [population::bench_sources $spec] {
         if {[regexp {^Vch(\d+) ch\d+ (.*)$} $line -> k rest]} { set line "Vch$k ch\[$k\] $rest" }
@@ -65,7 +63,7 @@ proc lab5cace::setup_text {} {
     }
     foreach line [lab5::bench_after $d] {
         if {[string match "*.include*decap*" $line]} continue
-        set line [string map [list [kit::path stdcell_spice] "[lab5cace::ph PDK_ROOT]/[lab5cace::ph PDK]/[kit::get stdcell_spice]"] $line]
+        set line [string map [list [kit::path stdcell_spice] "[cace::ph PDK_ROOT]/[cace::ph PDK]/[kit::get stdcell_spice]"] $line]
         lappend t $line
     }
     lappend t [population::options $spec]
@@ -96,7 +94,7 @@ proc lab5cace::control_text {} {
     }
     lappend C "let ratio_change_shared = \$cr_0_[dict get $k sh_on] / \$cr_0_[dict get $k sh_off] - 1"
     lappend C "if \$cfail > 0" "  let added_flips_plan = $unset" "  let added_flips_shared = $unset" "  let ratio_change_shared = $unset" "end"
-    lappend C "echo \$&added_flips_plan \$&added_flips_shared \$&ratio_change_shared > [lab5cace::ph simpath]/[lab5cace::ph filename]_[lab5cace::ph N].data"
+    lappend C "echo \$&added_flips_plan \$&added_flips_shared \$&ratio_change_shared > [cace::ph simpath]/[cace::ph filename]_[cace::ph N].data"
     lappend C .endc
     join $C \n
 }
@@ -123,12 +121,11 @@ proc lab5cace::template {} {
     lappend s "C {lab_pin.sym} 80 -10 0 1 {name=l4 sig_type=std_logic lab=ob0}"
     lappend s "C {lab_pin.sym} 80 10 0 1 {name=l5 sig_type=std_logic lab=vp}"
     lappend s "C {lab_pin.sym} 80 30 0 1 {name=l6 sig_type=std_logic lab=gp}"
-    lappend s "C {code.sym} -400 100 0 0 {name=SETUP only_toplevel=false value=\"[lab5cace::attr [lab5cace::setup_text]]\"}"
-    lappend s "C {code.sym} 0 100 0 0 {name=CONTROL only_toplevel=false value=\"[lab5cace::attr [lab5cace::control_text]]\"}"
+    lappend s "C {code.sym} -400 100 0 0 {name=SETUP only_toplevel=false value=\"[cace::attr [lab5cace::setup_text]]\"}"
+    lappend s "C {code.sym} 0 100 0 0 {name=CONTROL only_toplevel=false value=\"[cace::attr [lab5cace::control_text]]\"}"
     return "[join $s \n]\n"
 }
 
-proc lab5cace::num {v} { format %g $v }
 
 proc lab5cace::datasheet {} {
     set kit [kit::key]
@@ -149,7 +146,7 @@ proc lab5cace::datasheet {} {
         append y "  $p:\n    description: $desc\n    type: [expr {$p in {vdd vss} ? "power" : "signal"}]\n    direction: $d\n"
     }
     append y "\ndefault_conditions:\n"
-    append y "  vdd:\n    description: supply voltage at the ideal source behind the package\n    display: VDD\n    unit: V\n    typical: [lab5cace::num [kit::vdd_v]]\n"
+    append y "  vdd:\n    description: supply voltage at the ideal source behind the package\n    display: VDD\n    unit: V\n    typical: [cace::num [kit::vdd_v]]\n"
     append y "  corner:\n    description: process corner (with per-device mismatch)\n    display: Corner\n    typical: tt\n"
     append y "  temperature:\n    description: temperature\n    display: Temp\n    unit: °C\n    typical: 27\n\n"
     append y "parameters:\n  supply_rejection:\n"
@@ -157,7 +154,7 @@ proc lab5cace::datasheet {} {
     append y "    description: per chip (iteration) the added flips (flips with the aggressor on minus off, against the enrolled response) of the reference plan (separate rail + MOS decap) and of the shared rail; averaged over the chips\n"
     append y "    spec:\n"
     append y "      added_flips_plan:\n        display: added flips, separate rail + decap (mean over chips)\n        unit: '%'\n"
-    append y "        maximum:\n          value: [lab5cace::num $fmax]\n          calculation: average\n"
+    append y "        maximum:\n          value: [cace::num $fmax]\n          calculation: average\n"
     append y "      added_flips_shared:\n        display: added flips, shared rail (reported)\n        unit: '%'\n        typical:\n          value: any\n          calculation: average\n"
     append y "      ratio_change_shared:\n        display: change of fA/fB, shared rail, aggressor on vs off, challenge 1\n        unit: '%'\n        typical:\n          value: any\n"
     append y "    tool:\n      ngspice:\n        template: [lab5cace::template_name]\n"
@@ -167,66 +164,24 @@ proc lab5cace::datasheet {} {
     return $y
 }
 
-proc lab5cace::write_sources {} {
-    rp::write_file [file join [lab5cace::dir] [lab5cace::yaml_name]] [lab5cace::datasheet]
-    rp::write_file [file join [lab5cace::dir] [lab5cace::template_name]] [lab5cace::template]
+proc lab5cace::sources {} {
+    list [lab5cace::yaml_name] [lab5cace::datasheet] [lab5cace::template_name] [lab5cace::template]
 }
-
-proc lab5cace::check_sources {} {
-    foreach {name text} [list [lab5cace::yaml_name] [lab5cace::datasheet] [lab5cace::template_name] [lab5cace::template]] {
-        set f [file join [lab5cace::dir] $name]
-        if {![file exists $f]} { rp::fail BAD_INPUT "CACE source $f is missing (tclsh labs/lab5/cace/generate.tcl)" }
-        if {[rp::read_file $f] ne $text} {
-            rp::fail BAD_INPUT "CACE source $f is stale: regenerate with tclsh labs/lab5/cace/generate.tcl"
-        }
-    }
-}
+proc lab5cace::write_sources {} { cace::write_sources [lab5cace::dir] [lab5cace::sources] }
+proc lab5cace::check_sources {} { cace::check_sources [lab5cace::dir] [lab5cace::sources] labs/lab5/cace/generate.tcl }
 
 # A CACE project folder for the pair (reference or DESIGN): returns the datasheet path.
+# A DESIGN named decap.sch replaces the decap cell: its folder goes first on the path.
 proc lab5cace::prepare {dir design} {
     lab5cace::check_sources
-    file delete -force $dir
-    file mkdir [file join $dir xschem] [file join $dir cace]
-    set pd [expr {[file rootname [file tail $design]] eq "decap" ? "" : $design}]
-    lassign [netlist::resolve_design puf_pair $pd] sch override
-    if {$override eq "" && $design ne "" && $pd eq ""} { set override [file dirname [file normalize $design]] }
-    file copy $sch [file join $dir xschem puf_pair.sch]
-    set sym [file rootname $sch].sym
-    if {![file exists $sym]} { set sym [file rootname [netlist::reference_sch puf_pair]].sym }
-    file copy $sym [file join $dir xschem puf_pair.sym]
-    set libs [join [netlist::search_path $override] :]
-    rp::write_file [file join $dir xschem xschemrc] \
-        "source [kit::path xschemrc]\nset XSCHEM_LIBRARY_PATH \"$libs:\$XSCHEM_LIBRARY_PATH\"\n"
-    file copy [file join [lab5cace::dir] [lab5cace::yaml_name]] [file join $dir cace]
-    file copy [file join [lab5cace::dir] [lab5cace::template_name]] [file join $dir cace]
-    return [file join $dir cace [lab5cace::yaml_name]]
+    set decap [expr {$design ne "" && [file rootname [file tail $design]] eq "decap"}]
+    cace::prepare $dir puf_pair [expr {$decap ? "" : $design}] [lab5cace::dir] [lab5cace::yaml_name] \
+        [lab5cace::template_name] [expr {$decap ? [file dirname [file normalize $design]] : ""}]
 }
 
 # Run the datasheet. Returns {rc .. log .. values {{added_flips_plan .. ..} ..}}, one
 # dict per iteration in iteration order (fractions, not %).
 proc lab5cace::run {yaml} {
-    set dir [file dirname [file dirname $yaml]]
-    set log [file join $dir cace.log]
-    set c [file join $::rp::root .venv bin cace]
-    if {![file executable $c]} { rp::fail TOOL_MISSING "cace is not in .venv (run bash setup/install.sh)" }
-    set envs [list PDK_ROOT=$::env(PDK_ROOT) PDK=[kit::key]]
-    set rc [catch {exec env {*}$envs $c $yaml -s schematic -j [rp::cores] --no-progress-bar --max-runs 1 >& $log} msg opts]
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
-    }
-    set names {added_flips_plan added_flips_shared ratio_change_shared}
-    set values {}
-    set runs [lsort [glob -nocomplain -directory [file join $dir runs] -type d *]]
-    if {[llength $runs]} {
-        foreach f [lsort -dictionary [glob -nocomplain [file join [lindex $runs end] parameters supply_rejection run_0 * *.data]]] {
-            set w [regexp -all -inline {\S+} [rp::read_file $f]]
-            if {[llength $w] == [llength $names]} {
-                set d [dict create]
-                foreach n $names v $w { dict set d $n $v }
-                lappend values $d
-            }
-        }
-    }
-    dict create rc $rc log $log values $values
+    lassign [cace::run $yaml] rc log run
+    dict create rc $rc log $log values [cace::values $run supply_rejection {added_flips_plan added_flips_shared ratio_change_shared}]
 }
