@@ -165,18 +165,17 @@ proc pexlab::run {opts} {
             verdict::failure lab6 $kit uniqueness_pct "extracted pair uniqueness" $nom $code $msg
         } else {
             set S [dict get $R lab3 pex S]
-            # uniqueness and uniformity of the short sample (3 chips x 2 challenges) are
-            # side by side in the report only: six bits grade no table row; the full
-            # form (Lab 3's 40 x 16) grades them
-            if {$form eq "full"} {
-            verdict::figure lab6 $kit uniqueness_pct "extracted pair uniqueness" $nom [dict get $S uniqueness_pct] \
+            # graded as Lab 3 grades them: the short sample (3 chips x 2 challenges)
+            # within its sampling error, the full form (Lab 3's 40 x 16) by its figures
+            set nbits [expr {[llength [dict get $spec chips]] * [llength [dict get $spec challenges]]}]
+            set full [expr {$form eq "full"}]
+            verdict::figure_sampled lab6 $kit uniqueness_pct "extracted pair uniqueness" $nom [dict get $S uniqueness_pct] $nbits $full \
                 "extracted chips too alike: mismatch not drawn per extracted device"
-            verdict::figure lab6 $kit uniformity_pct "extracted pair uniformity" $nom [dict get $S uniformity_pct] \
+            verdict::figure_sampled lab6 $kit uniformity_pct "extracted pair uniformity" $nom [dict get $S uniformity_pct] $nbits $full \
                 "the layout makes one ring systematically faster"
-            }
             foreach {c -} [lrange [dict get $spec conditions] 2 end] {
-                verdict::figure lab6 $kit flips_corners_pct "extracted pair flips ($c)" [lab3::cond_text $c] \
-                    [dict get $S flips_pct.$c] "the environment reorders extracted pairs closer than its shift"
+                verdict::figure_sampled lab6 $kit flips_corners_pct "extracted pair flips ($c)" [lab3::cond_text $c] \
+                    [dict get $S flips_pct.$c] $nbits $full "the environment reorders extracted pairs closer than its shift"
             }
             pexlab::mismatch_check $kit [dict get $pop probes] [dict get $R twins]
         }
