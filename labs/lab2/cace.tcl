@@ -21,6 +21,37 @@ namespace eval lab2cace {
     # check of a result that is exactly 0.
     variable unset 1e30
     variable params {ring_typ ring_slow ring_fast}
+    # a datasheet bench and the Tcl ring bench (lib/ringbench.tcl) at the same challenge
+    # and condition agree within this fraction (f_osc, enabled current)
+    variable bench_tol 0.02
+}
+
+# The device under test of a ring datasheet. The bench, the datasheet's electrical
+# parameters and the reading of CACE's results are written for a DUT described by:
+#   cell       the xschem cell (xschem/<cell>.sch + .sym in the CACE project)
+#   source     the lab folder whose cace.tcl generates the files (named in the template)
+#   rings      {suffix path out} per ring: the suffix of its result names (fosc<suffix>),
+#              the instance path of its loop nodes inside the DUT (xdut.<path>n[k]) and
+#              its output net
+#   params     the parameter names of the three graded conditions (typ, slow, fast)
+#   variables  the results the bench writes, in order
+#   specs      {name display description unit limit} per result; limit is the
+#              specification row that holds it (fosc, ienab, iidle) or "" (reported)
+#   what       the display of the parameters ("<what> at <condition>")
+#   pdesc      the description of the parameters
+# A DUT with more than one ring on one supply pin holds its currents per ring as the
+# pair's VDD current divided by the number of rings (ienab, iidle), and reports the
+# whole (ienab_all, iidle_all).
+proc lab2cace::ring4t_dut {} {
+    variable params
+    dict create cell ring4t source labs/lab2 rings {{"" "" out}} params $params \
+        variables {fosc ienab iidle} \
+        specs {
+            {fosc "f_osc" "oscillation frequency" MHz fosc}
+            {ienab "I enabled" "average VDD current while running" uA ienab}
+            {iidle "I idle" "VDD current with en=0" nA iidle}
+        } \
+        what ring4t pdesc "f_osc, enabled current (whole periods) and idle leakage (en=0)"
 }
 
 # The challenge the datasheet runs: the LFSR's first 19-ones word (Lab 2 also runs
@@ -28,10 +59,10 @@ namespace eval lab2cace {
 proc lab2cace::challenge {} { lindex [challenge::generate 1 19] 0 }
 
 # {param cond} for the three graded conditions of the short form.
-proc lab2cace::conditions {} {
-    variable params
+proc lab2cace::conditions {{dut ""}} {
+    if {$dut eq ""} { set dut [lab2cace::ring4t_dut] }
     set out {}
-    foreach p $params c [ringbench::conditions short] { lappend out $p $c }
+    foreach p [dict get $dut params] c [ringbench::conditions short] { lappend out $p $c }
     return $out
 }
 
@@ -54,7 +85,8 @@ proc lab2cace::model_line {} {
 }
 
 # Text of the code block: models, DUT, challenge sources and initial state.
-proc lab2cace::setup_text {challenge} {
+proc lab2cace::setup_text {challenge {dut ""}} {
+    if {$dut eq ""} { set dut [lab2cace::ring4t_dut] }
     set vdd [lab2cace::ph vdd]
     set t [list [lab2cace::model_line] ".include [lab2cace::ph DUT_path]" ".temp [lab2cace::ph temperature]"]
     lappend t "* challenge $challenge ([challenge::ones $challenge] inverting stages), MSB = ch\[24\]"
@@ -63,39 +95,69 @@ proc lab2cace::setup_text {challenge} {
         lappend t "Vch$k ch\[$k\] 0 [expr {$b ? $vdd : 0}]"
     }
     set ic {}
-    foreach {n v} [ringbench::initial_nodes ring4t $challenge] {
-        lappend ic "v(xdut.$n)=[expr {$v ? $vdd : 0}]"
+    foreach r [dict get $dut rings] {
+        foreach {n v} [ringbench::initial_nodes ring4t $challenge] {
+            lappend ic "v(xdut.[lindex $r 1]$n)=[expr {$v ? $vdd : 0}]"
+        }
     }
-    lappend t "* one wavefront: every loop node set, walking the loop from n\[0\]=0"
+    lappend t "* one wavefront[expr {[llength [dict get $dut rings]] > 1 ? " per ring" : ""}]: every loop node set, walking the loop from n\[0\]=0"
     lappend t ".ic [join $ic { }]"
     join $t \n
 }
 
 # The control block: the measurement of lib/ringbench.tcl (edges after settling,
 # whole periods, swing check) with every result preset to the failing value.
-proc lab2cace::control_text {} {
+proc lab2cace::control_text {{dut ""}} {
     variable unset
+    if {$dut eq ""} { set dut [lab2cace::ring4t_dut] }
+    set rings [dict get $dut rings]
+    set nr [llength $rings]
     set vdd [lab2cace::ph vdd]
     set settle $ringbench::settle_s
     set tstop [expr {$settle + [ringbench::window_s]}]
     set cross "CACE\[$ringbench::cross_frac*$vdd\]"
-    set t [list ".control" "let fosc = $unset" "let ienab = $unset" "let iidle = $unset" \
-        "let n_per = 0" "let t_last = 0"]
-    for {set k 1} {$k <= $ringbench::max_rises} {incr k} { lappend t "let t_$k = -1" }
-    lappend t "tran 5p $tstop 0 $ringbench::tmax_s"
-    for {set k 1} {$k <= $ringbench::max_rises} {incr k} {
-        lappend t "meas tran t_$k when v(out)=$cross rise=$k td=$settle"
-        lappend t "if t_$k > 0" "  let t_last = t_$k" "  let n_per = [expr {$k - 1}]" "end"
+    set t [list ".control"]
+    foreach v [dict get $dut variables] { lappend t "let $v = $unset" }
+    foreach r $rings {
+        set s [lindex $r 0]
+        lappend t "let n_per$s = 0" "let t_last$s = 0"
+        for {set k 1} {$k <= $ringbench::max_rises} {incr k} { lappend t "let t${s}_$k = -1" }
     }
-    lappend t "meas tran v_hi max v(out) from=$settle" "meas tran v_lo min v(out) from=$settle"
-    lappend t "let swing = v_hi - v_lo"
-    lappend t "* no oscillation (swing below [expr {int($ringbench::swing_frac*100)}] % of VDD or fewer than two periods): results stay failing"
-    lappend t "if swing > CACE\[$ringbench::swing_frac*$vdd\]" "  if n_per > 1" \
-        "    meas tran i_avg avg i(vvdd) from=\$&t_1 to=\$&t_last" \
-        "    let fosc = n_per / (t_last - t_1)" "    let ienab = -i_avg" "  end" "end"
+    lappend t "tran 5p $tstop 0 $ringbench::tmax_s"
+    set first 1
+    foreach r $rings {
+        lassign $r s path out
+        for {set k 1} {$k <= $ringbench::max_rises} {incr k} {
+            lappend t "meas tran t${s}_$k when v($out)=$cross rise=$k td=$settle"
+            lappend t "if t${s}_$k > 0" "  let t_last$s = t${s}_$k" "  let n_per$s = [expr {$k - 1}]" "end"
+        }
+        lappend t "meas tran v_hi$s max v($out) from=$settle" "meas tran v_lo$s min v($out) from=$settle"
+        lappend t "let swing$s = v_hi$s - v_lo$s"
+        lappend t "* no oscillation (swing below [expr {int($ringbench::swing_frac*100)}] % of VDD or fewer than two periods): results stay failing"
+        lappend t "if swing$s > CACE\[$ringbench::swing_frac*$vdd\]" "  if n_per$s > 1"
+        if {$first} {
+            # the supply current over whole periods of the first ring (identical rings
+            # without mismatch run in step: whole periods of every ring)
+            lappend t "    meas tran i_avg avg i(vvdd) from=\$&t${s}_1 to=\$&t_last$s"
+        }
+        lappend t "    let fosc$s = n_per$s / (t_last$s - t${s}_1)"
+        if {$first && $nr == 1} {
+            lappend t "    let ienab = -i_avg"
+        } elseif {$first} {
+            lappend t "    let ienab_all = -i_avg" "    let ienab = ienab_all / $nr"
+        }
+        lappend t "  end" "end"
+        set first 0
+    }
     lappend t "* idle: en low, every stage a buffer (paper 000 Fig. 6(c))"
-    lappend t "alter ven dc=0" "op" "let iidle = -i(vvdd)"
-    lappend t "echo \$&fosc \$&ienab \$&iidle > [lab2cace::ph simpath]/[lab2cace::ph filename]_[lab2cace::ph N].data"
+    lappend t "alter ven dc=0" "op"
+    if {$nr == 1} {
+        lappend t "let iidle = -i(vvdd)"
+    } else {
+        lappend t "let iidle_all = -i(vvdd)" "let iidle = iidle_all / $nr"
+    }
+    set echo [lmap v [dict get $dut variables] { string cat "\$&" $v }]
+    lappend t "echo [join $echo { }] > [lab2cace::ph simpath]/[lab2cace::ph filename]_[lab2cace::ph N].data"
     lappend t ".endc"
     join $t \n
 }
@@ -103,10 +165,24 @@ proc lab2cace::control_text {} {
 # Escape a code block for an xschem attribute value.
 proc lab2cace::attr {text} { string map {\" \\\"} $text }
 
-proc lab2cace::template {challenge} {
+# The DUT's pins from its symbol, in symbol order: {name x y}.
+proc lab2cace::symbol_pins {sym} {
+    set out {}
+    foreach l [split [rp::read_file $sym] \n] {
+        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=([^\s\x7d]+)} $l -> x1 y1 x2 y2 name]} {
+            lappend out [list $name [expr {round(($x1 + $x2) / 2.0)}] [expr {round(($y1 + $y2) / 2.0)}]]
+        }
+    }
+    return $out
+}
+
+proc lab2cace::template {challenge {dut ""}} {
+    if {$dut eq ""} { set dut [lab2cace::ring4t_dut] }
+    set cell [dict get $dut cell]
+    set src [dict get $dut source]
     set s [list "v {xschem version=3.4.5 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}"]
-    lappend s "T {ring4t CACE bench ([kit::key]): f_osc, enabled current, idle leakage} -400 -340 0 0 0.4 0.4 {}"
-    lappend s "T {generated by labs/lab2/cace.tcl: edit that, then tclsh labs/lab2/cace/generate.tcl} -400 -300 0 0 0.25 0.25 {}"
+    lappend s "T {$cell CACE bench ([kit::key]): f_osc, enabled current, idle leakage} -400 -340 0 0 0.4 0.4 {}"
+    lappend s "T {generated by $src/cace.tcl: edit that, then tclsh $src/cace/generate.tcl} -400 -300 0 0 0.25 0.25 {}"
     # supply and enable: ideal bench sources outside the ring
     lappend s "C {vsource.sym} -400 0 0 0 {name=Vvdd value=[lab2cace::ph vdd] savecurrent=false}"
     lappend s "C {lab_pin.sym} -400 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}"
@@ -114,27 +190,79 @@ proc lab2cace::template {challenge} {
     lappend s "C {vsource.sym} -280 0 0 0 {name=Ven value=[lab2cace::ph vdd] savecurrent=false}"
     lappend s "C {lab_pin.sym} -280 -30 0 0 {name=l3 sig_type=std_logic lab=en}"
     lappend s "C {gnd.sym} -280 30 0 0 {name=l4 lab=GND}"
-    # the ring under test
-    lappend s "C {ring4t.sym} 0 0 0 0 {name=xdut}"
-    lappend s "C {lab_pin.sym} -80 -20 0 0 {name=l5 sig_type=std_logic lab=en}"
-    lappend s "C {lab_pin.sym} -80 0 0 0 {name=l6 sig_type=std_logic lab=ch\[24:0\]}"
-    lappend s "C {lab_pin.sym} 80 -20 0 1 {name=l7 sig_type=std_logic lab=out}"
-    lappend s "C {lab_pin.sym} 80 0 0 1 {name=l8 sig_type=std_logic lab=vdd}"
-    lappend s "C {lab_pin.sym} 80 20 0 1 {name=l9 sig_type=std_logic lab=GND}"
-    lappend s "C {code.sym} -400 100 0 0 {name=SETUP only_toplevel=false value=\"[lab2cace::attr [lab2cace::setup_text $challenge]]\"}"
-    lappend s "C {code.sym} 0 100 0 0 {name=CONTROL only_toplevel=false value=\"[lab2cace::attr [lab2cace::control_text]]\"}"
+    # the block under test, a label on every pin of its symbol (vss on ground)
+    lappend s "C {$cell.sym} 0 0 0 0 {name=xdut}"
+    set n 5
+    foreach p [lab2cace::symbol_pins [file rootname [netlist::reference_sch $cell]].sym] {
+        lassign $p name x y
+        set lab [expr {$name eq "vss" ? "GND" : $name}]
+        lappend s "C {lab_pin.sym} $x $y 0 [expr {$x > 0}] {name=l$n sig_type=std_logic lab=$lab}"
+        incr n
+    }
+    lappend s "C {code.sym} -400 100 0 0 {name=SETUP only_toplevel=false value=\"[lab2cace::attr [lab2cace::setup_text $challenge $dut]]\"}"
+    lappend s "C {code.sym} 0 100 0 0 {name=CONTROL only_toplevel=false value=\"[lab2cace::attr [lab2cace::control_text $dut]]\"}"
     return "[join $s \n]\n"
 }
 
 proc lab2cace::num {v} { return [format %g $v] }
 
-# The datasheet; limits from the specification table.
-proc lab2cace::datasheet {} {
+# The datasheet's default conditions (vdd, corner, temperature).
+proc lab2cace::default_conditions {} {
+    set y "default_conditions:\n"
+    append y "  vdd:\n    description: supply voltage\n    display: VDD\n    unit: V\n    typical: [lab2cace::num [kit::vdd_v]]\n"
+    append y "  corner:\n    description: process corner\n    display: Corner\n    typical: tt\n"
+    append y "  temperature:\n    description: ambient temperature\n    display: Temp\n    unit: °C\n    typical: 27\n"
+    return $y
+}
+
+# The electrical parameters of a DUT at the three graded conditions (entries of the
+# datasheet's parameters:); limits from the specification table.
+proc lab2cace::electrical_params {dut template} {
     set kit [kit::key]
     set vnom [kit::vdd_v]
     lassign [spec::limit f_osc_hz $kit] fmin fmax
     lassign [spec::limit i_enabled_a $kit] - imax
     lassign [spec::limit i_idle_a $kit] - lmax
+    set y ""
+    foreach {p c} [lab2cace::conditions $dut] {
+        set corner [dict get $c corner]
+        set vdd [lab2cace::num [expr {$vnom * [dict get $c vdd_scale]}]]
+        set typical [expr {$corner eq "tt" && [dict get $c temp_c] == 27 && [dict get $c vdd_scale] == 1.0}]
+        append y "  $p:\n    display: [dict get $dut what] at [ringbench::cond_name $c]\n"
+        append y "    description: [dict get $dut pdesc]\n"
+        append y "    spec:\n"
+        foreach sp [dict get $dut specs] {
+            lassign $sp name display desc unit limit
+            append y "      $name:\n        display: $display\n        description: $desc\n        unit: $unit\n"
+            switch -- $limit {
+                fosc {
+                    append y "        minimum:\n          value: [lab2cace::num [expr {$fmin / 1e6}]]\n"
+                    append y "        maximum:\n          value: [lab2cace::num [expr {$fmax / 1e6}]]\n"
+                }
+                ienab { append y "        maximum:\n          value: [lab2cace::num [expr {$imax / 1e-6}]]\n" }
+                iidle {
+                    if {$typical} {
+                        append y "        maximum:\n          value: [lab2cace::num [expr {$lmax / 1e-9}]]\n"
+                    } else {
+                        append y "        # held at 27 °C, tt, nominal VDD only (spec/spec.tcl i_idle_a): reported here\n"
+                        append y "        typical:\n          value: any\n"
+                    }
+                }
+                default { append y "        typical:\n          value: any\n" }
+            }
+        }
+        append y "    tool:\n      ngspice:\n        template: $template\n"
+        append y "        format: ascii\n        suffix: .data\n        variables: \[[join [dict get $dut variables] {, }]\]\n"
+        append y "    conditions:\n"
+        append y "      vdd:\n        typical: $vdd\n      corner:\n        typical: $corner\n"
+        append y "      temperature:\n        typical: [dict get $c temp_c]\n"
+    }
+    return $y
+}
+
+# The datasheet; limits from the specification table.
+proc lab2cace::datasheet {} {
+    set kit [kit::key]
     set y "# CACE datasheet of the 25-stage 4T-XOR ring (ring4t), $kit.\n"
     append y "# Generated by labs/lab2/cace.tcl from spec/spec.tcl (the frozen table) and lib/ringbench.tcl;\n"
     append y "# regenerate with: tclsh labs/lab2/cace/generate.tcl. Run by make lab2 in a project folder it\n"
@@ -148,36 +276,9 @@ proc lab2cace::datasheet {} {
     foreach {p d desc} {en input "enable, high = run" ch[24:0] input "challenge, 1 = inverting stage" out output "ring output (buffered)" vdd inout "supply" vss inout "ground"} {
         append y "  $p:\n    description: $desc\n    type: [expr {$p in {vdd vss} ? "power" : "signal"}]\n    direction: $d\n"
     }
-    append y "\ndefault_conditions:\n"
-    append y "  vdd:\n    description: supply voltage\n    display: VDD\n    unit: V\n    typical: [lab2cace::num $vnom]\n"
-    append y "  corner:\n    description: process corner\n    display: Corner\n    typical: tt\n"
-    append y "  temperature:\n    description: ambient temperature\n    display: Temp\n    unit: °C\n    typical: 27\n\n"
+    append y "\n[lab2cace::default_conditions]\n"
     append y "parameters:\n"
-    foreach {p c} [lab2cace::conditions] {
-        set corner [dict get $c corner]
-        set vdd [lab2cace::num [expr {$vnom * [dict get $c vdd_scale]}]]
-        set typical [expr {$corner eq "tt" && [dict get $c temp_c] == 27 && [dict get $c vdd_scale] == 1.0}]
-        append y "  $p:\n    display: ring4t at [ringbench::cond_name $c]\n"
-        append y "    description: f_osc, enabled current (whole periods) and idle leakage (en=0)\n"
-        append y "    spec:\n"
-        append y "      fosc:\n        display: f_osc\n        description: oscillation frequency\n        unit: MHz\n"
-        append y "        minimum:\n          value: [lab2cace::num [expr {$fmin / 1e6}]]\n"
-        append y "        maximum:\n          value: [lab2cace::num [expr {$fmax / 1e6}]]\n"
-        append y "      ienab:\n        display: I enabled\n        description: average VDD current while running\n        unit: uA\n"
-        append y "        maximum:\n          value: [lab2cace::num [expr {$imax / 1e-6}]]\n"
-        append y "      iidle:\n        display: I idle\n        description: VDD current with en=0\n        unit: nA\n"
-        if {$typical} {
-            append y "        maximum:\n          value: [lab2cace::num [expr {$lmax / 1e-9}]]\n"
-        } else {
-            append y "        # held at 27 °C, tt, nominal VDD only (spec/spec.tcl i_idle_a): reported here\n"
-            append y "        typical:\n          value: any\n"
-        }
-        append y "    tool:\n      ngspice:\n        template: [lab2cace::template_name]\n"
-        append y "        format: ascii\n        suffix: .data\n        variables: \[fosc, ienab, iidle\]\n"
-        append y "    conditions:\n"
-        append y "      vdd:\n        typical: $vdd\n      corner:\n        typical: $corner\n"
-        append y "      temperature:\n        typical: [dict get $c temp_c]\n"
-    }
+    append y [lab2cace::electrical_params [lab2cace::ring4t_dut] [lab2cace::template_name]]
     return $y
 }
 
@@ -199,25 +300,32 @@ proc lab2cace::check_sources {} {
     }
 }
 
+# The schematic side of a CACE project in dir: xschem/<cell>.sch + .sym (the reference,
+# or DESIGN's) and an xschemrc that puts the design folders (override first) on
+# xschem's library path after the kit's.
+proc lab2cace::schematic_folder {dir cell design} {
+    file mkdir [file join $dir xschem]
+    lassign [netlist::resolve_design $cell $design] sch override
+    file copy -force [netlist::reference_sch $cell] [file join $dir xschem $cell.sch]
+    if {$override ne "" && [file normalize $sch] ne [file normalize [netlist::reference_sch $cell]]} {
+        file copy -force $sch [file join $dir xschem $cell.sch]
+    }
+    set sym [file rootname $sch].sym
+    if {![file exists $sym]} { set sym [file rootname [netlist::reference_sch $cell]].sym }
+    file copy -force $sym [file join $dir xschem $cell.sym]
+    set libs [join [netlist::search_path $override] :]
+    rp::write_file [file join $dir xschem xschemrc] \
+        "source [kit::path xschemrc]\nset XSCHEM_LIBRARY_PATH \"$libs:\$XSCHEM_LIBRARY_PATH\"\n"
+}
+
 # Prepare a CACE project folder in dir for the ring (reference, or DESIGN); a
 # challenge other than the datasheet's rewrites the testbench's stimulus (used to
 # prove that a failed measurement fails). Returns the datasheet path.
 proc lab2cace::prepare {dir design {challenge ""}} {
     lab2cace::check_sources
     file delete -force $dir
-    file mkdir [file join $dir xschem] [file join $dir cace]
-    lassign [netlist::resolve_design ring4t $design] sch override
-    file copy [netlist::reference_sch ring4t] [file join $dir xschem ring4t.sch]
-    if {$override ne "" && [file normalize $sch] ne [file normalize [netlist::reference_sch ring4t]]} {
-        file copy -force $sch [file join $dir xschem ring4t.sch]
-    }
-    set sym [file rootname $sch].sym
-    if {![file exists $sym]} { set sym [file rootname [netlist::reference_sch ring4t]].sym }
-    file copy $sym [file join $dir xschem ring4t.sym]
-    # the project xschemrc: the kit's, then the design folders (override first)
-    set libs [join [netlist::search_path $override] :]
-    rp::write_file [file join $dir xschem xschemrc] \
-        "source [kit::path xschemrc]\nset XSCHEM_LIBRARY_PATH \"$libs:\$XSCHEM_LIBRARY_PATH\"\n"
+    file mkdir [file join $dir cace]
+    lab2cace::schematic_folder $dir ring4t $design
     file copy [file join [lab2cace::dir] [lab2cace::yaml_name]] [file join $dir cace]
     set tb [file join $dir cace [lab2cace::template_name]]
     if {$challenge eq ""} {
@@ -235,30 +343,42 @@ proc lab2cace::exe {} {
     return $c
 }
 
-# Run cace on a prepared datasheet. Returns {rc .. log .. values {param {fosc .. ienab .. iidle ..}}}.
-# params: which parameters (default all).
-proc lab2cace::run {yaml {params ""}} {
+# Run cace on a prepared datasheet. Returns {rc .. log .. run .. values {param {var value ..}}}
+# (run: the run folder this call made). params: which parameters (default all); dut: whose
+# results to read (default the ring); source: the netlist source; log: the log file name.
+proc lab2cace::run {yaml {params ""} {dut ""} {source schematic} {logname cace.log}} {
+    if {$dut eq ""} { set dut [lab2cace::ring4t_dut] }
     set dir [file dirname [file dirname $yaml]]
-    set log [file join $dir cace.log]
+    set log [file join $dir $logname]
     set envs [list PDK_ROOT=$::env(PDK_ROOT) PDK=[kit::key]]
-    set args [list $yaml -s schematic -j [rp::cores] --no-plot --no-progress-bar --max-runs 1]
+    set args [list $yaml -s $source -j [rp::cores] --no-plot --no-progress-bar --max-runs 1]
     if {$params ne ""} { lappend args -p {*}$params }
+    set before [glob -nocomplain -directory [file join $dir runs] -type d *]
     set rc [catch {exec env {*}$envs [lab2cace::exe] {*}$args >& $log} msg opts]
     if {$rc} {
         set ec [dict get $opts -errorcode]
         set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
     }
     set values [dict create]
-    set runs [lsort [glob -nocomplain -directory [file join $dir runs] -type d *]]
-    if {[llength $runs]} {
-        foreach p $lab2cace::params {
-            set data [glob -nocomplain [file join [lindex $runs end] parameters $p run_0 *.data]]
+    set runs {}
+    foreach r [lsort [glob -nocomplain -directory [file join $dir runs] -type d *]] {
+        if {$r ni $before} { lappend runs $r }
+    }
+    set run [lindex $runs end]
+    if {$run ne ""} {
+        set vars [dict get $dut variables]
+        foreach p [dict get $dut params] {
+            set data [glob -nocomplain [file join $run parameters $p run_0 *.data]]
             if {[llength $data] != 1} continue
             set w [regexp -all -inline {\S+} [rp::read_file [lindex $data 0]]]
-            if {[llength $w] == 3} { dict set values $p [dict create fosc [lindex $w 0] ienab [lindex $w 1] iidle [lindex $w 2]] }
+            if {[llength $w] == [llength $vars]} {
+                set d [dict create]
+                foreach v $vars x $w { dict set d $v $x }
+                dict set values $p $d
+            }
         }
     }
-    dict create rc $rc log $log values $values
+    dict create rc $rc log $log run $run values $values
 }
 
 # The row of CACE's summary for a named result of a parameter: "Pass"/"Fail", or "".

@@ -32,7 +32,7 @@ namespace eval lab2 {
     # VDD of 0 V, every C̄ line within it of VDD
     variable idle_frac 0.05
     # CACE and the Tcl bench run the same ring, challenge and condition: they must agree
-    variable cace_tol 0.02
+    variable cace_tol $lab2cace::bench_tol
 }
 
 # Challenges: a list of {id word}. Ids name the number of ones: 19a, 19b, ...
