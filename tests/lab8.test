@@ -50,6 +50,66 @@ test lab8-bad-input "an even-parity challenge in the frequency file is refused b
     lindex [dict get $opts -errorcode] 1
 } -result BAD_INPUT
 
+# ---- the CACE sources
+source [file join $::rp::root labs lab8 cace.tcl]
+test lab8-cace-sources-current "the committed datasheets and templates are what labs/lab8/cace.tcl generates" -body {
+    spec::load
+    set out {}
+    foreach kit {sky130A ihp-sg13g2} {
+        kit::load $kit
+        lappend out [catch {lab8cace::check_sources} msg]
+    }
+    set out
+} -result {0 0}
+
+test lab8-cace-electrical-limits "the electrical parameters hold the specification table's limits at the three conditions" -body {
+    spec::load
+    set out {}
+    foreach kit {sky130A ihp-sg13g2} {
+        kit::load $kit
+        set y [rp::read_file [file join $::rp::root labs lab8 cace puf_pair_$kit.yaml]]
+        lassign [spec::limit f_osc_hz $kit] fmin fmax
+        lassign [spec::limit i_enabled_a $kit] - imax
+        lassign [spec::limit i_idle_a $kit] - lmax
+        # f_osc of ring A and ring B at each condition, the per-ring current at each, idle at tt only
+        lappend out [regexp -all "minimum:\n          value: [format %g [expr {$fmin/1e6}]]\n        maximum:\n          value: [format %g [expr {$fmax/1e6}]]\n" $y]
+        lappend out [regexp -all "unit: uA\n        maximum:\n          value: [format %g [expr {$imax/1e-6}]]\n" $y]
+        lappend out [regexp -all "unit: nA\n        maximum:\n          value: [format %g [expr {$lmax/1e-9}]]\n" $y]
+        lappend out [regexp -all {template: puf_pair_tb_[-\w]+\.sch} $y]
+        lappend out [llength [lab2cace::conditions [lab8cace::dut]]]
+    }
+    set out
+} -result {6 3 1 3 6 6 3 1 3 6}
+
+test lab8-cace-bench-shared "the pair's bench is Lab 2's: both rings measured, every result preset to fail" -body {
+    kit::load sky130A
+    spec::load
+    set c [lab2cace::control_text [lab8cace::dut]]
+    list [regexp -all {let (fosc_a|fosc_b|ienab|ienab_all|iidle|iidle_all) = 1e30} $c] \
+        [regexp -all {meas tran t_a_\d+ when v\(outa\)} $c] [regexp -all {meas tran t_b_\d+ when v\(outb\)} $c] \
+        [regexp {let ienab = ienab_all / 2} $c] [regexp {let iidle = iidle_all / 2} $c] \
+        [regexp -all {v\(xdut\.x[ab]\.n\[\d+\]\)} [lab2cace::setup_text [lab2cace::challenge] [lab8cace::dut]]]
+} -result {6 24 24 1 1 52}
+
+# A failed measurement fails the datasheet: an even challenge (neither ring can
+# oscillate) leaves both f_osc and the enabled current at their preset failing values.
+foreach kit {sky130A ihp-sg13g2} {
+    test lab8-cace-failed-measurement-$kit "on $kit a failed measurement of the pair fails its spec" -body {
+        kit::load $kit
+        spec::load
+        set b [file join $::rp::root build $kit lab6 reference]
+        if {![file exists [file join $b layout puf_pair.gds]]} {
+            exec tclsh [file join $::rp::root labs lab6 lab.tcl] KIT=$kit CHECKS=lvs RUN=reference 2>@1
+        }
+        set y [lab8cace::prepare [file join [rp::build_dir test lab8_cace_fail $kit] cace] [file join $b layout] \
+            [file join $b net puf_pair.spice] 1111111111111111111111110]
+        set r [lab8cace::run_electrical $y pair_typ]
+        set v [dict get $r values pair_typ]
+        list [dict get $r rc] [expr {[dict get $v fosc_a] == $lab2cace::unset}] [expr {[dict get $v fosc_b] == $lab2cace::unset}] \
+            [expr {[dict get $v ienab] == $lab2cace::unset}] [regexp {Fail} [rp::read_file [dict get $r log]]]
+    } -result {2 1 1 1 1}
+}
+
 foreach kit {sky130A ihp-sg13g2} {
     test lab8-make-$kit "make lab8 builds and checks every view on $kit" -body {
         set rc [catch {exec env RP_JOBS=2 make -s -C $::rp::root lab8 KIT=$kit RUN=test 2>@1} out]
@@ -58,13 +118,18 @@ foreach kit {sky130A ihp-sg13g2} {
             [regexp -all -line {^PASS\t-\t(symbol pins = layout ports|LEF pins = layout ports|LEF pins = symbol pins|LEF SIZE = layout box|LEF pin shapes cover labels|committed LEF is current)\t} $tsv] \
             [regexp -all -line {^PASS\t-\tVerilog } $tsv] \
             [regexp -all -line {^PASS\t-\tCACE (Magic DRC|KLayout DRC|netgen LVS)\t0 errors} $tsv] \
-            [file exists [file join $::rp::root build $kit lab8 test datasheet.md]]
-    } -result {0 1 6 4 3 1}
+            [regexp -all -line {^PASS\tf_osc_hz\tCACE f_osc, ring [AB]\t} $tsv] \
+            [regexp -all -line {^PASS\ti_enabled_a\tCACE I enabled per ring \(pair / 2\)\t} $tsv] \
+            [regexp -all -line {^PASS\ti_idle_a\tCACE I idle per ring \(pair / 2\)\t[^\t]+\ttt/27C/} $tsv] \
+            [regexp -all -line {^PASS\t-\tCACE exit status\trc 0\tcace -s (layout|schematic)\t} $tsv] \
+            [regexp -all -line {^PASS\t-\tCACE (f_osc A|I enabled/ring|I idle/ring) vs Tcl ring bench\t} $tsv] \
+            [regexp {## Electrical \(CACE, schematic\)} [rp::read_file [file join $::rp::root build $kit lab8 test datasheet.md]]]
+    } -result {0 1 6 4 3 6 3 1 2 3 1}
 
     test lab8-faults-$kit "every planted Lab 8 fault is caught on $kit" -body {
         set rc [catch {exec env RP_JOBS=2 tclsh [file join $::rp::root bin faults.tcl] KIT=$kit ONLY=lab8_* 2>@1} out]
         list $rc [regexp {(\d+) passed, 0 failed} [lindex [split [string trim $out] \n] end] -> n] $n
-    } -result [list 0 1 [expr {$kit eq "sky130A" ? 4 : 3}]]
+    } -result [list 0 1 [expr {$kit eq "sky130A" ? 5 : 4}]]
 }
 
 cleanupTests

@@ -43,3 +43,17 @@ fault::declare lab8_cace_lvs_short {
     }}}
     expect {what "CACE netgen LVS"}
 }
+
+# Key device mis-sized in the block's schematic (Lab 2's fault, handed to Lab 8): the
+# 4T stage's pass NMOS M4 made 20x wider in both rings of the pair. The rings slow to
+# about a third, under the f_osc row's 100 MHz: the CACE datasheet's electrical
+# parameters (DUT netlisted from the edited schematic) must fail f_osc. Only the
+# typical electrical parameter runs (CACE=schematic CACE_PARAMS=pair_typ, no cross-check)
+# to keep the run short.
+fault::declare lab8_cace_slow_pair {
+    lab    lab8
+    what   "pass NMOS M4 of the 4T stage 20x wider in the pair's schematic, checked by the CACE datasheet"
+    args   {CACE=schematic CACE_PARAMS=pair_typ XCHECK=0}
+    design {cell stage4t edit {resize M4 20}}
+    expect {what "CACE f_osc, ring A"}
+}

@@ -1,7 +1,9 @@
 # Lab 8: hand-over views of the reference RO PUF pair (puf_pair) and their checks.
 #
 #   tclsh labs/lab8/lab.tcl KIT=sky130A [FORM=short|full] [RUN=name]
-#         [FREQS=responses.tsv] [WINDOW_K=4] [LEF_EDIT=drop:PIN|rename:OLD:NEW] [CACE=1]
+#         [FREQS=responses.tsv] [WINDOW_K=4] [LEF_EDIT=drop:PIN|rename:OLD:NEW]
+#         [CACE=1|0|layout|schematic] [CACE_PARAMS=pair_typ,..] [XCHECK=1|0]
+#         [DESIGN=edit.tcl (Magic layout edit) | cell.sch (schematic of puf_pair or a cell)]
 #
 # Views and their checks (build/<kit>/lab8/<run>/):
 #   symbol   design/common/xschem/puf_pair.sym: its pins (buses expanded) = the layout's ports
@@ -13,8 +15,11 @@
 #            SPICE-measured frequencies of Lab 3 chips: every response bit reproduced at the
 #            stated window, an even challenge refused, a disabled pair silent, and a window
 #            too short to resolve the pairs reported as unresolved
-#   CACE     labs/lab8/cace/puf_pair_<kit>.yaml run by the cace CLI: Magic DRC, KLayout DRC,
-#            netgen LVS (0 errors each) and the drawn area
+#   CACE     labs/lab8/cace/puf_pair_<kit>.yaml run by the cace CLI: with -s layout Magic DRC,
+#            KLayout DRC, netgen LVS (0 errors each) and the drawn area; with -s schematic the
+#            electrical parameters (f_osc of ring A and B, enabled current and idle leakage per
+#            ring = half the pair's, at tt and the two graded extremes), graded here against
+#            the specification rows and cross-checked against Lab 2's Tcl ring bench (XCHECK)
 #   datasheet  the one-page Markdown datasheet (pins, figures with limits, area) written to
 #            the run folder as datasheet.md (labs/lab8/results/<kit>.md is the committed copy)
 #
@@ -196,12 +201,27 @@ proc lab8::run {opts} {
     set form [dict get $opts FORM]
     if {$form ni {short full}} { rp::fail BAD_INPUT "FORM must be short or full" }
     set design [dict get $opts DESIGN]
-    if {$design ne "" && ([file extension $design] ne ".tcl" || ![file exists $design])} {
-        rp::fail BAD_INPUT "DESIGN must be an existing Magic Tcl layout edit (.tcl), as Lab 6a takes it; got '$design'"
+    set sdesign ""
+    if {$design ne "" && [file extension $design] eq ".sch" && [file exists $design]} {
+        # an edited schematic (the block or one of its cells): the CACE datasheet's DUT
+        # and LVS's schematic; the layout stays the reference
+        set sdesign [file normalize $design]
+        set design ""
+        netlist::resolve_design puf_pair $sdesign
+    } elseif {$design ne "" && ([file extension $design] ne ".tcl" || ![file exists $design])} {
+        rp::fail BAD_INPUT "DESIGN must be an existing Magic Tcl layout edit (.tcl), as Lab 6a takes it, or an xschem schematic (.sch) of puf_pair or one of its cells; got '$design'"
     }
     set k [dict get $opts WINDOW_K]
     if {![string is double -strict $k] || $k <= 0} { rp::fail BAD_INPUT "WINDOW_K must be a positive number" }
-    if {![string is boolean -strict [dict get $opts CACE]]} { rp::fail BAD_INPUT "CACE must be 0 or 1" }
+    set cace [dict get $opts CACE]
+    if {[string is boolean -strict $cace]} { set cace [expr {$cace ? "all" : "none"}] }
+    if {$cace ni {all none layout schematic}} { rp::fail BAD_INPUT "CACE must be 1, 0, layout or schematic" }
+    set eparams [split [dict get $opts CACE_PARAMS] ,]
+    foreach p $eparams {
+        if {$p ni $lab8cace::eparams} { rp::fail BAD_INPUT "CACE_PARAMS: '$p' is not one of [join $lab8cace::eparams ,]" }
+    }
+    set xcheck [dict get $opts XCHECK]
+    if {![string is boolean -strict $xcheck]} { rp::fail BAD_INPUT "XCHECK must be 0 or 1" }
     set out [rp::build_dir $kit lab8 [dict get $opts RUN]]
     set L lab8
     set times [dict create]
@@ -313,10 +333,18 @@ proc lab8::run {opts} {
     dict set info verilog [dict create n $n window $wk short $ws src $fsrc file $ffile fmin $fmin fmax $fmax mindf $mindf maxdf $maxdf g $g]
 
     # ---- CACE
-    if {[dict get $opts CACE]} {
-        set t0 [clock milliseconds]
+    set y ""
+    if {$cace ne "none"} {
         try {
-            set y [lab8cace::prepare [file join $out cace] $lay [file join $b net puf_pair.spice]]
+            set y [lab8cace::prepare [file join $out cace] $lay [file join $b net puf_pair.spice] "" $sdesign]
+        } trap {RP} {msg o} {
+            verdict::failure $L $kit - "CACE datasheet" "cace" [dict get $o -errorcode] $msg
+        }
+    }
+    if {$y ne "" && $cace in {all layout}} {
+        set t0 [clock milliseconds]
+        set c0 [lab8::cpu_children]
+        try {
             set c [lab8cace::run $y]
             set v [dict get $c values]
             foreach {p what} {magic_drc "CACE Magic DRC" klayout_drc "CACE KLayout DRC" netgen_lvs "CACE netgen LVS"} {
@@ -340,20 +368,129 @@ proc lab8::run {opts} {
             } else {
                 verdict::check $L $kit "CACE area = drawn extent" "magic_area" "no result" "a figure" 0
             }
-            verdict::check $L $kit "CACE exit status" "cace" "rc [dict get $c rc]" "rc 0" [expr {[dict get $c rc] == 0}]
+            verdict::check $L $kit "CACE exit status" "cace -s layout" "rc [dict get $c rc]" "rc 0" [expr {[dict get $c rc] == 0}]
             dict set info cace [dict get $v]
         } trap {RP} {msg o} {
-            verdict::failure $L $kit - "CACE datasheet" "cace" [dict get $o -errorcode] $msg
+            verdict::failure $L $kit - "CACE datasheet" "cace -s layout" [dict get $o -errorcode] $msg
         }
         dict set times cace [lab8::secs $t0]
+        dict set times cace_cpu [format %.0f [expr {[lab8::cpu_children] - $c0}]]
+    }
+    if {$y ne "" && $cace in {all schematic}} {
+        set t0 [clock milliseconds]
+        set c0 [lab8::cpu_children]
+        try {
+            set e [lab8::electrical $kit $y $eparams]
+            dict set info electrical $e
+            dict set times cace_electrical [lab8::secs $t0]
+            dict set times cace_electrical_cpu [format %.0f [expr {[lab8::cpu_children] - $c0}]]
+            if {$xcheck} {
+                set t0 [clock milliseconds]
+                set c0 [lab8::cpu_children]
+                lab8::cross_check $kit $out $sdesign $e [expr {$form eq "full" ? "all" : "typ"}]
+                dict set times ring_bench [lab8::secs $t0]
+                dict set times ring_bench_cpu [format %.0f [expr {[lab8::cpu_children] - $c0}]]
+            }
+        } trap {RP} {msg o} {
+            verdict::failure $L $kit - "CACE electrical" "cace -s schematic" [dict get $o -errorcode] $msg
+        }
     }
 
     verdict::print "Lab 8, $kit"
     verdict::write_tsv [file join $out verdicts.tsv]
     lab8::write_datasheet $kit $info $times [file join $out datasheet.md]
     rp::write_file [file join $out report.md] "# Lab 8 results, $kit ($form form)\n\n[verdict::markdown]"
+    rp::say "times (s wall, *_cpu: s CPU of the tools): [join [lmap {k v} $times {string cat $k = $v}] {, }]"
     rp::say "datasheet: [file join $out datasheet.md]"
     verdict::exit_code
+}
+
+# CPU seconds of finished child processes (user + system), from /proc/self/stat.
+proc lab8::cpu_children {} {
+    if {[catch {rp::read_file /proc/self/stat} st] || ![regexp {\)\s+(.*)$} $st -> rest]} { return 0 }
+    set f [split $rest " "]
+    # fields 16 and 17 (cutime, cstime), counted from the state field (3)
+    expr {([lindex $f 13] + [lindex $f 14]) / 100.0}
+}
+
+# ---- the electrical parameters of the datasheet (cace -s schematic), graded per condition.
+# Returns {rc .. conds {param {cond .. values ..}}}.
+proc lab8::electrical {kit yaml {params ""}} {
+    set L lab8
+    set c [lab8cace::run_electrical $yaml $params]
+    set rc [dict get $c rc]
+    set conds [dict create]
+    foreach {p cond} [lab2cace::conditions [lab8cace::dut]] {
+        if {[llength $params] && $p ni $params} continue
+        set cn [ringbench::cond_name $cond]
+        set typical [expr {[dict get $cond corner] eq "tt" && [dict get $cond temp_c] == 27 && [dict get $cond vdd_scale] == 1.0}]
+        if {![dict exists $c values $p]} {
+            verdict::failure $L $kit f_osc_hz "CACE $p" $cn {RP MEAS_FAILED} "no result file from CACE (see [dict get $c log])"
+            continue
+        }
+        set v [dict get $c values $p]
+        dict set conds $p [dict create cond $cond values $v]
+        foreach {var row what} {
+            fosc_a f_osc_hz "CACE f_osc, ring A"
+            fosc_b f_osc_hz "CACE f_osc, ring B"
+            ienab i_enabled_a "CACE I enabled per ring (pair / 2)"
+            iidle i_idle_a "CACE I idle per ring (pair / 2)"
+        } {
+            set x [dict get $v $var]
+            if {![string is double -strict $x] || $x >= $lab2cace::unset} {
+                verdict::failure $L $kit $row $what $cn {RP MEAS_FAILED} "the CACE bench kept the preset failing value (no oscillation or a failed meas)"
+            } elseif {$row eq "i_idle_a" && !$typical} {
+                # the row holds 27 °C, tt, nominal VDD only: reported here
+                verdict::check $L $kit $what $cn [spec::fmt $x A] "reported (held at tt/27C/nominal)" 1
+            } else {
+                verdict::figure $L $kit $row $what $cn $x
+            }
+        }
+    }
+    set note [dict get {0 "" 1 "CACE error (see cace_electrical.log)" 2 "a datasheet spec failed in CACE" 3 "CACE: unknown result" 4 "CACE cancelled"} [expr {min($rc, 4)}]]
+    verdict::check $L $kit "CACE exit status" "cace -s schematic" "rc $rc" "rc 0" [expr {$rc == 0}] $note
+    dict create rc $rc conds $conds log [dict get $c log]
+}
+
+# ---- cross-check: Lab 2's Tcl ring bench (lib/ringbench.tcl) on one ring4t at the
+# datasheet's challenge, against ring A of the pair and the per-ring current (pair / 2).
+# which: typ (the typical condition) or all (the three).
+proc lab8::cross_check {kit out sdesign e which} {
+    set L lab8
+    set design ""
+    if {$sdesign ne "" && [file rootname [file tail $sdesign]] ne "puf_pair"} { set design $sdesign }
+    set dut [netlist::dut ring4t $design [file join $out ringbench net]]
+    set jobs {}
+    set conds {}
+    foreach {p cond} [lab2cace::conditions [lab8cace::dut]] {
+        if {$which eq "typ" && $p ne "pair_typ"} continue
+        if {![dict exists $e conds $p]} continue
+        set cn [ringbench::cond_name $cond]
+        lappend conds $p $cond
+        lappend jobs [dict create name $p dir [file join $out ringbench [string map {/ _} $cn]] \
+            deck [ringbench::deck $dut $cond [lab2cace::challenge]]]
+    }
+    if {![llength $jobs]} return
+    set res [spice::run_all $jobs "lab8 $kit ring bench"]
+    foreach {p cond} $conds {
+        set cn [ringbench::cond_name $cond]
+        if {[catch {ringbench::figures [dict get $res $p] $cond} sim o]} {
+            verdict::failure $L $kit - "Tcl ring bench" $cn [dict get $o -errorcode] $sim
+            continue
+        }
+        set v [dict get $e conds $p values]
+        foreach {cv fig what} {fosc_a f_osc_hz "CACE f_osc A vs Tcl ring bench" ienab i_enabled_a "CACE I enabled/ring vs Tcl ring bench"
+                               iidle i_idle_a "CACE I idle/ring vs Tcl ring bench"} {
+            set x [dict get $v $cv]
+            set t [dict get $sim $fig]
+            if {![string is double -strict $x] || $x >= $lab2cace::unset} continue
+            set err [expr {($x - $t) / $t}]
+            set ok [expr {abs($err) <= $lab2cace::bench_tol}]
+            verdict::check $L $kit $what $cn [format "%+.2f %%" [expr {100 * $err}]] \
+                [format "±%.0f %%" [expr {100 * $lab2cace::bench_tol}]] $ok \
+                [expr {$ok ? "" : "the pair's bench and Lab 2's ring bench disagree: check the template or the current attribution"}]
+        }
+    }
 }
 
 proc lab8::write_datasheet {kit info times path} {
@@ -385,6 +522,25 @@ proc lab8::write_datasheet {kit info times path} {
         set a [dict get $info area]
         append md "- drawn extent (CACE magic_area): [dict get $a width] × [dict get $a height] µm = [dict get $a area] µm²\n"
     }
+    if {[dict exists $info electrical]} {
+        set e [dict get $info electrical]
+        append md "\n## Electrical (CACE, schematic)\n\n"
+        append md "`cace puf_pair_$kit.yaml -s schematic` (DUT netlisted from `puf_pair.sch`), challenge "
+        append md "[lab2cace::challenge], no mismatch: both rings are the same circuit. Exit status [dict get $e rc]. "
+        append md "Both rings share the vdd pin: the per-ring currents held to the per-ring rows are half the pair's "
+        append md "(the row-end dummies' leakage included).\n\n"
+        append md "| condition | f_osc A | f_osc B | I enabled, pair | I enabled per ring | I idle, pair | I idle per ring |\n"
+        append md "|---|---|---|---|---|---|---|\n"
+        dict for {p c} [dict get $e conds] {
+            set v [dict get $c values]
+            set row [list [ringbench::cond_name [dict get $c cond]]]
+            foreach {k u} {fosc_a Hz fosc_b Hz ienab_all A ienab A iidle_all A iidle A} {
+                set x [dict get $v $k]
+                lappend row [expr {[string is double -strict $x] && $x < $lab2cace::unset ? [spec::fmt $x $u] : "failed"}]
+            }
+            append md "| [join $row { | }] |\n"
+        }
+    }
     if {[dict exists $info verilog]} {
         set vv [dict get $info verilog]
         append md "\n## Behavioural model\n\n"
@@ -399,6 +555,6 @@ proc lab8::write_datasheet {kit info times path} {
 }
 
 rp::main {
-    set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" VIEW "" RUN reference FREQS "" WINDOW_K 4 LEF_EDIT "" CACE 1}]
+    set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" VIEW "" RUN reference FREQS "" WINDOW_K 4 LEF_EDIT "" CACE 1 CACE_PARAMS "" XCHECK 1}]
     exit [lab8::run $opts]
 }
