@@ -31,26 +31,41 @@ proc cace::check_sources {dir files generator} {
     }
 }
 
-# A CACE project folder in dir for cell: the cell's schematic and symbol (a
-# DESIGN override of the cell itself, else the reference, with the override's
-# folder first on the library path so a replaced leaf cell is used), an xschemrc,
-# and the committed datasheet and template from srcdir. Returns the datasheet path.
-#   design: "" or a DESIGN=... schematic; extra_lib: a folder put in front of the
-#   library path (a leaf cell handed in that the cell's own resolution does not see)
-proc cace::prepare {dir cell design srcdir yaml template {extra_lib ""}} {
-    file delete -force $dir
-    file mkdir [file join $dir xschem] [file join $dir cace]
+# The schematic side of a CACE project in dir: xschem/<cell>.sch + .sym (the
+# reference, or DESIGN's) and an xschemrc that puts the design folders (the
+# override first) on xschem's library path after the kit's.
+#   extra_lib: a folder put first when the design replaces a cell the block
+#   does not resolve by name (Lab 5's decap cell)
+proc cace::schematic_folder {dir cell design {extra_lib ""}} {
+    file mkdir [file join $dir xschem]
     lassign [netlist::resolve_design $cell $design] sch override
     if {$override eq "" && $extra_lib ne ""} { set override $extra_lib }
-    file copy $sch [file join $dir xschem $cell.sch]
+    file copy -force [netlist::reference_sch $cell] [file join $dir xschem $cell.sch]
+    if {$override ne "" && [file normalize $sch] ne [file normalize [netlist::reference_sch $cell]]} {
+        file copy -force $sch [file join $dir xschem $cell.sch]
+    }
     set sym [file rootname $sch].sym
     if {![file exists $sym]} { set sym [file rootname [netlist::reference_sch $cell]].sym }
-    file copy $sym [file join $dir xschem $cell.sym]
+    file copy -force $sym [file join $dir xschem $cell.sym]
     set libs [join [netlist::search_path $override] :]
     rp::write_file [file join $dir xschem xschemrc] \
         "source [kit::path xschemrc]\nset XSCHEM_LIBRARY_PATH \"$libs:\$XSCHEM_LIBRARY_PATH\"\n"
+}
+
+# A CACE project folder in dir for cell (schematic side as above) with the
+# committed datasheet and template from srcdir; template_text, if given,
+# replaces the committed template (a test's or a planted fault's stimulus).
+# Returns the datasheet path.
+proc cace::prepare {dir cell design srcdir yaml template {extra_lib ""} {template_text ""}} {
+    file delete -force $dir
+    file mkdir [file join $dir cace]
+    cace::schematic_folder $dir $cell $design $extra_lib
     file copy [file join $srcdir $yaml] [file join $dir cace]
-    if {$template ne ""} { file copy [file join $srcdir $template] [file join $dir cace] }
+    if {$template_text ne ""} {
+        rp::write_file [file join $dir cace $template] $template_text
+    } elseif {$template ne ""} {
+        file copy [file join $srcdir $template] [file join $dir cace]
+    }
     return [file join $dir cace $yaml]
 }
 
@@ -60,21 +75,31 @@ proc cace::exe {} {
     return $c
 }
 
-# Run the cace CLI on a prepared datasheet (schematic source, no progress bar,
-# one run folder), its output in cace.log beside the project. Returns {rc log run}:
-# cace's exit status (2: a spec failed), the log, and the run folder ("" if none).
-proc cace::run {yaml {extra {}}} {
+# Run the cace CLI on a prepared datasheet, its output in a log beside the
+# project. opts: source (schematic|layout), params (default all), log (file
+# name), jobs, timeout_s, plot (0: --no-plot). Returns {rc log run}: cace's exit
+# status (2: a spec failed), the log, and the run folder this call made ("" if none).
+proc cace::run {yaml {opts {}}} {
+    set o [dict merge {source schematic params {} log cace.log jobs "" timeout_s "" plot 1} $opts]
     set dir [file dirname [file dirname $yaml]]
-    set log [file join $dir cace.log]
+    set log [file join $dir [dict get $o log]]
+    set jobs [expr {[dict get $o jobs] eq "" ? [rp::cores] : [dict get $o jobs]}]
     set envs [list PDK_ROOT=$::env(PDK_ROOT) PDK=[kit::key]]
-    set args [list $yaml -s schematic -j [rp::cores] --no-progress-bar --max-runs 1 {*}$extra]
-    set rc [catch {exec env {*}$envs [cace::exe] {*}$args >& $log} msg opts]
+    set args [list $yaml -s [dict get $o source] -j $jobs --no-progress-bar --max-runs 1]
+    if {![dict get $o plot]} { lappend args --no-plot }
+    if {[llength [dict get $o params]]} { lappend args -p {*}[dict get $o params] }
+    set pre [expr {[dict get $o timeout_s] eq "" ? {} : [list timeout [dict get $o timeout_s]]}]
+    set before [glob -nocomplain -directory [file join $dir runs] -type d *]
+    set rc [catch {exec env {*}$envs {*}$pre [cace::exe] {*}$args >& $log} msg eopts]
     if {$rc} {
-        set ec [dict get $opts -errorcode]
+        set ec [dict get $eopts -errorcode]
         set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
     }
-    set runs [lsort [glob -nocomplain -directory [file join $dir runs] -type d *]]
-    list $rc $log [expr {[llength $runs] ? [lindex $runs end] : ""}]
+    set run ""
+    foreach r [lsort [glob -nocomplain -directory [file join $dir runs] -type d *]] {
+        if {$r ni $before} { set run $r }
+    }
+    list $rc $log $run
 }
 
 # The values a parameter's testbench wrote, one dict {name value ..} per

@@ -111,18 +111,11 @@ proc lab8cace::write_sources {} {
     spec::load
     foreach k {sky130A ihp-sg13g2} {
         kit::load $k
-        foreach {name text} [lab8cace::sources] { rp::write_file [file join [lab8cace::dir] $name] $text }
+        cace::write_sources [lab8cace::dir] [lab8cace::sources]
     }
 }
 
-proc lab8cace::check_sources {} {
-    foreach {name text} [lab8cace::sources] {
-        set f [file join [lab8cace::dir] $name]
-        if {![file exists $f] || [rp::read_file $f] ne $text} {
-            rp::fail STALE_SOURCE "$f differs from what labs/lab8/cace.tcl generates (run tclsh labs/lab8/cace/generate.tcl)"
-        }
-    }
-}
+proc lab8cace::check_sources {} { cace::check_sources [lab8cace::dir] [lab8cace::sources] labs/lab8/cace/generate.tcl }
 
 # lay: the Lab 6a layout folder; net: the schematic netlist. challenge: a testbench
 # stimulus other than the datasheet's (a planted fault or a test); design: an edited
@@ -130,8 +123,15 @@ proc lab8cace::check_sources {} {
 # and LVS's schematic from it). Returns the datasheet path.
 proc lab8cace::prepare {dir lay schnet {challenge ""} {design ""}} {
     lab8cace::check_sources
-    file delete -force $dir
-    foreach d {cace mag gds netlist/layout netlist/schematic} { file mkdir [file join $dir $d] }
+    set tb ""
+    if {$challenge ne ""} {
+        challenge::check_form $challenge
+        set tb [lab8cace::template $challenge]
+    }
+    # the schematic side and the datasheet, as every lab's CACE project; then the
+    # layout side: Magic views, GDS, the layout and schematic netlists for LVS
+    set yaml [cace::prepare $dir puf_pair $design [lab8cace::dir] [lab8cace::yaml_name] [lab8cace::template_name] "" $tb]
+    foreach d {mag gds netlist/layout netlist/schematic} { file mkdir [file join $dir $d] }
     foreach f [glob -directory $lay *.mag] {
         if {[string match *scratch* $f] || [string match *_flat.mag $f]} continue
         file copy $f [file join $dir mag]
@@ -139,16 +139,7 @@ proc lab8cace::prepare {dir lay schnet {challenge ""} {design ""}} {
     file copy [file join $lay puf_pair.gds] [file join $dir gds]
     file copy [file join $lay puf_pair.spice] [file join $dir netlist layout]
     file copy $schnet [file join $dir netlist schematic puf_pair.spice]
-    lab2cace::schematic_folder $dir puf_pair $design
-    file copy [file join [lab8cace::dir] [lab8cace::yaml_name]] [file join $dir cace]
-    set tb [file join $dir cace [lab8cace::template_name]]
-    if {$challenge eq ""} {
-        file copy [file join [lab8cace::dir] [lab8cace::template_name]] $tb
-    } else {
-        challenge::check_form $challenge
-        rp::write_file $tb [lab8cace::template $challenge]
-    }
-    return [file join $dir cace [lab8cace::yaml_name]]
+    return $yaml
 }
 
 # The electrical parameters (cace -s schematic): lab2cace::run with the pair as DUT.
@@ -163,20 +154,7 @@ proc lab8cace::run_electrical {yaml {params ""}} {
 # klayout_drc N netgen_lvs N area A width W height H}}
 proc lab8cace::run {yaml} {
     variable params
-    set dir [file dirname [file dirname $yaml]]
-    set log [file join $dir cace.log]
-    set c [lab2cace::exe]
-    set envs [list PDK_ROOT=$::env(PDK_ROOT) PDK=[kit::key]]
-    set before [glob -nocomplain -directory [file join $dir runs] -type d *]
-    set rc [catch {exec env {*}$envs timeout 1500 $c $yaml -s layout -j 2 --no-progress-bar --max-runs 1 -p {*}$params >& $log} msg opts]
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
-    }
-    set run ""
-    foreach r [lsort [glob -nocomplain -directory [file join $dir runs] -type d *]] {
-        if {$r ni $before} { set run $r }
-    }
+    lassign [cace::run $yaml [dict create source layout params $params jobs 2 timeout_s 1500]] rc log run
     dict create rc $rc log $log values [lab8cace::results $run]
 }
 
