@@ -57,6 +57,25 @@ proc rp::read_file {path} {
     return $t
 }
 
+# Run body while holding a lock file (created exclusively): two processes that
+# share a cached result in build/ (two test files side by side) take turns
+# rather than write it at once. A lock older than stale_s is taken as left behind.
+proc rp::with_lock {path body {stale_s 3600}} {
+    file mkdir [file dirname $path]
+    set waited 0
+    while {[catch {close [open $path {WRONLY CREAT EXCL}]}]} {
+        if {[file exists $path] && [clock seconds] - [file mtime $path] > $stale_s} { file delete -force $path; continue }
+        if {$waited % 60 == 0} { rp::say "  waiting for $path" }
+        after 1000
+        incr waited
+    }
+    try {
+        uplevel 1 $body
+    } finally {
+        file delete -force $path
+    }
+}
+
 proc rp::cores {} {
     if {[info exists ::env(RP_JOBS)] && [string is integer -strict $::env(RP_JOBS)]} { return $::env(RP_JOBS) }
     if {![catch {exec nproc} n] && [string is integer -strict $n]} { return $n }

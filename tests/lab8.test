@@ -52,6 +52,7 @@ test lab8-bad-input "an even-parity challenge in the frequency file is refused b
 
 # ---- the CACE sources
 source [file join $::rp::root labs lab8 cace.tcl]
+source [file join $::rp::root labs lab8 lab.tcl]
 test lab8-cace-sources-current "the committed datasheets and templates are what labs/lab8/cace.tcl generates" -body {
     spec::load
     set out {}
@@ -97,10 +98,7 @@ foreach kit {sky130A ihp-sg13g2} {
     test lab8-cace-failed-measurement-$kit "on $kit a failed measurement of the pair fails its spec" -body {
         kit::load $kit
         spec::load
-        set b [file join $::rp::root build $kit lab6 reference]
-        if {![file exists [file join $b layout puf_pair.gds]]} {
-            exec tclsh [file join $::rp::root labs lab6 lab.tcl] KIT=$kit CHECKS=lvs RUN=reference 2>@1
-        }
+        set b [lab8::layout $kit test ""]
         set y [lab8cace::prepare [file join [rp::build_dir test lab8_cace_fail $kit] cace] [file join $b layout] \
             [file join $b net puf_pair.spice] 1111111111111111111111110]
         set r [lab8cace::run_electrical $y pair_typ]

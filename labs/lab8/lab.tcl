@@ -23,8 +23,9 @@
 #   datasheet  the one-page Markdown datasheet (pins, figures with limits, area) written to
 #            the run folder as datasheet.md (labs/lab8/results/<kit>.md is the committed copy)
 #
-# The layout is Lab 6a's: build/<kit>/lab6/reference is reused when it holds the block's
-# .mag, GDS, extraction and schematic netlist; otherwise Lab 6a is run (CHECKS=lvs) to make it.
+# The layout is Lab 6a's, drawn by Lab 6a (CHECKS=lvs) into build/<kit>/lab6/lab8 and
+# reused while it is newer than every source it is drawn from (design/, kits/, the
+# layout library); runs side by side take turns drawing it.
 source [file join [file dirname [info script]] .. .. lib rp.tcl]
 source [file join [file dirname [info script]] model.tcl]
 source [file join [file dirname [info script]] cace.tcl]
@@ -41,7 +42,7 @@ proc lab8::secs {t0} { format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}
 
 # ---- the layout of Lab 6a
 proc lab8::layout {kit run design} {
-    set name reference
+    set name lab8
     set args [list KIT=$kit CHECKS=lvs]
     if {$design ne ""} {
         # an edited layout (a Magic Tcl edit, as Lab 6a takes it): drawn in a Lab 6a run of its own
@@ -52,14 +53,30 @@ proc lab8::layout {kit run design} {
     set b [file join $::rp::root build $kit lab6 $name]
     set need [list [file join $b layout puf_pair.mag] [file join $b layout puf_pair.gds] \
                   [file join $b layout puf_pair.spice] [file join $b net puf_pair.spice]]
-    set missing [expr {$design ne ""}]
-    foreach f $need { if {![file exists $f]} { set missing 1 } }
-    if {$missing} {
-        rp::say "Lab 8 on $kit: drawing the layout with Lab 6a ([join $args { }])"
-        catch {exec tclsh [file join $::rp::root labs lab6 lab.tcl] {*}$args >@stdout 2>@stderr}
-        foreach f $need { if {![file exists $f]} { rp::fail SIM_ERROR "Lab 6a did not produce $f" } }
+    rp::with_lock [file join $::rp::root build $kit lab6 $name.lock] {
+        if {$design ne "" || [lab8::stale $need]} {
+            rp::say "Lab 8 on $kit: drawing the layout with Lab 6a ([join $args { }])"
+            foreach f $need { file delete -force $f }
+            catch {exec tclsh [file join $::rp::root labs lab6 lab.tcl] {*}$args >@stdout 2>@stderr}
+            foreach f $need { if {![file exists $f]} { rp::fail SIM_ERROR "Lab 6a did not produce $f" } }
+        }
     }
     return $b
+}
+
+# Is a drawn view missing, or older than a source it is drawn from?
+proc lab8::stale {files} {
+    set newest 0
+    foreach f [concat [glob -nocomplain -directory [file join $::rp::root design] -types f */*/*] \
+                      [glob -nocomplain -directory [file join $::rp::root kits] *.tcl] \
+                      [glob -nocomplain -directory [file join $::rp::root lib] *.tcl] \
+                      [glob -nocomplain -directory [file join $::rp::root labs lab6] *.tcl]] {
+        set newest [expr {max($newest, [file mtime $f])}]
+    }
+    foreach f $files {
+        if {![file exists $f] || [file mtime $f] < $newest} { return 1 }
+    }
+    return 0
 }
 
 # ---- the symbol's pins, buses expanded: {name dir ..} in symbol order
@@ -184,7 +201,9 @@ proc lab8::frequencies {kit freqs} {
     dict set spec conditions [lrange [dict get $spec conditions] 0 1]
     dict set spec dir [file join $dir pop]
     set spec [population::spec $spec]
-    set r [population::run $spec]
+    # one population serves every run of the kit (the engine keeps finished chips);
+    # runs side by side take turns
+    set r [rp::with_lock [file join $dir lock] { population::run $spec }]
     if {[llength [dict get $r failures]]} { rp::fail SIM_ERROR "population: [dict get $r failures]" }
     list [file join $dir pop responses.tsv] "Lab 3 population engine, chips $own_chips (seeds $lab3::seed_base+k), first $own_challenges challenges, nominal"
 }
@@ -554,6 +573,8 @@ proc lab8::write_datasheet {kit info times path} {
     rp::write_file $path $md
 }
 
+# run as a program (sourced by the tests, it only defines its procs)
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
 rp::main {
     set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" VIEW "" RUN reference FREQS "" WINDOW_K 4 LEF_EDIT "" CACE 1 CACE_PARAMS "" XCHECK 1}]
     exit [lab8::run $opts]
