@@ -83,10 +83,10 @@ proc spec::canonical {} {
 }
 
 proc spec::print {} {
-    rp::say [format "%-36s %-28s %-20s %-20s %s" figure brief sky130A ihp-sg13g2 status]
+    rp::say [format "%-44s %-36s %-20s %-20s %s" figure brief sky130A ihp-sg13g2 status]
     foreach id [spec::ids] {
         set st [lindex [split [spec::field $id reason] ".:"] 0]
-        rp::say [format "%-36s %-28s %-20s %-20s %s" [spec::field $id figure] [spec::field $id brief] \
+        rp::say [format "%-44s %-36s %-20s %-20s %s" [spec::field $id figure] [spec::field $id brief] \
             [spec::limit_text $id sky130A] [spec::limit_text $id ihp-sg13g2] [string range $st 0 40]]
     }
     rp::say ""
