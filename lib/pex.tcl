@@ -247,12 +247,81 @@ proc pex::finish {raw top sch_pins sch_file out mode} {
         lappend outl [join $w " "]
     }
     set named [llength [dict keys $taken]]
+    set fix ""
+    if {$mode eq "rc"} {
+        lassign [pex::undouble $outl vss] outl fix ctot
+    }
     set t "* $top, extracted from its layout by Magic ([expr {$mode eq "rc" ? "R by extresist + C" : "C only"}], cthresh 0), [kit::key]\n"
     append t "* $ndev transistors (kit device subcircuits), $nr resistors, $nc capacitors ([format %.1f [expr {$ctot * 1e15}]] fF)\n"
     append t "* pins in the schematic's order; $named internal nets renamed to the schematic's names\n"
+    if {$fix ne ""} { append t "* $fix\n" }
     append t ".subckt $top $sch_pins\n[join $outl \n]\n.ends $top\n"
     rp::write_file $out $t
     dict create devices $ndev resistors $nr capacitors $nc c_total_f $ctot nets_named $named mode $mode
+}
+
+# Magic's extresist (8.3.629, resis/ResReadExt.c, ResReadCapacitor) adds every
+# coupling capacitor of a net to that net's capacitance to the substrate, and
+# ext2spice keeps the coupling capacitor as well: in the R + C netlist each net
+# carries its coupling twice, once to the other net and once more to the substrate
+# (measured: a loop node's substrate capacitance is exactly its C-only substrate
+# capacitance plus the sum of its coupling capacitors). The coupling capacitors are
+# right; the surplus is removed from the substrate capacitors of each net, which
+# are scaled by (G - Cc) / G (G: the net's capacitance to the substrate in the
+# R + C netlist, all its resistor nodes; Cc: the sum of its coupling capacitors),
+# so the distribution along the net is kept. sub is the substrate node (vss).
+# Returns {lines note c_total_farad}.
+proc pex::undouble {lines sub} {
+    set g [dict create]; set cc [dict create]
+    set val {}
+    foreach l $lines {
+        if {[string tolower [string index $l 0]] ne "c"} continue
+        lassign [regexp -all -inline {\S+} $l] - a b v
+        if {![regexp {^([0-9.eE+-]+)f$} $v -> x]} continue
+        set ba [pex::base $a]; set bb [pex::base $b]
+        if {$ba eq $sub && $bb eq $sub} continue
+        if {$bb eq $sub} { pex::add g $ba $x; continue }
+        if {$ba eq $sub} { pex::add g $bb $x; continue }
+        if {$ba eq $bb} continue
+        foreach n [list $ba $bb] { pex::add cc $n $x }
+    }
+    set scale [dict create]
+    set nets 0
+    dict for {n gv} $g {
+        set c [expr {[dict exists $cc $n] ? [dict get $cc $n] : 0.0}]
+        if {$gv <= 0 || $c <= 0} continue
+        if {$c > $gv * 1.001} { rp::fail NETLIST_ERROR "R + C extraction: net $n has $c fF coupling but only $gv fF to the substrate: not the known extresist double count" }
+        dict set scale $n [expr {max(0.0, ($gv - $c) / $gv)}]
+        incr nets
+    }
+    set out {}
+    set ctot 0.0
+    set removed 0.0
+    foreach l $lines {
+        if {[string tolower [string index $l 0]] eq "c"} {
+            set w [regexp -all -inline {\S+} $l]
+            lassign $w - a b v
+            if {[regexp {^([0-9.eE+-]+)f$} $v -> x]} {
+                set ba [pex::base $a]; set bb [pex::base $b]
+                set n [expr {$bb eq $sub ? $ba : ($ba eq $sub ? $bb : "")}]
+                if {$n ne "" && $n ne $sub && [dict exists $scale $n]} {
+                    set y [expr {$x * [dict get $scale $n]}]
+                    set removed [expr {$removed + $x - $y}]
+                    set x $y
+                    lset w 3 [format %.6gf $x]
+                    set l [join $w " "]
+                }
+                set ctot [expr {$ctot + $x * 1e-15}]
+            }
+        }
+        lappend out $l
+    }
+    list $out [format "extresist's double count of coupling removed: %.1f fF taken off the substrate capacitance of %d nets (lib/pex.tcl, pex::undouble)" $removed $nets] $ctot
+}
+
+proc pex::add {dv key x} {
+    upvar 1 $dv d
+    dict set d $key [expr {([dict exists $d $key] ? [dict get $d $key] : 0.0) + $x}]
 }
 
 # Info of an extraction (pex::extract): {devices .. resistors .. capacitors .. c_total_f .. seconds ..}

@@ -41,6 +41,11 @@ foreach {case err} {
     } -result {1 1}
 }
 
+test lab6pex-undouble {R + C: the coupling extresist also adds to the substrate is taken off again, spread over the net's nodes} -body {
+    lassign [pex::undouble {{R1 a a.n1 10} {C1 a b 1f} {C2 a vss 2f} {C3 b vss 1.5f} {C4 a.n1 vss 1f}} vss] lines note ctot
+    list [lrange $lines 1 end] [format %.2f [expr {$ctot * 1e15}]] [string match "*2.0 fF*2 nets*" $note]
+} -result {{{C1 a b 1f} {C2 a vss 1.33333f} {C3 b vss 0.5f} {C4 a.n1 vss 0.666667f}} 3.50 1}
+
 test lab6pex-view-bad {an unknown view is refused by name} -body {
     kit::load sky130A
     set rc [catch {netlist::view puf_pair layout $::tmp} msg o]
