@@ -43,13 +43,15 @@ proc cells::nor2 {} {
 
 # stage4t: the 4T stage drawn for a short loop (its own floorplan, not lay::leaf):
 #   column A (slot 2): M1 (P, gate in) c-out, M2 (N, gate in) cb-out: the inverter on
-#     rails C, /C; one poly line; the gate is contacted only on the N side, towards the
-#     middle channel, so 'in' reaches it there;
+#     rails C, /C; its gate is contacted at both ends, on the channel side of each
+#     device, and the poly between the two contacts is the only conductor of 'in'
+#     that crosses the middle channel;
 #   column B (slot 4): M3 (P, gate c) out-in, M4 (N, gate cb) out-in: the pass pair.
 # 'out' = A's right strips bridged to B's left strips, B's left strip carried through
-# the channel; 'in' = B's right strip carried through the channel, joined to A's gate
-# pad by one metal2 piece on the lowest track. The upper three tracks are left free
-# for the ring's links (metal2, vias on A's gate pad and on the out strip). C and /C
+# the channel (metal1, the only conductor of 'out' across it). 'in' = B's right
+# strips, each joined on its own side to A's gate contact by a short metal2 stub (the
+# P side on the top track, the N side on the bottom track): in and out never run
+# side by side. The two middle tracks stay free for the ring's links. C and /C
 # arrive as vertical metal3 (slot 5 at the P gate row, slot 2 at the N gate row).
 proc cells::stage4t {} {
     set F [lay::frame]
@@ -65,7 +67,7 @@ proc cells::stage4t {} {
     set xA [expr {2.5 * $g}]; set xB [expr {4.5 * $g}]
     set devlist {}
     set geo [dict create]
-    foreach {col m type side x} [list A M1 p none $xA A M2 n top $xA B M3 p top $xB B M4 n bot $xB] {
+    foreach {col m type side x} [list A M1 p bot $xA A M2 n top $xA B M3 p top $xB B M4 n bot $xB] {
         lassign [lay::size stage4t $m] st w l
         if {$st ne $type} { error "lay: stage4t/$m is type $st, placed as $type" }
         set G [lay::devdef $type $w $l $side]
@@ -79,17 +81,21 @@ proc cells::stage4t {} {
         }
         dict set geo $col$type [list $G $oy $x]
     }
-    # column A's poly: from the N gate contact up to the P gate
+    set t0 [lindex $tys 0]; set t3 [lindex $tys end]
+    # column A's poly: between its two gate contacts, across the channel
     lassign [dict get $geo An] GnA oyn
     lassign [dict get $geo Ap] GpA oyp
     lassign [dict get $GnA gate] gx1 - gx2 -
     lassign [dict get $GnA gpoly] - - - pt
-    lassign [dict get $GpA gate] - pg1 - -
-    lay::rect poly [expr {$xA + $gx1}] [expr {$oyn + $pt}] [expr {$xA + $gx2}] [expr {$oyp + $pg1}]
-    # A's gate pad, carried up through the channel to the top track
+    lassign [dict get $GpA gpoly] - pb - -
+    lay::rect poly [expr {$xA + $gx1}] [expr {$oyn + $pt}] [expr {$xA + $gx2}] [expr {$oyp + $pb}]
+    # A's gate pads reach the outer tracks (N: bottom track, P: top track)
+    # (each grown to metal1's minimum area away from the diffusion)
     lassign [dict get $GnA gpad] a b c d
-    set ttop [lindex $tys end]
-    lay::rect m1 [expr {$xA + $a}] [expr {$oyn + $b}] [expr {$xA + $c}] [expr {max($oyn + $d, $ttop + $sm)}]
+    set amin [expr {ceil(200.0 * [lay::r area_m1] / ($c - $a)) / 200.0}]
+    lay::rect m1 [expr {$xA + $a}] [expr {$oyn + $b}] [expr {$xA + $c}] [expr {max($oyn + $d, $t0, $oyn + $b + $amin)}]
+    lassign [dict get $GpA gpad] a b c d
+    lay::rect m1 [expr {$xA + $a}] [expr {min($oyp + $b, $t3, $oyp + $d - $amin)}] [expr {$xA + $c}] [expr {$oyp + $d}]
     # out: A's right strips bridged to B's left strips; B's left strip through the channel
     foreach t {p n} {
         lassign [dict get $geo A${t}r] ax1 ay1 ax2 ay2
@@ -100,15 +106,20 @@ proc cells::stage4t {} {
     lassign [dict get $geo Bpl] - oyt - -
     lay::rect m1 $ox1 $oyb $ox2 $oyt
     set xOut [expr {($ox1 + $ox2) / 2.0}]
-    # in: B's right strip through the channel, joined to A's gate pad on the lowest track
+    # in: B's right strips reach the outer tracks; a metal2 stub on each side joins
+    # them to A's gate pad
     lassign [dict get $geo Bnr] ix1 - ix2 iyb
     lassign [dict get $geo Bpr] - iyt - -
-    lay::rect m1 $ix1 $iyb $ix2 $iyt
     set xIn [expr {($ix1 + $ix2) / 2.0}]
-    set t0 [lindex $tys 0]
-    lay::via v1 $xA $t0
-    lay::via v1 $xIn $t0
-    lay::rect m2 $xA [expr {$t0 - $tw/2}] $xIn [expr {$t0 + $tw/2}]
+    lay::rect m1 $ix1 $iyb $ix2 $t0
+    lay::rect m1 $ix1 $t3 $ix2 $iyt
+    lassign [lay::r v1] v1s v1a v1d v1b v1e
+    set e [expr {$v1s/2.0 + $v1b + $v1e}]
+    foreach y [list $t0 $t3] {
+        lay::via v1 $xA $y
+        lay::via v1 $xIn $y
+        lay::rect m2 [expr {$xA - $e}] [expr {$y - $tw/2}] [expr {$xIn + $e}] [expr {$y + $tw/2}]
+    }
     # C: A's P left strip and B's P gate, joined above the P devices; stack at slot 5
     # /C: A's N left strip and B's N gate, joined below the N devices; stack at slot 2
     set x5 [expr {5.5 * $g}]
@@ -134,7 +145,7 @@ proc cells::stage4t {} {
         dict set geo y_$net $ys
     }
     set rw [lay::r rail_w]
-    lay::label in m2 $xA [expr {$t0 - $tw/2}] $xIn [expr {$t0 + $tw/2}] 1
+    lay::label in m2 [expr {$xA - $e}] [expr {$t0 - $tw/2}] [expr {$xIn + $e}] [expr {$t0 + $tw/2}] 1
     lassign [dict get $pins c] px y1 y2
     lay::label c m3 [expr {$px - [lay::r m3_w]/2}] $y1 [expr {$px + [lay::r m3_w]/2}] $y2 2
     lassign [dict get $pins cb] px y1 y2
@@ -143,7 +154,9 @@ proc cells::stage4t {} {
     lay::label vdd m2 0 [expr {[dict get $F yVDD] - $rw/2}] $W [expr {[dict get $F yVDD] + $rw/2}] 5
     lay::label vss m2 0 [expr {[dict get $F yVSS] - $rw/2}] $W [expr {[dict get $F yVSS] + $rw/2}] 6
     property FIXED_BBOX "0 0 [lay::iu $W] [lay::iu $H]"
-    dict set geo xA $xA; dict set geo xOut $xOut; dict set geo xIn $xIn
+    dict set geo xA $xA; dict set geo xB $xB; dict set geo xOut $xOut; dict set geo xIn $xIn
+    lassign [dict get $GnA gpad] a b c d
+    dict set geo gpadN [list [expr {$xA + $a}] [expr {$xA + $c}]]
     dict set lay::cells stage4t [dict create w $W h $H pins $pins devices $devlist geo $geo]
     return stage4t
 }
@@ -277,35 +290,81 @@ proc cells::ring4t {{n 25}} {
         lay::via v3 $hx $ty
         lay::rect m4 [expr {$hx - $e4}] [expr {$ty - $m4w/2}] [expr {[tcl::mathfunc::max {*}$xs] + $e4}] [expr {$ty + $m4w/2}]
     }
-    # ---- loop links in the stage row's channel (metal2), the row is flipped
+    # ---- loop links (the stage row is flipped: ty are the cell's tracks in ring y).
+    # Outward links (n[1] .. n[12], stage k in column 2k to stage k+1 in column
+    # 2k+2): metal2 on the channel's second track, from the out strap to A's N gate
+    # pad, which rises to it in metal1. Return links (n[14] .. n[24]) and the turn
+    # n[13]: metal4, alternating between two tracks over the channel's outer tracks,
+    # from a via stack at slot 4 (the out strap joins it on the third track) to a
+    # stack on the N stub at slot 2: away from the metal2 links. n[25]: the third
+    # track, left to the head.
     set tys [dict get $F tracks]
     set ty [lmap t $tys {expr {$H - $t}}]
-    set xA [dict get $geo xA]; set xO [dict get $geo xOut]
-    set bt 0
+    set xA [dict get $geo xA]; set xB [dict get $geo xB]; set xO [dict get $geo xOut]
+    lassign [dict get $geo gpadN] gpa gpb
+    set yn [lindex $ty 0]; set yf [lindex $ty 1]; set yr [lindex $ty 2]
+    set m4y [list [lindex $ty 0] [lindex $ty end]]
     set ends [dict create]
+    proc ::cells::arrive_m2 {x yn y} {
+        # A's N gate pad (on the first track, yn) carried to the track y in metal1
+        upvar 1 gpa gpa gpb gpb
+        lay::rect m1 [expr {$x - ($gpb - $gpa)/2}] [expr {min($yn, $y)}] [expr {$x + ($gpb - $gpa)/2}] [expr {max($yn, $y)}]
+        lay::via v1 $x $y
+    }
+    proc ::cells::m3up {x ya yb} {
+        # a metal3 piece between two via stacks, grown to the minimum area
+        set m3w [lay::r m3_w]
+        lassign [lay::r v2] s a d
+        set h [expr {abs($yb - $ya) + $s + 2*$d}]
+        set minl [expr {ceil(200.0 * [lay::r area_m3] / $m3w) / 200.0 + 0.01}]
+        set h [expr {max($h, $minl)}]
+        set c [expr {($ya + $yb) / 2.0}]
+        lay::rect m3 [expr {$x - $m3w/2}] [lay::snap [expr {$c - $h/2}]] [expr {$x + $m3w/2}] [lay::snap [expr {$c + $h/2}]]
+    }
+    lassign [lay::r v3] v3s v3a v3d v3b v3e
+    lassign [lay::r v1] v1s v1a v1d v1b v1e
+    set e2 [expr {$v1s/2.0 + $v1b + $v1e}]
+    set m4w [lay::r m4_w]
+    set tb 0
     for {set j 1} {$j <= $n} {incr j} {
-        set from [expr {[dict get $col [expr {$j - 1}]] + $xO}]
-        if {$j < $n} {
-            set to [expr {[dict get $col $j] + $xA}]
-        } else {
-            set to [expr {$x0 + 0.5 * $g}]   ;# n[25]: to the head, slot 0 of column 0
+        set cf [dict get $col [expr {$j - 1}]]
+        if {$j == $n} {
+            # n[25]: out strap -> third track -> slot 0 of column 0 (the head's end)
+            set to [expr {$x0 + 0.5 * $g}]
+            lay::via v1 [expr {$cf + $xO}] $yr
+            lay::rect m2 $to [expr {$yr - $tw/2}] [expr {$cf + $xO}] [expr {$yr + $tw/2}]
+            lay::via v2 $to $yr
+            dict set ends n\[$n\] [list $to $yr]
+            continue
         }
+        set ct [dict get $col $j]
         if {$j <= ($n + 1) / 2 - 1} {
-            set y [lindex $ty 1]
-        } else {
-            set y [lindex $ty [expr {2 + $bt}]]; set bt [expr {1 - $bt}]
+            lay::via v1 [expr {$cf + $xO}] $yf
+            ::cells::arrive_m2 [expr {$ct + $xA}] $yn $yf
+            lay::rect m2 [expr {$cf + $xO}] [expr {$yf - $tw/2}] [expr {$ct + $xA}] [expr {$yf + $tw/2}]
+            continue
         }
-        lay::via v1 $from $y
-        if {$j < $n} { lay::via v1 $to $y } else { lay::via v2 $to $y; dict set ends n\[$n\] [list $to $y] }
-        lay::rect m2 [expr {min($from, $to)}] [expr {$y - $tw/2}] [expr {max($from, $to)}] [expr {$y + $tw/2}]
+        set ym [lindex $m4y $tb]; set tb [expr {1 - $tb}]
+        # departure: out strap -> third track -> slot 4 -> metal4
+        set xd [expr {$cf + $xB}]
+        lay::via v1 [expr {$cf + $xO}] $yr
+        lay::pad m2 [expr {$cf + $xO/2 + $xd/2 - $cf/2}] $yr [expr {$xd - $cf - $xO + 2*$e2}] $tw h
+        lay::via v2 $xd $yr
+        ::cells::m3up $xd $yr $ym
+        lay::via v3 $xd $ym
+        # arrival: N stub at slot 2 -> metal4
+        set xa [expr {$ct + $xA}]
+        lay::via v2 $xa $yn
+        ::cells::m3up $xa $yn $ym
+        lay::via v3 $xa $ym
+        lay::rect m4 [expr {min($xa, $xd) - $v3s/2 - $v3b}] [expr {$ym - $m4w/2}] [expr {max($xa, $xd) + $v3s/2 + $v3b}] [expr {$ym + $m4w/2}]
     }
     # n[0]: from the head (slot 1 of column 0) to stage 0's gate pad
-    set y [lindex $ty 1]
     set xf [expr {$x0 + 1.5 * $g}]
-    lay::via v2 $xf $y
-    lay::via v1 [expr {$x0 + $xA}] $y
-    lay::rect m2 $xf [expr {$y - $tw/2}] [expr {$x0 + $xA}] [expr {$y + $tw/2}]
-    dict set ends n\[0\] [list $xf $y]
+    lay::via v2 $xf $yf
+    ::cells::arrive_m2 [expr {$x0 + $xA}] $yn $yf
+    lay::rect m2 $xf [expr {$yf - $tw/2}] [expr {$x0 + $xA}] [expr {$yf + $tw/2}]
+    dict set ends n\[0\] [list $xf $yf]
     # ---- the head: metal4 tracks over its part of the stage row
     set nets [dict create]
     foreach h $hpins {

@@ -65,14 +65,16 @@ of abutted cells never collide. Every cell carries its own taps tied to its rail
 cell is DRC- and LVS-clean on its own (the stage cell is checked so).
 
 The 4T stage `stage4t` has a floorplan of its own (same frame, same taps and rails),
-drawn for a short loop: its inverter column (M1/M2) contacts its gate only on the N
-side, towards the middle channel; `out` is the inverter's right strips bridged to the
-pass pair's left strips, carried through the channel on the pass pair's left strip;
-`in` is the pass pair's right strip, joined to the gate contact by one metal2 piece on
-the lowest track. C and /C arrive as vertical metal3 at the P and N gate rows. The
-upper three channel tracks stay free for the ring's loop links. Loop node n[k] is thus
-only metal1/metal2 inside the stage row, with no metal3/metal4 and no C, /C or enable
-line beside it.
+drawn for a short loop: its inverter column (M1/M2) contacts its gate at both ends, each
+on the channel side of its device, and the poly between the two contacts is the only
+conductor of `in` that crosses the middle channel (no poly run beyond the channel, each
+half of the gate next to its contact). `out` is the inverter's right strips bridged to
+the pass pair's left strips, carried through the channel on the pass pair's left strip
+(metal1), the only conductor of `out` across it. The pass pair's right strips (`in`)
+reach the outer tracks and join the inverter's gate pads there by two short metal2
+stubs, the P side on the top track and the N side on the bottom one: `in` and `out`
+never run side by side through the channel. C and /C arrive as vertical metal3 at the
+P and N gate rows. The two middle tracks stay free for the ring's links.
 
 The ring `ring4t` is folded so that its head and its tail meet, in three rows of the
 common frame (stacked so that neighbouring rows share their n-well or their p-tap;
@@ -88,10 +90,14 @@ across the gap, because two abutted tap strips break M1.b/Cnt.b there):
 ```
 
 The stages run out along the even columns (stage 0 .. 12) and back along the odd
-ones (13 .. 24): every loop node is a metal2 link over one neighbouring stage in the
-stage row's channel (stages 0 → 12 on one track, 13 → 24 alternating on the other
-two), the turn (n[13]) joins neighbours, and the loop closes next to the head (n[25]
-from stage 24 in column 1, n[0] to stage 0 in column 0). Within a column C (slot 5),
+ones (13 .. 24), so every loop node is a link over one neighbouring stage. The outward
+links (n[1] .. n[12]) are metal2 on the channel's second track, from the out strap to
+the driven stage's N gate pad, which rises to it in metal1. The return links
+(n[14] .. n[24]) and the turn (n[13]) are metal4, alternating between two tracks over
+the channel's outer tracks, away from the metal2 links: each leaves its stage by a via
+stack at slot 4 (the out strap joins it on the third track) and lands on the driven
+stage's N stub at slot 2. The loop closes next to the head (n[25] from stage 24 in
+column 1 on the third track, n[0] to stage 0 in column 0). Within a column C (slot 5),
 /C (slot 2) and ch[k] (slot 3) are straight metal3 lines; en and /en are one metal4
 track each over their driver row, fed from the enable inverter at the head; the head
 (enable inverter, output buffer, loop NAND and inverter) is routed on metal4 over its
