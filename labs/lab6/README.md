@@ -105,8 +105,11 @@ own part of the stage row. The rows' rails are joined at the head's left end.
 
 The previous floorplan (one row, drivers between the stages, metal4 tracks, the loop
 closed by a track the length of the row) put about 6.4 fF of wiring on every loop node
-and 66 fF on n[25] (Lab 6b); this one puts about 5 fF on a node and 7 fF on n[25]
-(C-only extraction, SKY130): see [results/pex_sky130A.md](results/pex_sky130A.md).
+and 66 fF on n[25] (Lab 6b); this one puts 4.6–5.4 fF on a node and 7 fF on n[25]
+(C-only extraction, SKY130; 4.1–4.5 fF on SG13G2), of which about 3 fF is inside the
+stage cell itself. The f_osc row at ss/125 °C/−10 % needs at most about 2.5 fF per
+node at the present device sizes: see [results/pex_sky130A.md](results/pex_sky130A.md)
+for the breakdown, the link variants measured and the device sizes that would hold it.
 
 The block `puf_pair`:
 
@@ -231,6 +234,17 @@ Magic: `extract do resistance`, `extresist all`, `ext2spice extresist on`,
 short form uses the C-only netlist (its simulations are the slow part, not the
 extraction: Magic takes under 10 s for R+C on both kits) and the full form the R+C
 one; `VIEW=pex_c` and `VIEW=pex_rc` force one.
+
+**The R + C netlist's double count.** Magic's `extresist` (8.3.629) adds every
+coupling capacitor of a net to that net's capacitance to the substrate, and
+`ext2spice` still writes the coupling capacitor: each net of the R + C netlist carried
+its coupling twice (a loop node: 4.9 fF to the substrate against 1.1 fF in the C-only
+netlist, the difference being exactly its 3.8 fF of coupling). `pex::undouble`
+(lib/pex.tcl) takes the surplus off again: each net's substrate capacitors are scaled by
+(G − Cc)/G, G being the net's substrate capacitance in the R + C netlist and Cc the sum of
+its coupling capacitors, so the distribution along the net is kept; the netlist header
+says how much was removed. The R + C and C-only netlists then agree on every net's
+capacitance, and the R + C figure measures the resistance only.
 
 **One switch.** `netlist::view top schematic|pex|pex_c outdir` (pex: R+C, pex_c: C only) (lib/netlist.tcl,
 lib/pex.tcl) returns `{file cell pins}` like `netlist::dut`, so a bench takes either

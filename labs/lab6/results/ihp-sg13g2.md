@@ -64,3 +64,5 @@ The KLayout deck dominates: most of its time is the fixed cost of its rule table
 short form checks the stage with KLayout only inside the pair.
 
 After the fold of `ring4t` (short form, `make lab6 KIT=ihp-sg13g2`, machine shared): netlist 0.1, draw 1.2, magic_drc 12.8, klayout_puf_pair 172.5, extract 5.8, lvs_stage4t 0.1, lvs_puf_pair 0.1, rules 1.3, render 10.0. The full-form column and the fault timings above are from the previous floorplan; the five planted faults were re-run on the folded layout and are all caught.
+
+After the short-loop stage was reworked (inverter gate contacted at both ends, `in` and `out` apart in the channel, return links on metal4; short form, `tclsh labs/lab6/lab.tcl KIT=ihp-sg13g2 DOCS=1`, machine shared): netlist 0.1, draw 1.4, magic_drc 10.9, klayout_puf_pair 95.8, extract 6.6, lvs_stage4t 0.1, lvs_puf_pair 0.1, rules 1.5, render 9.9. Areas unchanged. All eight checks pass; the five planted faults (`tclsh bin/faults.tcl ONLY=lab6* KIT=ihp-sg13g2`) are all caught.

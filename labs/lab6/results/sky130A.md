@@ -60,3 +60,5 @@ for a chip top).
 | planted faults (5 runs) | 41.3 | |
 
 After the fold of `ring4t` (short form, `make lab6 KIT=sky130A`, machine shared): netlist 0.1, draw 1.1, magic_drc 3.3, klayout_puf_pair 6.7, extract 7.9, lvs_stage4t 0.0, lvs_puf_pair 0.0, rules 2.0, render 8.5. The full-form column and the fault timings above are from the previous floorplan; the five planted faults were re-run on the folded layout and are all caught.
+
+After the short-loop stage was reworked (inverter gate contacted at both ends, `in` and `out` apart in the channel, return links on metal4; short form, `tclsh labs/lab6/lab.tcl KIT=sky130A DOCS=1`, machine shared): netlist 0.1, draw 1.2, magic_drc 4.4, klayout_puf_pair 8.9, extract 7.1, lvs_stage4t 0.1, lvs_puf_pair 0.1, rules 1.5, render 8.5. Areas unchanged. All eight checks pass; the five planted faults (`tclsh bin/faults.tcl ONLY=lab6* KIT=sky130A`) are all caught.
