@@ -150,6 +150,12 @@ proc pexlab::run {opts} {
                 foreach t $tw { lassign $t a b type; lappend probes $a $type $b $type }
                 dict set spec probes $probes
                 dict set R twins $tw
+                # the extracted pair's operating point: the plain first Newton attempt
+                # meets a singular matrix at a device's internal (noise) node on some
+                # SG13G2 chips before gmin stepping finds it; noopiter goes to gmin
+                # stepping at once, as Lab 5's bench does (same operating point)
+                set b [expr {[dict exists $spec bench] ? [dict get $spec bench] : {}}]
+                dict set spec bench [concat $b [list ".option noopiter"]]
             }
             set spec [population::spec $spec]
             set pop [population::run $spec]
