@@ -123,11 +123,7 @@ foreach kit {sky130A ihp-sg13g2} {
             [regexp -all -line {^PASS\t-\tCACE (f_osc A|I enabled/ring|I idle/ring) vs Tcl ring bench\t} $tsv] \
             [regexp {## Electrical \(CACE, schematic\)} [rp::read_file [file join $::rp::root build $kit lab8 test datasheet.md]]]
     } -result {0 1 6 4 3 6 3 1 2 3 1}
-
-    test lab8-faults-$kit "every planted Lab 8 fault is caught on $kit" -body {
-        set rc [catch {exec env RP_JOBS=2 tclsh [file join $::rp::root bin faults.tcl] KIT=$kit ONLY=lab8_* 2>@1} out]
-        list $rc [regexp {(\d+) passed, 0 failed} [lindex [split [string trim $out] \n] end] -> n] $n
-    } -result [list 0 1 [expr {$kit eq "sky130A" ? 5 : 4}]]
+    # the planted Lab 8 faults (labs/lab8/faults.tcl) are planted by tests/faults.test
 }
 
 cleanupTests

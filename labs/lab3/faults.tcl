@@ -7,6 +7,7 @@
 fault::declare lab3_ring_b_weak_supply {
     lab    lab3
     what   "pair not matched: ring B supplied through an inverter's PMOS (mis-sized supply device)"
+    args   {CONDITIONS=nominal}
     design {cell puf_pair edit {subst {
         "{name=l9 lab=vdd}" "{name=l9 lab=vddb}"
         "E {}\n" "E {}\nC {inv.sym} 400 -500 0 0 {name=xsup}\nC {lab_pin.sym} 320 -520 0 0 {name=ls1 lab=vss}\nC {lab_pin.sym} 480 -520 0 1 {name=ls2 lab=vddb}\nC {lab_pin.sym} 480 -500 0 1 {name=ls3 lab=vdd}\nC {lab_pin.sym} 480 -480 0 1 {name=ls4 lab=vss}\n"
@@ -22,6 +23,7 @@ fault::declare lab3_ring_b_weak_supply {
 fault::declare lab3_one_ring_twice {
     lab    lab3
     what   "rings not independent: outb taken from ring A through an inverter"
+    args   {CONDITIONS=nominal}
     kits   {sky130A}
     design {cell puf_pair edit {subst {
         "{name=l8 lab=outb}" "{name=l8 lab=outb_nc}"

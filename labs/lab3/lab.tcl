@@ -5,7 +5,7 @@
 # the specification table.
 #
 #   tclsh labs/lab3/lab.tcl KIT=sky130A [FORM=short|full] [DESIGN=x.sch] [RUN=name]
-#                           [COMPARE=0|1] [CACE=0|1]
+#                           [COMPARE=0|1] [CACE=0|1] [CONDITIONS=nominal,..]
 #
 # DESIGN replaces the pair (puf_pair.sch) or one of its cells (e.g. stage4t.sch with
 # its .sym beside it). COMPARE runs the conventional and the NMOS-header pairs too,
@@ -53,12 +53,29 @@ namespace eval lab3 {
     }
 }
 
+# CONDITIONS=nominal,hot (a planted fault that only needs some rows): the form's
+# conditions cut to these; nominal (the enrolment every flip is counted against)
+# must be among them.
+proc lab3::only_conditions {list} {
+    variable only
+    set only {}
+    if {$list eq ""} return
+    variable conditions
+    foreach c [split $list ,] {
+        if {![dict exists $conditions $c]} { rp::fail BAD_INPUT "CONDITIONS: unknown condition '$c' (known: [dict keys $conditions])" }
+        lappend only $c
+    }
+    if {"nominal" ni $only} { rp::fail BAD_INPUT "CONDITIONS must include nominal" }
+}
+
 proc lab3::conditions {form} {
     variable conditions
     variable short_conditions
+    variable only
     set out {}
     dict for {name c} $conditions {
         if {$form eq "short" && $name ni $short_conditions} continue
+        if {[info exists only] && [llength $only] && $name ni $only} continue
         lappend out $name $c
     }
     return $out
@@ -417,7 +434,8 @@ proc lab3::write_report {kit form opts results wall cres path} {
 # run as a script (not when sourced by the benchmark or the precision study)
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     rp::main {
-        set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" VIEW "" RUN reference COMPARE "" CACE ""}]
+        set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" VIEW "" RUN reference COMPARE "" CACE "" CONDITIONS ""}]
+        lab3::only_conditions [dict get $opts CONDITIONS]
         exit [lab3::run $opts]
     }
 }

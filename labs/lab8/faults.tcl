@@ -34,6 +34,7 @@ fault::declare lab8_window_too_short {
 fault::declare lab8_cace_lvs_short {
     lab    lab8
     what   "layout with ch[3] and ch[4] shorted, checked by the CACE datasheet"
+    args   {CACE=layout}
     design {cell puf_pair edit {layout {
         lassign [lay::anchor line_ch\[3\]] a1 b1 a2 b2
         lassign [lay::anchor line_ch\[4\]] c1 d1 c2 d2
