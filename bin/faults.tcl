@@ -1,12 +1,80 @@
 # make faults: plant every declared fault (labs/*/faults.tcl) on each kit and
 # hand the defective design or input to the lab's own grader. A fault is caught
 # only if the grader fails AND the named check is among its failures.
+#
+# Fault runs go side by side (RP_FAULT_JOBS, default one per three cores, at
+# least one): each is a lab run of its own folder; a lab's serial stretches
+# (netlisting, Magic, KLayout, CACE start-up) leave cores that another fills.
+# Each run's output is printed whole when it ends.
 source [file join [file dirname [info script]] .. lib rp.tcl]
+
+namespace eval faults {
+    variable queue {}
+    variable running 0
+    variable rows {}
+    variable missed 0
+    variable buf
+    variable job
+}
+
+# The verdict of one finished run: {word ok}.
+proc faults::judge {f rc tsv} {
+    set expect [dict get $f expect]
+    if {[lindex $expect 0] eq "holds"} {
+        # the design withstands it: the grader passes with the row measured
+        set ok [expr {$rc == 0 && [fault::caught $tsv $expect]}]
+        return [list [expr {$ok ? "HOLDS" : "NOT AS DOCUMENTED"}] $ok]
+    }
+    set ok [expr {$rc != 0 && [fault::caught $tsv $expect]}]
+    list [expr {$ok ? "CAUGHT" : "MISSED"}] $ok
+}
+
+proc faults::start_next {} {
+    variable queue
+    variable running
+    variable buf
+    variable job
+    if {[llength $queue] == 0} return
+    lassign [lindex $queue 0] f kit args tsv
+    set queue [lrange $queue 1 end]
+    set lab [dict get $f lab]
+    set ch [open |[list tclsh [file join $::rp::root labs $lab lab.tcl] {*}$args 2>@1] r]
+    fconfigure $ch -blocking 0
+    set buf($ch) "\n##### fault [dict get $f name] on $kit: [dict get $f what]\n"
+    set job($ch) [list $f $kit $tsv]
+    fileevent $ch readable [list faults::collect $ch]
+    incr running
+}
+
+proc faults::collect {ch} {
+    variable buf
+    append buf($ch) [read $ch]
+    if {[eof $ch]} { faults::finish $ch }
+}
+
+proc faults::finish {ch} {
+    variable buf
+    variable job
+    variable running
+    variable rows
+    variable missed
+    fconfigure $ch -blocking 1
+    set rc [catch {close $ch}]
+    lassign $job($ch) f kit tsv
+    rp::say [string trimright $buf($ch)]
+    unset buf($ch) job($ch)
+    lassign [faults::judge $f $rc $tsv] word ok
+    if {!$ok} { incr missed }
+    lappend rows [list [dict get $f name] $kit [dict get $f expect] $word]
+    rp::say "##### fault [dict get $f name] on $kit: $word"
+    incr running -1
+    faults::start_next
+    if {$running == 0} { set ::faults::done 1 }
+}
+
 rp::main {
     set opts [rp::options $argv {KIT "" ONLY ""}]
     set kits [expr {[dict get $opts KIT] eq "" ? {sky130A ihp-sg13g2} : [list [dict get $opts KIT]]}]
-    set rows {}
-    set missed 0
     foreach f [fault::load_all] {
         set name [dict get $f name]
         if {[dict get $opts ONLY] ne "" && ![string match [dict get $opts ONLY] $name]} continue
@@ -20,29 +88,26 @@ rp::main {
                 set sch [fault::make_design [dict get $f design] [rp::build_dir $kit faults $name]]
                 lappend args DESIGN=$sch
             }
-            rp::say "\n##### fault $name on $kit: [dict get $f what]"
             set tsv [file join $::rp::root build $kit $lab $run verdicts.tsv]
             file delete -force $tsv
-            set rc [catch {exec tclsh [file join $::rp::root labs $lab lab.tcl] {*}$args >@ stdout 2>@ stderr}]
-            set expect [dict get $f expect]
-            if {[lindex $expect 0] eq "holds"} {
-                # the design withstands it: the grader passes with the row measured
-                set ok [expr {$rc == 0 && [fault::caught $tsv $expect]}]
-                set word [expr {$ok ? "HOLDS" : "NOT AS DOCUMENTED"}]
-            } else {
-                set ok [expr {$rc != 0 && [fault::caught $tsv $expect]}]
-                set word [expr {$ok ? "CAUGHT" : "MISSED"}]
-            }
-            if {!$ok} { incr missed }
-            lappend rows [list $name $kit $expect $word]
+            lappend faults::queue [list $f $kit $args $tsv]
         }
     }
-    if {[llength $rows] == 0} { rp::fail BAD_INPUT "no fault matched" }
+    if {[llength $faults::queue] == 0} { rp::fail BAD_INPUT "no fault matched" }
+    set jobs [expr {max(1, [rp::cores] / 3)}]
+    if {[info exists ::env(RP_FAULT_JOBS)] && [string is integer -strict $::env(RP_FAULT_JOBS)] && $::env(RP_FAULT_JOBS) > 0} {
+        set jobs $::env(RP_FAULT_JOBS)
+    }
+    rp::say "make faults: [llength $faults::queue] runs, $jobs side by side"
+    for {set i 0} {$i < $jobs} {incr i} { faults::start_next }
+    vwait ::faults::done
+
+    set rows [lsort -index 0 [lsort -index 1 -decreasing $faults::rows]]
     rp::say "\n== Planted faults =="
     foreach r $rows { rp::say [format "%-28s %-11s %-34s %s" {*}$r] }
     if {[llength [lsearch -all -index 3 $rows HOLDS]]} {
         rp::say "HOLDS: a fault the brief expects to break a row that this design withstands by its physics;\nthe grader measured the row and it passed (numbers and reason: the lab's results)."
     }
-    rp::say [format "%d passed, %d failed" [expr {[llength $rows] - $missed}] $missed]
-    exit [expr {$missed > 0}]
+    rp::say [format "%d passed, %d failed" [expr {[llength $rows] - $faults::missed}] $faults::missed]
+    exit [expr {$faults::missed > 0}]
 }
