@@ -206,6 +206,7 @@ output through an inverter (not independent: the independence check fails).
 
     make lab3 KIT=sky130A                       # short form (CI)
     make lab3 KIT=ihp-sg13g2 FORM=full          # full form: 40 x 16 x 5, comparison, CACE
+    tclsh labs/lab3/lab.tcl KIT=sky130A CONDITIONS=nominal   # the short form at the nominal condition only (flip rows not run)
     make lab3 KIT=sky130A DESIGN=my/puf_pair.sch    # your pair (or a cell of it, .sym beside)
     tclsh labs/lab3/precision.tcl KIT=ihp-sg13g2    # timing precision study
     tclsh labs/lab3/bench_speed.tcl KIT=sky130A     # speed benchmark
