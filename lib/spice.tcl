@@ -139,8 +139,14 @@ proc spice::parse {text exitcode log} {
         }
     }
     set r [dict create status ok values $values log $log failure "" message ""]
+    # A singular-matrix warning that names a device's internal noise node (PSP's
+    # '#NOI' on SG13G2: a node with no DC path, which the operating point's gmin
+    # stepping ties down) is benign once the run has completed; any other, or one
+    # in a run that did not complete, is a non-convergence.
+    set complete [expr {$exitcode == 0 && $ended}]
     foreach p $nonconv_patterns {
-        if {[regexp -line "^.*$p.*\$" $text hit]} {
+        foreach hit [regexp -all -inline -line "^.*$p.*\$" $text] {
+            if {$complete && [regexp {(?i)singular matrix:\s+check node \S+#noi\s*$} $hit]} continue
             return [dict merge $r [dict create status fail failure NON_CONVERGENCE message [string trim $hit]]]
         }
     }

@@ -32,6 +32,14 @@ test parse-nonconvergence {a convergence message is NON_CONVERGENCE whatever els
     list [dict get $r failure] [errname {spice::value $r f}]
 } -result {NON_CONVERGENCE NON_CONVERGENCE}
 
+test parse-noise-node {a singular matrix at a model's internal noise node is benign only in a run that completed} -body {
+    set w "Warning: singular matrix:  check node n.xdut.xa.xs\[10\].xm3.nsg13_lv_pmos#NOI"
+    set done [spice::parse "$w\n@RP f 1\n@RPEND\n" 0 log]
+    set cut [spice::parse "$w\n@RP f 1\n" 1 log]
+    set other [spice::parse "Warning: singular matrix:  check node xdut.n\[3\]\n@RP f 1\n@RPEND\n" 0 log]
+    list [dict get $done status] [spice::value $done f] [dict get $cut failure] [dict get $other failure]
+} -result {ok 1 NON_CONVERGENCE NON_CONVERGENCE}
+
 test parse-no-end {a run that stopped before its end marker is SIM_ERROR} -body {
     dict get [spice::parse "@RP f 1\n" 1 log] failure
 } -result SIM_ERROR
