@@ -29,7 +29,7 @@ package. Every package the brief names is used as named; none is substituted.
 |---|---|
 | `make labN KIT=sky130A\|ihp-sg13g2 [FORM=short\|full] [DESIGN=x.sch] [VIEW=schematic\|pex]` | runs lab N's benches and grader on a design (the reference by default); exits non-zero on any failed figure |
 | `make spec` | prints the specification table: the brief's figure, the limit per kit, and the reason |
-| `make faults [KIT=..]` | plants every fault and fails unless each is caught by its named check |
+| `make faults [KIT=..]` | plants every fault and fails unless each is caught by its named check (one declared exception, `HOLDS`: see Lab 5) |
 | `make test` | unit tests, the frozen table, every lab's short form on both kits, the faults |
 
 `DESIGN=` hands a student's schematic to the same benches and limits: a schematic named
@@ -58,6 +58,15 @@ labs/labN/             one folder per lab: README.md (handout), lab.tcl (benches
 tests/                 *.test (tcltest), cases/ (inputs the project writes), fixtures/ (taken from elsewhere)
 bin/                   reference flow, spec printer, fault runner
 ```
+
+## Running time
+
+`make test` runs the test files two side by side on 8 cores (one per four cores), and
+`make faults` two or three fault runs side by side; every lab spreads its simulations
+over all cores. Each test file prints its wall and CPU seconds, and the run ends with
+the totals. `RP_JOBS` (simulations at once), `RP_TEST_JOBS` and `RP_FAULT_JOBS` set the
+parallelism. Measured on 8 cores shared with other work: about 65 minutes wall and
+4.8 CPU-hours for the whole suite; a 2-core machine needs longer than CI's hour.
 
 ## Named failures
 

@@ -148,6 +148,12 @@ k · 3.4 mV and their ratio only by (k_A − k_B) · 3.4 mV; the added flips sta
 zero on both kits, far below 2 %. A pair whose rings tap the rail at different points
 would be caught; this pair, by design, is not exposed that way.
 
+In numbers (short form, 4 chips; `results/<kit>.md`): on the shared rail the aggressor
+slows both rings by 0.26 % (SKY130) and 0.37 % (SG13G2), but their ratio moves by a
+common part a = 0.003 % on both kits; with the spread of Δf/f (sd 3.1 % and 0.57 %) the
+expected added flips |a| / (σ √(2π)) are about 0.04 % and 0.2 %, ten to fifty times below
+the 2 % row.
+
 `make faults` therefore plants this fault with the expectation **holds**: the grader must
 measure the added flips on the merged rail and pass the row, and the fault table prints
 `HOLDS` (never `CAUGHT`). If a change of the pair or the bench ever made the merged rail
