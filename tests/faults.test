@@ -7,7 +7,9 @@ test faults-all-caught {bin/faults.tcl plants every declared fault and each is c
     set rc [catch {exec tclsh [file join $::rp::root bin faults.tcl] 2>@1} out]
     puts $out
     set n [llength [fault::load_all]]
-    list $rc [regexp {(\d+) passed, 0 failed} $out -> k] [expr {$k >= $n}] [regexp {MISSED} $out]
+    # the closing line of the fault table (each lab run prints its own count before it)
+    set last [lindex [regexp -all -inline -line {^\d+ passed, \d+ failed$} $out] end]
+    list $rc [regexp {^(\d+) passed, 0 failed$} $last -> k] [expr {$k >= $n}] [regexp {MISSED|NOT AS DOCUMENTED} $out]
 } -result {0 1 1 0}
 
 cleanupTests
