@@ -118,3 +118,22 @@ proc cace::values {run param names} {
     }
     return $out
 }
+
+# The head of a Monte Carlo testbench's setup block over lib/population.tcl: the
+# kit's mismatch model section with the kit path left to CACE, the DUT, the
+# temperature, the seed of chip (iteration - 1), and the population's bench
+# sources and starting-state switches (challenge sources on the symbol's bus nets).
+proc cace::population_setup {spec title seed_base} {
+    set mm [kit::model_line tt 1]
+    set lib [kit::get model_lib]
+    if {[file pathtype $lib] ne "absolute" && [string first / $lib] >= 0} {
+        set mm [format [kit::get model_fmt] "[cace::ph PDK_ROOT]/[cace::ph PDK]/$lib" [dict get [kit::get mm_corners] tt]]
+    }
+    set t [list "* $title: chip = iteration - 1" $mm ".include [cace::ph DUT_path]" ".temp 27" \
+        ".option seed=CACE\[CACE\\{mc_iter\\} + [expr {$seed_base - 1}]\]"]
+    foreach line [population::bench_sources $spec] {
+        if {[regexp {^Vch(\d+) ch\d+ (.*)$} $line -> k rest]} { set line "Vch$k ch\[$k\] $rest" }
+        lappend t $line
+    }
+    return $t
+}

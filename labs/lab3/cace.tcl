@@ -43,20 +43,7 @@ proc lab3cace::iterations {} { llength [dict get [lab3cace::spec] chips] }
 # lib/population.tcl (the pair itself is the symbol in the schematic).
 proc lab3cace::setup_text {} {
     set spec [lab3cace::spec]
-    set mm [kit::model_line tt 1]
-    set lib [kit::get model_lib]
-    if {[file pathtype $lib] ne "absolute" && [string first / $lib] >= 0} {
-        set mm [format [kit::get model_fmt] "[cace::ph PDK_ROOT]/[cace::ph PDK]/$lib" [dict get [kit::get mm_corners] tt]]
-    }
-    set t [list "* RO pair Monte Carlo bench (lib/population.tcl): chip = iteration - 1" $mm \
-        ".include [cace::ph DUT_path]" ".temp 27" \
-        ".option seed=CACE\[CACE\\{mc_iter\\} + [expr {$lab3::seed_base - 1}]\]"]
-    # the population's bench lines, without its pair instance (the symbol here);
-    # challenge sources drive the bus nets of the symbol
-    foreach line [population::bench_sources $spec] {
-        if {[regexp {^Vch(\d+) ch\d+ (.*)$} $line -> k rest]} { set line "Vch$k ch\[$k\] $rest" }
-        lappend t $line
-    }
+    set t [cace::population_setup $spec "RO pair Monte Carlo bench (lib/population.tcl)" $lab3::seed_base]
     lappend t [population::options $spec]
     join $t \n
 }

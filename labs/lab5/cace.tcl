@@ -42,18 +42,7 @@ proc lab5cace::iterations {} { llength [dict get [lab5cace::spec] chips] }
 # switches, the rail network, the aggressor (the pair and the decap are symbols).
 proc lab5cace::setup_text {} {
     set spec [lab5cace::spec]
-    set mm [kit::model_line tt 1]
-    set lib [kit::get model_lib]
-    if {[file pathtype $lib] ne "absolute" && [string first / $lib] >= 0} {
-        set mm [format [kit::get model_fmt] "[cace::ph PDK_ROOT]/[cace::ph PDK]/$lib" [dict get [kit::get mm_corners] tt]]
-    }
-    set t [list "* PUF pair beside a toggling aggressor (labs/lab5/lab.tcl): chip = iteration - 1" $mm \
-        ".include [cace::ph DUT_path]" ".temp 27" \
-        ".option seed=CACE\[CACE\\{mc_iter\\} + [expr {$lab5::seed_base - 1}]\]"]
-    foreach line [population::bench_sources $spec] {
-        if {[regexp {^Vch(\d+) ch\d+ (.*)$} $line -> k rest]} { set line "Vch$k ch\[$k\] $rest" }
-        lappend t $line
-    }
+    set t [cace::population_setup $spec "PUF pair beside a toggling aggressor (labs/lab5/lab.tcl)" $lab5::seed_base]
     # the decap cell (its netlist from design/<kit>/xschem/decap.sch, written here: CACE
     # netlists the testbench with the kit's symbol path only), then the aggressor and
     # its operating-point hint, in the lab's order after the pair
