@@ -86,7 +86,7 @@ proc rp::cores {} {
 proc rp::options {argv defaults} {
     set opts $defaults
     foreach a $argv {
-        if {![regexp {^([A-Za-z_]+)=(.*)$} $a -> k v]} { rp::fail BAD_INPUT "argument '$a' is not KEY=VALUE" }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.*)$} $a -> k v]} { rp::fail BAD_INPUT "argument '$a' is not KEY=VALUE" }
         if {$v eq ""} continue
         if {![dict exists $defaults $k]} { rp::fail BAD_INPUT "unknown option $k (known: [dict keys $defaults])" }
         dict set opts $k $v

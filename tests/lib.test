@@ -90,6 +90,10 @@ test kit-spiceinit {a run folder gets the kit's spice init file as .spiceinit} -
     list [file exists [file join $d .spiceinit]] [dict get [kit::spice_env] PDK]
 } -result {1 ihp-sg13g2}
 
+test options-digits {an option name may hold digits after its first letter} -body {
+    dict get [rp::options {LAB3_RUN=full} {LAB3_RUN reference}] LAB3_RUN
+} -result full
+
 test options-bad {malformed front-door arguments are BAD_INPUT} -body {
     list [errname {rp::options {KIT} {KIT a}}] [errname {rp::options {FOO=1} {KIT a}}] \
          [errname {rp::options {FORM=long} {FORM short}}]
