@@ -66,8 +66,8 @@ bin/                   reference flow, spec printer, fault runner
 over all cores. Each test file prints its wall and CPU seconds, and the run ends with
 the totals. `RP_JOBS` (simulations at once), `RP_TEST_JOBS` and `RP_FAULT_JOBS` set the
 parallelism. Measured from a clean clone on 8 cores, four of them busy with other
-work: 42 minutes wall, 3.7 CPU-hours (faults 70 CPU-minutes, Lab 6b 34, Lab 3 27,
-Lab 2 23, Lab 5 21). A 2-core machine needs about two hours: the suite is not yet
+work: 38 minutes wall, 3.6 CPU-hours (faults 67 CPU-minutes, Lab 6b 35, Lab 3 25,
+Lab 5 24, Lab 2 19). A 2-core machine needs about two hours: the suite is not yet
 within CI's hour there.
 
 ## Named failures
