@@ -74,7 +74,7 @@ proc faults::finish {ch} {
 
 rp::main {
     set opts [rp::options $argv {KIT "" ONLY ""}]
-    set kits [expr {[dict get $opts KIT] eq "" ? {sky130A ihp-sg13g2} : [list [dict get $opts KIT]]}]
+    set kits [expr {[dict get $opts KIT] eq "" ? [kit::known] : [list [dict get $opts KIT]]}]
     foreach f [fault::load_all] {
         set name [dict get $f name]
         if {[dict get $opts ONLY] ne "" && ![string match [dict get $opts ONLY] $name]} continue

@@ -23,7 +23,7 @@ proc fault::declare {name body} {
     foreach need {lab what expect} {
         if {![dict exists $body $need]} { error "fault $name lacks '$need'" }
     }
-    lappend list [dict merge [dict create name $name kits {sky130A ihp-sg13g2} args {} design {}] $body]
+    lappend list [dict merge [dict create name $name kits [kit::known] args {} design {}] $body]
 }
 
 proc fault::load_all {} {

@@ -404,12 +404,10 @@ proc lab2::write_report {kit form challenges stable rtable cace path} {
             append md "| $p | [spec::fmt [dict get $v fosc] Hz] | [spec::fmt [dict get $v ienab] A] | [spec::fmt [dict get $v iidle] A] |\n"
         }
     }
-    append md "\n## Verdicts\n\n| verdict | figure | condition | value | limit | note |\n|---|---|---|---|---|---|\n"
-    foreach v [verdict::all] {
-        append md [format "| %s | %s | %s | %s | %s | %s |\n" [expr {[dict get $v pass] ? "PASS" : "FAIL"}] \
-            [dict get $v what] [dict get $v cond] [dict get $v value] [dict get $v limit] [dict get $v note]]
-    }
-    append md "\n[expr {[llength [verdict::all]] - [verdict::failed]}] passed, [verdict::failed] failed\n"
+    append md "
+## Verdicts
+
+[verdict::markdown]"
     rp::write_file $path $md
 }
 

@@ -422,12 +422,10 @@ proc lab3::write_report {kit form opts results wall cres path} {
         append md "| population engine (one process per chip) | [dict get $B engine_s] | [dict get $B engine_rate] |\n"
         append md "\nThroughput ratio: **[dict get $B ratio]x** (goal 5x). Bits agree: [dict get $B bits_agree]; largest difference of Δf/f between the two ways: [dict get $B max_ddf_pct] %.\n"
     }
-    append md "\n## Verdicts\n\n| verdict | figure | condition | value | limit |\n|---|---|---|---|---|\n"
-    foreach v [verdict::all] {
-        append md [format "| %s | %s | %s | %s | %s |\n" [expr {[dict get $v pass] ? "PASS" : "FAIL"}] \
-            [dict get $v what] [dict get $v cond] [dict get $v value] [dict get $v limit]]
-    }
-    append md "\n[expr {[llength [verdict::all]] - [verdict::failed]}] passed, [verdict::failed] failed\n"
+    append md "
+## Verdicts
+
+[verdict::markdown]"
     rp::write_file $path $md
 }
 

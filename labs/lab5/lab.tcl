@@ -777,12 +777,10 @@ proc lab5::write_report {kit form opts R path} {
     append md [format "\nSimulation: %d chips simulated, %d kept from an earlier run; wall time of this run %.0f s on %d parallel processes.\n" \
         [dict get $pop simulated] [dict get $pop reused] [dict get $R wall] [rp::cores]]
     append md "Data: build/$kit/lab5/[dict get $opts RUN]/pop/responses.tsv (chip, challenge, condition, fA, fB, bit); conditions enroll, sh_off, sh_on (shared rail), pl_off, pl_on (plan).\n"
-    append md "\n## Verdicts\n\n| verdict | figure | condition | value | limit |\n|---|---|---|---|---|\n"
-    foreach v [verdict::all] {
-        append md [format "| %s | %s | %s | %s | %s |\n" [expr {[dict get $v pass] ? "PASS" : "FAIL"}] \
-            [dict get $v what] [dict get $v cond] [dict get $v value] [dict get $v limit]]
-    }
-    append md "\n[expr {[llength [verdict::all]] - [verdict::failed]}] passed, [verdict::failed] failed\n"
+    append md "
+## Verdicts
+
+[verdict::markdown]"
     rp::write_file $path $md
 }
 

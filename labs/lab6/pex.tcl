@@ -332,12 +332,10 @@ proc pexlab::report {R} {
         }
         foreach v {schematic pex} { if {[dict exists $R lab5 $v fail]} { append md "\n$v: [dict get $R lab5 $v fail]\n" } }
     }
-    append md "\n## Verdicts\n\n| verdict | check | condition | value | limit | note |\n|---|---|---|---|---|---|\n"
-    foreach v [verdict::all] {
-        append md [format "| %s | %s | %s | %s | %s | %s |\n" [expr {[dict get $v pass] ? "PASS" : "FAIL"}] \
-            [dict get $v what] [dict get $v cond] [dict get $v value] [dict get $v limit] [dict get $v note]]
-    }
-    append md "\n[expr {[llength [verdict::all]] - [verdict::failed]}] passed, [verdict::failed] failed\n"
+    append md "
+## Verdicts
+
+[verdict::markdown]"
     if {[dict exists $R times]} {
         append md "\n| step | seconds |\n|---|---|\n"
         dict for {k v} [dict get $R times] { append md "| $k | $v |\n" }

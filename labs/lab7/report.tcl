@@ -98,12 +98,10 @@ proc lab7::report {R} {
     }
     append md "\n## Second entropy source: SRAM power-up vs RO PUF\n\n"
     lab7::compare_table md $R
-    append md "\n## Verdicts\n\n| verdict | figure | condition | value | limit | note |\n|---|---|---|---|---|---|\n"
-    foreach v [verdict::all] {
-        append md [format "| %s | %s | %s | %s | %s | %s |\n" [expr {[dict get $v pass] ? "PASS" : "FAIL"}] \
-            [dict get $v what] [dict get $v cond] [dict get $v value] [dict get $v limit] [dict get $v note]]
-    }
-    append md "\n[expr {[llength [verdict::all]] - [verdict::failed]}] passed, [verdict::failed] failed\n"
+    append md "
+## Verdicts
+
+[verdict::markdown]"
     return $md
 }
 

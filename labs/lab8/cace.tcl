@@ -109,7 +109,7 @@ proc lab8cace::sources {} {
 
 proc lab8cace::write_sources {} {
     spec::load
-    foreach k {sky130A ihp-sg13g2} {
+    foreach k [kit::known] {
         kit::load $k
         cace::write_sources [lab8cace::dir] [lab8cace::sources]
     }

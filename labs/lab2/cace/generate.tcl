@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] .. .. .. lib rp.tcl]
 source [file join [file dirname [info script]] .. cace.tcl]
 rp::main {
     spec::load
-    foreach kit {sky130A ihp-sg13g2} {
+    foreach kit [kit::known] {
         kit::load $kit
         lab2cace::write_sources
         rp::say "wrote [lab2cace::yaml_name] and [lab2cace::template_name]"

@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] .. .. .. lib rp.tcl]
 source [file join [file dirname [info script]] .. lab.tcl]
 rp::main {
     spec::load
-    foreach kit {sky130A ihp-sg13g2} {
+    foreach kit [kit::known] {
         kit::load $kit
         lab5cace::write_sources
         rp::say "wrote [lab5cace::yaml_name] and [lab5cace::template_name]"
