@@ -21,8 +21,8 @@
 # device count against the schematic, only kit devices, R and C elements, every
 # PMOS body on vdd and every NMOS body on vss (a vdd-vss short fails here).
 namespace eval pex {
-    variable leaves {inv nand2 nor2 stage4t dummy4t}
-    variable drawn  {inv nand2 nor2 stage4t dummy4t ring4t puf_pair}
+    variable leaves {inv nand2 cbdrv nor2 stage4t dummy4t}
+    variable drawn  {inv nand2 cbdrv nor2 stage4t dummy4t ring4t puf_pair}
 }
 
 proc pex::extract {top outdir {mode rc} {design ""}} {

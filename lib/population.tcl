@@ -274,7 +274,21 @@ proc population::deck {spec chip {points ""} {window ""}} {
     set C [list .control {*}[population::control $spec $chip $points $window] \
         [string trimright [spice::end_marker] \n] .endc]
     lappend body [join $C \n]
-    spice::deck "population [dict get $spec name]: chip $chip (seed $seed)" $cond [list [lindex [dict get $spec dut] 0]] [join $body \n]
+    set dut [lindex [dict get $spec dut] 0]
+    spice::deck "population [dict get $spec name]: chip $chip (seed $seed)\n* design netlist [population::netlist_sum $dut]" \
+        $cond [list $dut] [join $body \n]
+}
+
+# A checksum of the design netlist and of the files it includes: the deck names the
+# netlist by path only, so the checksum in the deck is what makes a changed design
+# invalidate the chips kept from an earlier run.
+proc population::netlist_sum {file} {
+    set text [rp::read_file $file]
+    foreach {- inc} [regexp -all -inline -line {^\s*\.include\s+"?([^"\s]+)"?} $text] {
+        if {[file pathtype $inc] ne "absolute"} { set inc [file join [file dirname $file] $inc] }
+        if {[file exists $inc]} { append text [rp::read_file $inc] }
+    }
+    format "crc32 %08x, %d bytes" [expr {[zlib crc32 $text] & 0xffffffff}] [string length $text]
 }
 
 proc population::options {spec} {

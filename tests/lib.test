@@ -48,6 +48,19 @@ test parse-timeout {a run killed by its time limit is SIM_ERROR} -body {
     dict get [spice::parse "@RP f 1\n" 124 log] failure
 } -result SIM_ERROR
 
+test population-netlist-sum {a chip kept from an earlier run is kept only for the same design: the deck carries the netlist's checksum, included files too} -body {
+    set d [file join [tcltest::temporaryDirectory] rp_sum]
+    file delete -force $d; file mkdir $d
+    rp::write_file [file join $d sub.spice] ".subckt a x\nM1 x x 0 0 n W=1\n.ends\n"
+    rp::write_file [file join $d top.spice] ".include \"sub.spice\"\n"
+    set s1 [population::netlist_sum [file join $d top.spice]]
+    set s1b [population::netlist_sum [file join $d top.spice]]
+    rp::write_file [file join $d sub.spice] ".subckt a x\nM1 x x 0 0 n W=2\n.ends\n"
+    set s2 [population::netlist_sum [file join $d top.spice]]
+    file delete -force $d
+    list [expr {$s1 eq $s1b}] [expr {$s1 ne $s2}]
+} -result {1 1}
+
 test kit-unknown {an unknown kit is BAD_INPUT} -body {
     errname {kit::load gf180}
 } -result BAD_INPUT
@@ -109,8 +122,12 @@ test fault-resize {a resize edit scales exactly one device width, in both kits' 
     foreach k {sky130A ihp-sg13g2} {
         kit::load $k
         set t [rp::read_file [netlist::reference_sch stage4t]]
+        regexp {name=M2\s[^\}]*?\m[Ww]=([0-9.]+)u?\s} $t -> w2
+        regexp {name=M1\s[^\}]*?\m[Ww]=([0-9.]+)u?\s} $t -> w1
         set t2 [fault::resize $t M2 10]
-        lappend out [regexp {name=M2\s[^\}]*?\m[Ww]=4\.2} $t2] [regexp {name=M1\s[^\}]*?\m[Ww]=0\.84} $t2]
+        regexp {name=M2\s[^\}]*?\m[Ww]=([0-9.]+)u?\s} $t2 -> w2b
+        regexp {name=M1\s[^\}]*?\m[Ww]=([0-9.]+)u?\s} $t2 -> w1b
+        lappend out [expr {abs($w2b - 10 * $w2) < 1e-9}] [expr {$w1b == $w1}]
     }
     lappend out [errname {fault::resize $t M9 2}]
 } -result {1 1 1 1 BAD_INPUT}

@@ -18,7 +18,7 @@ namespace eval hand {
 
 # Sizes the hand model needs, from the netlisted design: cell -> {inst {type w l}}.
 proc hand::sizes {devices} {
-    set need {inv {XM1 XM2} nand2 {XM1 XM2 XM3 XM4} nor2 {XM1 XM2 XM3 XM4}
+    set need {inv {XM1 XM2} nand2 {XM1 XM2 XM3 XM4} cbdrv {XM1 XM2 XM3 XM4} nor2 {XM1 XM2 XM3 XM4}
               stage4t {XM1 XM2 XM3 XM4} header {XM1}}
     set s [dict create]
     dict for {cell insts} $need {
@@ -293,8 +293,8 @@ proc hand::predict_ring4t {figs sizes V challenge} {
     set Cnode_avg 0.0
     for {set k 0} {$k <= 25} {incr k} { set Cnode_avg [expr {$Cnode_avg + $Cn($k) / 26.0}] }
     set C_cline [expr {[hand::sum $figs $sizes nor2 {XM2 XM3 XM4} C_d] + [hand::fig $figs $sizes stage4t.XM1 C_d] + [hand::fig $figs $sizes stage4t.XM3 C_g]}]
-    set C_cbline [expr {[hand::sum $figs $sizes nand2 {XM1 XM2 XM3} C_d] + [hand::fig $figs $sizes stage4t.XM2 C_d] + [hand::fig $figs $sizes stage4t.XM4 C_g]}]
-    set In_st [hand::line_fed [hand::fig $figs $sizes stage4t.XM2 I_eff] [expr {[hand::fig $figs $sizes nand2.XM3 I_eff] / 2.0}] $C_cbline $Cnode_avg]
+    set C_cbline [expr {[hand::sum $figs $sizes cbdrv {XM1 XM2 XM3} C_d] + [hand::fig $figs $sizes stage4t.XM2 C_d] + [hand::fig $figs $sizes stage4t.XM4 C_g]}]
+    set In_st [hand::line_fed [hand::fig $figs $sizes stage4t.XM2 I_eff] [expr {[hand::fig $figs $sizes cbdrv.XM3 I_eff] / 2.0}] $C_cbline $Cnode_avg]
     set Ip_st [hand::line_fed [hand::fig $figs $sizes stage4t.XM1 I_eff] [expr {[hand::fig $figs $sizes nor2.XM1 I_eff] / 2.0}] $C_cline $Cnode_avg]
     # drivers: node they drive first, pull-down and pull-up currents
     set drivers [list [list 0 [hand::fig $figs $sizes inv.XM2 I_eff] [hand::fig $figs $sizes inv.XM1 I_eff]]]
@@ -330,10 +330,10 @@ proc hand::predict_ring4t {figs sizes V challenge} {
     set ig_n_st [hand::fig $figs $sizes stage4t.XM4 I_G]
     set per_stage [expr {[hand::fig $figs $sizes stage4t.XM2 I_OFF] + $ig_n_st
         + [hand::fig $figs $sizes nor2.XM1 I_ST] + [hand::fig $figs $sizes nor2.XM3 I_G] + [hand::fig $figs $sizes nor2.XM4 I_G]
-        + [hand::fig $figs $sizes nand2.XM2 I_G]}]
+        + [hand::fig $figs $sizes cbdrv.XM2 I_G]}]
     set idle [expr {25 * $per_stage}]
-    foreach b $bits {   ;# the /C driver's pull-down: one off device (ch=1) or an off pair (ch=0)
-        set idle [expr {$idle + ($b ? [hand::fig $figs $sizes nand2.XM4 I_OFF] : [hand::fig $figs $sizes nand2.XM3 I_ST])}]
+    foreach b $bits {   ;# the /C driver (cbdrv): one off device (ch=1), or an off pair and its on ch-PMOS's gate (ch=0)
+        set idle [expr {$idle + ($b ? [hand::fig $figs $sizes cbdrv.XM4 I_OFF] : [hand::fig $figs $sizes cbdrv.XM3 I_ST] + [hand::fig $figs $sizes cbdrv.XM1 I_G])}]
     }
     set idle [expr {$idle
         + [hand::fig $figs $sizes inv.XM2 I_OFF] + [hand::fig $figs $sizes inv.XM1 I_G]

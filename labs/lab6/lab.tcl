@@ -18,8 +18,8 @@ source [file join [file dirname [info script]] .. .. lib rp.tcl]
 
 namespace eval lab6 {
     variable here [file dirname [file normalize [info script]]]
-    variable leaves {inv nand2 nor2 stage4t dummy4t}
-    variable own {inv nand2 nor2 stage4t dummy4t ring4t puf_pair}
+    variable leaves {inv nand2 cbdrv nor2 stage4t dummy4t}
+    variable own {inv nand2 cbdrv nor2 stage4t dummy4t ring4t puf_pair}
     variable all_checks {magic klayout lvs rules}
 }
 

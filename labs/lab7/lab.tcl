@@ -355,7 +355,13 @@ proc lab7::run {opts} {
             verdict::failure lab7 $kit - "SRAM power-up entropy" "tt/27C" [dict get $o -errorcode] $msg
         }
     }
-    dict set R ro [lab7::ro_figures $kit [dict get $opts LAB3_RUN]]
+    set ro [lab7::ro_figures $kit [dict get $opts LAB3_RUN]]
+    try {
+        dict set ro energy [lab7::ro_energy $ro $out]
+    } trap {RP} {msg o} {
+        dict set ro energy [dict create missing "[rp::failure_name [dict get $o -errorcode]]: $msg"]
+    }
+    dict set R ro $ro
     dict set R wall_s [expr {[clock seconds] - $t_start}]
 
     verdict::print "Lab 7 verdicts, $kit"

@@ -16,7 +16,7 @@ proc lab7::ro_figures {kit run} {
     } else {
         set s [population::read_summary $found]
         dict set d lab3_source [string range $found [string length $::rp::root]+1 end]
-        foreach k {chips challenges conditions bits uniqueness_pct uniformity_pct flips_worst_pct reliability_worst_pct flips_worst_condition energy_per_bit_j} {
+        foreach k {chips challenges conditions bits uniqueness_pct uniformity_pct flips_worst_pct reliability_worst_pct flips_worst_condition f_mean_hz dfrel_abs_median_pct} {
             if {[dict exists $s $k]} { dict set d $k [dict get $s $k] }
         }
     }
@@ -28,6 +28,29 @@ proc lab7::ro_figures {kit run} {
         dict set d missing_lab6 "labs/lab6/results/$kit.md has no puf_pair area"
     }
     return $d
+}
+
+# Energy per RO PUF bit: both rings run for the counting window that resolves the
+# pair's frequency difference. Lab 8's stated window is T = K / |fA - fB| (K = 4
+# counts); for the population's median pair, |fA - fB| = median |df/f| * f_mean:
+#   E_bit = 2 * I_ring * VDD * K / (median |df/f| * f_mean)
+# I_ring is one ring's enabled current at tt/27 °C, reference challenge (Lab 2's bench).
+namespace eval lab7 { variable ro_window_k 4 }
+proc lab7::ro_energy {ro outdir} {
+    variable ro_window_k
+    foreach k {f_mean_hz dfrel_abs_median_pct} {
+        if {![dict exists $ro $k]} { return [dict create missing "Lab 3's summary has no $k"] }
+    }
+    set cond [ringbench::cond tt 27 1.0]
+    set dut [netlist::dut ring4t "" [file join $outdir net]]
+    set name [ringbench::cond_name $cond]
+    set res [spice::run_all [list [dict create name $name dir [file join $outdir ring_tt] \
+        deck [ringbench::deck $dut $cond [ringbench::reference_challenge]]]] "RO ring current"]
+    set fig [ringbench::figures [dict get $res $name] $cond]
+    set df_hz [expr {[dict get $ro dfrel_abs_median_pct] / 100.0 * [dict get $ro f_mean_hz]}]
+    set t_s [expr {$ro_window_k / $df_hz}]
+    set i_a [dict get $fig i_enabled_a]
+    dict create energy_per_bit_j [expr {2.0 * $i_a * [kit::vdd_v] * $t_s}] i_ring_a $i_a window_s $t_s df_hz $df_hz k $ro_window_k
 }
 
 proc lab7::v {x {fmt %.1f} {scale 1}} {
@@ -144,9 +167,18 @@ proc lab7::compare_table {mdvar R} {
     if {[dict exists $R pattern sch] && [string is double -strict [dict get $R pattern sch energy_per_bit_j]]} {
         append md [format "| energy per bit | %s + %.1f fJ read per bit = %.1f fJ | %s |\n" $eb [expr {[dict get $R pattern sch energy_per_bit_j]*1e15}] \
             [expr {([dict get $E energy_powerup_j] + [dict get $R pattern sch energy_per_bit_j]) * 1e15}] \
-            [expr {[dict exists $ro energy_per_bit_j] ? [format "%.1f fJ" [expr {[dict get $ro energy_per_bit_j]*1e15}]] : "missing: Lab 3's summary has no energy-per-bit figure"}]]
+            [lab7::ro_energy_text $ro]]
     } else {
-        append md "| energy per bit | $eb | missing |\n"
+        append md "| energy per bit | $eb | [lab7::ro_energy_text $ro] |\n"
     }
+}
+
+proc lab7::ro_energy_text {ro} {
+    if {![dict exists $ro energy]} { return "missing" }
+    set e [dict get $ro energy]
+    if {[dict exists $e missing]} { return "missing: [dict get $e missing]" }
+    format "%.0f fJ: 2 rings × %.1f µA × %.2f V over a %.0f ns window (%d counts of the median pair's |fA − fB| = %.2f MHz)" \
+        [expr {[dict get $e energy_per_bit_j] * 1e15}] [expr {[dict get $e i_ring_a] * 1e6}] [kit::vdd_v] \
+        [expr {[dict get $e window_s] * 1e9}] [dict get $e k] [expr {[dict get $e df_hz] / 1e6}]
 }
 

@@ -28,6 +28,19 @@ proc cells::nand2 {} {
     }
 }
 
+# cbdrv: the /C driver, nand2's floorplan (its own sizes)
+proc cells::cbdrv {} {
+    lay::leaf cbdrv {
+        width 6
+        cols {
+            {slot 2 p {m M1 g a l vdd r y} n {m M3 g a l m r y}}
+            {slot 4 p {m M2 g b l y r vdd} n {m M4 g b l vss r m}}
+        }
+        tracks {y m}
+        pins {a {slot 2 pad {{0 p}}} b {slot 4 pad {{1 p}}} y {slot 3}}
+    }
+}
+
 # nor2: M1 (P, gate a) vdd-m, M2 (P, gate b) m-y; M3, M4 (N, parallel) y-vss
 proc cells::nor2 {} {
     lay::leaf nor2 {
@@ -251,8 +264,8 @@ proc cells::ring4t {{n 25}} {
         dict set col $k $xc
         lay::place stage4t xs_$k $xc $H v
         lay::place nor2 xdc_$k $xc $yR
-        lay::place nand2 xdb_$k [expr {$xc + $Wc}] $yD 180
-        set nd [dict get $lay::cells nand2 pins]; set nr [dict get $lay::cells nor2 pins]
+        lay::place cbdrv xdb_$k [expr {$xc + $Wc}] $yD 180
+        set nd [dict get $lay::cells cbdrv pins]; set nr [dict get $lay::cells nor2 pins]
         set sp [dict get $S pins]
         dict set pins ch\[$k\] [::cells::xfpin 180 [expr {$xc + $Wc}] $yD [dict get $nd a]]
         set ny [::cells::xfpin 180 [expr {$xc + $Wc}] $yD [dict get $nd y]]

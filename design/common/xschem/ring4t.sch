@@ -32,7 +32,7 @@ C {lab_pin.sym} -80 320 0 0 {name=l20 lab=cb[24:0]}
 C {lab_pin.sym} 80 280 0 1 {name=l21 lab=n[25:1]}
 C {lab_pin.sym} 80 300 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 80 320 0 1 {name=l23 lab=vss}
-C {nand2.sym} 400 300 0 0 {name=xdb[24:0]}
+C {cbdrv.sym} 400 300 0 0 {name=xdb[24:0]}
 C {lab_pin.sym} 320 280 0 0 {name=l24 lab=ch[24:0]}
 C {lab_pin.sym} 320 300 0 0 {name=l25 lab=en}
 C {lab_pin.sym} 480 280 0 1 {name=l26 lab=cb[24:0]}

@@ -6,7 +6,7 @@ S {}
 E {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1
 l=0.13u
-w=1.68u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=M2
 l=0.13u
-w=1.68u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -58,5 +58,5 @@ C {opin.sym} -200 -280 0 0 {name=p3 lab=y}
 C {iopin.sym} -200 -320 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 -360 0 0 {name=p5 lab=vss}
 T {nor2: C driver} -200 -460 0 0 0.4 0.4 {}
-T {series PMOS at 2x: the C line sources the inverting stage pull-up current;} -200 120 0 0 0.25 0.25 {}
+T {series PMOS wide: the C line sources the inverting stage pull-up current through them;} -200 120 0 0 0.25 0.25 {}
 T {NMOS minimum: it only holds C low (and its gates sit at VDD when idle)} -200 150 0 0 0.25 0.25 {}

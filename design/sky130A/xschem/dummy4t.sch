@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
-W=0.84
+W=1.05
 L=0.15
 nf=1
 mult=1
@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l_M11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l_M12 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l_M13 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=M2
-W=0.84
+W=1.05
 L=0.15
 nf=1
 mult=1
@@ -41,7 +41,7 @@ C {lab_pin.sym} 280 -30 0 1 {name=l_M21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 30 0 1 {name=l_M22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 0 0 1 {name=l_M23 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M3
-W=0.42
+W=0.53
 L=0.15
 nf=1
 mult=1
@@ -59,7 +59,7 @@ C {lab_pin.sym} 540 -30 0 1 {name=l_M31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 30 0 1 {name=l_M32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 0 0 1 {name=l_M33 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M4
-W=0.42
+W=0.53
 L=0.15
 nf=1
 mult=1

@@ -81,5 +81,5 @@ C {ipin.sym} -200 -240 0 0 {name=p2 lab=b}
 C {opin.sym} -200 -280 0 0 {name=p3 lab=y}
 C {iopin.sym} -200 -320 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 -360 0 0 {name=p5 lab=vss}
-T {nand2: enable gate and /C driver} -200 -460 0 0 0.4 0.4 {}
-T {series NMOS at 2x: the /C line sinks the inverting stage pull-down current} -200 120 0 0 0.25 0.25 {}
+T {nand2: enable gate} -200 -460 0 0 0.4 0.4 {}
+T {loop gate n[0] = en AND n[25] (with inv xai), and the conventional ring's enable: series NMOS at twice the inverter's, so it pulls down like one} -200 120 0 0 0.25 0.25 {}

@@ -127,7 +127,9 @@ The full population is 40 chips × 16 challenges × 2 rings × 5 conditions. The
   challenge's nominal period × the condition's ratio learned on the first challenge) and
   retried longer if an edge is missing;
 * **resumes**: each finished chip is written at once (`chips/NNN/result.tsv` beside its
-  deck); a rerun keeps every chip whose deck is unchanged. `tests/lab3.test` stops a run
+  deck); a rerun keeps every chip whose deck is unchanged. The deck names the design
+  netlist by path, so it also carries the netlist's checksum (its included files too):
+  a changed design is simulated again, never read from an earlier run. `tests/lab3.test` stops a run
   after its first chip and checks the rerun keeps it and simulates only the rest.
 
 `tclsh labs/lab3/bench_speed.tcl KIT=<kit> [CHIPS=4] [CHALLENGES=3]` runs one sub-population

@@ -29,7 +29,7 @@ The layout has no hand-edited `.mag` or GDS: Magic runs the scripts and writes t
 | file | what it is |
 |---|---|
 | `design/common/mag/lay.tcl` | the generator: device placement from Magic's device generators (`magic::gencell`), taps, guard rings, vias, the row frame, the leaf-cell builder and the row router |
-| `design/common/mag/cells.tcl` | the floorplans: `inv`, `nand2`, `nor2`, `dummy4t` (columns, strip nets, middle-channel tracks, pins), `stage4t` (its own short-loop floorplan), `ring4t` (the folded three-row ring), `puf_pair` (the block) |
+| `design/common/mag/cells.tcl` | the floorplans: `inv`, `nand2`, `cbdrv`, `nor2`, `dummy4t` (columns, strip nets, middle-channel tracks, pins), `stage4t` (its own short-loop floorplan), `ring4t` (the folded three-row ring), `puf_pair` (the block) |
 | `kits/<kit>.tcl`, item `layout` | generator names and parameters, layer names, rule values the generator draws with, guard-ring layer names |
 | `kits/<kit>.tcl`, item `layout_flow` | Magic extraction style, the KLayout DRC command, layer colours for renders |
 | `lib/layout.tcl` | the flow shared with Labs 6b, 7 and 8: Magic in batch with a time limit, DRC count, extraction, netgen with its `Property errors` line, KLayout DRC count, renders |
@@ -107,9 +107,16 @@ The previous floorplan (one row, drivers between the stages, metal4 tracks, the 
 closed by a track the length of the row) put about 6.4 fF of wiring on every loop node
 and 66 fF on n[25] (Lab 6b); this one puts 4.6–5.4 fF on a node and 7 fF on n[25]
 (C-only extraction, SKY130; 4.1–4.5 fF on SG13G2), of which about 3 fF is inside the
-stage cell itself. The f_osc row at ss/125 °C/−10 % needs at most about 2.5 fF per
-node at the present device sizes: see [results/pex_sky130A.md](results/pex_sky130A.md)
-for the breakdown, the link variants measured and the device sizes that would hold it.
+stage cell itself. With the first device sizes (minimum stage, C/C̄ drivers at twice
+a stage device) that wiring halved the ring's speed: 73 MHz (SKY130) and 87 MHz
+(SG13G2) at ss/125 °C/−10 %, below the f_osc row. Because the wiring, not the
+devices, is most of every node's load, and because an inverting stage draws its
+current through its C and C̄ drivers' series stacks, the cure was in the schematic:
+wider drivers (they sit on static lines, so they add no switched charge) and, on
+SKY130, a 1.25x stage (design/README.md, Sizing). The rows grew with the widest
+driver: `puf_pair` is now 123.2 × 93.0 µm (SKY130, was 123.2 × 47.6) and 104.8 × 64.0 µm (SG13G2, was 104.8 × 48.2).
+Figures before and after: [results/pex_sky130A.md](results/pex_sky130A.md),
+[results/pex_ihp-sg13g2.md](results/pex_ihp-sg13g2.md).
 
 The block `puf_pair`:
 
@@ -186,7 +193,7 @@ finished tile). A block cannot meet density alone. On SKY130 the deck's `feol`,
 top with a seal ring and pads. SG13G2 runs everything but density, antenna rules
 included.
 
-LVS is hierarchical: `puf_pair`, `ring4t`, `stage4t`, `nand2`, `nor2`, `inv` and
+LVS is hierarchical: `puf_pair`, `ring4t`, `stage4t`, `nand2`, `cbdrv`, `nor2`, `inv` and
 `dummy4t` exist in both netlists and are matched cell by cell; the generators' device
 cells are flattened into them. The grader fails on any of: no unique match, a
 property error (W/L beyond netgen's 1 % tolerance), different pins, an own cell

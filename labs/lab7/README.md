@@ -188,8 +188,14 @@ The report sets these beside the RO PUF: Lab 3's population summary
 (`build/<kit>/lab3/<LAB3_RUN>/puf_pair/summary.tsv`) and Lab 6's pair area
 (`labs/lab6/results/<kit>.md`). A figure whose source is missing is named as missing,
 never filled in. The RO PUF's bits per area is counted as one bit per challenge of a
-pair (Lab 3's challenge count over Lab 6's pair area); Lab 3 reports no energy per
-bit, so that cell of the table says so.
+pair (Lab 3's challenge count over Lab 6's pair area). The RO PUF's energy per bit
+is the energy of both rings running for the counting window that resolves the
+pair: Lab 8's stated window is T = K / |fA − fB| with K = 4 counts, taken here for
+the population's median pair, |fA − fB| = median |Δf/f| × mean f (Lab 3's summary),
+so E = 2 × I_ring × VDD × T, with I_ring one ring's enabled current at tt/27 °C and
+the reference challenge, simulated by Lab 2's ring bench in this run. Half the
+pairs need a longer window than this, and a close pair a much longer one: the
+figure is a typical cost, not a bound.
 
 ## What the grader checks
 
