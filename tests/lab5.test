@@ -79,6 +79,22 @@ test lab5-pair-draws-first {in the deck the pair comes before the decap and the 
     list [expr {$ip > 0}] [expr {$ip < $id}] [expr {$ip < $ia}] [regexp {\.option seed=7300} $deck]
 } -result {1 1 1 1}
 
+# PARTS=plan (the merged-rail fault's run): the population holds the enrolment and the
+# plan only, in the same order and with the same element values as the whole run
+test lab5-parts-plan {PARTS=plan keeps the enrolment and the plan's configurations, unchanged} -body {
+    kit::load sky130A
+    set plan {puf_rail merged decap 1}
+    set all [dict get [lab5::main_spec /x {p.spice puf_pair {}} {/x/decap.spice decap {vdd vss}} short $plan] conditions]
+    set pl [dict get [lab5::main_spec /x {p.spice puf_pair {}} {/x/decap.spice decap {vdd vss}} short $plan plan] conditions]
+    list [dict keys $all] [dict keys $pl] [expr {[dict get $all pl_on] eq [dict get $pl pl_on] && [dict get $all enroll] eq [dict get $pl enroll]}]
+} -result {{enroll sh_off sh_on pl_off pl_on} {enroll pl_off pl_on} 1}
+
+test lab5-parts-cli {the grader refuses an unknown PARTS, and PARTS=plan with CACE, before any simulation} -body {
+    set a [catch {exec tclsh $lab KIT=sky130A RUN=test_badparts PARTS=rail 2>@1} out1]
+    set b [catch {exec tclsh $lab KIT=sky130A RUN=test_badparts PARTS=plan CACE=1 2>@1} out2]
+    list $a [regexp {BAD_INPUT} $out1] $b [regexp {BAD_INPUT} $out2]
+} -result {1 1 1 1}
+
 # flips and ratio change on a hand-made table (chip slot cond fA fB bit)
 test lab5-compare {flips against the enrolment, added flips, bits changed, ratio change} -body {
     set rows {}

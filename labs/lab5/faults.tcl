@@ -9,9 +9,12 @@
 # (labs/lab5/README.md, "Planted fault"; numbers in labs/lab5/results/). The fault
 # run must therefore measure the row and pass it ('holds'): should the bench ever
 # show flips here, make faults fails and the README's claim must be revisited.
+# PARTS=plan runs only the population configurations the row is computed from
+# (enrolment, plan with the aggressor off and on): the shared rail and the rail bench
+# do not depend on the plan and are measured by the reference run (tests/lab5.test).
 fault::declare lab5_merged_rail {
     lab    lab5
     what   "the aggressor's rail merged with the PUF rail (PLAN=tests/cases/lab5_plan_merged.tcl)"
-    args   {PLAN=tests/cases/lab5_plan_merged.tcl}
+    args   {PLAN=tests/cases/lab5_plan_merged.tcl PARTS=plan}
     expect {holds flips_aggressor_pct}
 }

@@ -7,12 +7,17 @@
 # under test is held to the flips_aggressor_pct row.
 #
 #   tclsh labs/lab5/lab.tcl KIT=sky130A [FORM=short|full] [DESIGN=x.sch] [PLAN=file] [RUN=name] [CACE=0|1]
+#                           [PARTS=all|plan]
 #
 # DESIGN replaces the pair (puf_pair.sch), one of its cells, or the decap cell
 # (decap.sch with its .sym). PLAN is the supply plan handed to the grader (a Tcl dict
 # file, labs/lab5/plan_reference.tcl by default): puf_rail separate|merged, decap 0|1.
 # CACE runs the datasheet labs/lab5/cace/ (short-form chips, reference plan) and checks
 # that it reproduces the lab's figures of the same chips (default: on in the full form).
+# PARTS=plan runs only what the plan's row needs: the population at the enrolment and
+# the plan with the aggressor off and on (no shared-rail configurations, no rail
+# bench), for a planted plan whose row is all that is in question; the shared rail
+# does not depend on the plan, and the reference run measures it (default: all).
 source [file join [file dirname [info script]] .. .. lib rp.tcl]
 source [file join [file dirname [info script]] cace.tcl]
 
@@ -190,13 +195,15 @@ proc lab5::sample {form} {
     list $chips $ch $rc
 }
 
-# The main population: enrolment, shared rail off/on, plan off/on.
-proc lab5::main_spec {out dut decap form plan} {
+# The main population: enrolment, shared rail off/on, plan off/on (parts plan: the
+# enrolment and the plan only).
+proc lab5::main_spec {out dut decap form plan {parts all}} {
     variable seed_base
     variable shared_plan
     lassign [lab5::sample $form] chips challenges
-    set conds [list enroll [lab5::cond enroll 0] sh_off [lab5::cond $shared_plan 0] sh_on [lab5::cond $shared_plan 1] \
-        pl_off [lab5::cond $plan 0] pl_on [lab5::cond $plan 1]]
+    set conds [list enroll [lab5::cond enroll 0]]
+    if {$parts eq "all"} { lappend conds sh_off [lab5::cond $shared_plan 0] sh_on [lab5::cond $shared_plan 1] }
+    lappend conds pl_off [lab5::cond $plan 0] pl_on [lab5::cond $plan 1]
     population::spec [dict create name "[kit::key] lab5" dir [file join $out pop] dut $dut chips $chips \
         seed_base $seed_base conditions $conds challenges $challenges conn {vdd vp vss gp} \
         bench [lab5::bench_before] bench_after [lab5::bench_after $decap] \
@@ -298,11 +305,14 @@ proc lab5::decap_deck {decap} {
     spice::deck "lab5 decap cell" [dict create corner tt temp_c 27] {} [join $body \n]
 }
 
-proc lab5::run_benches {out mspec decap plan form} {
+proc lab5::run_benches {out mspec decap plan form {parts all}} {
     lassign [lab5::sample $form] - - rchips
     set jobs {}
     set keys [dict create]
     lassign [lab5::rail_sets $plan $form] sets push
+    # parts plan: no rail bench (its figures are reported, the plan's row comes
+    # from the population), the decap cell only
+    if {$parts ne "all"} { set sets {}; set rchips {} }
     set work {}
     foreach {set cfgs} $sets { lappend work 0 $set $cfgs }
     foreach chip $rchips { foreach {set cfgs} $push { lappend work $chip $set $cfgs } }
@@ -325,6 +335,7 @@ proc lab5::run_benches {out mspec decap plan form} {
         }
         lappend todo $j
     }
+    if {$parts ne "all"} { rp::say "  [kit::key] lab5 rail bench: not run (PARTS=$parts)" }
     rp::say "  [kit::key] lab5 rail bench: [expr {[llength $jobs] - 1}] decks (chip 0; pushing on [llength $rchips] chips), [expr {[llength $jobs] - [llength $todo]}] kept; [rp::cores] parallel"
     if {[llength $todo] > 0} { set res [dict merge $res [spice::run_all $todo "[kit::key] lab5 rail"]] }
     set rail [dict create]
@@ -483,6 +494,10 @@ proc lab5::run {opts} {
     set cace [dict get $opts CACE]
     if {$cace eq ""} { set cace [expr {$form eq "full"}] }
     if {$cace && $pfile ne $plan_file} { rp::fail BAD_INPUT "the CACE datasheet holds the reference plan: CACE=1 with PLAN= is not allowed" }
+    set parts [dict get $opts PARTS]
+    if {$parts eq ""} { set parts all }
+    if {$parts ni {all plan}} { rp::fail BAD_INPUT "PARTS must be all or plan, got '$parts'" }
+    if {$cace && $parts ne "all"} { rp::fail BAD_INPUT "the CACE datasheet compares the shared rail too: CACE=1 needs PARTS=all" }
     if {$cace} { lab5cace::check_sources }
     set out [rp::build_dir $kit lab5 $run]
     set t0 [clock milliseconds]
@@ -494,9 +509,9 @@ proc lab5::run {opts} {
     set dut [netlist::dut puf_pair [expr {[file rootname [file tail $design]] eq "decap" ? "" : $design}] [file join $out net]]
     set decap [netlist::dut decap [expr {[file rootname [file tail $design]] eq "decap" ? $design : ""}] [file join $out net]]
     set n_dec [dict size [dict get [netlist::devices [lindex $decap 0]] decap]]
-    set mspec [lab5::main_spec $out $dut $decap $form $plan]
+    set mspec [lab5::main_spec $out $dut $decap $form $plan $parts]
 
-    lassign [lab5::run_benches $out $mspec $decap $plan $form] rail dcap
+    lassign [lab5::run_benches $out $mspec $decap $plan $form $parts] rail dcap
     set pop [population::run $mspec]
     set cres {}
     if {$cace && [llength [dict get $pop failures]] == 0} {
@@ -513,20 +528,27 @@ proc lab5::run {opts} {
             "[llength $failed] of [llength $chips] chips failed"
     } else {
         set t [lab5::table [dict get $pop rows]]
-        set C [dict create sh [lab5::compare $t sh_off sh_on] pl [lab5::compare $t pl_off pl_on]]
+        set C [dict create pl [lab5::compare $t pl_off pl_on]]
+        set S [dict create pl [lab5::shift $t pl_off pl_on] pl_static [lab5::shift $t enroll pl_off]]
+        if {$parts eq "all"} {
+            dict set C sh [lab5::compare $t sh_off sh_on]
+            dict set S sh [lab5::shift $t sh_off sh_on]
+            dict set S sh_static [lab5::shift $t enroll sh_off]
+        }
         dict set R cmp $C
-        dict set R shift [dict create sh [lab5::shift $t sh_off sh_on] pl [lab5::shift $t pl_off pl_on] \
-            sh_static [lab5::shift $t enroll sh_off] pl_static [lab5::shift $t enroll pl_off]]
+        dict set R shift $S
         set P [dict get $C pl]
         verdict::figure lab5 $kit flips_aggressor_pct "added flips (plan)" $cond_pl [dict get $P added_pct] \
             "the aggressor reorders pairs through the PUF's supply"
         # the bench must show the aggressor at work: on the shared rail both rings slow
         # by more than ten times the timing floor
-        lassign [dict get $R shift sh] sa sb
-        set ok [expr {$sa < -10 * $noise_floor_pct && $sb < -10 * $noise_floor_pct}]
-        verdict::check lab5 $kit "aggressor couples on the shared rail" "shared rail, on vs off" \
-            [format "Δf/f A %.3f %%, B %.3f %%" $sa $sb] [format "both < -%.2f %%" [expr {10 * $noise_floor_pct}]] $ok \
-            [expr {$ok ? "" : "the aggressor does not toggle or the rail does not carry its current"}]
+        if {$parts eq "all"} {
+            lassign [dict get $R shift sh] sa sb
+            set ok [expr {$sa < -10 * $noise_floor_pct && $sb < -10 * $noise_floor_pct}]
+            verdict::check lab5 $kit "aggressor couples on the shared rail" "shared rail, on vs off" \
+                [format "Δf/f A %.3f %%, B %.3f %%" $sa $sb] [format "both < -%.2f %%" [expr {10 * $noise_floor_pct}]] $ok \
+                [expr {$ok ? "" : "the aggressor does not toggle or the rail does not carry its current"}]
+        }
         lab5::mismatch_check $kit [dict get $pop probes]
     }
     # rail bench: the aggressor's current and the pins' supply
@@ -737,6 +759,7 @@ proc lab5::write_report {kit form opts R path} {
         append md "added flips = flips(aggressor on) − flips(aggressor off), both at 27 °C and VDD. The ratio change is that of fA/fB, aggressor on against off, per bit.\n\n"
         append md "| configuration | mean Δf/f ring A / B, rail (aggressor off vs enrolled) | mean Δf/f ring A / B, aggressor on vs off | ratio change: common part a | ratio change: part ∝ Δf/f (b) | residual rms | flips off | flips on | added flips | bits changed by the aggressor |\n|---|---|---|---|---|---|---|---|---|---|\n"
         foreach {k st label} [list sh sh_static "shared rail, no decap" pl pl_static "plan: [lab5::plan_text $plan]"] {
+            if {![dict exists $C $k]} continue
             set c [dict get $C $k]
             lassign [dict get $S $st] ra rb
             lassign [dict get $S $k] sa sb
@@ -744,7 +767,8 @@ proc lab5::write_report {kit form opts R path} {
                 $label $ra $rb $sa $sb [lab5::f %.5f [dict get $c fit_a_pct]] [lab5::f %.4f [dict get $c fit_b]] [lab5::f %.5f [dict get $c fit_res_pct]] \
                 [dict get $c flips_base_pct] [dict get $c flips_pct] [dict get $c added_pct] [dict get $c changed] [dict get $c bits]]
         }
-        set c [dict get $C sh]
+        set c [dict get $C [expr {[dict exists $C sh] ? "sh" : "pl"}]]
+        set rail_name [expr {[dict exists $C sh] ? "the shared rail" : "the plan's rail"}]
         append md "\nThe ratio change of a bit, aggressor on against off, is fitted as a + b·(Δf/f): a is common to every bit, the rings' differential response to the supply "
         append md "(mismatch of their pushing times the aggressor's drop: ring A and ring B share one tap); b·(Δf/f) comes from the bench timing each ring over its own two periods, "
         append md "so two rings Δf/f apart end their windows Δf/f apart and see the rail ripple there differently (a counter over a common window of many clock periods does not see it). "
@@ -756,7 +780,7 @@ proc lab5::write_report {kit form opts R path} {
             set need [expr {0.02 * $sd * sqrt(2 * acos(-1))}]
             set pred [expr {100.0 * abs([dict get $c fit_a_pct]) / ($sd * sqrt(2 * acos(-1)))}]
             append md [format "A common shift a moves the bits whose Δf/f lies between 0 and a: with Δf/f spread normally (sd %.3f %%) that is |a|/(sd·√(2π)) of the bits. " $sd]
-            append md [format "On the shared rail |a| = %.5f %% predicts %.3f %% added flips; 2 %% would need |a| = %.4f %%, %.0f times more.\n" \
+            append md [format "On $rail_name |a| = %.5f %% predicts %.3f %% added flips; 2 %% would need |a| = %.4f %%, %.0f times more.\n" \
                 [expr {abs([dict get $c fit_a_pct])}] $pred $need [expr {$need / max(abs([dict get $c fit_a_pct]), 1e-12)}]]
         }
     }
@@ -776,7 +800,10 @@ proc lab5::write_report {kit form opts R path} {
     set pop [dict get $R pop]
     append md [format "\nSimulation: %d chips simulated, %d kept from an earlier run; wall time of this run %.0f s on %d parallel processes.\n" \
         [dict get $pop simulated] [dict get $pop reused] [dict get $R wall] [rp::cores]]
-    append md "Data: build/$kit/lab5/[dict get $opts RUN]/pop/responses.tsv (chip, challenge, condition, fA, fB, bit); conditions enroll, sh_off, sh_on (shared rail), pl_off, pl_on (plan).\n"
+    append md "Data: build/$kit/lab5/[dict get $opts RUN]/pop/responses.tsv (chip, challenge, condition, fA, fB, bit); conditions enroll, [expr {[dict exists $R cmp sh] || ![dict exists $R cmp] ? "sh_off, sh_on (shared rail), " : ""}]pl_off, pl_on (plan).\n"
+    if {[dict get $opts PARTS] eq "plan"} {
+        append md "\nPARTS=plan: only the enrolment and the plan were run (no shared-rail configurations, no rail bench); the shared rail does not depend on the plan and is measured by the reference run.\n"
+    }
     append md "
 ## Verdicts
 
@@ -787,6 +814,6 @@ proc lab5::write_report {kit form opts R path} {
 # run as a program (sourced by the tests, it only defines its procs)
 if {[file normalize [info script]] ne [file normalize $::argv0]} return
 rp::main {
-    set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" VIEW "" PLAN "" RUN reference CACE ""}]
+    set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" VIEW "" PLAN "" RUN reference CACE "" PARTS ""}]
     exit [lab5::run $opts]
 }
