@@ -1,6 +1,6 @@
 # Lab 6a with the tools: `make lab6` passes on both kits (layout drawn, Magic and
-# KLayout DRC clean, LVS clean with no property errors, the layout rules met), and
-# the planted layout faults are each caught by the check they are aimed at.
+# KLayout DRC clean, LVS clean with no property errors, the layout rules met). The
+# planted layout faults are planted by tests/faults.test, with every other fault.
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib rp.tcl]
@@ -17,11 +17,8 @@ foreach kit {sky130A ihp-sg13g2} {
             [regexp {PASS\t-\tstage4t LVS\tmatch, 0 prop. err.} $tsv] \
             [regexp -all {PASS\t-\tlayout rule: (dummies|guard|mirror)} $tsv]
     } -result {0 1 1 1 1 1 3}
-
-    test lab6-faults-$kit "every planted Lab 6 layout fault is caught on $kit" -body {
-        set rc [catch {exec tclsh [file join $::rp::root bin faults.tcl] KIT=$kit ONLY=lab6_* 2>@1} out]
-        list $rc [regexp {(\d+) passed, 0 failed} [lindex [split [string trim $out] \n] end] -> n] $n
-    } -result {0 1 5}
+    # the planted Lab 6 layout faults (labs/lab6/faults.tcl), each caught by the check
+    # it is aimed at, are planted on both kits by tests/faults.test
 }
 
 cleanupTests
