@@ -45,6 +45,14 @@ test lab3-spec-condition {a condition without a temperature is refused} -body {
         conditions {nominal {vdd_scale 1}}}
 } -result BAD_INPUT
 
+test lab3-chips {CHIPS=n keeps the form's first n chips and every challenge; fewer than 2 is refused} -body {
+    lab3::only_chips 3
+    lassign [lab3::sample short] chips ch
+    set r [list $chips [llength $ch] [errname {lab3::only_chips 1}]]
+    lab3::only_chips ""
+    lappend r [llength [lindex [lab3::sample short] 0]]
+} -result {{0 1 2} 3 BAD_INPUT 6}
+
 test lab3-stats-equations {stats.py: uniqueness, uniformity, bit aliasing, flips and close bits of a hand-made population} -body {
     set out [rp::build_dir test lab3_stats]
     exec [file join $::rp::root .venv bin python] [file join $::rp::root labs lab3 stats.py] \

@@ -5,12 +5,14 @@
 # the specification table.
 #
 #   tclsh labs/lab3/lab.tcl KIT=sky130A [FORM=short|full] [DESIGN=x.sch] [RUN=name]
-#                           [COMPARE=0|1] [CACE=0|1] [CONDITIONS=nominal,..]
+#                           [COMPARE=0|1] [CACE=0|1] [CONDITIONS=nominal,..] [CHIPS=n]
 #
 # DESIGN replaces the pair (puf_pair.sch) or one of its cells (e.g. stage4t.sch with
 # its .sym beside it). COMPARE runs the conventional and the NMOS-header pairs too,
 # CACE the CACE datasheet of the pair's statistics (both default: on in the full
-# form, off in the short form, which CI runs).
+# form, off in the short form, which CI runs). CHIPS=n keeps the form's first n chips
+# (a planted fault whose row fails on any sample; graded within the smaller
+# sample's own interval).
 source [file join [file dirname [info script]] .. .. lib rp.tcl]
 source [file join [file dirname [info script]] cace.tcl]
 
@@ -81,10 +83,21 @@ proc lab3::conditions {form} {
     return $out
 }
 
+# CHIPS=n (a planted fault that fails its row on any sample): the form's first n chips.
+proc lab3::only_chips {n} {
+    variable nchips
+    set nchips ""
+    if {$n eq ""} return
+    if {![string is integer -strict $n] || $n < 2} { rp::fail BAD_INPUT "CHIPS must be an integer of at least 2, got '$n'" }
+    set nchips $n
+}
+
 proc lab3::sample {form} {
     variable full
     variable short
+    variable nchips
     set s [expr {$form eq "full" ? $full : $short}]
+    if {[info exists nchips] && $nchips ne "" && $nchips < [dict get $s chips]} { dict set s chips $nchips }
     set chips {}
     for {set k 0} {$k < [dict get $s chips]} {incr k} { lappend chips $k }
     # the challenges: the Lab 2 LFSR with its default seed (odd parity only)
@@ -159,6 +172,9 @@ proc lab3::run {opts} {
     if {$compare eq ""} { set compare [expr {$form eq "full"}] }
     set cace [dict get $opts CACE]
     if {$cace eq ""} { set cace [expr {$form eq "full"}] }
+    if {$cace && [info exists lab3::nchips] && $lab3::nchips ne ""} {
+        rp::fail BAD_INPUT "the CACE datasheet is compared with the form's chips: CACE=1 with CHIPS= is not allowed"
+    }
     if {$cace} { lab3cace::check_sources }
     set out [rp::build_dir $kit lab3 $run]
     set t0 [clock milliseconds]
@@ -432,8 +448,9 @@ proc lab3::write_report {kit form opts results wall cres path} {
 # run as a script (not when sourced by the benchmark or the precision study)
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     rp::main {
-        set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" VIEW "" RUN reference COMPARE "" CACE "" CONDITIONS ""}]
+        set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" VIEW "" RUN reference COMPARE "" CACE "" CONDITIONS "" CHIPS ""}]
         lab3::only_conditions [dict get $opts CONDITIONS]
+        lab3::only_chips [dict get $opts CHIPS]
         exit [lab3::run $opts]
     }
 }

@@ -153,7 +153,9 @@ Wilson interval over the sample's bits; it fails when the whole interval lies ou
 the row (e.g. uniformity 100 % of 18 bits: interval 82–100 %, fails 40–60 %; 3 flips of
 18: interval 6–39 %, fails ≤ 5 %). The verdict line prints the interval and the number of
 bits. The limits are the table's; only the full form's 640 bits grade the point figures,
-and its report is the one committed. Options: `COMPARE=1` runs the comparison pairs,
+and its report is the one committed. The planted faults (`faults.tcl`) run at the nominal condition on
+chips 0–2 (`CONDITIONS=nominal CHIPS=3`): each fails its row on every bit, and 9 bits
+of 100 % uniformity still have an interval (70–100 %) wholly outside the row. Options: `COMPARE=1` runs the comparison pairs,
 `CACE=1` the CACE datasheet, in the short form too.
 
 Question: how many bits would the short form need before one flipped bit stayed under
@@ -207,6 +209,7 @@ output through an inverter (not independent: the independence check fails).
     make lab3 KIT=sky130A                       # short form (CI)
     make lab3 KIT=ihp-sg13g2 FORM=full          # full form: 40 x 16 x 5, comparison, CACE
     tclsh labs/lab3/lab.tcl KIT=sky130A CONDITIONS=nominal   # the short form at the nominal condition only (flip rows not run)
+    tclsh labs/lab3/lab.tcl KIT=sky130A CONDITIONS=nominal CHIPS=3   # and its first 3 chips only (9 bits: how the planted faults run)
     make lab3 KIT=sky130A DESIGN=my/puf_pair.sch    # your pair (or a cell of it, .sym beside)
     tclsh labs/lab3/precision.tcl KIT=ihp-sg13g2    # timing precision study
     tclsh labs/lab3/bench_speed.tcl KIT=sky130A     # speed benchmark
