@@ -3,10 +3,11 @@
 #     schematic, nets renamed with their resistor nodes, a body short, a non-kit
 #     element, a missing device and a foreign pin each a named failure)
 #   per kit (Magic, ngspice): the extracted pair keeps the schematic's pins and order
-#     and its loop nets; its devices carry the kit's mismatch per device: under the
-#     mismatch corner the two rings of a chip differ and two chips differ, under the
-#     plain corner two chips are the same chip; the post-layout short form runs and
-#     grades every row it reports.
+#     and its loop nets; the post-layout short form runs and grades every row it
+#     reports; its devices carry the kit's mismatch per device: under the mismatch
+#     corner (chips 0 and 1 of that short form's population, read from its output)
+#     the two rings of a chip differ and two chips differ, under the plain corner
+#     (simulated here) two chips are the same chip.
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib rp.tcl]
@@ -53,6 +54,7 @@ test lab6pex-view-bad {an unknown view is refused by name} -body {
 } -result {1 BAD_INPUT}
 
 # One chip's fA, fB at the nominal condition, first challenge; corner mismatch or plain.
+# Each: {fA fB {delvto of each twin: ring A's device, ring B's ..}}.
 proc pair_freqs {kit dut chips plain} {
     set dir [file join $::tmp $kit [expr {$plain ? "plain" : "mm"}]]
     set spec [lab3::pair_spec puf_pair $dir "" short]
@@ -89,6 +91,32 @@ proc pair_freqs {kit dut chips plain} {
     return $out
 }
 
+# The same figures of the mismatch chips from the post-layout short form's extracted
+# population (make lab6 VIEW=pex RUN=test_pex): its first challenge at the nominal
+# condition, the delvto of every twin read back by that run's simulator.
+proc short_freqs {kit dut chips} {
+    set dir [file join $::rp::root build $kit lab6 test_pex lab3_pex puf_pair]
+    set word [lindex [lab3::sample short] 1 0]
+    set f [dict create]
+    foreach line [lrange [split [string trim [rp::read_file [file join $dir responses.tsv]]] \n] 1 end] {
+        lassign [split $line \t] chip ch cond fa fb
+        if {$ch eq $word && $cond eq "nominal"} { dict set f $chip [list $fa $fb] }
+    }
+    set m [dict create]
+    foreach line [lrange [split [string trim [rp::read_file [file join $dir mismatch.tsv]]] \n] 1 end] {
+        lassign [split $line \t] chip dev p v
+        if {$p eq "delvto"} { dict set m $chip $dev $v }
+    }
+    set tw [pex::twin_probes [lindex $dut 0] puf_pair]
+    set out {}
+    foreach chip $chips {
+        set dv {}
+        foreach t $tw { lassign $t a b; lappend dv [dict get $m $chip $a] [dict get $m $chip $b] }
+        lappend out [list {*}[dict get $f $chip] $dv]
+    }
+    return $out
+}
+
 foreach kit {sky130A ihp-sg13g2} {
     test lab6pex-extract-$kit "the extracted pair keeps the schematic's pins, order and loop nets ($kit)" -body {
         kit::load $kit
@@ -107,10 +135,20 @@ foreach kit {sky130A ihp-sg13g2} {
             [expr {[dict get $info capacitors] > 1000}]
     } -result {1 1 52 1 1}
 
-    test lab6pex-mismatch-$kit "extracted devices carry the mismatch per device; the plain corner draws none ($kit)" -body {
+    test lab6pex-short-$kit "make lab6 VIEW=pex: the post-layout short form grades every row ($kit)" -body {
+        set rc [catch {exec make -s -C $::rp::root lab6 KIT=$kit VIEW=pex RUN=test_pex 2>@1} out]
+        set tsv [rp::read_file [file join $::rp::root build $kit lab6 test_pex verdicts.tsv]]
+        set fails [regexp -all -line {^FAIL\t} $tsv]
+        list [expr {$rc == ($fails > 0)}] \
+            [regexp -all {\tpuf_pair extracted: kit devices, pins, bodies\t} $tsv] \
+            [regexp {\tf_osc_hz\textracted ring4t f_osc\t} $tsv] [regexp {\tflips_corners_pct\textracted pair flips \(hot\)\t} $tsv] \
+            [regexp {PASS\t-\tmismatch per extracted device} $tsv]
+    } -result {1 1 1 1 1}
+
+    test lab6pex-mismatch-$kit "extracted devices carry the mismatch per device (the short form's chips); the plain corner draws none ($kit)" -body {
         kit::load $kit
         set d [netlist::view puf_pair pex_c [file join $::tmp $kit]]
-        lassign [pair_freqs $kit $d {0 1} 0] m0 m1
+        lassign [short_freqs $kit $d {0 1}] m0 m1
         lassign [pair_freqs $kit $d {0 1} 1] p0 p1
         lassign $m0 fa0 fb0 dv0; lassign $m1 fa1 fb1 dv1
         lassign $p0 pa0 pb0 pv0; lassign $p1 pa1 pb1 pv1
@@ -122,16 +160,6 @@ foreach kit {sky130A ihp-sg13g2} {
             [expr {$pa0 == $pa1 && $pb0 == $pb1}] [expr {abs($pa0 - $pb0) / $pa0 < abs($fa0 - $fb0) / $fa0 + 0.01}] \
             [expr {[lsort -unique -real $pv0] eq [lsort -unique -real $pv1]}]
     } -result {1 1 1 1 1 1 1 1}
-
-    test lab6pex-short-$kit "make lab6 VIEW=pex: the post-layout short form grades every row ($kit)" -body {
-        set rc [catch {exec make -s -C $::rp::root lab6 KIT=$kit VIEW=pex RUN=test_pex 2>@1} out]
-        set tsv [rp::read_file [file join $::rp::root build $kit lab6 test_pex verdicts.tsv]]
-        set fails [regexp -all -line {^FAIL\t} $tsv]
-        list [expr {$rc == ($fails > 0)}] \
-            [regexp -all {\tpuf_pair extracted: kit devices, pins, bodies\t} $tsv] \
-            [regexp {\tf_osc_hz\textracted ring4t f_osc\t} $tsv] [regexp {\tflips_corners_pct\textracted pair flips \(hot\)\t} $tsv] \
-            [regexp {PASS\t-\tmismatch per extracted device} $tsv]
-    } -result {1 1 1 1 1}
 }
 
 cleanupTests
