@@ -67,8 +67,14 @@ over all cores. Each test file prints its wall and CPU seconds, and the run ends
 the totals. `RP_JOBS` (simulations at once), `RP_TEST_JOBS` and `RP_FAULT_JOBS` set the
 parallelism. Measured from a clean clone on 8 cores, four of them busy with other
 work: 38 minutes wall, 3.6 CPU-hours (faults 67 CPU-minutes, Lab 6b 35, Lab 3 25,
-Lab 5 24, Lab 2 19). A 2-core machine needs about two hours: the suite is not yet
-within CI's hour there.
+Lab 5 24, Lab 2 19). Since then the faults run only what their check needs (Lab 5's
+merged rail `PARTS=plan`, Lab 3's faults on chips 0–2), the Lab 6 layout faults are
+planted once (by `tests/faults.test`), and the Lab 6b test reads its mismatch chips
+from the short form's own run. Measured per part with `RP_JOBS=3`: the Lab 3 faults
+1247 → 507 CPU-seconds, the Lab 5 fault 1457 → about 745, `tests/lab6_pex.test`
+1878 → 1424, `tests/lab6.test` 286 after. Adding these to the figures above puts the
+suite at about 3.0 CPU-hours: a 2-core machine still needs about an hour and a half,
+and the suite is not yet within CI's hour there.
 
 ## Named failures
 
