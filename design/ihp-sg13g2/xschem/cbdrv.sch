@@ -42,7 +42,7 @@ C {lab_pin.sym} 540 30 0 1 {name=l11 sig_type=std_logic lab=m}
 C {lab_pin.sym} 540 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=M4
 l=0.13u
-w=1.26u
+w=1.05u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -38,11 +38,11 @@ same name replaces the reference cell (a sub-cell needs its `.sym` beside it).
 | stage4t | M1 (PMOS, source = C) | 1.05/0.15 | 0.84/0.13 | short length and small width: Pelgrom mismatch σ(ΔVt) ∝ 1/√(WL) is the PUF's entropy, so the ring devices are small; PMOS twice the NMOS width balances rise and fall. SKY130 is 1.25x the first sizing: after extraction each loop node carries about 5 fF of wiring, several times the devices' own load, so a wider stage is nearly free in speed per charge (Lab 6b) |
 | stage4t | M2 (NMOS, source = C̄) | 0.53/0.15 | 0.42/0.13 | as above |
 | stage4t | M3 (PMOS pass, gate C), M4 (NMOS pass, gate C̄) | 1.05, 0.53 | 0.84, 0.42 | the pass pair of a buffer stage matches the inverter's devices, so both modes load a node alike |
-| nor2 (C driver) | M1, M2 series PMOS | 6.72 | 2.52 | an inverting stage's pull-up current flows through this stack: its resistance adds to M1's. Lab 6b: at the first sizing (1.68) the extracted ring ran at 73 MHz (SKY130) and 87 MHz (SG13G2) at ss/125 °C/−10 %; the stack is 3.2x (SKY130) and 1.5x (SG13G2) M1's width. The C line is static, so a wider driver adds no switched charge. SG13G2 stops at 2.52: its stack's idle leakage (gate-drain tunnelling, about 10 pA/µm) counts against the 2 nA row |
+| nor2 (C driver) | M1, M2 series PMOS | 6.72 | 2.4 | an inverting stage's pull-up current flows through this stack: its resistance adds to M1's. Lab 6b: at the first sizing (1.68) the extracted ring ran at 73 MHz (SKY130) and 87 MHz (SG13G2) at ss/125 °C/−10 %; the stack is 3.2x (SKY130) and 1.4x (SG13G2) M1's width. The C line is static, so a wider driver adds no switched charge. SG13G2 stops at 2.4: its stack's idle leakage (gate-drain tunnelling, about 10 pA/µm) counts against the 2 nA row |
 | nor2 | M3, M4 NMOS | 0.42 | 0.15 | only hold C low. On SG13G2 their gates sit at VDD in the idle state and gate tunnelling through the thin oxide dominates idle leakage, so they are minimum |
-| cbdrv (C̄ driver) | M3, M4 series NMOS | 3.36 | 1.26 | the pull-down current of an inverting stage flows through this stack (as the C driver's, for C̄); SG13G2 again bounded by idle leakage (one off device when ch = 1) |
+| cbdrv (C̄ driver) | M3 (gate ch, at C̄), M4 (gate en, at vss): series NMOS | 3.36, 3.36 | 2.52, 1.05 | the pull-down current of an inverting stage flows through this stack (as the C driver's, for C̄). On SG13G2 idle leakage bounds it: with ch = 1 the en device is the one off device of the stack and sets the leakage, the ch device is on and costs none, so the ch device is wide and the en device narrow (at 1.26 µm the ring drew 2.01 nA idle with 21 inverting stages) |
 | cbdrv | M1, M2 PMOS | 0.42 | 0.15 | only hold C̄ at VDD, statically: minimum, because an on PMOS whose gate sits at 0 tunnels in proportion to its area (on SG13G2 the first sizing's 0.84 µm pair cost 0.7 nA of the ring's idle current) |
-| nand2 (enable gate) | M1, M2 PMOS; M3, M4 series NMOS | 0.84; 0.84 | 0.84; 0.84 | the loop's AND (n[0] = en AND n[25], with inv xai) and the conventional ring's enable: series NMOS at twice the inverter's pull down like one inverter |
+| nand2 (enable gate) | M1 (gate en), M2 (gate n[25]) PMOS; M3, M4 series NMOS | 0.84, 0.84; 0.84 | 0.15, 0.84; 0.84 | the loop's AND (n[0] = en AND n[25], with inv xai) and the conventional ring's enable: series NMOS at twice the inverter's pull down like one inverter. M1 only holds the output high while disabled; on SG13G2 it is minimum because it is on, and tunnels, in the idle state |
 | inv | M1 PMOS, M2 NMOS | 0.84, 0.42 | 0.84, 0.42 | conventional ring, gated ring and logic: the same minimum inverter as the 4T stage |
 | header | M1 NMOS | 4.2/0.15 | 4.2/0.13 | paper 001 header: ten unit widths keep the source follower's drop close to Vtn at the ring's current |
 | dummy4t | M1, M2 PMOS; M3, M4 NMOS | 1.05; 0.53 | 0.84; 0.42 | the stage's four devices as row-end dummies of the layout (Lab 6), every terminal on its rail: real devices in layout and schematic, no current, no function |

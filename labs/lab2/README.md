@@ -189,8 +189,8 @@ What the Tcl/ngspice fallback does, and why not CACE:
 
 | kit | 4T ring f_osc (tt; 17/19/21 ones) | 4T enabled current (tt) | 4T idle (tt) | conventional f / I / idle | gated f / I / idle |
 |---|---|---|---|---|---|
-| SKY130 | 215 / 229 / 236 MHz (136 MHz at ss/125 °C, 350 MHz at ff/−40 °C) | 44.7–50.0 µA | 0.74 nA | 622 MHz / 84.2 µA / 3.17 nA | 140 MHz / 9.4 µA / 3.0 pA |
-| SG13G2 | 248 / 257 / 260 MHz (151 MHz at ss/125 °C, 400 MHz at ff/−40 °C) | 45.2–50.2 µA | 1.90 nA | 669 MHz / 87.1 µA / 0.96 nA | 134 MHz / 9.7 µA / 70 pA |
+| SKY130 | 278 / 310 / 324 MHz (184 MHz at ss/125 °C, 460 MHz at ff/−40 °C) | 69.7–83.2 µA | 0.79 nA | 622 MHz / 84.2 µA / 3.17 nA | 140 MHz / 9.4 µA / 3.0 pA |
+| SG13G2 | 281 / 297 / 302 MHz (171 MHz at ss/125 °C, 465 MHz at ff/−40 °C) | 50.9–58.0 µA | 1.83 nA (1.86 nA with 21 ones) | 672 MHz / 87.1 µA / 0.95 nA | 134 MHz / 9.7 µA / 70 pA |
 
 Things to discuss in your write-up: f_osc rises with the number of ones on both
 kits, although on SG13G2 the isolated stage is no faster as an inverter than as a

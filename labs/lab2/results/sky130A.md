@@ -8,24 +8,24 @@ Unloaded DC levels (output at in = 0 and at in = VDD), the input at which the ou
 
 | corner | T (°C) | mode | out @ in=0 (V) | out @ in=VDD (V) | V_M (V) | tp rise (ps) | tp fall (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | inverter (C=1) | 1.800 | 0.000 | 0.851 | 46.6 | 42.7 |
-| tt | -40 | buffer (C=0) | 0.000 | 1.800 | 0.900 | 67.5 | 46.6 |
-| tt | 27 | inverter (C=1) | 1.800 | 0.000 | 0.881 | 44.9 | 45.2 |
-| tt | 27 | buffer (C=0) | 0.000 | 1.800 | 0.900 | 65.7 | 52.6 |
-| tt | 125 | inverter (C=1) | 1.800 | 0.000 | 0.929 | 42.2 | 48.8 |
-| tt | 125 | buffer (C=0) | 0.000 | 1.800 | 0.900 | 64.5 | 57.6 |
-| ss | -40 | inverter (C=1) | 1.800 | 0.000 | 0.862 | 59.1 | 55.0 |
-| ss | -40 | buffer (C=0) | 0.000 | 1.800 | 0.900 | 87.0 | 62.1 |
-| ss | 27 | inverter (C=1) | 1.800 | 0.000 | 0.896 | 56.9 | 58.4 |
-| ss | 27 | buffer (C=0) | 0.000 | 1.800 | 0.900 | 84.3 | 71.6 |
-| ss | 125 | inverter (C=1) | 1.800 | 0.000 | 0.948 | 53.2 | 63.5 |
-| ss | 125 | buffer (C=0) | 0.000 | 1.800 | 0.900 | 80.9 | 81.0 |
-| ff | -40 | inverter (C=1) | 1.800 | 0.000 | 0.842 | 38.4 | 33.6 |
-| ff | -40 | buffer (C=0) | 0.000 | 1.800 | 0.900 | 53.5 | 36.2 |
-| ff | 27 | inverter (C=1) | 1.800 | 0.000 | 0.869 | 36.9 | 35.6 |
-| ff | 27 | buffer (C=0) | 0.000 | 1.800 | 0.900 | 52.3 | 40.2 |
-| ff | 125 | inverter (C=1) | 1.800 | 0.001 | 0.913 | 34.7 | 38.6 |
-| ff | 125 | buffer (C=0) | 0.000 | 1.800 | 0.900 | 52.2 | 42.3 |
+| tt | -40 | inverter (C=1) | 1.800 | 0.000 | 0.847 | 46.3 | 41.9 |
+| tt | -40 | buffer (C=0) | 0.000 | 1.800 | 0.900 | 67.0 | 45.1 |
+| tt | 27 | inverter (C=1) | 1.800 | 0.000 | 0.880 | 44.8 | 44.7 |
+| tt | 27 | buffer (C=0) | 0.000 | 1.800 | 0.900 | 65.3 | 51.8 |
+| tt | 125 | inverter (C=1) | 1.800 | 0.000 | 0.931 | 42.4 | 49.0 |
+| tt | 125 | buffer (C=0) | 0.000 | 1.800 | 0.900 | 64.3 | 58.0 |
+| ss | -40 | inverter (C=1) | 1.800 | 0.000 | 0.844 | 56.5 | 51.2 |
+| ss | -40 | buffer (C=0) | 0.000 | 1.800 | 0.900 | 82.8 | 55.7 |
+| ss | 27 | inverter (C=1) | 1.800 | 0.000 | 0.880 | 54.8 | 54.6 |
+| ss | 27 | buffer (C=0) | 0.000 | 1.800 | 0.900 | 80.9 | 64.8 |
+| ss | 125 | inverter (C=1) | 1.800 | 0.000 | 0.933 | 51.7 | 59.5 |
+| ss | 125 | buffer (C=0) | 0.000 | 1.800 | 0.900 | 78.4 | 74.3 |
+| ff | -40 | inverter (C=1) | 1.800 | 0.000 | 0.846 | 40.0 | 33.9 |
+| ff | -40 | buffer (C=0) | 0.000 | 1.800 | 0.900 | 55.6 | 37.0 |
+| ff | 27 | inverter (C=1) | 1.800 | 0.000 | 0.875 | 38.5 | 36.3 |
+| ff | 27 | buffer (C=0) | 0.000 | 1.800 | 0.900 | 54.3 | 42.1 |
+| ff | 125 | inverter (C=1) | 1.799 | 0.001 | 0.924 | 36.2 | 40.1 |
+| ff | 125 | buffer (C=0) | 0.000 | 1.799 | 0.900 | 54.3 | 45.7 |
 
 ## Rings
 
@@ -41,17 +41,17 @@ The conventional ring (25 inverters) and the gated ring (paper 001: 25 inverters
 
 | ring | challenge | ones | condition | f_osc | I enabled | I idle | energy/cycle |
 |---|---|---|---|---|---|---|---|
-| ring4t | 17a | 17 | tt/27C/1.80V | 215 MHz | 44.7 µA | 732 pA | 374 fJ |
-| ring4t | 19a | 19 | tt/27C/1.80V | 229 MHz | 48 µA | 738 pA | 378 fJ |
-| ring4t | 21a | 21 | tt/27C/1.80V | 236 MHz | 50 µA | 744 pA | 382 fJ |
+| ring4t | 17a | 17 | tt/27C/1.80V | 278 MHz | 69.7 µA | 779 pA | 452 fJ |
+| ring4t | 19a | 19 | tt/27C/1.80V | 310 MHz | 78.7 µA | 788 pA | 457 fJ |
+| ring4t | 21a | 21 | tt/27C/1.80V | 324 MHz | 83.2 µA | 797 pA | 462 fJ |
 | ring_conv | - | - | tt/27C/1.80V | 622 MHz | 84.2 µA | 3.17 nA | 244 fJ |
 | ring_gated | - | - | tt/27C/1.80V | 140 MHz | 9.41 µA | 3.03 pA | 121 fJ |
-| ring4t | 17a | 17 | ss/125C/1.62V | 136 MHz | 27.3 µA | 21.6 nA | 324 fJ |
-| ring4t | 21a | 21 | ss/125C/1.62V | 152 MHz | 30.9 µA | 21.7 nA | 330 fJ |
+| ring4t | 17a | 17 | ss/125C/1.62V | 184 MHz | 44.5 µA | 34.3 nA | 391 fJ |
+| ring4t | 21a | 21 | ss/125C/1.62V | 219 MHz | 53.7 µA | 34.8 nA | 398 fJ |
 | ring_conv | - | - | ss/125C/1.62V | 428 MHz | 53.5 µA | 55.5 nA | 203 fJ |
 | ring_gated | - | - | ss/125C/1.62V | 72.9 MHz | 4.47 µA | 149 pA | 99.4 fJ |
-| ring4t | 17a | 17 | ff/-40C/1.98V | 327 MHz | 72 µA | 577 pA | 436 fJ |
-| ring4t | 21a | 21 | ff/-40C/1.98V | 350 MHz | 78.7 µA | 590 pA | 445 fJ |
+| ring4t | 17a | 17 | ff/-40C/1.98V | 407 MHz | 108 µA | 513 pA | 526 fJ |
+| ring4t | 21a | 21 | ff/-40C/1.98V | 460 MHz | 124 µA | 525 pA | 535 fJ |
 | ring_conv | - | - | ff/-40C/1.98V | 812 MHz | 120 µA | 630 pA | 293 fJ |
 | ring_gated | - | - | ff/-40C/1.98V | 289 MHz | 22.4 µA | 2.08 pA | 153 fJ |
 
@@ -60,7 +60,7 @@ At the typical condition (tt, 27 °C, nominal VDD; 4T ring: mean over its challe
 | ring | f_osc | I enabled | I idle | energy/cycle | idle vs conventional | energy vs conventional |
 |---|---|---|---|---|---|---|
 | ring_conv | 622 MHz | 84.2 µA | 3.17 nA | 244 fJ | 1× | 1× |
-| ring4t | 227 MHz | 47.6 µA | 738 pA | 378 fJ | 0.233× | 1.55× |
+| ring4t | 304 MHz | 77.2 µA | 788 pA | 457 fJ | 0.249× | 1.88× |
 | ring_gated | 140 MHz | 9.41 µA | 3.03 pA | 121 fJ | 0.000957× | 0.497× |
 
 ## CACE datasheet
@@ -69,9 +69,9 @@ At the typical condition (tt, 27 °C, nominal VDD; 4T ring: mean over its challe
 
 | parameter | f_osc | I enabled | I idle |
 |---|---|---|---|
-| ring_typ | 229 MHz | 48 µA | 738 pA |
-| ring_slow | 147 MHz | 29.6 µA | 21.6 nA |
-| ring_fast | 342 MHz | 76 µA | 583 pA |
+| ring_typ | 310 MHz | 78.7 µA | 788 pA |
+| ring_slow | 208 MHz | 50.6 µA | 34.6 nA |
+| ring_fast | 444 MHz | 119 µA | 519 pA |
 
 ## Verdicts
 
@@ -93,34 +93,34 @@ At the typical condition (tt, 27 °C, nominal VDD; 4T ring: mean over its challe
 | PASS | stage4t buffer (C=0) levels | ff/-40C/1.80V | 0.000 / 1.800 V | ≤ 0.18 / ≥ 1.62 V |  |
 | PASS | stage4t inverter (C=1) levels | ff/27C/1.80V | 1.800 / 0.000 V | ≥ 1.62 / ≤ 0.18 V |  |
 | PASS | stage4t buffer (C=0) levels | ff/27C/1.80V | 0.000 / 1.800 V | ≤ 0.18 / ≥ 1.62 V |  |
-| PASS | stage4t inverter (C=1) levels | ff/125C/1.80V | 1.800 / 0.001 V | ≥ 1.62 / ≤ 0.18 V |  |
-| PASS | stage4t buffer (C=0) levels | ff/125C/1.80V | 0.000 / 1.800 V | ≤ 0.18 / ≥ 1.62 V |  |
-| PASS | ring4t[17a] f_osc_hz | tt/27C/1.80V | 215 MHz | 100 MHz – 600 MHz |  |
-| PASS | ring4t[17a] i_enabled_a | tt/27C/1.80V | 44.7 µA | ≤ 150 µA |  |
-| PASS | ring4t[17a] i_idle_a | tt/27C/1.80V | 732 pA | ≤ 2 nA |  |
+| PASS | stage4t inverter (C=1) levels | ff/125C/1.80V | 1.799 / 0.001 V | ≥ 1.62 / ≤ 0.18 V |  |
+| PASS | stage4t buffer (C=0) levels | ff/125C/1.80V | 0.000 / 1.799 V | ≤ 0.18 / ≥ 1.62 V |  |
+| PASS | ring4t[17a] f_osc_hz | tt/27C/1.80V | 278 MHz | 100 MHz – 600 MHz |  |
+| PASS | ring4t[17a] i_enabled_a | tt/27C/1.80V | 69.7 µA | ≤ 150 µA |  |
+| PASS | ring4t[17a] i_idle_a | tt/27C/1.80V | 779 pA | ≤ 2 nA |  |
 | PASS | ring4t[17a] idle state (Fig. 6(c)) | tt/27C/1.80V | n 0 mV, C 0 mV, C̄ 1.800 V | n, C ≤ 90 mV; C̄ ≥ 1.71 V |  |
-| PASS | ring4t[19a] f_osc_hz | tt/27C/1.80V | 229 MHz | 100 MHz – 600 MHz |  |
-| PASS | ring4t[19a] i_enabled_a | tt/27C/1.80V | 48 µA | ≤ 150 µA |  |
-| PASS | ring4t[19a] i_idle_a | tt/27C/1.80V | 738 pA | ≤ 2 nA |  |
+| PASS | ring4t[19a] f_osc_hz | tt/27C/1.80V | 310 MHz | 100 MHz – 600 MHz |  |
+| PASS | ring4t[19a] i_enabled_a | tt/27C/1.80V | 78.7 µA | ≤ 150 µA |  |
+| PASS | ring4t[19a] i_idle_a | tt/27C/1.80V | 788 pA | ≤ 2 nA |  |
 | PASS | ring4t[19a] idle state (Fig. 6(c)) | tt/27C/1.80V | n 0 mV, C 0 mV, C̄ 1.800 V | n, C ≤ 90 mV; C̄ ≥ 1.71 V |  |
-| PASS | ring4t[21a] f_osc_hz | tt/27C/1.80V | 236 MHz | 100 MHz – 600 MHz |  |
-| PASS | ring4t[21a] i_enabled_a | tt/27C/1.80V | 50 µA | ≤ 150 µA |  |
-| PASS | ring4t[21a] i_idle_a | tt/27C/1.80V | 744 pA | ≤ 2 nA |  |
+| PASS | ring4t[21a] f_osc_hz | tt/27C/1.80V | 324 MHz | 100 MHz – 600 MHz |  |
+| PASS | ring4t[21a] i_enabled_a | tt/27C/1.80V | 83.2 µA | ≤ 150 µA |  |
+| PASS | ring4t[21a] i_idle_a | tt/27C/1.80V | 797 pA | ≤ 2 nA |  |
 | PASS | ring4t[21a] idle state (Fig. 6(c)) | tt/27C/1.80V | n 0 mV, C 0 mV, C̄ 1.800 V | n, C ≤ 90 mV; C̄ ≥ 1.71 V |  |
 | PASS | ring_gated i_enabled_a | tt/27C/1.80V | 9.41 µA | ≤ 150 µA |  |
 | PASS | ring_gated i_idle_a | tt/27C/1.80V | 3.03 pA | ≤ 2 nA |  |
-| PASS | ring4t[17a] f_osc_hz | ss/125C/1.62V | 136 MHz | 100 MHz – 600 MHz |  |
-| PASS | ring4t[17a] i_enabled_a | ss/125C/1.62V | 27.3 µA | ≤ 150 µA |  |
+| PASS | ring4t[17a] f_osc_hz | ss/125C/1.62V | 184 MHz | 100 MHz – 600 MHz |  |
+| PASS | ring4t[17a] i_enabled_a | ss/125C/1.62V | 44.5 µA | ≤ 150 µA |  |
 | PASS | ring4t[17a] idle state (Fig. 6(c)) | ss/125C/1.62V | n 0 mV, C 0 mV, C̄ 1.620 V | n, C ≤ 81 mV; C̄ ≥ 1.54 V |  |
-| PASS | ring4t[21a] f_osc_hz | ss/125C/1.62V | 152 MHz | 100 MHz – 600 MHz |  |
-| PASS | ring4t[21a] i_enabled_a | ss/125C/1.62V | 30.9 µA | ≤ 150 µA |  |
+| PASS | ring4t[21a] f_osc_hz | ss/125C/1.62V | 219 MHz | 100 MHz – 600 MHz |  |
+| PASS | ring4t[21a] i_enabled_a | ss/125C/1.62V | 53.7 µA | ≤ 150 µA |  |
 | PASS | ring4t[21a] idle state (Fig. 6(c)) | ss/125C/1.62V | n 0 mV, C 0 mV, C̄ 1.620 V | n, C ≤ 81 mV; C̄ ≥ 1.54 V |  |
 | PASS | ring_gated i_enabled_a | ss/125C/1.62V | 4.47 µA | ≤ 150 µA |  |
-| PASS | ring4t[17a] f_osc_hz | ff/-40C/1.98V | 327 MHz | 100 MHz – 600 MHz |  |
-| PASS | ring4t[17a] i_enabled_a | ff/-40C/1.98V | 72 µA | ≤ 150 µA |  |
+| PASS | ring4t[17a] f_osc_hz | ff/-40C/1.98V | 407 MHz | 100 MHz – 600 MHz |  |
+| PASS | ring4t[17a] i_enabled_a | ff/-40C/1.98V | 108 µA | ≤ 150 µA |  |
 | PASS | ring4t[17a] idle state (Fig. 6(c)) | ff/-40C/1.98V | n 0 mV, C 0 mV, C̄ 1.980 V | n, C ≤ 99 mV; C̄ ≥ 1.88 V |  |
-| PASS | ring4t[21a] f_osc_hz | ff/-40C/1.98V | 350 MHz | 100 MHz – 600 MHz |  |
-| PASS | ring4t[21a] i_enabled_a | ff/-40C/1.98V | 78.7 µA | ≤ 150 µA |  |
+| PASS | ring4t[21a] f_osc_hz | ff/-40C/1.98V | 460 MHz | 100 MHz – 600 MHz |  |
+| PASS | ring4t[21a] i_enabled_a | ff/-40C/1.98V | 124 µA | ≤ 150 µA |  |
 | PASS | ring4t[21a] idle state (Fig. 6(c)) | ff/-40C/1.98V | n 0 mV, C 0 mV, C̄ 1.980 V | n, C ≤ 99 mV; C̄ ≥ 1.88 V |  |
 | PASS | ring_gated i_enabled_a | ff/-40C/1.98V | 22.4 µA | ≤ 150 µA |  |
 | PASS | CACE datasheet ring4t_sky130A.yaml | tt + 2 extremes | exit 0 | exit 0 |  |

@@ -8,11 +8,13 @@ runs: the times below are upper bounds; `run_drc.py` ran with `--mp=2`).
 
 ## Areas
 
+Re-measured after the C/C̄ drivers were widened for the extracted ring (design/README.md, Sizing; Lab 6b): the rows are as tall as the widest driver device, so every row grew; the checks below were re-run on this layout and are unchanged.
+
 | cell | width (µm) | height (µm) | area (µm²) |
 |---|---|---|---|
-| stage4t (4T stage, with its own taps) | 3.24 | 6.94 | 22.5 |
-| ring4t (25 stages, drivers, enable, buffer; folded, three rows) | 90.72 | 21.30 | 1932.3 |
-| puf_pair (two rings, 4 dummies, 2 guard rings, straps, pins) | 104.82 | 48.20 | 5052.3 |
+| stage4t (4T stage, with its own taps) | 3.24 | 9.58 | 31.0 |
+| ring4t (25 stages, drivers, enable, buffer; folded, three rows) | 90.72 | 29.22 | 2650.8 |
+| puf_pair (two rings, 4 dummies, 2 guard rings, straps, pins) | 104.82 | 64.04 | 6712.7 |
 
 No specification row holds these areas (the bitcell row is Lab 7's).
 

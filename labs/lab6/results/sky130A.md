@@ -7,11 +7,13 @@ single-threaded).
 
 ## Areas
 
+Re-measured after the C/C̄ drivers were widened for the extracted ring (design/README.md, Sizing; Lab 6b): the rows are as tall as the widest driver device, so every row grew; the checks below were re-run on this layout and are unchanged.
+
 | cell | width (µm) | height (µm) | area (µm²) |
 |---|---|---|---|
-| stage4t (4T stage, with its own taps) | 3.84 | 6.93 | 26.6 |
-| ring4t (25 stages, drivers, enable, buffer; folded, three rows) | 107.52 | 20.79 | 2235.3 |
-| puf_pair (two rings, 4 dummies, 2 guard rings, straps, pins) | 123.22 | 47.62 | 5867.7 |
+| stage4t (4T stage, with its own taps) | 3.84 | 14.49 | 55.6 |
+| ring4t (25 stages, drivers, enable, buffer; folded, three rows) | 107.52 | 43.47 | 4673.9 |
+| puf_pair (two rings, 4 dummies, 2 guard rings, straps, pins) | 123.22 | 92.98 | 11457.0 |
 
 No specification row holds these areas (the bitcell row is Lab 7's).
 
