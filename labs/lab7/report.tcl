@@ -177,8 +177,8 @@ proc lab7::ro_energy_text {ro} {
     if {![dict exists $ro energy]} { return "missing" }
     set e [dict get $ro energy]
     if {[dict exists $e missing]} { return "missing: [dict get $e missing]" }
-    format "%.0f fJ: 2 rings × %.1f µA × %.2f V over a %.0f ns window (%d counts of the median pair's |fA − fB| = %.2f MHz)" \
-        [expr {[dict get $e energy_per_bit_j] * 1e15}] [expr {[dict get $e i_ring_a] * 1e6}] [kit::vdd_v] \
+    format "%.3g pJ: 2 rings × %.1f µA × %.2f V over a %.0f ns window (%d counts of the median pair's |fA − fB| = %.2f MHz)" \
+        [expr {[dict get $e energy_per_bit_j] * 1e12}] [expr {[dict get $e i_ring_a] * 1e6}] [kit::vdd_v] \
         [expr {[dict get $e window_s] * 1e9}] [dict get $e k] [expr {[dict get $e df_hz] / 1e6}]
 }
 

@@ -132,15 +132,15 @@ Measured (schematic, no mismatch, challenge 1010110011111111111100111):
 
 | kit | condition | f_osc A = f_osc B | I enabled, pair / per ring | I idle, pair / per ring |
 |---|---|---|---|---|
-| sky130A | tt/27C/1.80V | 229 MHz | 96.1 / 48.0 µA | 1.48 nA / 738 pA |
-| sky130A | ss/125C/1.62V | 147 MHz | 59.2 / 29.6 µA | 43.3 / 21.6 nA (reported) |
-| sky130A | ff/-40C/1.98V | 342 MHz | 152 / 76.0 µA | 1.17 nA / 584 pA (reported) |
-| ihp-sg13g2 | tt/27C/1.20V | 257 MHz | 96.6 / 48.3 µA | 3.79 / 1.90 nA |
-| ihp-sg13g2 | ss/125C/1.08V | 157 MHz | 52.9 / 26.4 µA | 42.6 / 21.3 nA (reported) |
-| ihp-sg13g2 | ff/-40C/1.32V | 398 MHz | 168 / 84.0 µA | 5.94 / 2.97 nA (reported) |
+| sky130A | tt/27C/1.80V | 310 MHz | 157 / 78.7 µA | 1.58 nA / 788 pA |
+| sky130A | ss/125C/1.62V | 208 MHz | 101 / 50.6 µA | 69.2 / 34.6 nA (reported) |
+| sky130A | ff/-40C/1.98V | 444 MHz | 238 / 119 µA | 1.04 nA / 519 pA (reported) |
+| ihp-sg13g2 | tt/27C/1.20V | 297 MHz | 111 / 55.4 µA | 3.66 / 1.83 nA |
+| ihp-sg13g2 | ss/125C/1.08V | 181 MHz | 60.6 / 30.3 µA | 51.4 / 25.7 nA (reported) |
+| ihp-sg13g2 | ff/-40C/1.32V | 459 MHz | 193 / 96.3 µA | 4.0 / 2.0 nA (reported) |
 
-SG13G2's idle leakage per ring at the typical condition, 1.90 nA, is within 5 % of the
-2 nA row: Lab 2's ring bench measures the same 1.90 nA for one ring4t, so it is the
+SG13G2's idle leakage per ring at the typical condition, 1.83 nA, is within 9 % of the
+2 nA row: Lab 2's ring bench measures the same 1.83 nA for one ring4t, so it is the
 ring's own idle state (mostly the C/C̄ drivers' off paths, spec/spec.tcl), not the
 pair's dummies.
 

@@ -23,12 +23,12 @@ The rail resistors, straps and package are the bench's model of the wiring, outs
 
 | configuration | aggressor | pin supply mean (V) | drop vs VDD (mV) | ripple min–max (mV) | aggressor current mean / peak (µA) | f_A (MHz) | f_B (MHz) |
 |---|---|---|---|---|---|---|---|
-| shared rail | off | 1.7956 | 4.4 | 10.3 / 1.8 below VDD | 0.0 / 19 | 217.664 | 212.055 |
-| shared rail | on | 1.7922 | 7.8 | 36.7 / -3.8 below VDD | 67.6 / 504 | 217.15 | 211.439 |
-| plan: separate PUF rail + decap | off | 1.7956 | 4.4 | 8.0 / 2.3 below VDD | 0.0 / 3 | 217.65 | 212.049 |
-| plan: separate PUF rail + decap | on | 1.7956 | 4.4 | 11.1 / -0.9 below VDD | 67.6 / 483 | 217.635 | 212.043 |
+| shared rail | off | 1.7932 | 6.8 | 10.8 / 3.0 below VDD | -0.0 / 14 | 282.686 | 276.82 |
+| shared rail | on | 1.7898 | 10.2 | 31.5 / 0.7 below VDD | 67.3 / 528 | 281.676 | 275.743 |
+| plan: separate PUF rail + decap | off | 1.7932 | 6.8 | 9.5 / 4.3 below VDD | -0.0 / 3 | 282.671 | 276.808 |
+| plan: separate PUF rail + decap | on | 1.7932 | 6.8 | 11.6 / 1.1 below VDD | 67.7 / 488 | 282.672 | 276.84 |
 
-The pair's own current (both rings, enabled): 87.5 µA; by hand its drop on the shared rail is 2 x 25.0 Ω x I = 4.38 mV, and the aggressor's mean current adds 2 x 25.0 Ω x 67.6 µA = 3.38 mV.
+The pair's own current (both rings, enabled): 135.9 µA; by hand its drop on the shared rail is 2 x 25.0 Ω x I = 6.80 mV, and the aggressor's mean current adds 2 x 25.0 Ω x 67.3 µA = 3.37 mV.
 
 ## Ratio change and bit flips (4 bits)
 
@@ -36,25 +36,25 @@ Flips are counted against the enrolled response (the pair at the pads, aggressor
 
 | configuration | mean Δf/f ring A / B, rail (aggressor off vs enrolled) | mean Δf/f ring A / B, aggressor on vs off | ratio change: common part a | ratio change: part ∝ Δf/f (b) | residual rms | flips off | flips on | added flips | bits changed by the aggressor |
 |---|---|---|---|---|---|---|---|---|---|
-| shared rail, no decap | -0.455 % / -0.453 % | -0.2637 % / -0.2607 % | 0.00326 % | 0.0271 x Δf/f | 0.0096 % | 0.00 % | 0.00 % | 0.00 % | 0 of 4 |
-| plan: separate PUF rail + decap | -0.464 % / -0.459 % | -0.0074 % / -0.0076 % | 0.00065 % | 0.0021 x Δf/f | 0.00308 % | 0.00 % | 0.00 % | 0.00 % | 0 of 4 |
+| shared rail, no decap | -0.666 % / -0.658 % | -0.3256 % / -0.3297 % | 0.00411 % | -0.0034 x Δf/f | 0.00166 % | 0.00 % | 0.00 % | 0.00 % | 0 of 4 |
+| plan: separate PUF rail + decap | -0.676 % / -0.667 % | 0.0100 % / 0.0100 % | 1e-5 % | 0.002 x Δf/f | 0.00107 % | 0.00 % | 0.00 % | 0.00 % | 0 of 4 |
 
 The ratio change of a bit, aggressor on against off, is fitted as a + b·(Δf/f): a is common to every bit, the rings' differential response to the supply (mismatch of their pushing times the aggressor's drop: ring A and ring B share one tap); b·(Δf/f) comes from the bench timing each ring over its own two periods, so two rings Δf/f apart end their windows Δf/f apart and see the rail ripple there differently (a counter over a common window of many clock periods does not see it). The b part vanishes for the close pairs, the only ones that can flip; |b| is far below 1, so it cannot flip a bit.
 
-The closest pair of the population differs by |Δf/f| = 0.2868 % at enrolment (median 2.610 %, sd of Δf/f 3.072 %); the timing precision of the bench is about 0.003 %.
-A common shift a moves the bits whose Δf/f lies between 0 and a: with Δf/f spread normally (sd 3.072 %) that is |a|/(sd·√(2π)) of the bits. On the shared rail |a| = 0.00326 % predicts 0.042 % added flips; 2 % would need |a| = 0.1540 %, 47 times more.
+The closest pair of the population differs by |Δf/f| = 0.0472 % at enrolment (median 2.112 %, sd of Δf/f 2.195 %); the timing precision of the bench is about 0.003 %.
+A common shift a moves the bits whose Δf/f lies between 0 and a: with Δf/f spread normally (sd 2.195 %) that is |a|/(sd·√(2π)) of the bits. On the shared rail |a| = 0.00411 % predicts 0.075 % added flips; 2 % would need |a| = 0.1100 %, 27 times more.
 
-Simulation: 2 chips simulated, 2 kept from an earlier run; wall time of this run 164 s on 8 parallel processes.
-Data: build/sky130A/lab5/test/pop/responses.tsv (chip, challenge, condition, fA, fB, bit); conditions enroll, sh_off, sh_on (shared rail), pl_off, pl_on (plan).
+Simulation: 4 chips simulated, 0 kept from an earlier run; wall time of this run 515 s on 2 parallel processes.
+Data: build/sky130A/lab5/reference/pop/responses.tsv (chip, challenge, condition, fA, fB, bit); conditions enroll, sh_off, sh_on (shared rail), pl_off, pl_on (plan).
 
 ## Verdicts
 
-| verdict | figure | condition | value | limit |
-|---|---|---|---|---|
-| PASS | added flips (plan) | aggressor on vs off, separate PUF rail + decap, 27 °C, VDD | 0.0 % | ≤ 2.0 % |
-| PASS | aggressor couples on the shared rail | shared rail, on vs off | Δf/f A -0.264 %, B -0.261 % | both < -0.03 % |
-| PASS | mismatch drawn per chip and ring | enable PMOS delvto | 4 chips, 0 with A = B, 4 distinct | every chip and ring differs |
-| PASS | aggressor toggles (rail bench) | shared rail, on | 67.6 µA mean, 504 µA peak | mean > 10x its off value |
-| PASS | decap cell is kit devices only | netlist of decap | 1 MOS device line(s) | > 0, no ideal capacitor |
+| verdict | figure | condition | value | limit | note |
+|---|---|---|---|---|---|
+| PASS | added flips (plan) | aggressor on vs off, separate PUF rail + decap, 27 °C, VDD | 0.0 % | ≤ 2.0 % |  |
+| PASS | aggressor couples on the shared rail | shared rail, on vs off | Δf/f A -0.326 %, B -0.330 % | both < -0.03 % |  |
+| PASS | mismatch drawn per chip and ring | enable PMOS delvto | 4 chips, 0 with A = B, 4 distinct | every chip and ring differs |  |
+| PASS | aggressor toggles (rail bench) | shared rail, on | 67.3 µA mean, 528 µA peak | mean > 10x its off value |  |
+| PASS | decap cell is kit devices only | netlist of decap | 1 MOS device line(s) | > 0, no ideal capacitor |  |
 
 5 passed, 0 failed
