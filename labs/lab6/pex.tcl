@@ -19,6 +19,8 @@
 #         added flips with the aggressor, pushing (supply rejection)
 # The schematic is run through the same benches in the same run (same seeds, same
 # chips), so every figure has its schematic twin; report.md sets them side by side.
+# The short form's population is the exception: its schematic twin is a subset of
+# Lab 3's short form, which grades it, and is not run again here.
 source [file join [file dirname [info script]] .. .. lib rp.tcl]
 source [file join [file dirname [info script]] .. lab3 lab.tcl]
 source [file join [file dirname [info script]] .. lab5 lab.tcl]
@@ -32,8 +34,12 @@ namespace eval pexlab {
     # the post-layout short form (CI): Lab 3's first chips, challenges and its
     # nominal and hot conditions, Lab 2's short conditions (typical and the two
     # extremes ss/125 °C/-10 % and ff/-40 °C/+10 %), C-only extraction by default;
-    # the full form is Lab 3's and Lab 5's full forms on the R+C netlist
-    variable short {chips {0 1 2} challenges 2 conditions {nominal hot} ring_conds 3 parts {ring lab3}}
+    # the full form is Lab 3's and Lab 5's full forms on the R+C netlist.
+    # lab3_views: the short form runs the population on the extracted pair only; its
+    # schematic twin (these chips, challenges and conditions, a subset of Lab 3's own
+    # short form, which grades it) is not graded here and is not run again; the ring
+    # bench keeps both views
+    variable short {chips {0 1 2} challenges 2 conditions {nominal hot} ring_conds 3 parts {ring lab3} lab3_views {pex}}
 }
 
 # the typical condition: tt, 27 °C, nominal VDD
@@ -133,7 +139,9 @@ proc pexlab::run {opts} {
     # ---- Lab 3: the population, both views (same chips, same seeds)
     if {"lab3" in $P} {
         set t0 [clock milliseconds]
-        foreach v {schematic pex} {
+        set views [expr {$form eq "short" ? [dict get $short lab3_views] : {schematic pex}}]
+        dict set R lab3_views $views
+        foreach v $views {
             set spec [lab3::pair_spec puf_pair [file join $out lab3_$v] "" $form]
             dict set spec dut [dict get $duts $v puf_pair]
             dict set spec name "$kit puf_pair $v"
@@ -290,8 +298,11 @@ proc pexlab::report {R} {
     if {[dict exists $R lab3]} {
         append md "\n## Lab 3: population of the pair\n\n| metric | schematic | extracted | shift |\n|---|---|---|---|\n"
         set keys {uniqueness_pct uniformity_pct dfrel_abs_median_pct}
-        if {[dict exists $R lab3 schematic S]} {
-            foreach k [dict keys [dict get $R lab3 schematic S]] { if {[string match flips_pct.* $k]} { lappend keys $k } }
+        foreach v {schematic pex} {
+            if {[dict exists $R lab3 $v S]} {
+                foreach k [dict keys [dict get $R lab3 $v S]] { if {[string match flips_pct.* $k] && $k ni $keys} { lappend keys $k } }
+                break
+            }
         }
         foreach k $keys {
             set a [pexlab::get $R lab3 schematic S $k]; set b [pexlab::get $R lab3 pex S $k]
@@ -311,6 +322,11 @@ proc pexlab::report {R} {
             append md "| mean f ($k), nominal (MHz) | [pexlab::f %.2f [expr {[string is double -strict $a] ? $a/1e6 : $a}]] | [pexlab::f %.2f [expr {[string is double -strict $b] ? $b/1e6 : $b}]] | [pexlab::pct $a $b] |\n"
         }
         append md "\nwall: schematic [pexlab::f %.0f [pexlab::get $R lab3 schematic pop wall_s]] s, extracted [pexlab::f %.0f [pexlab::get $R lab3 pex pop wall_s]] s\n"
+        if {[dict exists $R lab3_views] && "schematic" ni [dict get $R lab3_views]} {
+            append md "\nShort form: the population runs on the extracted pair only. The schematic figures of these chips, challenges and conditions "
+            append md "(a subset of Lab 3's short form: chips 0–5, 3 challenges, nominal, hot and VDD −10 %) are Lab 3's short form's "
+            append md "(`make lab3 KIT=$kit`, graded there); `FORM=full` runs both views here side by side.\n"
+        }
     }
     if {[dict exists $R lab5]} {
         append md "\n## Lab 5: aggressor and supply\n\n| figure | schematic | extracted |\n|---|---|---|\n"
