@@ -321,11 +321,13 @@ proc pexlab::report {R} {
             set a [pexlab::get $R lab3 schematic $k]; set b [pexlab::get $R lab3 pex $k]
             append md "| mean f ($k), nominal (MHz) | [pexlab::f %.2f [expr {[string is double -strict $a] ? $a/1e6 : $a}]] | [pexlab::f %.2f [expr {[string is double -strict $b] ? $b/1e6 : $b}]] | [pexlab::pct $a $b] |\n"
         }
-        append md "\nwall: schematic [pexlab::f %.0f [pexlab::get $R lab3 schematic pop wall_s]] s, extracted [pexlab::f %.0f [pexlab::get $R lab3 pex pop wall_s]] s\n"
         if {[dict exists $R lab3_views] && "schematic" ni [dict get $R lab3_views]} {
+            append md "\nwall: extracted [pexlab::f %.0f [pexlab::get $R lab3 pex pop wall_s]] s\n"
             append md "\nShort form: the population runs on the extracted pair only. The schematic figures of these chips, challenges and conditions "
             append md "(a subset of Lab 3's short form: chips 0–5, 3 challenges, nominal, hot and VDD −10 %) are Lab 3's short form's "
             append md "(`make lab3 KIT=$kit`, graded there); `FORM=full` runs both views here side by side.\n"
+        } else {
+            append md "\nwall: schematic [pexlab::f %.0f [pexlab::get $R lab3 schematic pop wall_s]] s, extracted [pexlab::f %.0f [pexlab::get $R lab3 pex pop wall_s]] s\n"
         }
     }
     if {[dict exists $R lab5]} {
