@@ -121,25 +121,26 @@ test lab3-cace-sources {the committed CACE datasheets and testbenches are what l
 # ------------------------------------------------------------------ simulation
 # The same chip at every condition: chip 2 run over two conditions in one process,
 # and each condition alone in its own process (fresh parse, fresh draws), gives
-# the same drawn mismatch device by device and the same frequencies; another chip
-# and the other ring differ.
+# the same drawn mismatch device by device and the same frequencies; the other ring
+# differs. (That chips differ, chip 2 from chip 5 among them, device by device, is the
+# short form's own check "mismatch: chips differ", held by lab3-short-<kit> below.)
 foreach kit {sky130A ihp-sg13g2} {
     test lab3-same-chip-$kit "one chip is the same chip at every condition ($kit)" -body {
         set dir [rp::build_dir test lab3_same_chip $kit]
         file delete -force $dir
-        set spec [small_spec $kit $dir {2 5} 1 {nominal vlow}]
+        set spec [small_spec $kit $dir {2} 1 {nominal vlow}]
         # fixed windows and step bound: every run integrates alike
         dict set spec window fixed
         dict set spec f_floor_hz 150e6
         set pts [population::points $spec]
         set jobs {}
-        foreach {name chip sub} [list both 2 $pts nom 2 [list [lindex $pts 0]] low 2 [list [lindex $pts 1]] other 5 [list [lindex $pts 0]]] {
+        foreach {name chip sub} [list both 2 $pts nom 2 [list [lindex $pts 0]] low 2 [list [lindex $pts 1]]] {
             lappend jobs [dict create name $name dir [file join $dir $name] deck [population::deck $spec $chip $sub fixed]]
             dict set subs $name $sub
             dict set chipof $name $chip
         }
         set res [spice::run_all $jobs "same chip"]
-        foreach name {both nom low other} {
+        foreach name {both nom low} {
             set r [dict get $res $name]
             dict set rows $name [population::parse_chip $spec [dict get $chipof $name] $r [dict get $subs $name]]
             dict set mm $name [population::parse_probes $spec $r]
@@ -149,10 +150,9 @@ foreach kit {sky130A ihp-sg13g2} {
         set fboth [lmap row [dict get $rows both] {lrange $row 2 3}]
         set m [dict get $mm both]
         set ringdiff [expr {[dict get $m xa.xs\[3\].xm1 delvto] != [dict get $m xb.xs\[3\].xm1 delvto]}]
-        set chipdiff [expr {[dict get $m xa.xs\[3\].xm1 delvto] != [dict get $mm other xa.xs\[3\].xm1 delvto]}]
         list [expr {[dict size $m] > 0 && $m eq [dict get $mm nom] && $m eq [dict get $mm low]}] \
-            [expr {$f eq $fboth}] $ringdiff $chipdiff
-    } -result {1 1 1 1}
+            [expr {$f eq $fboth}] $ringdiff
+    } -result {1 1 1}
 }
 
 # Resume: a run stopped after its first chip keeps that chip; the rerun simulates
