@@ -105,6 +105,11 @@ test lab7-bad-design {a cell without its pass gate M6 is refused by name before 
     list $rc [string match "*BAD_INPUT*M6*" $out]
 } -result {2 1}
 
+test lab7-parts-bad {an unknown PARTS is refused by name before any simulation} -body {
+    lassign [run_lab KIT=sky130A RUN=test_bad PARTS=array LAYOUT=0 ENTROPY=0] rc out
+    list [expr {$rc != 0}] [string match "*BAD_INPUT*PARTS*" $out]
+} -result {1 1}
+
 test lab7-ro-missing {a missing Lab 3 run is named in the comparison, never filled in} -body {
     kit::load sky130A
     set d [lab7::ro_figures sky130A no_such_run]

@@ -8,11 +8,15 @@
 #
 #   tclsh labs/lab7/lab.tcl KIT=sky130A [FORM=short|full] [DESIGN=x.sch] [RUN=name]
 #                           [LAYOUT=1|0] [ENTROPY=1|0] [LAB3_RUN=reference] [VIEW=schematic|pex]
+#                           [PARTS=all|snm]
 #
 # DESIGN=path/sram6t.sch (with sram6t.sym beside it) replaces the bitcell in every
 # bench, the array included; the reference layout is then held against it in LVS.
 # LAYOUT=0 (or VIEW=schematic) skips the layout and post-layout checks, ENTROPY=0
-# the power-up study (both are reported as skipped, never as passed).
+# the power-up study (both are reported as skipped, never as passed). PARTS=snm runs
+# only the read-SNM row's benches (the cell at every corner and the Monte Carlo at the
+# worst corner), for a planted cell whose read SNM is all that is in question: no
+# Monte Carlo at tt, no write-trip population, no pattern test (reported as skipped).
 source [file join [file dirname [info script]] .. .. lib rp.tcl]
 foreach part {cell array entropy layout report} { source [file join [file dirname [info script]] $part.tcl] }
 
@@ -78,11 +82,14 @@ proc lab7::run {opts} {
     }
     set do_layout [dict get $opts LAYOUT]
     set do_entropy [dict get $opts ENTROPY]
+    set parts [dict get $opts PARTS]
+    if {$parts ni {all snm}} { rp::fail BAD_INPUT "PARTS must be all or snm, got '$parts'" }
+    set do_rest [expr {$parts eq "all"}]
     set out [rp::build_dir $kit lab7 $run]
     file delete -force {*}[glob -nocomplain -directory $out *]
     set vdd [kit::vdd_v]
     set t_start [clock seconds]
-    set R [dict create kit $kit form $form]
+    set R [dict create kit $kit form $form parts $parts]
 
     rp::say "Lab 7 on $kit ($form form): netlisting"
     set design [dict get $opts DESIGN]
@@ -113,20 +120,25 @@ proc lab7::run {opts} {
         lappend jobs [dict create name cell/$corner dir [file join $out cell $corner] \
             deck [cell::corner_deck $cdut $corner [lab7::tvs $form $corner] 1 $drv]]
     }
-    lappend jobs [dict create name mc/tt dir [file join $out mc tt] \
-        deck [cell::corner_deck $cdut tt {{27 1.0}} $n_mc "" 1 $lab7::seed_tt 0]]
+    if {!$do_rest} { rp::say "Lab 7 on $kit: PARTS=snm: the Monte Carlo at tt, the write-trip population and the pattern test skipped" }
+    if {$do_rest} {
+        lappend jobs [dict create name mc/tt dir [file join $out mc tt] \
+            deck [cell::corner_deck $cdut tt {{27 1.0}} $n_mc "" 1 $lab7::seed_tt 0]]
+    }
     # the population's DRV (a hold butterfly per grid supply and cell): full form only,
     # its own deck of mc_drv_n cells (seed 7101)
-    if {$form eq "full"} {
+    if {$form eq "full" && $do_rest} {
         lappend jobs [dict create name mc/drv dir [file join $out mc drv] \
             deck [cell::corner_deck $cdut tt {} $lab7::mc_drv_n [list 27 {*}$lab7::mc_drv_grid] 1 $lab7::seed_tt 0]]
     }
     # the population's write trip: its own deck of n_mc cells (seed 7101)
-    lappend jobs [dict create name mc/wtp dir [file join $out mc wtp] \
-        deck [cell::write_deck $cdut tt {27 1.0} $n_mc $lab7::seed_tt]]
     set ops [array8::sequence $form]
     set acond [dict create corner tt temp_c 27 vdd_scale 1.0]
-    lappend jobs [dict create name array/sch dir [file join $out array sch] deck [array8::deck $adut $ops $acond]]
+    if {$do_rest} {
+        lappend jobs [dict create name mc/wtp dir [file join $out mc wtp] \
+            deck [cell::write_deck $cdut tt {27 1.0} $n_mc $lab7::seed_tt]]
+        lappend jobs [dict create name array/sch dir [file join $out array sch] deck [array8::deck $adut $ops $acond]]
+    }
     set pcell ""
     if {$lay ne ""} {
         set pcell [sramlay::pex_dut [dict get $lay pex] [lindex $cdut 2] [file join $out layout]]
@@ -216,7 +228,7 @@ proc lab7::run {opts} {
     set res2 [expr {[llength $jobs] ? [spice::run_all $jobs "lab7 $kit (worst corner)"] : {}}]
 
     # ---------------------------------------------------------------- Monte Carlo
-    try {
+    if {$do_rest} { try {
         set r [dict get $res mc/tt]
         spice::value $r done
         set s [cell::snms [file join $out mc tt] read_[cell::tag 27 $vdd] $n_mc $vdd]
@@ -239,7 +251,7 @@ proc lab7::run {opts} {
         }
     } trap {RP} {msg o} {
         verdict::failure lab7 $kit - "Monte Carlo at tt" "tt/27C" [dict get $o -errorcode] $msg
-    }
+    } }
     if {$worst ne ""} {
         set wcn [lab7::cn $wc $wtv]
         try {
@@ -373,7 +385,7 @@ proc lab7::run {opts} {
 }
 
 rp::main {
-    set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" RUN reference LAYOUT 1 ENTROPY 1 LAB3_RUN reference VIEW ""}]
+    set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" RUN reference LAYOUT 1 ENTROPY 1 LAB3_RUN reference VIEW "" PARTS all}]
     # the front door's VIEW: schematic = the benches without layout; pex (default) = both
     switch -- [dict get $opts VIEW] {
         "" - pex {}

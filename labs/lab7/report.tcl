@@ -89,6 +89,9 @@ proc lab7::report {R} {
             append md [format "| tt/27C, seed %d | %s | %.0f | %.1f | %.0f | %.0f |\n" $lab7::seed_tt $what [expr {$m*1e3}] [expr {$s*1e3}] [expr {$mn*1e3}] [expr {$mx*1e3}]]
         }
     }
+    if {[dict exists $R parts] && [dict get $R parts] eq "snm"} {
+        append md "\nPARTS=snm: the Monte Carlo at tt and the write-trip population not run.\n\n"
+    }
     if {[dict exists $R mc_worst]} {
         lassign [dict get $R mc_worst read] m s mn mx
         append md [format "| %s, seed %d | read SNM (mV) | %.0f | %.1f | %.0f | %.0f |\n" [dict get $R worst] $lab7::seed_worst [expr {$m*1e3}] [expr {$s*1e3}] [expr {$mn*1e3}] [expr {$mx*1e3}]]
@@ -113,6 +116,9 @@ proc lab7::report {R} {
         append md "Layout not run (LAYOUT=0) or failed: see the verdicts.\n"
     }
     append md "\n## 8x8 pattern test\n\n| view | bits correct | smallest sensed difference (mV) | read energy per bit (fJ) |\n|---|---|---|---|\n"
+    if {[dict exists $R parts] && [dict get $R parts] eq "snm"} {
+        append md "\nPARTS=snm: the pattern test not run.\n"
+    }
     if {[dict exists $R pattern]} {
         dict for {view c} [dict get $R pattern] {
             append md [format "| %s | %d/%d | %s | %s |\n" $view [expr {[dict get $c total] - [dict get $c errors]}] [dict get $c total] \

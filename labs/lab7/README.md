@@ -13,7 +13,9 @@ entropy source beside the RO PUF of Lab 3.
 Options (after `make lab7` or `tclsh labs/lab7/lab.tcl`): `KIT`, `FORM=short|full`,
 `DESIGN=path/sram6t.sch`, `RUN=name` (build folder), `LAYOUT=0` or `VIEW=schematic` (skip layout and
 post-layout), `ENTROPY=0` (skip the power-up study), `LAB3_RUN=reference` (which Lab 3
-run the comparison reads). Skipped parts are reported as skipped, never as passed.
+run the comparison reads), `PARTS=snm` (only the read-SNM row's benches: the cell at
+every corner and the Monte Carlo at the worst one; no Monte Carlo at tt, no write-trip
+population, no pattern test). Skipped parts are reported as skipped, never as passed.
 Everything lands in `build/<kit>/lab7/<run>/` (verdicts.tsv, report.md, decks,
 butterfly data, layout, extraction); the committed reports are `results/<kit>.md`.
 
@@ -221,8 +223,9 @@ power-up, a Magic or netgen failure) is a named failure in its place
 
 `lab7_beta1`: the pull-down M2 resized by 0.5 in a copy of the reference
 `sram6t.sch` (W 0.84 → 0.42 µm on SKY130, 0.30 → 0.15 µm on SG13G2): beta = 1
-exactly on the q side. Handed to this grader (`ENTROPY=0 LAYOUT=0`, not needed to
-catch it), it must fail the `read_snm_v` row: the nominal cell keeps some read SNM,
+exactly on the q side. Handed to this grader (`ENTROPY=0 LAYOUT=0 PARTS=snm`: the
+power-up study, the layout and the benches the row is not computed from are not needed
+to catch it), it must fail the `read_snm_v` row: the nominal cell keeps some read SNM,
 but the mismatch population at the worst corner falls far below the limit
 (SKY130: mean − 3σ about 30 mV against ≥ 150 mV; SG13G2 about 90 mV against ≥ 100 mV).
 
