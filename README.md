@@ -76,6 +76,22 @@ from the short form's own run. Measured per part with `RP_JOBS=3`: the Lab 3 fau
 suite at about 3.0 CPU-hours: a 2-core machine still needs about an hour and a half,
 and the suite is not yet within CI's hour there.
 
+A second round, measured on the same kind of shared machine (load 11–15 on 8 cores)
+with `RP_JOBS=2`, one file or fault at a time (CPU-seconds, children included):
+`tests/lab3.test` 1577 (its two short forms 1176, the same-chip case 323 → 171 now
+that it runs chip 2 only); `tests/lab6_pex.test` 1488 after its short form stopped
+running the population's schematic twin (360 CPU-seconds, measured alone on both kits;
+the schematic population is Lab 3's short form's); the Lab 7 fault 252 → 101 (`PARTS=snm`);
+`tests/lab2.test` 536; the Lab 5 fault 953 (SG13G2 alone 370); `tests/faults.test`
+2662 after, every fault caught and the Lab 5 one held on both kits; `tests/lab7.test`
+566 after. With the first round's figures for the files not measured again (Lab 5
+1450, Lab 1 530, Lab 4 415, Lab 8 420, Lab 6 290) the suite is about 9,800
+CPU-seconds (2.7 hours):
+still above CI's hour on 2 cores. What is left is the short forms themselves (Lab 3,
+Lab 5, Lab 6b's extracted population and ring) and the Lab 5 fault, which simulate
+only what their graded rows are computed from; going further needs smaller short-form
+samples, which this round did not take.
+
 ## Named failures
 
 A figure that cannot be measured is never read as a number. The grader prints one of

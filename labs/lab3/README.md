@@ -44,7 +44,8 @@ everything: its sign is the bit, its size is the bit's margin against the enviro
   runs all its challenges and conditions in one simulator process, after one reading of
   the netlist. `tests/lab3.test` proves it: chip 2 run over two conditions in one
   process, and over each condition alone in fresh processes, reads back the same drawn
-  `delvto` device by device and the same frequencies to 12 digits; chip 5 and ring B differ.
+  `delvto` device by device and the same frequencies to 12 digits; ring B differs (that
+  chips differ is the short form's own check, below).
 * **Per-device mismatch is per device.** The grader reads the drawn mismatch of six
   devices of each chip back from the simulator (`show … : delvto`) and checks that
   ring A and ring B of every chip differ device by device and that no value repeats
