@@ -21,8 +21,8 @@ fault::declare lab2_even_parity_refused {
 
 # Key device mis-sized: the 4T stage's pass NMOS M4 (gate C̄) made 20x wider. Every
 # ring node then carries 20x M4's diffusion and every C̄ line 20x its gate, so the
-# ring slows to about a third: 62 MHz (SKY130) and 78 MHz (SG13G2) at tt, far under
-# the f_osc row's 100 MHz (on SG13G2 its gate tunnelling, held on in idle by
+# ring slows to under a third: 89.5 MHz (SKY130) and 91.8 MHz (SG13G2) at tt against
+# about 310 and 300 MHz, under the f_osc row's 100 MHz (on SG13G2 its gate tunnelling, held on in idle by
 # C̄ = VDD, also breaks the idle row). Graded at the datasheet's challenge (the
 # LFSR's first 19-ones word) in the lab's one-challenge form to keep CI short.
 fault::declare lab2_missized_pass_nmos {

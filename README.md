@@ -65,32 +65,18 @@ bin/                   reference flow, spec printer, fault runner
 `make faults` two or three fault runs side by side; every lab spreads its simulations
 over all cores. Each test file prints its wall and CPU seconds, and the run ends with
 the totals. `RP_JOBS` (simulations at once), `RP_TEST_JOBS` and `RP_FAULT_JOBS` set the
-parallelism. Measured from a clean clone on 8 cores, four of them busy with other
-work: 38 minutes wall, 3.6 CPU-hours (faults 67 CPU-minutes, Lab 6b 35, Lab 3 25,
-Lab 5 24, Lab 2 19). Since then the faults run only what their check needs (Lab 5's
-merged rail `PARTS=plan`, Lab 3's faults on chips 0–2), the Lab 6 layout faults are
-planted once (by `tests/faults.test`), and the Lab 6b test reads its mismatch chips
-from the short form's own run. Measured per part with `RP_JOBS=3`: the Lab 3 faults
-1247 → 507 CPU-seconds, the Lab 5 fault 1457 → about 745, `tests/lab6_pex.test`
-1878 → 1424, `tests/lab6.test` 286 after. Adding these to the figures above puts the
-suite at about 3.0 CPU-hours: a 2-core machine still needs about an hour and a half,
-and the suite is not yet within CI's hour there.
+parallelism.
 
-A second round, measured on the same kind of shared machine (load 11–15 on 8 cores)
-with `RP_JOBS=2`, one file or fault at a time (CPU-seconds, children included):
-`tests/lab3.test` 1577 (its two short forms 1176, the same-chip case 323 → 171 now
-that it runs chip 2 only); `tests/lab6_pex.test` 1488 after its short form stopped
-running the population's schematic twin (360 CPU-seconds, measured alone on both kits;
-the schematic population is Lab 3's short form's); the Lab 7 fault 252 → 101 (`PARTS=snm`);
-`tests/lab2.test` 536; the Lab 5 fault 953 (SG13G2 alone 370); `tests/faults.test`
-2662 after, every fault caught and the Lab 5 one held on both kits; `tests/lab7.test`
-566 after. With the first round's figures for the files not measured again (Lab 5
-1450, Lab 1 530, Lab 4 415, Lab 8 420, Lab 6 290) the suite is about 9,800
-CPU-seconds (2.7 hours):
-still above CI's hour on 2 cores. What is left is the short forms themselves (Lab 3,
-Lab 5, Lab 6b's extracted population and ring) and the Lab 5 fault, which simulate
-only what their graded rows are computed from; going further needs smaller short-form
-samples, which this round did not take.
+Last measured from a clean clone (`bash .ci/run`) on 8 cores shared with long
+low-priority simulations (load about 20): 170 tests passed, 40 minutes wall, 12,900
+CPU-seconds (faults 3206, Lab 6b 1880, Lab 3 1870, Lab 5 1636, Lab 2 1434, Lab 7 862,
+Lab 1 680, Lab 8 547, Lab 4 494, Lab 6 261). CPU-seconds taken on a loaded machine
+with shared hyperthreads overstate a quiet machine's (the same files measured one at a
+time with the machine less loaded came to about 9,800), but on 2 cores the suite
+still needs more than CI's hour. The faults already run only the benches their checks
+read (Lab 3 on chips 0–2, Lab 5 `PARTS=plan`, Lab 7 `PARTS=snm`, each Lab 6 layout
+fault planted once); what is left is the short forms themselves, and a smaller short
+form is a smaller graded sample: that choice is open.
 
 ## Named failures
 

@@ -146,7 +146,7 @@ Declared in `labs/lab2/faults.tcl`, each handed to this grader on both kits:
 |---|---|
 | a 24-inverter challenge fed straight to the bench (`BYPASS_PARITY=1`) | `NO_OSCILLATION` on the f_osc row, cause "even number of inverting stages" |
 | the same even word without the bypass | `BAD_INPUT` before any simulation |
-| the stage's pass NMOS M4 made 20× wider | f_osc row: 62 MHz (SKY130), 77 MHz (SG13G2) at tt; on SG13G2 also the idle row (9.3 nA: M4's gate, held on at C̄ = VDD in idle, tunnels) |
+| the stage's pass NMOS M4 made 20× wider | f_osc row: 89.5 MHz (SKY130), 91.8 MHz (SG13G2) at tt; on SG13G2 also the idle row (9.2 nA: M4's gate, held on at C̄ = VDD in idle, tunnels) |
 
 ## 7. CACE, and what stays in Tcl
 

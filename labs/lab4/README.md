@@ -152,7 +152,7 @@ the two comparison PUFs) and bench. Lab 4 only hands it a different netlist and 
   equation per PMOS, some 300 per pair) the SG13G2 4T pair's operating point failed gmin and
   source stepping under KLU, while the Norton form converges like the original netlist. The
   1 Ω against a gate of a few fF moves the fresh frequency by a few ppm; the fresh response of
-  a chip matches Lab 3's (e.g. SKY130 chip 0, first challenge, 218.84 MHz both). The
+  a chip matches Lab 3's (e.g. SKY130 chip 0, first challenge, ring A 285.09 MHz in both). The
   signed-off schematics are never touched.
 * **Stress per device** from its own idle |VGS| in the pair's op at LIFE_T (125 °C by default,
   the pessimistic life), duty as in section 2; each chip's shifts drawn as in section 2.

@@ -160,7 +160,7 @@ What CACE does not express here, and where it is done instead:
 | lab8_lef_renamed_pin | LEF pin `outa` renamed `out_a` (SKY130) | LEF pins = layout ports |
 | lab8_window_too_short | stated window 0.5 / min Δf | Verilog bits = SPICE bits (unresolved bits are reported, not guessed) |
 | lab8_cace_lvs_short | layout with `ch[3]` and `ch[4]` bridged in metal3 | CACE netgen LVS (3 errors) |
-| lab8_cace_slow_pair | schematic with the 4T stage's pass NMOS M4 20x wider (`DESIGN=…/stage4t.sch`) | CACE f_osc, ring A and B (62 MHz on SKY130, under 100 MHz), CACE exit 2 |
+| lab8_cace_slow_pair | schematic with the 4T stage's pass NMOS M4 20x wider (`DESIGN=…/stage4t.sch`) | CACE f_osc, ring A and B (89.5 MHz on SKY130, 91.8 MHz on SG13G2, under 100 MHz), CACE exit 2 |
 
 ## Times
 
