@@ -143,15 +143,23 @@ proc spice::parse {text exitcode log} {
     # '#NOI' on SG13G2: a node with no DC path, which the operating point's gmin
     # stepping ties down) is benign once the run has completed; any other, or one
     # in a run that did not complete, is a non-convergence.
-    set complete [expr {$exitcode == 0 && $ended}]
-    foreach p $nonconv_patterns {
-        foreach hit [regexp -all -inline -line "^.*$p.*\$" $text] {
-            if {$complete && [regexp {(?i)singular matrix:\s+check node \S+#noi\s*$} $hit]} continue
-            return [dict merge $r [dict create status fail failure NON_CONVERGENCE message [string trim $hit]]]
-        }
-    }
+    # The same holds for a singular matrix met by an operating point that ngspice
+    # then solved by gmin or source stepping ("... stepping completed" right after
+    # it): e.g. the node between two off devices of a series stack, defined only by
+    # leakage at -40 °C. A run killed by its time limit is named as such.
     if {$exitcode == 124} {
         return [dict merge $r [dict create status fail failure SIM_ERROR message "ngspice timed out"]]
+    }
+    set complete [expr {$exitcode == 0 && $ended}]
+    set lines [split $text \n]
+    foreach p $nonconv_patterns {
+        foreach i [lsearch -all -regexp $lines ".*$p.*"] {
+            set hit [lindex $lines $i]
+            if {$complete && [regexp {(?i)singular matrix:\s+check node \S+#noi\s*$} $hit]} continue
+            if {$complete && [regexp {(?i)singular matrix} $hit]
+                && [lsearch -regexp [lrange $lines [expr {$i + 1}] [expr {$i + 4}]] {(?i)(gmin|source) stepping completed}] >= 0} continue
+            return [dict merge $r [dict create status fail failure NON_CONVERGENCE message [string trim $hit]]]
+        }
     }
     if {$exitcode != 0 || !$ended} {
         set err [lsearch -inline -regexp [split $text \n] {(?i)error|not found|fatal}]

@@ -40,6 +40,14 @@ test parse-noise-node {a singular matrix at a model's internal noise node is ben
     list [dict get $done status] [spice::value $done f] [dict get $cut failure] [dict get $other failure]
 } -result {ok 1 NON_CONVERGENCE NON_CONVERGENCE}
 
+test parse-solved-singular {a singular matrix that the operating point then solved by stepping is benign only in a run that completed} -body {
+    set w "Warning: singular matrix:  check node xdut.xa.xdc\[0\].m\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed"
+    set done [spice::parse "$w\n@RP f 1\n@RPEND\n" 0 log]
+    set cut [spice::parse "$w\n@RP f 1\n" 1 log]
+    set failed [spice::parse "Warning: singular matrix:  check node xdut.xa.xdc\[0\].m\nWarning: Dynamic gmin stepping failed\n@RP f 1\n@RPEND\n" 0 log]
+    list [dict get $done status] [spice::value $done f] [dict get $cut failure] [dict get $failed failure]
+} -result {ok 1 NON_CONVERGENCE NON_CONVERGENCE}
+
 test parse-no-end {a run that stopped before its end marker is SIM_ERROR} -body {
     dict get [spice::parse "@RP f 1\n" 1 log] failure
 } -result SIM_ERROR
