@@ -67,13 +67,11 @@ over all cores. Each test file prints its wall and CPU seconds, and the run ends
 the totals. `RP_JOBS` (simulations at once), `RP_TEST_JOBS` and `RP_FAULT_JOBS` set the
 parallelism.
 
-Last measured from a clean clone (`bash .ci/run`) on 8 cores shared with long
-low-priority simulations (load about 20): 170 tests passed, 40 minutes wall, 12,900
-CPU-seconds (faults 3206, Lab 6b 1880, Lab 3 1870, Lab 5 1636, Lab 2 1434, Lab 7 862,
-Lab 1 680, Lab 8 547, Lab 4 494, Lab 6 261). CPU-seconds taken on a loaded machine
-with shared hyperthreads overstate a quiet machine's (the same files measured one at a
-time with the machine less loaded came to about 9,800), but on 2 cores the suite
-still needs more than CI's hour. The faults already run only the benches their checks
+Last measured from a clean clone (`bash .ci/run`) on 8 cores with no other work:
+171 tests passed, 29 minutes wall, 11,050 CPU-seconds (faults 3139, Lab 3 1643,
+Lab 6b 1485, Lab 2 1334, Lab 5 1163, Lab 7 691, Lab 1 600, Lab 8 421, Lab 4 382,
+Lab 6 177). On 2 cores that is about an hour and a half: the suite is not
+yet within CI's hour there. The faults already run only the benches their checks
 read (Lab 3 on chips 0–2, Lab 5 `PARTS=plan`, Lab 7 `PARTS=snm`, each Lab 6 layout
 fault planted once); what is left is the short forms themselves, and a smaller short
 form is a smaller graded sample: that choice is open.
