@@ -67,7 +67,7 @@ over all cores. Each test file prints its wall and CPU seconds, and the run ends
 the totals. `RP_JOBS` (simulations at once), `RP_TEST_JOBS` and `RP_FAULT_JOBS` set the
 parallelism.
 
-Last measured from a clean clone (`bash .ci/run`) on 8 cores with no other work:
+Last measured from a clean clone (`bash .ci/run`) on 8 cores (one other simulation running for its first ten minutes):
 171 tests passed, 29 minutes wall, 11,050 CPU-seconds (faults 3139, Lab 3 1643,
 Lab 6b 1485, Lab 2 1334, Lab 5 1163, Lab 7 691, Lab 1 600, Lab 8 421, Lab 4 382,
 Lab 6 177). On 2 cores that is about an hour and a half: the suite is not
