@@ -19,6 +19,7 @@
 # Monte Carlo at tt, no write-trip population, no pattern test (reported as skipped).
 source [file join [file dirname [info script]] .. .. lib rp.tcl]
 foreach part {cell array entropy layout report} { source [file join [file dirname [info script]] $part.tcl] }
+source [file join [file dirname [info script]] .. lab8 lab.tcl]   ;# lab8::window_k, the RO counting window
 
 namespace eval lab7 {
     variable corners {tt ss ff sf fs}

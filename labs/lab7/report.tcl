@@ -32,12 +32,11 @@ proc lab7::ro_figures {kit run} {
 
 # Energy per RO PUF bit: both rings run for the counting window that resolves the
 # pair's frequency difference. Lab 8's stated window is T = K / |fA - fB| (K = 4
-# counts); for the population's median pair, |fA - fB| = median |df/f| * f_mean:
+# counts, lab8::window_k); for the population's median pair, |fA - fB| = median |df/f| * f_mean:
 #   E_bit = 2 * I_ring * VDD * K / (median |df/f| * f_mean)
 # I_ring is one ring's enabled current at tt/27 °C, reference challenge (Lab 2's bench).
-namespace eval lab7 { variable ro_window_k 4 }
 proc lab7::ro_energy {ro outdir} {
-    variable ro_window_k
+    set ro_window_k $lab8::window_k
     foreach k {f_mean_hz dfrel_abs_median_pct} {
         if {![dict exists $ro $k]} { return [dict create missing "Lab 3's summary has no $k"] }
     }

@@ -36,6 +36,9 @@ namespace eval lab8 {
     # the first chips and challenges of Lab 3's population (same seeds), nominal condition
     variable own_chips {0 1 2}
     variable own_challenges 3
+    # the stated counting window, in counts of the smallest |fA - fB| (WINDOW_K default;
+    # Lab 7's energy per RO bit uses the same window)
+    variable window_k 4
 }
 
 proc lab8::secs {t0} { format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}] }
@@ -576,6 +579,6 @@ proc lab8::write_datasheet {kit info times path} {
 # run as a program (sourced by the tests, it only defines its procs)
 if {[file normalize [info script]] ne [file normalize $::argv0]} return
 rp::main {
-    set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" VIEW "" RUN reference FREQS "" WINDOW_K 4 LEF_EDIT "" CACE 1 CACE_PARAMS "" XCHECK 1}]
+    set opts [rp::options $argv [list KIT sky130A FORM short DESIGN "" VIEW "" RUN reference FREQS "" WINDOW_K $lab8::window_k LEF_EDIT "" CACE 1 CACE_PARAMS "" XCHECK 1]]
     exit [lab8::run $opts]
 }

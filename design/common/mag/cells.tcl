@@ -15,9 +15,11 @@ proc cells::inv {} {
     }
 }
 
-# nand2: M1, M2 (P, parallel) y-vdd; M3 (N, gate a) y-m, M4 (N, gate b) m-vss
-proc cells::nand2 {} {
-    lay::leaf nand2 {
+# nand2: M1, M2 (P, parallel) y-vdd; M3 (N, gate a) y-m, M4 (N, gate b) m-vss.
+# One floorplan for both NAND cells: the loop gate (nand2) and the C̄ driver (cbdrv)
+# differ only in their device sizes, which come from each cell's schematic.
+proc cells::nand2_plan {name} {
+    lay::leaf $name {
         width 6
         cols {
             {slot 2 p {m M1 g a l vdd r y} n {m M3 g a l m r y}}
@@ -27,19 +29,8 @@ proc cells::nand2 {} {
         pins {a {slot 2 pad {{0 p}}} b {slot 4 pad {{1 p}}} y {slot 3}}
     }
 }
-
-# cbdrv: the /C driver, nand2's floorplan (its own sizes)
-proc cells::cbdrv {} {
-    lay::leaf cbdrv {
-        width 6
-        cols {
-            {slot 2 p {m M1 g a l vdd r y} n {m M3 g a l m r y}}
-            {slot 4 p {m M2 g b l y r vdd} n {m M4 g b l vss r m}}
-        }
-        tracks {y m}
-        pins {a {slot 2 pad {{0 p}}} b {slot 4 pad {{1 p}}} y {slot 3}}
-    }
-}
+proc cells::nand2 {} { cells::nand2_plan nand2 }
+proc cells::cbdrv {} { cells::nand2_plan cbdrv }
 
 # nor2: M1 (P, gate a) vdd-m, M2 (P, gate b) m-y; M3, M4 (N, parallel) y-vss
 proc cells::nor2 {} {
