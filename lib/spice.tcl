@@ -79,6 +79,19 @@ proc spice::run_all {jobs {label "simulations"} {on_done ""}} {
     return $results
 }
 
+# CPU seconds used so far by this process's finished children (every simulator
+# run_all has waited for): /proc/self/stat cutime + cstime, in clock ticks. A
+# throughput measured in CPU seconds holds on a machine busy with other work,
+# where wall time does not.
+proc spice::children_cpu_s {} {
+    if {[catch {rp::read_file /proc/self/stat} st]} { return -1 }
+    # the command name (field 2) may hold spaces: count fields after its ')'
+    set f [split [string trim [string range $st [expr {[string last ")" $st] + 2}] end]]]
+    set ticks [expr {[lindex $f 13] + [lindex $f 14]}]
+    if {[catch {exec getconf CLK_TCK} hz] || ![string is integer -strict $hz]} { set hz 100 }
+    expr {double($ticks) / $hz}
+}
+
 proc spice::start {job} {
     variable running
     set name [dict get $job name]

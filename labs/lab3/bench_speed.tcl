@@ -10,7 +10,9 @@
 #         the same netlist, seed, starting state, step bound and measurement.
 # engine: lib/population.tcl: one process per chip for all its points, predicted
 #         windows, KLU, one thread per process.
-# Both use RP_JOBS parallel processes (all cores by default). Writes
+# Both use RP_JOBS parallel processes (all cores by default). Each way is timed in
+# wall seconds and in the simulators' CPU seconds (spice::children_cpu_s): on a
+# machine busy with other work the CPU ratio is the one to trust. Writes
 # build/<kit>/lab3/bench/summary.tsv, which the full-form report quotes.
 source [file join [file dirname [info script]] .. .. lib rp.tcl]
 source [file join [file dirname [info script]] lab.tcl]
@@ -46,8 +48,10 @@ proc bench::run {opts} {
         }
     }
     set t0 [clock milliseconds]
+    set c0 [spice::children_cpu_s]
     set res [spice::run_all $jobs "naive (one process per point)"]
     set naive_s [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set naive_cpu [expr {[spice::children_cpu_s] - $c0}]
     set naive [dict create]
     dict for {name r} $res {
         lassign [split $name /] chip ci ki
@@ -59,8 +63,10 @@ proc bench::run {opts} {
 
     # engine
     set t0 [clock milliseconds]
+    set c0 [spice::children_cpu_s]
     set pop [population::run $spec]
     set engine_s [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set engine_cpu [expr {[spice::children_cpu_s] - $c0}]
     if {[llength [dict get $pop failures]]} { rp::fail SIM_ERROR [lindex [dict get $pop failures] 0 2] }
 
     set agree 0; set total 0; set maxd 0
@@ -74,14 +80,17 @@ proc bench::run {opts} {
         set maxd [expr {max($maxd, abs($d1 - $d2))}]
     }
     set ratio [expr {$naive_s / $engine_s}]
-    rp::say [format "\nnaive : %7.1f s  %6.3f points/s" $naive_s [expr {$npts / $naive_s}]]
-    rp::say [format "engine: %7.1f s  %6.3f points/s" $engine_s [expr {$npts / $engine_s}]]
-    rp::say [format "throughput ratio %.2fx (goal 5x); bits agree %d/%d; largest difference of Δf/f %.4f %%" $ratio $agree $total $maxd]
+    set cpu_ratio [expr {$engine_cpu > 0 ? $naive_cpu / $engine_cpu : 0}]
+    rp::say [format "\nnaive : %7.1f s wall, %8.1f CPU s, %6.3f points/CPU s" $naive_s $naive_cpu [expr {$npts / max($naive_cpu, 1e-9)}]]
+    rp::say [format "engine: %7.1f s wall, %8.1f CPU s, %6.3f points/CPU s" $engine_s $engine_cpu [expr {$npts / max($engine_cpu, 1e-9)}]]
+    rp::say [format "throughput ratio %.2fx in CPU seconds, %.2fx in wall time (goal 5x); bits agree %d/%d; largest difference of Δf/f %.4f %%" \
+        $cpu_ratio $ratio $agree $total $maxd]
     set S [list date [clock format [clock seconds] -format %Y-%m-%d] chips [llength $chips] \
         challenges [llength [dict get $spec challenges]] conditions [expr {[llength [dict get $spec conditions]] / 2}] \
         jobs [rp::cores] points $npts naive_s [format %.1f $naive_s] engine_s [format %.1f $engine_s] \
         naive_rate [format %.3f [expr {$npts / $naive_s}]] engine_rate [format %.3f [expr {$npts / $engine_s}]] \
-        ratio [format %.2f $ratio] bits_agree "$agree/$total" max_ddf_pct [format %.4f $maxd]]
+        ratio [format %.2f $ratio] naive_cpu_s [format %.1f $naive_cpu] engine_cpu_s [format %.1f $engine_cpu] \
+        cpu_ratio [format %.2f $cpu_ratio] bits_agree "$agree/$total" max_ddf_pct [format %.4f $maxd]]
     set t "metric\tvalue\n"
     foreach {k v} $S { append t "$k\t$v\n" }
     rp::write_file [file join $out summary.tsv] $t

@@ -433,10 +433,11 @@ proc lab3::write_report {kit form opts results wall cres path} {
         set B [population::read_summary $bench]
         append md "\n## Speed (labs/lab3/bench_speed.tcl, run [dict get $B date])\n\n"
         append md "Same sub-population ([dict get $B chips] chips x [dict get $B challenges] challenges x [dict get $B conditions] conditions, both rings) both ways, [dict get $B jobs] parallel processes:\n\n"
-        append md "| way | wall s | transients/s |\n|---|---|---|\n"
-        append md "| one ngspice process per point (fixed window, default solver) | [dict get $B naive_s] | [dict get $B naive_rate] |\n"
-        append md "| population engine (one process per chip) | [dict get $B engine_s] | [dict get $B engine_rate] |\n"
-        append md "\nThroughput ratio: **[dict get $B ratio]x** (goal 5x). Bits agree: [dict get $B bits_agree]; largest difference of Δf/f between the two ways: [dict get $B max_ddf_pct] %.\n"
+        set cpu [dict exists $B cpu_ratio]
+        append md "| way | wall s | transients/s (wall) |[expr {$cpu ? { CPU s |} : {}}]\n|---|---|---|[expr {$cpu ? {---|} : {}}]\n"
+        append md "| one ngspice process per point (fixed window, default solver) | [dict get $B naive_s] | [dict get $B naive_rate] |[expr {$cpu ? " [dict get $B naive_cpu_s] |" : {}}]\n"
+        append md "| population engine (one process per chip) | [dict get $B engine_s] | [dict get $B engine_rate] |[expr {$cpu ? " [dict get $B engine_cpu_s] |" : {}}]\n"
+        append md "\nThroughput ratio: **[expr {$cpu ? "[dict get $B cpu_ratio]x in CPU seconds, " : {}}][dict get $B ratio]x in wall time** (goal 5x; on a machine shared with other work the CPU figure is the fair one). Bits agree: [dict get $B bits_agree]; largest difference of Δf/f between the two ways: [dict get $B max_ddf_pct] %.\n"
     }
     append md "
 ## Verdicts
