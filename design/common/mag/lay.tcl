@@ -443,7 +443,10 @@ proc lay::leaf {name spec} {
         if {$pg ne "" && $pg eq $ng} {
             lassign [dict get $col p geom gend] a1 b1 a2 b2
             lassign [dict get $col n geom gend] c1 d1 c2 d2
-            rect poly [expr {$x + $a1}] [expr {[dict get $col n oy] + $d1}] [expr {$x + $a2}] [expr {[dict get $col p oy] + $b2}]
+            # the shared line is as wide as the narrower gate: where the P and N
+            # lengths differ, a line of the longer gate's width would pass beside the
+            # shorter device's diffusion closer than poly-to-diffusion spacing
+            rect poly [expr {$x + max($a1, $c1)}] [expr {[dict get $col n oy] + $d1}] [expr {$x + min($a2, $c2)}] [expr {[dict get $col p oy] + $b2}]
         }
         incr i
     }

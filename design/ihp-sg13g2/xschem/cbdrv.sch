@@ -30,7 +30,7 @@ C {lab_pin.sym} 280 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M3
 l=0.13u
-w=2.52u
+w=6.3u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1
-l=0.13u
-w=2.4u
+l=0.18u
+w=4.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -17,8 +17,8 @@ C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=m}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=M2
-l=0.13u
-w=2.4u
+l=0.18u
+w=4.8u
 ng=1
 m=1
 model=sg13_lv_pmos
