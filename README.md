@@ -91,6 +91,6 @@ A figure that cannot be measured is never read as a number. The grader prints on
 | [lab3](labs/lab3/README.md) | Monte Carlo statistics of the RO PUF pair: 40 fixed-seed mismatch chips x 16 challenges x 5 conditions (lib/population.tcl), uniqueness, uniformity, bit aliasing, flips over temperature and supply, comparison pairs, CACE datasheet | graded, both kits |
 | [lab4](labs/lab4/README.md) | idle stress: \|VGS\| of every PMOS in the disabled state, NBTI (paper 000 eq. 1–2) as a per-device gate offset, aged bit flips of the Lab 3 population | graded, both kits |
 | [lab5](labs/lab5/README.md) | supply rejection beside logic: the pair on a resistive metal1 rail beside a toggling chain of kit standard cells; pushing, ratio change, added flips; separate rail + MOS decap held to the added-flips row | graded, both kits |
-| [lab6](labs/lab6/README.md) | layout of the 4T stage and the whole PUF pair in Magic Tcl: folded mirrored rings, dummies, guard rings; Magic + KLayout DRC, netgen LVS, layout-rule script; 6b: Magic extraction (C, R + C) and the post-layout re-run (`VIEW=pex`) | 6a graded, both kits; 6b graded, and the extracted ring **fails the f_osc row at ss/125 °C/−10 %** on both kits (73 / 87 MHz against 100 MHz): the minimum-size stage cannot carry its wiring; [results](labs/lab6/results/pex_sky130A.md) |
+| [lab6](labs/lab6/README.md) | layout of the 4T stage and the whole PUF pair in Magic Tcl: folded mirrored rings, dummies, guard rings; Magic + KLayout DRC, netgen LVS, layout-rule script; 6b: Magic extraction (C, R + C) and the post-layout re-run (`VIEW=pex`) | 6a graded, both kits; 6b graded, both kits: the extracted ring meets the f_osc row at ss/125 °C/−10 % (SKY130 110 MHz, SG13G2 104.5 MHz C only, 102.8 MHz R + C); Lab 3's full sample on the extracted pair not yet run; results [SKY130](labs/lab6/results/pex_sky130A.md), [SG13G2](labs/lab6/results/pex_ihp-sg13g2.md) |
 | [lab7](labs/lab7/README.md) | the 6T SRAM bitcell under logic rules: butterfly hold/read SNM (largest square), write trip, DRV over corners and mismatch MC; Magic layout, DRC, LVS, area; 8x8 array pattern test before and after extraction; power-up entropy beside the RO PUF | graded, both kits |
 | [lab8](labs/lab8/README.md) | hand-over views of the PUF pair: xschem symbol, Magic LEF, behavioural Verilog counter-compare model (Icarus), CACE datasheet, one-page datasheet | graded, both kits |

@@ -190,13 +190,13 @@ What the Tcl/ngspice fallback does, and why not CACE:
 | kit | 4T ring f_osc (tt; 17/19/21 ones) | 4T enabled current (tt) | 4T idle (tt) | conventional f / I / idle | gated f / I / idle |
 |---|---|---|---|---|---|
 | SKY130 | 278 / 310 / 324 MHz (184 MHz at ss/125 °C, 460 MHz at ff/−40 °C) | 69.7–83.2 µA | 0.79 nA | 622 MHz / 84.2 µA / 3.17 nA | 140 MHz / 9.4 µA / 3.0 pA |
-| SG13G2 | 281 / 297 / 302 MHz (171 MHz at ss/125 °C, 465 MHz at ff/−40 °C) | 50.9–58.0 µA | 1.83 nA (1.86 nA with 21 ones) | 672 MHz / 87.1 µA / 0.95 nA | 134 MHz / 9.7 µA / 70 pA |
+| SG13G2 | 300 / 321 / 328 MHz (182 MHz at ss/125 °C, 466 MHz at ff/−40 °C) | 54.3–62.8 µA | 1.94 nA (1.91 / 1.96 nA with 17 / 21 ones) | 672 MHz / 87.1 µA / 0.95 nA | 134 MHz / 9.7 µA / 70 pA |
 
 Things to discuss in your write-up: f_osc rises with the number of ones on both
 kits, although on SG13G2 the isolated stage is no faster as an inverter than as a
 buffer (what differs between the stage bench, with ideal C and C̄, and the ring,
 where C and C̄ come from NOR/NAND drivers?); the 4T ring draws less current than the conventional ring but
-spends more energy per cycle (378 fJ against 244 fJ on SKY130, 225 fJ against 156 fJ
+spends more energy per cycle (378 fJ against 244 fJ on SKY130, 223 fJ against 156 fJ
 on SG13G2: the C/C̄ lines and the pass pair add switched capacitance); its idle
 leakage is a quarter of the conventional ring's on SKY130 but twice it on SG13G2,
 where the NMOS held on by C̄ = VDD in the idle state leaks through its thin gate

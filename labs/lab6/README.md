@@ -113,8 +113,12 @@ a stage device) that wiring halved the ring's speed: 73 MHz (SKY130) and 87 MHz
 devices, is most of every node's load, and because an inverting stage draws its
 current through its C and C̄ drivers' series stacks, the cure was in the schematic:
 wider drivers (they sit on static lines, so they add no switched charge) and, on
-SKY130, a 1.25x stage (design/README.md, Sizing). The rows grew with the widest
-driver: `puf_pair` is now 123.2 × 93.0 µm (SKY130, was 123.2 × 47.6) and 104.8 × 64.0 µm (SG13G2, was 104.8 × 48.2).
+SKY130, a 1.25x stage (design/README.md, Sizing). On SG13G2 the idle-leakage row
+bounds the drivers too: there the C driver's PMOS stack has a 0.18 µm channel (less
+leakage per unit of drive) and the C̄ driver's ch device, on in the idle state, is
+6.3 µm wide (design/README.md, "The SG13G2 ring between two rows", with the sizing
+study). The rows grew with the widest driver: `puf_pair` is now 123.2 × 93.0 µm
+(SKY130, was 123.2 × 47.6) and 104.8 × 101.1 µm (SG13G2, was 104.8 × 48.2).
 Figures before and after: [results/pex_sky130A.md](results/pex_sky130A.md),
 [results/pex_ihp-sg13g2.md](results/pex_ihp-sg13g2.md).
 

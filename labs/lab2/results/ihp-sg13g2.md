@@ -41,17 +41,17 @@ The conventional ring (25 inverters) and the gated ring (paper 001: 25 inverters
 
 | ring | challenge | ones | condition | f_osc | I enabled | I idle | energy/cycle |
 |---|---|---|---|---|---|---|---|
-| ring4t | 17a | 17 | tt/27C/1.20V | 281 MHz | 50.9 µA | 1.8 nA | 217 fJ |
-| ring4t | 19a | 19 | tt/27C/1.20V | 297 MHz | 55.4 µA | 1.83 nA | 224 fJ |
-| ring4t | 21a | 21 | tt/27C/1.20V | 302 MHz | 58 µA | 1.86 nA | 231 fJ |
+| ring4t | 17a | 17 | tt/27C/1.20V | 300 MHz | 54.3 µA | 1.91 nA | 217 fJ |
+| ring4t | 19a | 19 | tt/27C/1.20V | 321 MHz | 59.6 µA | 1.94 nA | 223 fJ |
+| ring4t | 21a | 21 | tt/27C/1.20V | 328 MHz | 62.8 µA | 1.96 nA | 230 fJ |
 | ring_conv | - | - | tt/27C/1.20V | 672 MHz | 87.1 µA | 950 pA | 156 fJ |
 | ring_gated | - | - | tt/27C/1.20V | 134 MHz | 9.74 µA | 70.2 pA | 86.9 fJ |
-| ring4t | 17a | 17 | ss/125C/1.08V | 171 MHz | 27.7 µA | 25.5 nA | 175 fJ |
-| ring4t | 21a | 21 | ss/125C/1.08V | 185 MHz | 31.8 µA | 26 nA | 186 fJ |
+| ring4t | 17a | 17 | ss/125C/1.08V | 182 MHz | 29.5 µA | 37.6 nA | 175 fJ |
+| ring4t | 21a | 21 | ss/125C/1.08V | 201 MHz | 34.5 µA | 38 nA | 186 fJ |
 | ring_conv | - | - | ss/125C/1.08V | 430 MHz | 49.2 µA | 5.13 nA | 124 fJ |
 | ring_gated | - | - | ss/125C/1.08V | 69.7 MHz | 4.42 µA | 490 pA | 68.5 fJ |
-| ring4t | 17a | 17 | ff/-40C/1.32V | 438 MHz | 89.3 µA | 2.01 nA | 269 fJ |
-| ring4t | 21a | 21 | ff/-40C/1.32V | 465 MHz | 100 µA | 1.99 nA | 285 fJ |
+| ring4t | 17a | 17 | ff/-40C/1.32V | 466 MHz | 94.8 µA | 2.15 nA | 269 fJ |
+| ring4t | 21a | 21 | ff/-40C/1.32V | 502 MHz | 108 µA | 2.09 nA | 284 fJ |
 | ring_conv | - | - | ff/-40C/1.32V | 932 MHz | 143 µA | 1.4 nA | 202 fJ |
 | ring_gated | - | - | ff/-40C/1.32V | 276 MHz | 23 µA | 26.2 pA | 110 fJ |
 
@@ -60,7 +60,7 @@ At the typical condition (tt, 27 °C, nominal VDD; 4T ring: mean over its challe
 | ring | f_osc | I enabled | I idle | energy/cycle | idle vs conventional | energy vs conventional |
 |---|---|---|---|---|---|---|
 | ring_conv | 672 MHz | 87.1 µA | 950 pA | 156 fJ | 1× | 1× |
-| ring4t | 293 MHz | 54.7 µA | 1.83 nA | 224 fJ | 1.93× | 1.44× |
+| ring4t | 316 MHz | 58.9 µA | 1.94 nA | 223 fJ | 2.04× | 1.44× |
 | ring_gated | 134 MHz | 9.74 µA | 70.2 pA | 86.9 fJ | 0.0739× | 0.559× |
 
 ## CACE datasheet
@@ -69,9 +69,9 @@ At the typical condition (tt, 27 °C, nominal VDD; 4T ring: mean over its challe
 
 | parameter | f_osc | I enabled | I idle |
 |---|---|---|---|
-| ring_typ | 297 MHz | 55.4 µA | 1.83 nA |
-| ring_slow | 181 MHz | 30.3 µA | 25.7 nA |
-| ring_fast | 459 MHz | 96.3 µA | 2 nA |
+| ring_typ | 321 MHz | 59.6 µA | 1.94 nA |
+| ring_slow | 196 MHz | 32.7 µA | 37.8 nA |
+| ring_fast | 493 MHz | 103 µA | 2.12 nA |
 
 ## Verdicts
 
@@ -95,32 +95,32 @@ At the typical condition (tt, 27 °C, nominal VDD; 4T ring: mean over its challe
 | PASS | stage4t buffer (C=0) levels | ff/27C/1.20V | 0.000 / 1.200 V | ≤ 0.12 / ≥ 1.08 V |  |
 | PASS | stage4t inverter (C=1) levels | ff/125C/1.20V | 1.200 / 0.000 V | ≥ 1.08 / ≤ 0.12 V |  |
 | PASS | stage4t buffer (C=0) levels | ff/125C/1.20V | 0.000 / 1.200 V | ≤ 0.12 / ≥ 1.08 V |  |
-| PASS | ring4t[17a] f_osc_hz | tt/27C/1.20V | 281 MHz | 100 MHz – 600 MHz |  |
-| PASS | ring4t[17a] i_enabled_a | tt/27C/1.20V | 50.9 µA | ≤ 150 µA |  |
-| PASS | ring4t[17a] i_idle_a | tt/27C/1.20V | 1.8 nA | ≤ 2 nA |  |
+| PASS | ring4t[17a] f_osc_hz | tt/27C/1.20V | 300 MHz | 100 MHz – 600 MHz |  |
+| PASS | ring4t[17a] i_enabled_a | tt/27C/1.20V | 54.3 µA | ≤ 150 µA |  |
+| PASS | ring4t[17a] i_idle_a | tt/27C/1.20V | 1.91 nA | ≤ 2 nA |  |
 | PASS | ring4t[17a] idle state (Fig. 6(c)) | tt/27C/1.20V | n 0 mV, C 0 mV, C̄ 1.200 V | n, C ≤ 60 mV; C̄ ≥ 1.14 V |  |
-| PASS | ring4t[19a] f_osc_hz | tt/27C/1.20V | 297 MHz | 100 MHz – 600 MHz |  |
-| PASS | ring4t[19a] i_enabled_a | tt/27C/1.20V | 55.4 µA | ≤ 150 µA |  |
-| PASS | ring4t[19a] i_idle_a | tt/27C/1.20V | 1.83 nA | ≤ 2 nA |  |
+| PASS | ring4t[19a] f_osc_hz | tt/27C/1.20V | 321 MHz | 100 MHz – 600 MHz |  |
+| PASS | ring4t[19a] i_enabled_a | tt/27C/1.20V | 59.6 µA | ≤ 150 µA |  |
+| PASS | ring4t[19a] i_idle_a | tt/27C/1.20V | 1.94 nA | ≤ 2 nA |  |
 | PASS | ring4t[19a] idle state (Fig. 6(c)) | tt/27C/1.20V | n 0 mV, C 0 mV, C̄ 1.200 V | n, C ≤ 60 mV; C̄ ≥ 1.14 V |  |
-| PASS | ring4t[21a] f_osc_hz | tt/27C/1.20V | 302 MHz | 100 MHz – 600 MHz |  |
-| PASS | ring4t[21a] i_enabled_a | tt/27C/1.20V | 58 µA | ≤ 150 µA |  |
-| PASS | ring4t[21a] i_idle_a | tt/27C/1.20V | 1.86 nA | ≤ 2 nA |  |
+| PASS | ring4t[21a] f_osc_hz | tt/27C/1.20V | 328 MHz | 100 MHz – 600 MHz |  |
+| PASS | ring4t[21a] i_enabled_a | tt/27C/1.20V | 62.8 µA | ≤ 150 µA |  |
+| PASS | ring4t[21a] i_idle_a | tt/27C/1.20V | 1.96 nA | ≤ 2 nA |  |
 | PASS | ring4t[21a] idle state (Fig. 6(c)) | tt/27C/1.20V | n 0 mV, C 0 mV, C̄ 1.200 V | n, C ≤ 60 mV; C̄ ≥ 1.14 V |  |
 | PASS | ring_gated i_enabled_a | tt/27C/1.20V | 9.74 µA | ≤ 150 µA |  |
 | PASS | ring_gated i_idle_a | tt/27C/1.20V | 70.2 pA | ≤ 2 nA |  |
-| PASS | ring4t[17a] f_osc_hz | ss/125C/1.08V | 171 MHz | 100 MHz – 600 MHz |  |
-| PASS | ring4t[17a] i_enabled_a | ss/125C/1.08V | 27.7 µA | ≤ 150 µA |  |
+| PASS | ring4t[17a] f_osc_hz | ss/125C/1.08V | 182 MHz | 100 MHz – 600 MHz |  |
+| PASS | ring4t[17a] i_enabled_a | ss/125C/1.08V | 29.5 µA | ≤ 150 µA |  |
 | PASS | ring4t[17a] idle state (Fig. 6(c)) | ss/125C/1.08V | n 0 mV, C 0 mV, C̄ 1.080 V | n, C ≤ 54 mV; C̄ ≥ 1.03 V |  |
-| PASS | ring4t[21a] f_osc_hz | ss/125C/1.08V | 185 MHz | 100 MHz – 600 MHz |  |
-| PASS | ring4t[21a] i_enabled_a | ss/125C/1.08V | 31.8 µA | ≤ 150 µA |  |
+| PASS | ring4t[21a] f_osc_hz | ss/125C/1.08V | 201 MHz | 100 MHz – 600 MHz |  |
+| PASS | ring4t[21a] i_enabled_a | ss/125C/1.08V | 34.5 µA | ≤ 150 µA |  |
 | PASS | ring4t[21a] idle state (Fig. 6(c)) | ss/125C/1.08V | n 0 mV, C 0 mV, C̄ 1.080 V | n, C ≤ 54 mV; C̄ ≥ 1.03 V |  |
 | PASS | ring_gated i_enabled_a | ss/125C/1.08V | 4.42 µA | ≤ 150 µA |  |
-| PASS | ring4t[17a] f_osc_hz | ff/-40C/1.32V | 438 MHz | 100 MHz – 600 MHz |  |
-| PASS | ring4t[17a] i_enabled_a | ff/-40C/1.32V | 89.3 µA | ≤ 150 µA |  |
+| PASS | ring4t[17a] f_osc_hz | ff/-40C/1.32V | 466 MHz | 100 MHz – 600 MHz |  |
+| PASS | ring4t[17a] i_enabled_a | ff/-40C/1.32V | 94.8 µA | ≤ 150 µA |  |
 | PASS | ring4t[17a] idle state (Fig. 6(c)) | ff/-40C/1.32V | n 0 mV, C 0 mV, C̄ 1.320 V | n, C ≤ 66 mV; C̄ ≥ 1.25 V |  |
-| PASS | ring4t[21a] f_osc_hz | ff/-40C/1.32V | 465 MHz | 100 MHz – 600 MHz |  |
-| PASS | ring4t[21a] i_enabled_a | ff/-40C/1.32V | 100 µA | ≤ 150 µA |  |
+| PASS | ring4t[21a] f_osc_hz | ff/-40C/1.32V | 502 MHz | 100 MHz – 600 MHz |  |
+| PASS | ring4t[21a] i_enabled_a | ff/-40C/1.32V | 108 µA | ≤ 150 µA |  |
 | PASS | ring4t[21a] idle state (Fig. 6(c)) | ff/-40C/1.32V | n 0 mV, C 0 mV, C̄ 1.320 V | n, C ≤ 66 mV; C̄ ≥ 1.25 V |  |
 | PASS | ring_gated i_enabled_a | ff/-40C/1.32V | 23 µA | ≤ 150 µA |  |
 | PASS | CACE datasheet ring4t_ihp-sg13g2.yaml | tt + 2 extremes | exit 0 | exit 0 |  |

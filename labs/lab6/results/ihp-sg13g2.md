@@ -8,13 +8,13 @@ runs: the times below are upper bounds; `run_drc.py` ran with `--mp=2`).
 
 ## Areas
 
-Re-measured after the C/C̄ drivers were widened for the extracted ring (design/README.md, Sizing; Lab 6b): the rows are as tall as the widest driver device, so every row grew; the checks below were re-run on this layout and are unchanged.
+Re-measured after the SG13G2 drivers were sized for the extracted ring's f_osc row (design/README.md, "The SG13G2 ring between two rows": C̄ driver ch device 6.3 µm, C driver PMOS 4.8/0.18): the rows are as tall as the widest driver device, so every row grew (the pair from 6713 to 10599 µm²); the checks below were re-run on this layout (`tclsh labs/lab6/lab.tcl KIT=ihp-sg13g2 DOCS=1`, 16 December 2026) and all pass.
 
 | cell | width (µm) | height (µm) | area (µm²) |
 |---|---|---|---|
-| stage4t (4T stage, with its own taps) | 3.24 | 9.58 | 31.0 |
-| ring4t (25 stages, drivers, enable, buffer; folded, three rows) | 90.72 | 29.22 | 2650.8 |
-| puf_pair (two rings, 4 dummies, 2 guard rings, straps, pins) | 104.82 | 64.04 | 6712.7 |
+| stage4t (4T stage, with its own taps) | 3.24 | 15.76 | 51.1 |
+| ring4t (25 stages, drivers, enable, buffer; folded, three rows) | 90.72 | 47.76 | 4332.8 |
+| puf_pair (two rings, 4 dummies, 2 guard rings, straps, pins) | 104.82 | 101.12 | 10599.4 |
 
 No specification row holds these areas (the bitcell row is Lab 7's).
 
@@ -30,7 +30,7 @@ No specification row holds these areas (the bitcell row is Lab 7's).
 | PASS | puf_pair LVS | netgen, W/L, pins | match, 0 property errors (hierarchical: puf_pair, ring4t, stage4t, nand2, nor2, inv, dummy4t) |
 | PASS | layout rule: dummies | | each ring's stage row has a stage-shaped dummy at both ends |
 | PASS | layout rule: guard | | a closed guard ring (diffusion and metal1) around each ring |
-| PASS | layout rule: mirror | | 318 devices per ring (310 + 8 in the dummies), mirrored about y = 24.1 µm |
+| PASS | layout rule: mirror | | 318 devices per ring (310 + 8 in the dummies), mirrored about y = 50.56 µm |
 
 Nothing waived. Density is the only rule group left out (`--no_density`): density
 and fill are checked on a finished tile with its fill, not on a block.
@@ -68,3 +68,5 @@ short form checks the stage with KLayout only inside the pair.
 After the fold of `ring4t` (short form, `make lab6 KIT=ihp-sg13g2`, machine shared): netlist 0.1, draw 1.2, magic_drc 12.8, klayout_puf_pair 172.5, extract 5.8, lvs_stage4t 0.1, lvs_puf_pair 0.1, rules 1.3, render 10.0. The full-form column and the fault timings above are from the previous floorplan; the five planted faults were re-run on the folded layout and are all caught.
 
 After the short-loop stage was reworked (inverter gate contacted at both ends, `in` and `out` apart in the channel, return links on metal4; short form, `tclsh labs/lab6/lab.tcl KIT=ihp-sg13g2 DOCS=1`, machine shared): netlist 0.1, draw 1.4, magic_drc 10.9, klayout_puf_pair 95.8, extract 6.6, lvs_stage4t 0.1, lvs_puf_pair 0.1, rules 1.5, render 9.9. Areas unchanged. All eight checks pass; the five planted faults (`tclsh bin/faults.tcl ONLY=lab6* KIT=ihp-sg13g2`) are all caught.
+
+After the drivers were resized for the extracted ring (C̄ driver ch device 6.3 µm, C driver PMOS 4.8/0.18; the shared P/N poly line of a column is now as wide as the narrower gate, which the 0.18 µm PMOS over a 0.13 µm NMOS needs for Gat.d): netlist 0.1, draw 0.9, magic_drc 5.7, klayout_puf_pair 71.6, extract 4.5, lvs 0.1, rules 1.1, render 6.6 (machine shared). All eight checks pass.
