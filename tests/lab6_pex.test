@@ -3,10 +3,10 @@
 #     schematic, nets renamed with their resistor nodes, a body short, a non-kit
 #     element, a missing device and a foreign pin each a named failure)
 #   per kit (Magic, ngspice): the extracted pair keeps the schematic's pins and order
-#     and its loop nets; the post-layout short form runs and grades every row it
-#     reports; its devices carry the kit's mismatch per device: under the mismatch
-#     corner (chips 0 and 1 of that short form's population, read from its output)
-#     the two rings of a chip differ and two chips differ, under the plain corner
+#     and its loop nets; the post-layout short form runs, grades every row it
+#     reports, and the extracted reference passes them all; its devices carry the
+#     kit's mismatch per device: under the mismatch corner (chips 0 and 1 of that
+#     short form's population, read from its output) the two rings of a chip differ and two chips differ, under the plain corner
 #     (simulated here) two chips are the same chip.
 package require tcltest
 namespace import ::tcltest::*
@@ -135,15 +135,15 @@ foreach kit {sky130A ihp-sg13g2} {
             [expr {[dict get $info capacitors] > 1000}]
     } -result {1 1 52 1 1}
 
-    test lab6pex-short-$kit "make lab6 VIEW=pex: the post-layout short form grades every row ($kit)" -body {
+    test lab6pex-short-$kit "make lab6 VIEW=pex: the post-layout short form grades every row and the extracted reference passes ($kit)" -body {
         set rc [catch {exec make -s -C $::rp::root lab6 KIT=$kit VIEW=pex RUN=test_pex 2>@1} out]
         set tsv [rp::read_file [file join $::rp::root build $kit lab6 test_pex verdicts.tsv]]
         set fails [regexp -all -line {^FAIL\t} $tsv]
-        list [expr {$rc == ($fails > 0)}] \
+        list $rc $fails \
             [regexp -all {\tpuf_pair extracted: kit devices, pins, bodies\t} $tsv] \
             [regexp {\tf_osc_hz\textracted ring4t f_osc\t} $tsv] [regexp {\tflips_corners_pct\textracted pair flips \(hot\)\t} $tsv] \
             [regexp {PASS\t-\tmismatch per extracted device} $tsv]
-    } -result {1 1 1 1 1}
+    } -result {0 0 1 1 1 1}
 
     test lab6pex-mismatch-$kit "extracted devices carry the mismatch per device (the short form's chips); the plain corner draws none ($kit)" -body {
         kit::load $kit
