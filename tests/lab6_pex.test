@@ -6,8 +6,9 @@
 #     and its loop nets; the post-layout short form runs, grades every row it
 #     reports, and the extracted reference passes them all; its devices carry the
 #     kit's mismatch per device: under the mismatch corner (chips 0 and 1 of that
-#     short form's population, read from its output) the two rings of a chip differ and two chips differ, under the plain corner
-#     (simulated here) two chips are the same chip.
+#     short form's population, read from its output) the two rings of a chip
+#     differ and two chips differ, under the plain corner (simulated here) two
+#     chips are the same chip.
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib rp.tcl]
