@@ -462,6 +462,7 @@ proc population::parse_probes {spec result} {
     set out [dict create]
     set label ""
     foreach line [split $text \n] {
+        if {$line eq "@STDERR"} break
         if {[regexp {^@MM (\S+)} $line -> label]} { continue }
         if {$label ne "" && [regexp {^\s+([a-z0-9_]+)\s+(\S+)\s*$} $line -> p v] && [string is double -strict $v]} {
             dict set out $label $p $v

@@ -98,21 +98,25 @@ proc spice::start {job} {
     set dir [kit::prepare_run_dir [dict get $job dir]]
     set deck [rp::write_file [file join $dir deck.spice] [dict get $job deck]]
     set log [file join $dir ngspice.out]
+    # stderr goes to a file of its own: merged into the pipe, ngspice's unbuffered
+    # notes ("Starting dynamic gmin stepping") land inside a half-written stdout line
+    # and tear a printed value; the log is stdout followed by stderr
+    set err [file join $dir ngspice.err]
     set envs {}
     dict for {k v} [kit::spice_env] { lappend envs "$k=$v" }
     set limit [expr {[dict exists $job timeout_s] ? [dict get $job timeout_s] : 900}]
     set here [pwd]
     cd $dir
-    set chan [open |[list env {*}$envs timeout $limit ngspice -b deck.spice 2>@1] r]
+    set chan [open |[list env {*}$envs timeout $limit ngspice -b deck.spice 2> $err] r]
     cd $here
     fconfigure $chan -blocking 0
     incr running
     variable output
     set output($chan) ""
-    fileevent $chan readable [list spice::finish $chan $name $log]
+    fileevent $chan readable [list spice::finish $chan $name $log $err]
 }
 
-proc spice::finish {chan name log} {
+proc spice::finish {chan name log err} {
     variable running
     variable done
     variable results
@@ -120,13 +124,14 @@ proc spice::finish {chan name log} {
     append output($chan) [read $chan]
     if {![eof $chan]} return
     fconfigure $chan -blocking 1
-    rp::write_file $log $output($chan)
-    unset output($chan)
     set exitcode 0
     if {[catch {close $chan} msg opts]} {
         set ec [dict get $opts -errorcode]
         if {[lindex $ec 0] eq "CHILDSTATUS"} { set exitcode [lindex $ec 2] } else { set exitcode 1 }
     }
+    set errtext [expr {[file exists $err] ? [rp::read_file $err] : ""}]
+    rp::write_file $log [spice::join_streams $output($chan) $errtext]
+    unset output($chan)
     dict set results $name [spice::parse [rp::read_file $log] $exitcode $log]
     variable done_cmd
     if {[info exists done_cmd] && $done_cmd ne ""} {
@@ -136,6 +141,14 @@ proc spice::finish {chan name log} {
     }
     incr running -1
     incr done
+}
+
+# The log of a run: stdout whole, then stderr under a marker line (each stream's
+# lines stay whole and in their own order).
+proc spice::join_streams {out err} {
+    if {[string trim $err] eq ""} { return $out }
+    if {$out ne "" && [string index $out end] ne "\n"} { append out \n }
+    return "$out@STDERR\n$err"
 }
 
 # Read one ngspice output. Pure function of the text: testable without ngspice.

@@ -56,6 +56,27 @@ test parse-timeout {a run killed by its time limit is SIM_ERROR} -body {
     dict get [spice::parse "@RP f 1\n" 124 log] failure
 } -result SIM_ERROR
 
+# ngspice's stdout reaches the runner through a pipe in blocks while its stderr
+# notes ("Starting dynamic gmin stepping") are written at once: merged, a note
+# lands inside a printed value. A stand-in simulator that writes a note between
+# the two halves of a value line must read back whole, the note kept in the log.
+test run-streams-apart {a simulator's stderr never tears a printed value} -body {
+    kit::load sky130A
+    set dir [rp::build_dir test run_streams]
+    set bin [file join $dir bin]
+    file mkdir $bin
+    rp::write_file [file join $bin ngspice] "#!/bin/sh\nprintf '@RP f 1.5'\necho 'Note: on stderr' 1>&2\nprintf 'e8\\n@RPEND\\n'\n"
+    file attributes [file join $bin ngspice] -permissions 0755
+    set keep $::env(PATH)
+    set ::env(PATH) $bin:$keep
+    try {
+        set r [dict get [spice::run_all [list [dict create name t dir [file join $dir run] deck "* streams\n.end\n"]] streams] t]
+    } finally {
+        set ::env(PATH) $keep
+    }
+    list [spice::value $r f] [regexp {(?n)^Note: on stderr$} [rp::read_file [dict get $r log]]]
+} -result {1.5e8 1}
+
 test population-netlist-sum {a chip kept from an earlier run is kept only for the same design: the deck carries the netlist's checksum, included files too} -body {
     set d [file join [tcltest::temporaryDirectory] rp_sum]
     file delete -force $d; file mkdir $d
