@@ -3,9 +3,10 @@
 # only if the grader fails AND the named check is among its failures.
 #
 # Fault runs go side by side (RP_FAULT_JOBS, default one per three cores, at
-# least one): each is a lab run of its own folder; a lab's serial stretches
+# least two): each is a lab run of its own folder; a lab's serial stretches
 # (netlisting, Magic, KLayout, CACE start-up) leave cores that another fills.
-# Each run's output is printed whole when it ends.
+# Each run's output is printed whole when it ends, and the table gives each
+# run's wall and CPU seconds (CI's budget).
 source [file join [file dirname [info script]] .. lib rp.tcl]
 
 namespace eval faults {
@@ -15,6 +16,7 @@ namespace eval faults {
     variable missed 0
     variable buf
     variable job
+    variable cpu_all 0.0
 }
 
 # The verdict of one finished run: {word ok}.
@@ -38,10 +40,10 @@ proc faults::start_next {} {
     lassign [lindex $queue 0] f kit args tsv
     set queue [lrange $queue 1 end]
     set lab [dict get $f lab]
-    set ch [open |[list tclsh [file join $::rp::root labs $lab lab.tcl] {*}$args 2>@1] r]
+    set ch [open |[list {*}[rp::timer_prefix] tclsh [file join $::rp::root labs $lab lab.tcl] {*}$args 2>@1] r]
     fconfigure $ch -blocking 0
     set buf($ch) "\n##### fault [dict get $f name] on $kit: [dict get $f what]\n"
-    set job($ch) [list $f $kit $tsv]
+    set job($ch) [list $f $kit $tsv [clock milliseconds]]
     fileevent $ch readable [list faults::collect $ch]
     incr running
 }
@@ -60,13 +62,18 @@ proc faults::finish {ch} {
     variable missed
     fconfigure $ch -blocking 1
     set rc [catch {close $ch}]
-    lassign $job($ch) f kit tsv
-    rp::say [string trimright $buf($ch)]
+    variable cpu_all
+    lassign $job($ch) f kit tsv t0
+    lassign [rp::split_time $buf($ch)] text cpu
+    set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+    if {$cpu ne ""} { set cpu_all [expr {$cpu_all + $cpu}] }
+    set cost [format "%.0f s wall%s" $wall [expr {$cpu eq "" ? "" : [format ", %.0f s CPU" $cpu]}]]
+    rp::say [string trimright $text]
     unset buf($ch) job($ch)
     lassign [faults::judge $f $rc $tsv] word ok
     if {!$ok} { incr missed }
-    lappend rows [list [dict get $f name] $kit [dict get $f expect] $word]
-    rp::say "##### fault [dict get $f name] on $kit: $word"
+    lappend rows [list [dict get $f name] $kit [dict get $f expect] $word $cost]
+    rp::say "##### fault [dict get $f name] on $kit: $word ($cost)"
     incr running -1
     faults::start_next
     if {$running == 0} { set ::faults::done 1 }
@@ -94,17 +101,16 @@ rp::main {
         }
     }
     if {[llength $faults::queue] == 0} { rp::fail BAD_INPUT "no fault matched" }
-    set jobs [expr {max(1, [rp::cores] / 3)}]
-    if {[info exists ::env(RP_FAULT_JOBS)] && [string is integer -strict $::env(RP_FAULT_JOBS)] && $::env(RP_FAULT_JOBS) > 0} {
-        set jobs $::env(RP_FAULT_JOBS)
-    }
+    set jobs [rp::side_by_side 3 RP_FAULT_JOBS]
+    set t_all [clock milliseconds]
     rp::say "make faults: [llength $faults::queue] runs, $jobs side by side"
     for {set i 0} {$i < $jobs} {incr i} { faults::start_next }
     vwait ::faults::done
 
     set rows [lsort -index 0 [lsort -index 1 -decreasing $faults::rows]]
     rp::say "\n== Planted faults =="
-    foreach r $rows { rp::say [format "%-28s %-11s %-34s %s" {*}$r] }
+    foreach r $rows { rp::say [format "%-28s %-11s %-34s %-18s %s" {*}$r] }
+    rp::say [format "all fault runs: %.0f s wall, %.0f s CPU" [expr {([clock milliseconds] - $t_all) / 1000.0}] $faults::cpu_all]
     if {[llength [lsearch -all -index 3 $rows HOLDS]]} {
         rp::say "HOLDS: a fault the brief expects to break a row that this design withstands by its physics;\nthe grader measured the row and it passed (numbers and reason: the lab's results)."
     }

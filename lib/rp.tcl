@@ -82,6 +82,30 @@ proc rp::cores {} {
     return 2
 }
 
+# Child processes timed whole (the runners of tests and faults): the command
+# prefix, and the split of a finished child's output into {output cpu_s}, cpu_s
+# "" where /usr/bin/time is not installed. CI's budget is CPU time on as few as
+# 2 cores, so every runner prints what each child cost.
+proc rp::timer_prefix {} {
+    expr {[file executable /usr/bin/time] ? {/usr/bin/time -f "@time %e %U %S"} : {}}
+}
+proc rp::split_time {out} {
+    if {![regexp {@time \S+ (\S+) (\S+)\s*$} $out -> u s]} { return [list $out ""] }
+    regsub {@time [^\n]*\s*$} $out "" out
+    regsub {Command exited with non-zero status \d+\s*$} $out "" out
+    list $out [expr {$u + $s}]
+}
+
+# Children run side by side by a runner: one per `per` cores, at least two (a
+# lab's serial stretches, netlisting, Magic, KLayout, CACE's start-up, leave a
+# core idle that a second child fills, also on 2 cores); env_name overrides.
+proc rp::side_by_side {per env_name} {
+    if {[info exists ::env($env_name)] && [string is integer -strict $::env($env_name)] && $::env($env_name) > 0} {
+        return $::env($env_name)
+    }
+    expr {max(2, [rp::cores] / $per)}
+}
+
 # Options of the front door: KIT=.. FORM=.. DESIGN=.. VIEW=.. arrive as argv words.
 proc rp::options {argv defaults} {
     set opts $defaults

@@ -4,7 +4,7 @@
 # machine of as few as 2 cores.
 #
 # Files run side by side (RP_TEST_JOBS, default: one per four cores, at least
-# one): a lab's run has serial stretches (netlisting, Magic, KLayout, CACE's
+# two): a lab's run has serial stretches (netlisting, Magic, KLayout, CACE's
 # start-up) that leave cores idle, which a second file fills. Each file's
 # output is printed whole when it ends; the slowest files start first.
 set here [file dirname [file normalize [info script]]]
@@ -18,11 +18,8 @@ set order {}
 foreach f $first { foreach g $files { if {[file tail $g] eq $f} { lappend order $g } } }
 foreach g $files { if {$g ni $order} { lappend order $g } }
 
-set jobs [expr {max(1, [rp::cores] / 4)}]
-if {[info exists ::env(RP_TEST_JOBS)] && [string is integer -strict $::env(RP_TEST_JOBS)] && $::env(RP_TEST_JOBS) > 0} {
-    set jobs $::env(RP_TEST_JOBS)
-}
-set timer [expr {[file executable /usr/bin/time] ? {/usr/bin/time -f "@time %e %U %S"} : {}}]
+set jobs [rp::side_by_side 4 RP_TEST_JOBS]
+set timer [rp::timer_prefix]
 puts "tests: [llength $order] files, $jobs side by side, [rp::cores] cores"
 flush stdout
 
@@ -61,13 +58,8 @@ proc finish {ch} {
     set out $buf($ch)
     unset buf($ch) t0($ch)
     set wall [expr {([clock milliseconds] - $tstart) / 1000.0}]
-    set cpu ""
-    if {[regexp {@time \S+ (\S+) (\S+)\s*$} $out -> u s]} {
-        set cpu [expr {$u + $s}]
-        set cpu_all [expr {$cpu_all + $cpu}]
-        regsub {@time [^\n]*\s*$} $out "" out
-        regsub {Command exited with non-zero status \d+\s*$} $out "" out
-    }
+    lassign [rp::split_time $out] out cpu
+    if {$cpu ne ""} { set cpu_all [expr {$cpu_all + $cpu}] }
     puts "=== [file tail $f]"
     puts [string trimright $out]
     puts [format "--- %s: %.0f s wall%s" [file tail $f] $wall [expr {$cpu eq "" ? "" : [format ", %.0f s CPU" $cpu]}]]
