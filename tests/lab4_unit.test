@@ -143,6 +143,11 @@ test options-bad {the lab refuses bad options before any simulation} -body {
     list $a [string match *BAD_INPUT*LIFE_T* $m1] $b [string match *BAD_INPUT*AGING* $m2]
 } -result {1 1 1 1}
 
+test options-rings {RINGS= names rings of the lab, and reads a part of the idle state only without aging} -body {
+    list [lab4::only_rings "" 1] [lab4::only_rings ring_gated,ring4t 0] \
+        [errname { lab4::only_rings ring_gated 1 }] [errname { lab4::only_rings ring5 0 }]
+} -result {{ring4t ring_conv ring_gated} {ring_gated ring4t} BAD_INPUT BAD_INPUT}
+
 # ---- the planted fault's edit
 test fault-header-removed {the faulty gated ring has no header and no virtual rail: every inverter on VDD} -body {
     fault::load_all

@@ -89,11 +89,20 @@ test lab5-parts-plan {PARTS=plan keeps the enrolment and the plan's configuratio
     list [dict keys $all] [dict keys $pl] [expr {[dict get $all pl_on] eq [dict get $pl pl_on] && [dict get $all enroll] eq [dict get $pl enroll]}]
 } -result {{enroll sh_off sh_on pl_off pl_on} {enroll pl_off pl_on} 1}
 
-test lab5-parts-cli {the grader refuses an unknown PARTS, and PARTS=plan with CACE, before any simulation} -body {
+test lab5-parts-cli {the grader refuses an unknown PARTS, PARTS=plan with CACE, and a bad CHIPS, before any simulation} -body {
     set a [catch {exec tclsh $lab KIT=sky130A RUN=test_badparts PARTS=rail 2>@1} out1]
     set b [catch {exec tclsh $lab KIT=sky130A RUN=test_badparts PARTS=plan CACE=1 2>@1} out2]
-    list $a [regexp {BAD_INPUT} $out1] $b [regexp {BAD_INPUT} $out2]
-} -result {1 1 1 1}
+    set c [catch {exec tclsh $lab KIT=sky130A RUN=test_badparts CHIPS=0 2>@1} out3]
+    list $a [regexp {BAD_INPUT} $out1] $b [regexp {BAD_INPUT} $out2] $c [regexp {BAD_INPUT: CHIPS} $out3]
+} -result {1 1 1 1 1 1}
+
+test lab5-chips {CHIPS=n keeps the form's first n chips, pushing chips too; the rest of the sample unchanged} -body {
+    lab5::only_chips 2
+    set r [list [lab5::sample short] [lab5::sample full]]
+    lab5::only_chips ""
+    set r [lmap x $r {lmap y $x {llength $y}}]
+    lappend r [lindex [lab5::sample short] 0]
+} -result {{2 1 0} {2 4 2} {0 1 2 3}}
 
 # flips and ratio change on a hand-made table (chip slot cond fA fB bit)
 test lab5-compare {flips against the enrolment, added flips, bits changed, ratio change} -body {

@@ -6,12 +6,14 @@
 # the fresh responses.
 #
 #   tclsh labs/lab4/lab.tcl KIT=sky130A [FORM=short|full] [DESIGN=x.sch] [RUN=name]
-#                           [AGING=1|0] [LIFE_T=125] [VARIABILITY=1|0]
+#                           [AGING=1|0] [LIFE_T=125] [VARIABILITY=1|0] [RINGS=ring,..]
 #
 # DESIGN replaces one ring (ring4t.sch, ring_conv.sch, ring_gated.sch) or a leaf
 # cell (stage4t.sch, inv.sch, header.sch, ... with its .sym beside it) in every
 # ring and pair of the lab. AGING=0 runs part 1 only. LIFE_T is the temperature
 # of the stress life (°C); VARIABILITY=0 gives every device its mean shift.
+# RINGS=ring_gated (with AGING=0) reads the idle state of these rings only: a
+# planted fault in one ring, whose idle row is all that is in question.
 source [file join [file dirname [info script]] .. .. lib rp.tcl]
 source [file join [file dirname [info script]] idle.tcl]
 source [file join [file dirname [info script]] nbti.tcl]
@@ -108,6 +110,20 @@ proc lab4::is_held {ring rel} {
 
 proc lab4::rel {path} { join [lrange [split $path .] 1 end] . }
 
+# RINGS=a,b: the rings whose idle state is read (default all); the aged
+# population needs every ring's pair, so a subset needs AGING=0.
+proc lab4::only_rings {list aging} {
+    variable rings
+    if {$list eq ""} { return $rings }
+    set out {}
+    foreach r [split $list ,] {
+        if {$r ni $rings} { rp::fail BAD_INPUT "RINGS: unknown ring '$r' (known: [join $rings ,])" }
+        lappend out $r
+    }
+    if {$aging} { rp::fail BAD_INPUT "RINGS= reads part of the idle state only: it needs AGING=0" }
+    return $out
+}
+
 # ---------------------------------------------------------------- run
 proc lab4::run {opts} {
     variable temps
@@ -130,6 +146,7 @@ proc lab4::run {opts} {
         rp::fail BAD_INPUT "LIFE_T must be a temperature in °C between -40 and 150"
     }
     set life_t [format %g $life_t]
+    set run_rings [lab4::only_rings [dict get $opts RINGS] [dict get $opts AGING]]
     set out [rp::build_dir $kit lab4 [dict get $opts RUN]]
     set t0 [clock milliseconds]
     rp::say "Lab 4 on $kit ($form form), [rp::cores] parallel"
@@ -139,7 +156,7 @@ proc lab4::run {opts} {
     set duts [lab4::netlist_all $designs [file join $out net]]
     set op_temps [lsort -unique -real [concat $temps $life_t]]
     set jobs {}
-    foreach ring $rings {
+    foreach ring $run_rings {
         set duts2 [list xr [dict get $duts $ring] xp [dict get $duts [dict get $pair_of $ring]]]
         lappend jobs [dict create name $ring dir [file join $out op $ring] deck [lab4::idle_deck $duts2 $op_temps]]
         dict set benches $ring $duts2
@@ -151,7 +168,7 @@ proc lab4::run {opts} {
     set tables [dict create]
     set pair_rows [dict create]
     set fallback {}
-    foreach ring $rings {
+    foreach ring $run_rings {
         try {
             lassign [lab4::idle_bench [dict get $benches $ring]] - conns
             set ops [lab4::read_ops [dict get $res $ring] $op_temps]
@@ -221,6 +238,7 @@ proc lab4::grade_idle {kit tables} {
     variable temps
     variable label
     foreach ring {ring4t ring_gated} {
+        if {![dict exists $tables $ring]} continue
         foreach t $temps {
             set what "worst |VGS|, $ring stages"
             if {[dict exists $tables $ring error]} {
@@ -247,6 +265,7 @@ proc lab4::grade_idle {kit tables} {
     }
     # the conventional ring is read too (every PMOS), and not held
     foreach ring {ring_conv} {
+        if {![dict exists $tables $ring]} continue
         if {[dict exists $tables $ring error]} {
             lassign [dict get $tables $ring error] code msg
             verdict::failure lab4 $kit - "idle op, $ring" "idle, tt" $code $msg
@@ -562,6 +581,6 @@ proc lab4::explain_text {} {
 # run as a program (sourced by the unit tests, it only defines its procs)
 if {[file normalize [info script]] ne [file normalize $::argv0]} return
 rp::main {
-    set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" VIEW "" RUN reference AGING 1 LIFE_T 125 VARIABILITY 1}]
+    set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" VIEW "" RUN reference AGING 1 LIFE_T 125 VARIABILITY 1 RINGS ""}]
     exit [lab4::run $opts]
 }

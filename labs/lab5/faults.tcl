@@ -12,9 +12,12 @@
 # PARTS=plan runs only the population configurations the row is computed from
 # (enrolment, plan with the aggressor off and on): the shared rail and the rail bench
 # do not depend on the plan and are measured by the reference run (tests/lab5.test).
+# CHIPS=2: the first two of the short form's four chips; with two bits a single
+# added flip already puts the row's whole range outside the figure's interval, so
+# the fault still fails make faults on any flip, at half the simulation.
 fault::declare lab5_merged_rail {
     lab    lab5
     what   "the aggressor's rail merged with the PUF rail (PLAN=tests/cases/lab5_plan_merged.tcl)"
-    args   {PLAN=tests/cases/lab5_plan_merged.tcl PARTS=plan}
+    args   {PLAN=tests/cases/lab5_plan_merged.tcl PARTS=plan CHIPS=2}
     expect {holds flips_aggressor_pct}
 }

@@ -7,7 +7,7 @@
 # under test is held to the flips_aggressor_pct row.
 #
 #   tclsh labs/lab5/lab.tcl KIT=sky130A [FORM=short|full] [DESIGN=x.sch] [PLAN=file] [RUN=name] [CACE=0|1]
-#                           [PARTS=all|plan]
+#                           [PARTS=all|plan] [CHIPS=n]
 #
 # DESIGN replaces the pair (puf_pair.sch), one of its cells, or the decap cell
 # (decap.sch with its .sym). PLAN is the supply plan handed to the grader (a Tcl dict
@@ -18,6 +18,8 @@
 # the plan with the aggressor off and on (no shared-rail configurations, no rail
 # bench), for a planted plan whose row is all that is in question; the shared rail
 # does not depend on the plan, and the reference run measures it (default: all).
+# CHIPS=n keeps the form's first n chips (a planted plan: fewer bits, each one
+# still graded, the row within the smaller sample's own interval).
 source [file join [file dirname [info script]] .. .. lib rp.tcl]
 source [file join [file dirname [info script]] cace.tcl]
 
@@ -184,9 +186,22 @@ proc lab5::cond {plan on {vdd_scale 1.0}} {
     dict create temp_c 27 vdd_scale $vdd_scale alters $A
 }
 
+# CHIPS=n: the form's first n chips (every other part of the sample unchanged).
+proc lab5::only_chips {n} {
+    variable nchips
+    set nchips ""
+    if {$n eq ""} return
+    if {![string is integer -strict $n] || $n < 1} { rp::fail BAD_INPUT "CHIPS must be a positive integer, got '$n'" }
+    set nchips $n
+}
+
 proc lab5::sample {form} {
     variable forms
+    variable nchips
     set s [dict get $forms $form]
+    if {[info exists nchips] && $nchips ne ""} {
+        foreach k {chips push_chips} { if {$nchips < [dict get $s $k]} { dict set s $k $nchips } }
+    }
     set chips {}
     for {set k 0} {$k < [dict get $s chips]} {incr k} { lappend chips $k }
     set ch [lrange [challenge::generate 16] 0 [expr {[dict get $s challenges] - 1}]]
@@ -498,6 +513,8 @@ proc lab5::run {opts} {
     if {$parts eq ""} { set parts all }
     if {$parts ni {all plan}} { rp::fail BAD_INPUT "PARTS must be all or plan, got '$parts'" }
     if {$cace && $parts ne "all"} { rp::fail BAD_INPUT "the CACE datasheet compares the shared rail too: CACE=1 needs PARTS=all" }
+    lab5::only_chips [dict get $opts CHIPS]
+    if {$cace && $lab5::nchips ne ""} { rp::fail BAD_INPUT "the CACE datasheet holds the form's chips: CACE=1 with CHIPS= is not allowed" }
     if {$cace} { lab5cace::check_sources }
     set out [rp::build_dir $kit lab5 $run]
     set t0 [clock milliseconds]
@@ -814,6 +831,6 @@ proc lab5::write_report {kit form opts R path} {
 # run as a program (sourced by the tests, it only defines its procs)
 if {[file normalize [info script]] ne [file normalize $::argv0]} return
 rp::main {
-    set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" VIEW "" PLAN "" RUN reference CACE "" PARTS ""}]
+    set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" VIEW "" PLAN "" RUN reference CACE "" PARTS "" CHIPS ""}]
     exit [lab5::run $opts]
 }

@@ -8,13 +8,14 @@ shift with paper 000's equations, and age the Lab 3 population of the three RO p
 to count how many response bits flip after 1, 5 and 10 years.
 
     make lab4 KIT=sky130A|ihp-sg13g2 [FORM=short|full] [DESIGN=x.sch] [RUN=name]
-    tclsh labs/lab4/lab.tcl KIT=.. [AGING=1|0] [LIFE_T=125] [VARIABILITY=1|0]
+    tclsh labs/lab4/lab.tcl KIT=.. [AGING=1|0] [LIFE_T=125] [VARIABILITY=1|0] [RINGS=ring,..]
 
 | option | meaning |
 |---|---|
 | `DESIGN=ring_gated.sch` (or `ring4t.sch`, `ring_conv.sch`) | replaces that ring everywhere in the lab, inside its pair too (its `.sym` beside it) |
 | `DESIGN=stage4t.sch` (any leaf cell, `.sym` beside it) | replaces that cell in every ring and pair |
 | `AGING=0` | part 1 and the model only (no population) |
+| `RINGS=ring_gated` (a comma list, with `AGING=0`) | reads the idle state of these rings only (the planted fault's run) |
 | `LIFE_T=125` | temperature of the stress life, °C (the idle op used for the stress is taken at it) |
 | `VARIABILITY=0` | every device gets its mean shift (no trap statistics) |
 

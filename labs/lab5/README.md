@@ -156,9 +156,11 @@ the 2 % row.
 
 `make faults` therefore plants this fault with the expectation **holds**: the grader must
 measure the added flips on the merged rail and pass the row, and the fault table prints
-`HOLDS` (never `CAUGHT`). The fault's run is `PARTS=plan`: the population at the
-enrolment and at the planted plan with the aggressor off and on, the short form's chips
-and challenge, nothing else. The shared-rail configurations and the rail bench do not
+`HOLDS` (never `CAUGHT`). The fault's run is `PARTS=plan CHIPS=2`: the population at the
+enrolment and at the planted plan with the aggressor off and on, the first two of the
+short form's chips and its challenge, nothing else. With two bits one added flip
+already fails the row (its 95 % interval, 9–91 %, lies wholly above 2 %), so any flip
+still fails `make faults`. The shared-rail configurations and the rail bench do not
 depend on the plan (the same chips, the same elements and values), and the reference
 run (`tests/lab5.test`) measures them, the aggressor's coupling on the shared rail
 included. If a change of the pair or the bench ever made the merged rail
@@ -171,7 +173,7 @@ flips (`tests/lab5.test`, lab5-compare).
     make lab5 KIT=sky130A                 # short form: 4 chips x 1 challenge, rail bench
     make lab5 KIT=ihp-sg13g2 FORM=full    # full form: Lab 3's 40 chips x the first 4 challenges (160 bits), pushing on 40 chips
     tclsh labs/lab5/lab.tcl KIT=sky130A PLAN=tests/cases/lab5_plan_merged.tcl RUN=merged
-    tclsh labs/lab5/lab.tcl KIT=sky130A PLAN=tests/cases/lab5_plan_merged.tcl PARTS=plan   # the plan's row only
+    tclsh labs/lab5/lab.tcl KIT=sky130A PLAN=tests/cases/lab5_plan_merged.tcl PARTS=plan CHIPS=2   # the plan's row only, 2 chips (the fault run)
     make faults KIT=sky130A               # plants the merged-rail fault among the others
 
 `DESIGN=x.sch` replaces the pair, one of its cells, or the decap cell (`decap.sch` with its
