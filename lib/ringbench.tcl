@@ -8,7 +8,12 @@
 namespace eval ringbench {
     variable max_rises 24
     variable tmax_s 25e-12     ;# step bound: 25 ps keeps f_osc within ~0.5 % of a 10 ps run
-    variable settle_s 5e-9
+    # the ring starts in one wavefront at its steady levels (.ic on every loop node):
+    # its edges are periodic after the wavefront's first few stages, so edges are
+    # timed from 2 ns on, and one whole period already gives f_osc (Lab 3 times a
+    # pair from one period to 0.01 %)
+    variable settle_s 2e-9
+    variable min_periods 1
     # edges are timed where the output crosses this fraction of VDD: low enough
     # for the gated ring, whose output swings only to its virtual rail (~VDD - Vtn)
     variable cross_frac 0.35
@@ -24,11 +29,13 @@ proc ringbench::cond_name {c} {
     format "%s/%sC/%.2fV" [dict get $c corner] [dict get $c temp_c] [expr {[dict get $c vdd_scale] * [kit::vdd_v]}]
 }
 
-# Window long enough for 3 periods of the slowest ring the f_osc row accepts,
-# or of a stated floor for a ring the row does not hold (the gated ring).
+# Window after settling: min_periods whole periods of the slowest ring the f_osc
+# row accepts (or of a stated floor for a ring the row does not hold, the gated
+# ring), plus up to a period before its first timed edge and a half for margin.
 proc ringbench::window_s {{f_floor_hz ""}} {
+    variable min_periods
     if {$f_floor_hz eq ""} { lassign [spec::limit f_osc_hz [kit::key]] f_floor_hz }
-    expr {3.5 / $f_floor_hz}
+    expr {($min_periods + 1.5) / $f_floor_hz}
 }
 
 # Initial state with a single wavefront: walk the loop from n[0]=0.
@@ -94,7 +101,7 @@ proc ringbench::deck {dut cond challenge {f_floor_hz ""} {extra {}}} {
 
 # Figures from one run: {f_osc_hz .. i_enabled_a .. i_idle_a .. swing_v .. periods ..}.
 # A swing below 30 % of VDD after settling is NO_OSCILLATION; a moving output with
-# fewer than three rising edges in the window is MEAS_FAILED (too slow to time).
+# fewer than min_periods + 1 rising edges in the window is MEAS_FAILED (too slow to time).
 proc ringbench::figures {result cond {f_floor_hz ""}} {
     set vdd [expr {[dict get $cond vdd_scale] * [kit::vdd_v]}]
     set hi [spice::value $result v_hi]
@@ -105,7 +112,7 @@ proc ringbench::figures {result cond {f_floor_hz ""}} {
     if {$swing < $ringbench::swing_frac * $vdd} {
         rp::fail NO_OSCILLATION [format "output swing %.3f V after settling (below %.0f %% of VDD)" $swing [expr {100 * $ringbench::swing_frac}]]
     }
-    if {![string is double -strict $n] || $n < 2} {
+    if {![string is double -strict $n] || $n < $ringbench::min_periods} {
         set edges [expr {[string is double -strict $n] && $n > 0 ? int($n) + 1 : 0}]
         rp::fail MEAS_FAILED [format "the output moves (%.2f V) but shows only %d rising edges in the %.0f ns window: f_osc below the range measured" \
             $swing $edges [expr {[ringbench::window_s $f_floor_hz] * 1e9}]]

@@ -130,8 +130,8 @@ proc lab2cace::control_text {{dut ""}} {
         }
         lappend t "meas tran v_hi$s max v($out) from=$settle" "meas tran v_lo$s min v($out) from=$settle"
         lappend t "let swing$s = v_hi$s - v_lo$s"
-        lappend t "* no oscillation (swing below [expr {int($ringbench::swing_frac*100)}] % of VDD or fewer than two periods): results stay failing"
-        lappend t "if swing$s > CACE\[$ringbench::swing_frac*$vdd\]" "  if n_per$s > 1"
+        lappend t "* no oscillation (swing below [expr {int($ringbench::swing_frac*100)}] % of VDD or fewer than $ringbench::min_periods whole period(s)): results stay failing"
+        lappend t "if swing$s > CACE\[$ringbench::swing_frac*$vdd\]" "  if n_per$s > [expr {$ringbench::min_periods - 1}]"
         if {$first} {
             # the supply current over whole periods of the first ring (identical rings
             # without mismatch run in step: whole periods of every ring)

@@ -58,6 +58,16 @@ Comparison rings, same bench and same measurements: `ring_conv.sch` (25 plain
 inverters with the same enable gate) and `ring_gated.sch` (the same ring behind an
 NMOS header, paper 001).
 
+**The ring bench** (`lib/ringbench.tcl`, shared with Labs 1, 6 and 8): every loop node
+starts at the single-wavefront pattern of the challenge (`.ic`), so the ring is in its
+steady state from the start and its edges are timed from 2 ns on; f_osc is the number
+of whole periods between the first and the last rising edge at `out` (timed where it
+crosses 0.35 VDD, low enough for the gated ring's short swing) divided by their time; the window holds 2.5 periods of the
+slowest ring the f_osc row accepts (25 ns at 100 MHz), so a ring at the row's floor
+still shows one whole period, a faster one several. The enabled current is the average
+VDD current over those whole periods; the idle current comes from the operating point
+with `en = 0` after the transient.
+
 ## 3. Challenges
 
 `lib/challenge.tcl`: a 25-bit Fibonacci LFSR, polynomial **x^25 + x^22 + 1**

@@ -123,7 +123,7 @@ simulation), `FORM=full` all three.
 
 A failed measurement fails the spec: every result is preset to 1e30 in the bench (above
 every maximum; CACE skips the limit check of a result that is exactly 0) and only set
-when the output swings and shows at least two whole periods. The lab turns a preset
+when the output swings and shows at least one whole period. The lab turns a preset
 value into a named failure (MEAS_FAILED) instead of a number; `tests/lab8.test` runs
 the bench with an even challenge (neither ring oscillates) and requires cace to exit 2
 with both f_osc and the current at their preset values.
