@@ -118,6 +118,14 @@ proc population::spec {args} {
     return $s
 }
 
+# CHIPS=n of a lab (a planted fault's smaller sample): n, validated, at least
+# min; "" keeps the form's chips.
+proc population::chips_option {n min} {
+    if {$n eq ""} { return "" }
+    if {![string is integer -strict $n] || $n < $min} { rp::fail BAD_INPUT "CHIPS must be an integer of at least $min, got '$n'" }
+    return $n
+}
+
 # The seed of a chip: fixed, one per chip; the same for every condition and challenge.
 proc population::seed {spec chip} { expr {[dict get $spec seed_base] + $chip} }
 

@@ -85,11 +85,7 @@ proc lab3::conditions {form} {
 
 # CHIPS=n (a planted fault that fails its row on any sample): the form's first n chips.
 proc lab3::only_chips {n} {
-    variable nchips
-    set nchips ""
-    if {$n eq ""} return
-    if {![string is integer -strict $n] || $n < 2} { rp::fail BAD_INPUT "CHIPS must be an integer of at least 2, got '$n'" }
-    set nchips $n
+    variable nchips [population::chips_option $n 2]
 }
 
 proc lab3::sample {form} {

@@ -188,11 +188,7 @@ proc lab5::cond {plan on {vdd_scale 1.0}} {
 
 # CHIPS=n: the form's first n chips (every other part of the sample unchanged).
 proc lab5::only_chips {n} {
-    variable nchips
-    set nchips ""
-    if {$n eq ""} return
-    if {![string is integer -strict $n] || $n < 1} { rp::fail BAD_INPUT "CHIPS must be a positive integer, got '$n'" }
-    set nchips $n
+    variable nchips [population::chips_option $n 1]
 }
 
 proc lab5::sample {form} {
