@@ -120,9 +120,10 @@ test lab3-cace-sources {the committed CACE datasheets and testbenches are what l
 
 # ------------------------------------------------------------------ simulation
 # The same chip at every condition: chip 2 run over two conditions in one process,
-# and each condition alone in its own process (fresh parse, fresh draws), gives
-# the same drawn mismatch device by device and the same frequencies; the other ring
-# differs. (That chips differ, chip 2 from chip 5 among them, device by device, is the
+# and its second condition alone in a process of its own (fresh parse, fresh
+# draws, no transient before it), gives the same drawn mismatch device by device
+# and the same frequencies; the other ring differs. (The first condition alone
+# would be the same process as the first half of the pair, so it proves nothing.) (That chips differ, chip 2 from chip 5 among them, device by device, is the
 # short form's own check "mismatch: chips differ", held by lab3-short-<kit> below.)
 foreach kit {sky130A ihp-sg13g2} {
     test lab3-same-chip-$kit "one chip is the same chip at every condition ($kit)" -body {
@@ -134,24 +135,23 @@ foreach kit {sky130A ihp-sg13g2} {
         dict set spec f_floor_hz 150e6
         set pts [population::points $spec]
         set jobs {}
-        foreach {name chip sub} [list both 2 $pts nom 2 [list [lindex $pts 0]] low 2 [list [lindex $pts 1]]] {
+        foreach {name chip sub} [list both 2 $pts low 2 [list [lindex $pts 1]]] {
             lappend jobs [dict create name $name dir [file join $dir $name] deck [population::deck $spec $chip $sub fixed]]
             dict set subs $name $sub
             dict set chipof $name $chip
         }
         set res [spice::run_all $jobs "same chip"]
-        foreach name {both nom low} {
+        foreach name {both low} {
             set r [dict get $res $name]
             dict set rows $name [population::parse_chip $spec [dict get $chipof $name] $r [dict get $subs $name]]
             dict set mm $name [population::parse_probes $spec $r]
         }
-        set f {}
-        foreach row [concat [dict get $rows nom] [dict get $rows low]] { lappend f [lrange $row 2 3] }
-        set fboth [lmap row [dict get $rows both] {lrange $row 2 3}]
+        set f [lmap row [dict get $rows low] {lrange $row 2 3}]
+        set fboth [lmap row [lrange [dict get $rows both] 1 1] {lrange $row 2 3}]
         set m [dict get $mm both]
         set ringdiff [expr {[dict get $m xa.xs\[3\].xm1 delvto] != [dict get $m xb.xs\[3\].xm1 delvto]}]
-        list [expr {[dict size $m] > 0 && $m eq [dict get $mm nom] && $m eq [dict get $mm low]}] \
-            [expr {$f eq $fboth}] $ringdiff
+        list [expr {[dict size $m] > 0 && $m eq [dict get $mm low]}] \
+            [expr {[llength $f] == 1 && $f eq $fboth}] $ringdiff
     } -result {1 1 1}
 }
 

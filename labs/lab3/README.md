@@ -43,8 +43,8 @@ everything: its sign is the bit, its size is the bit's margin against the enviro
   topology — so the same seed and the same netlist order give the same draws. Each chip
   runs all its challenges and conditions in one simulator process, after one reading of
   the netlist. `tests/lab3.test` proves it: chip 2 run over two conditions in one
-  process, and over each condition alone in fresh processes, reads back the same drawn
-  `delvto` device by device and the same frequencies to 12 digits; ring B differs (that
+  process, and over its second condition alone in a fresh process, reads back the same
+  drawn `delvto` device by device and the same frequencies to 12 digits; ring B differs (that
   chips differ is the short form's own check, below).
 * **Per-device mismatch is per device.** The grader reads the drawn mismatch of six
   devices of each chip back from the simulator (`show … : delvto`) and checks that
