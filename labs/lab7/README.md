@@ -146,6 +146,12 @@ kit's models), so the extracted cell's read SNM is about 40 mV *higher* than the
 schematic's at tt; on SKY130 two 0.42 µm fingers carry about 6–12 % less than one
 0.84 µm device and the extracted read SNM is a few mV lower. This is one reason the
 post-layout benches exist, and why the read-SNM row is held on the extracted cell too.
+The split alone explains the SG13G2 shift: the schematic with its pull-downs drawn as
+`ng=2` (two 0.15 µm fingers, the same total width) gives a read SNM of 267 mV at tt and
+188 mV at fs/125 °C/−10 %, the extracted cell's figures to the millivolt
+(`tclsh labs/lab7/lab.tcl KIT=ihp-sg13g2 DESIGN=<that sram6t.sch> LAYOUT=0 ENTROPY=0
+PARTS=snm`); the wiring's capacitance does not enter a DC margin. Try it: which way
+does the SKY130 cell move?
 
 ## 4. The 8x8 pattern test
 
