@@ -1,6 +1,7 @@
 # make faults: plant every declared fault (labs/*/faults.tcl) on each kit and
 # hand the defective design or input to the lab's own grader. A fault is caught
-# only if the grader fails AND the named check is among its failures.
+# only if the grader fails AND the named check is among its failures. SET=ci
+# plants each fault on its CI kits only (the brief's on both; lib/fault.tcl).
 #
 # Fault runs go side by side (RP_FAULT_JOBS, default one per three cores, at
 # least two): each is a lab run of its own folder; a lab's serial stretches
@@ -80,13 +81,16 @@ proc faults::finish {ch} {
 }
 
 rp::main {
-    set opts [rp::options $argv {KIT "" ONLY ""}]
+    set opts [rp::options $argv {KIT "" ONLY "" SET all}]
     set kits [expr {[dict get $opts KIT] eq "" ? [kit::known] : [list [dict get $opts KIT]]}]
+    # SET=ci: each fault on its CI kits (lib/fault.tcl, 'ci'); all: on every kit it has
+    if {[dict get $opts SET] ni {all ci}} { rp::fail BAD_INPUT "SET must be all or ci" }
+    set field [expr {[dict get $opts SET] eq "ci" ? "ci" : "kits"}]
     foreach f [fault::load_all] {
         set name [dict get $f name]
         if {[dict get $opts ONLY] ne "" && ![string match [dict get $opts ONLY] $name]} continue
         foreach kit $kits {
-            if {$kit ni [dict get $f kits]} continue
+            if {$kit ni [dict get $f $field]} continue
             kit::load $kit
             set lab [dict get $f lab]
             set run fault_$name

@@ -6,7 +6,12 @@ namespace eval fault {
     variable list {}
 }
 
-# fault::declare name {lab .. what .. kits .. args {..} design {cell .. edit {..}} expect {..}}
+# fault::declare name {lab .. what .. kits .. ci .. args {..} design {cell .. edit {..}} expect {..}}
+#   kits:   where it can be planted (default: every kit); make faults plants it on each
+#   ci:     the kits CI's run (make faults SET=ci, tests/faults.test) plants it on
+#           (default: all of kits). The brief's planted faults keep both kits; a fault
+#           the project adds to prove a grader that the brief's list already proves
+#           on both kits is planted in CI on one kit, make faults plants it on all.
 #   edit:   {resize INST FACTOR} scales the width of device INST in a copy of cell
 #           {subst {OLD NEW ..}} replaces text in a copy of cell's schematic
 #           {layout SCRIPT} a Magic Tcl edit applied to the drawn layout of cell before
@@ -23,7 +28,12 @@ proc fault::declare {name body} {
     foreach need {lab what expect} {
         if {![dict exists $body $need]} { error "fault $name lacks '$need'" }
     }
-    lappend list [dict merge [dict create name $name kits [kit::known] args {} design {}] $body]
+    set f [dict merge [dict create name $name kits [kit::known] args {} design {}] $body]
+    if {![dict exists $f ci]} { dict set f ci [dict get $f kits] }
+    foreach k [dict get $f ci] {
+        if {$k ni [dict get $f kits]} { error "fault $name: ci kit $k is not among its kits" }
+    }
+    lappend list $f
 }
 
 proc fault::load_all {} {

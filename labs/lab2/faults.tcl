@@ -27,6 +27,7 @@ fault::declare lab2_even_parity_refused {
 # LFSR's first 19-ones word) in the lab's one-challenge form to keep CI short.
 fault::declare lab2_missized_pass_nmos {
     lab    lab2
+    ci     {ihp-sg13g2}
     what   "key device mis-sized: the 4T stage's pass NMOS M4 made 20x wider"
     args   {CHALLENGE=1010110011111111111100111}
     design {cell stage4t edit {resize M4 20}}

@@ -8,6 +8,7 @@
 #    whose 95 % interval (70-100 %) lies wholly above the 40-60 % row.
 fault::declare lab3_ring_b_weak_supply {
     lab    lab3
+    ci     {ihp-sg13g2}
     what   "pair not matched: ring B supplied through an inverter's PMOS (mis-sized supply device)"
     args   {CONDITIONS=nominal CHIPS=3}
     design {cell puf_pair edit {subst {

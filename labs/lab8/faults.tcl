@@ -5,6 +5,7 @@
 # the symbol. Only the LEF checks run against it (CACE=0 keeps the run short).
 fault::declare lab8_lef_missing_pin {
     lab    lab8
+    ci     {ihp-sg13g2}
     what   "LEF view without the outb pin"
     args   {LEF_EDIT=drop:outb CACE=0}
     expect {what "LEF pins = symbol pins"}
@@ -24,6 +25,7 @@ fault::declare lab8_lef_renamed_pin {
 # check that every Lab 3 bit is reproduced at the stated window must fail.
 fault::declare lab8_window_too_short {
     lab    lab8
+    ci     {sky130A}
     what   "stated counting window of 0.5/min|fA - fB| (too short to resolve the closest pair)"
     args   {WINDOW_K=0.5 CACE=0}
     expect {what "Verilog bits = SPICE bits"}
@@ -33,6 +35,7 @@ fault::declare lab8_window_too_short {
 # bridged in metal3): the CACE datasheet's netgen LVS must fail.
 fault::declare lab8_cace_lvs_short {
     lab    lab8
+    ci     {ihp-sg13g2}
     what   "layout with ch[3] and ch[4] shorted, checked by the CACE datasheet"
     args   {CACE=layout}
     design {cell puf_pair edit {layout {
@@ -53,6 +56,7 @@ fault::declare lab8_cace_lvs_short {
 # to keep the run short.
 fault::declare lab8_cace_slow_pair {
     lab    lab8
+    ci     {sky130A}
     what   "pass NMOS M4 of the 4T stage 20x wider in the pair's schematic, checked by the CACE datasheet"
     args   {CACE=schematic CACE_PARAMS=pair_typ XCHECK=0}
     design {cell stage4t edit {resize M4 20}}
