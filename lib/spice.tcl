@@ -104,10 +104,14 @@ proc spice::start {job} {
     set err [file join $dir ngspice.err]
     set envs {}
     dict for {k v} [kit::spice_env] { lappend envs "$k=$v" }
+    # timeout_s bounds the simulator's CPU time (ulimit -t), not its wall time: on a
+    # machine of two cores shared by several runs a sound simulation may wait far
+    # longer than it computes, while a run that loops burns CPU and is stopped; a
+    # wall-clock bound of ten times as much remains as a backstop
     set limit [expr {[dict exists $job timeout_s] ? [dict get $job timeout_s] : 900}]
     set here [pwd]
     cd $dir
-    set chan [open |[list env {*}$envs timeout $limit ngspice -b deck.spice 2> $err] r]
+    set chan [open |[list env {*}$envs timeout [expr {10 * $limit}] sh -c "ulimit -t $limit; exec ngspice -b deck.spice" 2> $err] r]
     cd $here
     fconfigure $chan -blocking 0
     incr running
@@ -127,7 +131,14 @@ proc spice::finish {chan name log err} {
     set exitcode 0
     if {[catch {close $chan} msg opts]} {
         set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} { set exitcode [lindex $ec 2] } else { set exitcode 1 }
+        # 124: the wall-clock backstop; 152 and 137: the CPU limit's SIGXCPU and
+        # SIGKILL (128 + signal, passed on by timeout): all "timed out"
+        switch -- [lindex $ec 0] {
+            CHILDSTATUS { set exitcode [lindex $ec 2] }
+            CHILDKILLED { set exitcode [expr {[lindex $ec 2] in {SIGXCPU SIGKILL} ? 124 : 1}] }
+            default     { set exitcode 1 }
+        }
+        if {$exitcode in {137 152}} { set exitcode 124 }
     }
     set errtext [expr {[file exists $err] ? [rp::read_file $err] : ""}]
     rp::write_file $log [spice::join_streams $output($chan) $errtext]
@@ -174,7 +185,7 @@ proc spice::parse {text exitcode log} {
     # it): e.g. the node between two off devices of a series stack, defined only by
     # leakage at -40 °C. A run killed by its time limit is named as such.
     if {$exitcode == 124} {
-        return [dict merge $r [dict create status fail failure SIM_ERROR message "ngspice timed out"]]
+        return [dict merge $r [dict create status fail failure SIM_ERROR message "ngspice timed out (its CPU-time limit or ten times that in wall time)"]]
     }
     set complete [expr {$exitcode == 0 && $ended}]
     set lines [split $text \n]

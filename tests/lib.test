@@ -77,6 +77,15 @@ test run-streams-apart {a simulator's stderr never tears a printed value} -body 
     list [spice::value $r f] [regexp {(?n)^Note: on stderr$} [rp::read_file [dict get $r log]]]
 } -result {1.5e8 1}
 
+# The time limit of a run is CPU time: a run that computes past it is stopped and
+# named (SIM_ERROR, timed out), never read; waiting for a core does not count.
+test run-cpu-limit {a simulation past its CPU-time limit is stopped and named} -body {
+    kit::load sky130A
+    set deck "* cpu limit\nR1 a 0 1k\nV1 a 0 SIN(0 1 1e9)\n.control\ntran 1p 1u\necho \"@RPEND\"\n.endc\n.end\n"
+    set r [dict get [spice::run_all [list [dict create name t dir [rp::build_dir test run_cpu] deck $deck timeout_s 1]] limit] t]
+    list [dict get $r status] [dict get $r failure] [string match "*timed out*" [dict get $r message]]
+} -result {fail SIM_ERROR 1}
+
 test population-netlist-sum {a chip kept from an earlier run is kept only for the same design: the deck carries the netlist's checksum, included files too} -body {
     set d [file join [tcltest::temporaryDirectory] rp_sum]
     file delete -force $d; file mkdir $d
