@@ -107,12 +107,17 @@ proc kit::model_line {corner {mismatch 0}} {
 
 proc kit::corners {} { dict keys [kit::get corners] }
 
-# Prepare a run folder: the kit's spice init file goes beside the deck as .spiceinit.
+# Prepare a run folder: the kit's spice init file goes beside the deck as .spiceinit,
+# with one line added: one model-evaluation thread. ngspice's OpenMP threads (two by
+# default, whatever OMP_NUM_THREADS says) spin while they wait for each other; with
+# more simulators than cores (two test files side by side on two cores) a run then
+# burns twenty times its CPU time. The labs run simulators side by side instead.
 proc kit::prepare_run_dir {dir} {
     file mkdir $dir
-    file copy -force [kit::path spiceinit] [file join $dir .spiceinit]
+    rp::write_file [file join $dir .spiceinit] "[rp::read_file [kit::path spiceinit]]\n[kit::one_thread_line]\n"
     return $dir
 }
+proc kit::one_thread_line {} { return "set num_threads=1" }
 
 # Environment the simulator needs for this kit (PDK for SG13G2's .spiceinit).
 proc kit::spice_env {} {

@@ -86,6 +86,20 @@ test run-cpu-limit {a simulation past its CPU-time limit is stopped and named} -
     list [dict get $r status] [dict get $r failure] [string match "*timed out*" [dict get $r message]]
 } -result {fail SIM_ERROR 1}
 
+# Every simulation evaluates its models on one thread (the run folder's .spiceinit):
+# ngspice's default two OpenMP threads spin while they wait, and with more runs than
+# cores a run then burns many times its CPU time. Both kits.
+test run-one-thread {every simulator run uses one model-evaluation thread, on both kits} -body {
+    set out {}
+    foreach kit [kit::known] {
+        kit::load $kit
+        set deck "* threads\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"@RP threads \$num_threads\"\necho \"@RPEND\"\n.endc\n.end\n"
+        set r [dict get [spice::run_all [list [dict create name t dir [rp::build_dir test run_threads $kit] deck $deck]] threads] t]
+        lappend out [spice::value $r threads]
+    }
+    set out
+} -result {1 1}
+
 test population-netlist-sum {a chip kept from an earlier run is kept only for the same design: the deck carries the netlist's checksum, included files too} -body {
     set d [file join [tcltest::temporaryDirectory] rp_sum]
     file delete -force $d; file mkdir $d

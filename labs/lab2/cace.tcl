@@ -113,7 +113,7 @@ proc lab2cace::control_text {{dut ""}} {
     set settle $ringbench::settle_s
     set tstop [expr {$settle + [ringbench::window_s]}]
     set cross "CACE\[$ringbench::cross_frac*$vdd\]"
-    set t [list ".control"]
+    set t [list ".control" [kit::one_thread_line]]
     foreach v [dict get $dut variables] { lappend t "let $v = $unset" }
     foreach r $rings {
         set s [lindex $r 0]
