@@ -375,6 +375,7 @@ proc lab7::run {opts} {
         dict set ro energy [dict create missing "[rp::failure_name [dict get $o -errorcode]]: $msg"]
     }
     dict set R ro $ro
+    dict set R lab3_run [dict get $opts LAB3_RUN]
     dict set R wall_s [expr {[clock seconds] - $t_start}]
 
     verdict::print "Lab 7 verdicts, $kit"
