@@ -124,6 +124,16 @@ proc lab4::only_rings {list aging} {
     return $out
 }
 
+# Wall time of a population over every run that simulated its chips (a resumed
+# population took more than its last run): "T (N runs)".
+proc lab4::pop_wall {pop} {
+    set h [dict get $pop history]
+    if {[llength $h] == 0} { return [format %.0f [dict get $pop wall_s]] }
+    set t 0.0
+    foreach r $h { set t [expr {$t + [dict get $r wall_s]}] }
+    format "%.0f (%d run%s)" $t [llength $h] [expr {[llength $h] > 1 ? "s" : ""}]
+}
+
 # ---------------------------------------------------------------- run
 proc lab4::run {opts} {
     variable temps
@@ -502,7 +512,7 @@ proc lab4::write_report {kit form opts tables model aged life_t wall path} {
         append md "| pair | PMOS | stressed (\\|VGS\\| > 0.5 VDD) | bits | "
         foreach y $years { append md "flips $y y | " }
         foreach y $years { append md "mean Δf/f $y y % | " }
-        append md "rms Δ(Δf/f) 10 y % | repeat: flips, rms Δ(Δf/f) % | wall s |\n|[string repeat ---| [expr {4 + 2 * [llength $years] + 3}]]\n"
+        append md "rms Δ(Δf/f) 10 y % | repeat: flips, rms Δ(Δf/f) % | wall s (every run that simulated chips) |\n|[string repeat ---| [expr {4 + 2 * [llength $years] + 3}]]\n"
         foreach ring {ring4t ring_conv ring_gated} {
             set pair [dict get $pair_of $ring]
             if {![dict exists $aged $ring]} { append md "| $pair | not run |\n"; continue }
@@ -520,7 +530,7 @@ proc lab4::write_report {kit form opts tables model aged life_t wall path} {
             foreach y $years { lappend cells [format %.4f [dict get $F $y df_pct]] }
             set R [dict get $A repeat]
             lappend cells [format %.4f [dict get $F [lindex $years end] ddfrel_rms_pct]] \
-                [format "%d, %.4f" [dict get $R flips] [dict get $R ddfrel_rms_pct]] [format %.0f [dict get $A pop wall_s]]
+                [format "%d, %.4f" [dict get $R flips] [dict get $R ddfrel_rms_pct]] [lab4::pop_wall [dict get $A pop]]
             append md "| [join $cells { | }] |\n"
         }
         append md "\nrepeat: the fresh circuit run twice by the same process (ref, the population's first condition, which sets its time window; fresh, run with the step bounds of the aged conditions): the bench's own repeatability, to hold the aged shifts against. Δ(Δf/f): shift of the pair's relative frequency difference (fA - fB)/mean against fresh.\n"
