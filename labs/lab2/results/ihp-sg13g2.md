@@ -46,9 +46,9 @@ The conventional ring (25 inverters) and the gated ring (paper 001: 25 inverters
 | ring4t | 21a | 21 | tt/27C/1.20V | 328 MHz | 62.8 µA | 1.96 nA | 230 fJ |
 | ring_conv | - | - | tt/27C/1.20V | 672 MHz | 87.1 µA | 950 pA | 156 fJ |
 | ring_gated | - | - | tt/27C/1.20V | 134 MHz | 9.74 µA | 70.2 pA | 86.9 fJ |
-| ring4t | 17a | 17 | ss/125C/1.08V | 182 MHz | 29.5 µA | 37.6 nA | 175 fJ |
+| ring4t | 17a | 17 | ss/125C/1.08V | 182 MHz | 29.6 µA | 37.6 nA | 175 fJ |
 | ring4t | 21a | 21 | ss/125C/1.08V | 201 MHz | 34.5 µA | 38 nA | 186 fJ |
-| ring_conv | - | - | ss/125C/1.08V | 430 MHz | 49.2 µA | 5.13 nA | 124 fJ |
+| ring_conv | - | - | ss/125C/1.08V | 430 MHz | 49.2 µA | 5.13 nA | 123 fJ |
 | ring_gated | - | - | ss/125C/1.08V | 69.7 MHz | 4.42 µA | 490 pA | 68.5 fJ |
 | ring4t | 17a | 17 | ff/-40C/1.32V | 466 MHz | 94.8 µA | 2.15 nA | 269 fJ |
 | ring4t | 21a | 21 | ff/-40C/1.32V | 502 MHz | 108 µA | 2.09 nA | 284 fJ |
@@ -70,8 +70,8 @@ At the typical condition (tt, 27 °C, nominal VDD; 4T ring: mean over its challe
 | parameter | f_osc | I enabled | I idle |
 |---|---|---|---|
 | ring_typ | 321 MHz | 59.6 µA | 1.94 nA |
-| ring_slow | 196 MHz | 32.7 µA | 37.8 nA |
-| ring_fast | 493 MHz | 103 µA | 2.12 nA |
+| ring_slow | 196 MHz | 32.6 µA | 37.8 nA |
+| ring_fast | 494 MHz | 103 µA | 2.12 nA |
 
 ## Verdicts
 
@@ -110,7 +110,7 @@ At the typical condition (tt, 27 °C, nominal VDD; 4T ring: mean over its challe
 | PASS | ring_gated i_enabled_a | tt/27C/1.20V | 9.74 µA | ≤ 150 µA |  |
 | PASS | ring_gated i_idle_a | tt/27C/1.20V | 70.2 pA | ≤ 2 nA |  |
 | PASS | ring4t[17a] f_osc_hz | ss/125C/1.08V | 182 MHz | 100 MHz – 600 MHz |  |
-| PASS | ring4t[17a] i_enabled_a | ss/125C/1.08V | 29.5 µA | ≤ 150 µA |  |
+| PASS | ring4t[17a] i_enabled_a | ss/125C/1.08V | 29.6 µA | ≤ 150 µA |  |
 | PASS | ring4t[17a] idle state (Fig. 6(c)) | ss/125C/1.08V | n 0 mV, C 0 mV, C̄ 1.080 V | n, C ≤ 54 mV; C̄ ≥ 1.03 V |  |
 | PASS | ring4t[21a] f_osc_hz | ss/125C/1.08V | 201 MHz | 100 MHz – 600 MHz |  |
 | PASS | ring4t[21a] i_enabled_a | ss/125C/1.08V | 34.5 µA | ≤ 150 µA |  |

@@ -44,13 +44,13 @@ The conventional ring (25 inverters) and the gated ring (paper 001: 25 inverters
 | ring4t | 17a | 17 | tt/27C/1.80V | 278 MHz | 69.7 µA | 779 pA | 452 fJ |
 | ring4t | 19a | 19 | tt/27C/1.80V | 310 MHz | 78.7 µA | 788 pA | 457 fJ |
 | ring4t | 21a | 21 | tt/27C/1.80V | 324 MHz | 83.2 µA | 797 pA | 462 fJ |
-| ring_conv | - | - | tt/27C/1.80V | 622 MHz | 84.2 µA | 3.17 nA | 244 fJ |
-| ring_gated | - | - | tt/27C/1.80V | 140 MHz | 9.41 µA | 3.03 pA | 121 fJ |
-| ring4t | 17a | 17 | ss/125C/1.62V | 184 MHz | 44.5 µA | 34.3 nA | 391 fJ |
+| ring_conv | - | - | tt/27C/1.80V | 622 MHz | 84.1 µA | 3.17 nA | 243 fJ |
+| ring_gated | - | - | tt/27C/1.80V | 140 MHz | 9.4 µA | 3.03 pA | 121 fJ |
+| ring4t | 17a | 17 | ss/125C/1.62V | 184 MHz | 44.4 µA | 34.3 nA | 391 fJ |
 | ring4t | 21a | 21 | ss/125C/1.62V | 219 MHz | 53.7 µA | 34.8 nA | 398 fJ |
 | ring_conv | - | - | ss/125C/1.62V | 428 MHz | 53.5 µA | 55.5 nA | 203 fJ |
 | ring_gated | - | - | ss/125C/1.62V | 72.9 MHz | 4.47 µA | 149 pA | 99.4 fJ |
-| ring4t | 17a | 17 | ff/-40C/1.98V | 407 MHz | 108 µA | 513 pA | 526 fJ |
+| ring4t | 17a | 17 | ff/-40C/1.98V | 407 MHz | 108 µA | 513 pA | 525 fJ |
 | ring4t | 21a | 21 | ff/-40C/1.98V | 460 MHz | 124 µA | 525 pA | 535 fJ |
 | ring_conv | - | - | ff/-40C/1.98V | 812 MHz | 120 µA | 630 pA | 293 fJ |
 | ring_gated | - | - | ff/-40C/1.98V | 289 MHz | 22.4 µA | 2.08 pA | 153 fJ |
@@ -59,9 +59,9 @@ At the typical condition (tt, 27 °C, nominal VDD; 4T ring: mean over its challe
 
 | ring | f_osc | I enabled | I idle | energy/cycle | idle vs conventional | energy vs conventional |
 |---|---|---|---|---|---|---|
-| ring_conv | 622 MHz | 84.2 µA | 3.17 nA | 244 fJ | 1× | 1× |
+| ring_conv | 622 MHz | 84.1 µA | 3.17 nA | 243 fJ | 1× | 1× |
 | ring4t | 304 MHz | 77.2 µA | 788 pA | 457 fJ | 0.249× | 1.88× |
-| ring_gated | 140 MHz | 9.41 µA | 3.03 pA | 121 fJ | 0.000957× | 0.497× |
+| ring_gated | 140 MHz | 9.4 µA | 3.03 pA | 121 fJ | 0.000957× | 0.498× |
 
 ## CACE datasheet
 
@@ -70,7 +70,7 @@ At the typical condition (tt, 27 °C, nominal VDD; 4T ring: mean over its challe
 | parameter | f_osc | I enabled | I idle |
 |---|---|---|---|
 | ring_typ | 310 MHz | 78.7 µA | 788 pA |
-| ring_slow | 208 MHz | 50.6 µA | 34.6 nA |
+| ring_slow | 208 MHz | 50.5 µA | 34.6 nA |
 | ring_fast | 444 MHz | 119 µA | 519 pA |
 
 ## Verdicts
@@ -107,10 +107,10 @@ At the typical condition (tt, 27 °C, nominal VDD; 4T ring: mean over its challe
 | PASS | ring4t[21a] i_enabled_a | tt/27C/1.80V | 83.2 µA | ≤ 150 µA |  |
 | PASS | ring4t[21a] i_idle_a | tt/27C/1.80V | 797 pA | ≤ 2 nA |  |
 | PASS | ring4t[21a] idle state (Fig. 6(c)) | tt/27C/1.80V | n 0 mV, C 0 mV, C̄ 1.800 V | n, C ≤ 90 mV; C̄ ≥ 1.71 V |  |
-| PASS | ring_gated i_enabled_a | tt/27C/1.80V | 9.41 µA | ≤ 150 µA |  |
+| PASS | ring_gated i_enabled_a | tt/27C/1.80V | 9.4 µA | ≤ 150 µA |  |
 | PASS | ring_gated i_idle_a | tt/27C/1.80V | 3.03 pA | ≤ 2 nA |  |
 | PASS | ring4t[17a] f_osc_hz | ss/125C/1.62V | 184 MHz | 100 MHz – 600 MHz |  |
-| PASS | ring4t[17a] i_enabled_a | ss/125C/1.62V | 44.5 µA | ≤ 150 µA |  |
+| PASS | ring4t[17a] i_enabled_a | ss/125C/1.62V | 44.4 µA | ≤ 150 µA |  |
 | PASS | ring4t[17a] idle state (Fig. 6(c)) | ss/125C/1.62V | n 0 mV, C 0 mV, C̄ 1.620 V | n, C ≤ 81 mV; C̄ ≥ 1.54 V |  |
 | PASS | ring4t[21a] f_osc_hz | ss/125C/1.62V | 219 MHz | 100 MHz – 600 MHz |  |
 | PASS | ring4t[21a] i_enabled_a | ss/125C/1.62V | 53.7 µA | ≤ 150 µA |  |
