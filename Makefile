@@ -2,7 +2,7 @@
 #   make reference              all labs, short form, default kit, verdict table
 #   make labN KIT=.. [FORM=short|full] [DESIGN=x.sch] [VIEW=schematic|pex]
 #   make spec                   the specification table
-#   make faults [KIT=..]        plant every fault; fails unless each is caught
+#   make faults [KIT=..] [SET=ci]  plant every fault (SET=ci: on its CI kits); fails unless each is caught
 #   make test                   what CI runs
 KIT    ?= sky130A
 FORM   ?= short
@@ -30,7 +30,7 @@ spec:
 	@$(TCL) bin/spec.tcl
 
 faults: setup
-	$(TCL) bin/faults.tcl $(if $(filter command line,$(origin KIT)),KIT=$(KIT))
+	$(TCL) bin/faults.tcl $(if $(filter command line,$(origin KIT)),KIT=$(KIT)) $(if $(SET),SET=$(SET))
 
 test: setup
 	$(TCL) tests/all.tcl

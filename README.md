@@ -29,7 +29,7 @@ package. Every package the brief names is used as named; none is substituted.
 |---|---|
 | `make labN KIT=sky130A\|ihp-sg13g2 [FORM=short\|full] [DESIGN=x.sch] [VIEW=schematic\|pex]` | runs lab N's benches and grader on a design (the reference by default); exits non-zero on any failed figure |
 | `make spec` | prints the specification table: the brief's figure, the limit per kit, and the reason |
-| `make faults [KIT=..]` | plants every fault and fails unless each is caught by its named check (one declared exception, `HOLDS`: see Lab 5) |
+| `make faults [KIT=..] [SET=ci]` | plants every fault on every kit (`SET=ci`: each on its CI kits, what `make test` runs) and fails unless each is caught by its named check (one declared exception, `HOLDS`: see Lab 5) |
 | `make test` | unit tests, the frozen table, every lab's short form on both kits, the faults |
 
 `DESIGN=` hands a student's schematic to the same benches and limits: a schematic named
@@ -61,19 +61,30 @@ bin/                   reference flow, spec printer, fault runner
 
 ## Running time
 
-`make test` runs the test files two side by side on 8 cores (one per four cores), and
-`make faults` two or three fault runs side by side; every lab spreads its simulations
-over all cores. Each test file prints its wall and CPU seconds, and the run ends with
-the totals. `RP_JOBS` (simulations at once), `RP_TEST_JOBS` and `RP_FAULT_JOBS` set the
-parallelism.
+`make test` runs the test files side by side (one per four cores, at least two),
+`make faults` its fault runs likewise (one per three cores, at least two): a lab's
+serial stretches (netlisting, Magic, KLayout, CACE's start-up) leave a core idle that
+the other fills. Every lab spreads its simulations over all cores, each simulator on
+one model-evaluation thread: ngspice's two OpenMP threads spin while they wait for
+each other, and with more simulators than cores one run burned twenty times its CPU
+time (every run folder's `.spiceinit` and every CACE template set `num_threads=1`). A
+simulator's time limit is CPU time, so a run that only waits for a core is never
+stopped. Each test file and each fault run prints its wall and CPU seconds, and each
+run ends with the totals. `RP_JOBS` (simulations at once), `RP_TEST_JOBS` and
+`RP_FAULT_JOBS` set the parallelism.
 
-Last measured from a clean clone (`bash .ci/run`) on 8 cores (one other simulation running for its first ten minutes):
-171 tests passed, 29 minutes wall, 11,050 CPU-seconds (faults 3139, Lab 3 1643,
-Lab 6b 1485, Lab 2 1334, Lab 5 1163, Lab 7 691, Lab 1 600, Lab 8 421, Lab 4 382,
-Lab 6 177). On 2 cores that is about an hour and a half: the suite is not
-yet within CI's hour there. The faults already run only the benches their checks
-read (Lab 3 on chips 0–2, Lab 5 `PARTS=plan`, Lab 7 `PARTS=snm`, each Lab 6 layout
-fault planted once); what is left is the short forms themselves, and a smaller short
+CI plants each fault on its CI kits (`make faults SET=ci`, `tests/faults.test`): the
+brief's planted faults on both kits, the faults the project adds (whose graders the
+brief's list already proves on both kits) on one; `make faults` plants every fault on
+every kit.
+
+Last measured from a clean clone on 2 cores (`taskset -c 0,1 bash .ci/run`, the other
+six cores busy with other simulations): 177 tests passed, 77 minutes wall, 8,817
+CPU-seconds (faults 1946, Lab 3 1769, Lab 5 1554, Lab 6b 1084, Lab 7 604, Lab 2 501,
+Lab 4 494, Lab 8 307, Lab 1 300, Lab 6 232). That is within CI's hard limit of 90
+minutes on 2 cores and over its hour; on 8 cores the suite takes about half an hour.
+What is left to cut is the short forms themselves (Lab 3's 6 chips x 3 challenges x 3
+conditions on both kits, Lab 5's 4 chips x 5 configurations), and a smaller short
 form is a smaller graded sample: that choice is open.
 
 ## Named failures
@@ -88,9 +99,9 @@ A figure that cannot be measured is never read as a number. The grader prints on
 |---|---|---|
 | [lab1](labs/lab1/README.md) | hand analysis as code: f_osc, current, leakage of three rings | graded, both kits |
 | [lab2](labs/lab2/README.md) | the 4T-XOR stage, the 25-stage ring, LFSR challenges, comparison rings, CACE datasheet | graded, both kits |
-| [lab3](labs/lab3/README.md) | Monte Carlo statistics of the RO PUF pair: 40 fixed-seed mismatch chips x 16 challenges x 5 conditions (lib/population.tcl), uniqueness, uniformity, bit aliasing, flips over temperature and supply, comparison pairs, CACE datasheet | graded, both kits |
-| [lab4](labs/lab4/README.md) | idle stress: \|VGS\| of every PMOS in the disabled state, NBTI (paper 000 eq. 1–2) as a per-device gate offset, aged bit flips of the Lab 3 population | graded, both kits |
-| [lab5](labs/lab5/README.md) | supply rejection beside logic: the pair on a resistive metal1 rail beside a toggling chain of kit standard cells; pushing, ratio change, added flips; separate rail + MOS decap held to the added-flips row | graded, both kits |
+| [lab3](labs/lab3/README.md) | Monte Carlo statistics of the RO PUF pair: 40 fixed-seed mismatch chips x 16 challenges x 5 conditions (lib/population.tcl), uniqueness, uniformity, bit aliasing, flips over temperature and supply, comparison pairs, CACE datasheet | graded, both kits; full form committed for SKY130 ([results](labs/lab3/results/sky130A.md): uniqueness 50.7 %, uniformity 52.2 %, worst flips 3.4 % at 125 °C; engine 5.8x the one-process-per-point way in CPU seconds), the SG13G2 full form not yet run (its short form is committed) |
+| [lab4](labs/lab4/README.md) | idle stress: \|VGS\| of every PMOS in the disabled state, NBTI (paper 000 eq. 1–2) as a per-device gate offset, aged bit flips of the Lab 3 population | graded, both kits; full forms committed for both kits (20 chips x 8 challenges, 160 bits per ring type) |
+| [lab5](labs/lab5/README.md) | supply rejection beside logic: the pair on a resistive metal1 rail beside a toggling chain of kit standard cells; pushing, ratio change, added flips; separate rail + MOS decap held to the added-flips row | graded, both kits (short form committed; the full form, 40 chips x 4 challenges, not yet run) |
 | [lab6](labs/lab6/README.md) | layout of the 4T stage and the whole PUF pair in Magic Tcl: folded mirrored rings, dummies, guard rings; Magic + KLayout DRC, netgen LVS, layout-rule script; 6b: Magic extraction (C, R + C) and the post-layout re-run (`VIEW=pex`) | 6a graded, both kits; 6b graded, both kits: the extracted ring meets the f_osc row at ss/125 °C/−10 % (SKY130 110 MHz, SG13G2 104.5 MHz C only, 102.8 MHz R + C); Lab 3's full sample on the extracted pair not yet run; results [SKY130](labs/lab6/results/pex_sky130A.md), [SG13G2](labs/lab6/results/pex_ihp-sg13g2.md) |
-| [lab7](labs/lab7/README.md) | the 6T SRAM bitcell under logic rules: butterfly hold/read SNM (largest square), write trip, DRV over corners and mismatch MC; Magic layout, DRC, LVS, area; 8x8 array pattern test before and after extraction; power-up entropy beside the RO PUF | graded, both kits |
+| [lab7](labs/lab7/README.md) | the 6T SRAM bitcell under logic rules: butterfly hold/read SNM (largest square), write trip, DRV over corners and mismatch MC; Magic layout, DRC, LVS, area; 8x8 array pattern test before and after extraction; power-up entropy beside the RO PUF | graded, both kits; full-form reports committed (40 chips x 64 cells power-up beside the RO PUF) |
 | [lab8](labs/lab8/README.md) | hand-over views of the PUF pair: xschem symbol, Magic LEF, behavioural Verilog counter-compare model (Icarus), CACE datasheet, one-page datasheet | graded, both kits |
