@@ -18,7 +18,7 @@ both kits, and compare the 4T pair with the conventional and the NMOS-header pai
 | timing precision study | `labs/lab3/precision.tcl` |
 | speed benchmark | `labs/lab3/bench_speed.tcl` |
 | planted faults | `labs/lab3/faults.tcl` |
-| committed reports | `labs/lab3/results/<kit>.md` (full form) |
+| committed reports | `labs/lab3/results/<kit>.md`: the full form on SKY130 (4T pair; the comparison pairs and the CACE datasheet not yet run in it), the short form on SG13G2 until its full form is run |
 
 ## The response bit
 
