@@ -2,6 +2,7 @@
 #   make reference              all labs, short form, default kit, verdict table
 #   make labN KIT=.. [FORM=short|full] [DESIGN=x.sch] [VIEW=schematic|pex]
 #   make spec                   the specification table
+#   make unmet                  the unmet list: every figure, part and fault of the brief not yet met
 #   make faults [KIT=..] [SET=ci]  plant every fault (SET=ci: on its CI kits); fails unless each is caught
 #   make test                   what CI runs
 KIT    ?= sky130A
@@ -15,7 +16,7 @@ LABS := $(sort $(notdir $(wildcard labs/lab[0-9])))
 TCL  := tclsh
 ARGS  = KIT=$(KIT) FORM=$(FORM) DESIGN=$(DESIGN) VIEW=$(VIEW) RUN=$(RUN)
 
-.PHONY: setup reference spec faults test clean $(LABS)
+.PHONY: setup reference spec unmet faults test clean $(LABS)
 
 setup:
 	@bash setup/install.sh
@@ -28,6 +29,9 @@ reference: setup
 
 spec:
 	@$(TCL) bin/spec.tcl
+
+unmet:
+	@$(TCL) bin/unmet.tcl
 
 faults: setup
 	$(TCL) bin/faults.tcl $(if $(filter command line,$(origin KIT)),KIT=$(KIT)) $(if $(SET),SET=$(SET))

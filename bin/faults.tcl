@@ -1,6 +1,10 @@
 # make faults: plant every declared fault (labs/*/faults.tcl) on each kit and
 # hand the defective design or input to the lab's own grader. A fault is caught
-# only if the grader fails AND the named check is among its failures. SET=ci
+# only if the grader fails AND the named check is among its failures, beyond the
+# reference's own (a failure the unmet list covers catches nothing). A fault of the
+# brief that is not caught yet stands on the unmet list (spec/unmet.tcl): it is
+# planted all the same, shown as MISSED (unmet list), and make faults fails the
+# day it is caught until its row leaves the list. SET=ci
 # plants each fault on its CI kits only (the brief's on both; lib/fault.tcl).
 #
 # Fault runs go side by side (RP_FAULT_JOBS, default one per three cores, at
@@ -21,15 +25,14 @@ namespace eval faults {
 }
 
 # The verdict of one finished run: {word ok}.
-proc faults::judge {f rc tsv} {
-    set expect [dict get $f expect]
-    if {[lindex $expect 0] eq "holds"} {
-        # the design withstands it: the grader passes with the row measured
-        set ok [expr {$rc == 0 && [fault::caught $tsv $expect]}]
-        return [list [expr {$ok ? "HOLDS" : "NOT AS DOCUMENTED"}] $ok]
+proc faults::judge {f kit rc tsv} {
+    set declared [unmet::load_declared]
+    set caught [expr {$rc != 0 && [fault::caught $tsv [dict get $f expect] $declared]}]
+    if {[fault::listed $declared [dict get $f name] $kit]} {
+        if {$caught} { return {{CAUGHT, but on the unmet list: take it off} 0} }
+        return {{MISSED (unmet list)} 1}
     }
-    set ok [expr {$rc != 0 && [fault::caught $tsv $expect]}]
-    list [expr {$ok ? "CAUGHT" : "MISSED"}] $ok
+    list [expr {$caught ? "CAUGHT" : "MISSED"}] $caught
 }
 
 proc faults::start_next {} {
@@ -71,7 +74,9 @@ proc faults::finish {ch} {
     set cost [format "%.0f s wall%s" $wall [expr {$cpu eq "" ? "" : [format ", %.0f s CPU" $cpu]}]]
     rp::say [string trimright $text]
     unset buf($ch) job($ch)
-    lassign [faults::judge $f $rc $tsv] word ok
+    # a judge that cannot read the verdicts is a failed fault run, never a stalled runner
+    if {[catch {faults::judge $f $kit $rc $tsv} judged]} { set judged [list "NOT JUDGED: $judged" 0] }
+    lassign $judged word ok
     if {!$ok} { incr missed }
     lappend rows [list [dict get $f name] $kit [dict get $f expect] $word $cost]
     rp::say "##### fault [dict get $f name] on $kit: $word ($cost)"
@@ -82,6 +87,7 @@ proc faults::finish {ch} {
 
 rp::main {
     set opts [rp::options $argv {KIT "" ONLY "" SET all}]
+    spec::load
     set kits [expr {[dict get $opts KIT] eq "" ? [kit::known] : [list [dict get $opts KIT]]}]
     # SET=ci: each fault on its CI kits (lib/fault.tcl, 'ci'); all: on every kit it has
     if {[dict get $opts SET] ni {all ci}} { rp::fail BAD_INPUT "SET must be all or ci" }
@@ -115,8 +121,8 @@ rp::main {
     rp::say "\n== Planted faults =="
     foreach r $rows { rp::say [format "%-28s %-11s %-34s %-18s %s" {*}$r] }
     rp::say [format "all fault runs: %.0f s wall, %.0f s CPU" [expr {([clock milliseconds] - $t_all) / 1000.0}] $faults::cpu_all]
-    if {[llength [lsearch -all -index 3 $rows HOLDS]]} {
-        rp::say "HOLDS: a fault the brief expects to break a row that this design withstands by its physics;\nthe grader measured the row and it passed (numbers and reason: the lab's results)."
+    if {[llength [lsearch -all -index 3 $rows "MISSED (unmet list)"]]} {
+        rp::say "MISSED (unmet list): a fault of the brief that its grader does not catch yet; it stands on the unmet list (make unmet)."
     }
     rp::say [format "%d passed, %d failed" [expr {[llength $rows] - $faults::missed}] $faults::missed]
     exit [expr {$faults::missed > 0}]

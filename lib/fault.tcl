@@ -18,11 +18,10 @@ namespace eval fault {
 #           it is saved and checked (the lab sources it with the cell open for editing;
 #           the generator's procs and named rectangles, lay::anchor, are at hand)
 #   expect: {row ROW}, {failure NAME} or {what GLOB}: what must show as FAIL in the
-#           verdicts; {all {EXPECT ...}}: every one of them must;
-#           {holds ROW}: a fault the brief expected to fail that the physics of this
-#           design withstands: the grader must exit 0 with ROW measured and PASS (the
-#           numbers and the reason are in the lab's results); shown as HOLDS, never
-#           as caught
+#           verdicts, beyond what the reference itself fails (a failure the unmet list
+#           covers, spec/unmet.tcl, does not catch a fault); {all {EXPECT ...}}: every
+#           one of them must. A fault of the brief that its grader does not catch yet
+#           stands on the unmet list; it is planted all the same.
 proc fault::declare {name body} {
     variable list
     foreach need {lab what expect} {
@@ -93,36 +92,35 @@ proc fault::make_design {design dir} {
     return [file join $dir $cell.sch]
 }
 
-# Read a lab's verdicts.tsv: lines  pass<TAB>row<TAB>what<TAB>value<TAB>note
-proc fault::caught {tsv expect} {
+# Does a lab's verdicts.tsv show the expected failure? Only failures the unmet
+# list does not cover count (declared: unmet::load_declared): the reference's own
+# listed failures never catch a fault.
+proc fault::caught {tsv expect {declared {}}} {
     if {![file exists $tsv]} { return 0 }
     lassign $expect kind want
-    if {$kind eq "holds"} { return [fault::row_passes $tsv $want] }
     if {$kind eq "all"} {
         if {[llength $want] == 0} { return 0 }
-        foreach e $want { if {![fault::caught $tsv $e]} { return 0 } }
+        foreach e $want { if {![fault::caught $tsv $e $declared]} { return 0 } }
         return 1
     }
-    foreach line [split [rp::read_file $tsv] \n] {
-        set f [split $line \t]
-        if {[llength $f] < 5 || [lindex $f 0] ne "FAIL"} continue
+    if {$kind ni {row failure what}} { rp::fail BAD_INPUT "fault expectation '$kind' is not row, failure, what or all" }
+    foreach v [unmet::failures [list [unmet::read_tsv $tsv]]] {
+        set listed 0
+        foreach e $declared { if {[unmet::covers $e $v]} { set listed 1; break } }
+        if {$listed} continue
         switch -- $kind {
-            row     { if {[lindex $f 1] eq $want} { return 1 } }
-            failure { if {[lindex $f 3] eq $want} { return 1 } }
-            what    { if {[string match $want [lindex $f 2]]} { return 1 } }
+            row     { if {[dict get $v row] eq $want} { return 1 } }
+            failure { if {[dict get $v value] eq $want} { return 1 } }
+            what    { if {[string match $want [dict get $v what]]} { return 1 } }
         }
     }
     return 0
 }
 
-# A row measured and PASS in a verdicts file (and no FAIL of it).
-proc fault::row_passes {tsv row} {
-    set pass 0
-    foreach line [split [rp::read_file $tsv] \n] {
-        set f [split $line \t]
-        if {[llength $f] < 5 || [lindex $f 1] ne $row} continue
-        if {[lindex $f 0] eq "FAIL"} { return 0 }
-        if {[lindex $f 0] eq "PASS"} { set pass 1 }
+# Is a fault on the unmet list (not caught yet) for a kit?
+proc fault::listed {declared name kit} {
+    foreach e $declared {
+        if {[dict get $e kind] eq "fault" && [dict get $e id] eq $name && [dict get $e kit] eq $kit} { return 1 }
     }
-    return $pass
+    return 0
 }

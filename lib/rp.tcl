@@ -118,6 +118,7 @@ proc rp::options {argv defaults} {
     if {[dict exists $opts FORM] && [dict get $opts FORM] ni {short full}} {
         rp::fail BAD_INPUT "FORM must be short or full"
     }
+    set ::verdict::opts $opts
     return $opts
 }
 

@@ -10,7 +10,7 @@ namespace eval spec {
 proc spec::row {id body} {
     variable rows
     variable order
-    foreach need {figure brief unit applies limits reason} {
+    foreach need {figure brief unit applies held limits reason} {
         if {![dict exists $body $need]} { error "spec row $id lacks '$need'" }
     }
     dict set rows $id $body
@@ -43,12 +43,42 @@ proc spec::limit {id kit} {
     return [list [dict get $lim min] [dict get $lim max]]
 }
 
+# Why a value cannot be held to a row at all: "" for a finite number of the
+# right sign, else the reason. Every quantity of the table (a frequency, a
+# current, a leakage, a |VGS|, a percentage of bits, an SNM, an area) is zero or
+# positive: a negative one is a sign error, never a small figure that passes a
+# max-only row; NaN and infinity come from a failed measurement.
+proc spec::unmeasurable {value} {
+    if {![string is double -strict $value]} {
+        return [expr {$value eq "" ? "no value" : "not a number: '$value'"}]
+    }
+    if {$value != $value} { return "NaN" }
+    if {abs($value) > 1e300} { return "infinite: $value" }
+    if {$value < 0} { return "negative: $value (a quantity that cannot be negative: a sign error)" }
+    return ""
+}
+
 proc spec::passes {id kit value} {
     lassign [spec::limit $id $kit] lo hi
-    if {![string is double -strict $value]} { return 0 }
+    if {[spec::unmeasurable $value] ne ""} { return 0 }
     if {$lo ne "" && $value < $lo} { return 0 }
     if {$hi ne "" && $value > $hi} { return 0 }
     return 1
+}
+
+# The conditions a row is held at, as one line: "process tt, ss, ff; temp_c 27; ..."
+# Lists: process corners, temperatures (°C), VDD fractions, rings, views, and
+# {temp_c vdd_scale} pairs; any other field is a phrase.
+proc spec::held_text {id} {
+    set parts {}
+    dict for {k v} [spec::field $id held] {
+        switch -- $k {
+            process - temp_c - vdd_scale - rings - views { lappend parts "$k [join $v {, }]" }
+            conditions { lappend parts "$k [join [lmap c $v { format "%s °C/%s VDD" {*}$c }] {, }]" }
+            default { lappend parts "$k: $v" }
+        }
+    }
+    join $parts "; "
 }
 
 # Engineering notation with the row's unit: 2.3e-9 A -> "2.30 nA".
@@ -78,6 +108,7 @@ proc spec::canonical {} {
             lassign [spec::limit $id $kit] lo hi
             lappend out [format "%s %s min=%s max=%s" $id $kit $lo $hi]
         }
+        lappend out [format "%s held=%s" $id [list {*}[spec::field $id held]]]
     }
     join $out \n
 }
@@ -97,6 +128,7 @@ proc spec::print {} {
             rp::say [format "    %-10s %s" $kit [spec::limit_text $id $kit]]
         }
         rp::say [format "    applies: %s" [spec::field $id applies]]
+        rp::say [format "    held at: %s" [spec::held_text $id]]
         rp::say [format "    status:  %s" [spec::field $id reason]]
         rp::say ""
     }

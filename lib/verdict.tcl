@@ -2,53 +2,27 @@
 # failure in its place. A lab's exit status is non-zero if any verdict fails.
 namespace eval verdict {
     variable list {}
+    # the run's options (rp::options): form and view are written into verdicts.tsv
+    variable opts {}
 }
 
 proc verdict::reset {} { variable list; set list {} }
 
-# A measured figure held against a specification row.
-# An optional cause names the likely reason, printed only when the figure fails.
+# A measured figure held against a specification row: the point figure, at
+# every form (a short sample's figure too). An optional cause names the likely
+# reason, printed only when the figure fails. A value that is no finite number
+# of the right sign (NaN, infinity, empty, a negative current) is never graded:
+# it becomes the named failure MEAS_FAILED.
 proc verdict::figure {lab kit row what cond value {cause ""}} {
     variable list
+    set bad [spec::unmeasurable $value]
+    if {$bad ne ""} {
+        return [verdict::failure $lab $kit $row $what $cond {RP MEAS_FAILED} "MEAS_FAILED: $bad" $cause]
+    }
     set ok [spec::passes $row $kit $value]
     lappend list [dict create lab $lab kit $kit row $row what $what cond $cond \
         value [spec::fmt $value [spec::field $row unit]] limit [spec::limit_text $row $kit] \
-        pass $ok note [expr {$ok ? "" : $cause}]]
-    return $ok
-}
-
-# 95 % Wilson score interval, in %, of a proportion measured as pct % of n bits.
-proc verdict::wilson_pct {pct n} {
-    set z 1.96
-    set p [expr {$pct / 100.0}]
-    set d [expr {1.0 + $z*$z/$n}]
-    set c [expr {($p + $z*$z/(2.0*$n)) / $d}]
-    set h [expr {$z * sqrt($p*(1.0-$p)/$n + $z*$z/(4.0*$n*$n)) / $d}]
-    list [expr {100.0 * max(0.0, $c - $h)}] [expr {100.0 * min(1.0, $c + $h)}]
-}
-
-# A percentage of bits (uniqueness, uniformity, flips) measured on a sample of n
-# bits, held to its row. With full = 1 the point figure is held to the row as
-# verdict::figure does. A short sample (full = 0) cannot resolve a row to better
-# than its sampling error (one bit of 18 is 5.6 %): it passes if the point figure
-# meets the row, or if the row's range lies within the figure's 95 % Wilson
-# interval; it fails when the whole interval is outside the row. n is the number
-# of response bits, which overstates the independent information of correlated
-# bits: the interval is, if anything, too narrow, so the test errs towards failing.
-proc verdict::figure_sampled {lab kit row what cond value n full {cause ""}} {
-    variable list
-    if {$full || ![string is double -strict $value] || $n < 1} {
-        return [verdict::figure $lab $kit $row $what $cond $value $cause]
-    }
-    lassign [verdict::wilson_pct $value $n] lo hi
-    lassign [spec::limit $row $kit] min max
-    set point [spec::passes $row $kit $value]
-    set reach [expr {($min eq "" || $hi >= $min) && ($max eq "" || $lo <= $max)}]
-    set ok [expr {$point || $reach}]
-    set vtext [format "%.1f %% (95 %% %.0f–%.0f %%, %d bits)" $value $lo $hi $n]
-    set note [expr {$ok ? ($point ? "" : "short sample: the row lies within the sampling error") : $cause}]
-    lappend list [dict create lab $lab kit $kit row $row what $what cond $cond \
-        value $vtext limit [spec::limit_text $row $kit] pass $ok note $note]
+        pass $ok note [expr {$ok ? "" : $cause}] x $value]
     return $ok
 }
 
@@ -67,7 +41,7 @@ proc verdict::failure {lab kit row what cond errorcode msg {cause ""}} {
     set name [rp::failure_name $errorcode]
     set lim [expr {$row eq "-" ? "-" : [spec::limit_text $row $kit]}]
     lappend list [dict create lab $lab kit $kit row $row what $what cond $cond \
-        value $name limit $lim pass 0 note [string trim "$cause [lindex [split $msg \n] 0]"]]
+        value $name limit $lim pass 0 note [string trim "$cause [lindex [split $msg \n] 0]"] x $name]
     return 0
 }
 
@@ -109,12 +83,35 @@ proc verdict::exit_code {} {
     expr {[verdict::failed] > 0 ? 1 : 0}
 }
 
-# Machine-readable verdicts for the fault runner: pass row what value note.
+# The run's form and view, from its options: a run of the extracted view names it.
+proc verdict::form {} {
+    variable opts
+    expr {[dict exists $opts FORM] && [dict get $opts FORM] ne "" ? [dict get $opts FORM] : "short"}
+}
+proc verdict::view {} {
+    variable opts
+    expr {[dict exists $opts VIEW] && [dict get $opts VIEW] ni {"" schematic} ? [dict get $opts VIEW] : "schematic"}
+}
+
+# Machine-readable verdicts (the fault runner, the unmet list, committed results):
+# a head of "# key<TAB>value" lines (lab, kit, form, view, options), then one line
+# per verdict: verdict row what value cond note x limit, where value is the
+# printed figure and x the number graded (SI units, the row's unit) or the
+# failure's name ("-" for a check that is not a table row).
 proc verdict::write_tsv {path} {
-    set lines {}
-    foreach v [verdict::all] {
+    variable opts
+    set vs [verdict::all]
+    set lab [expr {[llength $vs] ? [dict get [lindex $vs 0] lab] : "-"}]
+    set kit [expr {[llength $vs] ? [dict get [lindex $vs 0] kit] : "-"}]
+    set o {}
+    dict for {k v} $opts { if {$k ni {RUN} && $v ne ""} { lappend o $k=$v } }
+    set lines [list "# ring-proctor verdicts" "# lab\t$lab" "# kit\t$kit" "# form\t[verdict::form]" \
+        "# view\t[verdict::view]" "# options\t[join $o { }]" \
+        "# verdict\trow\twhat\tvalue\tcond\tnote\tx\tlimit"]
+    foreach v $vs {
+        set x [expr {[dict exists $v x] ? [dict get $v x] : "-"}]
         lappend lines [join [list [expr {[dict get $v pass] ? "PASS" : "FAIL"}] [dict get $v row] \
-            [dict get $v what] [dict get $v value] [dict get $v cond] [dict get $v note]] \t]
+            [dict get $v what] [dict get $v value] [dict get $v cond] [dict get $v note] $x [dict get $v limit]] \t]
     }
     rp::write_file $path [join $lines \n]\n
 }

@@ -80,5 +80,8 @@ if {$running > 0} { vwait done }
 
 puts [format "all files: %.0f s wall, %.0f s CPU" [expr {([clock milliseconds] - $t_all) / 1000.0}] $cpu_all]
 if {[llength $broken]} { puts "failing files: [lsort $broken]" }
+# the unmet list closes every run (tests/unmet.test holds it true)
+catch {exec tclsh [file join $::rp::root bin unmet.tcl] 2>@1} unmet
+puts "\n[string trimright $unmet]\n"
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

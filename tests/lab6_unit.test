@@ -42,10 +42,11 @@ test lab6-fault-layout-edit {a layout fault edit becomes a Magic Tcl file handed
 
 test lab6-fault-all {an 'all' expectation needs every named check failed} -body {
     set tsv [file join [tcltest::temporaryDirectory] lab6_v.tsv]
-    rp::write_file $tsv "FAIL\t-\tpuf_pair Magic DRC\t2 errors\tc\tn\nPASS\t-\tpuf_pair KLayout DRC\t0 errors\tc\tn\n"
+    set head "# lab\tlab6\n# kit\tsky130A\n"
+    rp::write_file $tsv "${head}FAIL\t-\tpuf_pair Magic DRC\t2 errors\tc\tn\t-\t0 errors\nPASS\t-\tpuf_pair KLayout DRC\t0 errors\tc\tn\t-\t0 errors\n"
     set e {all {{what "puf_pair Magic DRC"} {what "puf_pair KLayout DRC"}}}
     set one [fault::caught $tsv $e]
-    rp::write_file $tsv "FAIL\t-\tpuf_pair Magic DRC\t2 errors\tc\tn\nFAIL\t-\tpuf_pair KLayout DRC\t1 errors\tc\tn\n"
+    rp::write_file $tsv "${head}FAIL\t-\tpuf_pair Magic DRC\t2 errors\tc\tn\t-\t0 errors\nFAIL\t-\tpuf_pair KLayout DRC\t1 errors\tc\tn\t-\t0 errors\n"
     list $one [fault::caught $tsv $e] [fault::caught $tsv {all {}}]
 } -result {0 1 0}
 

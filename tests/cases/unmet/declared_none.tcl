@@ -1,0 +1,1 @@
+# an unmet list that declares nothing
