@@ -142,3 +142,121 @@ proc ringbench::conditions {form} {
     }
     return $out
 }
+
+# ---- Idle leakage over process and supply at 27 °C
+#
+# The row "idle leakage per ring at 27 °C" is held at every process corner and at
+# VDD -10/0/+10 %. Only the operating point with en = 0 is needed (the idle state of
+# paper 000 Fig. 6(c), as in the ring bench after its transient), so one ngspice
+# process per ring and process corner solves it at each supply step and, for the
+# 4T ring, at each challenge: a corner is a model section and needs a deck of its
+# own, VDD and the challenge are source values changed with `alter` between `op`s,
+# each started from the idle state (ringbench::idle_nodes).
+namespace eval ringbench {
+    variable idle_corners {tt ss ff sf fs}
+    variable idle_temp_c 27
+    variable idle_vdd_scales {0.9 1.0 1.1}
+}
+
+# The conditions of the idle row: corner-major, VDD -10/0/+10 % within a corner.
+proc ringbench::idle_conditions {} {
+    variable idle_corners
+    variable idle_temp_c
+    variable idle_vdd_scales
+    set out {}
+    foreach c $idle_corners {
+        foreach v $idle_vdd_scales { lappend out [ringbench::cond $c $idle_temp_c $v] }
+    }
+    return $out
+}
+
+# Measurement key of challenge j (0 for a ring without challenge pins) at the
+# supply step of cond.
+proc ringbench::idle_key {cond {j 0}} {
+    variable idle_vdd_scales
+    set k [lsearch -exact -real $idle_vdd_scales [dict get $cond vdd_scale]]
+    if {$k < 0} { rp::fail BAD_INPUT "VDD scale [dict get $cond vdd_scale] is not a step of the idle bench ($idle_vdd_scales)" }
+    return i_idle_${j}_$k
+}
+
+# The idle state as a first guess for the operating point ({node fraction-of-VDD ..}):
+# the 4T ring's loop nodes all at 0 (Fig. 6(c)); the conventional ring's enable
+# NAND drives n[0] high and the inverters alternate from it. The gated ring's rail
+# collapses to where header and ring leakage balance: no guess. Without a guess,
+# the SG13G2 operating point of the 4T ring needs gmin stepping and ends within
+# the Newton tolerances with a supply current off by up to 40 % (1.44 or 3.32 nA
+# where a settled transient gives 2.43 nA: a microvolt across an on device is a
+# nanoampere); from the guess it converges directly, to the same current at any
+# tolerance and after a settled transient. SKY130 converges either way.
+# A node the design lacks is ignored by ngspice: the guess never changes the circuit.
+proc ringbench::idle_nodes {cell pins} {
+    set out {}
+    if {"ch\[0\]" in $pins} {
+        for {set k 0} {$k <= 25} {incr k} { lappend out n\[$k\] 0 }
+    } elseif {$cell eq "ring_conv"} {
+        for {set k 0} {$k < 25} {incr k} { lappend out n\[$k\] [expr {($k + 1) % 2}] }
+    }
+    return $out
+}
+
+# One deck per ring and process corner: en = 0 throughout; for each challenge
+# (MSB first, as ringbench::deck; ignored by a ring without challenge pins) and
+# each VDD step the supply and challenge sources are set, the operating point
+# solved and the supply current read. Keys: ringbench::idle_key.
+proc ringbench::idle_deck {dut corner {challenges {}}} {
+    variable idle_temp_c
+    variable idle_vdd_scales
+    lassign $dut file cell pins
+    set cond [ringbench::cond $corner $idle_temp_c 1.0]
+    set ring4t [expr {"ch\[0\]" in $pins}]
+    if {!$ring4t} { set challenges {-} }
+    if {[llength $challenges] == 0} { rp::fail BAD_INPUT "the idle bench of $cell needs at least one challenge" }
+    set vnom [kit::vdd_v]
+    set conn [dict create en en out out vdd vdd vss 0]
+    set src [list "Vvdd vdd 0 $vnom" "Ven en 0 0"]
+    if {$ring4t} {
+        for {set k 0} {$k < 25} {incr k} {
+            dict set conn ch\[$k\] ch$k
+            lappend src "Vch$k ch$k 0 0"
+        }
+    }
+    set nodeset {}
+    foreach {n v} [ringbench::idle_nodes $cell $pins] { lappend nodeset "v(xdut.$n)=[format %.6g [expr {$v * $vnom}]]" }
+    set keys {}
+    set steps {}
+    set j 0
+    foreach word $challenges {
+        foreach s $idle_vdd_scales {
+            set key [ringbench::idle_key [ringbench::cond $corner $idle_temp_c $s] $j]
+            lappend keys $key
+            set vdd [format %.6g [expr {$s * $vnom}]]
+            append steps "alter vvdd dc=$vdd\n"
+            if {$ring4t} {
+                for {set k 0} {$k < 25} {incr k} {
+                    append steps "alter vch$k dc=[format %.6g [expr {[string index $word [expr {24 - $k}]] * $vdd}]]\n"
+                }
+            }
+            append steps "op\nlet $key = -i(vvdd)\n"
+        }
+        incr j
+    }
+    set c ".control\n[spice::preset $keys]$steps[spice::emit $keys][spice::end_marker].endc"
+    set lines [list {*}$src [netlist::instance Xdut $cell $pins $conn]]
+    if {[llength $nodeset]} { lappend lines ".nodeset [join $nodeset { }]" }
+    set body [join [list {*}$lines $c] \n]
+    spice::deck "idle bench: $cell $corner/${idle_temp_c}C, en = 0, VDD x {$idle_vdd_scales}" $cond [list $file] $body
+}
+
+# The idle current of challenge j at cond from an idle-bench run: a number, or a
+# named failure (the run's own, or MEAS_FAILED for a missing, unset, non-positive
+# or non-finite current: a ring draws current from its supply, so anything else
+# is no figure).
+proc ringbench::idle_current {result cond {j 0}} {
+    set key [ringbench::idle_key $cond $j]
+    set i [spice::value $result $key]
+    if {!($i > 0 && $i < 1e300)} {
+        rp::fail MEAS_FAILED [format "idle supply current at %s is %s A, not a positive finite current (log: %s)" \
+            [ringbench::cond_name $cond] $i [dict get $result log]]
+    }
+    return $i
+}

@@ -1,5 +1,7 @@
-# Lab 2 with the simulator: the short form passes on both kits (Tcl benches and
-# the CACE datasheet), and a CACE measurement that fails makes the datasheet fail.
+# Lab 2 with the simulator: the short form on both kits (Tcl benches, the idle
+# leakage at 15 conditions, the CACE datasheet) gives the committed verdicts with
+# every failure on the unmet list, and a CACE measurement that fails makes the
+# datasheet fail.
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib rp.tcl]
@@ -12,16 +14,18 @@ proc run_lab {args} {
 }
 
 foreach kit {sky130A ihp-sg13g2} {
-    test lab2-short-$kit "the reference passes Lab 2's short form on $kit, CACE included" -body {
+    test lab2-short-$kit "Lab 2's short form on $kit, CACE included: every failure on the unmet list, the verdicts the committed ones" -body {
         lassign [run_lab KIT=$kit RUN=test] rc out
         set tsv [rp::read_file [file join $::rp::root build $kit lab2 test verdicts.tsv]]
-        list $rc [regexp {(\d+) passed, 0 failed} $out] \
+        list [unmet::judge_run $rc [file join $::rp::root build $kit lab2 test verdicts.tsv]] \
             [regexp {PASS\tf_osc_hz\tring4t\[17a\] f_osc_hz} $tsv] \
             [regexp {PASS\tf_osc_hz\tring4t\[21a\] f_osc_hz\t\S+ MHz\tff/} $tsv] \
             [regexp {PASS\ti_idle_a\tring_gated i_idle_a} $tsv] \
             [regexp {PASS\t-\tCACE datasheet ring4t_\S+\.yaml\texit 0} $tsv] \
-            [llength [regexp -all -inline {PASS\t-\tstage4t} $tsv]]
-    } -result {0 1 1 1 1 1 18}
+            [llength [regexp -all -inline {PASS\t-\tstage4t} $tsv]] \
+            [llength [regexp -all -inline {\ti_idle_a\tring_gated i_idle_a\t} $tsv]] \
+            [llength [regexp -all -inline {\ti_idle_a\tring4t\[\d+a\] i_idle_a\t} $tsv]]
+    } -result {{as committed} 1 1 1 1 18 15 45}
 }
 
 # The 24-inverter challenge fed past the parity rule (labs/lab2/faults.tcl,

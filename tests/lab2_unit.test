@@ -1,6 +1,7 @@
-# Lab 2 without the simulator: the LFSR challenge generator and the parity rule,
-# the lab's refusal of bad words before any simulation, the grader's named causes,
-# and the CACE sources against the specification table.
+# Lab 2 without the simulator (but for one short run of the idle bench): the LFSR
+# challenge generator and the parity rule, the lab's refusal of bad words before
+# any simulation, the grader's named causes, the idle-leakage bench and its
+# grading, and the CACE sources against the specification table.
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib rp.tcl]
@@ -132,7 +133,7 @@ proc lab_run {run args} {
 
 test lab2-refuses-even {an even word is refused with BAD_INPUT, nothing netlisted or simulated} -body {
     lassign [lab_run test_even CHALLENGE=1111111111111111111111110] rc out nsims tsv
-    list $rc [regexp {BAD_INPUT.*even parity} $out] $nsims [regexp {^FAIL\t-\tchallenge \d+\tBAD_INPUT} $tsv]
+    list $rc [regexp {BAD_INPUT.*even parity} $out] $nsims [regexp -line {^FAIL\t-\tchallenge \d+\tBAD_INPUT} $tsv]
 } -result {1 1 0 1}
 
 test lab2-refuses-malformed {a wrong-length or non-binary word is refused even with BYPASS_PARITY=1} -body {
@@ -175,6 +176,94 @@ test lab2-stage-levels {the stage level check: inverter and buffer, pass and fai
 test lab2-challenge-set {the results table's challenges: 17, 19 and 21 ones from the LFSR} -body {
     lmap c [lab2::challenges short] { list [lindex $c 0] [challenge::ones [lindex $c 1]] }
 } -result {{17a 17} {19a 19} {21a 21}}
+
+# ---- the idle bench (lib/ringbench.tcl): idle leakage at 27 °C over every
+# process corner and VDD -10/0/+10 %
+test idle-conditions {the idle row's fifteen conditions: every corner, VDD -10/0/+10 %, 27 °C} -body {
+    kit::load sky130A
+    lmap c [ringbench::idle_conditions] { ringbench::cond_name $c }
+} -result {tt/27C/1.62V tt/27C/1.80V tt/27C/1.98V ss/27C/1.62V ss/27C/1.80V ss/27C/1.98V ff/27C/1.62V ff/27C/1.80V ff/27C/1.98V sf/27C/1.62V sf/27C/1.80V sf/27C/1.98V fs/27C/1.62V fs/27C/1.80V fs/27C/1.98V}
+
+test idle-conditions-spec {the idle bench's conditions and the lab's held rings are the row's} -body {
+    spec::load
+    set h [spec::field i_idle_a held]
+    set c [ringbench::idle_conditions]
+    list [expr {[lsort -unique [lmap x $c {dict get $x corner}]] eq [lsort [dict get $h process]]}] \
+         [expr {[lsort -unique [lmap x $c {dict get $x temp_c}]] eq [dict get $h temp_c]}] \
+         [expr {[lsort -unique -real [lmap x $c {dict get $x vdd_scale}]] eq [lsort -real [dict get $h vdd_scale]]}] \
+         [expr {[lsort $lab2::idle_held] eq [lsort [dict get $h rings]]}] [llength $c]
+} -result {1 1 1 1 15}
+
+# a deck needs only the design's pins: no netlisting
+proc ring4t_dut {} {
+    set pins en
+    for {set k 24} {$k >= 0} {incr k -1} { lappend pins ch\[$k\] }
+    list /nonexistent/ring4t.spice ring4t [concat $pins {out vdd vss}]
+}
+
+test idle-deck-steps {one deck per corner: en = 0, three VDD steps, each an operating point, the challenge scaled with VDD} -body {
+    kit::load sky130A
+    set d [ringbench::idle_deck {/nonexistent/ring_gated.spice ring_gated {en out vdd vss}} ff]
+    set g [ringbench::idle_deck [ring4t_dut] tt {1000000000000000000000000 0000000000000000000000001}]
+    list [regexp -all -line {^op$} $d] [regexp -all -line {^alter vvdd dc=} $d] \
+         [regexp -line {^\.lib .* ff$} $d] [regexp -line {^\.temp 27$} $d] [regexp -line {^Ven en 0 0$} $d] \
+         [regexp {alter vvdd dc=1\.62\n(.*\n)*op\nlet i_idle_0_0 = -i\(vvdd\)\nalter vvdd dc=1\.8\n(.*\n)*op\nlet i_idle_0_1 = -i\(vvdd\)\nalter vvdd dc=1\.98\n} $d] \
+         [regexp -all -line {^op$} $g] [regexp -line {^\.nodeset v\(xdut\.n\[0\]\)=0 .*v\(xdut\.n\[25\]\)=0$} $g] \
+         [regexp {alter vvdd dc=1\.98\nalter vch0 dc=0\n(alter vch\d+ dc=0\n)*alter vch24 dc=1\.98\nop\nlet i_idle_0_2 } $g] \
+         [regexp {alter vvdd dc=1\.62\nalter vch0 dc=1\.62\n(alter vch\d+ dc=0\n)*op\nlet i_idle_1_0 } $g] \
+         [llength [regexp -all -inline {@RP i_idle_\d_\d} $g]] [regexp {@RPEND} $g]
+} -result {3 3 1 1 1 1 6 1 1 1 6 1}
+
+test idle-deck-key {an idle key names the challenge and the VDD step; a step the bench does not run is refused} -body {
+    kit::load sky130A
+    list [ringbench::idle_key [ringbench::cond ss 27 1.1] 2] [errname {ringbench::idle_key [ringbench::cond tt 27 1.05]}]
+} -result {i_idle_2_2 BAD_INPUT}
+
+# A result as spice::parse returns it, without a simulator.
+proc idle_result {values {status ok} {failure ""}} {
+    dict create status $status values $values log /dev/null failure $failure message "a message"
+}
+
+test idle-missing-is-meas-failed {a missing, unset, negative or zero idle current is MEAS_FAILED, never a number; a failed run keeps its own name} -body {
+    kit::load sky130A
+    set typ [ringbench::cond tt 27 1.0]
+    list [ringbench::idle_current [idle_result {i_idle_0_1 1.5e-9}] $typ] \
+         [errname {ringbench::idle_current [idle_result {i_idle_0_0 1.5e-9}] $typ}] \
+         [errname {ringbench::idle_current [idle_result [list i_idle_0_1 $spice::UNSET]] $typ}] \
+         [errname {ringbench::idle_current [idle_result {i_idle_0_1 -3e-12}] $typ}] \
+         [errname {ringbench::idle_current [idle_result {i_idle_0_1 0}] $typ}] \
+         [errname {ringbench::idle_current [idle_result {i_idle_0_1 nan}] $typ}] \
+         [errname {ringbench::idle_current [idle_result {} fail NON_CONVERGENCE] $typ}]
+} -result {1.5e-9 MEAS_FAILED MEAS_FAILED MEAS_FAILED MEAS_FAILED MEAS_FAILED NON_CONVERGENCE}
+
+test idle-grade-verdicts {the lab holds the gated ring at all fifteen conditions, one verdict each, a missing value as MEAS_FAILED; the conventional ring is reported only} -body {
+    kit::load sky130A
+    spec::load
+    verdict::reset
+    set res {}
+    foreach c {tt ss ff sf fs} {
+        set v {i_idle_0_0 1e-12 i_idle_0_1 2e-12 i_idle_0_2 3e-9}
+        if {$c eq "sf"} { set v {i_idle_0_0 1e-12 i_idle_0_2 3e-12} }
+        dict set res idle/ring_gated/$c [idle_result $v]
+        dict set res idle/ring_conv/$c [idle_result {i_idle_0_0 1e-9 i_idle_0_1 2e-9 i_idle_0_2 3e-9}]
+    }
+    set rows [lab2::grade_idle sky130A $res {} {ring_gated ring_conv}]
+    set vs [verdict::all]
+    set out [list [llength $rows] [llength $vs] [lsort -unique [lmap v $vs {dict get $v what}]]]
+    foreach v $vs { if {![dict get $v pass]} { lappend out [dict get $v cond] [dict get $v value] } }
+    lappend out [lindex $rows 10] [lindex [lab2::idle_rows $rows] 3]
+} -result {30 15 {{ring_gated i_idle_a}} tt/27C/1.98V {3 nA} ss/27C/1.98V {3 nA} ff/27C/1.98V {3 nA} sf/27C/1.80V MEAS_FAILED fs/27C/1.98V {3 nA} {ring_gated - sf/27C/1.80V MEAS_FAILED} {ring_gated sf {{{1 pA} 0} {MEAS_FAILED 1} {{3 pA} 0}}}}
+
+# One real run: the gated ring's idle bench at tt on SKY130 (one ngspice, a few seconds).
+test idle-bench-gated-sim {the gated ring's idle bench at tt: three positive currents below 1 nA, rising with VDD} -body {
+    kit::load sky130A
+    set dir [rp::build_dir test lab2_idle_unit sky130A]
+    set dut [netlist::dut ring_gated "" [file join $dir net]]
+    set res [spice::run_all [list [dict create name g dir [file join $dir tt] deck [ringbench::idle_deck $dut tt]]]]
+    set i [lmap c [lrange [ringbench::idle_conditions] 0 2] { ringbench::idle_current [dict get $res g] $c }]
+    list [llength $i] [expr {[lindex $i 0] > 0 && [lindex $i 2] < 1e-9}] \
+         [expr {[lindex $i 0] < [lindex $i 1] && [lindex $i 1] < [lindex $i 2]}]
+} -result {3 1 1}
 
 # ---- CACE sources
 test lab2-cace-sources-current {the committed datasheets and templates are what labs/lab2/cace.tcl generates} -body {

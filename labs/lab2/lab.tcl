@@ -1,18 +1,20 @@
 # Lab 2: the configurable 4T-XOR stage, the 25-stage ring, LFSR challenges and
 # the comparison rings. Benches the stage as an inverter and as a buffer, runs
 # the 4T ring at LFSR challenges with 17, 19 and 21 inverting stages beside the
-# conventional and the NMOS-header gated ring, runs the ring's CACE datasheet,
-# and grades the figures against the specification table.
+# conventional and the NMOS-header gated ring, reads each ring's idle leakage at
+# 27 °C over every process corner and VDD -10/0/+10 % (the idle bench,
+# lib/ringbench.tcl), runs the ring's CACE datasheet, and grades the figures
+# against the specification table.
 #
 #   tclsh labs/lab2/lab.tcl KIT=sky130A [FORM=short|full] [DESIGN=x.sch] [RUN=name]
 #                           [CHALLENGE=<25-bit word> [BYPASS_PARITY=1]] [CACE=0|1]
 #
-# CHALLENGE=w grades the 4T ring at the one word w (stage bench, comparison rings
-# and CACE are skipped). The word is checked first: wrong length, a character
-# other than 0/1 or an even number of ones is refused (BAD_INPUT) before any
-# simulation. BYPASS_PARITY=1 (for instructors) skips the parity rule only, so
-# an even word reaches the bench and the simulation itself must show that the
-# ring does not oscillate.
+# CHALLENGE=w grades the 4T ring at the one word w, its idle leakage included
+# (stage bench, comparison rings and CACE are skipped). The word is checked
+# first: wrong length, a character other than 0/1 or an even number of ones is
+# refused (BAD_INPUT) before any simulation. BYPASS_PARITY=1 (for instructors)
+# skips the parity rule only, so an even word reaches the bench and the
+# simulation itself must show that the ring does not oscillate.
 source [file join [file dirname [info script]] .. .. lib rp.tcl]
 source [file join [file dirname [info script]] stage.tcl]
 source [file join [file dirname [info script]] cace.tcl]
@@ -33,6 +35,12 @@ namespace eval lab2 {
     variable idle_frac 0.05
     # CACE and the Tcl bench run the same ring, challenge and condition: they must agree
     variable cace_tol $lab2cace::bench_tol
+    # idle leakage (row i_idle_a): held for these rings at every condition of the
+    # idle bench (ringbench::idle_conditions); the conventional ring is reported
+    variable idle_held {ring4t ring_gated}
+    # the ring bench's idle current (operating point after its transient) and the
+    # idle bench's fresh operating point at the same condition must agree
+    variable idle_xcheck_tol 0.02
 }
 
 # Challenges: a list of {id word}. Ids name the number of ones: 19a, 19b, ...
@@ -97,7 +105,7 @@ proc lab2::cause {fig value kit {word ""}} {
             return "too fast: stage devices or node loads smaller than the reference?"
         }
         i_enabled_a { return "too much supply current: oversized stage or C/C̄ driver devices (I = f·C·VDD)" }
-        i_idle_a { return "idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)); a device held on in idle is oversized or mis-connected" }
+        i_idle_a { return "idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD" }
     }
     return ""
 }
@@ -173,6 +181,19 @@ proc lab2::run {opts} {
             lappend jobs [dict create name stage/$corner dir [file join $out stage $corner] deck [stage::deck $sdut $corner]]
         }
     }
+    # the idle bench: one run per ring and process corner holds every VDD step and,
+    # for the 4T ring, every challenge of the form (an operating point each). The
+    # idle current rises with the number of ones (about 1 % per two ones at tt, the
+    # C̄ NAND's en device alone off where ch = 1), so the words with most ones bound
+    # the row; the extra operating points cost little beside the model load.
+    set idle_rings [expr {$single ? {ring4t} : {ring4t ring_gated ring_conv}}]
+    set words [lmap c $challenges {lindex $c 1}]
+    foreach ring $idle_rings {
+        foreach corner [lab2::idle_corners] {
+            lappend jobs [dict create name idle/$ring/$corner dir [file join $out idle $ring $corner] timeout_s 300 \
+                deck [ringbench::idle_deck [dict get $duts $ring] $corner $words]]
+        }
+    }
     set res [spice::run_all $jobs "lab2 $kit"]
     set floors [lab2::retry_slow res $ringruns $duts $out $kit]
 
@@ -226,7 +247,6 @@ proc lab2::run {opts} {
         set held {}
         if {$ring eq "ring4t"} { set held {f_osc_hz i_enabled_a} }
         if {$ring eq "ring_gated"} { set held {i_enabled_a} }
-        if {$ring ne "ring_conv" && [lab2::typical $cond]} { lappend held i_idle_a }
         foreach fig $held {
             set v [dict get $sim $fig]
             verdict::figure lab2 $kit $fig "$label $fig" $cn $v [lab2::cause $fig $v $kit]
@@ -234,19 +254,126 @@ proc lab2::run {opts} {
         if {$ring eq "ring4t"} { lab2::grade_idle_state $kit $label $cn $r $cond }
     }
 
-    # 5. CACE: the same ring and challenge through the datasheet
+    # 5. idle leakage at 27 °C, every process corner and VDD step, and the ring
+    # bench's own idle current at the typical condition against it
+    set itable [lab2::grade_idle $kit $res $challenges $idle_rings]
+    lab2::idle_crosscheck $kit $res $ringruns $itable
+
+    # 6. CACE: the same ring and challenge through the datasheet
     set cace {}
     if {!$single && [dict get $opts CACE]} {
         set cace [lab2::run_cace $kit $out $design $rtable]
     }
 
-    lab2::print_tables $kit $challenges $stable $rtable $cace
+    lab2::print_tables $kit $challenges $stable $rtable $itable $cace
     verdict::print "Lab 2 verdicts, $kit"
     verdict::write_tsv [file join $out verdicts.tsv]
     if {!$single} {
-        lab2::write_report $kit $form $challenges $stable $rtable $cace [file join $out report.md]
+        lab2::write_report $kit $form $challenges $stable $rtable $itable $cace [file join $out report.md]
     }
     return [verdict::exit_code]
+}
+
+# Process corners of the idle bench, in the order of its conditions.
+proc lab2::idle_corners {} {
+    set out {}
+    foreach c [ringbench::idle_conditions] {
+        if {[dict get $c corner] ni $out} { lappend out [dict get $c corner] }
+    }
+    return $out
+}
+
+proc lab2::label {ring id} { expr {$ring eq "ring4t" ? "ring4t\[$id\]" : $ring} }
+
+# Idle leakage from the idle bench: each ring (4T ring: each challenge) at each
+# condition of ringbench::idle_conditions, held to row i_idle_a for the rings of
+# idle_held, reported for the others. Returns rows {ring id cond_name value}, the
+# value a current or the name of the failure in its place.
+proc lab2::grade_idle {kit res challenges rings} {
+    set rows {}
+    foreach ring $rings {
+        set ids [expr {$ring eq "ring4t" ? [lmap c $challenges {lindex $c 0}] : {-}}]
+        set held [expr {$ring in $lab2::idle_held}]
+        set j 0
+        foreach id $ids {
+            set what "[lab2::label $ring $id] i_idle_a"
+            foreach cond [ringbench::idle_conditions] {
+                set cn [ringbench::cond_name $cond]
+                try {
+                    set v [ringbench::idle_current [dict get $res idle/$ring/[dict get $cond corner]] $cond $j]
+                } trap {RP} {msg o} {
+                    lappend rows [list $ring $id $cn [rp::failure_name [dict get $o -errorcode]]]
+                    if {$held} { verdict::failure lab2 $kit i_idle_a $what $cn [dict get $o -errorcode] $msg }
+                    continue
+                }
+                lappend rows [list $ring $id $cn $v]
+                if {$held} { verdict::figure lab2 $kit i_idle_a $what $cn $v [lab2::cause i_idle_a $v $kit] }
+            }
+            incr j
+        }
+    }
+    return $rows
+}
+
+# Two paths to one figure: the ring bench reads the idle current from the
+# operating point after its transient (alter en = 0, op), the idle bench from a
+# fresh operating point started from the idle state. At the typical condition,
+# which both run, they must agree within idle_xcheck_tol.
+proc lab2::idle_crosscheck {kit res ringruns itable} {
+    foreach rr $ringruns {
+        lassign $rr ring id word cond
+        if {![lab2::typical $cond]} continue
+        set cn [ringbench::cond_name $cond]
+        set idle ""
+        foreach row $itable {
+            lassign $row iring iid icn v
+            if {$iring eq $ring && $iid eq $id && $icn eq $cn} { set idle $v }
+        }
+        if {$idle eq ""} continue
+        set what "[lab2::label $ring $id] i_idle_a vs idle bench"
+        if {![string is double -strict $idle]} {
+            verdict::failure lab2 $kit - $what $cn [list RP $idle] "the idle bench has no figure here"
+            continue
+        }
+        try {
+            set rb [spice::value [dict get $res $ring/$id/$cn] i_idle_a]
+        } trap {RP} {msg o} {
+            verdict::failure lab2 $kit - $what $cn [dict get $o -errorcode] $msg
+            continue
+        }
+        set err [expr {($rb - $idle) / $idle}]
+        set ok [expr {abs($err) <= $lab2::idle_xcheck_tol}]
+        verdict::check lab2 $kit $what $cn [format "%+.2f %%" [expr {100 * $err}]] \
+            [format "±%.0f %%" [expr {100 * $lab2::idle_xcheck_tol}]] $ok \
+            [expr {$ok ? "" : [format "ring bench %s, idle bench %s: the idle state depends on how it is reached (check the enable gating), or an operating point is not resolved" [spec::fmt $rb A] [spec::fmt $idle A]]}]
+    }
+}
+
+# The idle table: one row per ring (4T ring: per challenge) and corner, one
+# column per VDD step; {label corner {cell ..}} with each cell {text fails}.
+proc lab2::idle_rows {itable} {
+    set rows {}
+    set labels {}
+    foreach row $itable {
+        lassign $row ring id cn v
+        set label [lab2::label $ring $id]
+        if {$label ni $labels} { lappend labels $label }
+        set corner [lindex [split $cn /] 0]
+        set held [expr {$ring in $lab2::idle_held}]
+        set fails [expr {$held && (![string is double -strict $v] || ![spec::passes i_idle_a [kit::key] $v])}]
+        set text [expr {[string is double -strict $v] ? [spec::fmt $v A] : $v}]
+        dict lappend cells $label/$corner [list $text $fails]
+    }
+    foreach label $labels {
+        foreach corner [lab2::idle_corners] {
+            if {[dict exists $cells $label/$corner]} { lappend rows [list $label $corner [dict get $cells $label/$corner]] }
+        }
+    }
+    return $rows
+}
+
+proc lab2::idle_vdd_heads {} {
+    lmap s $ringbench::idle_vdd_scales { format "%.2f V" [expr {$s * [kit::vdd_v]}] }
 }
 
 # A comparison ring whose run ended MEAS_FAILED (it moves, but fewer than two
@@ -354,7 +481,7 @@ proc lab2::ring_rows {rtable} {
     return $rows
 }
 
-proc lab2::print_tables {kit challenges stable rtable cace} {
+proc lab2::print_tables {kit challenges stable rtable itable cace} {
     if {[llength $stable]} {
         rp::say "\nStage4t ($kit): output at in=0 / in=VDD, switching input, delay (output rising / falling)"
         rp::say [format "%-4s %6s %-4s %10s %10s %9s %10s %10s" corner temp mode out@0 out@VDD V_M tp_r tp_f]
@@ -370,9 +497,18 @@ proc lab2::print_tables {kit challenges stable rtable cace} {
     rp::say "\nRings ($kit)"
     rp::say [format "%-10s %-5s %4s %-16s %12s %12s %12s %12s" ring ch ones condition f_osc I_enabled I_idle E/cycle]
     foreach r [lab2::ring_rows $rtable] { rp::say [format "%-10s %-5s %4s %-16s %12s %12s %12s %12s" {*}$r] }
+    if {[llength $itable]} {
+        rp::say "\nIdle leakage at $ringbench::idle_temp_c °C, en = 0 ($kit): limit [spec::limit_text i_idle_a $kit] held for [join $lab2::idle_held {, }] (* = fails), others reported"
+        rp::say [format "%-14s %-6s %12s %12s %12s" ring corner {*}[lab2::idle_vdd_heads]]
+        foreach r [lab2::idle_rows $itable] {
+            lassign $r label corner cells
+            rp::say [format "%-14s %-6s %12s %12s %12s" $label $corner {*}[lmap c $cells {
+                expr {[lindex $c 1] ? "*[lindex $c 0]" : [lindex $c 0]}}]]
+        }
+    }
 }
 
-proc lab2::write_report {kit form challenges stable rtable cace path} {
+proc lab2::write_report {kit form challenges stable rtable itable cace path} {
     set vdd [kit::vdd_v]
     set md "# Lab 2 results, $kit ($form form)\n\n"
     append md "Generated by `make lab2 KIT=$kit FORM=$form` (labs/lab2/lab.tcl). Ngspice through the Tcl bench "
@@ -397,6 +533,7 @@ proc lab2::write_report {kit form challenges stable rtable cace path} {
     append md "| ring | challenge | ones | condition | f_osc | I enabled | I idle | energy/cycle |\n|---|---|---|---|---|---|---|---|\n"
     foreach r [lab2::ring_rows $rtable] { append md "| [join $r { | }] |\n" }
     append md [lab2::comparison_md $rtable]
+    append md [lab2::idle_md $kit $itable]
     if {[llength $cace]} {
         append md "\n## CACE datasheet\n\n`cace cace/[lab2cace::yaml_name] -s schematic` exit status [dict get $cace rc] "
         append md "(challenge [lab2cace::challenge]).\n\n| parameter | f_osc | I enabled | I idle |\n|---|---|---|---|\n"
@@ -409,6 +546,24 @@ proc lab2::write_report {kit form challenges stable rtable cace path} {
 
 [verdict::markdown]"
     rp::write_file $path $md
+}
+
+# The idle table for the report.
+proc lab2::idle_md {kit itable} {
+    if {![llength $itable]} { return "" }
+    set md "\n## Idle leakage over process and supply at $ringbench::idle_temp_c °C\n\n"
+    append md "The idle bench (lib/ringbench.tcl): en = 0, the idle state of paper 000 Fig. 6(c) for the 4T ring, "
+    append md "one operating point per ring, challenge, process corner and VDD step (nominal ±10 %). The row "
+    append md "\"[spec::field i_idle_a figure]\" ([spec::limit_text i_idle_a $kit]) is held at every one of these "
+    append md "conditions for [join $lab2::idle_held { and }]; the conventional ring is reported. A held value "
+    append md "outside the row is in **bold**.\n\n"
+    set heads [lab2::idle_vdd_heads]
+    append md "| ring | corner | [join $heads { | }] |\n|---|---|[string repeat ---| [llength $heads]]\n"
+    foreach r [lab2::idle_rows $itable] {
+        lassign $r label corner cells
+        append md "| $label | $corner | [join [lmap c $cells {expr {[lindex $c 1] ? "**[lindex $c 0]**" : [lindex $c 0]}}] { | }] |\n"
+    }
+    return $md
 }
 
 # Typical-condition comparison: the 4T ring (mean over its challenges) against the

@@ -66,7 +66,45 @@ crosses 0.35 VDD, low enough for the gated ring's short swing) divided by their 
 slowest ring the f_osc row accepts (25 ns at 100 MHz), so a ring at the row's floor
 still shows one whole period, a faster one several. The enabled current is the average
 VDD current over those whole periods; the idle current comes from the operating point
-with `en = 0` after the transient.
+with `en = 0` after the transient (reported; the idle bench below holds the row).
+
+### Idle leakage over process and supply
+
+The row "idle leakage per ring at 27 °C" (≤ 2 nA) is held at **every** process corner
+and supply at 27 °C: tt, ss, ff, sf and fs, each at VDD −10 %, nominal and +10 %, 15
+conditions per kit (1.62/1.80/1.98 V on SKY130, 1.08/1.20/1.32 V on SG13G2). It is held
+for the 4T ring at every challenge the form runs and for the gated ring; the
+conventional ring is reported beside them (it is the reason for gating). The brief
+names only the temperature: a part from a fast lot, or on a high supply, ships all
+the same.
+
+The **idle bench** (`ringbench::idle_deck`) needs no transient. One ngspice run per
+ring and corner sets `en = 0`, solves the operating point, changes VDD (and, for the
+4T ring, the challenge) with `alter` and solves again, reading the VDD current each
+time. Each operating point starts from the idle state (`.nodeset`: every loop node at
+0 for the 4T ring). On SG13G2 that matters: started cold, the solver needs gmin
+stepping and can end with the current off by up to 40 %. As a check, the ring
+bench's own idle current at tt/27 °C/nominal VDD (read after its transient) must
+agree with the idle bench within 2 %.
+
+Why the corners matter. In the Fig. 6(c) state every ring node sits at 0 V, but
+C̄ = VDD and C = 0 are held across off devices with the full supply on them: each
+stage's M2 (from C̄ to its output, gate at 0), the C NOR's series PMOS pair (VDD to
+C) and the C̄ NAND's en NMOS (C̄ to ground; where ch = 1 it is the only off device
+of its stack, so at tt the current rises by about 1 % per two more ones).
+Subthreshold leakage is exponential in the threshold voltage, so a fast corner
+multiplies it, and DIBL makes it rise with VDD: on SKY130 the 4T ring draws 0.79 nA
+at tt, 4.2 nA at ff and 2.7 nA at fs. On SG13G2 the thin gate oxide adds gate tunnelling through every device held
+on in idle (the pass NMOS M4 under C̄ = VDD, the NOR's NMOS, the enable gate's PMOS),
+which rises steeply with VDD: 1.94 nA at tt, 2.43 nA at tt +10 %, 11.3 nA at ff. The
+gated ring's header cuts both: 2–6 pA on SKY130 and at most 0.5 nA (ff) on SG13G2
+over all 15 conditions.
+
+So the reference 4T ring does not meet the row everywhere: on SKY130 it fails at ff
+and fs (2.3–5.5 nA), on SG13G2 at tt +10 %, ff, sf and fs (2.1–13 nA). The grader
+fails those conditions and exits non-zero; `make unmet` lists them. The printed
+output and `report.md` carry the table: one row per ring (per challenge for the 4T
+ring) and corner, one column per VDD, a held value outside the row marked.
 
 ## 3. Challenges
 
@@ -102,10 +140,10 @@ the committed short-form reports are `results/sky130A.md` and `results/ihp-sg13g
 
 What runs:
 
-| form | stage bench | 4T ring | comparison rings | CACE |
-|---|---|---|---|---|
-| short | tt/ss/ff × −40/27/125 °C, both modes | 17a, 19a, 21a at tt/27 °C/VDD; 17a (slowest, least current) and 21a (fastest, most current) at ss/125 °C/−10 % and ff/−40 °C/+10 % | conventional and gated at the same three conditions | the datasheet, three conditions |
-| full | as short | all nine challenges at the three conditions above; 17a, 19a, 21a over the whole grid (tt/ss/ff/sf/fs × −40/27/125 °C × VDD ±10 %) | the whole grid | as short |
+| form | stage bench | 4T ring | comparison rings | idle bench | CACE |
+|---|---|---|---|---|---|
+| short | tt/ss/ff × −40/27/125 °C, both modes | 17a, 19a, 21a at tt/27 °C/VDD; 17a (slowest, least current) and 21a (fastest, most current) at ss/125 °C/−10 % and ff/−40 °C/+10 % | conventional and gated at the same three conditions | 4T ring at 17a, 19a, 21a, gated and conventional ring: tt/ss/ff/sf/fs × VDD −10/0/+10 % at 27 °C | the datasheet, three conditions |
+| full | as short | all nine challenges at the three conditions above; 17a, 19a, 21a over the whole grid (tt/ss/ff/sf/fs × −40/27/125 °C × VDD ±10 %) | the whole grid | as short, the 4T ring at all nine challenges | as short |
 
 A comparison ring too slow for its measuring window (the gated ring reaches down to
 30 MHz; at −40 °C and VDD −10 % on SKY130 it runs at 5–19 MHz) is run once more with a
@@ -115,7 +153,8 @@ window ten times longer, so its figures are measured rather than missing.
 bench and skips only the parity rule (length and alphabet are still checked). An
 even word then reaches the simulator, and the simulation itself must report that
 the ring does not oscillate. `CHALLENGE=` alone grades only the 4T ring at that
-word (no stage bench, comparison rings or CACE).
+word, its idle leakage at the 15 conditions included (no stage bench, comparison
+rings or CACE).
 
 ## 5. What the grader checks
 
@@ -127,7 +166,8 @@ exits non-zero if any check fails.
 |---|---|---|
 | `f_osc_hz` (spec row) | 4T ring, every challenge run, every graded condition | 100–600 MHz |
 | `i_enabled_a` (spec row) | 4T ring and gated ring, every graded condition | ≤ 150 µA |
-| `i_idle_a` (spec row) | 4T ring and gated ring at tt, 27 °C, nominal VDD (the row's condition; other corners reported) | ≤ 2 nA |
+| `i_idle_a` (spec row) | 4T ring (every challenge run) and gated ring at 27 °C, every corner (tt/ss/ff/sf/fs) × VDD −10/0/+10 %: 15 conditions (the idle bench; conventional ring reported) | ≤ 2 nA |
+| idle current, ring bench vs idle bench | each ring at tt/27 °C/nominal VDD | within ±2 % |
 | stage levels | stage, each mode, 9 corner/temperature points | out within 10 % of VDD of the right rail at in = 0 and in = VDD |
 | idle state (Fig. 6(c)) | 4T ring, every run | every node and C line ≤ 5 % VDD, every C̄ ≥ 95 % VDD with en = 0 |
 | CACE datasheet | `cace` exit status | 0 |
@@ -146,7 +186,7 @@ Named failures instead of numbers: a ring that does not oscillate is
 | `NO_OSCILLATION`, odd word | a stage neither inverts nor buffers (C/C̄ swapped, a pass device missing?) |
 | f_osc below 100 MHz | too slow: a stage device loads every node (oversized?) or the stage drives too weakly |
 | enabled current above 150 µA | oversized stage or C/C̄ driver devices (I = f·C·VDD) |
-| idle leakage above 2 nA | the idle state must be all-buffer with every node at 0; a device held on in idle is oversized or mis-connected |
+| idle leakage above 2 nA | the idle state must be all-buffer with every node at 0, a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
 
 ## 6. Planted faults (CI, `make faults`)
 
@@ -162,7 +202,8 @@ Declared in `labs/lab2/faults.tcl`, each handed to this grader on both kits:
 
 `labs/lab2/cace/ring4t_<kit>.yaml` is the ring's CACE datasheet: f_osc, enabled current
 and idle leakage at tt/27 °C/nominal VDD, ss/125 °C/−10 % and ff/−40 °C/+10 %, limits
-from the frozen table (idle held at tt only, reported at the extremes). Its xschem
+from the frozen table (idle held at tt only, reported at the extremes; the Tcl grader
+holds it at every corner and VDD, section 2). Its xschem
 testbench is `ring4t_tb_<kit>.sch`. Both are generated by `labs/lab2/cace.tcl`
 (`tclsh labs/lab2/cace/generate.tcl`) from `spec/spec.tcl` and `lib/ringbench.tcl`,
 and a test fails if the committed files differ from what it generates.
@@ -191,6 +232,10 @@ What the Tcl/ngspice fallback does, and why not CACE:
   a run; the parity rule is Tcl (`challenge::check`).
 * **Named failures and causes.** CACE can only show the preset failing value; the
   Tcl grader names `NO_OSCILLATION` and says why.
+* **The idle table over corners.** Fifteen operating points per ring (45 for the 4T
+  ring's three words) cost five ngspice runs per ring on the Tcl bench, VDD and the
+  challenge changed with `alter` between them; as CACE conditions each would be a
+  simulation of its own, loading the models again.
 * **The stage bench, the idle-state node probe and the comparison rings** are not
   rows of the specification table (or, for the comparison rings, not held): they
   run on the Tcl bench beside the ring, with the same measurement code.

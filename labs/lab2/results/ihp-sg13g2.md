@@ -63,6 +63,38 @@ At the typical condition (tt, 27 °C, nominal VDD; 4T ring: mean over its challe
 | ring4t | 316 MHz | 58.9 µA | 1.94 nA | 223 fJ | 2.04× | 1.44× |
 | ring_gated | 134 MHz | 9.74 µA | 70.2 pA | 86.9 fJ | 0.0739× | 0.559× |
 
+## Idle leakage over process and supply at 27 °C
+
+The idle bench (lib/ringbench.tcl): en = 0, the idle state of paper 000 Fig. 6(c) for the 4T ring, one operating point per ring, challenge, process corner and VDD step (nominal ±10 %). The row "Idle leakage per ring at 27 °C" (≤ 2 nA) is held at every one of these conditions for ring4t and ring_gated; the conventional ring is reported. A held value outside the row is in **bold**.
+
+| ring | corner | 1.08 V | 1.20 V | 1.32 V |
+|---|---|---|---|---|
+| ring4t[17a] | tt | 1.61 nA | 1.92 nA | **2.41 nA** |
+| ring4t[17a] | ss | 200 pA | 275 pA | 426 pA |
+| ring4t[17a] | ff | **9.9 nA** | **11.1 nA** | **12.9 nA** |
+| ring4t[17a] | sf | **2.08 nA** | **2.32 nA** | **2.72 nA** |
+| ring4t[17a] | fs | **2.47 nA** | **2.98 nA** | **3.79 nA** |
+| ring4t[19a] | tt | 1.64 nA | 1.94 nA | **2.43 nA** |
+| ring4t[19a] | ss | 199 pA | 273 pA | 422 pA |
+| ring4t[19a] | ff | **10.1 nA** | **11.3 nA** | **13.1 nA** |
+| ring4t[19a] | sf | **2.08 nA** | **2.32 nA** | **2.71 nA** |
+| ring4t[19a] | fs | **2.54 nA** | **3.05 nA** | **3.85 nA** |
+| ring4t[21a] | tt | 1.66 nA | 1.96 nA | **2.45 nA** |
+| ring4t[21a] | ss | 198 pA | 271 pA | 418 pA |
+| ring4t[21a] | ff | **10.3 nA** | **11.5 nA** | **13.3 nA** |
+| ring4t[21a] | sf | **2.09 nA** | **2.32 nA** | **2.71 nA** |
+| ring4t[21a] | fs | **2.61 nA** | **3.12 nA** | **3.92 nA** |
+| ring_gated | tt | 65.6 pA | 70.2 pA | 75.3 pA |
+| ring_gated | ss | 3.86 pA | 4.44 pA | 5.26 pA |
+| ring_gated | ff | 446 pA | 473 pA | 502 pA |
+| ring_gated | sf | 17.7 pA | 19.4 pA | 21.4 pA |
+| ring_gated | fs | 109 pA | 116 pA | 125 pA |
+| ring_conv | tt | 761 pA | 950 pA | 1.23 nA |
+| ring_conv | ss | 84.6 pA | 125 pA | 190 pA |
+| ring_conv | ff | 6.15 nA | 7.17 nA | 8.5 nA |
+| ring_conv | sf | 1.77 nA | 2.07 nA | 2.46 nA |
+| ring_conv | fs | 638 pA | 851 pA | 1.19 nA |
+
 ## CACE datasheet
 
 `cace cace/ring4t_ihp-sg13g2.yaml -s schematic` exit status 0 (challenge 1010110011111111111100111).
@@ -97,18 +129,14 @@ At the typical condition (tt, 27 °C, nominal VDD; 4T ring: mean over its challe
 | PASS | stage4t buffer (C=0) levels | ff/125C/1.20V | 0.000 / 1.200 V | ≤ 0.12 / ≥ 1.08 V |  |
 | PASS | ring4t[17a] f_osc_hz | tt/27C/1.20V | 300 MHz | 100 MHz – 600 MHz |  |
 | PASS | ring4t[17a] i_enabled_a | tt/27C/1.20V | 54.3 µA | ≤ 150 µA |  |
-| PASS | ring4t[17a] i_idle_a | tt/27C/1.20V | 1.91 nA | ≤ 2 nA |  |
 | PASS | ring4t[17a] idle state (Fig. 6(c)) | tt/27C/1.20V | n 0 mV, C 0 mV, C̄ 1.200 V | n, C ≤ 60 mV; C̄ ≥ 1.14 V |  |
 | PASS | ring4t[19a] f_osc_hz | tt/27C/1.20V | 321 MHz | 100 MHz – 600 MHz |  |
 | PASS | ring4t[19a] i_enabled_a | tt/27C/1.20V | 59.6 µA | ≤ 150 µA |  |
-| PASS | ring4t[19a] i_idle_a | tt/27C/1.20V | 1.94 nA | ≤ 2 nA |  |
 | PASS | ring4t[19a] idle state (Fig. 6(c)) | tt/27C/1.20V | n 0 mV, C 0 mV, C̄ 1.200 V | n, C ≤ 60 mV; C̄ ≥ 1.14 V |  |
 | PASS | ring4t[21a] f_osc_hz | tt/27C/1.20V | 328 MHz | 100 MHz – 600 MHz |  |
 | PASS | ring4t[21a] i_enabled_a | tt/27C/1.20V | 62.8 µA | ≤ 150 µA |  |
-| PASS | ring4t[21a] i_idle_a | tt/27C/1.20V | 1.96 nA | ≤ 2 nA |  |
 | PASS | ring4t[21a] idle state (Fig. 6(c)) | tt/27C/1.20V | n 0 mV, C 0 mV, C̄ 1.200 V | n, C ≤ 60 mV; C̄ ≥ 1.14 V |  |
 | PASS | ring_gated i_enabled_a | tt/27C/1.20V | 9.74 µA | ≤ 150 µA |  |
-| PASS | ring_gated i_idle_a | tt/27C/1.20V | 70.2 pA | ≤ 2 nA |  |
 | PASS | ring4t[17a] f_osc_hz | ss/125C/1.08V | 182 MHz | 100 MHz – 600 MHz |  |
 | PASS | ring4t[17a] i_enabled_a | ss/125C/1.08V | 29.6 µA | ≤ 150 µA |  |
 | PASS | ring4t[17a] idle state (Fig. 6(c)) | ss/125C/1.08V | n 0 mV, C 0 mV, C̄ 1.080 V | n, C ≤ 54 mV; C̄ ≥ 1.03 V |  |
@@ -123,8 +151,73 @@ At the typical condition (tt, 27 °C, nominal VDD; 4T ring: mean over its challe
 | PASS | ring4t[21a] i_enabled_a | ff/-40C/1.32V | 108 µA | ≤ 150 µA |  |
 | PASS | ring4t[21a] idle state (Fig. 6(c)) | ff/-40C/1.32V | n 0 mV, C 0 mV, C̄ 1.320 V | n, C ≤ 66 mV; C̄ ≥ 1.25 V |  |
 | PASS | ring_gated i_enabled_a | ff/-40C/1.32V | 23 µA | ≤ 150 µA |  |
+| PASS | ring4t[17a] i_idle_a | tt/27C/1.08V | 1.61 nA | ≤ 2 nA |  |
+| PASS | ring4t[17a] i_idle_a | tt/27C/1.20V | 1.92 nA | ≤ 2 nA |  |
+| FAIL | ring4t[17a] i_idle_a | tt/27C/1.32V | 2.41 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| PASS | ring4t[17a] i_idle_a | ss/27C/1.08V | 200 pA | ≤ 2 nA |  |
+| PASS | ring4t[17a] i_idle_a | ss/27C/1.20V | 275 pA | ≤ 2 nA |  |
+| PASS | ring4t[17a] i_idle_a | ss/27C/1.32V | 426 pA | ≤ 2 nA |  |
+| FAIL | ring4t[17a] i_idle_a | ff/27C/1.08V | 9.9 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[17a] i_idle_a | ff/27C/1.20V | 11.1 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[17a] i_idle_a | ff/27C/1.32V | 12.9 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[17a] i_idle_a | sf/27C/1.08V | 2.08 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[17a] i_idle_a | sf/27C/1.20V | 2.32 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[17a] i_idle_a | sf/27C/1.32V | 2.72 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[17a] i_idle_a | fs/27C/1.08V | 2.47 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[17a] i_idle_a | fs/27C/1.20V | 2.98 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[17a] i_idle_a | fs/27C/1.32V | 3.79 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| PASS | ring4t[19a] i_idle_a | tt/27C/1.08V | 1.64 nA | ≤ 2 nA |  |
+| PASS | ring4t[19a] i_idle_a | tt/27C/1.20V | 1.94 nA | ≤ 2 nA |  |
+| FAIL | ring4t[19a] i_idle_a | tt/27C/1.32V | 2.43 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| PASS | ring4t[19a] i_idle_a | ss/27C/1.08V | 199 pA | ≤ 2 nA |  |
+| PASS | ring4t[19a] i_idle_a | ss/27C/1.20V | 273 pA | ≤ 2 nA |  |
+| PASS | ring4t[19a] i_idle_a | ss/27C/1.32V | 422 pA | ≤ 2 nA |  |
+| FAIL | ring4t[19a] i_idle_a | ff/27C/1.08V | 10.1 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[19a] i_idle_a | ff/27C/1.20V | 11.3 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[19a] i_idle_a | ff/27C/1.32V | 13.1 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[19a] i_idle_a | sf/27C/1.08V | 2.08 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[19a] i_idle_a | sf/27C/1.20V | 2.32 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[19a] i_idle_a | sf/27C/1.32V | 2.71 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[19a] i_idle_a | fs/27C/1.08V | 2.54 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[19a] i_idle_a | fs/27C/1.20V | 3.05 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[19a] i_idle_a | fs/27C/1.32V | 3.85 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| PASS | ring4t[21a] i_idle_a | tt/27C/1.08V | 1.66 nA | ≤ 2 nA |  |
+| PASS | ring4t[21a] i_idle_a | tt/27C/1.20V | 1.96 nA | ≤ 2 nA |  |
+| FAIL | ring4t[21a] i_idle_a | tt/27C/1.32V | 2.45 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| PASS | ring4t[21a] i_idle_a | ss/27C/1.08V | 198 pA | ≤ 2 nA |  |
+| PASS | ring4t[21a] i_idle_a | ss/27C/1.20V | 271 pA | ≤ 2 nA |  |
+| PASS | ring4t[21a] i_idle_a | ss/27C/1.32V | 418 pA | ≤ 2 nA |  |
+| FAIL | ring4t[21a] i_idle_a | ff/27C/1.08V | 10.3 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[21a] i_idle_a | ff/27C/1.20V | 11.5 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[21a] i_idle_a | ff/27C/1.32V | 13.3 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[21a] i_idle_a | sf/27C/1.08V | 2.09 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[21a] i_idle_a | sf/27C/1.20V | 2.32 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[21a] i_idle_a | sf/27C/1.32V | 2.71 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[21a] i_idle_a | fs/27C/1.08V | 2.61 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[21a] i_idle_a | fs/27C/1.20V | 3.12 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[21a] i_idle_a | fs/27C/1.32V | 3.92 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| PASS | ring_gated i_idle_a | tt/27C/1.08V | 65.6 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | tt/27C/1.20V | 70.2 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | tt/27C/1.32V | 75.3 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | ss/27C/1.08V | 3.86 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | ss/27C/1.20V | 4.44 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | ss/27C/1.32V | 5.26 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | ff/27C/1.08V | 446 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | ff/27C/1.20V | 473 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | ff/27C/1.32V | 502 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | sf/27C/1.08V | 17.7 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | sf/27C/1.20V | 19.4 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | sf/27C/1.32V | 21.4 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | fs/27C/1.08V | 109 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | fs/27C/1.20V | 116 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | fs/27C/1.32V | 125 pA | ≤ 2 nA |  |
+| PASS | ring4t[17a] i_idle_a vs idle bench | tt/27C/1.20V | -0.00 % | ±2 % |  |
+| PASS | ring4t[19a] i_idle_a vs idle bench | tt/27C/1.20V | -0.00 % | ±2 % |  |
+| PASS | ring4t[21a] i_idle_a vs idle bench | tt/27C/1.20V | -0.00 % | ±2 % |  |
+| PASS | ring_conv i_idle_a vs idle bench | tt/27C/1.20V | -0.00 % | ±2 % |  |
+| PASS | ring_gated i_idle_a vs idle bench | tt/27C/1.20V | +0.00 % | ±2 % |  |
 | PASS | CACE datasheet ring4t_ihp-sg13g2.yaml | tt + 2 extremes | exit 0 | exit 0 |  |
 | PASS | CACE vs Tcl bench f_osc_hz (19a) | tt/27C/1.20V | -0.00 % | ±2 % |  |
 | PASS | CACE vs Tcl bench i_enabled_a (19a) | tt/27C/1.20V | +0.00 % | ±2 % |  |
 
-49 passed, 0 failed
+80 passed, 30 failed

@@ -63,6 +63,38 @@ At the typical condition (tt, 27 °C, nominal VDD; 4T ring: mean over its challe
 | ring4t | 304 MHz | 77.2 µA | 788 pA | 457 fJ | 0.249× | 1.88× |
 | ring_gated | 140 MHz | 9.4 µA | 3.03 pA | 121 fJ | 0.000957× | 0.498× |
 
+## Idle leakage over process and supply at 27 °C
+
+The idle bench (lib/ringbench.tcl): en = 0, the idle state of paper 000 Fig. 6(c) for the 4T ring, one operating point per ring, challenge, process corner and VDD step (nominal ±10 %). The row "Idle leakage per ring at 27 °C" (≤ 2 nA) is held at every one of these conditions for ring4t and ring_gated; the conventional ring is reported. A held value outside the row is in **bold**.
+
+| ring | corner | 1.62 V | 1.80 V | 1.98 V |
+|---|---|---|---|---|
+| ring4t[17a] | tt | 639 pA | 779 pA | 976 pA |
+| ring4t[17a] | ss | 377 pA | 440 pA | 536 pA |
+| ring4t[17a] | ff | **3.29 nA** | **4.19 nA** | **5.42 nA** |
+| ring4t[17a] | sf | 479 pA | 560 pA | 674 pA |
+| ring4t[17a] | fs | **2.25 nA** | **2.73 nA** | **3.36 nA** |
+| ring4t[19a] | tt | 647 pA | 788 pA | 986 pA |
+| ring4t[19a] | ss | 383 pA | 447 pA | 543 pA |
+| ring4t[19a] | ff | **3.31 nA** | **4.21 nA** | **5.45 nA** |
+| ring4t[19a] | sf | 493 pA | 575 pA | 692 pA |
+| ring4t[19a] | fs | **2.26 nA** | **2.74 nA** | **3.37 nA** |
+| ring4t[21a] | tt | 655 pA | 797 pA | 996 pA |
+| ring4t[21a] | ss | 388 pA | 453 pA | 550 pA |
+| ring4t[21a] | ff | **3.32 nA** | **4.23 nA** | **5.47 nA** |
+| ring4t[21a] | sf | 506 pA | 591 pA | 710 pA |
+| ring4t[21a] | fs | **2.27 nA** | **2.75 nA** | **3.37 nA** |
+| ring_gated | tt | 2.74 pA | 3.03 pA | 3.32 pA |
+| ring_gated | ss | 2.17 pA | 2.41 pA | 2.65 pA |
+| ring_gated | ff | 4.79 pA | 5.32 pA | 5.86 pA |
+| ring_gated | sf | 4.27 pA | 4.71 pA | 5.16 pA |
+| ring_gated | fs | 2.25 pA | 2.5 pA | 2.76 pA |
+| ring_conv | tt | 2.17 nA | 3.17 nA | 4.56 nA |
+| ring_conv | ss | 249 pA | 351 pA | 506 pA |
+| ring_conv | ff | 18.7 nA | 27.5 nA | 40.1 nA |
+| ring_conv | sf | 233 pA | 362 pA | 573 pA |
+| ring_conv | fs | 14.1 nA | 19 nA | 25.5 nA |
+
 ## CACE datasheet
 
 `cace cace/ring4t_sky130A.yaml -s schematic` exit status 0 (challenge 1010110011111111111100111).
@@ -97,18 +129,14 @@ At the typical condition (tt, 27 °C, nominal VDD; 4T ring: mean over its challe
 | PASS | stage4t buffer (C=0) levels | ff/125C/1.80V | 0.000 / 1.799 V | ≤ 0.18 / ≥ 1.62 V |  |
 | PASS | ring4t[17a] f_osc_hz | tt/27C/1.80V | 278 MHz | 100 MHz – 600 MHz |  |
 | PASS | ring4t[17a] i_enabled_a | tt/27C/1.80V | 69.7 µA | ≤ 150 µA |  |
-| PASS | ring4t[17a] i_idle_a | tt/27C/1.80V | 779 pA | ≤ 2 nA |  |
 | PASS | ring4t[17a] idle state (Fig. 6(c)) | tt/27C/1.80V | n 0 mV, C 0 mV, C̄ 1.800 V | n, C ≤ 90 mV; C̄ ≥ 1.71 V |  |
 | PASS | ring4t[19a] f_osc_hz | tt/27C/1.80V | 310 MHz | 100 MHz – 600 MHz |  |
 | PASS | ring4t[19a] i_enabled_a | tt/27C/1.80V | 78.7 µA | ≤ 150 µA |  |
-| PASS | ring4t[19a] i_idle_a | tt/27C/1.80V | 788 pA | ≤ 2 nA |  |
 | PASS | ring4t[19a] idle state (Fig. 6(c)) | tt/27C/1.80V | n 0 mV, C 0 mV, C̄ 1.800 V | n, C ≤ 90 mV; C̄ ≥ 1.71 V |  |
 | PASS | ring4t[21a] f_osc_hz | tt/27C/1.80V | 324 MHz | 100 MHz – 600 MHz |  |
 | PASS | ring4t[21a] i_enabled_a | tt/27C/1.80V | 83.2 µA | ≤ 150 µA |  |
-| PASS | ring4t[21a] i_idle_a | tt/27C/1.80V | 797 pA | ≤ 2 nA |  |
 | PASS | ring4t[21a] idle state (Fig. 6(c)) | tt/27C/1.80V | n 0 mV, C 0 mV, C̄ 1.800 V | n, C ≤ 90 mV; C̄ ≥ 1.71 V |  |
 | PASS | ring_gated i_enabled_a | tt/27C/1.80V | 9.4 µA | ≤ 150 µA |  |
-| PASS | ring_gated i_idle_a | tt/27C/1.80V | 3.03 pA | ≤ 2 nA |  |
 | PASS | ring4t[17a] f_osc_hz | ss/125C/1.62V | 184 MHz | 100 MHz – 600 MHz |  |
 | PASS | ring4t[17a] i_enabled_a | ss/125C/1.62V | 44.4 µA | ≤ 150 µA |  |
 | PASS | ring4t[17a] idle state (Fig. 6(c)) | ss/125C/1.62V | n 0 mV, C 0 mV, C̄ 1.620 V | n, C ≤ 81 mV; C̄ ≥ 1.54 V |  |
@@ -123,8 +151,73 @@ At the typical condition (tt, 27 °C, nominal VDD; 4T ring: mean over its challe
 | PASS | ring4t[21a] i_enabled_a | ff/-40C/1.98V | 124 µA | ≤ 150 µA |  |
 | PASS | ring4t[21a] idle state (Fig. 6(c)) | ff/-40C/1.98V | n 0 mV, C 0 mV, C̄ 1.980 V | n, C ≤ 99 mV; C̄ ≥ 1.88 V |  |
 | PASS | ring_gated i_enabled_a | ff/-40C/1.98V | 22.4 µA | ≤ 150 µA |  |
+| PASS | ring4t[17a] i_idle_a | tt/27C/1.62V | 639 pA | ≤ 2 nA |  |
+| PASS | ring4t[17a] i_idle_a | tt/27C/1.80V | 779 pA | ≤ 2 nA |  |
+| PASS | ring4t[17a] i_idle_a | tt/27C/1.98V | 976 pA | ≤ 2 nA |  |
+| PASS | ring4t[17a] i_idle_a | ss/27C/1.62V | 377 pA | ≤ 2 nA |  |
+| PASS | ring4t[17a] i_idle_a | ss/27C/1.80V | 440 pA | ≤ 2 nA |  |
+| PASS | ring4t[17a] i_idle_a | ss/27C/1.98V | 536 pA | ≤ 2 nA |  |
+| FAIL | ring4t[17a] i_idle_a | ff/27C/1.62V | 3.29 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[17a] i_idle_a | ff/27C/1.80V | 4.19 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[17a] i_idle_a | ff/27C/1.98V | 5.42 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| PASS | ring4t[17a] i_idle_a | sf/27C/1.62V | 479 pA | ≤ 2 nA |  |
+| PASS | ring4t[17a] i_idle_a | sf/27C/1.80V | 560 pA | ≤ 2 nA |  |
+| PASS | ring4t[17a] i_idle_a | sf/27C/1.98V | 674 pA | ≤ 2 nA |  |
+| FAIL | ring4t[17a] i_idle_a | fs/27C/1.62V | 2.25 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[17a] i_idle_a | fs/27C/1.80V | 2.73 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[17a] i_idle_a | fs/27C/1.98V | 3.36 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| PASS | ring4t[19a] i_idle_a | tt/27C/1.62V | 647 pA | ≤ 2 nA |  |
+| PASS | ring4t[19a] i_idle_a | tt/27C/1.80V | 788 pA | ≤ 2 nA |  |
+| PASS | ring4t[19a] i_idle_a | tt/27C/1.98V | 986 pA | ≤ 2 nA |  |
+| PASS | ring4t[19a] i_idle_a | ss/27C/1.62V | 383 pA | ≤ 2 nA |  |
+| PASS | ring4t[19a] i_idle_a | ss/27C/1.80V | 447 pA | ≤ 2 nA |  |
+| PASS | ring4t[19a] i_idle_a | ss/27C/1.98V | 543 pA | ≤ 2 nA |  |
+| FAIL | ring4t[19a] i_idle_a | ff/27C/1.62V | 3.31 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[19a] i_idle_a | ff/27C/1.80V | 4.21 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[19a] i_idle_a | ff/27C/1.98V | 5.45 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| PASS | ring4t[19a] i_idle_a | sf/27C/1.62V | 493 pA | ≤ 2 nA |  |
+| PASS | ring4t[19a] i_idle_a | sf/27C/1.80V | 575 pA | ≤ 2 nA |  |
+| PASS | ring4t[19a] i_idle_a | sf/27C/1.98V | 692 pA | ≤ 2 nA |  |
+| FAIL | ring4t[19a] i_idle_a | fs/27C/1.62V | 2.26 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[19a] i_idle_a | fs/27C/1.80V | 2.74 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[19a] i_idle_a | fs/27C/1.98V | 3.37 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| PASS | ring4t[21a] i_idle_a | tt/27C/1.62V | 655 pA | ≤ 2 nA |  |
+| PASS | ring4t[21a] i_idle_a | tt/27C/1.80V | 797 pA | ≤ 2 nA |  |
+| PASS | ring4t[21a] i_idle_a | tt/27C/1.98V | 996 pA | ≤ 2 nA |  |
+| PASS | ring4t[21a] i_idle_a | ss/27C/1.62V | 388 pA | ≤ 2 nA |  |
+| PASS | ring4t[21a] i_idle_a | ss/27C/1.80V | 453 pA | ≤ 2 nA |  |
+| PASS | ring4t[21a] i_idle_a | ss/27C/1.98V | 550 pA | ≤ 2 nA |  |
+| FAIL | ring4t[21a] i_idle_a | ff/27C/1.62V | 3.32 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[21a] i_idle_a | ff/27C/1.80V | 4.23 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[21a] i_idle_a | ff/27C/1.98V | 5.47 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| PASS | ring4t[21a] i_idle_a | sf/27C/1.62V | 506 pA | ≤ 2 nA |  |
+| PASS | ring4t[21a] i_idle_a | sf/27C/1.80V | 591 pA | ≤ 2 nA |  |
+| PASS | ring4t[21a] i_idle_a | sf/27C/1.98V | 710 pA | ≤ 2 nA |  |
+| FAIL | ring4t[21a] i_idle_a | fs/27C/1.62V | 2.27 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[21a] i_idle_a | fs/27C/1.80V | 2.75 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| FAIL | ring4t[21a] i_idle_a | fs/27C/1.98V | 3.37 nA | ≤ 2 nA | idle leakage: en=0 must leave every stage a buffer with every node at 0 (Fig. 6(c)), a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
+| PASS | ring_gated i_idle_a | tt/27C/1.62V | 2.74 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | tt/27C/1.80V | 3.03 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | tt/27C/1.98V | 3.32 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | ss/27C/1.62V | 2.17 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | ss/27C/1.80V | 2.41 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | ss/27C/1.98V | 2.65 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | ff/27C/1.62V | 4.79 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | ff/27C/1.80V | 5.32 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | ff/27C/1.98V | 5.86 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | sf/27C/1.62V | 4.27 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | sf/27C/1.80V | 4.71 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | sf/27C/1.98V | 5.16 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | fs/27C/1.62V | 2.25 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | fs/27C/1.80V | 2.5 pA | ≤ 2 nA |  |
+| PASS | ring_gated i_idle_a | fs/27C/1.98V | 2.76 pA | ≤ 2 nA |  |
+| PASS | ring4t[17a] i_idle_a vs idle bench | tt/27C/1.80V | +0.00 % | ±2 % |  |
+| PASS | ring4t[19a] i_idle_a vs idle bench | tt/27C/1.80V | +0.00 % | ±2 % |  |
+| PASS | ring4t[21a] i_idle_a vs idle bench | tt/27C/1.80V | +0.00 % | ±2 % |  |
+| PASS | ring_conv i_idle_a vs idle bench | tt/27C/1.80V | +0.00 % | ±2 % |  |
+| PASS | ring_gated i_idle_a vs idle bench | tt/27C/1.80V | +0.00 % | ±2 % |  |
 | PASS | CACE datasheet ring4t_sky130A.yaml | tt + 2 extremes | exit 0 | exit 0 |  |
 | PASS | CACE vs Tcl bench f_osc_hz (19a) | tt/27C/1.80V | +0.00 % | ±2 % |  |
 | PASS | CACE vs Tcl bench i_enabled_a (19a) | tt/27C/1.80V | +0.00 % | ±2 % |  |
 
-49 passed, 0 failed
+92 passed, 18 failed
