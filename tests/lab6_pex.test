@@ -136,15 +136,14 @@ foreach kit {sky130A ihp-sg13g2} {
             [expr {[dict get $info capacitors] > 1000}]
     } -result {1 1 52 1 1}
 
-    test lab6pex-short-$kit "make lab6 VIEW=pex: the post-layout short form grades every row and the extracted reference passes ($kit)" -body {
+    test lab6pex-short-$kit "make lab6 VIEW=pex: the post-layout short form grades every row; every failure is on the unmet list and the verdicts are the committed ones ($kit)" -body {
         set rc [catch {exec make -s -C $::rp::root lab6 KIT=$kit VIEW=pex RUN=test_pex 2>@1} out]
         set tsv [rp::read_file [file join $::rp::root build $kit lab6 test_pex verdicts.tsv]]
-        set fails [regexp -all -line {^FAIL\t} $tsv]
-        list $rc $fails \
+        list [unmet::judge_run $rc [file join $::rp::root build $kit lab6 test_pex verdicts.tsv]] \
             [regexp -all {\tpuf_pair extracted: kit devices, pins, bodies\t} $tsv] \
             [regexp {\tf_osc_hz\textracted ring4t f_osc\t} $tsv] [regexp {\tflips_corners_pct\textracted pair flips \(hot\)\t} $tsv] \
             [regexp {PASS\t-\tmismatch per extracted device} $tsv]
-    } -result {0 0 1 1 1 1}
+    } -result {{as committed} 1 1 1 1}
 
     test lab6pex-mismatch-$kit "extracted devices carry the mismatch per device (the short form's chips); the plain corner draws none ($kit)" -body {
         kit::load $kit

@@ -5,7 +5,7 @@
 #    supply device in series with one ring only. Ring B runs slower on every chip
 #    and challenge, so ring A always wins: uniformity far from 50 %. Every bit is 1
 #    on any sample: chips 0-2 (CHIPS=3) x the short form's 3 challenges give 9 bits,
-#    whose 95 % interval (70-100 %) lies wholly above the 40-60 % row.
+#    uniformity 100 %, far outside the 40-60 % row.
 fault::declare lab3_ring_b_weak_supply {
     lab    lab3
     ci     {ihp-sg13g2}

@@ -13,6 +13,12 @@ Equations (labs/lab3/README.md):
   bit aliasing_t = 1/m sum_i Ri,t * 100 %                  (per challenge, over chips)
   flips(cond)  = 1/m sum_i HD(Ri,nom, Ri,cond)/n * 100 %              001 eq. 6 (HD_intra)
   reliability  = 100 % - flips                                        000 eq. 14, 001 eq. 8
+
+Beside uniqueness, uniformity and each condition's flips: the 95 % Wilson score
+interval of the figure read as a proportion of the m*n response bits
+(ci95_lo.<metric>, ci95_hi.<metric>). It says how far a sample of this size can lie
+from the population's figure; the grader holds the point figure to the row. The bits
+of one chip share devices, so the interval is, if anything, too narrow.
 """
 import sys
 import numpy as np
@@ -32,6 +38,15 @@ def load(path):
     if not rows:
         raise SystemExit(f"{path}: no responses")
     return rows
+
+
+def wilson_pct(pct, n, z=1.96):
+    """95 % Wilson score interval, in %, of a proportion measured as pct % of n."""
+    p = pct / 100.0
+    d = 1.0 + z * z / n
+    c = (p + z * z / (2.0 * n)) / d
+    h = z * np.sqrt(p * (1.0 - p) / n + z * z / (4.0 * n * n)) / d
+    return 100.0 * max(0.0, c - h), 100.0 * min(1.0, c + h)
 
 
 def cube(rows):
@@ -74,6 +89,11 @@ def main():
     def put(k, v):
         S.append((k, v))
 
+    def put_ci(k, v):
+        lo, hi = wilson_pct(v, m * n)
+        put(f"ci95_lo.{k}", lo)
+        put(f"ci95_hi.{k}", hi)
+
     put("chips", m)
     put("challenges", n)
     put("conditions", len(conds))
@@ -86,12 +106,14 @@ def main():
     hd_inter = np.array(hd_inter, dtype=float)
     if m > 1:
         put("uniqueness_pct", 100.0 * hd_inter.mean() / n)
+        put_ci("uniqueness_pct", 100.0 * hd_inter.mean() / n)
         put("uniqueness_sd_pct", 100.0 * hd_inter.std() / n)
         put("inter_hd_min_pct", 100.0 * hd_inter.min() / n)
         put("inter_hd_max_pct", 100.0 * hd_inter.max() / n)
     # uniformity (eq. 10) per chip, mean over chips
     u = 100.0 * R.mean(axis=1)
     put("uniformity_pct", u.mean())
+    put_ci("uniformity_pct", u.mean())
     put("uniformity_chip_min_pct", u.min())
     put("uniformity_chip_max_pct", u.max())
     # bit aliasing per challenge over chips
@@ -128,6 +150,7 @@ def main():
         hd = np.sum(bit[k] != R, axis=1)                   # per chip
         fl = 100.0 * hd.mean() / n
         put(f"flips_pct.{cname}", fl)
+        put_ci(f"flips_pct.{cname}", fl)
         put(f"reliability_pct.{cname}", 100.0 - fl)
         put(f"flips_chip_max_pct.{cname}", 100.0 * hd.max() / n)
         put(f"flipped_bits.{cname}", int(hd.sum()))

@@ -14,7 +14,9 @@
 #   ring  Lab 2's ring bench (lib/ringbench.tcl): f_osc, enabled current, idle
 #         current, the reference challenge, at Lab 2's conditions of the form
 #   lab3  Lab 3's population (labs/lab3 pair_spec, lib/population.tcl): uniqueness,
-#         uniformity, flips over the conditions; Lab 3's short or full sample
+#         uniformity, flips over the conditions; Lab 3's short or full sample on
+#         the typical process (Lab 3's ss and ff populations are not re-run here);
+#         point figures against the table in both forms
 #   lab5  Lab 5's population and rail bench (labs/lab5 main_spec, run_benches):
 #         added flips with the aggressor, pushing (supply rejection)
 # The schematic is run through the same benches in the same run (same seeds, same
@@ -179,17 +181,17 @@ proc pexlab::run {opts} {
             verdict::failure lab6 $kit uniqueness_pct "extracted pair uniqueness" $nom $code $msg
         } else {
             set S [dict get $R lab3 pex S]
-            # graded as Lab 3 grades them: the short sample (3 chips x 2 challenges)
-            # within its sampling error, the full form (Lab 3's 40 x 16) by its figures
-            set nbits [expr {[llength [dict get $spec chips]] * [llength [dict get $spec challenges]]}]
-            set full [expr {$form eq "full"}]
-            verdict::figure_sampled lab6 $kit uniqueness_pct "extracted pair uniqueness" $nom [dict get $S uniqueness_pct] $nbits $full \
-                "extracted chips too alike: mismatch not drawn per extracted device"
-            verdict::figure_sampled lab6 $kit uniformity_pct "extracted pair uniformity" $nom [dict get $S uniformity_pct] $nbits $full \
-                "the layout makes one ring systematically faster"
+            # graded as Lab 3 grades them: the point figure against the row, in the
+            # short form (3 chips x 2 challenges) as in the full form (Lab 3's typical
+            # population); a failing figure names its bit count and 95 % interval
+            verdict::figure lab6 $kit uniqueness_pct "extracted pair uniqueness" $nom [dict get $S uniqueness_pct] \
+                [lab3::sampled_cause $S uniqueness_pct "extracted chips too alike: mismatch not drawn per extracted device"]
+            verdict::figure lab6 $kit uniformity_pct "extracted pair uniformity" $nom [dict get $S uniformity_pct] \
+                [lab3::sampled_cause $S uniformity_pct "the layout makes one ring systematically faster"]
             foreach {c -} [lrange [dict get $spec conditions] 2 end] {
-                verdict::figure_sampled lab6 $kit flips_corners_pct "extracted pair flips ($c)" [lab3::cond_text $c] \
-                    [dict get $S flips_pct.$c] $nbits $full "the environment reorders extracted pairs closer than its shift"
+                verdict::figure lab6 $kit flips_corners_pct "extracted pair flips ($c)" [lab3::cond_text $c] \
+                    [dict get $S flips_pct.$c] \
+                    [lab3::sampled_cause $S flips_pct.$c "the environment reorders extracted pairs closer than its shift"]
             }
             pexlab::mismatch_check $kit [dict get $pop probes] [dict get $R twins]
         }

@@ -4,8 +4,9 @@
 read their responses over 16 challenges, and measure what makes a PUF: **uniqueness**
 (chips differ), **uniformity** (ones and zeros equally likely), **bit aliasing** (no
 challenge favours one answer) and **reliability** (a chip keeps its answer at −40 °C,
-125 °C and at VDD ±10 %). Then hold the figures against the specification table on
-both kits, and compare the 4T pair with the conventional and the NMOS-header pairs.
+125 °C and at VDD ±10 %, alone and combined, on the typical, slow and fast processes).
+Then hold the figures against the specification table on both kits, and compare the 4T
+pair with the conventional and the NMOS-header pairs.
 
 | what | where |
 |---|---|
@@ -18,7 +19,7 @@ both kits, and compare the 4T pair with the conventional and the NMOS-header pai
 | timing precision study | `labs/lab3/precision.tcl` |
 | speed benchmark | `labs/lab3/bench_speed.tcl` |
 | planted faults | `labs/lab3/faults.tcl` |
-| committed reports | `labs/lab3/results/<kit>.md`: the full form on SKY130 (4T pair; the comparison pairs and the CACE datasheet not yet run in it), the short form on SG13G2 until its full form is run |
+| committed reports | `labs/lab3/results/<kit>.md`: on SKY130 a full form of the earlier condition set (40 × 16 × 5 conditions, typical process only; the comparison pairs and the CACE datasheet not run in it), on SG13G2 the short form; the full form of today's conditions and processes is not yet run on either kit |
 
 ## The response bit
 
@@ -52,8 +53,25 @@ everything: its sign is the bit, its size is the bit's margin against the enviro
   between chips.
 * **Challenges.** The first 16 words of `challenge::generate 16` (odd parity only;
   MSB = `ch[24]`). The same words for every chip.
-* **Conditions.** Typical process; `nominal` 27 °C and nominal VDD (the reference
-  response), `cold` −40 °C, `hot` 125 °C, `vlow` VDD −10 %, `vhigh` VDD +10 %.
+* **Conditions.** `nominal` 27 °C and nominal VDD (the reference response); the four
+  single extremes `cold` −40 °C, `hot` 125 °C, `vlow` VDD −10 %, `vhigh` VDD +10 %; and
+  the four combined corners `cold_vlow` (−40 °C, −10 %), `cold_vhigh` (−40 °C, +10 %),
+  `hot_vlow` (125 °C, −10 %), `hot_vhigh` (125 °C, +10 %). Temperature and supply are
+  source values, so one chip is the same chip at all nine.
+* **Processes.** A process corner is a model section, read with the netlist: each process
+  is a population of its own, with the same chips (same seeds, same netlist, mismatch
+  drawn per device) and the kit's mismatch section of that corner (`kit::model_line
+  <corner> 1`: SKY130 `tt_mm`, `ss_mm`, `ff_mm`; SG13G2 `mos_tt_mismatch`,
+  `mos_ss_mismatch`, `mos_ff_mismatch`). A chip's process is fixed: on ss and ff each
+  chip's reference response is its own nominal (27 °C, nominal VDD) response on that
+  process, and its flips are counted at that process's eight conditions against it. The
+  decks of a chip on tt, ss and ff differ in the model line only (`tests/lab3.test`),
+  so the draws are the same: read back for chips 0 and 1, SG13G2 gives the same
+  `delvto` and `factuo` on every process; SKY130's `delvto` carries the corner's own
+  shift as well, and the difference between mirrored devices of ring A and ring B is
+  the same on tt, ss and ff.
+  The typical population (`puf_pair/`) carries uniqueness and uniformity; ss and ff are
+  `puf_pair_ss/`, `puf_pair_ff/`.
 
 ## Equations (paper 000 eq. 13–14, paper 001 eq. 6–10)
 
@@ -66,9 +84,14 @@ With m chips, n challenges, R_i the n-bit nominal response of chip i:
     flips(cond)    = HD_intra = 1/m · Σ_i HD(R_i,nom, R_i,cond)/n · 100 %   (001 eq. 6)
     reliability    = 100 % − flips                                           (001 eq. 8, 000 eq. 14)
 
-The specification table holds uniqueness (40–60 %), uniformity (40–60 %) and the
-worst flips over the four environmental conditions (≤ 5 %). Each condition's flips is a
-verdict of its own against the flips row.
+The specification table holds uniqueness (40–60 %), uniformity (40–60 %), both on the
+typical process at the nominal condition, and the worst flips over the corners (≤ 5 %):
+in the full form the eight temperature/supply conditions on each of tt, ss and ff, 24
+verdicts, each against the chip's nominal response on its own process. Each condition's
+flips is a verdict of its own against the flips row (condition text: process,
+temperature, supply, e.g. `ss, 125 °C, VDD -10 %`). The report also gives uniqueness and
+uniformity of the ss and ff populations at their own nominal condition (reported, not
+graded).
 
 **Close bits.** A bit can flip only if the environment moves its pair's Δf/f by more
 than its margin: a bit is *close* when `|Δf/f|` at nominal is below the largest shift
@@ -115,12 +138,19 @@ line-fed inverters and pass gates put many more small devices in the path.
 
 ## Speed
 
-The full population is 40 chips × 16 challenges × 2 rings × 5 conditions. The engine
-(`lib/population.tcl`):
+The full population is 40 chips × 16 challenges × 9 conditions × 3 processes, both rings
+in each transient: 40 × 16 × 9 = 5,760 transients per process, **17,280 in all** (the
+earlier five-condition, typical-only form was 3,200). At the measured cost of one pair
+transient (toolchain notes: about 4.7 CPU-s on SKY130, 9.4 CPU-s on SG13G2) that is about
+**22.6 CPU-hours on SKY130 and 45 CPU-hours on SG13G2** (7.5 and 15 per process), or
+about 2.8 h and 5.6 h of wall time on 8 cores; the comparison pairs (typical process,
+40 chips × 9 conditions, one transient of 16 pairs each) and the CACE datasheet come on
+top. The short form is unchanged: 6 × 3 × 3 = 54 transients (about 4 and 8.5 CPU-minutes;
+measured 134 s and 260 s of wall time on 2 processes). The engine (`lib/population.tcl`):
 
-* **amortises model loading**: one ngspice process per chip reads the models and the
-  netlist once and runs the chip's 80 transients (both rings in each) by changing source
-  values only;
+* **amortises model loading**: one ngspice process per chip and process reads the models
+  and the netlist once and runs the chip's 144 transients (both rings in each) by
+  changing source values only;
 * **uses all cores**: chips run side by side, one single-threaded process each
   (`RP_JOBS` limits it), with progress and time left printed as chips finish;
 * **measures in short windows**: each transient stops just after the edges it needs; the
@@ -144,22 +174,27 @@ times are in `results/<kit>.md`.
 
 | form | sample | conditions | CI |
 |---|---|---|---|
-| short (`make lab3 KIT=…`) | chips 0–5 × the first 3 challenges | nominal, hot (125 °C), vlow (VDD −10 %) | yes (`tests/lab3.test`) |
-| full (`make lab3 KIT=… FORM=full`) | 40 chips × 16 challenges | all five; plus the comparison pairs and the CACE datasheet | report committed |
+| short (`make lab3 KIT=…`) | chips 0–5 × the first 3 challenges, tt | nominal, hot (125 °C), vlow (VDD −10 %) | yes (`tests/lab3.test`) |
+| full (`make lab3 KIT=… FORM=full`) | 40 chips × 16 challenges on tt, ss and ff | all nine on each process; plus the comparison pairs (tt) and the CACE datasheet | report committed (offline: hours) |
 
 The short form is the first chips and challenges of the full population with the same
-seeds and settings: its bits are the full form's bits. With 18 bits its figures are
-coarse (one flipped bit is 5.6 %, above the 5 % limit; uniformity moves in 5.6 % steps),
-so the short form grades each statistical row **within its sampling error**: the row
-passes if the point figure meets it, or if the row's range lies inside the figure's 95 %
-Wilson interval over the sample's bits; it fails when the whole interval lies outside
-the row (e.g. uniformity 100 % of 18 bits: interval 82–100 %, fails 40–60 %; 3 flips of
-18: interval 6–39 %, fails ≤ 5 %). The verdict line prints the interval and the number of
-bits. The limits are the table's; only the full form's 640 bits grade the point figures,
-and its report is the one committed. The planted faults (`faults.tcl`) run at the nominal condition on
-chips 0–2 (`CONDITIONS=nominal CHIPS=3`): each fails its row on every bit, and 9 bits
-of 100 % uniformity still have an interval (70–100 %) wholly outside the row. Options: `COMPARE=1` runs the comparison pairs,
-`CACE=1` the CACE datasheet, in the short form too.
+seeds and settings: its bits are the full form's bits. **Short forms grade point
+figures**: every form holds the figure it measured to the row, as the table reads. With
+18 bits the short form's figures are coarse (one flipped bit is 5.6 %, above the 5 %
+limit; uniformity and uniqueness move in steps of several per cent), so a short form can
+fail a row that the full population meets; such a figure fails and stands on the unmet
+list until the full form grades it. The report prints each figure with its bit count and
+its 95 % Wilson interval (stats.py), and a failing verdict names them, e.g. SG13G2
+uniqueness 37.8 % over 18 bits, interval 19–60 %: the interval says how far a sample of
+this size can lie from the population's figure; it never turns a figure outside the row
+into a pass. Today the short form passes every row on SKY130 (uniqueness 57.8 %,
+uniformity 55.6 %, flips 0.0 % at hot and vlow) and fails three on SG13G2 (uniqueness
+37.8 %, uniformity 61.1 %, flips at vlow 5.6 %; hot 0.0 % passes). The planted faults
+(`faults.tcl`) run at the nominal condition on chips 0–2 (`CONDITIONS=nominal CHIPS=3`):
+each fails its row on every bit. Options: `COMPARE=1` runs the comparison pairs,
+`CACE=1` the CACE datasheet, in the short form too; `PROCESSES=tt,ss` runs part of the
+full form's processes (tt always; each process keeps its own finished chips, so the
+full form can be run one process at a time).
 
 Question: how many bits would the short form need before one flipped bit stayed under
 the 5 % row, and how wide would the uniqueness interval still be?
@@ -182,17 +217,18 @@ bench: `tclsh labs/lab3/cace/generate.tcl` (a test fails if they are stale).
 A conventional RO PUF (and the NMOS-header one of paper 001) has no challenge: each of its
 response bits comes from its own pair of rings. Its 16 bits per chip are 16 pairs, all in
 one netlist (one transient per condition gives all 16), with the same chip seeds and
-conditions. The 4T pair gives its 16 bits from **one** pair under 16 challenges, which
-share most of their devices: the report gives the mean correlation of Δf/f between two
-challenges of a chip (`dfrel_challenge_corr` in `summary.tsv`), which is why the 4T pair's
+conditions, on the typical process. The 4T pair gives its 16 bits from **one** pair
+under 16 challenges, which share most of their devices: the report gives the mean
+correlation of Δf/f between two challenges of a chip (`dfrel_challenge_corr` in `summary.tsv`), which is why the 4T pair's
 per-chip uniformity and inter-chip Hamming distances spread more than independent bits
 would.
 
 ## What the grader checks
 
-* uniqueness (row `uniqueness_pct`), uniformity (`uniformity_pct`), flips at every
-  environmental condition of the form (`flips_corners_pct`), on the 4T pair;
-* the drawn mismatch: ring A ≠ ring B device by device, chips all different;
+* uniqueness (row `uniqueness_pct`) and uniformity (`uniformity_pct`) of the typical
+  population, flips at every condition of the form on every process of the form
+  (`flips_corners_pct`), on the 4T pair: point figures against the table;
+* the drawn mismatch on each process: ring A ≠ ring B device by device, chips all different;
 * ring independence: the median |Δf/f| at least ten times the bench's timing floor
   (0.01 %) — two outputs that carry one ring's frequency give bits that are the sign of
   numerical noise, which can look random;
@@ -210,7 +246,8 @@ output through an inverter (not independent: the independence check fails).
 ## Run it
 
     make lab3 KIT=sky130A                       # short form (CI)
-    make lab3 KIT=ihp-sg13g2 FORM=full          # full form: 40 x 16 x 5, comparison, CACE
+    make lab3 KIT=ihp-sg13g2 FORM=full          # full form: 40 x 16 x 9 on tt, ss, ff; comparison, CACE
+    tclsh labs/lab3/lab.tcl KIT=sky130A FORM=full PROCESSES=tt   # the full form's typical population only
     tclsh labs/lab3/lab.tcl KIT=sky130A CONDITIONS=nominal   # the short form at the nominal condition only (flip rows not run)
     tclsh labs/lab3/lab.tcl KIT=sky130A CONDITIONS=nominal CHIPS=3   # and its first 3 chips only (9 bits: how the planted faults run)
     make lab3 KIT=sky130A DESIGN=my/puf_pair.sch    # your pair (or a cell of it, .sym beside)

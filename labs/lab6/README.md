@@ -290,14 +290,16 @@ rather than reported as too slow to time.
 | form | extraction | Lab 2 ring | Lab 3 population | Lab 5 |
 |---|---|---|---|---|
 | short (CI) | C only | tt/27 °C/VDD, ss/125 °C/−10 %, ff/−40 °C/+10 % (idle held at tt/27 °C only, as the row says) | chips 0–2, 2 challenges, nominal + hot, extracted pair only | not run (PARTS=lab5 offline) |
-| full | R + C | Lab 2's 45 conditions | Lab 3's full sample, both views | Lab 5's full form |
+| full | R + C | Lab 2's 45 conditions | Lab 3's full sample on tt (40 chips x 16 challenges x 9 conditions), both views | Lab 5's full form |
 
 Every bench runs the schematic beside the extracted block, with one exception: the
 short form's population runs on the extracted pair only. Its schematic twin (the same
 chips, challenges and conditions) is a subset of Lab 3's short form (chips 0–5,
 3 challenges, nominal, hot and VDD −10 %), which grades it (`tests/lab3.test`); it was
 not graded here and is not run a second time. The schematic figures of the short
-form's population are therefore Lab 3's short form's; the report says so. The ring
+form's population are therefore Lab 3's short form's; the report says so. Both forms grade the
+point figures against the table, as Lab 3 does: the short form's 6 bits print their
+95 % interval beside a failing figure, but never pass one outside its row. The ring
 bench keeps both views in every form.
 
 Results, schematic and extracted side by side with the shifts explained:

@@ -47,12 +47,12 @@ Short form: the population runs on the extracted pair only. The schematic figure
 | PASS | extracted ring4t current | ss/125C/1.08V | 33.4 µA | ≤ 150 µA |  |
 | PASS | extracted ring4t f_osc | ff/-40C/1.32V | 268 MHz | 100 MHz – 600 MHz |  |
 | PASS | extracted ring4t current | ff/-40C/1.32V | 106 µA | ≤ 150 µA |  |
-| PASS | extracted pair uniqueness | nominal (27 °C, VDD) | 66.7 % (95 % 30–90 %, 6 bits) | 40.0 % – 60.0 % | short sample: the row lies within the sampling error |
-| PASS | extracted pair uniformity | nominal (27 °C, VDD) | 33.3 % (95 % 10–70 %, 6 bits) | 40.0 % – 60.0 % | short sample: the row lies within the sampling error |
-| PASS | extracted pair flips (hot) | 125 °C, VDD | 16.7 % (95 % 3–56 %, 6 bits) | ≤ 5.0 % | short sample: the row lies within the sampling error |
+| FAIL | extracted pair uniqueness | nominal (tt, 27 °C, VDD) | 66.7 % | 40.0 % – 60.0 % | 6 bits, 95 % interval 30–90 %, which holds the row: likely the sample's size (the full form decides); if the full form fails too: extracted chips too alike: mismatch not drawn per extracted device |
+| FAIL | extracted pair uniformity | nominal (tt, 27 °C, VDD) | 33.3 % | 40.0 % – 60.0 % | 6 bits, 95 % interval 10–70 %, which holds the row: likely the sample's size (the full form decides); if the full form fails too: the layout makes one ring systematically faster |
+| FAIL | extracted pair flips (hot) | tt, 125 °C, VDD | 16.7 % | ≤ 5.0 % | 6 bits, 95 % interval 3–56 %, which holds the row: likely the sample's size (the full form decides); if the full form fails too: the environment reorders extracted pairs closer than its shift |
 | PASS | mismatch per extracted device | 3 chips, 2 twin pairs | 0 of 12 twins equal; 6 distinct of 6 | every twin differs, chips differ | delvto of the extracted devices read back from the simulator |
 
-13 passed, 0 failed
+10 passed, 3 failed
 
 | step | seconds |
 |---|---|

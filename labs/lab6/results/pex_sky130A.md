@@ -44,12 +44,12 @@ wall: schematic 245 s, extracted 261 s
 | PASS | extracted ring4t current | ss/125C/1.62V | 55.9 µA | ≤ 150 µA |  |
 | PASS | extracted ring4t f_osc | ff/-40C/1.98V | 231 MHz | 100 MHz – 600 MHz |  |
 | PASS | extracted ring4t current | ff/-40C/1.98V | 136 µA | ≤ 150 µA |  |
-| PASS | extracted pair uniqueness | nominal (27 °C, VDD) | 66.7 % (95 % 30–90 %, 6 bits) | 40.0 % – 60.0 % | short sample: the row lies within the sampling error |
-| PASS | extracted pair uniformity | nominal (27 °C, VDD) | 66.7 % (95 % 30–90 %, 6 bits) | 40.0 % – 60.0 % | short sample: the row lies within the sampling error |
-| PASS | extracted pair flips (hot) | 125 °C, VDD | 0.0 % (95 % 0–39 %, 6 bits) | ≤ 5.0 % |  |
+| FAIL | extracted pair uniqueness | nominal (tt, 27 °C, VDD) | 66.7 % | 40.0 % – 60.0 % | 6 bits, 95 % interval 30–90 %, which holds the row: likely the sample's size (the full form decides); if the full form fails too: extracted chips too alike: mismatch not drawn per extracted device |
+| FAIL | extracted pair uniformity | nominal (tt, 27 °C, VDD) | 66.7 % | 40.0 % – 60.0 % | 6 bits, 95 % interval 30–90 %, which holds the row: likely the sample's size (the full form decides); if the full form fails too: the layout makes one ring systematically faster |
+| PASS | extracted pair flips (hot) | tt, 125 °C, VDD | 0.0 % | ≤ 5.0 % |  |
 | PASS | mismatch per extracted device | 3 chips, 2 twin pairs | 0 of 6 twins equal; 6 distinct of 6 | every twin differs, chips differ | delvto of the extracted devices read back from the simulator |
 
-13 passed, 0 failed
+11 passed, 2 failed
 
 | step | seconds |
 |---|---|
