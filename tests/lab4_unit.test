@@ -1,5 +1,6 @@
 # Lab 4 without the simulator: the netlist walk that names every PMOS terminal,
-# the op reader and the |VGS| table, the bench copy's gate sources, the NBTI
+# the op reader and the |VGS| table, the ring loop found from the netlist (which
+# PMOS the idle |VGS| row holds) and its verdicts, the bench copy's gate sources, the NBTI
 # model (anchor, duty, |VGS| ~ 0 ages ~ 0), the trap statistics of the aging
 # variability, the flip count, the lab's refusal of bad input, and the planted
 # fault's edit of the gated ring.
@@ -48,11 +49,81 @@ test op-missing-temp {a temperature the log does not hold is MEAS_FAILED} -body 
     errname { lab4::read_ops $r {27 85} }
 } -result MEAS_FAILED
 
-test held-sets {the row holds 4T M1/M3 and every gated-ring inverter, nothing of the drivers or enable gate} -body {
-    list [lab4::is_held ring4t {xs[3].xm1}] [lab4::is_held ring4t {xs[24].xm3}] [lab4::is_held ring4t {xdb[3].xm1}] \
-        [lab4::is_held ring4t xa.xm2] [lab4::is_held ring_gated {xi[7].xm1}] [lab4::is_held ring_gated xbuf.xm1] \
-        [lab4::is_held ring_conv {xi[7].xm1}]
-} -result {1 1 0 0 1 1 0}
+# ---- the ring loop: which PMOS the row holds, from the netlist
+set small [file join $cases lab4_ring4t_small.spice]
+
+# held (loop) PMOS, sorted; the kind of named reported ones; the loop's classes
+proc loop_summary {L} {
+    set held {}
+    dict for {rel el} [dict get $L pmos] {
+        if {[lindex [lab4::device_class $L $rel] 0] eq "loop"} { lappend held $rel }
+    }
+    set kinds {}
+    foreach rel {{xdb[1].xm1} {xdb[1].xm2} {xdc[0].xm1} {xdc[0].xm2} xen.xm1 xbuf.xm1} {
+        lappend kinds [lindex [lab4::device_class $L $rel] 0]
+    }
+    list [lsort -dictionary $held] $kinds [lmap {c rels} [lab4::loop_classes $L] { list $c [llength $rels] }]
+}
+
+test loop-classify {the loop is found from the pin directions: the enable gate's PMOS are held, the C/C-bar drivers', the /en inverter's and the output buffer's reported} -body {
+    set L [lab4::loop $small ring4t3]
+    list {*}[loop_summary $L] [dict get $L nets] [lab4::device_class $L xa.xm1]
+} -result {{xa.xm1 xa.xm2 xai.xm1 {xs[0].xm1} {xs[0].xm3} {xs[1].xm1} {xs[1].xm3} {xs[2].xm1} {xs[2].xm3}} {static static static static static after} {{stages 6} {enable 2} {rest 1}} {{n[0]} {n[1]} {n[2]} {n[3]} na} {loop enable {on the loop: n[3] → na; the ring's input en enters the loop here} xa nand2}}
+
+test loop-inferred {without *.PININFO the pin directions are inferred from gates and drains: the same loop} -body {
+    set f [file join [rp::build_dir test lab4] ring4t_small_nopininfo.spice]
+    rp::write_file $f [regsub -all -line {^\*\.PININFO.*\n} [rp::read_file $small] ""]
+    set cells [lab4::cells $f]
+    list [dict get $cells stage4t dirs] [lab4::pin_dirs $cells stage4t] [lab4::pin_dirs $cells nor2] \
+        [expr {[loop_summary [lab4::loop $f ring4t3]] eq [loop_summary [lab4::loop $small ring4t3]]}]
+} -result {{} {in I c I cb I out O vdd B vss B} {a I b I y O vdd O vss O} 1}
+
+test loop-pininfo-bus {a declared bus pin is expanded} -body {
+    set cells [lab4::cells $small]
+    list [lab4::expand_bus {ch[2:0]}] [lab4::expand_bus {b[0:1]}] [lab4::expand_bus en] [dict get [lab4::pin_dirs $cells ring4t3] {ch[1]}]
+} -result {{{ch[2]} {ch[1]} {ch[0]}} {{b[0]} {b[1]}} en I}
+
+test loop-reference {the reference rings as xschem netlists them: the 4T ring's enable gate held, its drivers reported; the gated ring's inverters held, its buffer reported} -body {
+    set dir [rp::build_dir test lab4 refnet]
+    set out {}
+    foreach ring {ring4t ring_gated ring_conv} {
+        lassign [netlist::xschem [netlist::reference_sch $ring] $dir] file cell
+        set L [lab4::loop $file $cell]
+        set kinds [dict create]
+        dict for {rel el} [dict get $L pmos] {
+            set k [lindex [lab4::device_class $L $rel] 0]
+            if {[regexp {^(x[a-z]+)} $rel -> g]} { dict set kinds $g $k }
+        }
+        lappend out [lmap {c rels} [lab4::loop_classes $L] { list $c [llength $rels] }] [lsort -stride 2 $kinds]
+    }
+    set out
+} -result {{{stages 50} {enable 2} {rest 1}} {xa loop xai loop xbuf after xdb static xdc static xen static xs loop} {{stages 25}} {xbuf after xi loop} {{stages 24} {enable 2}} {xa loop xbuf after xi loop}}
+
+test grade-loop {one verdict per class and temperature: the stages pass, the enable gate fails at |VGS| = VDD naming the cause; reported PMOS give no verdict} -body {
+    spec::load
+    verdict::reset
+    set L [lab4::loop $small ring4t3]
+    set rows {}
+    foreach rel [dict keys [dict get $L pmos]] {
+        lassign [lab4::device_class $L $rel] kind class
+        set v [expr {$kind eq "loop" && $class ne "enable" ? 1e-6 : 1.2}]
+        lappend rows [dict create path xr.$rel w 0.84 l 0.13 vg [expr {1.2 - $v}] vs 1.2 vd 1.2 vb 1.2 \
+            vgs [expr {-$v}] avgs $v stress $v gnet [expr {$rel eq "xa.xm1" ? "en" : "xr.n\[3\]"}] snet vdd]
+    }
+    lab4::grade_idle ihp-sg13g2 [dict create ring4t [dict create 27 $rows 125 $rows]] [dict create ring4t $L]
+    lmap v [verdict::all] {
+        list [expr {[dict get $v pass] ? "PASS" : "FAIL"}] [dict get $v row] [dict get $v what] [dict get $v value] \
+            [string match "*enable gate whose PMOS gate is low while its source is at VDD*(xa.xm1: gate en at 0 mV, source vdd at 1200 mV)" [dict get $v note]]
+    }
+} -result {{PASS vgs_idle_v {worst |VGS|, ring4t stages (6 PMOS)} {1 µV} 0} {PASS vgs_idle_v {worst |VGS|, ring4t stages (6 PMOS)} {1 µV} 0} {FAIL vgs_idle_v {worst |VGS|, ring4t enable gate (2 PMOS)} {1.2 V} 1} {FAIL vgs_idle_v {worst |VGS|, ring4t enable gate (2 PMOS)} {1.2 V} 1} {PASS vgs_idle_v {worst |VGS|, ring4t rest of the loop (1 PMOS)} {1 µV} 0} {PASS vgs_idle_v {worst |VGS|, ring4t rest of the loop (1 PMOS)} {1 µV} 0}}
+
+test grade-no-loop {a ring with no loop (no output returns to an input) is a named failure, never a pass} -body {
+    spec::load
+    verdict::reset
+    set L [lab4::loop $tiny tiny]
+    lab4::grade_idle ihp-sg13g2 [dict create ring_gated [dict create 27 {} 125 {}]] [dict create ring_gated $L]
+    lmap v [verdict::all] { list [dict get $v pass] [dict get $v value] [string match "*no loop found*" [dict get $v note]] }
+} -result {{0 MEAS_FAILED 1} {0 MEAS_FAILED 1}}
 
 # ---- part 3: the bench copy
 test bench-copy {every PMOS gets a gate source (1 ohm + set current), NMOS untouched, lines joined} -body {

@@ -6,8 +6,10 @@
 # are read back by name. Nothing is read from a device model's internals.
 namespace eval lab4 {}
 
-# The cells of a netlist: dict cell -> {pins {..} lines {..}} (lower case;
-# continuation lines joined, comments dropped).
+# The cells of a netlist: dict cell -> {pins {..} lines {..} dirs {..}} (lower
+# case; continuation lines joined, comments dropped). dirs holds the pin
+# directions the netlist declares (xschem's "*.PININFO in:I out:O vdd:B" line,
+# written from the schematic's ipin/opin/iopin), a bus "ch[24:0]" expanded.
 proc lab4::cells {file} {
     set text [rp::read_file $file]
     regsub -all {\n\+} $text " " text
@@ -15,6 +17,13 @@ proc lab4::cells {file} {
     set cell ""
     foreach line [split $text \n] {
         set line [string trim $line]
+        if {$cell ne "" && [regexp -nocase {^\*\.pininfo\s+(.*)$} $line -> info]} {
+            foreach t [regexp -all -inline {\S+} $info] {
+                if {![regexp {^(.+):([IOBiob])$} $t -> p dir]} continue
+                foreach q [lab4::expand_bus [string tolower $p]] { dict set cells $cell dirs $q [string toupper $dir] }
+            }
+            continue
+        }
         if {$line eq "" || [string index $line 0] eq "*"} continue
         if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> c rest]} {
             set cell [string tolower $c]
@@ -22,13 +31,22 @@ proc lab4::cells {file} {
             foreach t [regexp -all -inline {\S+} $rest] {
                 if {[string first = $t] < 0} { lappend pins [string tolower $t] }
             }
-            dict set cells $cell [dict create pins $pins lines {}]
+            dict set cells $cell [dict create pins $pins lines {} dirs {}]
             continue
         }
         if {[regexp -nocase {^\.ends} $line]} { set cell ""; continue }
         if {$cell ne ""} { dict with cells $cell { lappend lines $line } }
     }
     return $cells
+}
+
+# "ch[24:0]" -> ch[24] ch[23] .. ch[0]; any other name as it is.
+proc lab4::expand_bus {name} {
+    if {![regexp {^(.*)\[(\d+):(\d+)\]$} $name -> base a b]} { return [list $name] }
+    set step [expr {$a <= $b ? 1 : -1}]
+    set out {}
+    for {set k $a} {$k != $b + $step} {incr k $step} { lappend out "$base\[$k\]" }
+    return $out
 }
 
 # Global node name of a local net: a pin maps to its parent's net, node 0 is
@@ -167,9 +185,10 @@ proc lab4::read_ops {result temps} {
     return $out
 }
 
-# Terminal voltages of every PMOS: rows {path w l vg vd vs vb vgs stress}.
-# The source of a PMOS is whichever diffusion sits higher; vgs = vg - vs;
-# the NBTI stress is max(0, -vgs), the gate below its source.
+# Terminal voltages of every PMOS: rows {path w l vg vd vs vb vgs avgs stress
+# gnet snet}. The source of a PMOS is whichever diffusion sits higher (snet its
+# node, gnet the gate's); vgs = vg - vs; the NBTI stress is max(0, -vgs), the
+# gate below its source.
 proc lab4::pmos_table {devs volts} {
     set rows {}
     foreach d $devs {
@@ -185,7 +204,8 @@ proc lab4::pmos_table {devs volts} {
         set vsrc [expr {max($vd, $vs)}]
         set vgs [expr {$vg - $vsrc}]
         lappend rows [dict create path [dict get $d path] w [dict get $d w] l [dict get $d l] \
-            vg $vg vd [expr {min($vd, $vs)}] vs $vsrc vb $vb vgs $vgs avgs [expr {abs($vgs)}] stress [expr {max(0.0, -$vgs)}]]
+            vg $vg vd [expr {min($vd, $vs)}] vs $vsrc vb $vb vgs $vgs avgs [expr {abs($vgs)}] stress [expr {max(0.0, -$vgs)}] \
+            gnet [dict get $d g] snet [expr {$vd > $vs ? [dict get $d d] : [dict get $d s]}]]
     }
     return $rows
 }
@@ -297,11 +317,231 @@ proc lab4::pmos_table_tran {devs samples vdd} {
             if {abs($vgs) > $worst_abs} { set worst_abs [expr {abs($vgs)}] }
             if {-$vgs > $worst_stress} {
                 set worst_stress [expr {-$vgs}]
-                set best [dict create vg $vg vd [expr {min($vd, $vs)}] vs $vsrc vb $vb vgs $vgs]
+                set best [dict create vg $vg vd [expr {min($vd, $vs)}] vs $vsrc vb $vb vgs $vgs \
+                    snet [expr {$vd > $vs ? [dict get $d d] : [dict get $d s]}]]
             }
         }
-        lappend rows [dict merge [dict create path [dict get $d path] w [dict get $d w] l [dict get $d l]] $best \
+        lappend rows [dict merge [dict create path [dict get $d path] w [dict get $d w] l [dict get $d l] gnet [dict get $d g]] $best \
             [dict create avgs $worst_abs stress [expr {max(0.0, $worst_stress)}]]]
     }
     return $rows
+}
+
+# ---------------------------------------------------------------- the ring loop
+# Which PMOS sit in the ring's loop is read from the netlist, not from a list of
+# instance names. Each element of the ring cell (an instance of a cell, or a kit
+# device drawn in the ring itself) carries signal from its input nets to its
+# output nets; the loop is every element on a directed cycle of that net graph
+# (an output of it comes back to one of its inputs). Supply nets (the ring's B
+# pins, vdd, vss, ground) carry no signal. An element off the cycle either
+# reads the loop without driving it (after the loop: the output buffer) or has
+# no input that depends on the loop (a static control: the C/C̄ drivers, the
+# /en inverter), whose output holds still while the ring runs.
+
+# Pin directions of a cell: dict pin -> I, O or B. A pin the netlist declares
+# (*.PININFO) keeps its direction; any other is inferred from what it reaches
+# below it: on a device gate it is an input, on drains or sources only an
+# output, on neither (a bulk) a B pin.
+proc lab4::pin_dirs {cells cell} {
+    if {![dict exists $cells $cell]} { rp::fail NETLIST_ERROR "no .subckt $cell in the netlist" }
+    set declared [dict get $cells $cell dirs]
+    set out [dict create]
+    set use ""
+    foreach p [dict get $cells $cell pins] {
+        if {[dict exists $declared $p]} { dict set out $p [dict get $declared $p]; continue }
+        if {$use eq ""} {
+            set use [dict create]
+            foreach e [lab4::elements $cells $cell] {
+                foreach n [dict get $e in] { dict set use $n g 1 }
+                foreach n [dict get $e out] { dict set use $n c 1 }
+            }
+        }
+        dict set out $p [expr {[dict exists $use $p g] ? "I" : ([dict exists $use $p c] ? "O" : "B")}]
+    }
+    return $out
+}
+
+# The elements of a cell: a list of dicts {name cell in out} with the cell's
+# own net names (lower case). An instance's in and out are the nets on its
+# cell's I and O pins; a kit device is an element of its own (cell pmos or
+# nmos): its gate in, its drain and source out.
+proc lab4::elements {cells cell} {
+    set out {}
+    set dirs_of [dict create]
+    foreach line [dict get $cells $cell lines] {
+        set tok [regexp -all -inline {\S+} $line]
+        set name [string tolower [lindex $tok 0]]
+        if {![string match x* $name]} continue
+        set d [kit::parse_device $line]
+        if {$d ne ""} {
+            lassign [lmap n [lrange $tok 1 4] { string tolower $n }] nd ng ns nb
+            lappend out [dict create name $name cell [lindex $d 1]mos in [list $ng] out [lsort -unique [list $nd $ns]]]
+            continue
+        }
+        set plain [lsearch -all -inline -not $tok *=*]
+        set sub [string tolower [lindex $plain end]]
+        if {![dict exists $cells $sub]} {
+            rp::fail NETLIST_ERROR "instance $name in $cell: '$sub' is neither a cell of the netlist nor a kit device"
+        }
+        if {![dict exists $dirs_of $sub]} { dict set dirs_of $sub [lab4::pin_dirs $cells $sub] }
+        set dirs [dict get $dirs_of $sub]
+        set nets [lrange $plain 1 end-1]
+        set pins [dict get $cells $sub pins]
+        if {[llength $nets] != [llength $pins]} {
+            rp::fail NETLIST_ERROR "instance $name of $sub in $cell: [llength $nets] nets for [llength $pins] pins"
+        }
+        set ins {}
+        set outs {}
+        foreach p $pins n $nets {
+            set n [string tolower $n]
+            switch -- [dict get $dirs $p] {
+                I { if {$n ni $ins} { lappend ins $n } }
+                O { if {$n ni $outs} { lappend outs $n } }
+            }
+        }
+        lappend out [dict create name $name cell $sub in $ins out $outs]
+    }
+    return $out
+}
+
+# Nets reachable from net n (n included) over the edges succ (net -> nets).
+proc lab4::reach {succ n} {
+    set seen [dict create $n 1]
+    set todo [list $n]
+    while {[llength $todo]} {
+        set todo [lassign $todo m]
+        if {![dict exists $succ $m]} continue
+        foreach s [dict get $succ $m] {
+            if {![dict exists $seen $s]} { dict set seen $s 1; lappend todo $s }
+        }
+    }
+    dict keys $seen
+}
+
+# The loop of a ring cell: a dict
+#   elements  name -> {cell in out kind class why}: kind loop, after or static;
+#             class (loop elements) stages (the cell most repeated on the loop),
+#             enable (where an input pin of the ring, en, enters the loop) or
+#             rest; why: the reason in words, from the nets
+#   nets      the nets on the loop
+#   pmos      rel path (xs[3].xm1) -> the ring element it belongs to, every PMOS
+#   rails     the supply nets left out of the graph
+proc lab4::loop {file cell} {
+    set cells [lab4::cells $file]
+    set cell [string tolower $cell]
+    if {![dict exists $cells $cell]} { rp::fail NETLIST_ERROR "no .subckt $cell in $file" }
+    set pins [dict get $cells $cell pins]
+    set rdirs [lab4::pin_dirs $cells $cell]
+    set rails {0 gnd}
+    foreach p $pins {
+        if {[dict get $rdirs $p] eq "B" || $p in {vdd vss}} { lappend rails $p }
+    }
+    set inputs [lmap p $pins { expr {[dict get $rdirs $p] eq "I" && $p ni $rails ? $p : [continue]} }]
+    set els [dict create]
+    set succ [dict create]
+    foreach e [lab4::elements $cells $cell] {
+        set in [lmap n [dict get $e in] { expr {$n in $rails ? [continue] : $n} }]
+        set out [lmap n [dict get $e out] { expr {$n in $rails ? [continue] : $n} }]
+        dict set els [dict get $e name] [dict create cell [dict get $e cell] in $in out $out]
+        foreach i $in { foreach o $out { dict lappend succ $i $o } }
+    }
+    dict for {k v} $succ { dict set succ $k [lsort -unique $v] }
+    set R [dict create]
+    foreach n [dict keys $succ] { dict set R $n [lab4::reach $succ $n] }
+    # nets on a cycle: reached again from one of their successors
+    set cyc [dict create]
+    dict for {n ss} $succ {
+        foreach s $ss {
+            set r [expr {[dict exists $R $s] ? [dict get $R $s] : [list $s]}]
+            if {$n in $r} { dict set cyc $n 1; break }
+        }
+    }
+    # downstream of the loop: everything a loop net reaches
+    set down [dict create]
+    foreach n [dict keys $cyc] { foreach m [dict get $R $n] { dict set down $m 1 } }
+    # elements on the loop: an output reaches one of the inputs again
+    set count [dict create]
+    dict for {name e} $els {
+        set on 0
+        foreach o [dict get $e out] {
+            set r [expr {[dict exists $R $o] ? [dict get $R $o] : [list $o]}]
+            foreach i [dict get $e in] { if {$i in $r} { set on 1; break } }
+            if {$on} break
+        }
+        if {$on} {
+            dict set els $name kind loop
+            dict incr count [dict get $e cell]
+        } elseif {[llength [lmap i [dict get $e in] { expr {[dict exists $down $i] ? $i : [continue]} }]]} {
+            dict set els $name kind after
+        } else {
+            dict set els $name kind static
+        }
+    }
+    # the stage cell: the one most repeated on the loop
+    set stage ""
+    set most 1
+    dict for {c k} $count { if {$k > $most} { set stage $c; set most $k } }
+    dict for {name e} $els {
+        set in [dict get $e in]
+        set out [dict get $e out]
+        set lin [lmap n $in { expr {[dict exists $cyc $n] ? $n : [continue]} }]
+        set lout [lmap n $out { expr {[dict exists $cyc $n] ? $n : [continue]} }]
+        switch -- [dict get $e kind] {
+            loop {
+                set pin_in [lmap n $in { expr {$n in $inputs ? $n : [continue]} }]
+                set why "on the loop: [join $lin {, }] → [join $lout {, }]"
+                if {[dict get $e cell] eq $stage} {
+                    set class stages
+                } elseif {[llength $pin_in]} {
+                    set class enable
+                    append why "; the ring's input [join $pin_in {, }] enters the loop here"
+                } else {
+                    set class rest
+                }
+            }
+            after {
+                set class ""
+                set rd [lmap n $in { expr {[dict exists $down $n] ? $n : [continue]} }]
+                set why "outside the loop: reads [join $rd {, }] and drives [join $out {, }], which does not return to the loop"
+            }
+            static {
+                set class ""
+                set why "outside the loop: no input depends on the loop ([join $in {, }]), so [expr {[llength $out] ? [join $out {, }] : {its output}}] holds still while the ring runs"
+            }
+        }
+        dict set els $name class $class
+        dict set els $name why $why
+    }
+    # every PMOS under the ring, by its path below the ring
+    set map [dict create]
+    foreach p $pins { dict set map $p $p }
+    set pmos [dict create]
+    foreach d [lab4::walk $cells $cell r $map] {
+        if {[dict get $d type] ne "p"} continue
+        set rel [join [lrange [split [dict get $d path] .] 1 end] .]
+        dict set pmos $rel [lindex [split $rel .] 0]
+    }
+    dict create elements $els nets [lsort -dictionary [dict keys $cyc]] pmos $pmos rails $rails
+}
+
+# {kind class why element cell} of the PMOS at rel path below the ring.
+proc lab4::device_class {L rel} {
+    if {![dict exists $L pmos $rel]} { return [list unknown "" "not found in the netlist walk" "" ""] }
+    set el [dict get $L pmos $rel]
+    set e [dict get $L elements $el]
+    list [dict get $e kind] [dict get $e class] [dict get $e why] $el [dict get $e cell]
+}
+
+# The PMOS of the loop per class, in order: {class {rel ..} ..}.
+proc lab4::loop_classes {L} {
+    set out {}
+    foreach class {stages enable rest} {
+        set rels {}
+        dict for {rel el} [dict get $L pmos] {
+            set e [dict get $L elements $el]
+            if {[dict get $e kind] eq "loop" && [dict get $e class] eq $class} { lappend rels $rel }
+        }
+        if {[llength $rels]} { lappend out $class $rels }
+    }
+    return $out
 }

@@ -1,6 +1,7 @@
 # Lab 4: idle stress. The disabled-state (en = 0) operating point of the 4T
 # ring, the conventional ring and the NMOS-header gated ring at 27 °C and
-# 125 °C, |VGS| of every PMOS, the ring stages held to the vgs_idle_v row; the
+# 125 °C, |VGS| of every PMOS, every PMOS of the ring loop (found from the
+# netlist, idle.tcl) held to the vgs_idle_v row, the rest reported; the
 # NBTI shift of paper 000 eq. (1)-(2) per device from its own idle stress; the
 # Lab 3 population of the three pairs aged 1, 5 and 10 years, bit flips against
 # the fresh responses.
@@ -24,31 +25,31 @@ namespace eval lab4 {
     variable rings {ring4t ring_conv ring_gated}
     variable pair_of {ring4t puf_pair ring_conv pair_conv ring_gated pair_gated}
     variable label {ring4t "4T-XOR ring" ring_conv "conventional ring" ring_gated "NMOS-header gated ring"}
-    # the PMOS the vgs_idle_v row holds (spec/spec.tcl, 'applies'): the ring stages
-    # of the 4T ring (M1, M3) and the gated ring's inverters (all on the virtual
-    # rail, the output buffer included). The conventional ring is not held (the
-    # row is the 4T ring's); it is measured beside them.
-    variable held {ring4t {^xs\[\d+\]\.xm[13]$} ring_gated {^(xi\[\d+\]|xbuf)\.xm1$} ring_conv {}}
-    # roles of the PMOS of each ring, first match wins: {regexp group text}
+    # The PMOS the vgs_idle_v row holds are those of the ring loop, found from
+    # the netlist (lab4::loop, idle.tcl); the rings it holds are the row's own
+    # (spec/spec.tcl, 'held'). The conventional ring is read and classified
+    # beside them, not held: a comparison bench.
+    # Labels of the PMOS of each ring for the report, first match wins:
+    # {regexp group text}. They name what a device does; they decide nothing.
     variable roles {
         ring4t {
             {^xs\[\d+\]\.xm1$}  stage  "stage M1 (inverter PMOS, source on C)"
             {^xs\[\d+\]\.xm3$}  stage  "stage M3 (pass PMOS, gate on C)"
             {^xdb\[\d+\]\.}     driver "C̄ driver NAND2(ch, en)"
             {^xdc\[\d+\]\.}     driver "C driver NOR2(C̄, /en)"
-            {^xa\.}             enable "enable gate NAND2(en, n[25]) (in the loop)"
+            {^xa\.}             enable "enable gate NAND2(en, n[25])"
             {^xen\.}            enable "/en inverter"
-            {^xai\.}            enable "loop inverter after the enable gate"
+            {^xai\.}            enable "inverter after the enable gate (n[0] = en AND n[25])"
             {^xbuf\.}           output "output buffer"
         }
         ring_conv {
             {^xi\[\d+\]\.}      stage  "stage inverter"
-            {^xa\.}             enable "enable gate NAND2(en, n[24]) (in the loop)"
+            {^xa\.}             enable "enable gate NAND2(en, n[24])"
             {^xbuf\.}           output "output buffer"
         }
         ring_gated {
             {^xi\[\d+\]\.}      stage  "stage inverter (virtual rail)"
-            {^xbuf\.}           stage  "output buffer (virtual rail)"
+            {^xbuf\.}           output "output buffer (virtual rail)"
         }
     }
     # the aged population: Lab 3's chips (seeds) and challenges, the first ones
@@ -102,10 +103,31 @@ proc lab4::role {ring rel} {
     return [list other "other"]
 }
 
-proc lab4::is_held {ring rel} {
-    variable held
-    set re [dict get $held $ring]
-    expr {$re ne "" && [regexp $re $rel]}
+# The rings the vgs_idle_v row holds: the row's own list (spec 'held' rings).
+proc lab4::held_rings {} {
+    if {![catch {spec::field vgs_idle_v held} h] && [dict exists $h rings]} { return [dict get $h rings] }
+    return {ring4t ring_gated}
+}
+
+# Whether the row holds the PMOS at rel of ring (L its loop, lab4::loop): a
+# PMOS of the loop of a held ring.
+proc lab4::is_held {L ring rel} {
+    expr {$ring in [lab4::held_rings] && [lindex [lab4::device_class $L $rel] 0] eq "loop"}
+}
+
+# The class of a PMOS in words: held, or reported and why.
+proc lab4::class_text {L ring rel} {
+    lassign [lab4::device_class $L $rel] kind class
+    switch -- $kind {
+        loop    { return [expr {$ring in [lab4::held_rings] ? "held: loop, [lab4::class_label $class]" : "loop, [lab4::class_label $class] (ring not held)"}] }
+        after   { return "reported: after the loop" }
+        static  { return "reported: static control" }
+        default { return "reported: $kind" }
+    }
+}
+
+proc lab4::class_label {class} {
+    dict get {stages stages enable "enable gate" rest "rest of the loop" "" ""} $class
 }
 
 proc lab4::rel {path} { join [lrange [split $path .] 1 end] . }
@@ -164,6 +186,16 @@ proc lab4::run {opts} {
     # part 1 (and the PMOS threshold of part 2): one op deck per ring and pair
     set designs [lab4::designs [dict get $opts DESIGN]]
     set duts [lab4::netlist_all $designs [file join $out net]]
+    # the loop of each ring, from its netlist: which PMOS the row holds
+    set loops [dict create]
+    foreach ring $run_rings {
+        lassign [dict get $duts $ring] file cell pins
+        try {
+            dict set loops $ring [lab4::loop $file $cell]
+        } trap {RP} {msg o} {
+            dict set loops $ring [dict create error [list [dict get $o -errorcode] $msg]]
+        }
+    }
     set op_temps [lsort -unique -real [concat $temps $life_t]]
     set jobs {}
     foreach ring $run_rings {
@@ -216,8 +248,8 @@ proc lab4::run {opts} {
             }
         }
     }
-    lab4::grade_idle $kit $tables
-    lab4::write_tsv $tables [file join $out idle_pmos.tsv]
+    lab4::grade_idle $kit $tables $loops
+    lab4::write_tsv $tables $loops [file join $out idle_pmos.tsv]
 
     # part 2: the NBTI model on this kit
     set model [dict create]
@@ -238,44 +270,90 @@ proc lab4::run {opts} {
     set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
     verdict::print "Lab 4 verdicts, $kit ($form form)"
     verdict::write_tsv [file join $out verdicts.tsv]
-    lab4::write_report $kit $form $opts $tables $model $aged $life_t $wall [file join $out report.md]
+    lab4::write_report $kit $form $opts $tables $loops $model $aged $life_t $wall [file join $out report.md]
     rp::say [format "Lab 4 %s %s form: %.0f s wall; report %s" $kit $form $wall [file join $out report.md]]
     return [verdict::exit_code]
 }
 
-# The vgs_idle_v row: worst |VGS| over the held PMOS of the 4T and the gated ring.
-proc lab4::grade_idle {kit tables} {
+# The vgs_idle_v row: the worst |VGS| over the PMOS of each held ring's loop
+# (lab4::loop), one verdict per ring, class of loop element (the stages, the
+# enable gate where en enters the loop, the rest of the loop) and temperature.
+# The PMOS outside the loop are reported, not held.
+namespace eval lab4 {
+    # the likely cause of a failing verdict, per class; the worst device's
+    # terminals are appended
+    variable causes {
+        stages,ring_gated "the gated ring's rail is not cut off in the idle state (header missing or on?)"
+        stages "a ring stage is not in the Fig. 6(c) state (C, ring nodes not at 0 V)"
+        enable "an enable gate whose PMOS gate is low while its source is at VDD: in the idle state (en = 0) it holds the loop node high through conducting PMOS, NBTI-stressed at |VGS| = VDD whenever the ring is idle"
+        rest "a gate of the loop holds its output high in the idle state through a conducting PMOS (gate low, source at VDD)"
+    }
+}
+
+proc lab4::cause {ring class r} {
+    variable causes
+    set c [expr {[dict exists $causes $class,$ring] ? [dict get $causes $class,$ring] : [dict get $causes $class]}]
+    set g [expr {[dict exists $r gnet] ? "gate [lab4::local [dict get $r gnet]] at " : "gate at "}]
+    set src [expr {[dict exists $r snet] ? "source [lab4::local [dict get $r snet]] at " : "source at "}]
+    format "%s (%s: %s%s mV, %s%s mV)" $c [lab4::rel [dict get $r path]] $g [lab4::mv [dict get $r vg]] $src [lab4::mv [dict get $r vs]]
+}
+
+# A node of the flattened circuit as the ring names it: xr.n[25] -> n[25].
+proc lab4::local {node} {
+    if {[regexp {^x[rp]\.(.*)$} $node -> n]} { return $n }
+    return $node
+}
+
+proc lab4::grade_idle {kit tables loops} {
     variable temps
-    variable label
-    foreach ring {ring4t ring_gated} {
+    foreach ring [lab4::held_rings] {
         if {![dict exists $tables $ring]} continue
-        foreach t $temps {
-            set what "worst |VGS|, $ring stages"
-            if {[dict exists $tables $ring error]} {
-                lassign [dict get $tables $ring error] code msg
-                verdict::failure lab4 $kit vgs_idle_v $what "idle, tt, $t °C" $code $msg
-                continue
+        set L [dict get $loops $ring]
+        if {[dict exists $L error]} {
+            lassign [dict get $L error] code msg
+            foreach t $temps {
+                verdict::failure lab4 $kit vgs_idle_v "worst |VGS|, $ring loop" "idle, tt, $t °C" $code $msg
             }
-            set worst -1; set at ""; set n 0
-            foreach r [dict get $tables $ring $t] {
-                set rel [lab4::rel [dict get $r path]]
-                if {![lab4::is_held $ring $rel]} continue
-                incr n
-                if {[dict get $r avgs] > $worst} { set worst [dict get $r avgs]; set at $rel }
+            continue
+        }
+        set classes [lab4::loop_classes $L]
+        if {[llength $classes] == 0} {
+            set why [expr {[llength [dict get $L nets]] ? "the loop ([llength [dict get $L nets]] nets) holds no PMOS" : \
+                "no loop found: no cell's output returns to its input through the ring (pin directions: *.PININFO, or inferred from gates and drains)"}]
+            foreach t $temps {
+                verdict::failure lab4 $kit vgs_idle_v "worst |VGS|, $ring loop" "idle, tt, $t °C" {RP MEAS_FAILED} "MEAS_FAILED: $why"
             }
-            if {$n == 0} {
-                verdict::failure lab4 $kit vgs_idle_v $what "idle, tt, $t °C" {RP MEAS_FAILED} \
-                    "MEAS_FAILED: no PMOS of the ring stages found (instance names of design/README.md expected)"
-                continue
+            continue
+        }
+        foreach {class rels} $classes {
+            set what "worst |VGS|, $ring [lab4::class_label $class] ([llength $rels] PMOS)"
+            foreach t $temps {
+                if {[dict exists $tables $ring error]} {
+                    lassign [dict get $tables $ring error] code msg
+                    verdict::failure lab4 $kit vgs_idle_v $what "idle, tt, $t °C" $code $msg
+                    continue
+                }
+                set worst ""
+                set n 0
+                foreach r [dict get $tables $ring $t] {
+                    if {[lab4::rel [dict get $r path]] ni $rels} continue
+                    incr n
+                    if {$worst eq "" || [dict get $r avgs] > [dict get $worst avgs]} { set worst $r }
+                }
+                if {$n != [llength $rels]} {
+                    verdict::failure lab4 $kit vgs_idle_v $what "idle, tt, $t °C" {RP MEAS_FAILED} \
+                        "MEAS_FAILED: $n of [llength $rels] PMOS of the loop read in the idle state"
+                    continue
+                }
+                set how [expr {[dict exists $tables $ring mode] ? "idle transient (no DC idle state: the ring does not stop)" : "idle"}]
+                verdict::figure lab4 $kit vgs_idle_v $what "$how, tt, $t °C, at [lab4::rel [dict get $worst path]]" \
+                    [dict get $worst avgs] [lab4::cause $ring $class $worst]
             }
-            set how [expr {[dict exists $tables $ring mode] ? "idle transient (no DC idle state: the ring does not stop)" : "idle"}]
-            verdict::figure lab4 $kit vgs_idle_v "$what ($n PMOS)" "$how, tt, $t °C, at $at" $worst \
-                [expr {$ring eq "ring_gated" ? "the gated ring's rail is not cut off in the idle state (header missing or on?)" : "a ring stage is not in the Fig. 6(c) state (C, ring nodes not at 0 V)"}]
         }
     }
-    # the conventional ring is read too (every PMOS), and not held
-    foreach ring {ring_conv} {
-        if {![dict exists $tables $ring]} continue
+    # a ring read but not held (the conventional ring): its op must still be read
+    foreach ring [dict keys $tables] {
+        if {$ring in [lab4::held_rings]} continue
         if {[dict exists $tables $ring error]} {
             lassign [dict get $tables $ring error] code msg
             verdict::failure lab4 $kit - "idle op, $ring" "idle, tt" $code $msg
@@ -389,17 +467,21 @@ proc lab4::load_lab3 {} {
 }
 
 # ---------------------------------------------------------------- outputs
-proc lab4::write_tsv {tables path} {
+proc lab4::write_tsv {tables loops path} {
     variable temps
-    set t "ring\ttemp_c\tinstance\trole\tgate_net\tw_um\tl_um\tvg\tvs\tvd\tvb\tvgs\tabs_vgs\theld\n"
+    set t "ring\ttemp_c\tinstance\trole\tgate_net\tw_um\tl_um\tvg\tvs\tvd\tvb\tvgs\tabs_vgs\theld\tclass\telement\n"
     dict for {ring bt} $tables {
         if {[dict exists $bt error]} continue
+        set L [dict get $loops $ring]
         foreach temp $temps {
             foreach r [dict get $bt $temp] {
                 set rel [lab4::rel [dict get $r path]]
-                append t [format "%s\t%s\t%s\t%s\t%s\t%g\t%g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%d\n" $ring $temp $rel \
-                    [lindex [lab4::role $ring $rel] 1] "" [dict get $r w] [dict get $r l] [dict get $r vg] [dict get $r vs] \
-                    [dict get $r vd] [dict get $r vb] [dict get $r vgs] [dict get $r avgs] [lab4::is_held $ring $rel]]
+                set held [expr {[dict exists $L error] ? 0 : [lab4::is_held $L $ring $rel]}]
+                set cls [expr {[dict exists $L error] ? "unclassified" : [lab4::class_text $L $ring $rel]}]
+                set el [expr {[dict exists $L error] ? "" : [lindex [lab4::device_class $L $rel] 3]}]
+                append t [format "%s\t%s\t%s\t%s\t%s\t%g\t%g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%d\t%s\t%s\n" $ring $temp $rel \
+                    [lindex [lab4::role $ring $rel] 1] [lab4::local [dict get $r gnet]] [dict get $r w] [dict get $r l] [dict get $r vg] [dict get $r vs] \
+                    [dict get $r vd] [dict get $r vb] [dict get $r vgs] [dict get $r avgs] $held $cls $el]
             }
         }
     }
@@ -408,7 +490,7 @@ proc lab4::write_tsv {tables path} {
 
 proc lab4::mv {v} { format %.4g [expr {$v * 1000.0}] }
 
-proc lab4::write_report {kit form opts tables model aged life_t wall path} {
+proc lab4::write_report {kit form opts tables loops model aged life_t wall path} {
     variable temps
     variable label
     variable years
@@ -422,17 +504,46 @@ proc lab4::write_report {kit form opts tables model aged life_t wall path} {
     append md "from the netlisted hierarchy. The source of a PMOS is its higher diffusion; VGS = vG - vS; "
     append md "mV throughout. Held to vgs_idle_v ([spec::limit_text vgs_idle_v $kit]): [spec::field vgs_idle_v applies].\n\n"
 
-    # summary per ring and group
-    append md "## Worst |VGS| per ring and group\n\n| ring | group | PMOS | worst \\|VGS\\| 27 °C | at | worst \\|VGS\\| 125 °C | at | held |\n|---|---|---|---|---|---|---|---|\n"
+    # held and reported, per ring and class
+    append md "## Held and reported PMOS\n\n"
+    append md "Which PMOS the row holds is read from the netlist, not from a list of names: each instance of the ring cell "
+    append md "carries signal from the nets on its input pins to those on its output pins (the directions the netlist declares, "
+    append md "else inferred: a pin on a gate is an input, one on drains and sources only an output), and the "
+    append md "instances on a directed cycle of that graph are the ring loop. Every PMOS of the loop of a held ring "
+    append md "([join [lab4::held_rings] {, }]) is held to vgs_idle_v, one verdict per class: the stages (the cell most "
+    append md "repeated on the loop), the enable gate (where the ring's input en enters the loop) and the rest of the loop. "
+    append md "A PMOS outside the loop is reported with the reason: a static control (no input depends on the loop, its "
+    append md "output holds still while the ring runs: the C/C̄ drivers, the /en inverter) or after the loop (it reads the "
+    append md "loop and its output does not return: the output buffer).\n\n"
+    append md "| ring | class | elements | PMOS | worst \\|VGS\\| 27 °C | at | worst \\|VGS\\| 125 °C | at | why |\n|---|---|---|---|---|---|---|---|---|\n"
     dict for {ring bt} $tables {
         if {[dict exists $bt error]} {
-            append md "| $ring | [rp::failure_name [lindex [dict get $bt error] 0]]: [lindex [dict get $bt error] 1] |||||||\n"
+            append md "| $ring | [rp::failure_name [lindex [dict get $bt error] 0]]: [lindex [dict get $bt error] 1] ||||||||\n"
+            continue
+        }
+        set L [dict get $loops $ring]
+        if {[dict exists $L error]} {
+            append md "| $ring | loop not classified, [rp::failure_name [lindex [dict get $L error] 0]]: [lindex [dict get $L error] 1] ||||||||\n"
             continue
         }
         set groups [dict create]
-        foreach r [dict get $bt 27] { dict lappend groups [lindex [lab4::role $ring [lab4::rel [dict get $r path]]] 1] [lab4::rel [dict get $r path]] }
-        dict for {g paths} $groups {
-            set cells [list $ring $g [llength $paths]]
+        foreach r [dict get $bt 27] {
+            set rel [lab4::rel [dict get $r path]]
+            lassign [lab4::device_class $L $rel] kind class why el cell
+            set order [lsearch {stages enable rest} $class]
+            set rank [expr {$kind eq "loop" ? $order : ($kind eq "after" ? 3 : 4)}]
+            dict lappend groups [list $rank [lab4::class_text $L $ring $rel] $cell] $rel
+        }
+        foreach key [lsort -index 0 -integer [dict keys $groups]] {
+            lassign $key - ctext cell
+            set paths [dict get $groups $key]
+            set els [lsort -unique [lmap p $paths { lindex [split $p .] 0 }]]
+            set why [lindex [lab4::device_class $L [lindex $paths 0]] 2]
+            if {[llength $els] > 1} {
+                set why "[dict get $L elements [lindex [split [lindex $paths 0] .] 0] why] (and [expr {[llength $els] - 1}] alike)"
+            }
+            set elt [expr {[llength $els] == 1 ? "$cell [lindex $els 0]" : "$cell ×[llength $els]"}]
+            set cells [list $ring $ctext $elt [llength $paths]]
             foreach t $temps {
                 set w -1; set at ""
                 foreach r [dict get $bt $t] {
@@ -442,7 +553,7 @@ proc lab4::write_report {kit form opts tables model aged life_t wall path} {
                 }
                 lappend cells [lab4::mv $w] $at
             }
-            lappend cells [expr {[lab4::is_held $ring [lindex $paths 0]] ? "yes" : "reported"}]
+            lappend cells $why
             append md "| [join $cells { | }] |\n"
         }
     }
@@ -456,10 +567,11 @@ proc lab4::write_report {kit form opts tables model aged life_t wall path} {
     append md [lab4::explain_text]
 
     # every PMOS
-    append md "\n## Every PMOS in the idle state\n\nNode voltages in mV (vG gate, vS the higher diffusion, vD the lower); held = held to vgs_idle_v.\n\n"
+    append md "\n## Every PMOS in the idle state\n\nNode voltages in mV (vG gate, vS the higher diffusion, vD the lower); class: held to vgs_idle_v (a PMOS of a held ring's loop) or reported, and why (table above).\n\n"
     dict for {ring bt} $tables {
         if {[dict exists $bt error]} continue
-        append md "### [dict get $label $ring] ($ring)\n\n| instance | role | W/L µm | vG 27 | vS 27 | vD 27 | \\|VGS\\| 27 | vG 125 | vS 125 | vD 125 | \\|VGS\\| 125 | held |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+        append md "### [dict get $label $ring] ($ring)\n\n| instance | role | W/L µm | vG 27 | vS 27 | vD 27 | \\|VGS\\| 27 | vG 125 | vS 125 | vD 125 | \\|VGS\\| 125 | class |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+        set L [dict get $loops $ring]
         set hot [dict create]
         foreach r [dict get $bt 125] { dict set hot [dict get $r path] $r }
         foreach r [dict get $bt 27] {
@@ -468,7 +580,7 @@ proc lab4::write_report {kit form opts tables model aged life_t wall path} {
             append md "| $rel | [lindex [lab4::role $ring $rel] 1] | [format %g/%g [dict get $r w] [dict get $r l]] | "
             append md "[lab4::mv [dict get $r vg]] | [lab4::mv [dict get $r vs]] | [lab4::mv [dict get $r vd]] | **[lab4::mv [dict get $r avgs]]** | "
             append md "[lab4::mv [dict get $h vg]] | [lab4::mv [dict get $h vs]] | [lab4::mv [dict get $h vd]] | **[lab4::mv [dict get $h avgs]]** | "
-            append md "[expr {[lab4::is_held $ring $rel] ? "yes" : ""}] |\n"
+            append md "[expr {[dict exists $L error] ? "unclassified" : [lab4::class_text $L $ring $rel]}] |\n"
         }
         append md "\n"
     }
@@ -569,21 +681,34 @@ proc lab4::write_report {kit form opts tables model aged life_t wall path} {
 }
 
 proc lab4::explain_text {} {
-    return {How the design keeps the PMOS outside the held stages unstressed, or why it cannot:
+    return {Why each PMOS is or is not stressed in the idle state:
 
-- **C driver NOR2(C̄, /en)**: both inputs are at VDD in the idle state (C̄ = VDD, /en = VDD), so both series PMOS
-  have their gates at or above their sources: unstressed by construction (the inner one shows |VGS| of about
-  0.15 V / 0.05 V on SKY130 / SG13G2, but of the other sign: gate above source, no NBTI).
-- **C̄ driver NAND2(ch, en)**: its output must hold C̄ = VDD, and in static CMOS a node held high is held by a
-  conducting PMOS, whose gate is low: the PMOS on en (and the one on ch when ch = 0) sits at |VGS| = VDD. It cannot
-  be avoided without giving up C̄ = VDD (which keeps M2/M4 off). It is outside the ring's timing: when enabled its
-  en-PMOS is off and its ch-PMOS only holds C̄ at VDD statically, so its ΔVth moves no edge of the ring.
-- **/en inverter** and **enable gate NAND2(en, n[25])**: en = 0 turns their PMOS fully on (|VGS| = VDD); same reason.
-  The enable gate's PMOS on n[25] is the one stressed device inside the loop (its gate sits at n[25] = 0 V): its
-  ΔVth slows one edge per period in both rings of a pair alike; its device-to-device spread is what can flip a bit.
-- **output buffer** (4T and conventional rings): input 0 V, output VDD: fully stressed, outside the loop.
-- **gated ring**: every inverter runs from the virtual rail, which the cut-off header lets fall to where header and
-  ring leakage balance (tens of mV): no PMOS sees more than that rail.
+- **4T stages M1/M3** (loop, held): Fig. 6(c): C = 0 and every loop node at 0 V, so gate and source of both sit at
+  0 V (paper 000 eq. 9, 11).
+- **enable gate NAND2(en, n[25])** (loop, held): in the idle state en = 0 and n[25] = 0, so both its PMOS conduct
+  with the gate at 0 V and the source at VDD (|VGS| = VDD): static CMOS holds its output na high through them. These
+  are the held PMOS the design does not keep unstressed: the row fails here, and the unmet list holds it until the
+  enable path is redrawn. Under eq. (1)-(2) it shifts like any fully stressed PMOS (ΔVth table below); the one on n[25] pulls na
+  up once per period when the ring runs, so its ΔVth slows that edge, and the spread between the two rings' enable
+  gates is what can flip a bit; the one on en is off when enabled and only loads na.
+- **inverter after the enable gate** (loop, held): its input na sits at VDD, its PMOS off with the gate at its
+  source: unstressed.
+- **C driver NOR2(C̄, /en)** (static control, reported): both inputs are at VDD in the idle state (C̄ = VDD,
+  /en = VDD), so both series PMOS have their gates at or above their sources: unstressed by construction (the inner
+  one shows |VGS| of about 0.15 V / 0.05 V on SKY130 / SG13G2, but of the other sign: gate above source, no NBTI).
+- **C̄ driver NAND2(ch, en)** (static control, reported): its output must hold C̄ = VDD, and in static CMOS a node
+  held high is held by a conducting PMOS, whose gate is low: the PMOS on en (and the one on ch when ch = 0) sits at
+  |VGS| = VDD. It cannot be avoided without giving up C̄ = VDD (which keeps M2/M4 off). It is outside the ring's
+  timing: when enabled its en-PMOS is off and its ch-PMOS only holds C̄ at VDD statically, so its ΔVth moves no
+  edge of the ring.
+- **/en inverter** (static control, reported): en = 0 turns its PMOS fully on (|VGS| = VDD); outside the loop.
+- **output buffer** (4T and conventional rings; after the loop, reported): input 0 V, output VDD: fully stressed,
+  outside the loop.
+- **gated ring**: every inverter (the loop, held; the output buffer after it, reported) runs from the virtual rail,
+  which the cut-off header lets fall to where header and ring leakage balance (tens of mV): no PMOS sees more than
+  that rail.
+- **conventional ring** (classified, not held: a comparison bench): its loop holds alternating levels in the idle
+  state, so every other stage PMOS and the enable gate's PMOS on en sit at |VGS| = VDD.
 
 }
 }

@@ -44,12 +44,40 @@ hold, design/README.md), VDD nominal, typical models, at 27 °C and 125 °C.
   A PMOS's source is the higher of its two diffusions; `VGS = vG - vS`; its NBTI stress is
   `max(0, -VGS)`. Instances are named by their hierarchical path (`xs[3].xm1` = M1 of stage 3).
 * **What the row holds.** The specification row `vgs_idle_v` (≤ 50 mV, both kits) applies to
-  *every PMOS of the ring stages (4T ring M1/M3; the gated ring's inverters) in the idle
-  operating point at 27 °C and 125 °C*. The grader holds the worst |VGS| over those devices
-  (50 in the 4T ring; 26 in the gated ring: its 25 stage inverters and its output buffer,
-  all on the virtual rail) at each temperature. The enable gate, the /en inverter, the C and
-  C̄ drivers and the output buffer of the 4T ring are reported separately, and the
-  conventional ring beside them for comparison (the row is not its figure).
+  *every PMOS of the ring loop in the idle operating point at 27 °C and 125 °C*, in the 4T
+  ring and the gated ring: the 4T stages' M1/M3, the loop's enable gate and the inverter
+  after it; the gated ring's 25 inverters. The C/C̄ drivers, the /en inverter and the
+  output buffer sit outside the loop and are reported with their |VGS|, not held. The
+  conventional ring is read and classified beside them, not held (a comparison bench).
+* **Which PMOS are in the loop** is read from the netlist, not from a list of instance
+  names (`lab4::loop`, `idle.tcl`). Each instance of the ring cell carries signal from the
+  nets on its input pins to the nets on its output pins: the directions xschem writes into
+  the netlist from the schematic's `ipin`/`opin`/`iopin` (`*.PININFO`), or, for a cell that
+  declares none, inferred from its devices (a pin on a gate is an input, a pin on drains
+  and sources only an output). Supply nets carry no signal. An instance on a directed cycle
+  of that net graph is in the loop, and so is every PMOS below it. Off the cycle, an
+  instance either reads the loop without its output coming back (*after the loop*: the
+  output buffer) or has no input that depends on the loop (*a static control*: the C̄
+  driver NAND2(ch, en), the C driver NOR2(C̄, /en), the /en inverter), whose output holds
+  still while the ring runs, so its threshold shift moves no edge of the ring. The grader
+  gives one verdict per ring, class and temperature, the worst |VGS| over the class: the
+  *stages* (the cell most repeated on the loop: 50 PMOS in the 4T ring, 25 in the gated
+  ring), the *enable gate* (where the ring's input en enters the loop: the 4T ring's
+  NAND2(en, n[25]), 2 PMOS) and the *rest of the loop* (the 4T ring's inverter after the
+  enable gate, 1 PMOS). The report lists every PMOS as held or reported, with the reason.
+* **Why the enable gate is held.** It sits in the loop: its output na becomes n[0] through
+  the inverter after it, and its PMOS on n[25] pulls na up once per period while the ring
+  runs. In the Fig. 6(c) idle state en = 0 and n[25] = 0, so both its PMOS conduct with the
+  gate at 0 V and the source at VDD: |VGS| = VDD, the full NBTI stress of paper 000's
+  eq. (1), with eq. (2)'s recovery only in the 10 % of life the PUF runs — the same
+  ΔVth as any fully stressed PMOS (section 2: 97.5 mV on SKY130 and 77.8 mV on SG13G2
+  at 10 y, 125 °C) and, for its 0.84 µm PMOS on n[25], a spread between devices of about
+  5.5 mV and 3.6 mV. That
+  shift slows the edge the NAND drives in each ring of a pair, and the difference between
+  the two rings' enable gates is what reorders a pair and flips a bit; avoiding exactly
+  this stress is why the 4T ring exists. The reference design does not avoid it: the
+  enable-gate verdicts fail on both kits (|VGS| = VDD) and stand on the unmet list until the
+  idle state's enable path is redrawn.
 * **A ring that cannot stop.** If the op does not converge, the design may have no DC idle
   state at all (an odd loop left powered, e.g. a gated ring without its header, whose only DC
   solution is every stage at its switching point, which Newton does not reach; ngspice's last
@@ -58,18 +86,19 @@ hold, design/README.md), VDD nominal, typical models, at 27 °C and 125 °C.
   sampled 40 times over the last 10 ns; a device's |VGS| is its largest over the samples.
   The verdict says so.
 
-Why the devices outside the held stages are or are not stressed (the report repeats this
-with the measured values):
+Why each PMOS is or is not stressed (the report repeats this with the measured values):
 
 | PMOS | idle |VGS| | why |
 |---|---|---|
-| 4T stage M1 (source on C), M3 (gate on C) | µV | Fig. 6(c): C = 0 and every ring node = 0 (paper 000 eq. 9, 11) |
-| C driver NOR2(C̄, /en), both series PMOS | gate at or above source | both inputs at VDD in the idle state: unstressed by construction |
-| C̄ driver NAND2(ch, en): PMOS on en (and on ch when ch = 0) | VDD | C̄ must be held at VDD, and in static CMOS a node held high is held by a conducting PMOS with its gate low. Cannot be avoided while C̄ = VDD; outside the ring's timing (off, or a static hold, when enabled) |
-| enable gate NAND2(en, n[25]), /en inverter | VDD | same reason; the PMOS on n[25] is the one stressed device inside the 4T loop |
-| output buffer (4T, conventional) | VDD or 0 | input at 0 V (4T): stressed, outside the loop |
-| conventional ring: every other stage inverter | VDD | the idle loop holds alternating levels: half the PMOS have their gate at 0 |
-| gated ring: every inverter | mV or less | the cut-off header lets the virtual rail fall to where header and ring leakage balance |
+| 4T stage M1 (source on C), M3 (gate on C) (in the loop, held) | µV | Fig. 6(c): C = 0 and every ring node = 0 (paper 000 eq. 9, 11) |
+| C driver NOR2(C̄, /en), both series PMOS (static control, reported) | gate at or above source | both inputs at VDD in the idle state: unstressed by construction |
+| C̄ driver NAND2(ch, en): PMOS on en (and on ch when ch = 0) (static control, reported) | VDD | C̄ must be held at VDD, and in static CMOS a node held high is held by a conducting PMOS with its gate low. Cannot be avoided while C̄ = VDD; outside the ring's timing (off, or a static hold, when enabled) |
+| enable gate NAND2(en, n[25]) (in the loop, held), both PMOS | VDD | en = 0 and n[25] = 0: the NAND holds na high through both PMOS. The stressed devices inside the 4T loop: the row fails here |
+| inverter after the enable gate (in the loop, held) | µV | its input na sits at VDD: gate at its source |
+| /en inverter | VDD | en = 0 turns its PMOS fully on; outside the loop (a static control) |
+| output buffer (4T, conventional; after the loop, reported) | VDD or 0 | input at 0 V (4T): stressed, outside the loop |
+| conventional ring: every other stage inverter (loop, not held: a comparison bench) | VDD | the idle loop holds alternating levels: half the PMOS have their gate at 0 |
+| gated ring: every inverter (the loop held, the output buffer reported) | mV or less | the cut-off header lets the virtual rail fall to where header and ring leakage balance |
 
 ## 2. The NBTI model (paper 000, eq. (1)–(2); `nbti.tcl`)
 
@@ -173,8 +202,12 @@ first 20 chips × 8 challenges (8 pairs per chip) of the Lab 3 population.
 
 ## 4. Grader and planted fault
 
-Verdicts: `vgs_idle_v` for the 4T ring's stages and the gated ring's inverters at 27 °C and
-125 °C (a named failure in place of a figure that cannot be read); on SG13G2, A_NBTI
+Verdicts: `vgs_idle_v` for every PMOS of the ring loop at 27 °C and 125 °C, one verdict per
+ring and class (`worst |VGS|, ring4t stages (50 PMOS)`, `ring4t enable gate (2 PMOS)`,
+`ring4t rest of the loop (1 PMOS)`, `ring_gated stages (25 PMOS)`), each naming the worst
+device and, when it fails, the likely cause with that device's gate and source voltages (a
+named failure in place of a figure that cannot be read, or when no loop is found). The
+enable-gate verdicts fail on the reference design (|VGS| = VDD, section 1); on SG13G2, A_NBTI
 reproduces its anchor; the gate sources reach the devices (the conventional pair, with half its
 stage PMOS at |VGS| = VDD, must run slower at 10 y than fresh, by more than 0.01 %); any
 failed chip of the aged population is a named failure. The flip counts are reported, not held
