@@ -14,8 +14,8 @@ proc run_lab {args} {
 foreach kit {sky130A ihp-sg13g2} {
     test lab1-reference-$kit "the reference rings pass Lab 1 on $kit (short form)" -body {
         lassign [run_lab KIT=$kit RUN=test] rc out
-        list $rc [regexp {(\d+) passed, 0 failed} $out] [regexp {ring4t\s+tt/27C\S+\s+f_osc_hz} $out]
-    } -result {0 1 1}
+        list [unmet::judge_run $rc [file join $::rp::root build $kit lab1 test verdicts.tsv]] [regexp {ring4t\s+tt/27C\S+\s+f_osc_hz} $out]
+    } -result {{as committed} 1}
 }
 
 # Student predictions, written from this run's own simulation at the typical condition.

@@ -152,11 +152,11 @@ foreach kit {sky130A ihp-sg13g2} {
     test lab5-short-$kit "the reference plan passes Lab 5's short form on $kit" -body {
         set rc [catch {exec tclsh $lab KIT=$kit RUN=test 2>@1} out]
         set tsv [rp::read_file [file join $::rp::root build $kit lab5 test verdicts.tsv]]
-        list $rc [regexp {(\d+) passed, 0 failed} $out] \
+        list [unmet::judge_run $rc [file join $::rp::root build $kit lab5 test verdicts.tsv]] \
             [regexp {PASS\tflips_aggressor_pct\tadded flips \(plan\)\t[0-9.]+ %} $tsv] \
             [regexp {PASS\t-\taggressor couples on the shared rail} $tsv] \
             [regexp {PASS\t-\taggressor toggles} $tsv]
-    } -result {0 1 1 1 1}
+    } -result {{as committed} 1 1 1}
 }
 
 cleanupTests

@@ -135,10 +135,10 @@ test lab7-mc-same-draws {the two forced sweeps of a population see the same cell
 foreach kit {sky130A ihp-sg13g2} {
     test lab7-reference-$kit "the reference bitcell passes Lab 7 on $kit (short form)" -body {
         lassign [run_lab KIT=$kit RUN=test] rc out
-        list $rc [regexp {(\d+) passed, 0 failed} $out] \
+        list [unmet::judge_run $rc [file join $::rp::root build $kit lab7 test verdicts.tsv]] \
             [regexp {read SNM, MC mean - 3 sigma} $out] [regexp {LVS \(devices, nets, pins, W/L\)\s+netgen\s+match, 0 property errors} $out] \
             [regexp {8x8 pattern test \(extracted cell\)\s+\S+\s+128/128 bits} $out] [regexp {SRAM power-up uniqueness} $out]
-    } -result {0 1 1 1 1 1}
+    } -result {{as committed} 1 1 1 1}
 }
 
 # The beta = 1 fault (labs/lab7/faults.tcl) is planted by tests/faults.test.

@@ -112,7 +112,7 @@ foreach kit {sky130A ihp-sg13g2} {
     test lab8-make-$kit "make lab8 builds and checks every view on $kit" -body {
         set rc [catch {exec env RP_JOBS=2 make -s -C $::rp::root lab8 KIT=$kit RUN=test 2>@1} out]
         set tsv [rp::read_file [file join $::rp::root build $kit lab8 test verdicts.tsv]]
-        list $rc [regexp {(\d+) passed, 0 failed} $out] \
+        list [unmet::judge_run $rc [file join $::rp::root build $kit lab8 test verdicts.tsv]] \
             [regexp -all -line {^PASS\t-\t(symbol pins = layout ports|LEF pins = layout ports|LEF pins = symbol pins|LEF SIZE = layout box|LEF pin shapes cover labels|committed LEF is current)\t} $tsv] \
             [regexp -all -line {^PASS\t-\tVerilog } $tsv] \
             [regexp -all -line {^PASS\t-\tCACE (Magic DRC|KLayout DRC|netgen LVS)\t0 errors} $tsv] \
@@ -122,7 +122,7 @@ foreach kit {sky130A ihp-sg13g2} {
             [regexp -all -line {^PASS\t-\tCACE exit status\trc 0\tcace -s (layout|schematic)\t} $tsv] \
             [regexp -all -line {^PASS\t-\tCACE (f_osc A|I enabled/ring|I idle/ring) vs Tcl ring bench\t} $tsv] \
             [regexp {## Electrical \(CACE, schematic\)} [rp::read_file [file join $::rp::root build $kit lab8 test datasheet.md]]]
-    } -result {0 1 6 4 3 6 3 1 2 3 1}
+    } -result {{as committed} 6 4 3 6 3 1 2 3 1}
     # the planted Lab 8 faults (labs/lab8/faults.tcl) are planted by tests/faults.test
 }
 

@@ -28,9 +28,10 @@ package. Every package the brief names is used as named; none is substituted.
 | command | what it does |
 |---|---|
 | `make labN KIT=sky130A\|ihp-sg13g2 [FORM=short\|full] [DESIGN=x.sch] [VIEW=schematic\|pex]` | runs lab N's benches and grader on a design (the reference by default); exits non-zero on any failed figure |
-| `make spec` | prints the specification table: the brief's figure, the limit per kit, and the reason |
-| `make faults [KIT=..] [SET=ci]` | plants every fault on every kit (`SET=ci`: each on its CI kits, what `make test` runs) and fails unless each is caught by its named check (one declared exception, `HOLDS`: see Lab 5) |
-| `make test` | unit tests, the frozen table, every lab's short form on both kits, the faults |
+| `make spec` | prints the specification table: the brief's figure, the limit per kit, the conditions each row is held at, and the reason |
+| `make unmet` | prints the unmet list: every figure of the table not met yet, every part of the brief not built or run, every planted fault not caught, with its figure, where it was measured and the attempts made |
+| `make faults [KIT=..] [SET=ci]` | plants every fault on every kit (`SET=ci`: each on its CI kits, what `make test` runs) and fails unless each is caught by its named check; a fault of the brief on the unmet list is planted all the same and shown as `MISSED (unmet list)` |
+| `make test` | unit tests, the frozen table, every lab's short form on both kits, the faults; ends with the unmet list |
 
 `DESIGN=` hands a student's schematic to the same benches and limits: a schematic named
 like the lab's top cell replaces it, one named like a leaf cell (e.g. `stage4t.sch`,
@@ -41,6 +42,29 @@ Generated files (netlists, decks, waveforms, layouts, extraction) go to `build/`
 is not committed. Each run's verdicts are in `build/<kit>/<lab>/<run>/verdicts.tsv` and
 its report in `report.md` beside them; the committed reports are in `labs/labN/results/`.
 
+## The unmet list
+
+The specification table is the brief's, held at typical process and at the extreme
+corners (`make spec` prints the conditions each row is held at; `spec/frozen.txt`
+freezes limits and conditions). What does not meet it yet is not eased, skipped or
+tolerated anywhere: it stands in one list, printed by `make unmet` and at the end of
+every `make test`. The list is computed, not typed:
+
+- **figures** come from the committed results: beside each report
+  `labs/labN/results/<name>.md` its verdict table `<name>.tsv` (what the run wrote to
+  `verdicts.tsv`: verdict, row, figure, condition, printed value, the number graded,
+  the limit), held again against today's table;
+- **rows** are declared in `spec/unmet.tcl` (what is unmet and why, with the attempts
+  made); **the brief's parts** are listed in `spec/brief.tcl`, each with the committed
+  result that shows it built and run.
+
+`tests/unmet.test` keeps the list true: a committed figure that fails and is not on
+the list fails CI, a listed row that the committed results meet fails CI (stale), and
+so does a part, row or fault of the brief with neither a result nor a row. Each lab's
+short form in CI must give the committed verdicts (a committed result that a rerun
+contradicts is stale) with every failure on the list. A row leaves the list only when
+a committed result meets it.
+
 ## Layout of the project
 
 ```
@@ -50,8 +74,9 @@ lib/                   the shared Tcl library: simulation runner and measurement
                        xschem netlisting (netlist), the ring bench (ringbench), the layout
                        flow: Magic, DRC, extraction, LVS, KLayout (layout), specification
                        table (spec), verdicts (verdict), planted faults (fault), Monte Carlo
-                       populations of the RO pair (population)
-spec/spec.tcl          the specification table; spec/frozen.txt its frozen revision
+                       populations of the RO pair (population), the unmet list (unmet)
+spec/spec.tcl          the specification table; spec/frozen.txt its frozen revision (limits and conditions)
+spec/unmet.tcl         the unmet list's declared rows; spec/brief.tcl the brief's parts, rows and faults
 design/                reference schematics: design/common (rings), design/<kit> (leaf cells)
 labs/labN/             one folder per lab: README.md (handout), lab.tcl (benches + grader),
                        faults.tcl (planted faults), results/ (committed reports per kit)
@@ -92,6 +117,8 @@ form is a smaller graded sample: that choice is open.
 A figure that cannot be measured is never read as a number. The grader prints one of
 `BAD_INPUT`, `KIT_MISSING`, `TOOL_MISSING`, `NETLIST_ERROR`, `SIM_ERROR`,
 `NON_CONVERGENCE`, `NO_OSCILLATION`, `MEAS_FAILED` in its place, and the lab fails.
+A value that is no finite number of the right sign (NaN, infinity, empty, a negative
+current, leakage, |VGS|, percentage, SNM or area) is `MEAS_FAILED`, never graded.
 
 ## Labs
 

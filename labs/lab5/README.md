@@ -154,17 +154,18 @@ common part a = 0.003 % on both kits; with the spread of Δf/f (sd 3.1 % and 0.5
 expected added flips |a| / (σ √(2π)) are about 0.04 % and 0.2 %, ten to fifty times below
 the 2 % row.
 
-`make faults` therefore plants this fault with the expectation **holds**: the grader must
-measure the added flips on the merged rail and pass the row, and the fault table prints
-`HOLDS` (never `CAUGHT`). The fault's run is `PARTS=plan CHIPS=2`: the population at the
-enrolment and at the planted plan with the aggressor off and on, the first two of the
-short form's chips and its challenge, nothing else. With two bits one added flip
-already fails the row (its 95 % interval, 9–91 %, lies wholly above 2 %), so any flip
-still fails `make faults`. The shared-rail configurations and the rail bench do not
-depend on the plan (the same chips, the same elements and values), and the reference
-run (`tests/lab5.test`) measures them, the aggressor's coupling on the shared rail
-included. If a change of the pair or the bench ever made the merged rail
-flip bits, `make faults` would fail and this section would have to be revisited. That the
+The brief says the graders must fail this fault, and this grader does not: the fault
+stands on the project's **unmet list** (`make unmet`, declared in `spec/unmet.tcl`) on
+both kits until a bench or a design shows the flips the brief expects. `make faults`
+plants it all the same with the expectation that the added-flips row fails; the fault
+table prints `MISSED (unmet list)`, and the day it is caught while still listed,
+`make faults` fails until the row leaves the list. The fault's run is `PARTS=plan
+CHIPS=2`: the population at the enrolment and at the planted plan with the aggressor
+off and on, the first two of the short form's chips and its challenge, nothing else.
+With two bits one added flip (50 %) already fails the row. The shared-rail
+configurations and the rail bench do not depend on the plan (the same chips, the same
+elements and values), and the reference run (`tests/lab5.test`) measures them, the
+aggressor's coupling on the shared rail included. That the
 flips row itself can fail is shown by the same comparison code on a population with
 flips (`tests/lab5.test`, lab5-compare).
 

@@ -129,7 +129,8 @@ Checks: Magic DRC (`drc(full)`) and KLayout DRC (the kit's deck; SKY130 with
 `feol beol offgrid`, SG13G2 `run_drc.py` without density) both 0; netgen LVS against
 the schematic under grade: match, pins, **0 property errors**; the area is the cell's
 boundary (every drawn shape must lie inside it) against the `bitcell_area_um2` row
-(≤ 8 µm² SKY130, ≤ 10.3 µm² SG13G2). The strap is not in that area; one strap per
+(≤ 8 µm² SKY130, ≤ 4 µm² SG13G2, the brief's figures; the SG13G2 cell drawn here,
+7.39 µm², does not meet its row and stands on the unmet list, `make unmet`). The strap is not in that area; one strap per
 row of cells adds its width divided by the cells per row.
 
 **Post-layout.** The flat extraction with every parasitic capacitance (`ext2spice

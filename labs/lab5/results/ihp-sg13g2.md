@@ -23,12 +23,12 @@ The rail resistors, straps and package are the bench's model of the wiring, outs
 
 | configuration | aggressor | pin supply mean (V) | drop vs VDD (mV) | ripple min–max (mV) | aggressor current mean / peak (µA) | f_A (MHz) | f_B (MHz) |
 |---|---|---|---|---|---|---|---|
-| shared rail | off | 1.1957 | 4.3 | 9.9 / 1.8 below VDD | -0.0 / 30 | 288.402 | 289.486 |
-| shared rail | on | 1.1926 | 7.4 | 34.1 / -2.9 below VDD | 71.2 / 562 | 286.775 | 287.877 |
-| plan: separate PUF rail + decap | off | 1.1957 | 4.3 | 6.2 / 3.3 below VDD | -0.0 / 2 | 288.356 | 289.473 |
-| plan: separate PUF rail + decap | on | 1.1957 | 4.3 | 9.0 / -0.7 below VDD | 71.3 / 548 | 288.354 | 289.444 |
+| shared rail | off | 1.1954 | 4.6 | 8.9 / 2.5 below VDD | 0.0 / 21 | 306.656 | 307.668 |
+| shared rail | on | 1.1923 | 7.7 | 31.2 / 1.0 below VDD | 71.3 / 579 | 304.844 | 305.831 |
+| plan: separate PUF rail + decap | off | 1.1954 | 4.6 | 6.5 / 3.7 below VDD | 0.0 / 2 | 306.625 | 307.664 |
+| plan: separate PUF rail + decap | on | 1.1954 | 4.6 | 10.0 / -0.1 below VDD | 71.4 / 542 | 306.628 | 307.669 |
 
-The pair's own current (both rings, enabled): 97.2 µA; by hand its drop on the shared rail is 2 x 22.0 Ω x I = 4.28 mV, and the aggressor's mean current adds 2 x 22.0 Ω x 71.2 µA = 3.13 mV.
+The pair's own current (both rings, enabled): 103.3 µA; by hand its drop on the shared rail is 2 x 22.0 Ω x I = 4.55 mV, and the aggressor's mean current adds 2 x 22.0 Ω x 71.3 µA = 3.14 mV.
 
 ## Ratio change and bit flips (4 bits)
 
@@ -36,15 +36,15 @@ Flips are counted against the enrolled response (the pair at the pads, aggressor
 
 | configuration | mean Δf/f ring A / B, rail (aggressor off vs enrolled) | mean Δf/f ring A / B, aggressor on vs off | ratio change: common part a | ratio change: part ∝ Δf/f (b) | residual rms | flips off | flips on | added flips | bits changed by the aggressor |
 |---|---|---|---|---|---|---|---|---|---|
-| shared rail, no decap | -0.743 % / -0.746 % | -0.4497 % / -0.4560 % | -0.00199 % | -0.0292 x Δf/f | 0.00169 % | 0.00 % | 0.00 % | 0.00 % | 0 of 4 |
-| plan: separate PUF rail + decap | -0.755 % / -0.755 % | 0.0235 % / 0.0252 % | -0.00087 % | 0.0032 x Δf/f | 0.00159 % | 0.00 % | 0.00 % | 0.00 % | 0 of 4 |
+| shared rail, no decap | -0.787 % / -0.790 % | -0.5788 % / -0.5859 % | -0.00167 % | -0.031 x Δf/f | 0.0006 % | 0.00 % | 0.00 % | 0.00 % | 0 of 4 |
+| plan: separate PUF rail + decap | -0.795 % / -0.795 % | 0.0247 % / 0.0255 % | 9e-5 % | 0.0032 x Δf/f | 0.0006 % | 0.00 % | 0.00 % | 0.00 % | 0 of 4 |
 
 The ratio change of a bit, aggressor on against off, is fitted as a + b·(Δf/f): a is common to every bit, the rings' differential response to the supply (mismatch of their pushing times the aggressor's drop: ring A and ring B share one tap); b·(Δf/f) comes from the bench timing each ring over its own two periods, so two rings Δf/f apart end their windows Δf/f apart and see the rail ripple there differently (a counter over a common window of many clock periods does not see it). The b part vanishes for the close pairs, the only ones that can flip; |b| is far below 1, so it cannot flip a bit.
 
-The closest pair of the population differs by |Δf/f| = 0.1914 % at enrolment (median 0.390 %, sd of Δf/f 0.552 %); the timing precision of the bench is about 0.003 %.
-A common shift a moves the bits whose Δf/f lies between 0 and a: with Δf/f spread normally (sd 0.552 %) that is |a|/(sd·√(2π)) of the bits. On the shared rail |a| = 0.00199 % predicts 0.144 % added flips; 2 % would need |a| = 0.0277 %, 14 times more.
+The closest pair of the population differs by |Δf/f| = 0.1149 % at enrolment (median 0.339 %, sd of Δf/f 0.556 %); the timing precision of the bench is about 0.003 %.
+A common shift a moves the bits whose Δf/f lies between 0 and a: with Δf/f spread normally (sd 0.556 %) that is |a|/(sd·√(2π)) of the bits. On the shared rail |a| = 0.00167 % predicts 0.120 % added flips; 2 % would need |a| = 0.0279 %, 17 times more.
 
-Simulation: 4 chips simulated, 0 kept from an earlier run; wall time of this run 537 s on 2 parallel processes.
+Simulation: 4 chips simulated, 0 kept from an earlier run; wall time of this run 410 s on 2 parallel processes.
 Data: build/ihp-sg13g2/lab5/reference/pop/responses.tsv (chip, challenge, condition, fA, fB, bit); conditions enroll, sh_off, sh_on (shared rail), pl_off, pl_on (plan).
 
 ## Verdicts
@@ -52,9 +52,9 @@ Data: build/ihp-sg13g2/lab5/reference/pop/responses.tsv (chip, challenge, condit
 | verdict | figure | condition | value | limit | note |
 |---|---|---|---|---|---|
 | PASS | added flips (plan) | aggressor on vs off, separate PUF rail + decap, 27 °C, VDD | 0.0 % | ≤ 2.0 % |  |
-| PASS | aggressor couples on the shared rail | shared rail, on vs off | Δf/f A -0.450 %, B -0.456 % | both < -0.03 % |  |
+| PASS | aggressor couples on the shared rail | shared rail, on vs off | Δf/f A -0.579 %, B -0.586 % | both < -0.03 % |  |
 | PASS | mismatch drawn per chip and ring | enable PMOS delvto | 4 chips, 0 with A = B, 4 distinct | every chip and ring differs |  |
-| PASS | aggressor toggles (rail bench) | shared rail, on | 71.2 µA mean, 562 µA peak | mean > 10x its off value |  |
+| PASS | aggressor toggles (rail bench) | shared rail, on | 71.3 µA mean, 579 µA peak | mean > 10x its off value |  |
 | PASS | decap cell is kit devices only | netlist of decap | 1 MOS device line(s) | > 0, no ideal capacitor |  |
 
 5 passed, 0 failed

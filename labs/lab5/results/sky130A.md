@@ -44,7 +44,7 @@ The ratio change of a bit, aggressor on against off, is fitted as a + b·(Δf/f)
 The closest pair of the population differs by |Δf/f| = 0.0472 % at enrolment (median 2.112 %, sd of Δf/f 2.195 %); the timing precision of the bench is about 0.003 %.
 A common shift a moves the bits whose Δf/f lies between 0 and a: with Δf/f spread normally (sd 2.195 %) that is |a|/(sd·√(2π)) of the bits. On the shared rail |a| = 0.00411 % predicts 0.075 % added flips; 2 % would need |a| = 0.1100 %, 27 times more.
 
-Simulation: 4 chips simulated, 0 kept from an earlier run; wall time of this run 515 s on 2 parallel processes.
+Simulation: 4 chips simulated, 0 kept from an earlier run; wall time of this run 345 s on 2 parallel processes.
 Data: build/sky130A/lab5/reference/pop/responses.tsv (chip, challenge, condition, fA, fB, bit); conditions enroll, sh_off, sh_on (shared rail), pl_off, pl_on (plan).
 
 ## Verdicts
