@@ -27,7 +27,7 @@ namespace eval faults {
 # The verdict of one finished run: {word ok}.
 proc faults::judge {f kit rc tsv} {
     set declared [unmet::load_declared]
-    set caught [expr {$rc != 0 && [fault::caught $tsv [dict get $f expect] $declared]}]
+    set caught [expr {$rc != 0 && [fault::caught $tsv [dict get $f expect] $declared [unmet::results]]}]
     if {[fault::listed $declared [dict get $f name] $kit]} {
         if {$caught} { return {{CAUGHT, but on the unmet list: take it off} 0} }
         return {{MISSED (unmet list)} 1}

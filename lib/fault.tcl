@@ -92,27 +92,42 @@ proc fault::make_design {design dir} {
     return [file join $dir $cell.sch]
 }
 
-# Does a lab's verdicts.tsv show the expected failure? Only failures the unmet
-# list does not cover count (declared: unmet::load_declared): the reference's own
-# listed failures never catch a fault.
-proc fault::caught {tsv expect {declared {}}} {
+# Does a lab's verdicts.tsv show the expected failure? The reference's own
+# failures never catch a fault: a failure the unmet list covers (declared:
+# unmet::load_declared) counts only where the planted run's figure differs from
+# every committed figure of that verdict (committed: unmet::results), e.g. a
+# uniformity the fault drives to 100 % where the reference's short sample already
+# fails at 61 %.
+proc fault::caught {tsv expect {declared {}} {committed {}}} {
     if {![file exists $tsv]} { return 0 }
     lassign $expect kind want
     if {$kind eq "all"} {
         if {[llength $want] == 0} { return 0 }
-        foreach e $want { if {![fault::caught $tsv $e $declared]} { return 0 } }
+        foreach e $want { if {![fault::caught $tsv $e $declared $committed]} { return 0 } }
         return 1
     }
     if {$kind ni {row failure what}} { rp::fail BAD_INPUT "fault expectation '$kind' is not row, failure, what or all" }
+    set ref [unmet::failures $committed]
     foreach v [unmet::failures [list [unmet::read_tsv $tsv]]] {
         set listed 0
         foreach e $declared { if {[unmet::covers $e $v]} { set listed 1; break } }
-        if {$listed} continue
+        if {$listed && [fault::as_reference $v $ref]} continue
         switch -- $kind {
             row     { if {[dict get $v row] eq $want} { return 1 } }
             failure { if {[dict get $v value] eq $want} { return 1 } }
             what    { if {[string match $want [dict get $v what]]} { return 1 } }
         }
+    }
+    return 0
+}
+
+# A failing verdict that the reference itself gives: the same figure, condition
+# and printed value among the committed failures.
+proc fault::as_reference {v ref} {
+    foreach r $ref {
+        set same 1
+        foreach k {lab kit view row what cond value} { if {[dict get $r $k] ne [dict get $v $k]} { set same 0; break } }
+        if {$same} { return 1 }
     }
     return 0
 }

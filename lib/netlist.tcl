@@ -47,9 +47,12 @@ proc netlist::xschem {sch outdir {override ""}} {
     file delete -force $out
     set libs [join [netlist::search_path $override] :]
     set tcl "set XSCHEM_LIBRARY_PATH \"$libs:\$XSCHEM_LIBRARY_PATH\"; set top_is_subckt 1"
-    # one xschem at a time: parallel runs fight over ~/.xschem/recent_files
-    set rc [catch {exec xschem -n -s -q -x --rcfile [kit::path xschemrc] --tcl $tcl \
-                       -o $outdir -N $cell.spice $sch 2>@1} msg]
+    # one xschem at a time: parallel runs fight over ~/.xschem (two first runs in an
+    # empty HOME both create it, and one exits with an error and no netlist)
+    rp::with_lock [file join $::rp::root build .xschem.lock] {
+        set rc [catch {exec xschem -n -s -q -x --rcfile [kit::path xschemrc] --tcl $tcl \
+                           -o $outdir -N $cell.spice $sch 2>@1} msg]
+    } 600
     if {![file exists $out]} { rp::fail NETLIST_ERROR "xschem wrote no netlist for $sch: $msg" }
     set text [rp::read_file $out]
     if {[regexp -line {^\*.*IS MISSING.*$} $text miss]} {

@@ -57,23 +57,36 @@ proc rp::read_file {path} {
     return $t
 }
 
-# Run body while holding a lock file (created exclusively): two processes that
-# share a cached result in build/ (two test files side by side) take turns
-# rather than write it at once. A lock older than stale_s is taken as left behind.
+# Run body while holding a lock file (created exclusively, holding the owner's
+# process id): two processes that share a cached result in build/ (two test files
+# side by side), or two xschem runs, take turns rather than write at once. A lock
+# whose owner has exited (a killed run) or that is older than stale_s is taken as
+# left behind. The wait is said once a minute.
 proc rp::with_lock {path body {stale_s 3600}} {
     file mkdir [file dirname $path]
-    set waited 0
-    while {[catch {close [open $path {WRONLY CREAT EXCL}]}]} {
-        if {[file exists $path] && [clock seconds] - [file mtime $path] > $stale_s} { file delete -force $path; continue }
-        if {$waited % 60 == 0} { rp::say "  waiting for $path" }
-        after 1000
-        incr waited
+    set waited_ms 0
+    while {[catch {open $path {WRONLY CREAT EXCL}} ch]} {
+        if {[rp::lock_left $path $stale_s]} { file delete -force $path; continue }
+        if {$waited_ms > 0 && $waited_ms % 60000 == 0} { rp::say "  waiting for $path" }
+        after 50
+        incr waited_ms 50
     }
+    puts -nonewline $ch [pid]
+    close $ch
     try {
         uplevel 1 $body
     } finally {
         file delete -force $path
     }
+}
+
+# A lock left behind: its owner process is gone, or it is older than stale_s.
+proc rp::lock_left {path stale_s} {
+    if {[catch {file mtime $path} t]} { return 0 }
+    if {[clock seconds] - $t > $stale_s} { return 1 }
+    if {[catch {string trim [rp::read_file $path]} owner]} { return 0 }
+    # an empty file is a lock being written this instant
+    expr {[string is integer -strict $owner] && ![file exists /proc/$owner]}
 }
 
 proc rp::cores {} {

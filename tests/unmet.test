@@ -118,10 +118,15 @@ test unmet-nan-named {NaN, infinity, empty and a negative current are named fail
     lmap v [verdict::all] { list [dict get $v pass] [dict get $v value] }
 } -result {{0 MEAS_FAILED} {0 MEAS_FAILED} {0 MEAS_FAILED} {0 MEAS_FAILED} {1 {1 µA}}}
 
-test unmet-fault-not-caught-by-listed {a failure the list covers never catches a planted fault; a new failure of the row does} -body {
+test unmet-fault-not-caught-by-listed {a listed failure the reference gives too never catches a planted fault; the same row failing with another figure, or not listed, does} -body {
     set tsv [file join $::cases labs lab2 results sky130A.tsv]
     set d [declared declared_both]
-    list [fault::caught $tsv {row i_idle_a} $d] [fault::caught $tsv {row i_idle_a} {}]
-} -result {0 1}
+    set ref [case_results]
+    # the planted run: the same failure at ff with a figure the reference does not give
+    set other [rp::write_file [file join [rp::build_dir test unmet] fault_run.tsv] \
+        [string map {"4.05 nA\tff" "8.10 nA\tff" "\t4.05e-09\t" "\t8.1e-09\t"} [rp::read_file $tsv]]]
+    list [fault::caught $tsv {row i_idle_a} $d $ref] [fault::caught $tsv {row i_idle_a} {} $ref] \
+        [fault::caught $other {row i_idle_a} $d $ref]
+} -result {0 1 1}
 
 cleanupTests
