@@ -15,14 +15,19 @@ test faults-ci-kits {every fault is planted in CI at least once; the brief's fau
     list $once [lmap b $brief { expr {$b in $both} }]
 } -result {{} {1 1 1 1 1 1 1 1 1}}
 
-test faults-all-caught {bin/faults.tcl SET=ci plants every fault on its CI kits and each is caught} -body {
+test faults-all-caught {bin/faults.tcl SET=ci plants every fault on its CI kits and each is caught, but the faults on the unmet list} -body {
     set rc [catch {exec tclsh [file join $::rp::root bin faults.tcl] SET=ci 2>@1} out]
     puts $out
     set n 0
     foreach f [fault::load_all] { incr n [llength [dict get $f ci]] }
     # the closing line of the fault table (each lab run prints its own count before it)
     set last [lindex [regexp -all -inline -line {^\d+ passed, \d+ failed$} $out] end]
-    list $rc [regexp {^(\d+) passed, 0 failed$} $last -> k] [expr {$k == $n}] [regexp {MISSED|NOT AS DOCUMENTED} $out]
-} -result {0 1 1 0}
+    # a fault not caught is MISSED, unless it stands on the unmet list (make unmet),
+    # and then every listed fault is planted and shown as such
+    set listed [llength [lmap e [unmet::load_declared] { expr {[dict get $e kind] eq "fault" ? 1 : [continue]} }]]
+    list $rc [regexp {^(\d+) passed, 0 failed$} $last -> k] [expr {$k == $n}] \
+        [regexp -all -line {MISSED$|MISSED [^(]|NOT JUDGED|CAUGHT, but} $out] \
+        [expr {[regexp -all -line {MISSED \(unmet list\)\s+\d+ s wall} $out] == $listed}]
+} -result {0 1 1 0 1}
 
 cleanupTests

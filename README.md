@@ -40,7 +40,13 @@ exactly that: a declared edit of a copy of a reference, handed to the grader.
 
 Generated files (netlists, decks, waveforms, layouts, extraction) go to `build/`, which
 is not committed. Each run's verdicts are in `build/<kit>/<lab>/<run>/verdicts.tsv` and
-its report in `report.md` beside them; the committed reports are in `labs/labN/results/`.
+its report in `report.md` beside them; the committed reports are in `labs/labN/results/`,
+each with its verdict table: `<kit>.md` and `<kit>.tsv` (the lab's main report, the full
+form where one is run), `short_<kit>` (the short form CI re-runs, where the main report
+is the full form), `pex_<kit>` (Lab 6b). A run's `report.md` and `verdicts.tsv` are
+committed together; two full forms run before verdict tables were kept (Lab 3 SKY130,
+Lab 4) have theirs read from the report's own table (`bin/verdicts_from_report.tcl`,
+which says so in the table's head).
 
 ## The unmet list
 
@@ -125,10 +131,10 @@ current, leakage, |VGS|, percentage, SNM or area) is `MEAS_FAILED`, never graded
 | lab | topic | state |
 |---|---|---|
 | [lab1](labs/lab1/README.md) | hand analysis as code: f_osc, current, leakage of three rings | graded, both kits |
-| [lab2](labs/lab2/README.md) | the 4T-XOR stage, the 25-stage ring, LFSR challenges, comparison rings, CACE datasheet | graded, both kits |
-| [lab3](labs/lab3/README.md) | Monte Carlo statistics of the RO PUF pair: 40 fixed-seed mismatch chips x 16 challenges x 5 conditions (lib/population.tcl), uniqueness, uniformity, bit aliasing, flips over temperature and supply, comparison pairs, CACE datasheet | graded, both kits; full form committed for SKY130 ([results](labs/lab3/results/sky130A.md): uniqueness 50.7 %, uniformity 52.2 %, worst flips 3.4 % at 125 °C; engine 5.8x the one-process-per-point way in CPU seconds), the SG13G2 full form not yet run (its short form is committed) |
-| [lab4](labs/lab4/README.md) | idle stress: \|VGS\| of every PMOS in the disabled state, NBTI (paper 000 eq. 1–2) as a per-device gate offset, aged bit flips of the Lab 3 population | graded, both kits; full forms committed for both kits (20 chips x 8 challenges, 160 bits per ring type) |
-| [lab5](labs/lab5/README.md) | supply rejection beside logic: the pair on a resistive metal1 rail beside a toggling chain of kit standard cells; pushing, ratio change, added flips; separate rail + MOS decap held to the added-flips row | graded, both kits (short form committed; the full form, 40 chips x 4 challenges, not yet run) |
-| [lab6](labs/lab6/README.md) | layout of the 4T stage and the whole PUF pair in Magic Tcl: folded mirrored rings, dummies, guard rings; Magic + KLayout DRC, netgen LVS, layout-rule script; 6b: Magic extraction (C, R + C) and the post-layout re-run (`VIEW=pex`) | 6a graded, both kits; 6b graded, both kits: the extracted ring meets the f_osc row at ss/125 °C/−10 % (SKY130 110 MHz, SG13G2 104.5 MHz C only, 102.8 MHz R + C); Lab 3's full sample on the extracted pair not yet run; results [SKY130](labs/lab6/results/pex_sky130A.md), [SG13G2](labs/lab6/results/pex_ihp-sg13g2.md) |
-| [lab7](labs/lab7/README.md) | the 6T SRAM bitcell under logic rules: butterfly hold/read SNM (largest square), write trip, DRV over corners and mismatch MC; Magic layout, DRC, LVS, area; 8x8 array pattern test before and after extraction; power-up entropy beside the RO PUF | graded, both kits; full-form reports committed (40 chips x 64 cells power-up beside the RO PUF) |
+| [lab2](labs/lab2/README.md) | the 4T-XOR stage, the 25-stage ring, LFSR challenges, comparison rings, idle leakage at every process corner and VDD at 27 °C, CACE datasheet | graded, both kits; the 4T ring's idle leakage fails at ff and fs (SKY130, worst 5.47 nA) and at ff, sf, fs and tt +10 % (SG13G2, worst 13.3 nA): on the unmet list; the gated ring meets it everywhere |
+| [lab3](labs/lab3/README.md) | Monte Carlo statistics of the RO PUF pair: 40 fixed-seed mismatch chips x 16 challenges (lib/population.tcl); full form: 8 T/VDD conditions and the tt, ss, ff process populations; uniqueness, uniformity, bit aliasing, flips, comparison pairs, CACE datasheet | graded, both kits, point figures; the SKY130 full form committed predates the combined corners and process populations ([results](labs/lab3/results/sky130A.md): uniqueness 50.7 %, uniformity 52.2 %, worst flips 3.4 % at 125 °C); SG13G2 short form fails its point figures (18 bits): on the unmet list with the SG13G2 full form |
+| [lab4](labs/lab4/README.md) | idle stress: \|VGS\| of every PMOS in the disabled state, NBTI (paper 000 eq. 1–2) as a per-device gate offset, aged bit flips of the Lab 3 population | graded, both kits; every PMOS of the ring loop held: the enable NAND's PMOS sit at \|VGS\| = VDD (on the unmet list); full forms committed for both kits (20 chips x 8 challenges, 160 bits per ring type) |
+| [lab5](labs/lab5/README.md) | supply rejection beside logic: the pair on a resistive metal1 rail beside a toggling chain of kit standard cells; pushing, ratio change, added flips; separate rail + MOS decap held to the added-flips row | graded, both kits (short form committed; the full form, 40 chips x 4 challenges, not yet run); the merged-rail fault is not caught: on the unmet list |
+| [lab6](labs/lab6/README.md) | layout of the 4T stage and the whole PUF pair in Magic Tcl: folded mirrored rings, dummies, guard rings; Magic + KLayout DRC, netgen LVS, layout-rule script; 6b: Magic extraction (C, R + C) and the post-layout re-run (`VIEW=pex`) | 6a graded, both kits; 6b graded, both kits: the extracted ring meets the f_osc row at ss/125 °C/−10 % (SKY130 110 MHz, SG13G2 104.5 MHz C only, 102.8 MHz R + C); the short form's 6-bit Lab 3 re-run fails its point figures, and Lab 3's and Lab 5's full forms on the extracted pair are not run: on the unmet list; results [SKY130](labs/lab6/results/pex_sky130A.md), [SG13G2](labs/lab6/results/pex_ihp-sg13g2.md) |
+| [lab7](labs/lab7/README.md) | the 6T SRAM bitcell under logic rules: butterfly hold/read SNM (largest square), write trip, DRV over corners and mismatch MC; Magic layout, DRC, LVS, area; 8x8 array pattern test before and after extraction; power-up entropy beside the RO PUF | graded, both kits; full-form reports committed (40 chips x 64 cells power-up beside the RO PUF); the SG13G2 cell, 7.39 µm², fails the brief's 4 µm²: on the unmet list |
 | [lab8](labs/lab8/README.md) | hand-over views of the PUF pair: xschem symbol, Magic LEF, behavioural Verilog counter-compare model (Icarus), CACE datasheet, one-page datasheet | graded, both kits |
