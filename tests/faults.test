@@ -4,6 +4,7 @@
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib rp.tcl]
+spec::load
 
 test faults-ci-kits {every fault is planted in CI at least once; the brief's faults on both kits} -body {
     set once {}; set both {}
