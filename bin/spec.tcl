@@ -2,6 +2,7 @@
 # and check it against its frozen revision.
 source [file join [file dirname [info script]] .. lib rp.tcl]
 rp::main {
+    rp::options $argv {}
     spec::load
     spec::print
     spec::check_frozen

@@ -95,6 +95,12 @@ proc cace::run {yaml {opts {}}} {
         set ec [dict get $eopts -errorcode]
         set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
     }
+    # timeout_s guards against a cace that hangs: a run it stops (timeout's exit 124)
+    # is SIM_ERROR, never a datasheet's figures or its exit status, so the bound
+    # never passes or fails a parameter by how fast the machine is
+    if {$pre ne {} && $rc == 124} {
+        rp::fail SIM_ERROR "cace timed out after [dict get $o timeout_s] s (log: $log)"
+    }
     set run ""
     foreach r [lsort [glob -nocomplain -directory [file join $dir runs] -type d *]] {
         if {$r ni $before} { set run $r }

@@ -37,6 +37,15 @@ proc layout::preamble {sizes} {
     return $t
 }
 
+# Whether the exec just caught (its status rc) was stopped by coreutils' timeout
+# (exit 124). Every tool's time limit in this file is a guard against a tool that
+# hangs, set many times what a run takes; a run it stops is SIM_ERROR, never a
+# count of errors or a mismatch, so how fast the machine is never passes or fails
+# a DRC, LVS or extraction check.
+proc layout::timed_out {rc} {
+    expr {$rc && [lindex $::errorCode 0] eq "CHILDSTATUS" && [lindex $::errorCode end] == 124}
+}
+
 # Run a Magic Tcl script in batch in dir with the kit's rc file; returns the log.
 # A run that times out or stops on a Tcl error is a named failure.
 proc layout::magic {dir name body {timeout ""}} {
@@ -53,10 +62,11 @@ proc layout::magic {dir name body {timeout ""}} {
     rp::write_file $script $wrapped
     set log [file join $dir $name.log]
     set rc [catch {exec sh -c "cd '$dir' && timeout $timeout magic -dnull -noconsole -rcfile '[kit::path magicrc]' '$script' </dev/null >'$log' 2>&1"} msg]
+    set stopped [layout::timed_out $rc]
     set text [expr {[file exists $log] ? [rp::read_file $log] : ""}]
     if {[string first "@MAGIC_DONE" $text] < 0} {
         set tail [join [lrange [split [string trim $text] \n] end-12 end] \n]
-        if {$rc && [string match "*124*" [lindex $::errorCode end]]} {
+        if {$stopped} {
             rp::fail SIM_ERROR "magic timed out after ${timeout}s in $script"
         }
         if {[regexp {@MAGIC_ERROR ([^\n]*)} $text -> err]} {
@@ -132,6 +142,9 @@ proc layout::lvs {dir lay_spice lay_cell sch_spice sch_cell {own {}}} {
     set log [file join $dir lvs.log]
     file delete -force $out
     set rc [catch {exec sh -c "cd '$dir' && timeout 600 netgen -batch lvs '$lay_spice $lay_cell' '$sch_spice $sch_cell' '[kit::path netgen_setup]' '$out' >'$log' 2>&1"} msg]
+    # a netgen stopped by its time limit leaves a report cut short, which would read
+    # as a mismatch: it is SIM_ERROR, so the bound never decides LVS
+    if {[layout::timed_out $rc]} { rp::fail SIM_ERROR "netgen timed out after 600 s (log: $log)" }
     if {![file exists $out]} { rp::fail SIM_ERROR "netgen wrote no report ($msg)" }
     layout::lvs_parse [rp::read_file $out] [rp::read_file $log] $own
 }
@@ -177,6 +190,8 @@ proc layout::klayout_drc {dir gds top} {
     foreach old [glob -nocomplain -directory $dir *.lyrdb] { file delete $old }
     set log [file join $dir klayout.log]
     set rc [catch {exec sh -c "cd '$dir' && timeout 1200 $cmd >'$log' 2>&1"} msg]
+    # stopped by its time limit: SIM_ERROR, whatever report it may have left
+    if {[layout::timed_out $rc]} { rp::fail SIM_ERROR "KLayout DRC timed out after 1200 s (log: $log)" }
     set reports [glob -nocomplain -directory $dir *.lyrdb]
     if {[llength $reports] == 0} {
         set tail [join [lrange [split [rp::read_file $log] \n] end-10 end] \n]
@@ -239,6 +254,7 @@ h = max(200, int(w * bb.height() / max(bb.width(), 1e-9)))
 lv.save_image("@PNG@", w, h)
 }]
     set rc [catch {exec sh -c "timeout 300 klayout -b -zz -r '$py' >'$png.log' 2>&1"} msg]
+    if {[layout::timed_out $rc]} { rp::fail SIM_ERROR "KLayout timed out after 300 s rendering $png" }
     if {![file exists $png]} { rp::fail SIM_ERROR "KLayout wrote no image: [rp::read_file $png.log]" }
     return $png
 }

@@ -60,8 +60,10 @@ proc rp::read_file {path} {
 # Run body while holding a lock file (created exclusively, holding the owner's
 # process id): two processes that share a cached result in build/ (two test files
 # side by side), or two xschem runs, take turns rather than write at once. A lock
-# whose owner has exited (a killed run) or that is older than stale_s is taken as
-# left behind. The wait is said once a minute.
+# whose owner has exited (a killed run) is taken as left behind; a lock held by a
+# live owner is never taken, however long it is held, so a slow machine only
+# waits longer. stale_s applies only to a lock with no owner written in it (its
+# writer stopped between creating and writing it). The wait is said once a minute.
 proc rp::with_lock {path body {stale_s 3600}} {
     file mkdir [file dirname $path]
     set waited_ms 0
@@ -80,13 +82,21 @@ proc rp::with_lock {path body {stale_s 3600}} {
     }
 }
 
-# A lock left behind: its owner process is gone, or it is older than stale_s.
+# A lock left behind: its owner process is gone (or its process id now belongs to
+# another program), or it names no owner and is older than stale_s.
 proc rp::lock_left {path stale_s} {
     if {[catch {file mtime $path} t]} { return 0 }
-    if {[clock seconds] - $t > $stale_s} { return 1 }
     if {[catch {string trim [rp::read_file $path]} owner]} { return 0 }
-    # an empty file is a lock being written this instant
-    expr {[string is integer -strict $owner] && ![file exists /proc/$owner]}
+    if {![string is integer -strict $owner]} {
+        # an empty file is a lock being written this instant; one left empty for
+        # stale_s had a writer that stopped before writing its id
+        return [expr {[clock seconds] - $t > $stale_s}]
+    }
+    if {![file exists /proc/$owner]} { return 1 }
+    # the owner's id taken by a program other than a Tcl interpreter: left behind
+    if {[catch {string trim [rp::read_file /proc/$owner/comm]} c]} { return 0 }
+    set me [expr {[catch {string trim [rp::read_file /proc/[pid]/comm]} m] ? "tclsh" : $m}]
+    expr {$c ne $me && ![string match tclsh* $c]}
 }
 
 proc rp::cores {} {

@@ -107,7 +107,12 @@ proc spice::start {job} {
     # timeout_s bounds the simulator's CPU time (ulimit -t), not its wall time: on a
     # machine of two cores shared by several runs a sound simulation may wait far
     # longer than it computes, while a run that loops burns CPU and is stopped; a
-    # wall-clock bound of ten times as much remains as a backstop
+    # wall-clock bound of ten times as much remains as a backstop. Every deck ends
+    # by a count of its own (the transient's stop time and step bound, a finite
+    # list of points), so the limit is only a guard against a runaway, set many
+    # times what a run takes; whichever bound stops a run, it is SIM_ERROR (timed
+    # out, spice::parse), never a value: how fast the machine is can name a run
+    # SIM_ERROR at worst, never pass or fail a figure.
     set limit [expr {[dict exists $job timeout_s] ? [dict get $job timeout_s] : 900}]
     set here [pwd]
     cd $dir

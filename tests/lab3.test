@@ -213,7 +213,13 @@ foreach kit {sky130A ihp-sg13g2} {
 }
 
 # Resume: a run stopped after its first chip keeps that chip; the rerun simulates
-# only the rest and ends with the same responses as an uninterrupted run.
+# only the rest and ends with all the responses. The interruption is planted, not
+# timed: the first run, one simulation at a time, sees a stand-in ngspice first on
+# PATH that hands chip 0's deck to ngspice and, given the next chip's, kills the
+# run at once (kill -9), in the middle of that chip. Chip 0's result is on disk
+# before the next chip starts (lib/spice.tcl keeps each result as its run ends), so
+# the run always stops with exactly chip 0 done, however fast or slow the machine:
+# nothing here waits for a time or polls.
 test lab3-resume "an interrupted population resumes without losing a finished chip" -body {
     set dir [rp::build_dir test lab3_resume]
     file delete -force $dir
@@ -222,31 +228,42 @@ test lab3-resume "an interrupted population resumes without losing a finished ch
         source @ROOT@/lib/rp.tcl
         source @ROOT@/labs/lab3/lab.tcl
         kit::load sky130A
+        set ::env(RESUME_RUN_PID) [pid]
         set c [dict create nominal [dict get $lab3::conditions nominal]]
         set spec [population::spec [dict create name resume dir @DIR@/pop chips {0 1 2} seed_base $lab3::seed_base \
             dut [netlist::dut puf_pair "" @DIR@/net] challenges [challenge::generate 1] conditions $c]]
         set r [population::run $spec]
         puts "RESULT [dict get $r simulated] [dict get $r reused] [llength [dict get $r rows]]"
     }]
-    # first run, one process at a time, stopped once chip 0 is on disk
+    set bin [file join $dir bin]
+    file mkdir $bin
+    rp::write_file [file join $bin ngspice] [string map [list @REAL@ [lindex [auto_execok ngspice] 0] \
+        @SEED@ [expr {$lab3::seed_base + 0}]] {#!/bin/sh
+if grep -q '^\.option seed=@SEED@$' deck.spice; then exec '@REAL@' "$@"; fi
+kill -9 "$RESUME_RUN_PID"
+exit 1
+}]
+    file attributes [file join $bin ngspice] -permissions 0755
+    set keep_path $::env(PATH)
+    set keep_jobs [expr {[info exists ::env(RP_JOBS)] ? $::env(RP_JOBS) : ""}]
+    set ::env(PATH) $bin:$keep_path
     set ::env(RP_JOBS) 1
-    set pid [exec tclsh $script > [file join $dir first.log] 2>@1 &]
-    set first [file join $dir pop chips 000 result.tsv]
-    for {set i 0} {$i < 600 && ![file exists $first]} {incr i} { after 500 }
-    # stop the run and the simulators it started (by process id)
-    set kill [list $pid]
-    for {set k 0} {$k < [llength $kill]} {incr k} {
-        catch {lappend kill {*}[exec ps -o pid= --ppid [lindex $kill $k]]}
+    try {
+        set stopped [catch {exec tclsh $script > [file join $dir first.log] 2>@1}]
+    } finally {
+        set ::env(PATH) $keep_path
+        if {$keep_jobs eq ""} { unset ::env(RP_JOBS) } else { set ::env(RP_JOBS) $keep_jobs }
     }
-    foreach p [lreverse $kill] { catch {exec kill [string trim $p]} }
-    after 1000
-    set had [file exists $first]
+    set chip [lmap k {000 001 002} { file exists [file join $dir pop chips $k result.tsv] }]
+    if {!$stopped || $chip ne {1 0 0}} {
+        error "the first run was not stopped after chip 0 (stopped $stopped, chips done $chip): [rp::read_file [file join $dir first.log]]"
+    }
+    set first [file join $dir pop chips 000 result.tsv]
     set before [rp::read_file $first]
-    unset ::env(RP_JOBS)
     set out [exec tclsh $script 2>@1]
     regexp {RESULT (\d+) (\d+) (\d+)} $out -> sim reused nrows
-    list $had $reused $sim $nrows [expr {[rp::read_file $first] eq $before}]
-} -result {1 1 2 3 1}
+    list $chip $reused $sim $nrows [expr {[rp::read_file $first] eq $before}]
+} -result {{1 0 0} 1 2 3 1}
 
 # The lab's short form on both kits. Its figures are point figures over 18 bits:
 # on ihp-sg13g2 today uniqueness (37.8 %), uniformity (61.1 %) and the flips at

@@ -77,6 +77,9 @@ proc pair_freqs {kit dut chips plain} {
             if {[string first $mm $deck] < 0} { error "mismatch model line not in the deck" }
             set deck [string map [list $mm [kit::model_line tt 0]] $deck]
         }
+        # 1800 CPU-seconds is a runaway guard only (lib/spice.tcl): the deck ends by
+        # its own stop time and step bound, and a run the guard stops is SIM_ERROR,
+        # which parse_chip raises; it never gives a frequency this test would compare
         lappend jobs [dict create name $chip dir [file join $dir $chip] deck $deck timeout_s 1800]
     }
     set res [spice::run_all $jobs "pex pair [expr {$plain ? "plain" : "mismatch"}] $kit"]

@@ -78,10 +78,15 @@ test run-streams-apart {a simulator's stderr never tears a printed value} -body 
 } -result {1.5e8 1}
 
 # The time limit of a run is CPU time: a run that computes past it is stopped and
-# named (SIM_ERROR, timed out), never read; waiting for a core does not count.
-test run-cpu-limit {a simulation past its CPU-time limit is stopped and named} -body {
+# named (SIM_ERROR, timed out), never read; waiting for a core does not count. The
+# deck can never finish (an endless control loop, no @RPEND), so the outcome is
+# the same on any machine: on a fast one the 1 CPU-second limit stops it, on one
+# so loaded that it gets less than a tenth of a core the wall-clock backstop (ten
+# times the limit) does, and both are the same SIM_ERROR. No speed of the machine
+# can make it end or pass.
+test run-cpu-limit {a simulation that never ends is stopped by its CPU-time limit and named SIM_ERROR, timed out} -body {
     kit::load sky130A
-    set deck "* cpu limit\nR1 a 0 1k\nV1 a 0 SIN(0 1 1e9)\n.control\ntran 1p 1u\necho \"@RPEND\"\n.endc\n.end\n"
+    set deck "* endless\nR1 a 0 1k\nV1 a 0 1\n.control\nwhile 1\nend\necho \"@RPEND\"\n.endc\n.end\n"
     set r [dict get [spice::run_all [list [dict create name t dir [rp::build_dir test run_cpu] deck $deck timeout_s 1]] limit] t]
     list [dict get $r status] [dict get $r failure] [string match "*timed out*" [dict get $r message]]
 } -result {fail SIM_ERROR 1}
@@ -114,7 +119,7 @@ test population-netlist-sum {a chip kept from an earlier run is kept only for th
 } -result {1 1}
 
 test kit-unknown {an unknown kit is BAD_INPUT} -body {
-    errname {kit::load gf180}
+    errname {kit::load nokit}
 } -result BAD_INPUT
 
 test kit-missing-root {no PDK_ROOT is KIT_MISSING} -body {

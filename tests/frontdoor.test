@@ -1,0 +1,129 @@
+# The front door: `make labN` hands every variable given on make's command line to
+# the lab as KEY=VALUE, and the lab's own option list (rp::options) takes a known
+# one and refuses any other by name (BAD_INPUT). None is dropped on the way, so
+# none is silently ignored.
+#
+# Every case here is refused before any simulation, so the file is quick: a
+# stand-in ngspice first on PATH writes a mark for any run it is asked for (and
+# stops it at once), and no case may leave a mark. Lab runs go to RUN=test_frontdoor,
+# never over the reference run's folder.
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. lib rp.tcl]
+if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+
+set dir [rp::build_dir test frontdoor]
+set bin [file join $dir bin]
+set mark [file join $dir simulated]
+file mkdir $bin
+# the version query of setup/install.sh goes to the real simulator; anything else is a run
+set real [lindex [auto_execok ngspice] 0]
+rp::write_file [file join $bin ngspice] [string map [list @REAL@ $real @MARK@ $mark] {#!/bin/sh
+case "$1" in -v|--version) exec '@REAL@' "$@" ;; esac
+echo "$PWD" >> '@MARK@'
+exit 1
+}]
+file attributes [file join $bin ngspice] -permissions 0755
+
+# Run make with the stand-in simulator first on PATH: {exit-status output simulated}.
+proc front {args} {
+    file delete -force $::mark
+    set keep $::env(PATH)
+    set ::env(PATH) $::bin:$keep
+    try {
+        set rc [catch {exec make -s -C $::rp::root {*}$args 2>@1} out]
+    } finally {
+        set ::env(PATH) $keep
+    }
+    list $rc $out [file exists $::mark]
+}
+
+# The command make would run for a target (make -n): nothing is run.
+proc dry {target args} {
+    exec make -n -s -C $::rp::root $target {*}$args
+}
+
+# A lab's option names, read from its own rp::options call(s) in labs/labN/lab.tcl.
+proc lab_options {lab} {
+    set t [rp::read_file [file join $::rp::root labs $lab lab.tcl]]
+    set names {}
+    foreach i [regexp -all -indices -inline {rp::options \$argv } $t] {
+        set s [expr {[lindex $i 1] + 1}]
+        # the option list: a braced or bracketed word, up to where it is complete
+        for {set e $s} {$e < [string length $t]} {incr e} {
+            set w [string range $t $s $e]
+            if {[info complete $w] && [string index $t $e] in "\} \]"} break
+        }
+        set w [string range $t $s $e]
+        if {[string match {\[list *} $w]} { set w [string range $w 6 end-1] } else { set w [string range $w 1 end-1] }
+        foreach k [dict keys $w] { if {$k ni $names} { lappend names $k } }
+    }
+    return $names
+}
+
+set labs [lsort [lmap d [glob -directory [file join $::rp::root labs] -type d lab*] {
+    expr {[file exists [file join $d lab.tcl]] ? [file tail $d] : [continue]}
+}]]
+
+test frontdoor-even-challenge {make lab2 CHALLENGE=<even word> is refused before any simulation (BAD_INPUT, even parity), exit non-zero} -body {
+    lassign [front lab2 KIT=sky130A RUN=test_frontdoor CHALLENGE=1111111111111111111111110] rc out sim
+    list $rc [regexp {BAD_INPUT} $out] [regexp {even parity} $out] $sim
+} -result {1 1 1 0}
+
+test frontdoor-unknown-option {an option the lab does not know is refused by name, exit non-zero} -body {
+    lassign [front lab1 KIT=sky130A NOSUCH=1] rc out sim
+    list $rc [regexp {BAD_INPUT: unknown option NOSUCH} $out] $sim
+} -result {1 1 0}
+
+test frontdoor-known-option {an option the lab knows reaches it: make lab3 CHIPS=1 is refused as fewer than 2 chips} -body {
+    lassign [front lab3 KIT=sky130A RUN=test_frontdoor CHIPS=1] rc out sim
+    list $rc [regexp {BAD_INPUT: CHIPS must be an integer of at least 2, got '1'} $out] $sim
+} -result {1 1 0}
+
+test frontdoor-value-whole {a value with a space and a quote reaches the lab whole} -body {
+    lassign [front lab2 KIT=sky130A RUN=test_frontdoor "CHALLENGE=10 1'0"] rc out sim
+    list $rc [regexp {challenge '10 1'0' has 6 bits} $out] $sim
+} -result {1 1 0}
+
+test frontdoor-every-lab {every lab is reached: an unknown option is refused by name, and so is the made-up kit nokit} -body {
+    set bad {}
+    foreach lab $labs {
+        lassign [front $lab KIT=sky130A NOSUCH=1] rc out sim
+        if {!$rc || ![regexp {unknown option NOSUCH} $out] || $sim} { lappend bad "$lab NOSUCH: $out" }
+        lassign [front $lab KIT=nokit RUN=test_frontdoor] rc out sim
+        if {!$rc || ![regexp {BAD_INPUT: unknown kit 'nokit'} $out] || $sim} { lappend bad "$lab nokit: $out" }
+    }
+    join $bad \n
+} -result {}
+
+# make -n: the command each lab target would run holds every option of the lab's
+# own list, each with the value given, and KIT and FORM with their defaults when
+# not given; the runner's RP_* settings are not options and stay out of it.
+test frontdoor-every-option {make labN passes every option of lab N's list with its value (make -n, nothing run)} -body {
+    set bad {}
+    foreach lab $labs {
+        set names [lab_options $lab]
+        if {[llength $names] < 3} { lappend bad "$lab: option list not read ($names)"; continue }
+        set args [lmap k $names { expr {$k eq "KIT" ? [continue] : "$k=v_$k"} }]
+        set cmd [dry $lab {*}$args RP_JOBS=2]
+        foreach k $names {
+            set want [expr {$k eq "KIT" ? "'KIT=sky130A'" : "'$k=v_$k'"}]
+            if {[string first $want $cmd] < 0} { lappend bad "$lab: $k not passed: $cmd" }
+        }
+        if {[string first RP_JOBS $cmd] >= 0} { lappend bad "$lab: RP_JOBS passed as an option: $cmd" }
+        set plain [dry $lab]
+        if {![string match "*labs/$lab/lab.tcl 'KIT=sky130A' 'FORM=short'" [string trim $plain]]} { lappend bad "$lab defaults: $plain" }
+    }
+    join $bad \n
+} -result {}
+
+test frontdoor-other-targets {the reference flow, the fault runner, the table and the unmet list refuse an unknown option by name too} -body {
+    set out {}
+    foreach target {reference faults spec unmet} {
+        lassign [front $target NOSUCH=1] rc text sim
+        lappend out [expr {$rc != 0 && [regexp {unknown option NOSUCH} $text] && !$sim}]
+    }
+    set out
+} -result {1 1 1 1}
+
+cleanupTests

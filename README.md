@@ -27,11 +27,17 @@ package. Every package the brief names is used as named; none is substituted.
 
 | command | what it does |
 |---|---|
-| `make labN KIT=sky130A\|ihp-sg13g2 [FORM=short\|full] [DESIGN=x.sch] [VIEW=schematic\|pex]` | runs lab N's benches and grader on a design (the reference by default); exits non-zero on any failed figure |
+| `make labN KIT=sky130A\|ihp-sg13g2 [FORM=short\|full] [OPTION=value ...]` | runs lab N's benches and grader on a design (the reference by default); exits non-zero on any failed figure. Every option of the lab passes through make as given (`DESIGN=`, `VIEW=`, `RUN=`, `CHALLENGE=`, `CHIPS=` ..., the head of each `labs/labN/lab.tcl` lists its own): the lab takes an option it knows and refuses any other by name (`BAD_INPUT`), before any simulation |
 | `make spec` | prints the specification table: the brief's figure, the limit per kit, the conditions each row is held at, and the reason |
 | `make unmet` | prints the unmet list: every figure of the table not met yet, every part of the brief not built or run, every planted fault not caught, with its figure, where it was measured and the attempts made |
-| `make faults [KIT=..] [SET=ci]` | plants every fault on every kit (`SET=ci`: each on its CI kits, what `make test` runs) and fails unless each is caught by its named check; a fault of the brief on the unmet list is planted all the same and shown as `MISSED (unmet list)` |
+| `make faults [KIT=..] [SET=ci] [ONLY=name]` | plants every fault on every kit (`SET=ci`: each on its CI kits, what `make test` runs) and fails unless each is caught by its named check; a fault of the brief on the unmet list is planted all the same and shown as `MISSED (unmet list)` |
 | `make test` | unit tests, the frozen table, every lab's short form on both kits, the faults; ends with the unmet list |
+
+Every variable given on make's command line reaches the script as `KEY=VALUE`, for
+`make reference`, `faults`, `spec` and `unmet` as well, and each refuses one it does not
+know by name: a mistyped or unknown option is never silently dropped. `RP_JOBS` and the
+other `RP_*` settings are not options: they reach the script's environment.
+`tests/frontdoor.test` holds this.
 
 `DESIGN=` hands a student's schematic to the same benches and limits: a schematic named
 like the lab's top cell replaces it, one named like a leaf cell (e.g. `stage4t.sch`,
@@ -100,9 +106,12 @@ one model-evaluation thread: ngspice's two OpenMP threads spin while they wait f
 each other, and with more simulators than cores one run burned twenty times its CPU
 time (every run folder's `.spiceinit` and every CACE template set `num_threads=1`). A
 simulator's time limit is CPU time, so a run that only waits for a core is never
-stopped. Each test file and each fault run prints its wall and CPU seconds, and each
-run ends with the totals. `RP_JOBS` (simulations at once), `RP_TEST_JOBS` and
-`RP_FAULT_JOBS` set the parallelism.
+stopped. Every time limit (simulator, Magic, netgen, KLayout, CACE) only guards against
+a tool that hangs, set many times what a run takes: a run it stops is `SIM_ERROR`,
+never a figure, so how fast the machine is can at worst name a run `SIM_ERROR`, never
+pass or fail a figure or a test's assertion. Each test file and each fault run prints
+its wall and CPU seconds, and each run ends with the totals. `RP_JOBS` (simulations at
+once), `RP_TEST_JOBS` and `RP_FAULT_JOBS` set the parallelism.
 
 CI plants each fault on its CI kits (`make faults SET=ci`, `tests/faults.test`): the
 brief's planted faults on both kits, the faults the project adds (whose graders the
