@@ -100,29 +100,88 @@ proc ringbench::deck {dut cond challenge {f_floor_hz ""} {extra {}}} {
 }
 
 # Figures from one run: {f_osc_hz .. i_enabled_a .. i_idle_a .. swing_v .. periods ..}.
-# A swing below 30 % of VDD after settling is NO_OSCILLATION; a moving output with
-# fewer than min_periods + 1 rising edges in the window is MEAS_FAILED (too slow to time).
+# A swing below swing_frac of VDD after settling is NO_OSCILLATION. f_osc is timed
+# between rising edges only, from t_1 to t_last = t_(n_per+1) over n_per whole
+# periods, and only when the window holds at least min_periods of them. Otherwise
+# the figure is MEAS_FAILED and the message names the window (its length after
+# settling and the slowest ring it times), the edges it holds and what they bound:
+# a moving output with fewer than min_periods + 1 rising edges is a ring the window
+# is too short for, not a measured f_osc; edges that do not make n_per whole
+# periods inside the window (missing, out of order, outside it) time nothing.
 proc ringbench::figures {result cond {f_floor_hz ""}} {
+    variable min_periods
+    variable swing_frac
+    variable settle_s
+    variable max_rises
     set vdd [expr {[dict get $cond vdd_scale] * [kit::vdd_v]}]
     set hi [spice::value $result v_hi]
     set lo [spice::value $result v_lo]
     set swing [expr {$hi - $lo}]
+    if {$swing < $swing_frac * $vdd} {
+        rp::fail NO_OSCILLATION [format "output swing %.3f V after settling (below %.0f %% of VDD)" $swing [expr {100 * $swing_frac}]]
+    }
     set values [dict get $result values]
-    set n [expr {[dict exists $values n_per] ? [dict get $values n_per] : 0}]
-    if {$swing < $ringbench::swing_frac * $vdd} {
-        rp::fail NO_OSCILLATION [format "output swing %.3f V after settling (below %.0f %% of VDD)" $swing [expr {100 * $ringbench::swing_frac}]]
+    set w [ringbench::window_s $f_floor_hz]
+    set t_end [expr {$settle_s + $w}]
+    set win [format "the %.3g ns window after settling (%.3g–%.3g ns; it times rings down to %s)" \
+        [expr {$w * 1e9}] [expr {$settle_s * 1e9}] [expr {$t_end * 1e9}] \
+        [spec::fmt [expr {($min_periods + 1.5) / $w}] Hz]]
+    # the rising edges measured: t_1, t_2, .. while each is a time after 0 (the
+    # preset sentinel is negative)
+    set edges {}
+    for {set k 1} {$k <= $max_rises} {incr k} {
+        if {![dict exists $values t_$k]} break
+        set t [dict get $values t_$k]
+        if {![string is double -strict $t] || !($t > 0 && $t < 1e300)} break
+        lappend edges $t
     }
-    if {![string is double -strict $n] || $n < $ringbench::min_periods} {
-        set edges [expr {[string is double -strict $n] && $n > 0 ? int($n) + 1 : 0}]
-        rp::fail MEAS_FAILED [format "the output moves (%.2f V) but shows only %d rising edges in the %.0f ns window: f_osc below the range measured" \
-            $swing $edges [expr {[ringbench::window_s $f_floor_hz] * 1e9}]]
+    set n [expr {[dict exists $values n_per] ? [dict get $values n_per] : ""}]
+    set counted [expr {[string is double -strict $n] && $n >= 0 && $n < 1e6}]
+    if {!$counted || $n < $min_periods} {
+        if {$counted && $n == floor($n)} {
+            set e [expr {int($n) + 1}]
+            set seen [format "%d rising edge%s" $e [expr {$e == 1 ? "" : "s"}]]
+        } else {
+            set e [llength $edges]
+            set seen [format "n_per = %s periods counted (%d rising edges measured)" [expr {$n eq "" ? "none" : $n}] $e]
+        }
+        # e rising edges in a window w bound the ring: one of frequency f shows at
+        # least floor(f·w) of them, so f < (e + 1)/w
+        rp::fail MEAS_FAILED [format "the window is too short for this ring: %s in %s, %d needed to time %d whole period%s; the output moves (%.2f V swing): the ring runs below %s or stops" \
+            $seen $win [expr {$min_periods + 1}] $min_periods [expr {$min_periods == 1 ? "" : "s"}] \
+            $swing [spec::fmt [expr {($e + 1) / $w}] Hz]]
     }
+    if {$n != floor($n)} {
+        rp::fail MEAS_FAILED "the window's edges time no whole period: n_per = $n is no whole number of periods, in $win"
+    }
+    set n [expr {int($n)}]
     set t1 [spice::value $result t_1]
     set tl [spice::value $result t_last]
+    # the timed span is n whole periods: edges t_1 .. t_(n+1) measured, in order,
+    # inside the window, t_last the last of them and no edge after it
+    set eps [expr {1e-6 * $t_end}]
+    set bad ""
+    if {[llength $edges] != $n + 1} {
+        set bad [format "%d rising edges measured where n_per = %d gives %d" [llength $edges] $n [expr {$n + 1}]]
+    } elseif {abs($tl - [lindex $edges end]) > $eps} {
+        set bad [format "t_last %.4g ns is not the last rising edge t_%d %.4g ns" [expr {$tl * 1e9}] [expr {$n + 1}] [expr {[lindex $edges end] * 1e9}]]
+    } elseif {[lindex $edges 0] < $settle_s - $eps || [lindex $edges end] > $t_end + $eps} {
+        set bad [format "rising edges at %.4g–%.4g ns lie outside it" [expr {[lindex $edges 0] * 1e9}] [expr {[lindex $edges end] * 1e9}]]
+    } else {
+        for {set k 1} {$k <= $n} {incr k} {
+            if {[lindex $edges $k] <= [lindex $edges [expr {$k - 1}]]} {
+                set bad [format "rising edge t_%d is not after t_%d" [expr {$k + 1}] $k]
+                break
+            }
+        }
+    }
+    if {$bad ne ""} {
+        rp::fail MEAS_FAILED "the window's edges time no whole period: $bad, in $win"
+    }
     set f [expr {$n / ($tl - $t1)}]
     set i [expr {-[spice::value $result i_avg_a]}]
     dict create f_osc_hz $f i_enabled_a $i i_idle_a [spice::value $result i_idle_a] \
-        swing_v $swing periods [expr {int($n)}] energy_per_cycle_j [expr {$i * $vdd / $f}]
+        swing_v $swing periods $n energy_per_cycle_j [expr {$i * $vdd / $f}]
 }
 
 # Lab 1's reference challenge: 19 inverting stages of 25 (paper 000 uses 17-21),

@@ -44,23 +44,34 @@ proc spec::limit {id kit} {
 }
 
 # Why a value cannot be held to a row at all: "" for a finite number of the
-# right sign, else the reason. Every quantity of the table (a frequency, a
-# current, a leakage, a |VGS|, a percentage of bits, an SNM, an area) is zero or
-# positive: a negative one is a sign error, never a small figure that passes a
-# max-only row; NaN and infinity come from a failed measurement.
-proc spec::unmeasurable {value} {
+# right sign, else the reason. The quantities of the table (a frequency, a
+# current, a leakage, a |VGS|, a percentage of bits, an SNM, an area) are zero
+# or positive: a negative one is a sign error, never a small figure that passes
+# a max-only row. A row that is a difference says so (signed 1: the added flips,
+# flips with the aggressor on minus flips with it off, are negative when the
+# aggressor happens to flip fewer). NaN and infinity come from a failed
+# measurement.
+proc spec::unmeasurable {value {id ""}} {
     if {![string is double -strict $value]} {
         return [expr {$value eq "" ? "no value" : "not a number: '$value'"}]
     }
     if {$value != $value} { return "NaN" }
     if {abs($value) > 1e300} { return "infinite: $value" }
-    if {$value < 0} { return "negative: $value (a quantity that cannot be negative: a sign error)" }
+    if {$value < 0 && !($id ne "" && [spec::signed $id])} {
+        return "negative: $value (a quantity that cannot be negative: a sign error)"
+    }
     return ""
+}
+
+# A row whose figure is a difference and may be negative.
+proc spec::signed {id} {
+    variable rows
+    expr {[dict exists $rows $id signed] && [dict get $rows $id signed]}
 }
 
 proc spec::passes {id kit value} {
     lassign [spec::limit $id $kit] lo hi
-    if {[spec::unmeasurable $value] ne ""} { return 0 }
+    if {[spec::unmeasurable $value $id] ne ""} { return 0 }
     if {$lo ne "" && $value < $lo} { return 0 }
     if {$hi ne "" && $value > $hi} { return 0 }
     return 1
@@ -82,14 +93,16 @@ proc spec::held_text {id} {
 }
 
 # Engineering notation with the row's unit: 2.3e-9 A -> "2.30 nA".
-proc spec::fmt {value unit} {
+proc spec::fmt {value unit {digits 3}} {
     if {![string is double -strict $value]} { return $value }
-    if {$unit eq "%"} { return [format "%.1f %%" $value] }
+    if {$unit eq "%"} {
+        return [expr {$digits > 3 ? [format "%.*g %%" $digits $value] : [format "%.1f %%" $value]}]
+    }
     if {$value == 0} { return "0 $unit" }
     set prefixes {-15 f -12 p -9 n -6 µ -3 m 0 "" 3 k 6 M 9 G}
     set e [expr {int(floor(log10(abs($value)) / 3.0) * 3)}]
     set e [expr {max(-15, min(9, $e))}]
-    format "%.3g %s%s" [expr {$value / pow(10, $e)}] [dict get $prefixes $e] $unit
+    format "%.*g %s%s" $digits [expr {$value / pow(10, $e)}] [dict get $prefixes $e] $unit
 }
 
 proc spec::limit_text {id kit} {
@@ -109,6 +122,7 @@ proc spec::canonical {} {
             lappend out [format "%s %s min=%s max=%s" $id $kit $lo $hi]
         }
         lappend out [format "%s held=%s" $id [list {*}[spec::field $id held]]]
+        if {[spec::signed $id]} { lappend out "$id signed" }
     }
     join $out \n
 }

@@ -101,12 +101,12 @@ proc unmet::read_tsv {file} {
             continue
         }
         set f [split $line \t]
-        if {[llength $f] < 8 || [lindex $f 0] ni {PASS FAIL}} {
+        if {[llength $f] < 8 || [lindex $f 0] ni {PASS FAIL REPORTED}} {
             rp::fail BAD_INPUT "$file: a verdict line without its eight columns: '$line'"
         }
         lassign $f pass row what value cond note x limit
-        lappend vs [dict create pass [expr {$pass eq "PASS"}] row $row what $what value $value \
-            cond $cond note $note x $x limit $limit]
+        lappend vs [dict create pass [expr {$pass ne "FAIL"}] reported [expr {$pass eq "REPORTED"}] \
+            row $row what $what value $value cond $cond note $note x $x limit $limit]
     }
     foreach k {lab kit} {
         if {[dict get $meta $k] eq "-"} { rp::fail BAD_INPUT "$file: the head names no $k" }
@@ -126,7 +126,8 @@ proc unmet::results {{root ""}} {
 proc unmet::regrade {v kit} {
     set row [dict get $v row]
     set x [dict get $v x]
-    if {$row eq "-" || [spec::unmeasurable $x] ne ""} { return [dict get $v pass] }
+    if {[dict exists $v reported] && [dict get $v reported]} { return 1 }
+    if {$row eq "-" || [spec::unmeasurable $x $row] ne ""} { return [dict get $v pass] }
     spec::passes $row $kit $x
 }
 
@@ -287,7 +288,7 @@ proc unmet::worst {e} {
     set best ""; set bd -1
     foreach v [dict get $e verdicts] {
         set x [dict get $v x]
-        if {[spec::unmeasurable $x] ne ""} { return $v }
+        if {[spec::unmeasurable $x [dict get $v row]] ne ""} { return $v }
         lassign [spec::limit [dict get $v row] [dict get $v kit]] lo hi
         set d 0.0
         if {$hi ne "" && $x > $hi} { set d [expr {($x - $hi) / abs($hi)}] }
@@ -418,7 +419,8 @@ proc unmet::check_run {tsv {need_twin 1}} {
 # PASS/FAIL per figure (row, what, cond), regraded: what a rerun must reproduce.
 proc unmet::verdict_keys {r kit} {
     lsort [lmap v [dict get $r verdicts] {
-        format "%s %s | %s | %s" [expr {[unmet::regrade $v $kit] ? "PASS" : "FAIL"}] [dict get $v row] [dict get $v what] [dict get $v cond]
+        set w [expr {[dict get $v reported] ? "REPORTED" : ([unmet::regrade $v $kit] ? "PASS" : "FAIL")}]
+        format "%s %s | %s | %s" $w [dict get $v row] [dict get $v what] [dict get $v cond]
     }]
 }
 

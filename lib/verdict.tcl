@@ -15,15 +15,29 @@ proc verdict::reset {} { variable list; set list {} }
 # it becomes the named failure MEAS_FAILED.
 proc verdict::figure {lab kit row what cond value {cause ""}} {
     variable list
-    set bad [spec::unmeasurable $value]
+    set bad [spec::unmeasurable $value $row]
     if {$bad ne ""} {
         return [verdict::failure $lab $kit $row $what $cond {RP MEAS_FAILED} "MEAS_FAILED: $bad" $cause]
     }
     set ok [spec::passes $row $kit $value]
     lappend list [dict create lab $lab kit $kit row $row what $what cond $cond \
-        value [spec::fmt $value [spec::field $row unit]] limit [spec::limit_text $row $kit] \
+        value [verdict::value_text $row $kit $value] limit [spec::limit_text $row $kit] \
         pass $ok note [expr {$ok ? "" : $cause}] x $value]
     return $ok
+}
+
+# A figure as printed: three digits, more where three would print a failing
+# figure as its own limit (600.06 MHz against 600 MHz).
+proc verdict::value_text {row kit value} {
+    set u [spec::field $row unit]
+    set t [spec::fmt $value $u]
+    if {[spec::passes $row $kit $value]} { return $t }
+    foreach b [spec::limit $row $kit] {
+        if {$b ne "" && [spec::fmt $b $u] eq $t} {
+            return [spec::fmt $value $u 7]
+        }
+    }
+    return $t
 }
 
 # A figure held against a lab's own tolerance (not a table row), e.g. Lab 1's
@@ -43,6 +57,24 @@ proc verdict::failure {lab kit row what cond errorcode msg {cause ""}} {
     lappend list [dict create lab $lab kit $kit row $row what $what cond $cond \
         value $name limit $lim pass 0 note [string trim "$cause [lindex [split $msg \n] 0]"] x $name]
     return 0
+}
+
+# A figure of a row measured where the row does not hold it (e.g. idle leakage at
+# 125 °C: the row holds 27 °C): printed as REPORTED, never as PASS, and never a
+# failure. The limit column says where the row holds.
+proc verdict::reported {lab kit row what cond value where} {
+    variable list
+    set bad [spec::unmeasurable $value $row]
+    set text [expr {$bad eq "" ? [spec::fmt $value [spec::field $row unit]] : "not measured ($bad)"}]
+    lappend list [dict create lab $lab kit $kit row $row what $what cond $cond value $text \
+        limit "held at $where" pass 1 reported 1 note "" x [expr {$bad eq "" ? $value : "-"}]]
+    return 1
+}
+
+# The word a verdict prints: PASS, FAIL or REPORTED.
+proc verdict::word {v} {
+    if {[dict exists $v reported] && [dict get $v reported]} { return REPORTED }
+    expr {[dict get $v pass] ? "PASS" : "FAIL"}
 }
 
 # Evaluate body (which returns a value) and hold it to a row; a named failure
@@ -68,14 +100,21 @@ proc verdict::print {{title ""}} {
     if {$title ne ""} { rp::say "\n== $title ==" }
     rp::say [format "%-5s %-10s %-34s %-18s %-14s %-22s %s" lab kit figure condition value limit verdict]
     foreach v [verdict::all] {
-        set mark [expr {[dict get $v pass] ? "PASS" : "FAIL"}]
+        set mark [verdict::word $v]
         rp::say [format "%-5s %-10s %-34s %-18s %-14s %-22s %s%s" [dict get $v lab] [dict get $v kit] \
             [dict get $v what] [dict get $v cond] [dict get $v value] [dict get $v limit] $mark \
             [expr {[dict get $v note] ne "" ? "  ([dict get $v note])" : ""}]]
     }
-    set n [llength [verdict::all]]
+    rp::say [verdict::count_text]
+}
+
+# "N passed, N failed", and ", N reported" where figures were reported only.
+proc verdict::count_text {} {
+    set r 0
+    foreach v [verdict::all] { if {[verdict::word $v] eq "REPORTED"} { incr r } }
     set f [verdict::failed]
-    rp::say [format "%d passed, %d failed" [expr {$n - $f}] $f]
+    set t [format "%d passed, %d failed" [expr {[llength [verdict::all]] - $f - $r}] $f]
+    expr {$r ? "$t, $r reported" : $t}
 }
 
 proc verdict::exit_code {} {
@@ -110,7 +149,7 @@ proc verdict::write_tsv {path} {
         "# verdict\trow\twhat\tvalue\tcond\tnote\tx\tlimit"]
     foreach v $vs {
         set x [expr {[dict exists $v x] ? [dict get $v x] : "-"}]
-        lappend lines [join [list [expr {[dict get $v pass] ? "PASS" : "FAIL"}] [dict get $v row] \
+        lappend lines [join [list [verdict::word $v] [dict get $v row] \
             [dict get $v what] [dict get $v value] [dict get $v cond] [dict get $v note] $x [dict get $v limit]] \t]
     }
     rp::write_file $path [join $lines \n]\n
@@ -120,8 +159,8 @@ proc verdict::write_tsv {path} {
 proc verdict::markdown {} {
     set md "| verdict | figure | condition | value | limit | note |\n|---|---|---|---|---|---|\n"
     foreach v [verdict::all] {
-        append md [format "| %s | %s | %s | %s | %s | %s |\n" [expr {[dict get $v pass] ? "PASS" : "FAIL"}] \
+        append md [format "| %s | %s | %s | %s | %s | %s |\n" [verdict::word $v] \
             [dict get $v what] [dict get $v cond] [dict get $v value] [dict get $v limit] [dict get $v note]]
     }
-    append md "\n[expr {[llength [verdict::all]] - [verdict::failed]}] passed, [verdict::failed] failed\n"
+    append md "\n[verdict::count_text]\n"
 }

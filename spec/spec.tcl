@@ -24,7 +24,7 @@ row i_enabled_a {
     brief   "≤ 150 µA"
     unit    A
     applies "average VDD current over whole periods, C/C̄ drivers and enable gate included; ring4t and the gated ring at every graded condition"
-    held    {rings {ring4t ring_gated} process {tt ss ff sf fs} temp_c {-40 27 125} vdd_scale {0.9 1.0 1.1}}
+    held    {rings {ring4t ring_gated} process {tt ss ff sf fs} temp_c {-40 27 125} vdd_scale {0.9 1.0 1.1} views {schematic extracted}}
     limits  {sky130A {min {} max 150e-6} ihp-sg13g2 {min {} max 150e-6}}
     reason  "confirmed. Hand analysis I = f·V·C_switched of the 4T ring: 50.7 µA (SKY130) and 51.7 µA (SG13G2) at tt/27 °C, at most 74 µA and 89 µA at ff/-40 °C/+10 %: half the limit or less."
 }
@@ -34,7 +34,7 @@ row i_idle_a {
     brief   "≤ 2 nA"
     unit    A
     applies "VDD current with en=0 (paper 000 Fig. 6(c) idle state for ring4t) at 27 °C, held at every process corner and at VDD -10 %, nominal and +10 %: fifteen conditions per kit; ring4t and the gated ring. The conventional ring is reported, not held (it is the reason for gating)."
-    held    {rings {ring4t ring_gated} process {tt ss ff sf fs} temp_c 27 vdd_scale {0.9 1.0 1.1}}
+    held    {rings {ring4t ring_gated} process {tt ss ff sf fs} temp_c 27 vdd_scale {0.9 1.0 1.1} views {schematic extracted}}
     limits  {sky130A {min {} max 2e-9} ihp-sg13g2 {min {} max 2e-9}}
     reason  "confirmed, held at every process corner and VDD at 27 °C (the brief names the temperature only; a part at the ff corner or a high supply is as much a shipped part as a typical one). Hand analysis of the idle state (off devices, stacked pairs, gate tunnelling): 4T ring 0.51 nA (SKY130) and 1.86 nA (SG13G2) at tt; gated ring 2 pA and 38 pA. At 27 °C and ff the hand model gives 3.1 nA (SKY130) and 11.8 nA (SG13G2), mostly in the C/C̄ drivers' off paths (NOR PMOS stack, /C NAND NMOS), which the Fig. 6(c) idle state (C̄ = VDD) cannot switch off: the 4T ring's idle state does not meet the row at every corner yet (the unmet list, make unmet, holds the figures)."
 }
@@ -44,7 +44,7 @@ row vgs_idle_v {
     brief   "≤ 50 mV"
     unit    V
     applies "every PMOS of the ring loop in the idle operating point at 27 °C and 125 °C: the 4T stages' M1/M3, the gated ring's inverters, and the loop's enable gate; the C/C̄ drivers, the /en inverter and the output buffer sit outside the loop and are reported (Lab 4)"
-    held    {rings {ring4t ring_gated} devices {every PMOS of the ring loop, enable gate included} process tt temp_c {27 125} vdd_scale 1.0}
+    held    {rings {ring4t ring_gated} devices {every PMOS of the ring loop, enable gate included} process tt temp_c {27 125} vdd_scale 1.0 views schematic}
     limits  {sky130A {min {} max 0.05} ihp-sg13g2 {min {} max 0.05}}
     reason  "confirmed. In the Fig. 6(c) state every ring node and C sit at 0 V (paper 000 eq. 9, 11): the gate and source of M1 and M3 are both at 0 V, so |VGS| is a leakage-level offset far below 50 mV; the gated ring's rail falls to where header and ring leakage balance. The loop's enable gate is held too: a NAND whose input en sits at 0 in idle leaves its PMOS at |VGS| = VDD, the NBTI stress the 4T ring exists to avoid (the unmet list holds it until the enable path is redrawn)."
 }
@@ -85,6 +85,7 @@ row flips_aggressor_pct {
     unit    %
     applies "flips with the standard-cell aggressor toggling minus flips with it off, PUF on its own rail with on-chip decoupling"
     held    {sample {40 chips x 4 challenges} rail {separate, MOS decap} process tt temp_c 27 vdd_scale 1.0 views {schematic extracted}}
+    signed  1
     limits  {sky130A {min {} max 2} ihp-sg13g2 {min {} max 2}}
     reason  "confirmed: with a separate rail the aggressor couples only through the shared ground and substrate, a common-mode disturbance of both rings."
 }

@@ -1,7 +1,8 @@
 # Lab 2 without the simulator (but for one short run of the idle bench): the LFSR
 # challenge generator and the parity rule, the lab's refusal of bad words before
-# any simulation, the grader's named causes, the idle-leakage bench and its
-# grading, and the CACE sources against the specification table.
+# any simulation, the grader's named causes, the ring bench's named failures
+# just past their thresholds, the idle-leakage bench and its grading, and the
+# CACE sources against the specification table.
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib rp.tcl]
@@ -299,5 +300,154 @@ test lab2-cace-preset {the testbench presets every result to a failing value bef
     }
     set out
 } -result {1 1 1 1 1 1}
+
+# ---- the ring bench's named failures, each just past its threshold (synthetic
+# runs of the shape spice::run_all returns; ringbench::figures reads v_hi, v_lo,
+# n_per, t_1 .. t_24, t_last, i_avg_a and i_idle_a)
+
+# A run of a ring of frequency f_hz whose first rising edge after settling comes
+# at t0 (s after the start): edges every period while they fit the window of
+# f_floor_hz, the rest at the preset sentinel, as the bench's deck leaves them.
+proc ring_result {f_hz t0 swing_v {f_floor_hz ""}} {
+    set T [expr {1.0 / $f_hz}]
+    set t_end [expr {$ringbench::settle_s + [ringbench::window_s $f_floor_hz]}]
+    set v [dict create v_hi $swing_v v_lo 0.0 i_idle_a 1e-10 i_avg_a -5e-5 n_per $spice::UNSET t_last $spice::UNSET]
+    for {set k 1} {$k <= $ringbench::max_rises} {incr k} {
+        set t [expr {$t0 + ($k - 1) * $T}]
+        if {$t <= $t_end} {
+            dict set v t_$k $t
+            dict set v t_last $t
+            dict set v n_per [expr {$k - 1}]
+        } else {
+            dict set v t_$k $spice::UNSET
+        }
+    }
+    dict create status ok values $v log synthetic failure "" message ""
+}
+proc ring_figure {r cond {f_floor_hz ""}} {
+    if {[catch {ringbench::figures $r $cond $f_floor_hz} out o]} {
+        return [list [rp::failure_name [dict get $o -errorcode]] $out]
+    }
+    list figure $out
+}
+# The window as figures names it, e.g. "the 25 ns window after settling".
+proc window_words {f_floor_hz} {
+    format "the %.3g ns window after settling" [expr {[ringbench::window_s $f_floor_hz] * 1e9}]
+}
+
+test ring-swing-threshold {a swing just under swing_frac x VDD is NO_OSCILLATION, just over is a figure (both kits, three VDD steps)} -body {
+    spec::load
+    set out {}
+    foreach kit [kit::known] {
+        kit::load $kit
+        foreach s {0.9 1.0 1.1} {
+            set c [ringbench::cond tt 27 $s]
+            set lim [expr {$ringbench::swing_frac * $s * [kit::vdd_v]}]
+            lassign [ring_figure [ring_result 300e6 2.5e-9 [expr {$lim * (1 - 1e-4)}]] $c] under msg
+            lassign [ring_figure [ring_result 300e6 2.5e-9 [expr {$lim * (1 + 1e-4)}]] $c] over fig
+            lappend out [list $under [string match "*below 30 % of VDD*" $msg] $over \
+                [expr {abs([dict get $fig f_osc_hz] / 300e6 - 1) < 1e-9}]]
+        }
+    }
+    lsort -unique $out
+} -result {{NO_OSCILLATION 1 figure 1}}
+
+test ring-periods-threshold {n_per just under min_periods is MEAS_FAILED naming the window and the cause; min_periods is a figure (min_periods 1, as the benches, and 3)} -body {
+    kit::load sky130A
+    spec::load
+    set c [ringbench::cond tt 27 1.0]
+    set keep $ringbench::min_periods
+    set out {}
+    try {
+        foreach m [list $keep 3] {
+            set ringbench::min_periods $m
+            set w [ringbench::window_s]
+            # a ring of m periods in the window and its first edge at the window's start:
+            # its own run, then the same with one edge fewer (n_per = m - 1) and with a
+            # count just under m
+            set f [expr {($m + 0.5) / $w}]
+            set base [ring_result $f [expr {$ringbench::settle_s + 1e-12}] 1.8]
+            set n [dict get $base values n_per]
+            set short $base
+            dict set short values t_[expr {$n + 1}] $spice::UNSET
+            dict set short values t_last [dict get $base values t_$n]
+            dict set short values n_per [expr {$n - 1}]
+            set frac $base
+            dict set frac values n_per [expr {$m - 1e-4}]
+            lassign [ring_figure $base $c] r0 fig
+            lassign [ring_figure $short $c] r1 m1
+            lassign [ring_figure $frac $c] r2 m2
+            lappend out [list $m $n $r0 [expr {abs([dict get $fig f_osc_hz] / $f - 1) < 1e-9}] $r1 $r2 \
+                [string match "MEAS_FAILED: the window is too short for this ring: $m rising edge* in [window_words {}] (*), [expr {$m + 1}] needed to time $m whole period*" $m1] \
+                [string match "MEAS_FAILED: the window is too short for this ring: n_per = [expr {$m - 1e-4}] periods counted*[window_words {}]*" $m2] \
+                [regexp {far below|below the row} "$m1 $m2"]]
+        }
+    } finally {
+        set ringbench::min_periods $keep
+    }
+    set out
+} -result {{1 1 figure 1 MEAS_FAILED MEAS_FAILED 1 1 0} {3 3 figure 1 MEAS_FAILED MEAS_FAILED 1 1 0}}
+
+test ring-one-edge-window {a 318 MHz ring in a window of 1.07 of its periods: one rising edge is MEAS_FAILED naming the window (3.36 ns) as the cause, and Lab 2's verdict says so, not that f_osc is far below the row} -body {
+    kit::load sky130A
+    spec::load
+    verdict::reset
+    set c [ringbench::cond tt 27 1.0]
+    set T [expr {1.0 / 318e6}]
+    # the window (min_periods + 1.5)/f_floor is 1.07 periods of this ring
+    set floor [expr {($ringbench::min_periods + 1.5) / (1.07 * $T)}]
+    set r [ring_result 318e6 [expr {$ringbench::settle_s + 0.5 * $T}] 1.8 $floor]
+    lassign [ring_figure $r $c $floor] name msg
+    set word [ringbench::reference_challenge]
+    verdict::failure lab2 sky130A f_osc_hz "ring4t\[r\] f_osc_hz" [ringbench::cond_name $c] [list RP $name] $msg \
+        [lab2::cause $name 0 sky130A $word]
+    set v [lindex [verdict::all] 0]
+    list [lindex [ring_figure [ring_result 318e6 2.5e-9 1.8] $c] 0] $name [dict get $r values n_per] \
+        [string match "MEAS_FAILED: the window is too short for this ring: 1 rising edge in the 3.36 ns window after settling (2–5.36 ns;*" $msg] \
+        [dict get $v value] [dict get $v pass] \
+        [string match "no f_osc timed: MEAS_FAILED: the window is too short for this ring: * 3.36 ns window*" [dict get $v note]] \
+        [regexp {far below|below the row} [dict get $v note]]
+} -result {figure MEAS_FAILED 0 1 MEAS_FAILED 0 1 0}
+
+test ring-window-whole-period {a window of 1.07 periods that holds two rising edges times exactly one whole period (min_periods, by design): f = 1/T} -body {
+    kit::load sky130A
+    spec::load
+    set c [ringbench::cond tt 27 1.0]
+    set T [expr {1.0 / 318e6}]
+    set floor [expr {($ringbench::min_periods + 1.5) / (1.07 * $T)}]
+    set r [ring_result 318e6 [expr {$ringbench::settle_s + 0.03 * $T}] 1.8 $floor]
+    lassign [ring_figure $r $c $floor] name fig
+    list $name [dict get $fig periods] [expr {abs([dict get $fig f_osc_hz] * $T - 1) < 1e-9}]
+} -result {figure 1 1}
+
+test ring-span-not-whole-periods {edges that do not make n_per whole periods inside the window are MEAS_FAILED naming the window, never a figure} -body {
+    kit::load sky130A
+    spec::load
+    set c [ringbench::cond tt 27 1.0]
+    set good [ring_result 200e6 2.5e-9 1.8]
+    set n [dict get $good values n_per]
+    set last [dict get $good values t_last]
+    set cases {}
+    # t_last at t_1: a span of no period
+    set r $good; dict set r values t_last [dict get $good values t_1]; lappend cases $r
+    # t_last beyond the window's end, its edge too
+    set r $good; dict set r values t_last 40e-9; dict set r values t_[expr {$n + 1}] 40e-9; lappend cases $r
+    # an edge missing inside the span
+    set r $good; dict set r values t_2 $spice::UNSET; lappend cases $r
+    # one edge more than n_per counts
+    set r $good; dict set r values n_per [expr {$n - 1}]; dict set r values t_last [dict get $good values t_$n]; lappend cases $r
+    # edges out of order
+    set r $good; dict set r values t_2 [dict get $good values t_1]; lappend cases $r
+    # a first edge before the settling time
+    set r $good; dict set r values t_1 1e-9; lappend cases $r
+    # n_per not a whole number above min_periods
+    set r $good; dict set r values n_per [expr {$n - 0.5}]; lappend cases $r
+    set out [list [lindex [ring_figure $good $c] 0]]
+    foreach r $cases {
+        lassign [ring_figure $r $c] name msg
+        lappend out [list $name [string match "*[window_words {}]*" $msg]]
+    }
+    set out
+} -result {figure {MEAS_FAILED 1} {MEAS_FAILED 1} {MEAS_FAILED 1} {MEAS_FAILED 1} {MEAS_FAILED 1} {MEAS_FAILED 1} {MEAS_FAILED 1}}
 
 cleanupTests

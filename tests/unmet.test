@@ -118,6 +118,18 @@ test unmet-nan-named {NaN, infinity, empty and a negative current are named fail
     lmap v [verdict::all] { list [dict get $v pass] [dict get $v value] }
 } -result {{0 MEAS_FAILED} {0 MEAS_FAILED} {0 MEAS_FAILED} {0 MEAS_FAILED} {1 {1 µA}}}
 
+test unmet-reported {a figure measured where its row does not hold it prints REPORTED, never PASS, is read back as such and never regraded} -body {
+    verdict::reset
+    verdict::reported labx sky130A i_idle_a "idle current" ss/125C/1.62V 40e-9 "27 °C"
+    verdict::figure labx sky130A i_idle_a "idle current" tt/27C/1.80V 1e-9
+    set tsv [file join [rp::build_dir test unmet] reported.tsv]
+    verdict::write_tsv $tsv
+    set r [unmet::read_tsv $tsv]
+    set v [lindex [dict get $r verdicts] 0]
+    list [verdict::word [lindex [verdict::all] 0]] [verdict::count_text] [regexp -line {^REPORTED\ti_idle_a\t} [rp::read_file $tsv]] \
+        [unmet::regrade $v sky130A] [llength [unmet::failures [list $r]]] [string match "held at 27*" [dict get $v limit]]
+} -result {REPORTED {1 passed, 0 failed, 1 reported} 1 1 0 1}
+
 test unmet-fault-not-caught-by-listed {a listed failure the reference gives too never catches a planted fault; the same row failing with another figure, or not listed, does} -body {
     set tsv [file join $::cases labs lab2 results sky130A.tsv]
     set d [declared declared_both]

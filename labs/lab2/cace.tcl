@@ -237,7 +237,7 @@ proc lab2cace::electrical_params {dut template} {
                     if {$typical} {
                         append y "        maximum:\n          value: [cace::num [expr {$lmax / 1e-9}]]\n"
                     } else {
-                        append y "        # held at 27 °C, tt, nominal VDD only (spec/spec.tcl i_idle_a): reported here\n"
+                        append y "        # the row holds 27 °C only (every corner and VDD, spec/spec.tcl i_idle_a, Lab 2): reported here\n"
                         append y "        typical:\n          value: any\n"
                     }
                 }

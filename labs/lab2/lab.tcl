@@ -98,7 +98,7 @@ proc lab2::cause {fig value kit {word ""}} {
             if {$n % 2 == 0} { return "no oscillation: even number of inverting stages ($n ones)" }
             return "no oscillation with $n (odd) inverting stages: a stage neither inverts nor buffers (C/C̄ swapped, a pass device missing?)"
         }
-        MEAS_FAILED { return "fewer than two periods in the window: f_osc far below the row" }
+        MEAS_FAILED { return "no f_osc timed:" }
         f_osc_hz {
             lassign [spec::limit f_osc_hz $kit] lo hi
             if {$value < $lo} { return "too slow: a stage device loads every node (oversized?) or the stage drives too weakly" }
@@ -376,8 +376,8 @@ proc lab2::idle_vdd_heads {} {
     lmap s $ringbench::idle_vdd_scales { format "%.2f V" [expr {$s * [kit::vdd_v]}] }
 }
 
-# A comparison ring whose run ended MEAS_FAILED (it moves, but fewer than two
-# periods fit the window) runs once more with a window retry_factor longer. Updates
+# A comparison ring whose run ended MEAS_FAILED (it moves, but its window is too
+# short for it) runs once more with a window retry_factor longer. Updates
 # the results in resvar; returns the floor each run was measured with.
 proc lab2::retry_slow {resvar ringruns duts out kit} {
     upvar 1 $resvar res

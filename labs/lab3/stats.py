@@ -1,10 +1,12 @@
 """Statistics of an RO PUF population (numpy only; everything else is Tcl).
 
-    python stats.py responses.tsv NOMINAL OUTDIR
+    python stats.py responses.tsv NOMINAL OUTDIR [DIGITS]
 
 responses.tsv: chip, challenge, condition, fA_hz, fB_hz, bit (lib/population.tcl).
 NOMINAL is the reference condition (27 degC, nominal VDD). Writes OUTDIR/summary.tsv
-(metric, value) and OUTDIR/hist.tsv (kind, condition, bin, count).
+(metric, value) and OUTDIR/hist.tsv (kind, condition, bin, count). DIGITS: significant
+digits of the summary's numbers (default 6; 17 keeps every bit of a double, for
+tests/crosscheck.test, which holds the figures to a second implementation in Tcl).
 
 Equations (labs/lab3/README.md):
   HD(Ri, Rj)   = sum_t Ri,t xor Rj,t                                  paper 001 eq. 7
@@ -78,6 +80,7 @@ def cube(rows):
 
 def main():
     path, nominal, outdir = sys.argv[1], sys.argv[2], sys.argv[3]
+    digits = int(sys.argv[4]) if len(sys.argv) > 4 else 6
     chips, chals, conds, fa, fb, bit = cube(load(path))
     if nominal not in conds:
         raise SystemExit(f"reference condition {nominal} not in {conds}")
@@ -178,7 +181,7 @@ def main():
     with open(f"{outdir}/summary.tsv", "w") as f:
         f.write("metric\tvalue\n")
         for k, v in S:
-            f.write(f"{k}\t{v:.6g}\n" if isinstance(v, float) else f"{k}\t{v}\n")
+            f.write(f"{k}\t{v:.{digits}g}\n" if isinstance(v, float) else f"{k}\t{v}\n")
 
     # histograms: inter-chip HD at the reference condition, intra-chip HD (flips
     # per chip) at every other condition, and the relative frequency difference

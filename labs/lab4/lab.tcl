@@ -672,7 +672,7 @@ proc lab4::write_report {kit form opts tables loops model aged life_t wall path}
     }
     append md "\n## Verdicts\n\n| verdict | row | figure | condition | value | limit |\n|---|---|---|---|---|---|\n"
     foreach v [verdict::all] {
-        append md [format "| %s | %s | %s | %s | %s | %s |\n" [expr {[dict get $v pass] ? "PASS" : "FAIL"}] [dict get $v row] \
+        append md [format "| %s | %s | %s | %s | %s | %s |\n" [verdict::word $v] [dict get $v row] \
             [dict get $v what] [dict get $v cond] [dict get $v value] [dict get $v limit]]
     }
     append md [format "\n%d passed, %d failed; wall time %.0f s with %d parallel processes\n" \

@@ -142,3 +142,15 @@ proc powerup::metrics {ref others} {
     }
     dict create chips $n bits $bits uniqueness_pct $uniq uniformity_pct $unif flips_pct $flips
 }
+
+# The cells' power-up uniqueness and uniformity beside the RO PUF: checks of the
+# lab (not rows of the table) held to the RO rows' range by the table's own test
+# (spec::passes); the limit is printed as the rows' range.
+proc powerup::verdicts {kit M} {
+    foreach {key what} {uniqueness_pct "uniqueness" uniformity_pct "uniformity"} {
+        set val [dict get $M $key]
+        lassign [spec::limit $key $kit] lo hi
+        verdict::check lab7 $kit "SRAM power-up $what ([dict get $M chips] chips x 64 cells)" "tt/27C" \
+            [format "%.1f %%" $val] "$lo–$hi % (the RO rows' range)" [spec::passes $key $kit $val]
+    }
+}

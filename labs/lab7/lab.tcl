@@ -358,12 +358,7 @@ proc lab7::run {opts} {
             set cells [expr {[dict get $M chips] * [dict get $M bits]}]
             dict set M energy_powerup_j [expr {$q * $vdd / $cells}]
             dict set R entropy $M
-            foreach {key what} {uniqueness_pct "uniqueness" uniformity_pct "uniformity"} {
-                set val [dict get $M $key]
-                lassign [spec::limit $key $kit] lo hi
-                verdict::check lab7 $kit "SRAM power-up $what ([dict get $M chips] chips x 64 cells)" "tt/27C" \
-                    [format "%.1f %%" $val] "$lo–$hi % (the RO rows' range)" [expr {$val >= $lo && $val <= $hi}]
-            }
+            powerup::verdicts $kit $M
         } trap {RP} {msg o} {
             verdict::failure lab7 $kit - "SRAM power-up entropy" "tt/27C" [dict get $o -errorcode] $msg
         }
@@ -386,6 +381,8 @@ proc lab7::run {opts} {
     return [verdict::exit_code]
 }
 
+# run only as a script: a test that sources this file gets the procs, not a run
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
 rp::main {
     set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" RUN reference LAYOUT 1 ENTROPY 1 LAB3_RUN reference VIEW "" PARTS all}]
     # the front door's VIEW: schematic = the benches without layout; pex (default) = both
@@ -395,4 +392,5 @@ rp::main {
         default { rp::fail BAD_INPUT "VIEW must be schematic or pex" }
     }
     exit [lab7::run $opts]
+}
 }

@@ -462,8 +462,9 @@ proc lab8::electrical {kit yaml {params ""}} {
             if {![string is double -strict $x] || $x >= $lab2cace::unset} {
                 verdict::failure $L $kit $row $what $cn {RP MEAS_FAILED} "the CACE bench kept the preset failing value (no oscillation or a failed meas)"
             } elseif {$row eq "i_idle_a" && !$typical} {
-                # the row holds 27 °C, tt, nominal VDD only: reported here
-                verdict::check $L $kit $what $cn [spec::fmt $x A] "reported (held at tt/27C/nominal)" 1
+                # the row holds 27 °C (every corner and VDD, Lab 2); the datasheet's
+                # extremes are at -40 and 125 °C: reported here, never graded
+                verdict::reported $L $kit $row $what $cn $x "27 °C (Lab 2: every corner and VDD)"
             } else {
                 verdict::figure $L $kit $row $what $cn $x
             }
@@ -535,7 +536,7 @@ proc lab8::write_datasheet {kit info times path} {
     append md "\n## Figures\n\n| figure | condition | value | limit | verdict |\n|---|---|---|---|---|\n"
     foreach v [verdict::all] {
         append md [format "| %s | %s | %s | %s | %s |\n" [dict get $v what] [dict get $v cond] [dict get $v value] \
-            [dict get $v limit] [expr {[dict get $v pass] ? "PASS" : "FAIL"}]]
+            [dict get $v limit] [verdict::word $v]]
     }
     append md "\n## Area\n\n"
     lassign [dict get $info size] sw sh
