@@ -1,5 +1,6 @@
 # Lab 6 unit tests (no EDA tools): report parsers of the layout flow, the layout
-# fault edit kind, and the guard-ring loop check of the layout-rule script.
+# fault edit kind, and the guard-ring loop check and the dummy-tie check (on an
+# extraction excerpt) of the layout-rule script.
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib rp.tcl]
@@ -70,6 +71,57 @@ test lab6-guard-missing {a missing side is found} -body {
 test lab6-guard-far {a ring beyond reach does not count} -body {
     rules::guard_loop [ring_rects] {100 100 900 500} 5
 } -result {no bottom side}
+
+# the dummy-tie rule on an extraction: the dummy xdum_al of the SKY130 block as the
+# rule script sees it (its box and its drawn devices' boxes, 5 nm units), and lines in
+# Magic's .ext format as its extraction of the flattened block writes them with the
+# planted floating gate (lab6_dummy_floating_gate): the four devices of xdum_al, M1's
+# gate on a node of its own, and two devices of ring B whose gates are on en
+set xdum_al {{xdum_al {802 9600 1570 12498} {{M1 {1013 10900 1231 11272}} {M2 {1269 10900 1487 11272}}
+    {M3 {1049 11580 1195 11800}} {M4 {1305 11580 1451 11800}}}}}
+set ties_ext {tech sky130A
+style ngspice()
+scale 1000 1 500000
+parameters sky130_fd_pr__nfet_01v8 l=l w=w a1=as p1=ps a2=ad p2=pd
+parameters sky130_fd_pr__pfet_01v8 l=l w=w a1=as p1=ps a2=ad p2=pd
+substrate "vss" 0 0 600 100
+node "a_1089_10903#" 0 0 1089 10903 p 0
+node "en" 0 0 1857 6818 p 0
+node "vdd" 0 0 802 7324 nw 0
+device msubckt sky130_fd_pr__pfet_01v8 1363 11000 1364 11001 l=30 w=210 "vdd" "vdd" 60 0 "vdd" 0 0 "vdd" 420 12180,536
+device msubckt sky130_fd_pr__pfet_01v8 1107 11000 1108 11001 l=30 w=210 "vdd" "a_1089_10903#" 60 0 "vdd" 0 0 "vdd" 420 12180,536
+device msubckt sky130_fd_pr__nfet_01v8 1363 11606 1364 11607 l=30 w=106 "vss" "vss" 60 0 "vss" 0 0 "vss" 212 6148,328
+device msubckt sky130_fd_pr__nfet_01v8 1107 11606 1108 11607 l=30 w=106 "vss" "vss" 60 0 "vss" 0 0 "vss" 212 6148,328
+device msubckt sky130_fd_pr__nfet_01v8 22483 522 22484 523 l=30 w=672 "vss" "en" 60 0 "a_22425_522#" 672 38976,1460 "vss" 672 38976,1460
+device msubckt sky130_fd_pr__nfet_01v8 21715 522 21716 523 l=30 w=672 "vss" "en" 60 0 "a_21657_522#" 672 38976,1460 "vss" 672 38976,1460
+}
+
+test lab6-ext-read {Magic's .ext: device terminals (body, gate, source, drain) and node names} -body {
+    set e [rules::ext_read $ties_ext]
+    list [llength [dict get $e devices]] [lindex [dict get $e devices] 1] [lsort [dict keys [dict get $e names]]]
+} -result {6 {sky130_fd_pr__pfet_01v8 1107 11000 {vdd a_1089_10903# vdd vdd}} {a_1089_10903# en vdd}}
+
+test lab6-ties-floating {a dummy's gate on a floating node fails the dummy-tie rule, named} -body {
+    rules::ties [rules::ext_read $ties_ext] $xdum_al {vdd vss}
+} -result {0 {xdum_al/M1 gate floating (node a_1089_10903# reaches no other terminal and no pin)}}
+
+test lab6-ties-rails {every terminal on vdd or vss passes, counted} -body {
+    rules::ties [rules::ext_read [string map {{"a_1089_10903#" 60} {"vdd" 60}} $ties_ext]] $xdum_al {vdd vss}
+} -result {1 {16 terminals (gate, drain, source, body) of 4 devices in 1 dummy, all on a rail (8 on vdd, 8 on vss)}}
+
+test lab6-ties-equiv {a node named by a rail through an equiv line is on the rail} -body {
+    rules::ties [rules::ext_read "$ties_ext\nequiv \"a_1089_10903#\" \"vdd\"\n"] $xdum_al {vdd vss}
+} -result {1 {16 terminals (gate, drain, source, body) of 4 devices in 1 dummy, all on a rail (8 on vdd, 8 on vss)}}
+
+test lab6-ties-signal {a dummy terminal on a pin's net or on an unnamed signal net fails} -body {
+    list [rules::ties [rules::ext_read [string map {{"a_1089_10903#" 60} {"en" 60}} $ties_ext]] $xdum_al {vdd vss}] \
+         [rules::ties [rules::ext_read [string map {{"a_1089_10903#" 60} {"a_22425_522#" 60}} $ties_ext]] $xdum_al {vdd vss}]
+} -result {{0 {xdum_al/M1 gate on the signal net en, not a rail}} {0 {xdum_al/M1 gate on the unnamed net a_22425_522# (with 1 other device terminals), not a rail}}}
+
+test lab6-ties-missing {a drawn dummy device missing from the extraction fails} -body {
+    set text [join [lsearch -all -inline -not [split $ties_ext \n] {device * 1363 11606 *}] \n]
+    rules::ties [rules::ext_read [string map {{"a_1089_10903#" 60} {"vdd" 60}} $text]] $xdum_al {vdd vss}
+} -result {0 {xdum_al/M4: 0 extracted devices, 1 drawn}}
 
 file delete -force [file join [tcltest::temporaryDirectory] lab6_fault] [file join [tcltest::temporaryDirectory] lab6_v.tsv]
 cleanupTests

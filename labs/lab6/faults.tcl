@@ -69,3 +69,29 @@ fault::declare lab6_no_dummy {
     }}}
     expect {what "layout rule: dummies"}
 }
+
+# The dummy cell's M1 (P, gate on vdd) is tied to the n-tap strip by a metal1 line
+# from its gate contact; the edit cuts that line between the contact and the strip,
+# in the cell dummy4t itself (an edit of a cell reaches each of its instances: every
+# dummy's M1 gate floats). The dummies' shape, place and devices are unchanged, so
+# of the layout rules only the dummy-tie rule sees it (LVS sees it too; the fault's
+# run is kept to the layout rules).
+fault::declare lab6_dummy_floating_gate {
+    lab    lab6
+    what   "floating dummy gate: the tie of the dummy cell's M1 gate (P) to the n-tap cut"
+    ci     {sky130A}
+    args   {CHECKS=rules}
+    design {cell puf_pair edit {layout {
+        set m1 [lsearch -inline -index 0 [dict get $lay::cells dummy4t devices] M1]
+        lassign $m1 - type w l x oy
+        set G [lay::devdef $type $w $l top]
+        lassign [dict get $G gpad] gx1 - gx2 -
+        lassign [lay::gate_reach $G $type] - - far
+        set F [lay::frame]
+        lay::edit dummy4t
+        lay::erase_rect m1 [expr {$x + $gx1}] [expr {$oy + $far}] [expr {$x + $gx2}] \
+            [expr {[dict get $F yNtap] - [lay::r tap_m1] / 2.0}]
+        lay::edit puf_pair
+    }}}
+    expect {what "layout rule: dummy ties"}
+}

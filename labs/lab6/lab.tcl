@@ -4,7 +4,8 @@
 #   Magic DRC, drc(full) on the flattened cell ......... stage4t, puf_pair
 #   KLayout DRC, the kit's deck ......................... puf_pair (stage4t too in the full form)
 #   netgen LVS against the xschem netlist ............... stage4t, puf_pair
-#   layout rules (labs/lab6/layout_rules.tcl) ........... dummies, guard rings, mirror
+#   layout rules (labs/lab6/layout_rules.tcl) ........... dummies, guard rings, mirror,
+#                                                         dummy ties (extracted)
 # and reports areas and runtimes.
 #
 #   tclsh labs/lab6/lab.tcl KIT=sky130A [FORM=short|full] [DESIGN=x.sch|edit.tcl]
@@ -152,23 +153,24 @@ proc lab6::run {opts} {
 
     # ---- layout rules
     if {"rules" in $checks} {
-        rp::say "layout rules (Magic Tcl): dummies, guard rings, mirror"
+        rp::say "layout rules (Magic Tcl): dummies, guard rings, mirror, dummy ties"
         set t0 [clock milliseconds]
         set g [kit::get layout]
         set cfg [dict create top puf_pair ring ring4t dummy dummy4t stage stage4t \
                      guard_diff [dict get $g guard diff] guard_metal [dict get $g guard metal] \
-                     max_gap [expr {int(round(200 * (2 * [dict get $g rules gr_gap] + [dict get $g rules tap_h])))}]]
+                     max_gap [expr {int(round(200 * (2 * [dict get $g rules gr_gap] + [dict get $g rules tap_h])))}] \
+                     rails {vdd vss} extract_style [dict get [kit::get layout_flow] extract_style]]
         set body "[list source [file join $here layout_rules.tcl]]\n[list set ::rules::cfg $cfg]\nrules::run\n"
         try {
             set text [layout::magic $lay rules $body]
             set seen {}
             foreach line [split $text \n] {
-                if {[regexp {^@RULE (\S+) (PASS|FAIL) (.*)$} $line -> name res detail]} {
+                if {[regexp {^@RULE (.+?) (PASS|FAIL) (.*)$} $line -> name res detail]} {
                     lappend seen $name
                     verdict::check lab6 $kit "layout rule: $name" "puf_pair" $res "PASS" [expr {$res eq "PASS"}] $detail
                 }
             }
-            foreach name {dummies guard mirror} {
+            foreach name {dummies guard mirror {dummy ties}} {
                 if {$name ni $seen} {
                     verdict::failure lab6 $kit - "layout rule: $name" "puf_pair" {RP MEAS_FAILED} "the rule script printed no verdict"
                 }

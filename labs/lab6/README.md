@@ -170,6 +170,10 @@ real devices, so they are in the schematic too: `design/<kit>/xschem/dummy4t.sch
 four instances in `design/common/xschem/puf_pair.sch` (`xdum_al`, `xdum_ar`,
 `xdum_bl`, `xdum_br`). Every terminal on a rail, they carry no current and change
 nothing of the pair's function; LVS matches them device for device, none is waived.
+A dummy with a terminal off its rail (a gate left floating, a drain on a signal net)
+is no longer a quiet neighbour; the layout-rule script holds every terminal of every
+dummy device on vdd or vss (rule `dummy ties`, below), so the layout's own checks say
+so without waiting for LVS.
 
 **Guard rings.** Each ring is enclosed by its own closed p+ ring on vss (diffusion,
 contacts and metal1), which collects substrate current injected by the other ring or
@@ -184,7 +188,7 @@ cell, n-tap in the n-well) tie the wells locally.
 | Magic DRC | Magic, `drc(full)` on a flattened copy of `stage4t` and `puf_pair` | every rule of the kit's Magic deck, including taps and latch-up (nwell/LU rules) | `lab6_cut_spacing` (the vdd strap's edge moved to half the metal3 spacing from the vss strap) |
 | KLayout DRC | SKY130: `sky130A_mr.drc` with `feol=1 beol=1 offgrid=1`; SG13G2: `run_drc.py` (full rule set, `--antenna`) with `--no_density` | the foundry decks as KLayout runs them; a block must pass both tools (they disagree on details) | `lab6_cut_spacing` (both DRC tools must fail it) |
 | LVS | Magic extraction (`ext2spice lvs`; SG13G2 in the `ngspice()` style), netgen with the kit's set-up file, against xschem's netlist of `puf_pair` | missing/extra devices, shorts, opens, wrong W or L (the `Property errors` line, not only "match"), pins, an own cell left as a black box | `lab6_short_net` (ch[3] bridged to ch[4]), `lab6_open_net` (ch[5] cut between the rings) |
-| layout rules | `labs/lab6/layout_rules.tcl` in Magic | a ring whose stage row lacks a dummy at either end (same height, same orientation as the row), a dummy that is not stage-shaped, a guard ring missing a side or with a gap (diffusion or metal1), rings that are not mirror images (device count, W, L, position, orientation) | `lab6_no_guard_ring` (ring A's guard ring erased), `lab6_no_dummy` (a dummy deleted) |
+| layout rules | `labs/lab6/layout_rules.tcl` in Magic | a ring whose stage row lacks a dummy at either end (same height, same orientation as the row), a dummy that is not stage-shaped, a guard ring missing a side or with a gap (diffusion or metal1), rings that are not mirror images (device count, W, L, position, orientation), a dummy device with a terminal (gate, drain, source, body) off the rails, floating or on a signal net | `lab6_no_guard_ring` (ring A's guard ring erased), `lab6_no_dummy` (a dummy deleted), `lab6_dummy_floating_gate` (the dummy cell's M1 gate tie cut) |
 
 The Magic DRC is run on a flattened copy: Magic checks each cell of a hierarchy on
 its own, and a generator's device cell alone has errors that vanish in its context
@@ -200,15 +204,49 @@ included.
 LVS is hierarchical: `puf_pair`, `ring4t`, `stage4t`, `nand2`, `cbdrv`, `nor2`, `inv` and
 `dummy4t` exist in both netlists and are matched cell by cell; the generators' device
 cells are flattened into them. The grader fails on any of: no unique match, a
-property error (W/L beyond netgen's 1 % tolerance), different pins, an own cell
+property error (W/L beyond netgen's 1 % tolerance, below), different pins, an own cell
 treated as a black box. The extracted top cell's pins are the schematic's, in its
 order (`en ch[24] ... ch[0] outa outb vdd vss`), so Lab 6b can drop the extracted
 netlist into the Lab 3/5 benches.
 
+**netgen's tolerance on W.** Both kits' set-up files give the MOSFETs
+`tolerance {w 0.01} {l 0.01}`: netgen reports a property error when two widths differ
+by more than 1 % of their mean, and still prints "Circuits match uniquely" (the
+grader reads the property lines). Measured with the lab's own LVS path
+(`layout::lvs`: the extracted `stage4t` of the reference layout against its schematic
+with one device's W moved, a copy of `stage4t.sch` under `build/` edited by
+`fault::resize`), on the 5 nm grid both kits draw on:
+
+| kit | device | W | largest grid step that passes | next step: property error |
+|---|---|---|---|---|
+| SKY130 | `stage4t` M1 (P) | 1.05 µm | ±10 nm (0.95 %, 0.96 %) | ±15 nm (1.42 %, 1.44 %) |
+| SKY130 | `stage4t` M2 (N) | 0.53 µm | ±5 nm (0.94 %, 0.95 %) | ±10 nm (1.87 %, 1.90 %) |
+| SG13G2 | `stage4t` M1 (P) | 0.84 µm | ±5 nm (0.59 %, 0.60 %) | ±10 nm (1.18 %, 1.20 %) |
+| SG13G2 | `stage4t` M2 (N) | 0.42 µm | none (+4 nm, off the grid, passes at 0.95 %) | ±5 nm (1.18 %, 1.20 %) |
+
+Between grid steps the bound is the set-up's 1 % on both kits: SKY130 M1 +10.5 nm
+(1.00 %) passes and +10.6 nm fails, −10.4 nm passes and −10.5 nm (1.01 %) fails;
+SG13G2 M1 +8 nm (0.95 %) passes and +9 nm (1.07 %) fails. A width drawn one grid step
+(5 nm) off its schematic therefore passes LVS on any device wider than about 0.5 µm,
+two steps on one wider than about 1 µm (SKY130's M1); on SG13G2's 0.42 µm device no
+step passes. A W error under 1 % is for the schematic and the simulation to catch,
+not LVS. `tests/lab6.test` holds M1's step inside (passes) and the next one
+(one property error beside "Circuits match uniquely": fails) on both kits; netgen
+takes under a second for each.
+
 The layout-rule script reads the `.mag` files Magic wrote (uses, transforms,
 the generators' parameters) and a flattened copy for the guard rings; a guard ring
 is closed when each of its four sides is found next to the block and the union of
-its shapes covers each side's centre line from corner to corner.
+its shapes covers each side's centre line from corner to corner. For the dummy ties
+it extracts that flattened copy with Magic (the kit's LVS extraction style). The copy
+is flattened without the cells' own labels and given back only the block's pins, so
+an extracted net is called vdd or vss only when it reaches the block's vdd or vss
+pin: a dummy's own rail labels cannot name a rail it has lost. Each extracted device
+inside a dummy's box is matched to the drawn device whose box holds it (as many as
+drawn, no more), and each of its terminals must be on vdd or vss; one that is not is
+named with its dummy, device and terminal, and called floating when its node reaches
+no other device terminal and no pin (the reference: 64 terminals of 16 devices in
+4 dummies, 32 on vdd and 32 on vss, on both kits).
 
 ## Planted faults
 
@@ -217,6 +255,12 @@ its shapes covers each side's centre line from corner to corner.
 after the reference is drawn, using the generator's named rectangles (`lay::anchor`)
 — and hands it to this grader. A fault counts as caught only if the lab exits
 non-zero and the named check fails; `lab6_cut_spacing` must fail both DRC tools.
+`lab6_dummy_floating_gate` is the project's own (the brief's list proves the
+layout-rule grader on both kits with `lab6_no_dummy` and `lab6_no_guard_ring`): CI
+plants it on SKY130, `make faults` on both kits. It cuts the metal1 line that ties
+the gate of the dummy cell's M1 (P) to the n-tap strip, in `dummy4t` itself, so the
+gate floats in each of the four dummies while their shape, place and devices stay
+as drawn: only `layout rule: dummy ties` fails (LVS fails it too).
 
 ## Results
 

@@ -31,6 +31,7 @@ No specification row holds these areas (the bitcell row is Lab 7's).
 | PASS | layout rule: dummies | | each ring's stage row has a stage-shaped dummy at both ends |
 | PASS | layout rule: guard | | a closed guard ring (diffusion and metal1) around each ring |
 | PASS | layout rule: mirror | | 318 devices per ring (310 + 8 in the dummies), mirrored about y = 50.56 µm |
+| PASS | layout rule: dummy ties | Magic extraction of the flattened block, nets named by its pins only | 64 terminals (gate, drain, source, body) of 16 devices in 4 dummies, all on a rail (32 on vdd, 32 on vss) |
 
 Nothing waived. Density is the only rule group left out (`--no_density`): density
 and fill are checked on a finished tile with its fill, not on a block.
@@ -44,6 +45,7 @@ and fill are checked on a finished tile with its fill, not on a block.
 | lab6_cut_spacing (vdd strap to half the metal3 spacing from the vss strap) | Magic DRC and KLayout DRC | caught (Magic M3.b/M3.e, KLayout M3.b) |
 | lab6_no_guard_ring (ring A's guard ring erased) | layout rule: guard | caught |
 | lab6_no_dummy (ring A's right dummy deleted) | layout rule: dummies | caught (mirror fails too) |
+| lab6_dummy_floating_gate (the tie of the dummy cell's M1 gate to the n-tap cut: that gate floats in each of the four dummies) | layout rule: dummy ties | caught, only that rule fails (xdum_al/M1 gate floating, and the same in xdum_ar, xdum_bl, xdum_br); added with the rule, planted by `make faults` on both kits, by CI on SKY130 |
 
 ## Runtimes (s)
 
@@ -70,3 +72,5 @@ After the fold of `ring4t` (short form, `make lab6 KIT=ihp-sg13g2`, machine shar
 After the short-loop stage was reworked (inverter gate contacted at both ends, `in` and `out` apart in the channel, return links on metal4; short form, `tclsh labs/lab6/lab.tcl KIT=ihp-sg13g2 DOCS=1`, machine shared): netlist 0.1, draw 1.4, magic_drc 10.9, klayout_puf_pair 95.8, extract 6.6, lvs_stage4t 0.1, lvs_puf_pair 0.1, rules 1.5, render 9.9. Areas unchanged. All eight checks pass; the five planted faults (`tclsh bin/faults.tcl ONLY=lab6* KIT=ihp-sg13g2`) are all caught.
 
 After the drivers were resized for the extracted ring (C̄ driver ch device 6.3 µm, C driver PMOS 4.8/0.18; the shared P/N poly line of a column is now as wide as the narrower gate, which the 0.18 µm PMOS over a 0.13 µm NMOS needs for Gat.d): netlist 0.1, draw 0.9, magic_drc 5.7, klayout_puf_pair 71.6, extract 4.5, lvs 0.1, rules 1.1, render 6.6 (machine shared). All eight checks pass.
+
+With the dummy-tie rule (`layout rule: dummy ties`, short form rerun, `tclsh labs/lab6/lab.tcl KIT=ihp-sg13g2`, machine shared): netlist 0.1, draw 0.7, magic_drc 4.9, klayout_puf_pair 83.1, extract 2.9, lvs_stage4t 0.0, lvs_puf_pair 0.0, rules 1.0 (the rule script now also extracts its flattened copy), render 4.4. Areas unchanged; all nine checks pass. The six planted faults (`tclsh bin/faults.tcl ONLY=lab6_*`, both kits) are all caught; `lab6_dummy_floating_gate` takes 2 s wall.
