@@ -7,7 +7,7 @@
 # from n[k], inverting when ch[k]=1; the conventional and gated rings alternate.
 namespace eval ringbench {
     variable max_rises 24
-    variable tmax_s 25e-12     ;# step bound: 25 ps keeps f_osc within ~0.5 % of a 10 ps run
+    variable tmax_s 25e-12     ;# step bound: f_osc reads 0.3-0.9 % low at ss/tt and up to 2 % at ff against a 2 ps run (labs/lab2/README.md); common to both rings of a pair
     # the ring starts in one wavefront at its steady levels (.ic on every loop node):
     # its edges are periodic after the wavefront's first few stages, so edges are
     # timed from 2 ns on, and one whole period already gives f_osc (Lab 3 times a
@@ -157,6 +157,16 @@ proc ringbench::figures {result cond {f_floor_hz ""}} {
     set n [expr {int($n)}]
     set t1 [spice::value $result t_1]
     set tl [spice::value $result t_last]
+    # ngspice's `meas .. when .. rise=1 td=` can place the first crossing up to one
+    # time point before td (seen: 1.948 ns for a crossing at 2.005 ns, td 2 ns): an
+    # edge before the settling time is not timed; the next one starts the span when
+    # whole periods are left after it
+    set eps [expr {1e-6 * ($settle_s + [ringbench::window_s $f_floor_hz])}]
+    if {[llength $edges] == $n + 1 && [lindex $edges 0] < $settle_s - $eps && $n - 1 >= $min_periods} {
+        set edges [lrange $edges 1 end]
+        set n [expr {$n - 1}]
+        set t1 [lindex $edges 0]
+    }
     # the timed span is n whole periods: edges t_1 .. t_(n+1) measured, in order,
     # inside the window, t_last the last of them and no edge after it
     set eps [expr {1e-6 * $t_end}]

@@ -438,8 +438,6 @@ test ring-span-not-whole-periods {edges that do not make n_per whole periods ins
     set r $good; dict set r values n_per [expr {$n - 1}]; dict set r values t_last [dict get $good values t_$n]; lappend cases $r
     # edges out of order
     set r $good; dict set r values t_2 [dict get $good values t_1]; lappend cases $r
-    # a first edge before the settling time
-    set r $good; dict set r values t_1 1e-9; lappend cases $r
     # n_per not a whole number above min_periods
     set r $good; dict set r values n_per [expr {$n - 0.5}]; lappend cases $r
     set out [list [lindex [ring_figure $good $c] 0]]
@@ -448,6 +446,23 @@ test ring-span-not-whole-periods {edges that do not make n_per whole periods ins
         lappend out [list $name [string match "*[window_words {}]*" $msg]]
     }
     set out
-} -result {figure {MEAS_FAILED 1} {MEAS_FAILED 1} {MEAS_FAILED 1} {MEAS_FAILED 1} {MEAS_FAILED 1} {MEAS_FAILED 1} {MEAS_FAILED 1}}
+} -result {figure {MEAS_FAILED 1} {MEAS_FAILED 1} {MEAS_FAILED 1} {MEAS_FAILED 1} {MEAS_FAILED 1} {MEAS_FAILED 1}}
+
+test ring-first-edge-before-settling {a first edge before the settling time (ngspice's meas ... td= can place it a time point early) is not timed: the span starts at the next edge while whole periods are left, else MEAS_FAILED naming the window} -body {
+    kit::load sky130A
+    spec::load
+    set c [ringbench::cond tt 27 1.0]
+    set good [ring_result 200e6 2.5e-9 1.8]
+    set n [dict get $good values n_per]
+    set r $good; dict set r values t_1 1.95e-9
+    set f [lindex [ring_figure $r $c] 1]
+    set want [expr {($n - 1) / ([dict get $good values t_last] - [dict get $good values t_2])}]
+    set one $good
+    dict set one values n_per 1
+    dict set one values t_last [dict get $good values t_2]
+    for {set k 3} {$k <= $n + 1} {incr k} { dict set one values t_$k $spice::UNSET }
+    dict set one values t_1 1.95e-9
+    list [expr {abs([dict get $f f_osc_hz] / $want - 1) < 1e-9}] [expr {[dict get $f periods] == $n - 1}] [lindex [ring_figure $one $c] 0]
+} -result {1 1 MEAS_FAILED}
 
 cleanupTests

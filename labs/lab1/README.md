@@ -72,5 +72,15 @@ Your predictions file is a Tcl dict for the typical condition (tt, 27 °C, nomin
 gate and drain capacitance load every node while the C-line driver still limits its
 current: the ring slows below 100 MHz and the f_osc row catches it.
 
+That is a gross fault. Lab 2 finds the edge of the same fault by bisection
+(`labs/lab2/bisect.tcl`, Lab 2 handout section 6). The smallest widening of M1 that
+its grader catches breaks the enabled-current row, not f_osc: at ff/−40 °C/+10 % with
+21 inverting stages, 1.637× on SKY130 (1.605× passes: 149.9 µA of 150 µA) and 4.133×
+on SG13G2 (4.052× passes). The extra charge M1 adds is switched every period at a
+nearly unchanged frequency, so the current climbs first (I = f·C·VDD), while the ring
+stays well inside the f_osc row. Compare this with your hand model: how much margin
+does the reference's 124 µA at that condition leave on SKY130? The edge faults are
+planted through Lab 2's grader (`labs/lab2/faults.tcl`).
+
 CACE is not used in this lab: a datasheet holds a circuit to limits, while this lab holds
 a prediction to a simulation; the Tcl bench does both. Results: `results/<kit>.md`.

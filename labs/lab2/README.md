@@ -68,6 +68,67 @@ still shows one whole period, a faster one several. The enabled current is the a
 VDD current over those whole periods; the idle current comes from the operating point
 with `en = 0` after the transient (reported; the idle bench below holds the row).
 
+### What your f_osc carries: the bench's time step
+
+The bench lets ngspice choose its time step but bounds it at 25 ps
+(`ringbench::tmax_s`). With a coarse step each stage's delay is integrated a little
+long, so the ring runs slow. Your f_osc and enabled current therefore read low, by
+the same amount for every design that runs at the same speed. `labs/lab2/step_error.tcl`
+measures this. It runs the bench's own deck of the 4T ring (Lab 1's reference word,
+19 ones) at the three graded conditions, with the step bound on its `tran` line set to
+25 ps (the bench's own), 12, 10, 5 and 2 ps, and holds each figure against the 2 ps
+run. Two mismatch draws of the same ring (the kit's mismatch models, seeds 1 and 2)
+form a pair, to show what the error does to Δf/f = (fA − fB)/mean, the quantity a
+PUF bit is read from.
+
+| kit | condition | f_osc at 2 ps | f_osc error at 25 ps | 12 ps | 10 ps | 5 ps | I enabled error at 25 ps | pair's Δf/f at 2 ps | Δf/f error at 25 ps |
+|---|---|---|---|---|---|---|---|---|---|
+| SKY130 | tt/27 °C/1.80 V | 320.8 MHz | −0.87 % | −0.20 % | −0.14 % | −0.03 % | −0.62 % | +2.193 % | +0.004 |
+| SKY130 | ss/125 °C/1.62 V | 214.6 MHz | −0.37 % | −0.09 % | −0.06 % | −0.01 % | −0.32 % | +2.525 % | +0.007 |
+| SKY130 | ff/−40 °C/1.98 V | 462.6 MHz | **−1.75 %** | −0.43 % | −0.29 % | −0.07 % | −1.01 % | +1.915 % | −0.035 |
+| SG13G2 | tt/27 °C/1.20 V | 329.5 MHz | −0.75 % | −0.17 % | −0.12 % | −0.03 % | −0.61 % | −0.399 % | +0.015 |
+| SG13G2 | ss/125 °C/1.08 V | 200.2 MHz | −0.28 % | −0.06 % | −0.04 % | −0.01 % | −0.31 % | −0.572 % | +0.011 |
+| SG13G2 | ff/−40 °C/1.32 V | 513.4 MHz | **−1.99 %** | −0.45 % | −0.31 % | −0.07 % | −1.29 % | −0.269 % | +0.010 |
+
+(The Δf/f error is in points of Δf/f: +2.197 % read where 2 ps gives +2.193 % is +0.004.)
+
+* **How large.** The error falls as the square of the step bound: 25 → 10 ps cuts it
+  by 6 (6.25 for a square law), 10 → 5 ps by 4.5 (4.6 for a square law measured against
+  2 ps). The 2 ps run is therefore within about 0.01 % of a converged figure. In
+  units of the stage delay tp = 1/(2·25·f_osc) (39–100 ps here), the error is about
+  **5 % × (step bound / tp)²** on both kits. It is largest for the fastest ring, at
+  ff/−40 °C/+10 %, where a 25 ps step is more than half a stage delay. The enabled
+  current reads low with it, because it is averaged over the same slow periods: by
+  0.6–0.8 times the f_osc error at tt and ff, and about as much at ss.
+* **What it means for a grade.** The f_osc row's floor (100 MHz) binds at
+  ss/125 °C/−10 %, where the error is smallest (0.3–0.4 % low). A ring graded at
+  99.7 MHz there may run at 100.0 MHz. The current row binds at ff, where the
+  current reads 1.0–1.3 % low, so a ring graded at 148.5 µA may draw 150 µA. The
+  bench's figures are biased towards the slow side and the low-current side. Report
+  a figure that close to a limit together with that bias.
+* **Why a pair does not care.** Both rings of a pair are the same circuit at the same
+  condition, with frequencies a percent or two apart, so both read low by almost the
+  same fraction. fA/fB, and Δf/f with it, keeps most of its value: at ff on SKY130 each
+  ring is 1.75 % slow, but Δf/f moves by only 0.035 points, fifty times less. What
+  remains does not fall smoothly with the step (on SKY130 at ff: 0.035 points at 25 ps,
+  0.037 at 12 ps, 0.006 at 10 ps). It most likely comes from where the time points
+  fall on the two edges that bound each ring's count: ngspice interpolates each
+  crossing linearly between points a step apart, and the two rings meet their points
+  at different phases. Against the mismatch spread of a pair's Δf/f (about 1.3 % on
+  SKY130 and 0.18 % on SG13G2, from a σ of f_osc of 0.9 % and 0.13 %), the step
+  matters only for a bit that sits within a few hundredths of a point of zero. Such a
+  bit flips with temperature or supply anyway (Lab 3's flips over corners). Lab 3 times
+  its pairs on a bench of its own, with a step bound of 1/350 of the period, and
+  `labs/lab3/precision.tcl` measures that bench's Δf/f error.
+* **A finer bound.** Within 0.5 % at every graded condition of the reference rings
+  takes a 12 ps bound (worst −0.43 % on SKY130 and −0.45 % on SG13G2, both at ff). The
+  transient then takes 2.07× the time points and about twice the CPU time: a whole
+  ring run, model load included, costs 11.7–12.9 CPU-s on SKY130 against 7.3–8.6 at
+  25 ps, and 16.9–17.0 CPU-s on SG13G2 against 8.6–10.1. By the square law, a ring at
+  the row's ceiling of 600 MHz (tp = 33 ps) needs about 10 ps to stay within 0.5 %
+  (the reference rings read −0.29 % and −0.31 % at ff with 10 ps). That costs 2.49×
+  the time points: 12.4–12.6 CPU-s on SKY130 and 19.4–20.3 CPU-s on SG13G2 per run.
+
 ### Idle leakage over process and supply
 
 The row "idle leakage per ring at 27 °C" (≤ 2 nA) is held at **every** process corner
@@ -132,6 +193,8 @@ make lab2 KIT=sky130A FORM=full  # every challenge at the graded extremes, the w
 make lab2 KIT=sky130A DESIGN=my/stage4t.sch   # your stage (its .sym beside it) inside the reference ring
 tclsh labs/lab2/lab.tcl KIT=sky130A CHALLENGE=0110100101111111101100111   # one challenge of your own
 tclsh labs/lab2/lab.tcl KIT=sky130A CACE=0     # skip the CACE datasheet
+tclsh labs/lab2/bisect.tcl KIT=sky130A DEVICE=M4 CONFIRM=1   # smallest widening of a stage device that is caught (section 6)
+tclsh labs/lab2/step_error.tcl KIT=sky130A     # the bench's time-step error (section 2)
 ```
 
 Use `RP_JOBS=2` to limit parallel simulations. Results go to
@@ -178,25 +241,85 @@ MHz: the f_osc row is for the PUF ring). The gated ring's f_osc is reported.
 
 Named failures instead of numbers: a ring that does not oscillate is
 `NO_OSCILLATION` (never 0 Hz), a ring too slow for the measuring window is
-`MEAS_FAILED`, and both fail the f_osc row. Likely causes printed with a failure:
+`MEAS_FAILED`, and both fail the f_osc row. f_osc is timed between rising edges only,
+over whole periods (at least `ringbench::min_periods`); a window that holds fewer is
+named with its length, the edges it holds and the frequency they bound, never turned
+into a figure. Likely causes printed with a failure:
 
 | failure | cause printed |
 |---|---|
 | `NO_OSCILLATION`, even word | no oscillation: even number of inverting stages (N ones) |
 | `NO_OSCILLATION`, odd word | a stage neither inverts nor buffers (C/C̄ swapped, a pass device missing?) |
+| `MEAS_FAILED`, too few edges | no f_osc timed: the window is too short for this ring: 1 rising edge in the 25 ns window after settling (2–27 ns; it times rings down to 100 MHz), 2 needed to time 1 whole period; the output moves: the ring runs below 80 MHz or stops |
 | f_osc below 100 MHz | too slow: a stage device loads every node (oversized?) or the stage drives too weakly |
 | enabled current above 150 µA | oversized stage or C/C̄ driver devices (I = f·C·VDD) |
 | idle leakage above 2 nA | the idle state must be all-buffer with every node at 0, a device held on in idle is oversized or mis-connected; the off paths holding C̄ = VDD and C = 0 (stage M2, C NOR PMOS pair, C̄ NAND en device; on SG13G2 also the gates held on) leak most at a fast corner and high VDD |
 
 ## 6. Planted faults (CI, `make faults`)
 
-Declared in `labs/lab2/faults.tcl`, each handed to this grader on both kits:
+Declared in `labs/lab2/faults.tcl`, each handed to this grader on every kit it is
+declared for:
 
 | fault | caught by |
 |---|---|
 | a 24-inverter challenge fed straight to the bench (`BYPASS_PARITY=1`) | `NO_OSCILLATION` on the f_osc row, cause "even number of inverting stages" |
 | the same even word without the bypass | `BAD_INPUT` before any simulation |
 | the stage's pass NMOS M4 made 20× wider | f_osc row: 89.5 MHz (SKY130), 91.8 MHz (SG13G2) at tt; on SG13G2 also the idle row (9.2 nA: M4's gate, held on at C̄ = VDD in idle, tunnels) |
+| M4 at the edge: 8.239× wider (SKY130), 8.74× (SG13G2); word 17a | f_osc row at ss/125 °C/−10 %: 99.2 MHz (SKY130), 99.3 MHz (SG13G2) |
+| the inverter PMOS M1 at the edge: 1.637× wider (SKY130), 4.133× (SG13G2); word 21a | enabled-current row at ff/−40 °C/+10 %: 150.8 µA (SKY130), 150.4 µA (SG13G2) |
+
+### The edge of a resize fault
+
+A 20× device is a gross fault: any grader catches it. How much can a stage device
+grow before this grader notices? `labs/lab2/bisect.tcl` bisects for the smallest
+widening of one device that fails a row of the ring (f_osc or enabled current) at a
+graded condition of the short form. Each step is a planted fault of its own
+(`{resize DEVICE FACTOR}` on a copy of the reference stage), handed to this grader
+exactly as `make faults` hands it. The factors lie on a geometric grid of 152 steps
+from 1 to 20 (1.99 % a step), and the bisection stops when the factor that passes
+and the factor that is caught are neighbours on that grid. The factor that passes is
+the reference design's margin on that row.
+
+```
+tclsh labs/lab2/bisect.tcl KIT=sky130A DEVICE=M4 CONFIRM=1               # word 17a (default)
+tclsh labs/lab2/bisect.tcl KIT=sky130A DEVICE=M1 CHALLENGE=21a CONFIRM=1
+```
+
+**Which word, which condition.** A wider M4 (the pass NMOS, gate C̄) loads every ring
+node with its diffusion and every C̄ line with its gate. The ring slows while its
+current hardly moves, so the f_osc row fails first at ss/125 °C/−10 %, with the slowest
+word the short form runs there (17a). A wider M1 (the inverter PMOS) adds charge that is
+switched each period at an almost unchanged frequency, so the enabled current fails
+first at ff/−40 °C/+10 %, with the most-current word (21a). At the M1 edge the
+slowest ring still runs at 178 MHz at ss on SKY130. One word in the lab's
+one-challenge form costs about a third of the short form without CACE (25–40 CPU-s
+against 75–140), and the bisection runs that form. `CONFIRM=1` then runs the whole short form (every word, CACE skipped) at
+both ends of the bracket, and it must give the same verdicts. A wrong word shows up
+there: bisected with 17a, M1 on SKY130 gives an edge at 3.53×/3.60×, and the short form
+already fails at 3.53× (21a draws 188 µA at ff).
+
+| kit | device (reference W) | row, condition, word | passes | caught | one-word runs |
+|---|---|---|---|---|---|
+| SKY130 | M4 (0.53 µm) | f_osc, ss/125 °C/−10 %, 17a | 8.078× (4.281 µm): 100.35 MHz | 8.239× (4.367 µm): 99.22 MHz | 9 (≈ 330 CPU-s) |
+| SKY130 | M1 (1.05 µm) | I enabled, ff/−40 °C/+10 %, 21a | 1.605× (1.685 µm): 149.86 µA | 1.637× (1.719 µm): 150.85 µA | 9 (≈ 380 CPU-s) |
+| SG13G2 | M4 (0.42 µm) | f_osc, ss/125 °C/−10 %, 17a | 8.570× (3.599 µm): 100.39 MHz | 8.740× (3.671 µm): 99.32 MHz | 9 (≈ 240 CPU-s) |
+| SG13G2 | M1 (0.84 µm) | I enabled, ff/−40 °C/+10 %, 21a | 4.052× (3.404 µm): 149.85 µA | 4.133× (3.472 µm): 150.38 µA | 9 (≈ 260 CPU-s) |
+
+The short form gives the same verdicts at each pair of factors (same figures on the
+bounding word). The margins differ a lot. M4 may grow eightfold on both kits, since
+the ring has 84 % (SKY130) and 82 % (SG13G2) of f_osc in hand at ss. M1 on SKY130 may
+grow only 60 %: the reference already draws 124.3 µA of its 150 µA at ff with 21
+inverting stages. Both edge factors are declared as faults, one per kit
+(`lab2_edge_pass_nmos_<kit>`, `lab2_edge_inv_pmos_<kit>`; CI plants each on its kit).
+Each is graded at its bounding word in the one-challenge form, and the factor that
+passes is noted beside it. An edge fault misses its limit by less than 1 %. It
+holds the grader to its limits, but it moves if the bench moves: a change to the
+ring bench (its time step or its window) calls for a new bisection. At the bench's
+25 ps step, f_osc at ss reads 0.3–0.4 % low and the enabled current at ff 1.0–1.3 %
+low (section 2, "What your f_osc carries"). With a 2 ps step the caught M4 factors
+would still read under 100 MHz (about 99.6 MHz), but the passing M1 factors would
+draw about 151 µA and be caught as well. The M1 edges would then move down by a grid
+step or two.
 
 ## 7. CACE, and what stays in Tcl
 
