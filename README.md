@@ -77,6 +77,27 @@ short form in CI must give the committed verdicts (a committed result that a rer
 contradicts is stale) with every failure on the list. A row leaves the list only when
 a committed result meets it.
 
+## What the tests hold
+
+Beside every lab's short form on both kits and the planted faults:
+
+- `tests/boundary.test`: every row of the table, both kits, each bound: a figure 1e-4
+  past the limit fails and 1e-4 inside passes, through `spec::passes` and the
+  `verdict::figure` every lab grades by (26 bounds, 52 cases); NaN, infinity, empty, a
+  failure's name and a negative figure are `MEAS_FAILED` on every row; no lab compares a
+  figure to a limit by itself; the ring bench's named failures just past their
+  thresholds (swing, edges in the window).
+- `tests/config.test`: every CACE datasheet's limits, conditions, seeds and views, and
+  every bench's conditions, read back and held against the table's limits and `held`
+  conditions and the kits' supplies and model sections.
+- `tests/crosscheck.test`: figures measured a second way: the statistics in Tcl from
+  the papers' equations against `stats.py`, the bitcell area by KLayout against
+  Magic, idle |VGS| by an own operating-point deck, write trip and retention voltage
+  by transient against the DC methods, extracted against schematic read SNM.
+- `tests/frontdoor.test`: every option reaches its lab through make; an unknown one is
+  refused by name before any simulation.
+- `tests/unmet.test`: the unmet list is true (above).
+
 ## Layout of the project
 
 ```
