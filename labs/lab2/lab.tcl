@@ -4,7 +4,8 @@
 # conventional and the NMOS-header gated ring, reads each ring's idle leakage at
 # 27 °C over every process corner and VDD -10/0/+10 % (the idle bench,
 # lib/ringbench.tcl), runs the ring's CACE datasheet, and grades the figures
-# against the specification table.
+# against the specification table. Parts: stage.tcl (the stage bench), idle.tcl
+# (the idle leakage table), cace.tcl (the datasheet), report.tcl (tables, report).
 #
 #   tclsh labs/lab2/lab.tcl KIT=sky130A [FORM=short|full] [DESIGN=x.sch] [RUN=name]
 #                           [CHALLENGE=<25-bit word> [BYPASS_PARITY=1]] [CACE=0|1]
@@ -274,107 +275,7 @@ proc lab2::run {opts} {
     return [verdict::exit_code]
 }
 
-# Process corners of the idle bench, in the order of its conditions.
-proc lab2::idle_corners {} {
-    set out {}
-    foreach c [ringbench::idle_conditions] {
-        if {[dict get $c corner] ni $out} { lappend out [dict get $c corner] }
-    }
-    return $out
-}
-
 proc lab2::label {ring id} { expr {$ring eq "ring4t" ? "ring4t\[$id\]" : $ring} }
-
-# Idle leakage from the idle bench: each ring (4T ring: each challenge) at each
-# condition of ringbench::idle_conditions, held to row i_idle_a for the rings of
-# idle_held, reported for the others. Returns rows {ring id cond_name value}, the
-# value a current or the name of the failure in its place.
-proc lab2::grade_idle {kit res challenges rings} {
-    set rows {}
-    foreach ring $rings {
-        set ids [expr {$ring eq "ring4t" ? [lmap c $challenges {lindex $c 0}] : {-}}]
-        set held [expr {$ring in $lab2::idle_held}]
-        set j 0
-        foreach id $ids {
-            set what "[lab2::label $ring $id] i_idle_a"
-            foreach cond [ringbench::idle_conditions] {
-                set cn [ringbench::cond_name $cond]
-                try {
-                    set v [ringbench::idle_current [dict get $res idle/$ring/[dict get $cond corner]] $cond $j]
-                } trap {RP} {msg o} {
-                    lappend rows [list $ring $id $cn [rp::failure_name [dict get $o -errorcode]]]
-                    if {$held} { verdict::failure lab2 $kit i_idle_a $what $cn [dict get $o -errorcode] $msg }
-                    continue
-                }
-                lappend rows [list $ring $id $cn $v]
-                if {$held} { verdict::figure lab2 $kit i_idle_a $what $cn $v [lab2::cause i_idle_a $v $kit] }
-            }
-            incr j
-        }
-    }
-    return $rows
-}
-
-# Two paths to one figure: the ring bench reads the idle current from the
-# operating point after its transient (alter en = 0, op), the idle bench from a
-# fresh operating point started from the idle state. At the typical condition,
-# which both run, they must agree within idle_xcheck_tol.
-proc lab2::idle_crosscheck {kit res ringruns itable} {
-    foreach rr $ringruns {
-        lassign $rr ring id word cond
-        if {![lab2::typical $cond]} continue
-        set cn [ringbench::cond_name $cond]
-        set idle ""
-        foreach row $itable {
-            lassign $row iring iid icn v
-            if {$iring eq $ring && $iid eq $id && $icn eq $cn} { set idle $v }
-        }
-        if {$idle eq ""} continue
-        set what "[lab2::label $ring $id] i_idle_a vs idle bench"
-        if {![string is double -strict $idle]} {
-            verdict::failure lab2 $kit - $what $cn [list RP $idle] "the idle bench has no figure here"
-            continue
-        }
-        try {
-            set rb [spice::value [dict get $res $ring/$id/$cn] i_idle_a]
-        } trap {RP} {msg o} {
-            verdict::failure lab2 $kit - $what $cn [dict get $o -errorcode] $msg
-            continue
-        }
-        set err [expr {($rb - $idle) / $idle}]
-        set ok [expr {abs($err) <= $lab2::idle_xcheck_tol}]
-        verdict::check lab2 $kit $what $cn [format "%+.2f %%" [expr {100 * $err}]] \
-            [format "±%.0f %%" [expr {100 * $lab2::idle_xcheck_tol}]] $ok \
-            [expr {$ok ? "" : [format "ring bench %s, idle bench %s: the idle state depends on how it is reached (check the enable gating), or an operating point is not resolved" [spec::fmt $rb A] [spec::fmt $idle A]]}]
-    }
-}
-
-# The idle table: one row per ring (4T ring: per challenge) and corner, one
-# column per VDD step; {label corner {cell ..}} with each cell {text fails}.
-proc lab2::idle_rows {itable} {
-    set rows {}
-    set labels {}
-    foreach row $itable {
-        lassign $row ring id cn v
-        set label [lab2::label $ring $id]
-        if {$label ni $labels} { lappend labels $label }
-        set corner [lindex [split $cn /] 0]
-        set held [expr {$ring in $lab2::idle_held}]
-        set fails [expr {$held && (![string is double -strict $v] || ![spec::passes i_idle_a [kit::key] $v])}]
-        set text [expr {[string is double -strict $v] ? [spec::fmt $v A] : $v}]
-        dict lappend cells $label/$corner [list $text $fails]
-    }
-    foreach label $labels {
-        foreach corner [lab2::idle_corners] {
-            if {[dict exists $cells $label/$corner]} { lappend rows [list $label $corner [dict get $cells $label/$corner]] }
-        }
-    }
-    return $rows
-}
-
-proc lab2::idle_vdd_heads {} {
-    lmap s $ringbench::idle_vdd_scales { format "%.2f V" [expr {$s * [kit::vdd_v]}] }
-}
 
 # A comparison ring whose run ended MEAS_FAILED (it moves, but its window is too
 # short for it) runs once more with a window retry_factor longer. Updates
@@ -461,139 +362,9 @@ proc lab2::run_cace {kit out design rtable} {
     return $r
 }
 
-proc lab2::fig {figs key unit} {
-    if {[llength $figs] < 2} { return $figs }
-    spec::fmt [dict get $figs $key] $unit
-}
-
-proc lab2::ring_rows {rtable} {
-    set rows {}
-    foreach row $rtable {
-        lassign $row ring id word cn figs
-        set ones [expr {$word eq "-" ? "-" : [challenge::ones $word]}]
-        if {[llength $figs] < 2} {
-            lappend rows [list $ring $id $ones $cn $figs "" "" ""]
-        } else {
-            lappend rows [list $ring $id $ones $cn [lab2::fig $figs f_osc_hz Hz] [lab2::fig $figs i_enabled_a A] \
-                [lab2::fig $figs i_idle_a A] [lab2::fig $figs energy_per_cycle_j J]]
-        }
-    }
-    return $rows
-}
-
-proc lab2::print_tables {kit challenges stable rtable itable cace} {
-    if {[llength $stable]} {
-        rp::say "\nStage4t ($kit): output at in=0 / in=VDD, switching input, delay (output rising / falling)"
-        rp::say [format "%-4s %6s %-4s %10s %10s %9s %10s %10s" corner temp mode out@0 out@VDD V_M tp_r tp_f]
-        foreach s $stable {
-            lassign $s corner temp mode f
-            if {[llength $f] < 2} { rp::say [format "%-4s %6s %-4s %s" $corner $temp $mode $f]; continue }
-            rp::say [format "%-4s %6s %-4s %10.3f %10.3f %9.3f %8.1fps %8.1fps" $corner $temp $mode \
-                [dict get $f v0] [dict get $f v1] [dict get $f vm] [expr {[dict get $f tpr]*1e12}] [expr {[dict get $f tpf]*1e12}]]
-        }
-    }
-    rp::say "\nChallenges (MSB = ch\[24\], 1 = inverting stage):"
-    foreach c $challenges { lassign $c id w; rp::say "  $id  $w  ([challenge::ones $w] ones)" }
-    rp::say "\nRings ($kit)"
-    rp::say [format "%-10s %-5s %4s %-16s %12s %12s %12s %12s" ring ch ones condition f_osc I_enabled I_idle E/cycle]
-    foreach r [lab2::ring_rows $rtable] { rp::say [format "%-10s %-5s %4s %-16s %12s %12s %12s %12s" {*}$r] }
-    if {[llength $itable]} {
-        rp::say "\nIdle leakage at $ringbench::idle_temp_c °C, en = 0 ($kit): limit [spec::limit_text i_idle_a $kit] held for [join $lab2::idle_held {, }] (* = fails), others reported"
-        rp::say [format "%-14s %-6s %12s %12s %12s" ring corner {*}[lab2::idle_vdd_heads]]
-        foreach r [lab2::idle_rows $itable] {
-            lassign $r label corner cells
-            rp::say [format "%-14s %-6s %12s %12s %12s" $label $corner {*}[lmap c $cells {
-                expr {[lindex $c 1] ? "*[lindex $c 0]" : [lindex $c 0]}}]]
-        }
-    }
-}
-
-proc lab2::write_report {kit form challenges stable rtable itable cace path} {
-    set vdd [kit::vdd_v]
-    set md "# Lab 2 results, $kit ($form form)\n\n"
-    append md "Generated by `make lab2 KIT=$kit FORM=$form` (labs/lab2/lab.tcl). Ngspice through the Tcl bench "
-    append md "(lib/ringbench.tcl, labs/lab2/stage.tcl); the CACE datasheet labs/lab2/cace/[lab2cace::yaml_name] beside it.\n\n"
-    append md "## The 4T-XOR stage\n\nUnloaded DC levels (output at in = 0 and at in = VDD), the input at which the output "
-    append md "crosses VDD/2, and the delay of a stage driven by a stage and loaded by a stage (output rising / falling), "
-    append md "C and C̄ from ideal sources, VDD = $vdd V.\n\n"
-    append md "| corner | T (°C) | mode | out @ in=0 (V) | out @ in=VDD (V) | V_M (V) | tp rise (ps) | tp fall (ps) |\n|---|---|---|---|---|---|---|---|\n"
-    foreach s $stable {
-        lassign $s corner temp mode f
-        set m [expr {$mode eq "inv" ? "inverter (C=1)" : "buffer (C=0)"}]
-        if {[llength $f] < 2} { append md "| $corner | $temp | $m | **$f** | | | | |\n"; continue }
-        append md [format "| %s | %s | %s | %.3f | %.3f | %.3f | %.1f | %.1f |\n" $corner $temp $m \
-            [dict get $f v0] [dict get $f v1] [dict get $f vm] [expr {[dict get $f tpr]*1e12}] [expr {[dict get $f tpf]*1e12}]]
-    }
-    append md "\n## Rings\n\nChallenges from the LFSR (x^25 + x^22 + 1, seed 0x0ACE1F5), MSB = ch\[24\], 1 = inverting stage:\n\n"
-    append md "| id | challenge | ones |\n|---|---|---|\n"
-    foreach c $challenges { lassign $c id w; append md "| $id | `$w` | [challenge::ones $w] |\n" }
-    append md "\nThe conventional ring (25 inverters) and the gated ring (paper 001: 25 inverters behind an NMOS header) "
-    append md "run on the same bench with the same measurements. f_osc and the enabled current over whole periods, "
-    append md "idle leakage with en = 0, energy per cycle = I·VDD/f.\n\n"
-    append md "| ring | challenge | ones | condition | f_osc | I enabled | I idle | energy/cycle |\n|---|---|---|---|---|---|---|---|\n"
-    foreach r [lab2::ring_rows $rtable] { append md "| [join $r { | }] |\n" }
-    append md [lab2::comparison_md $rtable]
-    append md [lab2::idle_md $kit $itable]
-    if {[llength $cace]} {
-        append md "\n## CACE datasheet\n\n`cace cace/[lab2cace::yaml_name] -s schematic` exit status [dict get $cace rc] "
-        append md "(challenge [lab2cace::challenge]).\n\n| parameter | f_osc | I enabled | I idle |\n|---|---|---|---|\n"
-        dict for {p v} [dict get $cace values] {
-            append md "| $p | [spec::fmt [dict get $v fosc] Hz] | [spec::fmt [dict get $v ienab] A] | [spec::fmt [dict get $v iidle] A] |\n"
-        }
-    }
-    append md "
-## Verdicts
-
-[verdict::markdown]"
-    rp::write_file $path $md
-}
-
-# The idle table for the report.
-proc lab2::idle_md {kit itable} {
-    if {![llength $itable]} { return "" }
-    set md "\n## Idle leakage over process and supply at $ringbench::idle_temp_c °C\n\n"
-    append md "The idle bench (lib/ringbench.tcl): en = 0, the idle state of paper 000 Fig. 6(c) for the 4T ring, "
-    append md "one operating point per ring, challenge, process corner and VDD step (nominal ±10 %). The row "
-    append md "\"[spec::field i_idle_a figure]\" ([spec::limit_text i_idle_a $kit]) is held at every one of these "
-    append md "conditions for [join $lab2::idle_held { and }]; the conventional ring is reported. A held value "
-    append md "outside the row is in **bold**.\n\n"
-    set heads [lab2::idle_vdd_heads]
-    append md "| ring | corner | [join $heads { | }] |\n|---|---|[string repeat ---| [llength $heads]]\n"
-    foreach r [lab2::idle_rows $itable] {
-        lassign $r label corner cells
-        append md "| $label | $corner | [join [lmap c $cells {expr {[lindex $c 1] ? "**[lindex $c 0]**" : [lindex $c 0]}}] { | }] |\n"
-    }
-    return $md
-}
-
-# Typical-condition comparison: the 4T ring (mean over its challenges) against the
-# conventional and the gated ring.
-proc lab2::comparison_md {rtable} {
-    set sums {}
-    foreach row $rtable {
-        lassign $row ring id word cn figs
-        if {[llength $figs] < 2 || $cn ne [ringbench::cond_name [ringbench::cond tt 27 1.0]]} continue
-        foreach k {f_osc_hz i_enabled_a i_idle_a energy_per_cycle_j} { dict lappend sums $ring,$k [dict get $figs $k] }
-    }
-    if {![dict exists $sums ring4t,f_osc_hz] || ![dict exists $sums ring_conv,f_osc_hz]} { return "" }
-    set md "\nAt the typical condition (tt, 27 °C, nominal VDD; 4T ring: mean over its challenges):\n\n"
-    append md "| ring | f_osc | I enabled | I idle | energy/cycle | idle vs conventional | energy vs conventional |\n|---|---|---|---|---|---|---|\n"
-    set conv {}
-    foreach ring {ring_conv ring4t ring_gated} {
-        if {![dict exists $sums $ring,f_osc_hz]} continue
-        set m {}
-        foreach k {f_osc_hz i_enabled_a i_idle_a energy_per_cycle_j} {
-            set l [dict get $sums $ring,$k]
-            dict set m $k [expr {[tcl::mathop::+ {*}$l] / double([llength $l])}]
-        }
-        if {$ring eq "ring_conv"} { set conv $m }
-        append md [format "| %s | %s | %s | %s | %s | %.3g× | %.3g× |\n" $ring [spec::fmt [dict get $m f_osc_hz] Hz] \
-            [spec::fmt [dict get $m i_enabled_a] A] [spec::fmt [dict get $m i_idle_a] A] [spec::fmt [dict get $m energy_per_cycle_j] J] \
-            [expr {[dict get $m i_idle_a] / [dict get $conv i_idle_a]}] \
-            [expr {[dict get $m energy_per_cycle_j] / [dict get $conv energy_per_cycle_j]}]]
-    }
-    return $md
-}
+# the idle leakage bench's grading and tables; the printed tables and the report
+source [file join [file dirname [info script]] idle.tcl]
+source [file join [file dirname [info script]] report.tcl]
 
 # run as a program (sourced by the unit tests, it only defines its procs)
 if {[file normalize [info script]] ne [file normalize $::argv0]} return
@@ -601,3 +372,4 @@ rp::main {
     set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" RUN reference CHALLENGE "" BYPASS_PARITY 0 CACE 1}]
     exit [lab2::run $opts]
 }
+
