@@ -139,14 +139,14 @@ brief's planted faults on both kits, the faults the project adds (whose graders 
 brief's list already proves on both kits) on one; `make faults` plants every fault on
 every kit.
 
-Last measured from a clean clone on 2 cores (`taskset -c 0,1 bash .ci/run`, the other
-six cores busy with other simulations): 177 tests passed, 77 minutes wall, 8,817
-CPU-seconds (faults 1946, Lab 3 1769, Lab 5 1554, Lab 6b 1084, Lab 7 604, Lab 2 501,
-Lab 4 494, Lab 8 307, Lab 1 300, Lab 6 232). That is within CI's hard limit of 90
-minutes on 2 cores and over its hour; on 8 cores the suite takes about half an hour.
-What is left to cut is the short forms themselves (Lab 3's 6 chips x 3 challenges x 3
-conditions on both kits, Lab 5's 4 chips x 5 configurations), and a smaller short
-form is a smaller graded sample: that choice is open.
+Last measured from a clean clone on 2 cores (`taskset -c 0,1 bash .ci/run`, an empty
+HOME, the other six cores busy with other simulations): 293 tests passed, 32 minutes
+wall (setup 20 s, tests 1902 s), 3,800 CPU-seconds (faults 943, Lab 3 696, Lab 5 600,
+Lab 6b 409, Lab 2 265 + 15 unit, Lab 7 225, Lab 4 198, Lab 1 146, Lab 8 142, Lab 6 120,
+cross-checks 33, the rest under 10 each). That is within the hour on 2 cores; on 8
+cores the suite took 15 minutes (922 s wall, 4,775 CPU-s). The largest parts are the
+planted faults and the short forms of Labs 3 and 5 (6 chips x 3 challenges x 3
+conditions, 4 chips x 5 configurations, on both kits).
 
 ## Named failures
 
