@@ -141,7 +141,7 @@ line-fed inverters and pass gates put many more small devices in the path.
 The full population is 40 chips × 16 challenges × 9 conditions × 3 processes, both rings
 in each transient: 40 × 16 × 9 = 5,760 transients per process, **17,280 in all** (the
 earlier five-condition, typical-only form was 3,200). At the measured cost of one pair
-transient (toolchain notes: about 4.7 CPU-s on SKY130, 9.4 CPU-s on SG13G2) that is about
+transient (about 4.7 CPU-s on SKY130, 9.4 CPU-s on SG13G2 on a busy 8-core machine; 3.0 and 6.0 CPU-s on a quiet one, see "Where a pair transient's time goes") that is about
 **22.6 CPU-hours on SKY130 and 45 CPU-hours on SG13G2** (7.5 and 15 per process), or
 about 2.8 h and 5.6 h of wall time on 8 cores; the comparison pairs (typical process,
 40 chips × 9 conditions, one transient of 16 pairs each) and the CACE datasheet come on
@@ -169,6 +169,157 @@ window long enough for the slowest ring the f_osc row accepts, the default solve
 threads), and the engine — and prints the throughput ratio, the agreement of the bits and
 the largest difference of Δf/f between the two. The measured ratios and the full-run wall
 times are in `results/<kit>.md`.
+
+## Where a pair transient's time goes
+
+Measured in December 2026 on the deck that `population::deck` writes for chip 0 of the Lab 3
+spec (`lab3::pair_spec`: one period measured, step bound 1/350 of the predicted period, KLU,
+`.option noinit`), cut to the short form's three conditions (nominal, hot, vlow) and the first
+four challenges: 12 transients. Challenge 0 alone is the one-challenge deck; challenges 1–3
+run as 15 of a full chip's 16 challenges do, with the periods already known. ngspice-45, one
+thread, the run folder's `.spiceinit` as the engine writes it, `rusage all` after every
+transient (its counters are cumulative: each transient is a difference). ngspice-45's
+`rusage all` prints total and transient iterations, circuit equations, transient, accepted
+and rejected time points, total and transient analysis time, matrix load, synchronize,
+reorder, factor and solve time (total and transient), transient truncation-error time, and
+the netlist's loading, subcircuit/parameter expansion and parsing time; its times are CPU
+seconds and add up to the process's user time within 1 %. The machine was shared with
+other simulations: runs of identical work spread by ±7 % (SKY130) and ±9 % (SG13G2) in CPU,
+and by up to 50 % between quiet and busy hours (a transient of the unchanged deck took
+2.95–4.36 CPU-s on SKY130 and 6.07–8.51 on SG13G2 over the day: the busy end is close to the 4.7
+and 9.4 CPU-s quoted under Speed). Newton iteration counts are exact and
+repeatable, so they are given beside every CPU figure.
+
+**Per kit, the unchanged deck** (median of three runs; per transient unless said):
+
+| | SKY130 (`tt_mm`, 1.8 V) | SG13G2 (`mos_tt_mismatch`, 1.2 V) |
+|---|---|---|
+| model load and netlist parse, once per chip process (a deck with no analysis, user + sys) | 4.9–5.2 s (ngspice: loading 3.7, expansion 1.2, parsing 0.5) | 1.2–1.4 s (0.2, 1.1, 0.7) |
+| circuit equations (after set-up) | 3,601 | 2,329 |
+| CPU of one pair transient, challenges 1–3 (challenge 0) | **3.00 s** (3.81 s) | **5.97 s** (6.43 s) |
+| operating point (157 and 166 Newton iterations; the first 100 are a direct attempt that always fails before gmin stepping) | 0.21 s (7 %) | 0.43 s (7 %) |
+| device evaluation (transient load time) | 2.03 s (68 %) | 5.14 s (86 %) |
+| matrix factor (KLU) / solve | 0.31 s (10 %) / 0.11 s (4 %) | 0.16 s (3 %) / 0.06 s (1 %) |
+| truncation error / rest (integration, convergence tests, output) | 0.06 s (2 %) / 0.28 s (9 %) | 0.09 s (1 %) / 0.11 s (2 %) |
+| accepted / rejected time points, challenges 1–3 (challenge 0) | 632 / 2 (707 / 2) | 632 / 2 (707 / 2) |
+| Newton iterations per accepted point | 3.52 | 3.31 |
+| CPU per device evaluation | 1.4 µs (BSIM4) | 3.9 µs (PSP 103 through OSDI) |
+
+A chip of the full form (144 transients on one process) is then about 7.3 CPU-minutes on
+SKY130 and 14.4 on SG13G2; the model load is under 1 % of it on SG13G2 and about 1 % on SKY130.
+
+**Window and step.** The step bound is `pp_tmax` = predicted period / 350, not the spec's
+`tmax_s` (12 ps, used only by `window fixed`, the one-shot bench of `bench_speed.tcl`): 9.2–13.1 ps
+here (T = 3.2–3.7 ns at nominal and hot, 4.2–4.6 ns at vlow). The chip's first transient takes
+its step from `f_guess_hz` (200 MHz): 14.3 ps, i.e. T/245 on SKY130 and T/226 on SG13G2. Every
+step is set by this bound, none by the truncation error: accepted points = window / step bound
+within 3 %. Of the simulated window (12 transients: 85.0 ns on SKY130, 78.8 ns on SG13G2):
+
+| part of the window | share (both kits) |
+|---|---|
+| before the first measured rise: the wavefront's first trip from the enable gate to the output, 0.48 T after the release | 26 % |
+| the measured period (rise 1 to rise 2 of both rings) | 55 % |
+| after the last needed edge: the prediction's margin, 10–12 % of a window when the condition's ratio is known, 20–26 % for a new challenge at nominal, 30–40 % in the chip's first two transients | 19 % |
+
+**What is evaluated.** ngspice evaluates every device at every Newton iteration (`bypass` is
+off by default). Of the pair's 636 MOSFETs:
+
+| part | MOSFETs | share of device evaluations |
+|---|---|---|
+| C/C̄ drivers (25 `nor2` + 25 `cbdrv` per ring; inputs static while the rings run) | 400 | 62.9 % |
+| ring stages (25 `stage4t` per ring) | 200 | 31.4 % |
+| enable gate, loop NAND and inverter, output buffer | 20 | 3.1 % |
+| dummies (all terminals on a rail) | 16 | 2.5 % |
+
+A cost probe (each driver replaced by an ideal logic level behind 300 Ω; not a valid circuit:
+f moves by 11–19 % and Δf/f by 1.4–1.5 %) makes the transient 2.5 times cheaper on both kits:
+the static drivers are about 60 % of a transient's CPU. They cannot simply go: c and c̄ are the
+sources of the stages' transistors, so the drivers carry the ring current and their mismatch is
+part of Δf/f.
+
+**Levers, each on a copy of the deck** (no project setting is changed). Δf/f = (fA − fB)/mean,
+in %; errors are the largest over the 12 pairs (24 rings) against the unchanged deck, and against
+a settled reference (step T/1200, the third period after the release). The reference on the
+first period at T/1200 agrees with the settled one within 0.0007 % on both kits: measuring the
+first period after the release is not biased, and what separates the unchanged deck from the
+reference is the step bound's error: up to 0.0185 % on SKY130 and 0.0084 % on SG13G2, largest
+in the chip's first transient (its coarser step), at most 0.0097 % and 0.0039 % in the others.
+"Iterations" is the speed-up in Newton iterations (op + transient, exact); "CPU" the measured
+ratio (single runs unless said; see the spread above). f and Δf/f are those of challenge 1
+at nominal (unchanged: SKY130 fA 273.377 MHz, Δf/f −0.4164 %; SG13G2 305.479 MHz, +0.0454 %).
+
+SKY130:
+
+| lever | iterations | CPU | fA, Δf/f (c1 nominal) | max \|f err\| % | max \|Δf/f err\| %, vs unchanged | vs settled |
+|---|---|---|---|---|---|---|
+| unchanged deck | 1.00 | 1.00 | 273.377 MHz, −0.4164 % | 0 | 0 | 0.0185 |
+| step bound T/233 (×1.5) | 1.35 | 1.64 | 273.090 MHz, −0.4313 % | 0.158 | 0.0353 | 0.0423 |
+| step bound T/175 (×2) | 1.67 | 1.83 | 272.683 MHz, −0.4749 % | 0.436 | 0.0651 | 0.0651 |
+| `reltol=2e-3` | 1.03 | 1.14 | 273.377 MHz, −0.4161 % | 0.0005 | 0.0007 | 0.0189 |
+| `chgtol=1e-13` | 1.00 | 1.11 | identical | 0 | 0 | 0.0185 |
+| `method=gear` | 1.00 | 1.15 | 272.916 MHz, −0.4074 % | 0.312 | 0.0135 | 0.0164 |
+| `method=gear`, step T/175 | 1.67 | 1.97 | 271.221 MHz, −0.4307 % | 1.335 | 0.0948 | 0.0981 |
+| Sparse 1.3 instead of KLU (ngspice's default) | 0.94 | 0.87 | identical | 0 | 0 | 0.0185 |
+| `interp` | 1.00 | 1.09 | 273.395 MHz, −0.4096 % | 0.010 | 0.0090 | 0.0125 |
+| without `noinit` | 1.00 | 1.12 | identical | 0 | 0 | 0.0185 |
+| `noopiter` (straight to gmin stepping: op 157 → 56 iterations) | 1.04 | 1.11 | identical | 0 | 0 | 0.0185 |
+| `bypass=1` | 1.00 | **1.20** (3 paired runs) | 273.448 MHz, −0.4090 % | 0.026 | 0.0074 | 0.0176 |
+| shorter settle: wavefront started 7 stages before the output (first rise at 0.11–0.16 T, window 1.25 predicted periods) | 1.26 | 1.38 | 273.402 MHz, −0.4027 % | 0.019 | 0.0253 | 0.0096 |
+| the same, 3 stages before the output | 1.30 | 1.51 | 273.438 MHz, −0.4234 % | 0.074 | 0.0510 | 0.0440 |
+| `noopiter` + `reltol=2e-3` | 1.07 | 1.14 | 273.377 MHz, −0.4161 % | 0.0005 | 0.0007 | 0.0189 |
+| + start 7 stages before the output + tighter window margins (1.20 periods; ×1.02 instead of ×1.05 once the ratio is known) | 1.44 | 1.29 | 273.401 MHz, −0.4030 % | 0.019 | 0.0252 | 0.0104 |
+| + `bypass=1` | 1.45 | **1.62** (paired) | 273.494 MHz, −0.4062 % | 0.049 | 0.0305 | 0.0121 |
+
+SG13G2:
+
+| lever | iterations | CPU | fA, Δf/f (c1 nominal) | max \|f err\| % | max \|Δf/f err\| %, vs unchanged | vs settled |
+|---|---|---|---|---|---|---|
+| unchanged deck | 1.00 | 1.00 | 305.479 MHz, +0.0454 % | 0 | 0 | 0.0084 |
+| step bound T/233 (×1.5) | 1.31 | 1.26 | 305.244 MHz, +0.0405 % | 0.188 | 0.0136 | 0.0174 |
+| step bound T/175 (×2) | 1.60 | 1.56 | 304.898 MHz, +0.0425 % | 0.415 | 0.0772 | 0.0856 |
+| `reltol=2e-3` | 1.02 | 1.01 | 305.480 MHz, +0.0455 % | 0.0004 | 0.0002 | 0.0086 |
+| `chgtol=1e-13` | 1.00 | 0.88 | identical | 0 | 0 | 0.0084 |
+| `method=gear` | 0.99 | 0.86 | 304.973 MHz, +0.0475 % | 0.372 | 0.0094 | 0.0099 |
+| `method=gear`, step T/175 | 1.60 | 1.42 | 303.173 MHz, +0.0588 % | 1.595 | 0.0432 | 0.0348 |
+| Sparse 1.3 instead of KLU (its operating points take about 4,000 iterations) | 0.32 | 0.31 | 305.479 MHz, +0.0454 % | 0.0001 | 0.0001 | 0.0084 |
+| `interp` | 1.00 | 0.90 | 305.479 MHz, +0.0450 % | 0.005 | 0.0052 | 0.0053 |
+| without `noinit` | 1.00 | 0.97 | identical | 0 | 0 | 0.0084 |
+| `noopiter` (op 166 → 65 iterations) | 1.05 | 0.92 | identical | 0 | 0 | 0.0084 |
+| `bypass=1` (PSP through OSDI has none: results identical) | 1.00 | 1.05 | identical | 0 | 0 | 0.0084 |
+| shorter settle: wavefront started 7 stages before the output | 1.25 | 1.25 | 305.481 MHz, +0.0452 % | 0.005 | 0.0087 | 0.0052 |
+| the same, 3 stages before the output (two challenges' first edge comes late) | 1.30 | 1.32 | 305.486 MHz, +0.0688 % | 0.200 | 0.1323 | 0.1361 |
+| `noopiter` + `reltol=2e-3` | 1.07 | 1.01 | 305.480 MHz, +0.0455 % | 0.0004 | 0.0002 | 0.0086 |
+| + start 7 stages before the output + tighter window margins | 1.43 | **1.40** (3 paired runs) | 305.481 MHz, +0.0451 % | 0.005 | 0.0088 | 0.0052 |
+
+Started 7 stages before the output at T/1200, the pair agrees with the unchanged start at T/1200
+within 0.0006 % (both kits): the starting position itself moves nothing; at T/350 it only moves
+where the edges fall between time steps, which on SKY130 changes Δf/f by about the step bound's
+own error. The tighter margins leave every result identical as long as no edge is missed (none
+was); a missed edge costs a second transient 1.8 times as long.
+
+**What is safe for a ≥ 3× speed-up at a Δf/f error ≤ 0.01 %: nothing tried here reaches it.**
+A transient's cost is (window / step bound) × iterations per point × devices per iteration.
+The step bound is the precision: its error grows as its square (T/233 already gives 0.035 % on
+SKY130, 0.014 % on SG13G2). Iterations per point stay at 3.2–3.5 whatever the tolerances; the
+operating point is 7 %; the matrix 4–14 % (KLU must stay: Sparse 1.3 is slower on both kits,
+three times on SG13G2). Device evaluation is 68–86 % of the time, and 63 % of the devices are
+the static drivers, which ngspice evaluates at every iteration.
+
+* Safe, results identical or within 0.001 %: `noopiter`, `reltol=2e-3`, tighter window margins;
+  `noinit` and `chgtol` change nothing; `interp` and `gear` gain nothing. Together with the
+  shorter settle (wavefront started 7 stages before the output; the window's first 26 % shrinks
+  to 9–10 %): **1.43× on SG13G2 at 0.0088 % Δf/f error** against the unchanged deck (0.0052 % against
+  the settled reference). On SKY130 the same gives 1.44× in iterations at 0.025 % against the
+  unchanged deck but 0.0104 % against the settled reference, better than the unchanged deck's own
+  0.0185 %: at the bar if the bar is the reference, over it if the bar is the unchanged deck.
+* `bypass=1` is a SKY130-only lever (1.20× in CPU at 0.0074 %): the drivers' evaluations are what
+  it saves. With it SKY130 reaches about 1.6–1.7× (0.031 % against the unchanged deck, 0.012 %
+  against the reference).
+* A 3× needs what no option gives: fewer evaluations of the drivers without changing their
+  current (a model-level bypass on SG13G2's OSDI devices, or a driver whose output is modelled
+  and checked against the transistor one), or a coarser step whose error cancels between the two
+  rings (it does not here: ×1.5 already fails on SKY130). Chips side by side on all cores remain
+  the engine's main multiplier; the per-transient levers above add about 1.4–1.7×.
 
 ## Forms
 
