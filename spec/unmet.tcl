@@ -17,6 +17,12 @@ figure lab2.idle_leakage {
     row  i_idle_a
     what "ring4t*"
     why  "paper 000's Fig. 6(c) idle state (en = 0, C = 0, C̄ = VDD) leaves the C/C̄ drivers' off paths leaking (NOR PMOS stack, C̄ NAND NMOS) and, on SG13G2, gate tunnelling through the pass NMOS held on by C̄: past 2 nA at ff and fs on SKY130, and at ff, sf, fs and tt +10 % on SG13G2 (the gated ring meets the row everywhere). Needs a new idle state and enable path (C = C̄ = 0 in idle)."
+    attempts {
+        {tried "candidate 1: idle C = C̄ = 0 from per-stage drivers (a = NAND(ch, en), C = NOR(a, /en) with a long /en PMOS, C̄ = NOR(/en, C)), enable gate two NOR2 on /en" figure "SKY130 0.54 nA worst (ff, 1.98 V), 15 of 15 conditions; SG13G2 6.27 nA (ff, 1.32 V), 11 of 15: the 25 C-driver PMOS stacks, off at full VDS" where design/README.md}
+        {tried "candidate 2: Fig. 6(c) kept, the drivers' off paths longer (C driver /en PMOS 11.6/0.25 and 8.8/0.35 µm) or stacked (SG13G2 C̄ NAND en NMOS, 2 x 2.1 µm)" figure "SKY130 0.65 nA (ff, 1.98 V), 15 of 15; SG13G2 10.5 nA (ff, 1.32 V), 6 of 15: the stages alone draw 3.4 nA there from C̄ = VDD" where design/README.md}
+        {tried "candidate 3: one PMOS header (gate /en) feeding every C/C̄ driver and the enable gates, C and C̄ held at 0 by /en NMOS" figure "SKY130 0.78 nA (ss, 1.98 V), 15 of 15; SG13G2 0.72 nA (ff, 1.32 V), 15 of 15; fails the |VGS| row on SKY130 (loop nodes undriven)" where design/README.md}
+        {tried "candidate 4: candidate 3 with an /en NMOS clamp on each loop node n[1..25], drivers resized to the reference's speed" figure "SKY130 0.80 nA (ss, 1.98 V), 15 of 15; SG13G2 0.87 nA (ff, 1.32 V), 15 of 15: meets the row in the schematic study; the reference design is not changed yet" where design/README.md}
+    }
 }
 
 figure lab4.enable_gate {
@@ -25,6 +31,12 @@ figure lab4.enable_gate {
     row  vgs_idle_v
     what "*enable*"
     why  "the loop's enable gate is a NAND: in idle its input en sits at 0 V and its PMOS at |VGS| = VDD, the NBTI stress the 4T ring exists to avoid. Needs an enable gate whose PMOS gates sit at their source in idle (a NOR driven by en̄)."
+    attempts {
+        {tried "candidate 1: C = C̄ = 0 from per-stage drivers; enable gate x = NOR(/en, n[25]), n[0] = NOR(/en, x), inner nodes clamped" figure "enable gates / stages: SKY130 199 / 225 mV at 27 °C (the loop nodes undriven, floating); SG13G2 30 / 42 mV at 125 °C" where design/README.md}
+        {tried "candidate 2: Fig. 6(c) kept, the same NOR2 enable gates" figure "SKY130 0.055 / 0.055 mV, SG13G2 0.66 / 0.67 mV at 125 °C: meets the row, but not the leakage row on SG13G2" where design/README.md}
+        {tried "candidate 3: header-gated drivers, the NOR2 enable gates on the header's rail" figure "SKY130 199 / 225 mV at 27 °C, SG13G2 30 / 42 mV at 125 °C: the loop nodes undriven" where design/README.md}
+        {tried "candidate 4: candidate 3 with every loop node clamped at 0 by an /en NMOS" figure "SKY130 0.008 / 0.0002 mV, SG13G2 0.057 / 0.001 mV at 125 °C: meets the row on both kits in the schematic study; the reference design is not changed yet" where design/README.md}
+    }
 }
 
 figure lab3.short_uniqueness {
