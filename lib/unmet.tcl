@@ -14,6 +14,7 @@ namespace eval unmet {
     variable declared {}
     variable brief {}
 }
+namespace eval unmet::declns {}
 
 # ---------------------------------------------------------------- declarations
 # spec/unmet.tcl, one entry each:
@@ -46,13 +47,19 @@ proc unmet::load_declared {{file ""}} {
     variable declared
     set declared {}
     if {$file eq ""} { set file [file join $::rp::root spec unmet.tcl] }
-    namespace eval ::unmet::declns {
-        proc figure {id body} { ::unmet::entry figure $id $body }
-        proc part {id body} { ::unmet::entry part $id $body }
-        proc fault {id body} { ::unmet::entry fault $id $body }
+    unmet::source_as $file {figure part fault} ::unmet::entry
+    return $declared
+}
+
+# Source a declaration file in a namespace of its own where each word of kinds
+# is a command {id body} that calls: adder KIND id body.
+proc unmet::source_as {file kinds adder} {
+    namespace delete ::unmet::declns
+    namespace eval ::unmet::declns {}
+    foreach k $kinds {
+        proc ::unmet::declns::$k {id body} "$adder $k \$id \$body"
     }
     namespace eval ::unmet::declns [list source $file]
-    return $declared
 }
 
 # spec/brief.tcl: what the brief asks for, each with the committed result that
@@ -78,12 +85,7 @@ proc unmet::load_brief {{file ""}} {
     variable brief
     set brief {}
     if {$file eq ""} { set file [file join $::rp::root spec brief.tcl] }
-    namespace eval ::unmet::briefns {
-        proc part {id body} { ::unmet::add_brief part $id $body }
-        proc row {id body} { ::unmet::add_brief row $id $body }
-        proc fault {id body} { ::unmet::add_brief fault $id $body }
-    }
-    namespace eval ::unmet::briefns [list source $file]
+    unmet::source_as $file {part row fault} ::unmet::add_brief
     return $brief
 }
 
