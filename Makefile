@@ -2,7 +2,7 @@
 #   make reference              all labs, short form, default kit, verdict table
 #   make labN KIT=.. [FORM=short|full] [OPTION=value ...]  every option of the lab (its rp::options list)
 #   make spec                   the specification table
-#   make unmet                  the unmet list: every figure, part and fault of the brief not yet met
+#   make unmet                  the unmet list: every figure, part and fault of the lab-set specification not yet met
 #   make faults [KIT=..] [SET=ci] [ONLY=name]  plant every fault (SET=ci: on its CI kits; KIT= not given: every kit); fails unless each is caught
 #   make test                   what CI runs
 KIT    ?= sky130A

@@ -1,11 +1,11 @@
 # make faults: plant every declared fault (labs/*/faults.tcl) on each kit and
 # hand the defective design or input to the lab's own grader. A fault is caught
 # only if the grader fails AND the named check is among its failures, beyond the
-# reference's own (a failure the unmet list covers catches nothing). A fault of the
-# brief that is not caught yet stands on the unmet list (spec/unmet.tcl): it is
-# planted all the same, shown as MISSED (unmet list), and make faults fails the
-# day it is caught until its row leaves the list. SET=ci
-# plants each fault on its CI kits only (the brief's on both; lib/fault.tcl).
+# reference's own (a failure the unmet list covers catches nothing). A planted
+# fault of the lab-set specification that is not caught yet stands on the unmet
+# list (spec/unmet.tcl): it is planted all the same, shown as MISSED (unmet list),
+# and make faults fails the day it is caught until its row leaves the list. SET=ci
+# plants each fault on its CI kits only (the specification's on both; lib/fault.tcl).
 #
 # Fault runs go side by side (RP_FAULT_JOBS, default one per three cores, at
 # least two): each is a lab run of its own folder; a lab's serial stretches
@@ -122,7 +122,7 @@ rp::main {
     foreach r $rows { rp::say [format "%-28s %-11s %-34s %-18s %s" {*}$r] }
     rp::say [format "all fault runs: %.0f s wall, %.0f s CPU" [expr {([clock milliseconds] - $t_all) / 1000.0}] $faults::cpu_all]
     if {[llength [lsearch -all -index 3 $rows "MISSED (unmet list)"]]} {
-        rp::say "MISSED (unmet list): a fault of the brief that its grader does not catch yet; it stands on the unmet list (make unmet)."
+        rp::say "MISSED (unmet list): a fault of the lab-set specification that its grader does not catch yet; it stands on the unmet list (make unmet)."
     }
     rp::say [format "%d passed, %d failed" [expr {[llength $rows] - $faults::missed}] $faults::missed]
     exit [expr {$faults::missed > 0}]

@@ -9,8 +9,8 @@ namespace eval fault {
 # fault::declare name {lab .. what .. kits .. ci .. args {..} design {cell .. edit {..}} expect {..}}
 #   kits:   where it can be planted (default: every kit); make faults plants it on each
 #   ci:     the kits CI's run (make faults SET=ci, tests/faults.test) plants it on
-#           (default: all of kits). The brief's planted faults keep both kits; a fault
-#           the project adds to prove a grader that the brief's list already proves
+#           (default: all of kits). The lab-set specification's planted faults keep both kits; a fault
+#           the project adds to prove a grader that the lab-set specification's list already proves
 #           on both kits is planted in CI on one kit, make faults plants it on all.
 #   edit:   {resize INST FACTOR} scales the width of device INST in a copy of cell
 #           {subst {OLD NEW ..}} replaces text in a copy of cell's schematic
@@ -20,7 +20,7 @@ namespace eval fault {
 #   expect: {row ROW}, {failure NAME} or {what GLOB}: what must show as FAIL in the
 #           verdicts, beyond what the reference itself fails (a failure the unmet list
 #           covers, spec/unmet.tcl, does not catch a fault); {all {EXPECT ...}}: every
-#           one of them must. A fault of the brief that its grader does not catch yet
+#           one of them must. A fault of the lab-set specification that its grader does not catch yet
 #           stands on the unmet list; it is planted all the same.
 proc fault::declare {name body} {
     variable list

@@ -2,6 +2,12 @@
 # reader, specification table and verdicts. Every lab sources this file only.
 package require Tcl 8.6
 
+# The library is loaded once per interpreter. A lab that runs another lab's code
+# sources that lab's file, which sources this one again (Lab 8 runs Lab 3's
+# population engine): loading it anew would reset the run's state (its options,
+# which verdicts.tsv records, its verdicts, its kit and table).
+if {[info exists ::rp::root]} return
+
 namespace eval rp {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # Named failures: a failure is never read as a number.
@@ -14,6 +20,7 @@ namespace eval rp {
         NON_CONVERGENCE "the simulation did not converge"
         NO_OSCILLATION  "the ring does not oscillate"
         MEAS_FAILED     "a measurement found no value"
+        INTERNAL        "the flow itself failed: a fault of ring-proctor, not of the input or the design"
         LIMIT           "a figure is outside its limit"
     }
 }
@@ -145,7 +152,9 @@ proc rp::options {argv defaults} {
     return $opts
 }
 
-# Run a lab main body; a named failure outside the verdict table exits 2 with its name.
+# Run a lab main body; a named failure outside the verdict table exits 2 with its
+# name. An error that no part of the flow named (a Tcl error of the flow's own
+# code) is INTERNAL, with its stack: never blamed on the input, the design or a tool.
 proc rp::main {body} {
     try {
         uplevel #0 $body
@@ -154,7 +163,7 @@ proc rp::main {body} {
         if {[lindex $code 0] eq "RP"} {
             puts stderr "FAIL $msg"
         } else {
-            puts stderr "FAIL SIM_ERROR: internal error: $msg\n[dict get $opts -errorinfo]"
+            puts stderr "FAIL INTERNAL: $msg\n[dict get $opts -errorinfo]"
         }
         exit 2
     }

@@ -1,16 +1,22 @@
-# The specification table (spec/spec.tcl): every row of the brief, per kit, with
-# the brief's figure beside the project's limit and the reason for it. The table
-# was fixed at the first milestone; spec/frozen.txt records it and a test fails
-# on any difference.
+# The specification table (spec/spec.tcl): every row of the lab-set
+# specification, per kit, with its figure beside the project's limit and the
+# reason for it. spec/frozen.txt records the table and a test fails on any
+# difference.
+#
+# Every reader of the table (spec::field, spec::ids, spec::signed and what calls
+# them: limits, grading, the unmet list) loads the project's table on first use,
+# so no caller depends on having called spec::load first; spec::load FILE loads
+# another table (a test's planted one) in its place.
 namespace eval spec {
     variable rows [dict create]
     variable order {}
+    variable loaded 0
 }
 
 proc spec::row {id body} {
     variable rows
     variable order
-    foreach need {figure brief unit applies held limits reason} {
+    foreach need {figure stated unit applies held limits reason} {
         if {![dict exists $body $need]} { error "spec row $id lacks '$need'" }
     }
     dict set rows $id $body
@@ -20,18 +26,32 @@ proc spec::row {id body} {
 proc spec::load {{file ""}} {
     variable rows
     variable order
+    variable loaded
     set rows [dict create]
     set order {}
+    set loaded 1
     if {$file eq ""} { set file [file join $::rp::root spec spec.tcl] }
     namespace eval ::spec [list source $file]
     return $order
 }
 
-proc spec::ids {} { variable order; return $order }
+# The project's table, loaded once where no caller has loaded one.
+proc spec::ensure_loaded {} {
+    variable loaded
+    if {!$loaded} { spec::load }
+}
 
+proc spec::ids {} { variable order; spec::ensure_loaded; return $order }
+
+# A field of a row. The row names come from the project's own code, declarations
+# and verdict tables, never from a user's option: a row the table lacks is a
+# fault of the flow (INTERNAL), not of its input.
 proc spec::field {id f} {
     variable rows
-    if {![dict exists $rows $id]} { rp::fail BAD_INPUT "no specification row '$id'" }
+    spec::ensure_loaded
+    if {![dict exists $rows $id]} {
+        rp::fail INTERNAL "no specification row '$id' (the table has [llength [spec::ids]] rows: [join [spec::ids] {, }])"
+    }
     dict get $rows $id $f
 }
 
@@ -66,6 +86,7 @@ proc spec::unmeasurable {value {id ""}} {
 # A row whose figure is a difference and may be negative.
 proc spec::signed {id} {
     variable rows
+    spec::ensure_loaded
     expr {[dict exists $rows $id signed] && [dict get $rows $id signed]}
 }
 
@@ -128,16 +149,16 @@ proc spec::canonical {} {
 }
 
 proc spec::print {} {
-    rp::say [format "%-44s %-36s %-20s %-20s %s" figure brief sky130A ihp-sg13g2 status]
+    rp::say [format "%-44s %-36s %-20s %-20s %s" figure specification sky130A ihp-sg13g2 status]
     foreach id [spec::ids] {
         set st [lindex [split [spec::field $id reason] ".:"] 0]
-        rp::say [format "%-44s %-36s %-20s %-20s %s" [spec::field $id figure] [spec::field $id brief] \
+        rp::say [format "%-44s %-36s %-20s %-20s %s" [spec::field $id figure] [spec::field $id stated] \
             [spec::limit_text $id sky130A] [spec::limit_text $id ihp-sg13g2] [string range $st 0 40]]
     }
     rp::say ""
     foreach id [spec::ids] {
         rp::say [format "%-22s %s" $id [spec::field $id figure]]
-        rp::say [format "    brief:   %s" [spec::field $id brief]]
+        rp::say [format "    stated:  %s" [spec::field $id stated]]
         foreach kit [lsort [dict keys [spec::field $id limits]]] {
             rp::say [format "    %-10s %s" $kit [spec::limit_text $id $kit]]
         }

@@ -1,6 +1,6 @@
 # The unmet list: every figure of the specification table not yet met, and every
-# part, cell and planted fault of the brief not yet built, run or caught, in one
-# list that `make unmet` and the end of `make test` print.
+# part, cell and planted fault of the lab-set specification not yet built, run or
+# caught, in one list that `make unmet` and the end of `make test` print.
 #
 # It is computed, never typed: the figures come from the committed results (the
 # machine-readable verdict table labs/labN/results/<name>.tsv beside each report
@@ -8,11 +8,12 @@
 # (spec/unmet.tcl) that names what is unmet and why, with the attempts made. It
 # stays true by its checks (unmet::problems): a committed result that fails and is
 # not declared, a declared figure that the committed results now meet (stale), a
-# declared part whose result is now committed (stale), a part or row of the brief
-# (spec/brief.tcl) with neither a committed result nor a declared row.
+# declared part whose result is now committed (stale), a part or row of the
+# lab-set specification (spec/asked.tcl) with neither a committed result nor a
+# declared row.
 namespace eval unmet {
     variable declared {}
-    variable brief {}
+    variable asked {}
 }
 namespace eval unmet::declns {}
 
@@ -22,9 +23,9 @@ namespace eval unmet::declns {}
 #              why TEXT [attempts {{tried TEXT figure TEXT where FILE} ..}]}
 #       failing verdicts of committed results that it covers (globs on what/cond)
 #   part ID {lab L kits {K ..} what TEXT why TEXT}
-#       a part of the brief not built or not run (ID as in spec/brief.tcl)
+#       a part of the specification not built or not run (ID as in spec/asked.tcl)
 #   fault NAME {kits {K ..} why TEXT}
-#       a planted fault of the brief that its grader does not catch yet
+#       a planted fault of the specification that its grader does not catch yet
 # An entry with several kits stands for one row per kit.
 proc unmet::entry {kind id body} {
     variable declared
@@ -36,7 +37,9 @@ proc unmet::entry {kind id body} {
     foreach k [dict get $body kits] {
         if {$k ni [kit::known]} { rp::fail BAD_INPUT "unmet: $kind $id names kit '$k', not one of [kit::known]" }
     }
-    if {$kind eq "figure"} { spec::field [dict get $body row] figure }
+    if {$kind eq "figure" && [dict get $body row] ni [spec::ids]} {
+        rp::fail BAD_INPUT "unmet: figure $id names row '[dict get $body row]', not a row of the specification table"
+    }
     set e [dict merge [dict create lab - what "" cond * view schematic form * attempts {}] $body]
     foreach k [dict get $body kits] {
         lappend declared [dict merge $e [dict create kind $kind id $id kit $k]]
@@ -62,31 +65,33 @@ proc unmet::source_as {file kinds adder} {
     namespace eval ::unmet::declns [list source $file]
 }
 
-# spec/brief.tcl: what the brief asks for, each with the committed result that
+# spec/asked.tcl: what the specification asks for, each with the committed result that
 # shows it is done:
 #   part ID {what TEXT kits {K ..} evidence {lab L [form F] [view V] [what GLOB] [cond GLOB]}}
 #   row ROW {kits {K ..}}          (every row of the table, both kits)
-#   fault NAME {kits {K ..}}       (the brief's planted faults)
+#   fault NAME {kits {K ..}}       (the lab-set specification's planted faults)
 # kits: every kit unless named.
-proc unmet::add_brief {kind id body} {
-    variable brief
+proc unmet::add_asked {kind id body} {
+    variable asked
     switch -- $kind {
         part {
             foreach n {what evidence} {
-                if {![dict exists $body $n]} { rp::fail BAD_INPUT "brief: part $id lacks '$n'" }
+                if {![dict exists $body $n]} { rp::fail BAD_INPUT "spec/asked.tcl: part $id lacks '$n'" }
             }
-            if {![dict exists [dict get $body evidence] lab]} { rp::fail BAD_INPUT "brief: part $id: its evidence names no lab" }
+            if {![dict exists [dict get $body evidence] lab]} { rp::fail BAD_INPUT "spec/asked.tcl: part $id: its evidence names no lab" }
         }
-        row { spec::field $id figure }
+        row {
+            if {$id ni [spec::ids]} { rp::fail BAD_INPUT "spec/asked.tcl: row '$id' is not a row of the specification table" }
+        }
     }
-    lappend brief [dict merge [dict create kits [kit::known]] $body [dict create kind $kind id $id]]
+    lappend asked [dict merge [dict create kits [kit::known]] $body [dict create kind $kind id $id]]
 }
-proc unmet::load_brief {{file ""}} {
-    variable brief
-    set brief {}
-    if {$file eq ""} { set file [file join $::rp::root spec brief.tcl] }
-    unmet::source_as $file {part row fault} ::unmet::add_brief
-    return $brief
+proc unmet::load_asked {{file ""}} {
+    variable asked
+    set asked {}
+    if {$file eq ""} { set file [file join $::rp::root spec asked.tcl] }
+    unmet::source_as $file {part row fault} ::unmet::add_asked
+    return $asked
 }
 
 # ---------------------------------------------------------------- committed results
@@ -158,7 +163,7 @@ proc unmet::covers {e v} {
     expr {[string match $w [dict get $v what]] && [string match [dict get $e cond] [dict get $v cond]]}
 }
 
-# Does a committed result show a part of the brief for a kit? evidence: lab,
+# Does a committed result show a part of the specification for a kit? evidence: lab,
 # and optionally form, view, and a verdict whose what and cond match globs.
 proc unmet::evidence {results ev kit} {
     foreach r $results {
@@ -195,9 +200,9 @@ proc unmet::rows {declared results} {
 #   unlisted: a committed result fails and no entry covers it
 #   stale:    a figure entry that covers no failing verdict (met, or never measured),
 #             a part entry whose evidence is committed, a fault entry whose fault
-#             the brief does not plant
-#   missing:  a part, row or fault of the brief with neither a result nor an entry
-proc unmet::problems {declared results brief {faults {}}} {
+#             the lab-set specification does not plant
+#   missing:  a part, row or fault of the specification with neither a result nor an entry
+proc unmet::problems {declared results asked {faults {}}} {
     set out {}
     set fails [unmet::failures $results]
     foreach v $fails {
@@ -218,21 +223,21 @@ proc unmet::problems {declared results brief {faults {}}} {
                 }
             }
             part {
-                set b [unmet::brief_part $brief [dict get $e id]]
+                set b [unmet::asked_part $asked [dict get $e id]]
                 if {$b eq ""} {
-                    lappend out "stale: $id: not a part of the brief (spec/brief.tcl)"
+                    lappend out "stale: $id: not a part of the lab-set specification (spec/asked.tcl)"
                 } elseif {[set f [unmet::evidence $results [dict get $b evidence] [dict get $e kit]]] ne ""} {
                     lappend out "stale: $id: its result is committed ([unmet::rel $f]): take it off the list"
                 }
             }
             fault {
                 set hit 0
-                foreach b $brief { if {[dict get $b kind] eq "fault" && [dict get $b id] eq [dict get $e id]} { set hit 1 } }
-                if {!$hit} { lappend out "stale: $id: not a planted fault of the brief (spec/brief.tcl)" }
+                foreach b $asked { if {[dict get $b kind] eq "fault" && [dict get $b id] eq [dict get $e id]} { set hit 1 } }
+                if {!$hit} { lappend out "stale: $id: not a planted fault of the lab-set specification (spec/asked.tcl)" }
             }
         }
     }
-    foreach b $brief {
+    foreach b $asked {
         foreach kit [dict get $b kits] {
             set listed 0
             foreach e $declared {
@@ -265,8 +270,8 @@ proc unmet::problems {declared results brief {faults {}}} {
     return $out
 }
 
-proc unmet::brief_part {brief id} {
-    foreach b $brief { if {[dict get $b kind] eq "part" && [dict get $b id] eq $id} { return $b } }
+proc unmet::asked_part {asked id} {
+    foreach b $asked { if {[dict get $b kind] eq "part" && [dict get $b id] eq $id} { return $b } }
     return ""
 }
 
@@ -369,11 +374,11 @@ proc unmet::row_text {e} {
 proc unmet::compute {} {
     spec::load
     set declared [unmet::load_declared]
-    set brief [unmet::load_brief]
+    set asked [unmet::load_asked]
     set results [unmet::results]
     set faults [dict create]
     foreach f [fault::load_all] { dict set faults [dict get $f name] [dict get $f ci] }
-    list [unmet::rows $declared $results] [unmet::problems $declared $results $brief $faults]
+    list [unmet::rows $declared $results] [unmet::problems $declared $results $asked $faults]
 }
 
 # ---------------------------------------------------------------- a run against the list
@@ -433,8 +438,14 @@ proc unmet::judge_run {rc tsv} {
     if {![file exists $tsv]} { return "no verdicts written (exit $rc)" }
     set out [unmet::check_run $tsv]
     set n [llength [unmet::failures [list [unmet::read_tsv $tsv]]]]
-    if {!(($rc == 0 && $n == 0) || ($rc == 1 && $n > 0))} {
-        lappend out "the lab exited $rc with $n failing verdicts"
-    }
+    set e [unmet::exit_problem $rc $n]
+    if {$e ne ""} { lappend out $e }
     expr {[llength $out] ? [join $out \n] : "as committed"}
+}
+
+# A lab that ran to its verdicts exits 0 with no failing verdict and 1 with one
+# or more (rp::lab_finish, verdict::exit_code): "" when rc says so, else the problem.
+proc unmet::exit_problem {rc failing} {
+    if {($rc == 0 && $failing == 0) || ($rc == 1 && $failing > 0)} { return "" }
+    return "the lab exited $rc with $failing failing verdicts"
 }

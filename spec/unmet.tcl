@@ -1,4 +1,4 @@
-# The unmet list, declared: what of the brief is not met, built, run or caught
+# The unmet list, declared: what of the lab-set specification is not met, built, run or caught
 # yet, and why. No figure is written here: `make unmet` (lib/unmet.tcl) takes
 # each figure from the committed results (labs/*/results/*.tsv) and fails when
 # this file and those results disagree (a failure not declared, a declared row
@@ -7,7 +7,7 @@
 #
 #   figure ID {lab L kits {..} row ROW [what GLOB] [cond GLOB] [view V] [form F] why TEXT
 #              [attempts {{tried TEXT figure TEXT where FILE} ..}]}
-#   part ID   {lab L kits {..} what TEXT why TEXT}          (ID as in spec/brief.tcl)
+#   part ID   {lab L kits {..} what TEXT why TEXT}          (ID as in spec/asked.tcl)
 #   fault ID  {kits {..} why TEXT}                          (a planted fault not caught yet)
 
 # ---------------------------------------------------------------- figures
@@ -16,7 +16,7 @@ figure lab2.idle_leakage {
     kits {sky130A ihp-sg13g2}
     row  i_idle_a
     what "ring4t*"
-    why  "paper 000's Fig. 6(c) idle state (en = 0, C = 0, C̄ = VDD) leaves the C/C̄ drivers' off paths leaking (NOR PMOS stack, C̄ NAND NMOS) and, on SG13G2, gate tunnelling through the pass NMOS held on by C̄: past 2 nA at ff and fs on SKY130, and at ff, sf, fs and tt +10 % on SG13G2 (the gated ring meets the row everywhere). Needs a new idle state and enable path (C = C̄ = 0 in idle)."
+    why  "the Fig. 6(c) idle state of An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications (§4) (en = 0, C = 0, C̄ = VDD) leaves the C/C̄ drivers' off paths leaking (NOR PMOS stack, C̄ NAND NMOS) and, on SG13G2, gate tunnelling through the pass NMOS held on by C̄: past 2 nA at ff and fs on SKY130, and at ff, sf, fs and tt +10 % on SG13G2 (the gated ring meets the row everywhere). Needs a new idle state and enable path (C = C̄ = 0 in idle)."
     attempts {
         {tried "candidate 1: idle C = C̄ = 0 from per-stage drivers (a = NAND(ch, en), C = NOR(a, /en) with a long /en PMOS, C̄ = NOR(/en, C)), enable gate two NOR2 on /en" figure "SKY130 0.54 nA worst (ff, 1.98 V), 15 of 15 conditions; SG13G2 6.27 nA (ff, 1.32 V), 11 of 15: the 25 C-driver PMOS stacks, off at full VDS" where design/README.md}
         {tried "candidate 2: Fig. 6(c) kept, the drivers' off paths longer (C driver /en PMOS 11.6/0.25 and 8.8/0.35 µm) or stacked (SG13G2 C̄ NAND en NMOS, 2 x 2.1 µm)" figure "SKY130 0.65 nA (ff, 1.98 V), 15 of 15; SG13G2 10.5 nA (ff, 1.32 V), 6 of 15: the stages alone draw 3.4 nA there from C̄ = VDD" where design/README.md}
@@ -94,7 +94,7 @@ figure lab7.area {
     lab  lab7
     kits {ihp-sg13g2}
     row  bitcell_area_um2
-    why  "the drawn cell is 2.79 x 2.65 µm, a wide cell with both inverters stacked; the brief's 4 µm² needs a thin cell (poly one way, n and p active side by side, about 3.1 x 1.07 µm by SG13G2's logic rules)."
+    why  "the drawn cell is 2.79 x 2.65 µm, a wide cell with both inverters stacked; the lab-set specification's 4 µm² needs a thin cell (poly one way, n and p active side by side, about 3.1 x 1.07 µm by SG13G2's logic rules)."
 }
 
 # ---------------------------------------------------------------- parts not built or not run
@@ -150,23 +150,23 @@ part later.masking {
     lab  -
     kits {sky130A ihp-sg13g2}
     what "1-out-of-N pair masking (a later term) not built"
-    why  "a later term of the brief"
+    why  "a later term of the lab-set specification"
 }
 part later.helper_sram {
     lab  -
     kits {sky130A ihp-sg13g2}
     what "16x16 helper-data SRAM with its periphery (a later term) not built"
-    why  "a later term of the brief"
+    why  "a later term of the lab-set specification"
 }
 part later.tile {
     lab  -
     kits {sky130A ihp-sg13g2}
     what "top-level tile with density and fill checks (a later term) not built"
-    why  "a later term of the brief"
+    why  "a later term of the lab-set specification"
 }
 
 # ---------------------------------------------------------------- planted faults not caught
 fault lab5_merged_rail {
     kits {sky130A ihp-sg13g2}
-    why  "the pair has one supply tap: the aggressor moves both rings together and their ratio only through the mismatch of their pushing (ratio change about 0.003 % against a Δf/f spread of 0.6-3 %), so the merged rail adds no flips; the row the brief expects it to break holds (labs/lab5/README.md)"
+    why  "the pair has one supply tap: the aggressor moves both rings together and their ratio only through the mismatch of their pushing (ratio change about 0.003 % against a Δf/f spread of 0.6-3 %), so the merged rail adds no flips; the row the lab-set specification expects it to break holds (labs/lab5/README.md)"
 }

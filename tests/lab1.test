@@ -1,9 +1,11 @@
-# Lab 1: the reference passes on both kits; a student's predictions are accepted
+# Lab 1: the reference passes on the second kit (the default kit's: tests/reference.test);
+# a student's predictions are accepted
 # within tolerance and rejected outside it; real simulations that fail give named
 # failures; reruns give the same figures.
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib rp.tcl]
+source [file join $::rp::root tests short_forms.tcl]
 set lab [file join $::rp::root labs lab1 lab.tcl]
 
 proc run_lab {args} {
@@ -11,14 +13,17 @@ proc run_lab {args} {
     return [list $rc $out]
 }
 
-foreach kit {sky130A ihp-sg13g2} {
+# The default kit's short form is run by `make reference` and held to the same
+# expectations (tests/short_forms.tcl) by tests/reference.test.
+foreach kit {ihp-sg13g2} {
     test lab1-reference-$kit "the reference rings pass Lab 1 on $kit (short form)" -body {
         lassign [run_lab KIT=$kit RUN=test] rc out
-        list [unmet::judge_run $rc [file join $::rp::root build $kit lab1 test verdicts.tsv]] [regexp {ring4t\s+tt/27C\S+\s+f_osc_hz} $out]
-    } -result {{as committed} 1}
+        set dir [file join $::rp::root build $kit lab1 test]
+        list [unmet::judge_run $rc [file join $dir verdicts.tsv]] [short::lab1 $kit $dir $out]
+    } -result [list {as committed} [short::expected lab1]]
 }
 
-# Student predictions, written from this run's own simulation at the typical condition.
+# Student predictions, written from the second kit's run above at the typical condition.
 proc predictions_from {kit factors file} {
     set tsv [file join $::rp::root build $kit lab1 test table.tsv]
     set d [dict create]
@@ -32,15 +37,15 @@ proc predictions_from {kit factors file} {
 
 test lab1-predictions-accepted {predictions within tolerance are accepted} -body {
     set f [file join [rp::build_dir test lab1] good.tcl]
-    predictions_from sky130A {f_osc_hz 1.15 i_enabled_a 0.8 i_idle_a 1.6} $f
-    lassign [run_lab KIT=sky130A RUN=test_good CONDS=typical PREDICTIONS=$f] rc out
+    predictions_from ihp-sg13g2 {f_osc_hz 1.15 i_enabled_a 0.8 i_idle_a 1.6} $f
+    lassign [run_lab KIT=ihp-sg13g2 RUN=test_good CONDS=typical PREDICTIONS=$f] rc out
     list $rc [llength [regexp -all -inline -line {prediction\s+tt/27C\S+\s+\S+ %\s+.*PASS\s+\(student\)} $out]]
 } -result {0 9}
 
 test lab1-predictions-rejected {predictions outside tolerance are rejected, each by name} -body {
     set f [file join [rp::build_dir test lab1] bad.tcl]
-    predictions_from sky130A {f_osc_hz 1.40 i_enabled_a 0.6 i_idle_a 2.5} $f
-    lassign [run_lab KIT=sky130A RUN=test_bad CONDS=typical PREDICTIONS=$f] rc out
+    predictions_from ihp-sg13g2 {f_osc_hz 1.40 i_enabled_a 0.6 i_idle_a 2.5} $f
+    lassign [run_lab KIT=ihp-sg13g2 RUN=test_bad CONDS=typical PREDICTIONS=$f] rc out
     list $rc [llength [regexp -all -inline -line {prediction\s+tt/27C\S+\s+\S+ %\s+.*FAIL\s+\(student\)} $out]]
 } -result {1 9}
 

@@ -1,11 +1,12 @@
-# Lab 2 with the simulator: the short form on both kits (Tcl benches, the idle
-# leakage at 15 conditions, the CACE datasheet) gives the committed verdicts with
-# every failure on the unmet list, and a CACE measurement that fails makes the
-# datasheet fail.
+# Lab 2 with the simulator: the short form on the second kit (Tcl benches, the
+# idle leakage at 15 conditions, the CACE datasheet; the default kit's is held by
+# tests/reference.test) gives the committed verdicts with every failure on the
+# unmet list, and a CACE measurement that fails makes the datasheet fail.
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib rp.tcl]
 source [file join $::rp::root labs lab2 lab.tcl]
+source [file join $::rp::root tests short_forms.tcl]
 set lab [file join $::rp::root labs lab2 lab.tcl]
 
 proc run_lab {args} {
@@ -13,19 +14,14 @@ proc run_lab {args} {
     return [list $rc $out]
 }
 
-foreach kit {sky130A ihp-sg13g2} {
+# The default kit's short form is run by `make reference` and held to the same
+# expectations (tests/short_forms.tcl) by tests/reference.test.
+foreach kit {ihp-sg13g2} {
     test lab2-short-$kit "Lab 2's short form on $kit, CACE included: every failure on the unmet list, the verdicts the committed ones" -body {
         lassign [run_lab KIT=$kit RUN=test] rc out
-        set tsv [rp::read_file [file join $::rp::root build $kit lab2 test verdicts.tsv]]
-        list [unmet::judge_run $rc [file join $::rp::root build $kit lab2 test verdicts.tsv]] \
-            [regexp {PASS\tf_osc_hz\tring4t\[17a\] f_osc_hz} $tsv] \
-            [regexp {PASS\tf_osc_hz\tring4t\[21a\] f_osc_hz\t\S+ MHz\tff/} $tsv] \
-            [regexp {PASS\ti_idle_a\tring_gated i_idle_a} $tsv] \
-            [regexp {PASS\t-\tCACE datasheet ring4t_\S+\.yaml\texit 0} $tsv] \
-            [llength [regexp -all -inline {PASS\t-\tstage4t} $tsv]] \
-            [llength [regexp -all -inline {\ti_idle_a\tring_gated i_idle_a\t} $tsv]] \
-            [llength [regexp -all -inline {\ti_idle_a\tring4t\[\d+a\] i_idle_a\t} $tsv]]
-    } -result {{as committed} 1 1 1 1 18 15 45}
+        set dir [file join $::rp::root build $kit lab2 test]
+        list [unmet::judge_run $rc [file join $dir verdicts.tsv]] [short::lab2 $kit $dir $out]
+    } -result [list {as committed} [short::expected lab2]]
 }
 
 # The 24-inverter challenge fed past the parity rule (labs/lab2/faults.tcl,

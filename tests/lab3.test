@@ -1,7 +1,7 @@
 # Lab 3: the population engine (lib/population.tcl), the statistics (stats.py),
 # the same chip at every condition, the full form's conditions and processes,
 # resume after an interruption, the CACE sources, and the short form of the lab
-# on both kits.
+# on the second kit (the default kit's: tests/reference.test).
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib rp.tcl]
@@ -265,11 +265,13 @@ exit 1
     list $chip $reused $sim $nrows [expr {[rp::read_file $first] eq $before}]
 } -result {{1 0 0} 1 2 3 1}
 
-# The lab's short form on both kits. Its figures are point figures over 18 bits:
-# on ihp-sg13g2 today uniqueness (37.8 %), uniformity (61.1 %) and the flips at
-# vlow (5.6 %) fall outside their rows and the short form exits 1; those rows
-# stand on the unmet list (make unmet) until a full form meets them.
-foreach kit {sky130A ihp-sg13g2} {
+# The lab's short form. Its figures are point figures over 18 bits: on ihp-sg13g2
+# today uniqueness (37.8 %), uniformity (61.1 %) and the flips at vlow (5.6 %)
+# fall outside their rows and the short form exits 1; those rows stand on the
+# unmet list (make unmet) until a full form meets them.
+# The default kit's short form is run by `make reference` and held to the same
+# expectations (tests/short_forms.tcl) by tests/reference.test.
+foreach kit {ihp-sg13g2} {
     test lab3-short-$kit "make lab3 KIT=$kit (short form): every failing point figure is on the unmet list, the verdicts are the committed ones" -body {
         set rc [catch {exec tclsh [file join $::rp::root labs lab3 lab.tcl] KIT=$kit RUN=test_short 2>@1} out]
         set j [unmet::judge_run $rc [file join $::rp::root build $kit lab3 test_short verdicts.tsv]]

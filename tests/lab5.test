@@ -2,11 +2,12 @@
 # kit's sheet resistance; the aggressor is the kit's standard cell, instantiated with
 # its own pin order, after the pair (the chips are Lab 3's); the configurations differ
 # only in element values; the flip and ratio arithmetic; the short form passes on
-# both kits with the simulator.
+# the second kit with the simulator (the default kit's: tests/reference.test).
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib rp.tcl]
 source [file join $::rp::root labs lab5 lab.tcl]
+source [file join $::rp::root tests short_forms.tcl]
 set lab [file join $::rp::root labs lab5 lab.tcl]
 set cases [file join $::rp::root tests cases]
 
@@ -147,16 +148,15 @@ test lab5-cace-sources {the committed CACE datasheets and testbenches are what l
     set out
 } -result {0 1 0 1}
 
-# with the simulator: the short form on both kits
-foreach kit {sky130A ihp-sg13g2} {
+# with the simulator: the short form
+# The default kit's short form is run by `make reference` and held to the same
+# expectations (tests/short_forms.tcl) by tests/reference.test.
+foreach kit {ihp-sg13g2} {
     test lab5-short-$kit "the reference plan passes Lab 5's short form on $kit" -body {
         set rc [catch {exec tclsh $lab KIT=$kit RUN=test 2>@1} out]
-        set tsv [rp::read_file [file join $::rp::root build $kit lab5 test verdicts.tsv]]
-        list [unmet::judge_run $rc [file join $::rp::root build $kit lab5 test verdicts.tsv]] \
-            [regexp {PASS\tflips_aggressor_pct\tadded flips \(plan\)\t[0-9.]+ %} $tsv] \
-            [regexp {PASS\t-\taggressor couples on the shared rail} $tsv] \
-            [regexp {PASS\t-\taggressor toggles} $tsv]
-    } -result {{as committed} 1 1 1}
+        set dir [file join $::rp::root build $kit lab5 test]
+        list [unmet::judge_run $rc [file join $dir verdicts.tsv]] [short::lab5 $kit $dir $out]
+    } -result [list {as committed} [short::expected lab5]]
 }
 
 cleanupTests

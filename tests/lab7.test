@@ -1,12 +1,13 @@
 # Lab 7: the SRAM bitcell. Unit tests of the largest-square SNM, the DRV rule, the
 # pattern sequence and the entropy metrics; the butterfly method's key assumption
 # (the two forced sweeps see the same mismatch draws); a malformed cell refused by
-# name; the reference passes the short form on both kits; the beta = 1 cell fails
-# the read-SNM row on both kits.
+# name; the reference passes the short form on the second kit (the default kit's:
+# tests/reference.test); the beta = 1 cell fails the read-SNM row on both kits.
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib rp.tcl]
 foreach part {cell array entropy layout report} { source [file join $::rp::root labs lab7 $part.tcl] }
+source [file join $::rp::root tests short_forms.tcl]
 set lab [file join $::rp::root labs lab7 lab.tcl]
 set cases [file join [file dirname [file normalize [info script]]] cases]
 
@@ -132,13 +133,14 @@ test lab7-mc-same-draws {the two forced sweeps of a population see the same cell
     list [expr {$A eq $B}] [expr {[lindex $A 0 0] != [lindex $A 1 0]}]
 } -result {1 1}
 
-foreach kit {sky130A ihp-sg13g2} {
+# The default kit's short form is run by `make reference` and held to the same
+# expectations (tests/short_forms.tcl) by tests/reference.test.
+foreach kit {ihp-sg13g2} {
     test lab7-reference-$kit "the reference bitcell passes Lab 7 on $kit (short form)" -body {
         lassign [run_lab KIT=$kit RUN=test] rc out
-        list [unmet::judge_run $rc [file join $::rp::root build $kit lab7 test verdicts.tsv]] \
-            [regexp {read SNM, MC mean - 3 sigma} $out] [regexp {LVS \(devices, nets, pins, W/L\)\s+netgen\s+match, 0 property errors} $out] \
-            [regexp {8x8 pattern test \(extracted cell\)\s+\S+\s+128/128 bits} $out] [regexp {SRAM power-up uniqueness} $out]
-    } -result {{as committed} 1 1 1 1}
+        set dir [file join $::rp::root build $kit lab7 test]
+        list [unmet::judge_run $rc [file join $dir verdicts.tsv]] [short::lab7 $kit $dir $out]
+    } -result [list {as committed} [short::expected lab7]]
 }
 
 # The beta = 1 fault (labs/lab7/faults.tcl) is planted by tests/faults.test.

@@ -1,6 +1,7 @@
 # Lab 8: the behavioural Verilog model of the PUF pair under Icarus Verilog (fast, no
-# kit needed), and `make lab8` on both kits (LEF and symbol checks, the model with the
-# Lab 3 frequencies, the CACE datasheet of the physical checks).
+# kit needed), and `make lab8` on the second kit (LEF and symbol checks, the model with
+# the Lab 3 frequencies, the CACE datasheet of the physical checks; the default kit's
+# run is held by tests/reference.test).
 #
 # tests/cases/lab8_freqs_sky130A.tsv: nine instances (chips 0-2 of the Lab 3 population,
 # seeds 7300-7302, its first three challenges, nominal condition) written by
@@ -9,6 +10,7 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib rp.tcl]
 source [file join $::rp::root labs lab8 model.tcl]
+source [file join $::rp::root tests short_forms.tcl]
 set cases_file [file join $::rp::root tests cases lab8_freqs_sky130A.tsv]
 set tmp [file join $::rp::root build test lab8]
 
@@ -108,21 +110,14 @@ foreach kit {sky130A ihp-sg13g2} {
     } -result {2 1 1 1 1}
 }
 
-foreach kit {sky130A ihp-sg13g2} {
+# The default kit's short form is run by `make reference` and held to the same
+# expectations (tests/short_forms.tcl) by tests/reference.test.
+foreach kit {ihp-sg13g2} {
     test lab8-make-$kit "make lab8 builds and checks every view on $kit" -body {
         set rc [catch {exec env RP_JOBS=2 make -s -C $::rp::root lab8 KIT=$kit RUN=test 2>@1} out]
-        set tsv [rp::read_file [file join $::rp::root build $kit lab8 test verdicts.tsv]]
-        list [unmet::judge_run $rc [file join $::rp::root build $kit lab8 test verdicts.tsv]] \
-            [regexp -all -line {^PASS\t-\t(symbol pins = layout ports|LEF pins = layout ports|LEF pins = symbol pins|LEF SIZE = layout box|LEF pin shapes cover labels|committed LEF is current)\t} $tsv] \
-            [regexp -all -line {^PASS\t-\tVerilog } $tsv] \
-            [regexp -all -line {^PASS\t-\tCACE (Magic DRC|KLayout DRC|netgen LVS)\t0 errors} $tsv] \
-            [regexp -all -line {^PASS\tf_osc_hz\tCACE f_osc, ring [AB]\t} $tsv] \
-            [regexp -all -line {^PASS\ti_enabled_a\tCACE I enabled per ring \(pair / 2\)\t} $tsv] \
-            [regexp -all -line {^PASS\ti_idle_a\tCACE I idle per ring \(pair / 2\)\t[^\t]+\ttt/27C/} $tsv] \
-            [regexp -all -line {^PASS\t-\tCACE exit status\trc 0\tcace -s (layout|schematic)\t} $tsv] \
-            [regexp -all -line {^PASS\t-\tCACE (f_osc A|I enabled/ring|I idle/ring) vs Tcl ring bench\t} $tsv] \
-            [regexp {## Electrical \(CACE, schematic\)} [rp::read_file [file join $::rp::root build $kit lab8 test datasheet.md]]]
-    } -result {{as committed} 6 4 3 6 3 1 2 3 1}
+        set dir [file join $::rp::root build $kit lab8 test]
+        list [unmet::judge_run $rc [file join $dir verdicts.tsv]] [short::lab8 $kit $dir $out]
+    } -result [list {as committed} [short::expected lab8]]
     # the planted Lab 8 faults (labs/lab8/faults.tcl) are planted by tests/faults.test
 }
 

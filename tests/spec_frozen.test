@@ -4,7 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib rp.tcl]
 
-test spec-all-rows {every row of the brief is in the table, for both kits} -body {
+test spec-all-rows {every row of the lab-set specification is in the table, for both kits} -body {
     spec::load
     set out {}
     foreach id [spec::ids] {
@@ -13,11 +13,11 @@ test spec-all-rows {every row of the brief is in the table, for both kits} -body
     list [llength [spec::ids]] [lsort -unique $out]
 } -result {10 {{ihp-sg13g2 sky130A}}}
 
-test spec-brief-figures {the brief's figure is kept beside each limit, with a reason} -body {
+test spec-stated-figures {the lab-set specification's figure is kept beside each limit, with a reason} -body {
     spec::load
     set bad {}
     foreach id [spec::ids] {
-        if {[spec::field $id brief] eq "" || [string length [spec::field $id reason]] < 40} { lappend bad $id }
+        if {[spec::field $id stated] eq "" || [string length [spec::field $id reason]] < 40} { lappend bad $id }
     }
     set bad
 } -result {}
@@ -49,7 +49,7 @@ test spec-frozen-catches-condition {a row held at fewer conditions is caught by 
     list $r [rp::failure_name [dict get $opts -errorcode]] [string match "*i_idle_a held=*" $msg]
 } -result {1 LIMIT 1}
 
-test spec-brief-limits {every limit is the brief's figure: SG13G2 bitcell 4 µm², SKY130 8 µm²} -body {
+test spec-stated-limits {every limit is the lab-set specification's figure: SG13G2 bitcell 4 µm², SKY130 8 µm²} -body {
     spec::load
     list [spec::limit bitcell_area_um2 ihp-sg13g2] [spec::limit bitcell_area_um2 sky130A] \
         [spec::limit i_idle_a ihp-sg13g2] [spec::limit read_snm_v ihp-sg13g2]

@@ -1,7 +1,7 @@
-# The unmet list (lib/unmet.tcl, spec/unmet.tcl, spec/brief.tcl): the committed
+# The unmet list (lib/unmet.tcl, spec/unmet.tcl, spec/asked.tcl): the committed
 # tree's list is true, and each way it can go untrue is caught: a failing
 # committed figure not on the list, a listed row that the results meet, a part
-# of the brief with neither a result nor a row, a committed result that a rerun
+# of the lab-set specification with neither a result nor a row, a committed result that a rerun
 # contradicts. Also: a figure that is no number is a named failure, and a
 # listed failure never catches a planted fault.
 package require tcltest
@@ -12,11 +12,11 @@ spec::load
 
 proc case_results {} { unmet::results $::cases }
 proc declared {name} { unmet::load_declared [file join $::cases $name.tcl] }
-proc brief_small {} { unmet::load_brief [file join $::cases brief_small.tcl] }
+proc asked_small {} { unmet::load_asked [file join $::cases asked_small.tcl] }
 proc kinds {problems} { lsort [lmap p $problems { lindex [split $p :] 0 }] }
 
 # ------------------------------------------------------------------ the committed tree
-test unmet-true {the committed results and the declared list agree: no unlisted failure, no stale row, nothing of the brief missing} -body {
+test unmet-true {the committed results and the declared list agree: no unlisted failure, no stale row, nothing of the lab-set specification missing} -body {
     lassign [unmet::compute] rows problems
     join $problems \n
 } -result {}
@@ -59,11 +59,11 @@ test unmet-regrade {a committed PASS held again to today's table: SG13G2's 7.39 
         [unmet::regrade [dict replace $v x 4.0004] ihp-sg13g2]
 } -result {1 0 1 0}
 
-test unmet-part-missing {a part of the brief with no committed result and no row is missing; listing it mends that} -body {
-    set p1 [unmet::problems {} [case_results] [brief_small]]
+test unmet-part-missing {a part of the lab-set specification with no committed result and no row is missing; listing it mends that} -body {
+    set p1 [unmet::problems {} [case_results] [asked_small]]
     set e [unmet::load_declared [rp::write_file [file join [rp::build_dir test unmet] masking.tcl] \
         {part masking {lab - kits {sky130A} what "a later term" why "case"}}]]
-    set p2 [unmet::problems $e [case_results] [brief_small]]
+    set p2 [unmet::problems $e [case_results] [asked_small]]
     list [kinds $p1] [string match "missing: part masking (sky130A)*" [lindex $p1 2]] [kinds $p2]
 } -result {{missing unlisted unlisted} 1 {unlisted unlisted}}
 
@@ -71,7 +71,7 @@ test unmet-part-stale {a listed part whose result is committed is stale} -body {
     set e [unmet::load_declared [rp::write_file [file join [rp::build_dir test unmet] ring.tcl] \
         {part ring {lab lab2 kits {sky130A} what "the ring" why "case"}
          part masking {lab - kits {sky130A} what "later" why "case"}}]]
-    set p [unmet::problems [concat $e [declared declared_both]] [case_results] [brief_small]]
+    set p [unmet::problems [concat $e [declared declared_both]] [case_results] [asked_small]]
     list [kinds $p] [string match "*part ring (sky130A)*committed*" [lindex $p 0]]
 } -result {stale 1}
 

@@ -191,8 +191,8 @@ proc lab8::frequencies {kit freqs} {
     variable own_chips
     variable own_challenges
     if {$freqs ne ""} { return [list $freqs "given (FREQS=$freqs)"] }
-    set l3 [file join $::rp::root build $kit lab3 reference puf_pair responses.tsv]
-    if {[file exists $l3]} { return [list $l3 "Lab 3 run build/$kit/lab3/reference"] }
+    # never another run's folder found in build/: the lab's figures and verdicts
+    # must not depend on which labs ran before it (a committed result is rerun)
     # Lab 3's population engine with Lab 3's own spec (same seeds, same challenges)
     uplevel #0 [list source [file join $::rp::root labs lab3 lab.tcl]]
     kit::load $kit
@@ -214,7 +214,7 @@ proc lab8::frequencies {kit freqs} {
 proc lab8::run {opts} {
     variable here
     set kit [kit::load [dict get $opts KIT]]
-    # the frequencies first: a run of Lab 3's engine sources Lab 3 (and the library) anew
+    # the frequencies first: a run of Lab 3's engine sources Lab 3 (the library stays as loaded)
     set t0 [clock milliseconds]
     lassign [lab8::frequencies $kit [dict get $opts FREQS]] ffile fsrc
     set tfreq [lab8::secs $t0]

@@ -1,4 +1,4 @@
-# a brief of two parts: one with a committed result in the case tree, one without
+# a specification of two parts: one with a committed result in the case tree, one without
 part ring {
     what "the ring"
     kits {sky130A}

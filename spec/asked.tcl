@@ -1,4 +1,4 @@
-# What the brief asks for (shared/reference/BRIEF.md), part by part, with the
+# What the lab-set specification asks for, part by part, with the
 # committed result that shows each is built and run (lib/unmet.tcl reads this).
 # A part, row or fault here with no such result must stand on the unmet list
 # (spec/unmet.tcl); tests/unmet.test holds the two together.
@@ -7,7 +7,7 @@
 #            evidence: a committed verdict table (labs/L/results/*.tsv) of that lab,
 #            kit, form and view, with a verdict whose figure and condition match
 #   row ROW  {[kits {..}]}   a row of the specification table, held on each kit
-#   fault ID {[kits {..}]}   a planted fault of the brief (labs/*/faults.tcl), caught on each kit
+#   fault ID {[kits {..}]}   a planted fault of the lab-set specification (labs/*/faults.tcl), caught on each kit
 
 
 # ---------------------------------------------------------------- the labs

@@ -13,6 +13,20 @@ Run the labs' reference flow on the default kit (SKY130, short form), with a ver
 
     make reference
 
+It runs every lab's short form on its reference design in turn, Lab 1 to Lab 8 with
+Lab 6's post-layout re-run (6b, `VIEW=pex`) after Lab 6, each printing its own
+verdicts, then one table over all of them: per run its verdicts, how many fail, its wall
+and CPU seconds and its verdict, and under the table the cause of every problem. A
+verdict is `PASS`; `FAIL, all on the unmet list` (every failing figure is a row of
+[the unmet list](#the-unmet-list) and the verdicts are the committed ones); `FAIL` (a
+failure the list does not hold, or verdicts unlike the committed ones); `PASS, NOT AS
+COMMITTED`; `STOPPED, <name>` (a named failure, or `INTERNAL`, ended the lab before its
+verdicts); or `NOT CHECKED` (its verdict table could not be read). A lab that stops
+never stops the labs after it. The flow exits 0 when every run is `PASS` or `FAIL, all
+on the unmet list`, as it is today on both kits (`make reference KIT=ihp-sg13g2` runs
+the other kit; `FORM=full` the full forms, which take hours), and 1 otherwise. It took
+REFTIME_SKY.
+
 Run the tests (what CI runs):
 
     make test
@@ -21,17 +35,19 @@ Both install what they need first (`setup/install.sh`: the EDA tools from Debian
 packages where the machine image lacks them, and a Python venv `.venv` with `cace` and
 `numpy` from `setup/requirements.txt`). They need the kits under `$PDK_ROOT`
 (default `/opt/pdk`: `sky130A`, `ihp-sg13g2`) and Magic 8.3, which Debian does not
-package. Every package the brief names is used as named; none is substituted.
+package. Every package the lab-set specification names is used as named; none is
+substituted.
 
 ## The front door
 
 | command | what it does |
 |---|---|
 | `make labN KIT=sky130A\|ihp-sg13g2 [FORM=short\|full] [OPTION=value ...]` | runs lab N's benches and grader on a design (the reference by default); exits non-zero on any failed figure. Every option of the lab passes through make as given (`DESIGN=`, `VIEW=`, `RUN=`, `CHALLENGE=`, `CHIPS=` ..., the head of each `labs/labN/lab.tcl` lists its own): the lab takes an option it knows and refuses any other by name (`BAD_INPUT`), before any simulation |
-| `make spec` | prints the specification table: the brief's figure, the limit per kit, the conditions each row is held at, and the reason |
-| `make unmet` | prints the unmet list: every figure of the table not met yet, every part of the brief not built or run, every planted fault not caught, with its figure, where it was measured and the attempts made |
-| `make faults [KIT=..] [SET=ci] [ONLY=name]` | plants every fault on every kit (`SET=ci`: each on its CI kits, what `make test` runs) and fails unless each is caught by its named check; a fault of the brief on the unmet list is planted all the same and shown as `MISSED (unmet list)` |
-| `make test` | unit tests, the frozen table, every lab's short form on both kits, the faults; ends with the unmet list |
+| `make reference [KIT=..] [FORM=short\|full]` | the reference flow (above): every lab in turn on its reference design, one verdict table over all of them; exits 0 when every failure is on the unmet list and every run gives its committed verdicts |
+| `make spec` | prints the specification table: the lab-set specification's figure, the limit per kit, the conditions each row is held at, and the reason |
+| `make unmet` | prints the unmet list: every figure of the table not met yet, every part of the lab-set specification not built or run, every planted fault not caught, with its figure, where it was measured and the attempts made |
+| `make faults [KIT=..] [SET=ci] [ONLY=name]` | plants every fault on every kit (`SET=ci`: each on its CI kits, what `make test` runs) and fails unless each is caught by its named check; a planted fault of the lab-set specification on the unmet list is planted all the same and shown as `MISSED (unmet list)` |
+| `make test` | unit tests, the frozen table, `make reference` (the default kit's short forms, `tests/reference.test`), every lab's short form on the second kit, the faults; ends with the unmet list |
 
 Every variable given on make's command line reaches the script as `KEY=VALUE`, for
 `make reference`, `faults`, `spec` and `unmet` as well, and each refuses one it does not
@@ -56,7 +72,7 @@ which says so in the table's head).
 
 ## The unmet list
 
-The specification table is the brief's, held at typical process and at the extreme
+The specification table is the lab-set specification's, held at typical process and at the extreme
 corners (`make spec` prints the conditions each row is held at; `spec/frozen.txt`
 freezes limits and conditions). What does not meet it yet is not eased, skipped or
 tolerated anywhere: it stands in one list, printed by `make unmet` and at the end of
@@ -67,19 +83,33 @@ every `make test`. The list is computed, not typed:
   `verdicts.tsv`: verdict, row, figure, condition, printed value, the number graded,
   the limit), held again against today's table;
 - **rows** are declared in `spec/unmet.tcl` (what is unmet and why, with the attempts
-  made); **the brief's parts** are listed in `spec/brief.tcl`, each with the committed
-  result that shows it built and run.
+  made); **the specification's parts** are listed in `spec/asked.tcl`, each with the
+  committed result that shows it built and run.
 
 `tests/unmet.test` keeps the list true: a committed figure that fails and is not on
 the list fails CI, a listed row that the committed results meet fails CI (stale), and
-so does a part, row or fault of the brief with neither a result nor a row. Each lab's
-short form in CI must give the committed verdicts (a committed result that a rerun
+so does a part, row or fault of the specification with neither a result nor a row. Each
+lab's short form in CI must give the committed verdicts (a committed result that a rerun
 contradicts is stale) with every failure on the list. A row leaves the list only when
 a committed result meets it.
 
 ## What the tests hold
 
 Beside every lab's short form on both kits and the planted faults:
+
+- `tests/reference.test`: `make reference`, the README's first command, run as a
+  newcomer runs it (the repository's root, no option): it must exit 0 with every run
+  in its table passing or failing only on the unmet list, and each run must show what
+  its short form must (`tests/short_forms.tcl`, the expectations the lab tests hold the
+  second kit's runs to). In `make test` the default kit's short forms of Labs 1 to 5, 7,
+  8 and 6b are these runs and are not run a second time; Lab 6a's is run again by
+  `tests/lab6.test`, whose LVS tolerance test reads its layout (46 CPU-s).
+- `tests/reference_unit.test`: the flow without the simulator: each lab's verdicts are
+  checked where no table was loaded (as the flow starts from make); a failure the list
+  does not hold, verdicts unlike the committed ones, an exit status unlike the verdicts,
+  a missing or unreadable verdict table, and a lab stopped by a named failure, by an
+  error of its own code (`INTERNAL`), by a signal or by an exit status no lab gives each
+  fail the flow with the cause named; a lab that stops never stops the runs after it.
 
 - `tests/boundary.test`: every row of the table, both kits, each bound: a figure 1e-4
   past the limit fails and 1e-4 inside passes, through `spec::passes` and the
@@ -109,12 +139,12 @@ lib/                   the shared Tcl library: simulation runner and measurement
                        table (spec), verdicts (verdict), planted faults (fault), Monte Carlo
                        populations of the RO pair (population), the unmet list (unmet)
 spec/spec.tcl          the specification table; spec/frozen.txt its frozen revision (limits and conditions)
-spec/unmet.tcl         the unmet list's declared rows; spec/brief.tcl the brief's parts, rows and faults
+spec/unmet.tcl         the unmet list's declared rows; spec/asked.tcl the specification's parts, rows and faults
 design/                reference schematics: design/common (rings), design/<kit> (leaf cells)
 labs/labN/             one folder per lab: README.md (handout), lab.tcl (benches + grader),
                        faults.tcl (planted faults), results/ (committed reports per kit)
 tests/                 *.test (tcltest), cases/ (inputs the project writes), fixtures/ (taken from elsewhere)
-bin/                   reference flow, spec printer, fault runner
+bin/                   reference flow, spec printer, unmet list, fault runner
 ```
 
 ## Running time
@@ -135,9 +165,9 @@ its wall and CPU seconds, and each run ends with the totals. `RP_JOBS` (simulati
 once), `RP_TEST_JOBS` and `RP_FAULT_JOBS` set the parallelism.
 
 CI plants each fault on its CI kits (`make faults SET=ci`, `tests/faults.test`): the
-brief's planted faults on both kits, the faults the project adds (whose graders the
-brief's list already proves on both kits) on one; `make faults` plants every fault on
-every kit.
+lab-set specification's planted faults on both kits, the faults the project adds (whose
+graders the specification's list already proves on both kits) on one; `make faults`
+plants every fault on every kit.
 
 Last measured from a clean clone on 2 cores (`taskset -c 0,1 bash .ci/run`, an empty
 HOME, the other six cores busy with other simulations): 293 tests passed, 32 minutes
@@ -153,6 +183,9 @@ conditions, 4 chips x 5 configurations, on both kits).
 A figure that cannot be measured is never read as a number. The grader prints one of
 `BAD_INPUT`, `KIT_MISSING`, `TOOL_MISSING`, `NETLIST_ERROR`, `SIM_ERROR`,
 `NON_CONVERGENCE`, `NO_OSCILLATION`, `MEAS_FAILED` in its place, and the lab fails.
+`INTERNAL` names a fault of the flow itself (an error of ring-proctor's own code, a
+lab killed by a signal, a row the table lacks), never blamed on the input, the design
+or a tool: `BAD_INPUT` is only for what a user gave.
 A value that is no finite number of the right sign (NaN, infinity, empty, a negative
 current, leakage, |VGS|, percentage, SNM or area) is `MEAS_FAILED`, never graded.
 
@@ -163,8 +196,8 @@ current, leakage, |VGS|, percentage, SNM or area) is `MEAS_FAILED`, never graded
 | [lab1](labs/lab1/README.md) | hand analysis as code: f_osc, current, leakage of three rings | graded, both kits |
 | [lab2](labs/lab2/README.md) | the 4T-XOR stage, the 25-stage ring, LFSR challenges, comparison rings, idle leakage at every process corner and VDD at 27 °C, CACE datasheet | graded, both kits; the 4T ring's idle leakage fails at ff and fs (SKY130, worst 5.47 nA) and at ff, sf, fs and tt +10 % (SG13G2, worst 13.3 nA): on the unmet list; the gated ring meets it everywhere |
 | [lab3](labs/lab3/README.md) | Monte Carlo statistics of the RO PUF pair: 40 fixed-seed mismatch chips x 16 challenges (lib/population.tcl); full form: 8 T/VDD conditions and the tt, ss, ff process populations; uniqueness, uniformity, bit aliasing, flips, comparison pairs, CACE datasheet | graded, both kits, point figures; the SKY130 full form committed predates the combined corners and process populations ([results](labs/lab3/results/sky130A.md): uniqueness 50.7 %, uniformity 52.2 %, worst flips 3.4 % at 125 °C); SG13G2 short form fails its point figures (18 bits): on the unmet list with the SG13G2 full form |
-| [lab4](labs/lab4/README.md) | idle stress: \|VGS\| of every PMOS in the disabled state, NBTI (paper 000 eq. 1–2) as a per-device gate offset, aged bit flips of the Lab 3 population | graded, both kits; every PMOS of the ring loop held: the enable NAND's PMOS sit at \|VGS\| = VDD (on the unmet list); full forms committed for both kits (20 chips x 8 challenges, 160 bits per ring type) |
+| [lab4](labs/lab4/README.md) | idle stress: \|VGS\| of every PMOS in the disabled state, NBTI (An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications, §2, eq. 1–2) as a per-device gate offset, aged bit flips of the Lab 3 population | graded, both kits; every PMOS of the ring loop held: the enable NAND's PMOS sit at \|VGS\| = VDD (on the unmet list); full forms committed for both kits (20 chips x 8 challenges, 160 bits per ring type) |
 | [lab5](labs/lab5/README.md) | supply rejection beside logic: the pair on a resistive metal1 rail beside a toggling chain of kit standard cells; pushing, ratio change, added flips; separate rail + MOS decap held to the added-flips row | graded, both kits (short form committed; the full form, 40 chips x 4 challenges, not yet run); the merged-rail fault is not caught: on the unmet list |
 | [lab6](labs/lab6/README.md) | layout of the 4T stage and the whole PUF pair in Magic Tcl: folded mirrored rings, dummies, guard rings; Magic + KLayout DRC, netgen LVS, layout-rule script; 6b: Magic extraction (C, R + C) and the post-layout re-run (`VIEW=pex`) | 6a graded, both kits; 6b graded, both kits: the extracted ring meets the f_osc row at ss/125 °C/−10 % (SKY130 110 MHz, SG13G2 104.5 MHz C only, 102.8 MHz R + C); the short form's 6-bit Lab 3 re-run fails its point figures, and Lab 3's and Lab 5's full forms on the extracted pair are not run: on the unmet list; results [SKY130](labs/lab6/results/pex_sky130A.md), [SG13G2](labs/lab6/results/pex_ihp-sg13g2.md) |
-| [lab7](labs/lab7/README.md) | the 6T SRAM bitcell under logic rules: butterfly hold/read SNM (largest square), write trip, DRV over corners and mismatch MC; Magic layout, DRC, LVS, area; 8x8 array pattern test before and after extraction; power-up entropy beside the RO PUF | graded, both kits; full-form reports committed (40 chips x 64 cells power-up beside the RO PUF); the SG13G2 cell, 7.39 µm², fails the brief's 4 µm²: on the unmet list |
+| [lab7](labs/lab7/README.md) | the 6T SRAM bitcell under logic rules: butterfly hold/read SNM (largest square), write trip, DRV over corners and mismatch MC; Magic layout, DRC, LVS, area; 8x8 array pattern test before and after extraction; power-up entropy beside the RO PUF | graded, both kits; full-form reports committed (40 chips x 64 cells power-up beside the RO PUF); the SG13G2 cell, 7.39 µm², fails the specification's 4 µm²: on the unmet list |
 | [lab8](labs/lab8/README.md) | hand-over views of the PUF pair: xschem symbol, Magic LEF, behavioural Verilog counter-compare model (Icarus), CACE datasheet, one-page datasheet | graded, both kits |

@@ -73,16 +73,19 @@ everything: its sign is the bit, its size is the bit's margin against the enviro
   The typical population (`puf_pair/`) carries uniqueness and uniformity; ss and ff are
   `puf_pair_ss/`, `puf_pair_ff/`.
 
-## Equations (paper 000 eq. 13–14, paper 001 eq. 6–10)
+## Equations
 
-With m chips, n challenges, R_i the n-bit nominal response of chip i:
+From "An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications"
+(below ULP: §5.1, eq. 13; §6.2, eq. 14) and "A Novel Aging Tolerant RO-PUF for Low
+Power Application" (below NAT: §IV (B), eq. 6–10). With m chips, n challenges, R_i the
+n-bit nominal response of chip i:
 
-    HD(R_i, R_j)   = Σ_t R_i,t ⊕ R_j,t                                       (001, eq. 7)
-    uniqueness     = 2/(m(m−1)) · Σ_{i<j} HD(R_i, R_j)/n · 100 %   ideal 50 %  (000 eq. 13, 001 eq. 9)
-    uniformity_i   = 1/n · Σ_t R_i,t · 100 %;  reported: mean over chips, ideal 50 %   (001 eq. 10)
+    HD(R_i, R_j)   = Σ_t R_i,t ⊕ R_j,t                                       (NAT eq. 7)
+    uniqueness     = 2/(m(m−1)) · Σ_{i<j} HD(R_i, R_j)/n · 100 %   ideal 50 %  (ULP eq. 13, NAT eq. 9)
+    uniformity_i   = 1/n · Σ_t R_i,t · 100 %;  reported: mean over chips, ideal 50 %   (NAT eq. 10)
     bit aliasing_t = 1/m · Σ_i R_i,t · 100 %   (per challenge, over chips; ideal 50 %)
-    flips(cond)    = HD_intra = 1/m · Σ_i HD(R_i,nom, R_i,cond)/n · 100 %   (001 eq. 6)
-    reliability    = 100 % − flips                                           (001 eq. 8, 000 eq. 14)
+    flips(cond)    = HD_intra = 1/m · Σ_i HD(R_i,nom, R_i,cond)/n · 100 %   (NAT eq. 6)
+    reliability    = 100 % − flips                                           (NAT eq. 8, ULP eq. 14)
 
 The specification table holds uniqueness (40–60 %), uniformity (40–60 %), both on the
 typical process at the nominal condition, and the worst flips over the corners (≤ 5 %):
@@ -325,7 +328,7 @@ the static drivers, which ngspice evaluates at every iteration.
 
 | form | sample | conditions | CI |
 |---|---|---|---|
-| short (`make lab3 KIT=…`) | chips 0–5 × the first 3 challenges, tt | nominal, hot (125 °C), vlow (VDD −10 %) | yes (`tests/lab3.test`) |
+| short (`make lab3 KIT=…`) | chips 0–5 × the first 3 challenges, tt | nominal, hot (125 °C), vlow (VDD −10 %) | yes (SKY130 in `make reference`, `tests/reference.test`; SG13G2 in `tests/lab3.test`) |
 | full (`make lab3 KIT=… FORM=full`) | 40 chips × 16 challenges on tt, ss and ff | all nine on each process; plus the comparison pairs (tt) and the CACE datasheet | report committed (offline: hours) |
 
 The short form is the first chips and challenges of the full population with the same
@@ -365,7 +368,8 @@ bench: `tclsh labs/lab3/cace/generate.tcl` (a test fails if they are stale).
 
 ## Comparison pairs
 
-A conventional RO PUF (and the NMOS-header one of paper 001) has no challenge: each of its
+A conventional RO PUF (and the NMOS-header one of "A Novel Aging Tolerant RO-PUF for
+Low Power Application", §III) has no challenge: each of its
 response bits comes from its own pair of rings. Its 16 bits per chip are 16 pairs, all in
 one netlist (one transient per condition gives all 16), with the same chip seeds and
 conditions, on the typical process. The 4T pair gives its 16 bits from **one** pair

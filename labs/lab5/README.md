@@ -133,15 +133,15 @@ pairs that could flip; a counter over a common window of many clock periods does
 | the aggressor couples on the shared rail: both rings slow by more than 10x the timing floor | proves the bench can see an aggressor (a dead aggressor or an open rail fails it) |
 | the aggressor toggles (rail bench): mean current > 10x its off value | |
 | mismatch drawn per chip and ring | Lab 3's chips |
-| the decap cell holds kit MOS devices only, no ideal capacitor | the brief's rule |
+| the decap cell holds kit MOS devices only, no ideal capacitor | the lab-set specification's rule |
 
 A chip that fails to simulate is a named failure in place of the figure, never a zero.
 
 ## Planted fault: the aggressor's rail merged with the PUF rail
 
 `tests/cases/lab5_plan_merged.tcl` hands the grader a plan in which the pair's pins are
-strapped to the logic rail at its tap (its own rail gone, decap kept). The brief expects
-the flip row to catch it. **The physics says it does not**, and the bench is not tuned to
+strapped to the logic rail at its tap (its own rail gone, decap kept). The lab-set
+specification expects the flip row to catch it. **The physics says it does not**, and the bench is not tuned to
 make it: see the results (`results/<kit>.md`, "Ratio change and bit flips", shared rail).
 With one supply tap for both rings, merging the rails moves both rings together by
 k · 3.4 mV and their ratio only by (k_A − k_B) · 3.4 mV; the added flips stay near
@@ -154,9 +154,10 @@ common part a = 0.003 % on both kits; with the spread of Δf/f (sd 3.1 % and 0.5
 expected added flips |a| / (σ √(2π)) are about 0.04 % and 0.2 %, ten to fifty times below
 the 2 % row.
 
-The brief says the graders must fail this fault, and this grader does not: the fault
+The lab-set specification says the graders must fail this fault, and this grader does
+not: the fault
 stands on the project's **unmet list** (`make unmet`, declared in `spec/unmet.tcl`) on
-both kits until a bench or a design shows the flips the brief expects. `make faults`
+both kits until a bench or a design shows the flips the specification expects. `make faults`
 plants it all the same with the expectation that the added-flips row fails; the fault
 table prints `MISSED (unmet list)`, and the day it is caught while still listed,
 `make faults` fails until the row leaves the list. The fault's run is `PARTS=plan
@@ -164,7 +165,8 @@ CHIPS=2`: the population at the enrolment and at the planted plan with the aggre
 off and on, the first two of the short form's chips and its challenge, nothing else.
 With two bits one added flip (50 %) already fails the row. The shared-rail
 configurations and the rail bench do not depend on the plan (the same chips, the same
-elements and values), and the reference run (`tests/lab5.test`) measures them, the
+elements and values), and the reference run (`make reference`, `tests/reference.test`
+and `tests/lab5.test`) measures them, the
 aggressor's coupling on the shared rail included. That the
 flips row itself can fail is shown by the same comparison code on a population with
 flips (`tests/lab5.test`, lab5-compare).

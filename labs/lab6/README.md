@@ -255,7 +255,7 @@ no other device terminal and no pin (the reference: 64 terminals of 16 devices i
 after the reference is drawn, using the generator's named rectangles (`lay::anchor`)
 — and hands it to this grader. A fault counts as caught only if the lab exits
 non-zero and the named check fails; `lab6_cut_spacing` must fail both DRC tools.
-`lab6_dummy_floating_gate` is the project's own (the brief's list proves the
+`lab6_dummy_floating_gate` is the project's own (the specification's list proves the
 layout-rule grader on both kits with `lab6_no_dummy` and `lab6_no_guard_ring`): CI
 plants it on SKY130, `make faults` on both kits. It cuts the metal1 line that ties
 the gate of the dummy cell's M1 (P) to the n-tap strip, in `dummy4t` itself, so the
@@ -339,7 +339,8 @@ rather than reported as too slow to time.
 Every bench runs the schematic beside the extracted block, with one exception: the
 short form's population runs on the extracted pair only. Its schematic twin (the same
 chips, challenges and conditions) is a subset of Lab 3's short form (chips 0–5,
-3 challenges, nominal, hot and VDD −10 %), which grades it (`tests/lab3.test`); it was
+3 challenges, nominal, hot and VDD −10 %), which grades it (`tests/reference.test`,
+`tests/lab3.test`); it was
 not graded here and is not run a second time. The schematic figures of the short
 form's population are therefore Lab 3's short form's; the report says so. Both forms grade the
 point figures against the table, as Lab 3 does: the short form's 6 bits print their

@@ -52,12 +52,13 @@ raises `unresolved`. An even-parity challenge (an even number of inverting stage
 ring would not oscillate) raises `bad_ch`, stops the rings and gives no response;
 `en = 0` stops them too. It is a behavioural view for hand-over, not a signed-off block.
 
-The lab drives it with the SPICE-measured frequencies of Lab 3 instances: the Lab 3
-run `build/<kit>/lab3/reference/puf_pair/responses.tsv` when it exists; otherwise it
-runs Lab 3's population engine itself (`lab3::pair_spec` + `lib/population.tcl`: chips
-0–2, seeds 7300–7302, Lab 3's first three challenges, nominal condition; ~70 s on
-SKY130, ~130 s on SG13G2, kept in `build/<kit>/lab8/freqs/` for reruns). No frequency
-is typed in. All instances run side by side in one Icarus simulation, each with its own
+The lab drives it with the SPICE-measured frequencies of Lab 3 instances: it runs Lab
+3's population engine itself (`lab3::pair_spec` + `lib/population.tcl`: chips 0–2,
+seeds 7300–7302, Lab 3's first three challenges, nominal condition; ~70 s on SKY130,
+~130 s on SG13G2, kept in `build/<kit>/lab8/freqs/` for reruns), whatever other labs
+have run before it, so its verdicts are the same in `make lab8` and in `make reference`.
+`FREQS=` drives it with another file of the same form instead, e.g. a whole Lab 3 run:
+`FREQS=build/<kit>/lab3/reference/puf_pair/responses.tsv`. No frequency is typed in. All instances run side by side in one Icarus simulation, each with its own
 fixed start phase.
 
 - stated window T = `WINDOW_K` / min |fA − fB| (default 4): every instance must be
