@@ -24,8 +24,11 @@ COMMITTED`; `STOPPED, <name>` (a named failure, or `INTERNAL`, ended the lab bef
 verdicts); or `NOT CHECKED` (its verdict table could not be read). A lab that stops
 never stops the labs after it. The flow exits 0 when every run is `PASS` or `FAIL, all
 on the unmet list`, as it is today on both kits (`make reference KIT=ihp-sg13g2` runs
-the other kit; `FORM=full` the full forms, which take hours), and 1 otherwise. It took
-REFTIME_SKY.
+the other kit; `FORM=full` the full forms, which take hours), and 1 otherwise. From a
+clean clone on 6 cores of the machine of [Running time](#running-time) it took 21
+minutes on SKY130 (1,237 s wall, 3,108 CPU-seconds, beside another test file) and 15
+minutes on SG13G2 (910 s, 2,860 CPU-seconds); each lab's share is in the table's
+`wall_s` and `cpu_s` columns.
 
 Run the tests (what CI runs):
 
@@ -103,7 +106,7 @@ Beside every lab's short form on both kits and the planted faults:
   its short form must (`tests/short_forms.tcl`, the expectations the lab tests hold the
   second kit's runs to). In `make test` the default kit's short forms of Labs 1 to 5, 7,
   8 and 6b are these runs and are not run a second time; Lab 6a's is run again by
-  `tests/lab6.test`, whose LVS tolerance test reads its layout (46 CPU-s).
+  `tests/lab6.test`, whose LVS tolerance test reads its layout (about 30 CPU-s).
 - `tests/reference_unit.test`: the flow without the simulator: each lab's verdicts are
   checked where no table was loaded (as the flow starts from make); a failure the list
   does not hold, verdicts unlike the committed ones, an exit status unlike the verdicts,
@@ -169,14 +172,27 @@ lab-set specification's planted faults on both kits, the faults the project adds
 graders the specification's list already proves on both kits) on one; `make faults`
 plants every fault on every kit.
 
-Last measured from a clean clone on 2 cores (`taskset -c 0,1 bash .ci/run`, an empty
-HOME, the other six cores busy with other simulations): 293 tests passed, 32 minutes
-wall (setup 20 s, tests 1902 s), 3,800 CPU-seconds (faults 943, Lab 3 696, Lab 5 600,
-Lab 6b 409, Lab 2 265 + 15 unit, Lab 7 225, Lab 4 198, Lab 1 146, Lab 8 142, Lab 6 120,
-cross-checks 33, the rest under 10 each). That is within the hour on 2 cores; on 8
-cores the suite took 15 minutes (922 s wall, 4,775 CPU-s). The largest parts are the
-planted faults and the short forms of Labs 3 and 5 (6 chips x 3 challenges x 3
-conditions, 4 chips x 5 configurations, on both kits).
+Last measured from a clean clone with an empty HOME (`bash .ci/run`) on a machine of
+8 cores (AMD EPYC, one thread a core), the test run confined by `taskset`:
+
+| cores (`taskset`) | tests | wall | CPU-seconds |
+|---|---|---|---|
+| 2 (`-c 0,1`, the other six busy with a second clone's run) | 312 passed | 72.5 min (4,349 s) | 8,580 |
+| 6 (`-c 2-7`, the other two busy) | 312 passed | 31.5 min (1,891 s) | 9,160 |
+
+Per test file on 2 cores, in CPU-seconds: `make reference` on the default kit
+(`tests/reference.test`) 3,008, the planted faults 2,296, Lab 3 963, Lab 5 626,
+Lab 6b 384, Lab 7 278, Lab 6 232, Lab 2 196 + 22 unit, Lab 4 189, Lab 8 177, Lab 1 122,
+cross-checks 67, the rest under 15 each. The largest parts are the planted faults and
+the short forms of Labs 3 and 5 (6 chips x 3 challenges x 3 conditions, 4 chips x 5
+configurations, on both kits).
+
+**What does not hold on that machine: `.ci/run` on 2 cores within the hour.** There one
+SKY130 pair transient (Lab 3's deck) takes about 9 CPU-seconds, and 2 cores need 72.5
+minutes: the two cores are kept busy throughout (4,349 s wall for 8,580 CPU-seconds),
+so only a faster core or less work brings the run under the hour, not more
+parallelism. On 6 cores it takes half an hour. The suite, the runs it makes
+and its verdicts are the same on any number of cores; only the wall time changes.
 
 ## Named failures
 
