@@ -68,24 +68,27 @@ test reference-library-once {sourcing the library again (a lab that runs another
 } -result {{KIT ihp-sg13g2 FORM short CACE 1} 10}
 
 # ------------------------------------------------------------------ each way a lab's verdicts fail the flow
-test reference-unlisted-failure {one figure of a committed PASS planted past its limit: an unlisted failure and a result unlike the committed one} -body {
-    # Lab 1's ring4t f_osc at tt: 700 MHz against the 600 MHz bound
-    set text [rp::read_file [committed lab1 sky130A]]
-    regexp -line {^PASS\tf_osc_hz\tring4t f_osc_hz\t[^\t]*\t(tt/27C/[^\t]*)\t[^\t]*\t([^\t]*)\t.*$} $text line cond x
-    set bad [string map [list "PASS\tf_osc_hz" "FAIL\tf_osc_hz" "\t$x\t" "\t700e6\t"] $line]
-    set tsv [planted unlisted [committed lab1 sky130A] [list $line $bad]]
-    lassign [reference::judge $tsv 1 "" 1] n f word problems
-    list $f $word [llength [lsearch -all -glob $problems "unlisted: ring4t f_osc_hz at $cond = *"]] \
-        [llength [lsearch -all -glob $problems "stale committed result *"]] [llength $problems]
-} -result {1 FAIL 1 2 3}
+# Lab 1's ring4t f_osc at tt, against its row's bounds (100 MHz to 600 MHz on
+# SKY130): each bound just past (fails, unlisted) and just inside (passes).
+foreach {side past inside} {upper 600.1e6 599.9e6 lower 99.9e6 100.1e6} {
+    test reference-unlisted-failure-$side "one figure of a committed PASS planted just past its $side limit ($past): an unlisted failure and a result unlike the committed one" -body {
+        set text [rp::read_file [committed lab1 sky130A]]
+        regexp -line {^PASS\tf_osc_hz\tring4t f_osc_hz\t[^\t]*\t(tt/27C/[^\t]*)\t[^\t]*\t([^\t]*)\t.*$} $text line cond x
+        set bad [string map [list "PASS\tf_osc_hz" "FAIL\tf_osc_hz" "\t$x\t" "\t$past\t"] $line]
+        set tsv [planted unlisted_$side [committed lab1 sky130A] [list $line $bad]]
+        lassign [reference::judge $tsv 1 "" 1] n f word problems
+        list $f $word [llength [lsearch -all -glob $problems "unlisted: ring4t f_osc_hz at $cond = *"]] \
+            [llength [lsearch -all -glob $problems "stale committed result *"]] [llength $problems]
+    } -result {1 FAIL 1 2 3}
 
-test reference-just-inside {the same figure planted just inside its limit passes (the regrade decides, not the printed word)} -body {
-    set text [rp::read_file [committed lab1 sky130A]]
-    regexp -line {^PASS\tf_osc_hz\tring4t f_osc_hz\t[^\t]*\ttt/27C/[^\t]*\t[^\t]*\t([^\t]*)\t.*$} $text line x
-    set tsv [planted inside [committed lab1 sky130A] [list $line [string map [list "\t$x\t" "\t599.9e6\t"] $line]]]
-    lassign [reference::judge $tsv 0 "" 1] n f word problems
-    list $f $word $problems
-} -result {0 PASS {}}
+    test reference-just-inside-$side "the same figure planted just inside its $side limit ($inside) passes (the regrade decides, not the printed word)" -body {
+        set text [rp::read_file [committed lab1 sky130A]]
+        regexp -line {^PASS\tf_osc_hz\tring4t f_osc_hz\t[^\t]*\ttt/27C/[^\t]*\t[^\t]*\t([^\t]*)\t.*$} $text line x
+        set tsv [planted inside_$side [committed lab1 sky130A] [list $line [string map [list "\t$x\t" "\t$inside\t"] $line]]]
+        lassign [reference::judge $tsv 0 "" 1] n f word problems
+        list $f $word $problems
+    } -result {0 PASS {}}
+}
 
 test reference-exit-unlike-verdicts {a lab whose exit status says otherwise than its verdicts fails the flow, on each side} -body {
     lassign [reference::judge [committed lab2 sky130A] 0 "" 1] n f w1 p1
