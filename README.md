@@ -175,24 +175,26 @@ plants every fault on every kit.
 Last measured from a clean clone with an empty HOME (`bash .ci/run`) on a machine of
 8 cores (AMD EPYC, one thread a core), the test run confined by `taskset`:
 
-| cores (`taskset`) | tests | wall | CPU-seconds |
-|---|---|---|---|
-| 2 (`-c 0,1`, the other six busy with a second clone's run) | 312 passed | 72.5 min (4,349 s) | 8,580 |
-| 6 (`-c 2-7`, the other two busy) | 312 passed | 31.5 min (1,891 s) | 9,160 |
+| cores (`taskset`) | the other cores | tests failed | wall | CPU-seconds |
+|---|---|---|---|---|
+| 2 (`-c 0,1`) | idle | 0 of 314 | 49 min (2,939 s) | 5,830 |
+| 2 (`-c 0,1`) | busy with a second clone's run | 0 of 312 | 72.5 min (4,349 s) | 8,580 |
+| 6 (`-c 2-7`) | busy with the run above | 0 of 312 | 31.5 min (1,891 s) | 9,160 |
 
-Per test file on 2 cores, in CPU-seconds: `make reference` on the default kit
-(`tests/reference.test`) 3,008, the planted faults 2,296, Lab 3 963, Lab 5 626,
-Lab 6b 384, Lab 7 278, Lab 6 232, Lab 2 196 + 22 unit, Lab 4 189, Lab 8 177, Lab 1 122,
-cross-checks 67, the rest under 15 each. The largest parts are the planted faults and
-the short forms of Labs 3 and 5 (6 chips x 3 challenges x 3 conditions, 4 chips x 5
-configurations, on both kits).
+Per test file on 2 cores with the other cores idle, in CPU-seconds: `make reference`
+on the default kit (`tests/reference.test`) 1,960, the planted faults 1,422, Lab 3 708,
+Lab 5 456, Lab 6b 286, Lab 7 187, Lab 6 170, Lab 2 148 + 22 unit, Lab 4 137, Lab 8 136,
+Lab 1 123, cross-checks 60, the rest under 15 each. The largest parts are the planted
+faults and the short forms of Labs 3 and 5 (6 chips x 3 challenges x 3 conditions, 4
+chips x 5 configurations, on both kits).
 
-**What does not hold on that machine: `.ci/run` on 2 cores within the hour.** There one
-SKY130 pair transient (Lab 3's deck) takes about 9 CPU-seconds, and 2 cores need 72.5
-minutes: the two cores are kept busy throughout (4,349 s wall for 8,580 CPU-seconds),
-so only a faster core or less work brings the run under the hour, not more
-parallelism. On 6 cores it takes half an hour. The suite, the runs it makes
-and its verdicts are the same on any number of cores; only the wall time changes.
+**What holds and what does not: `.ci/run` on 2 cores ends within the hour (49 min)
+when the machine's other cores are idle, and not when they are busy (72.5 min).** The
+two cores are kept busy throughout either way (wall time is half the CPU time); what
+changes is the CPU time of the same simulations, half again as much beside six other
+busy cores, which share the machine's caches and memory. The suite, the runs it makes
+and its verdicts are the same on any number of cores and any load; only the times
+change.
 
 ## Named failures
 
