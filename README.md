@@ -27,8 +27,9 @@ on the unmet list`, as it is today on both kits (`make reference KIT=ihp-sg13g2`
 the other kit; `FORM=full` the full forms, which take hours), and 1 otherwise. From a
 clean clone on 6 cores of the machine of [Running time](#running-time) it took 21
 minutes on SKY130 (1,237 s wall, 3,108 CPU-seconds, beside another test file) and 15
-minutes on SG13G2 (910 s, 2,860 CPU-seconds); each lab's share is in the table's
-`wall_s` and `cpu_s` columns.
+minutes on SG13G2 (910 s, 2,860 CPU-seconds); on 2 cores of the idle machine, SKY130
+took 37 minutes (2,240 s, 1,960 CPU-seconds, beside another test file). Each lab's
+share is in the table's `wall_s` and `cpu_s` columns.
 
 Run the tests (what CI runs):
 
