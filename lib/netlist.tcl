@@ -21,6 +21,62 @@ proc netlist::reference_sch {cell} {
     rp::fail NETLIST_ERROR "no reference schematic for cell '$cell' in kit [kit::key]"
 }
 
+# The cells a reference top instantiates, at every depth: each symbol placed in
+# a schematic whose schematic is drawn in design/ (the kit's devices and the pin
+# symbols are no cells a design can replace). A symbol placed by a path
+# (sky130_fd_pr/nfet_01v8.sym) is the kit's, never a cell of ours.
+proc netlist::cells_under {top} {
+    set seen {}
+    set todo [list $top]
+    while {[llength $todo]} {
+        set todo [lassign $todo cell]
+        set text [rp::read_file [netlist::reference_sch $cell]]
+        foreach {- sub} [regexp -all -line -inline {^C \{([^/{}]+)\.sym\}} $text] {
+            if {$sub in $seen || ![netlist::is_reference_cell $sub]} continue
+            lappend seen $sub
+            lappend todo $sub
+        }
+    }
+    lsort $seen
+}
+
+proc netlist::is_reference_cell {cell} {
+    foreach d [netlist::search_path] {
+        if {[file exists [file join $d $cell.sch]]} { return 1 }
+    }
+    return 0
+}
+
+# DESIGN= must replace something the lab simulates: the schematic's name is one
+# of the lab's tops (those it simulates in this run) or a cell under one of them.
+# A hand-in named otherwise would only join the symbol search path, unused, and
+# the reference would be graded as the student's: refused by name, before any
+# simulation. Returns the tops the design changes ("" for the reference).
+proc netlist::check_design {design tops} {
+    if {$design eq "" || $design eq "reference" || [file extension $design] ne ".sch"} { return {} }
+    if {![file isfile $design]} { rp::fail BAD_INPUT "DESIGN $design: no such schematic" }
+    set cell [file rootname [file tail $design]]
+    set changed {}
+    set placed 0
+    set known $tops
+    foreach top $tops {
+        set under [netlist::cells_under $top]
+        if {$cell eq $top || $cell in $under} { lappend changed $top }
+        if {$cell in $under} { set placed 1 }
+        foreach c $under { if {$c ni $known} { lappend known $c } }
+    }
+    if {[llength $changed] == 0} {
+        rp::fail BAD_INPUT "DESIGN $design replaces no cell of what this run simulates: '$cell' is none of\
+            [join $tops {, }] nor a cell inside them ([join [lsort [lrange $known [llength $tops] end]] {, }]).\
+            Name the schematic, and its .sym beside it, after the cell it replaces"
+    }
+    # a cell placed inside another is found by its symbol, from the design's folder
+    if {$placed && ![file exists [file join [file dirname $design] $cell.sym]]} {
+        rp::fail BAD_INPUT "DESIGN $design replaces cell '$cell' inside [join $changed {, }]: put $cell.sym beside it"
+    }
+    return $changed
+}
+
 # Resolve DESIGN= for a lab whose top cell is $top: returns {sch override_dir}.
 # DESIGN named like the top cell replaces it; any other cell name replaces that
 # sub-cell of the reference top (its .sym must sit beside it).

@@ -126,4 +126,59 @@ test frontdoor-other-targets {the reference flow, the fault runner, the table an
     set out
 } -result {1 1 1 1}
 
+# ---- DESIGN=: a hand-in must replace a cell of what the run simulates. Named after
+# no such cell it would only join the symbol search path, unused, and the reference
+# would be graded as the hand-in: refused by name, before any simulation.
+
+# A reference cell saved under another name, with its symbol beside it, as a student saves it.
+proc handin {kit cell as} {
+    set d [file join $::dir handins $kit]
+    file mkdir $d
+    foreach ext {sch sym} {
+        set from [file join $::rp::root design $kit xschem $cell.$ext]
+        if {![file exists $from]} { set from [file join $::rp::root design common xschem $cell.$ext] }
+        file copy -force $from [file join $d $as.$ext]
+    }
+    file join $d $as.sch
+}
+
+# {exit-status refused-by-name simulated} of one lab run given a hand-in
+proc refused {lab kit design args} {
+    lassign [front $lab KIT=$kit RUN=test_frontdoor DESIGN=$design {*}$args] rc out sim
+    list [expr {$rc != 0}] [regexp {BAD_INPUT: DESIGN \S+ replaces no cell of what this run simulates} $out] $sim
+}
+
+test frontdoor-design-case {c-misnamed-design: make lab1 given the SKY130 4T stage saved as my_stage is refused by name, before any simulation} -body {
+    # the case's command as typed, from the project's root
+    lassign [front lab1 KIT=sky130A DESIGN=tests/fixtures/c-misnamed-design/my_stage.sch] rc out sim
+    list [expr {$rc != 0}] [regexp {BAD_INPUT: DESIGN tests/fixtures/c-misnamed-design/my_stage.sch replaces no cell} $out] \
+        [regexp {passed} $out] $sim
+} -result {1 1 0 0}
+
+test frontdoor-design-every-lab {every lab that takes DESIGN=, on both kits, refuses a hand-in named after no cell it simulates (the 4T stage as my_stage; for Lab 7 the bitcell as my_cell)} -body {
+    set bad {}
+    foreach kit {sky130A ihp-sg13g2} {
+        foreach lab $labs {
+            if {"DESIGN" ni [lab_options $lab]} continue
+            set h [expr {$lab eq "lab7" ? [handin $kit sram6t my_cell] : [handin $kit stage4t my_stage]}]
+            set r [refused $lab $kit $h]
+            if {$r ne {1 1 0}} { lappend bad "$lab $kit: $r" }
+        }
+    }
+    join $bad \n
+} -result {}
+
+test frontdoor-design-this-run {a cell of the lab that this run does not simulate is refused: the comparison ring in Lab 2 at one word and in Lab 3, the 4T stage in Lab 4 reading the conventional ring only, the array's row in Lab 7 at PARTS=snm} -body {
+    set kit sky130A
+    list [refused lab2 $kit [handin $kit ring_conv ring_conv] CHALLENGE=1010110011111111111100111] \
+        [refused lab3 $kit [handin $kit ring_conv ring_conv]] \
+        [refused lab4 $kit [handin $kit stage4t stage4t] RINGS=ring_conv AGING=0] \
+        [refused lab7 $kit [handin $kit sram_row8 sram_row8] PARTS=snm LAYOUT=0 ENTROPY=0]
+} -result {{1 1 0} {1 1 0} {1 1 0} {1 1 0}}
+
+test frontdoor-design-named-right {the same stage saved as stage4t.sch (its symbol beside it) passes the check and reaches the simulator} -body {
+    lassign [front lab1 KIT=sky130A RUN=test_frontdoor CONDS=typical DESIGN=[handin sky130A stage4t stage4t]] rc out sim
+    list [regexp {replaces no cell} $out] $sim
+} -result {0 1}
+
 cleanupTests

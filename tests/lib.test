@@ -207,4 +207,46 @@ test initial-state {the 4T ring starts with exactly one wavefront: n[k+1] = n[k]
     list [dict get $nodes n\[0\]] [dict get $nodes n\[1\]] [dict get $nodes n\[2\]] [dict get $nodes n\[3\]] [dict get $nodes n\[25\]]
 } -result {0 1 0 1 1}
 
+# DESIGN=: the cells of each top are read from the reference schematics; a hand-in
+# is taken only when it replaces one of the tops or a cell under one of them.
+proc handin_copy {kit cell as {sym 1}} {
+    set d [rp::build_dir test handin $kit [expr {$sym ? "with_sym" : "no_sym"}]]
+    file mkdir $d
+    set from [netlist::reference_sch $cell]
+    file copy -force $from [file join $d $as.sch]
+    file delete -force [file join $d $as.sym]
+    if {$sym} { file copy -force [file rootname $from].sym [file join $d $as.sym] }
+    file join $d $as.sch
+}
+
+test netlist-cells-under {the cells under each top, read from the reference schematics, on both kits: kit devices and pins are not cells} -body {
+    set out {}
+    foreach kit {sky130A ihp-sg13g2} {
+        kit::load $kit
+        lappend out [netlist::cells_under ring4t] [netlist::cells_under ring_gated] [netlist::cells_under sram8x8] [netlist::cells_under stage4t]
+    }
+    set out
+} -result {{cbdrv inv nand2 nor2 stage4t} {header inv} {sram6t sram_row8} {} {cbdrv inv nand2 nor2 stage4t} {header inv} {sram6t sram_row8} {}}
+
+test netlist-design-replaces {a hand-in named after a top or a cell under it is taken, and the tops it changes are named; one named after none is BAD_INPUT} -body {
+    kit::load sky130A
+    set rings {ring4t ring_conv ring_gated}
+    list [netlist::check_design [handin_copy sky130A stage4t stage4t] $rings] \
+        [netlist::check_design [handin_copy sky130A inv inv] $rings] \
+        [netlist::check_design [handin_copy sky130A header header] $rings] \
+        [netlist::check_design [handin_copy sky130A ring_conv ring_conv 0] $rings] \
+        [netlist::check_design "" $rings] \
+        [errname {netlist::check_design [handin_copy sky130A stage4t my_stage] $rings}] \
+        [errname {netlist::check_design [handin_copy sky130A ring_conv ring_conv] ring4t}] \
+        [errname {netlist::check_design [handin_copy sky130A sram6t sram6t] $rings}]
+} -result {ring4t {ring4t ring_conv ring_gated} ring_gated ring_conv {} BAD_INPUT BAD_INPUT BAD_INPUT}
+
+test netlist-design-symbol {a hand-in of a cell placed inside a top needs its symbol beside it; a top needs none; a missing file is BAD_INPUT} -body {
+    kit::load ihp-sg13g2
+    list [errname {netlist::check_design [handin_copy ihp-sg13g2 stage4t stage4t 0] ring4t}] \
+        [netlist::check_design [handin_copy ihp-sg13g2 ring4t ring4t 0] ring4t] \
+        [errname {netlist::check_design [handin_copy ihp-sg13g2 ring4t ring4t 0] {ring4t puf_pair}}] \
+        [errname {netlist::check_design /nonexistent/stage4t.sch ring4t}]
+} -result {BAD_INPUT ring4t BAD_INPUT BAD_INPUT}
+
 cleanupTests

@@ -64,6 +64,8 @@ proc lab1::run {opts} {
     set kit [dict get $ctx kit]
     set form [dict get $ctx form]
     set out [dict get $ctx out]
+    # a hand-in must replace a ring or a cell of one (before any simulation)
+    netlist::check_design [dict get $opts DESIGN] $rings
     set challenge [ringbench::reference_challenge]
     set student {}
     if {[dict get $opts PREDICTIONS] ne ""} { set student [lab1::read_predictions [dict get $opts PREDICTIONS]] }

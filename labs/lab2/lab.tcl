@@ -126,10 +126,12 @@ proc lab2::run {opts} {
     verdict::reset
     set form [dict get $opts FORM]
     set run [dict get $opts RUN]
-    set out [rp::build_dir $kit lab2 $run]
-    file delete -force {*}[glob -nocomplain -directory $out *]
     if {[dict get $opts CACE] ni {0 1}} { rp::fail BAD_INPUT "CACE must be 0 or 1" }
     set single [expr {[dict get $opts CHALLENGE] ne ""}]
+    # a hand-in must replace a cell of what this run simulates (one word: the 4T ring only)
+    netlist::check_design [dict get $opts DESIGN] [expr {$single ? {ring4t} : {ring4t ring_conv ring_gated stage4t}}]
+    set out [rp::build_dir $kit lab2 $run]
+    file delete -force {*}[glob -nocomplain -directory $out *]
 
     # 1. challenges: refused words never reach a simulator
     if {$single} {

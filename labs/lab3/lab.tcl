@@ -215,6 +215,8 @@ proc lab3::run {opts} {
     if {$view ni {"" schematic}} {
         rp::fail BAD_INPUT "Lab 3 runs the schematic view; the extracted pair (VIEW=pex) is run through the same population by Lab 6"
     }
+    # a hand-in replaces the 4T pair or a cell of it (the comparison pairs stay the reference's)
+    netlist::check_design [dict get $opts DESIGN] puf_pair
     set compare [dict get $opts COMPARE]
     if {$compare eq ""} { set compare [expr {$form eq "full"}] }
     set cace [dict get $opts CACE]

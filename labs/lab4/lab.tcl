@@ -179,6 +179,8 @@ proc lab4::run {opts} {
     }
     set life_t [format %g $life_t]
     set run_rings [lab4::only_rings [dict get $opts RINGS] [dict get $opts AGING]]
+    # a hand-in must replace a cell of a ring this run reads, or of its pair
+    netlist::check_design [dict get $opts DESIGN] [concat $run_rings [lmap r $run_rings { dict get $pair_of $r }]]
     set out [rp::build_dir $kit lab4 [dict get $opts RUN]]
     set t0 [clock milliseconds]
     rp::say "Lab 4 on $kit ($form form), [rp::cores] parallel"

@@ -498,6 +498,8 @@ proc lab5::run {opts} {
     if {[dict get $opts VIEW] ni {"" schematic}} {
         rp::fail BAD_INPUT "Lab 5 runs the schematic view here; the extracted pair is run through the same benches by Lab 6"
     }
+    # a hand-in replaces the pair, a cell of it, or the decap cell
+    netlist::check_design [dict get $opts DESIGN] {puf_pair decap}
     set pfile [dict get $opts PLAN]
     if {$pfile eq ""} { set pfile $plan_file }
     if {[file pathtype $pfile] eq "relative" && ![file exists $pfile]} { set pfile [file join $::rp::root $pfile] }

@@ -43,11 +43,6 @@ proc lab6::run {opts} {
     set run [dict get $opts RUN]
     set checks [lab6::checks [dict get $opts CHECKS]]
     if {![string is boolean -strict [dict get $opts DOCS]]} { rp::fail BAD_INPUT "DOCS must be 0 or 1" }
-    set out [rp::build_dir $kit lab6 $run]
-    set lay [file join $out layout]
-    file delete -force $lay
-    file mkdir $lay
-    set times [dict create]
     set design [dict get $opts DESIGN]
     set edit ""
     set sch_design ""
@@ -57,10 +52,21 @@ proc lab6::run {opts} {
                 if {![file exists $design]} { rp::fail BAD_INPUT "DESIGN $design not found" }
                 set edit [file normalize $design]
             }
-            .sch { set sch_design $design }
+            .sch {
+                # a hand-in replaces the pair or a cell of it
+                netlist::check_design $design puf_pair
+                set sch_design $design
+            }
             default { rp::fail BAD_INPUT "DESIGN must be a schematic (.sch) or a layout edit (.tcl), got $design" }
         }
     }
+
+    # the options are sound: the run's folder is cleared only now
+    set out [rp::build_dir $kit lab6 $run]
+    set lay [file join $out layout]
+    file delete -force $lay
+    file mkdir $lay
+    set times [dict create]
 
     # ---- schematic netlist: the LVS reference and the device sizes of the layout
     rp::say "Lab 6 on $kit ($form form): netlisting puf_pair"

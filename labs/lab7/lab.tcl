@@ -86,6 +86,8 @@ proc lab7::run {opts} {
     set parts [dict get $opts PARTS]
     if {$parts ni {all snm}} { rp::fail BAD_INPUT "PARTS must be all or snm, got '$parts'" }
     set do_rest [expr {$parts eq "all"}]
+    # a hand-in must replace the bitcell or a cell of the 8x8 array, where the array is simulated
+    netlist::check_design [dict get $opts DESIGN] [expr {$do_rest || $do_entropy || $do_layout ? {sram6t sram8x8} : {sram6t}}]
     set out [rp::build_dir $kit lab7 $run]
     file delete -force {*}[glob -nocomplain -directory $out *]
     set vdd [kit::vdd_v]

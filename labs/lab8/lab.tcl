@@ -214,12 +214,6 @@ proc lab8::frequencies {kit freqs} {
 proc lab8::run {opts} {
     variable here
     set kit [kit::load [dict get $opts KIT]]
-    # the frequencies first: a run of Lab 3's engine sources Lab 3 (the library stays as loaded)
-    set t0 [clock milliseconds]
-    lassign [lab8::frequencies $kit [dict get $opts FREQS]] ffile fsrc
-    set tfreq [lab8::secs $t0]
-    spec::load
-    verdict::reset
     set form [dict get $opts FORM]
     if {$form ni {short full}} { rp::fail BAD_INPUT "FORM must be short or full" }
     set design [dict get $opts DESIGN]
@@ -229,6 +223,7 @@ proc lab8::run {opts} {
         # and LVS's schematic; the layout stays the reference
         set sdesign [file normalize $design]
         set design ""
+        netlist::check_design $sdesign puf_pair
         netlist::resolve_design puf_pair $sdesign
     } elseif {$design ne "" && ([file extension $design] ne ".tcl" || ![file exists $design])} {
         rp::fail BAD_INPUT "DESIGN must be an existing Magic Tcl layout edit (.tcl), as Lab 6a takes it, or an xschem schematic (.sch) of puf_pair or one of its cells; got '$design'"
@@ -244,6 +239,14 @@ proc lab8::run {opts} {
     }
     set xcheck [dict get $opts XCHECK]
     if {![string is boolean -strict $xcheck]} { rp::fail BAD_INPUT "XCHECK must be 0 or 1" }
+    # the options are sound; the frequencies next: a run of Lab 3's engine sources Lab 3
+    # and clears the verdicts (the library stays as loaded), so the table and the
+    # verdicts are taken up after it
+    set t0 [clock milliseconds]
+    lassign [lab8::frequencies $kit [dict get $opts FREQS]] ffile fsrc
+    set tfreq [lab8::secs $t0]
+    spec::load
+    verdict::reset
     set out [rp::build_dir $kit lab8 [dict get $opts RUN]]
     set L lab8
     set times [dict create]

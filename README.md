@@ -61,8 +61,11 @@ other `RP_*` settings are not options: they reach the script's environment.
 
 `DESIGN=` hands a student's schematic to the same benches and limits: a schematic named
 like the lab's top cell replaces it, one named like a leaf cell (e.g. `stage4t.sch`,
-with its `.sym` beside it) replaces that cell inside the reference. A planted fault is
-exactly that: a declared edit of a copy of a reference, handed to the grader.
+with its `.sym` beside it) replaces that cell inside the reference. A schematic named
+after no cell of what the run simulates (`my_stage.sch`; the comparison ring in Lab 3,
+whose hand-in is the 4T pair) would replace nothing: it is refused by name (`BAD_INPUT`)
+before any simulation, never graded as the reference (`tests/frontdoor.test`). A planted
+fault is exactly that: a declared edit of a copy of a reference, handed to the grader.
 
 Generated files (netlists, decks, waveforms, layouts, extraction) go to `build/`, which
 is not committed. Each run's verdicts are in `build/<kit>/<lab>/<run>/verdicts.tsv` and

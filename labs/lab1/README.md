@@ -48,6 +48,10 @@ AC probes for the capacitances. No ring is simulated to make a prediction.
     make lab1 KIT=sky130A PREDICTIONS=my_predictions.tcl   # grade your own numbers
     make lab1 KIT=sky130A DESIGN=my/stage4t.sch             # your stage inside the reference ring
 
+The file's name says which cell it replaces (a ring, or a cell of one: `stage4t`, `inv`,
+`nand2`, `nor2`, `cbdrv`, `header`), with its `.sym` beside it. A name that is no such cell
+(`my_stage.sch`) is refused before anything is simulated: it would replace nothing.
+
 Your predictions file is a Tcl dict for the typical condition (tt, 27 °C, nominal VDD):
 
     ring4t     {f_osc_hz 2.4e8 i_enabled_a 5.0e-5 i_idle_a 8e-10}
