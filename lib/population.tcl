@@ -122,8 +122,7 @@ proc population::spec {args} {
 # min; "" keeps the form's chips.
 proc population::chips_option {n min} {
     if {$n eq ""} { return "" }
-    if {![string is integer -strict $n] || $n < $min} { rp::fail BAD_INPUT "CHIPS must be an integer of at least $min, got '$n'" }
-    return $n
+    rp::number CHIPS $n -integer 1 -min $min
 }
 
 # The seed of a chip: fixed, one per chip; the same for every condition and challenge.

@@ -152,6 +152,33 @@ proc rp::options {argv defaults} {
     return $opts
 }
 
+# A number a user gives (an option, a predictions or a frequencies file), checked
+# where it is read, before any simulation: a finite real number (an integer with
+# -integer 1), within the bounds given (-above x: > x; -min x: >= x; -max x: <= x).
+# Tcl's `string is double` takes NaN and Inf (and 1e400, read as Inf): they pass a
+# comparison and fail only later, as an arithmetic error deep in a run. Returns v.
+proc rp::number {what v args} {
+    set b [dict merge {-above "" -min "" -max "" -integer 0} $args]
+    if {[dict size $b] != 4} { error "rp::number: unknown bound in '$args'" }
+    set int [dict get $b -integer]
+    set want [expr {$int ? "an integer" : "a finite number"}]
+    set ok [expr {$int ? [string is entier -strict $v] : [string is double -strict $v]}]
+    if {$ok && !$int} {
+        # NaN makes abs() an error; Inf and overflow exceed the largest double
+        set ok [expr {![catch {expr {abs(double($v))}} a] && $a <= 1.7976931348623157e308}]
+    }
+    set bounds {}
+    foreach {k op text} {-above > above -min >= "of at least" -max <= "at most"} {
+        set x [dict get $b $k]
+        if {$x eq ""} continue
+        lappend bounds "$text $x"
+        if {$ok} { set ok [expr "\$v $op \$x"] }
+    }
+    if {[llength $bounds]} { append want " [join $bounds { and }]" }
+    if {!$ok} { rp::fail BAD_INPUT "$what must be $want, got '$v'" }
+    return $v
+}
+
 # Run a lab main body; a named failure outside the verdict table exits 2 with its
 # name. An error that no part of the flow named (a Tcl error of the flow's own
 # code) is INTERNAL, with its stack: never blamed on the input, the design or a tool.

@@ -181,4 +181,125 @@ test frontdoor-design-named-right {the same stage saved as stage4t.sch (its symb
     list [regexp {replaces no cell} $out] $sim
 } -result {0 1}
 
+# ---- numbers a user gives (a predictions file, a frequencies file, options) are read
+# where they arrive and refused by name when not finite or out of range: NaN and Inf
+# pass Tcl's `string is double` and would only fail later, deep in a run.
+
+# The handout's predictions file, whole: every ring, every figure.
+set whole {ring4t {f_osc_hz 2.4e8 i_enabled_a 5.0e-5 i_idle_a 8e-10} ring_conv {f_osc_hz 6.0e8 i_enabled_a 8.0e-5 i_idle_a 3e-9} ring_gated {f_osc_hz 1.5e8 i_enabled_a 1.2e-5 i_idle_a 5e-12}}
+# the whole file with one figure changed (a copy: the whole file stays whole)
+proc with {args} { set d $::whole; dict set d {*}$args; return $d }
+proc predictions {name text} { rp::write_file [file join $::dir predictions $name.tcl] $text }
+file mkdir [file join $dir predictions]
+
+# {refused-by-BAD_INPUT text-found simulated} of make lab1 given a predictions file
+proc predicted {file pattern} {
+    lassign [front lab1 KIT=sky130A RUN=test_frontdoor CONDS=typical PREDICTIONS=$file] rc out sim
+    list [expr {$rc != 0 && [regexp {BAD_INPUT: PREDICTIONS} $out]}] [regexp -- $pattern $out] $sim
+}
+
+test frontdoor-predictions-case {c-lab1-predictions: the partial file is refused with every missing ring and figure named, the NaN and Inf files with the figure named, before any simulation} -body {
+    set d tests/fixtures/c-lab1-predictions
+    list [predicted $d/partial.tcl {ring4t: no i_enabled_a, i_idle_a; ring_conv: no f_osc_hz, i_enabled_a, i_idle_a; ring_gated: no f_osc_hz, i_enabled_a, i_idle_a}] \
+        [predicted $d/nan.tcl {ring4t f_osc_hz must be a finite number above 0, got 'NaN'}] \
+        [predicted $d/inf.tcl {ring4t f_osc_hz must be a finite number above 0, got 'Inf'}]
+} -result {{1 1 0} {1 1 0} {1 1 0}}
+
+test frontdoor-predictions-each-fault {each kind of bad predictions file, planted one fault at a time in the handout's whole file, is refused by name before any simulation} -body {
+    set bad {}
+    set cases [list \
+        no_ring     [dict remove $whole ring_gated]                         {ring_gated: no f_osc_hz, i_enabled_a, i_idle_a} \
+        no_figure   [with ring_conv [dict remove [dict get $whole ring_conv] i_idle_a]] {ring_conv: no i_idle_a$|ring_conv: no i_idle_a \(} \
+        nan_low     [with ring_gated i_idle_a nan]                {ring_gated i_idle_a must be a finite number above 0, got 'nan'} \
+        inf_cur     [with ring_conv i_enabled_a Inf]              {ring_conv i_enabled_a must be a finite number above 0, got 'Inf'} \
+        minus_inf   [with ring4t f_osc_hz -Inf]                   {ring4t f_osc_hz must be a finite number above 0, got '-Inf'} \
+        overflow    [with ring4t f_osc_hz 1e400]                  {ring4t f_osc_hz must be a finite number above 0, got '1e400'} \
+        zero        [with ring4t i_idle_a 0]                      {ring4t i_idle_a must be a finite number above 0, got '0'} \
+        negative    [with ring4t i_idle_a -8e-10]                 {ring4t i_idle_a must be a finite number above 0, got '-8e-10'} \
+        word        [with ring4t f_osc_hz fast]                   {ring4t f_osc_hz must be a finite number above 0, got 'fast'} \
+        ring_name   [with ring5t {f_osc_hz 1e8}]                  {unknown ring 'ring5t'} \
+        figure_name [with ring4t f_hz 1e8]                        {ring4t: unknown figure 'f_hz'} \
+        not_dict    [with ring_conv {f_osc_hz}]                   {ring_conv: 'f_osc_hz' is not a dict} \
+        ring_twice  "$whole ring4t {[dict get $whole ring4t]}"              {a ring is given twice} \
+        fig_twice   [with ring4t "[dict get $whole ring4t] f_osc_hz 3e8"] {ring4t: a figure is given twice} \
+        empty       ""                                                      {is not a Tcl dict}]
+    foreach {name text pattern} $cases {
+        set r [predicted [predictions $name $text] $pattern]
+        if {$r ne {1 1 0}} { lappend bad "$name: $r" }
+    }
+    set r [predicted [file join $::dir predictions no_such_file.tcl] {not found}]
+    if {$r ne {1 1 0}} { lappend bad "missing file: $r" }
+    join $bad \n
+} -result {}
+
+test frontdoor-predictions-whole {the handout's whole file, and one whose figures are tiny but positive, pass the reader and reach the simulator} -body {
+    set tiny [dict map {ring figs} $whole { dict map {k v} $figs { set v 1e-300 } }]
+    list [lrange [predicted [predictions whole $whole] {BAD_INPUT}] 1 2] [lrange [predicted [predictions tiny $tiny] {BAD_INPUT}] 1 2]
+} -result {{0 1} {0 1}}
+
+# A stand-alone script run with the stand-in simulator first on PATH: {exit-status output simulated}.
+proc script {path args} {
+    file delete -force $::mark
+    set keep $::env(PATH)
+    set ::env(PATH) $::bin:$keep
+    try {
+        set rc [catch {exec tclsh [file join $::rp::root $path] {*}$args 2>@1} out]
+    } finally {
+        set ::env(PATH) $keep
+    }
+    list $rc $out [file exists $::mark]
+}
+
+test frontdoor-numbers-frequencies {Lab 8's frequencies file: one fA of nan, Inf, 1e400, 0 or a garbled word is refused by name (the row and column named) before any simulation; the file whole is read} -body {
+    set good [file join $::rp::root tests cases lab8_freqs_sky130A.tsv]
+    set lines [split [string trim [rp::read_file $good]] \n]
+    set bad {}
+    foreach v {nan Inf 1e400 0 3.1e8x} {
+        set row [split [lindex $lines 1] \t]
+        set f [rp::write_file [file join $::dir freqs_$v.tsv] [join [lreplace $lines 1 1 [join [lreplace $row 3 3 $v] \t]] \n]\n]
+        lassign [front lab8 KIT=sky130A RUN=test_frontdoor FREQS=$f] rc out sim
+        if {!$rc || ![regexp "BAD_INPUT: \\S+: chip 0 challenge [lindex $row 1]: fA_hz must be a finite number above 0, got '$v'" $out] || $sim} {
+            lappend bad "$v: $rc $sim $out"
+        }
+    }
+    source [file join $::rp::root labs lab8 model.tcl]
+    lappend bad [llength [lab8model::read_cases $good nominal]]
+    join $bad \n
+} -result [expr {[llength [split [string trim [rp::read_file [file join $::rp::root tests cases lab8_freqs_sky130A.tsv]]] \n]] - 1}]
+
+test frontdoor-numbers-options {a numeric option of NaN, Inf or past its bound is refused by name before any simulation, in the labs and the study scripts} -body {
+    set bad {}
+    foreach {target args pattern} {
+        lab8 {WINDOW_K=NaN}            {WINDOW_K must be a finite number above 0, got 'NaN'}
+        lab8 {WINDOW_K=Inf}            {WINDOW_K must be a finite number above 0, got 'Inf'}
+        lab8 {WINDOW_K=0}              {WINDOW_K must be a finite number above 0, got '0'}
+        lab4 {LIFE_T=NaN}              {LIFE_T [^\n]* must be a finite number of at least -40 and at most 150, got 'NaN'}
+        lab4 {LIFE_T=Inf}              {LIFE_T [^\n]* must be a finite number of at least -40 and at most 150, got 'Inf'}
+        lab4 {LIFE_T=150.1}            {LIFE_T [^\n]* must be a finite number of at least -40 and at most 150, got '150.1'}
+        lab4 {LIFE_T=-40.1}            {LIFE_T [^\n]* must be a finite number of at least -40 and at most 150, got '-40.1'}
+        lab3 {CHIPS=NaN}               {CHIPS must be an integer of at least 2, got 'NaN'}
+        lab5 {CHIPS=Inf}               {CHIPS must be an integer of at least 1, got 'Inf'}
+    } {
+        lassign [front $target KIT=sky130A RUN=test_frontdoor {*}$args] rc out sim
+        if {!$rc || ![regexp "BAD_INPUT: $pattern" $out] || $sim} { lappend bad "$target $args: $rc $sim $out" }
+    }
+    foreach {path args pattern} {
+        labs/lab2/bisect.tcl      {TO=NaN}             {TO \(the widest factor\) must be a finite number above 1, got 'NaN'}
+        labs/lab2/bisect.tcl      {STEP=Inf}           {STEP \(the grid's ratio\) must be a finite number above 1, got 'Inf'}
+        labs/lab2/step_error.tcl  {STEPS=NaN}          {STEPS: a step bound \(s\) must be a finite number above 0, got 'NaN'}
+        labs/lab2/step_error.tcl  {{SEEDS=1 inf}}      {SEEDS: a seed must be an integer of at least 1, got 'inf'}
+        labs/lab3/precision.tcl   {CHIPS=NaN}          {CHIPS must be an integer of at least 1, got 'NaN'}
+        labs/lab3/bench_speed.tcl {CHALLENGES=Inf}     {CHALLENGES must be an integer of at least 1, got 'Inf'}
+    } {
+        lassign [script $path KIT=sky130A {*}$args] rc out sim
+        if {!$rc || ![regexp "BAD_INPUT: $pattern" $out] || $sim} { lappend bad "$path $args: $rc $sim $out" }
+    }
+    join $bad \n
+} -result {}
+
+test frontdoor-numbers-inside {a numeric option at its bound passes the check and the lab reaches the simulator: LIFE_T=150 in Lab 4} -body {
+    lassign [front lab4 KIT=sky130A RUN=test_frontdoor AGING=0 RINGS=ring_gated LIFE_T=150] rc out sim
+    list [regexp {BAD_INPUT} $out] $sim
+} -result {0 1}
+
 cleanupTests

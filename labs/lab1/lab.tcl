@@ -41,18 +41,35 @@ proc lab1::tol_text {figure} {
 }
 
 # A student's predictions: a Tcl dict  ring -> {f_osc_hz .. i_enabled_a .. i_idle_a ..}
-# for the typical condition (tt, 27 C, nominal VDD).
+# for the typical condition (tt, 27 C, nominal VDD). The grader grades every ring's
+# three figures there, so the file must give each, once, as a finite positive
+# number: a figure it left out would otherwise be graded with nobody's number. All
+# that is missing or bad is named in one refusal (BAD_INPUT), before any simulation.
 proc lab1::read_predictions {file} {
     variable rings
-    if {![file exists $file]} { rp::fail BAD_INPUT "PREDICTIONS file $file not found" }
-    set d [string trim [rp::read_file $file]]
+    variable tolerance
+    set figures [dict keys $tolerance]
+    if {![file isfile $file]} { rp::fail BAD_INPUT "PREDICTIONS file $file not found" }
+    if {[catch {string trim [rp::read_file $file]} d]} { rp::fail BAD_INPUT "PREDICTIONS file $file cannot be read: $d" }
     if {[catch {dict size $d} n] || $n == 0} { rp::fail BAD_INPUT "PREDICTIONS $file is not a Tcl dict ring -> figures" }
+    set bad {}
+    if {[llength $d] != 2 * $n} { lappend bad "a ring is given twice" }
     dict for {ring figs} $d {
-        if {$ring ni $rings} { rp::fail BAD_INPUT "PREDICTIONS: unknown ring '$ring' (rings: $rings)" }
+        if {$ring ni $rings} { lappend bad "unknown ring '$ring' (rings: [join $rings {, }])"; continue }
+        if {[catch {dict size $figs} m]} { lappend bad "$ring: '$figs' is not a dict figure -> value"; dict unset d $ring; continue }
+        if {[llength $figs] != 2 * $m} { lappend bad "$ring: a figure is given twice" }
         dict for {k v} $figs {
-            if {$k ni {f_osc_hz i_enabled_a i_idle_a}} { rp::fail BAD_INPUT "PREDICTIONS: unknown figure '$k'" }
-            if {![string is double -strict $v] || $v <= 0} { rp::fail BAD_INPUT "PREDICTIONS: $ring $k = '$v' is not a positive number" }
+            if {$k ni $figures} { lappend bad "$ring: unknown figure '$k' (figures: [join $figures {, }])"; continue }
+            if {[catch {rp::number "$ring $k" $v -above 0} msg]} { lappend bad [regsub {^BAD_INPUT: } $msg ""] }
         }
+    }
+    foreach ring $rings {
+        set missing [lmap k $figures { expr {[dict exists $d $ring] && [dict exists [dict get $d $ring] $k] ? [continue] : $k} }]
+        if {[llength $missing]} { lappend bad "$ring: no [join $missing {, }]" }
+    }
+    if {[llength $bad]} {
+        rp::fail BAD_INPUT "PREDICTIONS $file: [join $bad {; }] (the file gives each of [join $rings {, }]\
+            its [join $figures {, }] at the typical condition)"
     }
     return $d
 }
@@ -106,7 +123,12 @@ proc lab1::run {opts} {
         foreach ring $rings {
             set p [hand::predict $ring $figs $sizes $cond $challenge]
             set who hand
-            if {$typical && [dict exists $student $ring]} { set p [dict merge $p [dict get $student $ring]]; set who student }
+            # a student's file gives every figure of every ring (read_predictions): the
+            # numbers graded as the student's are the student's own, each of them
+            if {$typical && [llength $student] > 0} {
+                foreach fig [dict keys $lab1::tolerance] { dict set p $fig [dict get $student $ring $fig] }
+                set who student
+            }
             try {
                 set sim [ringbench::figures [dict get $res $ring/$cn] $cond [dict get $lab1::f_floor_hz $ring]]
             } trap {RP} {msg o} {

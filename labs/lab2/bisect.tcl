@@ -145,8 +145,8 @@ proc bisect::run {opts} {
     set dev [dict get $opts DEVICE]
     set to [dict get $opts TO]
     set stepr [dict get $opts STEP]
-    if {!([string is double -strict $to] && $to > 1)} { rp::fail BAD_INPUT "TO must be a factor above 1" }
-    if {!([string is double -strict $stepr] && $stepr > 1)} { rp::fail BAD_INPUT "STEP must be a ratio above 1" }
+    rp::number "TO (the widest factor)" $to -above 1
+    rp::number "STEP (the grid's ratio)" $stepr -above 1
     set word [dict get $opts CHALLENGE]
     if {$word eq ""} { set word [lindex [lab2::challenges short] 0 1] }
     # a word of the lab's set by its id (17a, 21a, ...)

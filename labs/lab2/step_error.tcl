@@ -62,12 +62,15 @@ proc steperr::run {opts} {
     spec::load
     set steps [dict get $opts STEPS]
     if {$steps eq ""} { set steps [list $ringbench::tmax_s 12e-12 10e-12 5e-12 2e-12] }
+    foreach s $steps { rp::number "STEPS: a step bound (s)" $s -above 0 }
     set word [dict get $opts CHALLENGE]
     if {$word eq ""} { set word [ringbench::reference_challenge] }
     challenge::check $word
     set pair [dict get $opts PAIR]
+    if {$pair ni {0 1}} { rp::fail BAD_INPUT "PAIR must be 0 or 1, got '$pair'" }
     set seeds [dict get $opts SEEDS]
     if {$pair && [llength $seeds] != 2} { rp::fail BAD_INPUT "SEEDS must name two seeds" }
+    foreach s $seeds { rp::number "SEEDS: a seed" $s -integer 1 -min 1 }
     set out [rp::build_dir $kit lab2 step_error]
     set dut [netlist::dut ring4t "" [file join $out net]]
     # the rings: the nominal ring, and the pair's two mismatch draws

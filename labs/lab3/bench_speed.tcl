@@ -22,6 +22,8 @@ namespace eval bench {}
 proc bench::run {opts} {
     set kit [kit::load [dict get $opts KIT]]
     spec::load
+    rp::number CHIPS [dict get $opts CHIPS] -integer 1 -min 1
+    rp::number CHALLENGES [dict get $opts CHALLENGES] -integer 1 -min 1
     set out [rp::build_dir $kit lab3 bench]
     file delete -force [file join $out naive] [file join $out engine]
     set form [dict get $opts FORM]

@@ -22,9 +22,12 @@ proc lab3prec::run {opts} {
     variable settings
     set kit [kit::load [dict get $opts KIT]]
     set out [rp::build_dir $kit lab3 precision]
-    set nchips [dict get $opts CHIPS]
-    set nch [dict get $opts CHALLENGES]
+    set nchips [rp::number CHIPS [dict get $opts CHIPS] -integer 1 -min 1]
+    set nch [rp::number CHALLENGES [dict get $opts CHALLENGES] -integer 1 -min 1]
     set cname [dict get $opts CONDITION]
+    if {![dict exists $lab3::conditions $cname]} {
+        rp::fail BAD_INPUT "CONDITION must be one of [join [dict keys $lab3::conditions] {, }], got '$cname'"
+    }
     set cond [dict get $lab3::conditions $cname]
     set chips {}
     for {set k 0} {$k < $nchips} {incr k} { lappend chips $k }

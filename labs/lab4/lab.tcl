@@ -174,9 +174,7 @@ proc lab4::run {opts} {
         if {[dict get $opts $k] ni $ok} { rp::fail BAD_INPUT "$k must be one of $ok" }
     }
     set life_t [dict get $opts LIFE_T]
-    if {![string is double -strict $life_t] || $life_t < -40 || $life_t > 150} {
-        rp::fail BAD_INPUT "LIFE_T must be a temperature in °C between -40 and 150"
-    }
+    rp::number "LIFE_T (the life test's temperature, °C)" $life_t -min -40 -max 150
     set life_t [format %g $life_t]
     set run_rings [lab4::only_rings [dict get $opts RINGS] [dict get $opts AGING]]
     # a hand-in must replace a cell of a ring this run reads, or of its pair

@@ -229,7 +229,9 @@ proc lab8::run {opts} {
         rp::fail BAD_INPUT "DESIGN must be an existing Magic Tcl layout edit (.tcl), as Lab 6a takes it, or an xschem schematic (.sch) of puf_pair or one of its cells; got '$design'"
     }
     set k [dict get $opts WINDOW_K]
-    if {![string is double -strict $k] || $k <= 0} { rp::fail BAD_INPUT "WINDOW_K must be a positive number" }
+    rp::number WINDOW_K $k -above 0
+    # a frequencies file given is read now: a bad number in it is refused before any simulation
+    if {[dict get $opts FREQS] ne ""} { lab8model::read_cases [dict get $opts FREQS] nominal }
     set cace [dict get $opts CACE]
     if {[string is boolean -strict $cace]} { set cace [expr {$cace ? "all" : "none"}] }
     if {$cace ni {all none layout schematic}} { rp::fail BAD_INPUT "CACE must be 1, 0, layout or schematic" }

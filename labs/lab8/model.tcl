@@ -24,9 +24,8 @@ proc lab8model::read_cases {file {condition nominal}} {
     foreach l [lrange $lines 1 end] {
         lassign [split $l \t] chip ch cond fa fb bit
         if {$condition ne "" && $cond ne $condition} continue
-        if {![string is double -strict $fa] || ![string is double -strict $fb] || $fa <= 0 || $fb <= 0} {
-            rp::fail BAD_INPUT "$file: chip $chip challenge $ch: frequencies '$fa' '$fb' are not positive numbers"
-        }
+        rp::number "$file: chip $chip challenge $ch: fA_hz" $fa -above 0
+        rp::number "$file: chip $chip challenge $ch: fB_hz" $fb -above 0
         if {$bit ni {0 1}} { rp::fail BAD_INPUT "$file: chip $chip: bit '$bit' is not 0 or 1" }
         challenge::check $ch
         lappend rows [dict create chip $chip challenge $ch condition $cond fa $fa fb $fb bit $bit]

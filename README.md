@@ -207,7 +207,10 @@ A figure that cannot be measured is never read as a number. The grader prints on
 `NON_CONVERGENCE`, `NO_OSCILLATION`, `MEAS_FAILED` in its place, and the lab fails.
 `INTERNAL` names a fault of the flow itself (an error of ring-proctor's own code, a
 lab killed by a signal, a row the table lacks), never blamed on the input, the design
-or a tool: `BAD_INPUT` is only for what a user gave.
+or a tool: `BAD_INPUT` is only for what a user gave. A number a user gives (an option
+such as `LIFE_T=` or `WINDOW_K=`, a predictions or a frequencies file) is read where it
+arrives: `NaN`, `Inf`, a word, or a value past the option's bound is refused by name as
+`BAD_INPUT` before any simulation (`rp::number`; `tests/frontdoor.test`).
 A value that is no finite number of the right sign (NaN, infinity, empty, a negative
 current, leakage, |VGS|, percentage, SNM or area) is `MEAS_FAILED`, never graded.
 

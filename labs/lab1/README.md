@@ -58,6 +58,12 @@ Your predictions file is a Tcl dict for the typical condition (tt, 27 °C, nomin
     ring_conv  {f_osc_hz 6.0e8 i_enabled_a 8.0e-5 i_idle_a 3e-9}
     ring_gated {f_osc_hz 1.5e8 i_enabled_a 1.2e-5 i_idle_a 5e-12}
 
+Every ring and every figure is graded, so the file gives all nine, each once, as a finite
+positive number in SI units. A file that leaves one out, names a ring or figure the lab does
+not know, or gives `NaN`, `Inf`, zero or a word is refused before anything is simulated, with
+all that is missing or bad named (`BAD_INPUT`): no figure is ever graded as yours that you did
+not give.
+
 ## What the grader checks
 
 * **Predictions** within the stated tolerance of simulation: f_osc ±25 %, enabled current
