@@ -206,8 +206,9 @@ proc pex::finish {raw top sch_pins sch_file out mode} {
             c {
                 incr nc
                 foreach n [lrange $w 1 2] { dict set nodes $n 1 }
-                set v [lindex $w 3]
-                if {[regexp {^([0-9.eE+-]+)f$} $v -> x]} { set ctot [expr {$ctot + $x * 1e-15}] }
+                # every value, whatever its unit: Magic writes the largest (a rail's
+                # capacitance to the other rail) in pF, the rest in fF or 0
+                set ctot [expr {$ctot + [pex::value [lindex $w 3] $l]}]
             }
             default { lappend bad $l }
         }
@@ -251,13 +252,37 @@ proc pex::finish {raw top sch_pins sch_file out mode} {
     if {$mode eq "rc"} {
         lassign [pex::undouble $outl vss] outl fix ctot
     }
+    set outl [pex::canonical_caps $outl]
     set t "* $top, extracted from its layout by Magic ([expr {$mode eq "rc" ? "R by extresist + C" : "C only"}], cthresh 0), [kit::key]\n"
     append t "* $ndev transistors (kit device subcircuits), $nr resistors, $nc capacitors ([format %.1f [expr {$ctot * 1e15}]] fF)\n"
     append t "* pins in the schematic's order; $named internal nets renamed to the schematic's names\n"
     if {$fix ne ""} { append t "* $fix\n" }
     append t ".subckt $top $sch_pins\n[join $outl \n]\n.ends $top\n"
     rp::write_file $out $t
+    pex::check_written $raw $out $mode vss
     dict create devices $ndev resistors $nr capacitors $nc c_total_f $ctot nets_named $named mode $mode
+}
+
+# Magic writes the capacitors of a netlist in an order (and with their two nodes in
+# an orientation) that changes from run to run; the same circuit in another order is
+# solved with another pivoting, and a sensitive figure (an extracted bitcell's write
+# trip) moved by 2 mV between two runs of the same layout. So every netlist a bench
+# takes has its capacitors in one order: the lines other than C as written, then the
+# capacitors, each with its nodes in name order, sorted by nodes and value and named
+# C1, C2, ... in that order. Nothing else changes.
+proc pex::canonical_caps {lines} {
+    set other {}
+    set caps {}
+    foreach l $lines {
+        if {[string tolower [string index $l 0]] ne "c"} { lappend other $l; continue }
+        set w [regexp -all -inline {\S+} $l]
+        lassign $w - a b v
+        if {[string compare $a $b] > 0} { lassign [list $b $a] a b }
+        lappend caps [list $a $b $v {*}[lrange $w 4 end]]
+    }
+    set n 0
+    foreach c [lsort $caps] { lappend other "C[incr n] [join $c { }]" }
+    return $other
 }
 
 # Magic's extresist (8.3.629, resis/ResReadExt.c, ResReadCapacitor) adds every
@@ -277,7 +302,7 @@ proc pex::undouble {lines sub} {
     foreach l $lines {
         if {[string tolower [string index $l 0]] ne "c"} continue
         lassign [regexp -all -inline {\S+} $l] - a b v
-        if {![regexp {^([0-9.eE+-]+)f$} $v -> x]} continue
+        set x [expr {[pex::value $v $l] * 1e15}]
         set ba [pex::base $a]; set bb [pex::base $b]
         if {$ba eq $sub && $bb eq $sub} continue
         if {$bb eq $sub} { pex::add g $ba $x; continue }
@@ -301,18 +326,17 @@ proc pex::undouble {lines sub} {
         if {[string tolower [string index $l 0]] eq "c"} {
             set w [regexp -all -inline {\S+} $l]
             lassign $w - a b v
-            if {[regexp {^([0-9.eE+-]+)f$} $v -> x]} {
-                set ba [pex::base $a]; set bb [pex::base $b]
-                set n [expr {$bb eq $sub ? $ba : ($ba eq $sub ? $bb : "")}]
-                if {$n ne "" && $n ne $sub && [dict exists $scale $n]} {
-                    set y [expr {$x * [dict get $scale $n]}]
-                    set removed [expr {$removed + $x - $y}]
-                    set x $y
-                    lset w 3 [format %.6gf $x]
-                    set l [join $w " "]
-                }
-                set ctot [expr {$ctot + $x * 1e-15}]
+            set x [expr {[pex::value $v $l] * 1e15}]
+            set ba [pex::base $a]; set bb [pex::base $b]
+            set n [expr {$bb eq $sub ? $ba : ($ba eq $sub ? $bb : "")}]
+            if {$n ne "" && $n ne $sub && [dict exists $scale $n]} {
+                set y [expr {$x * [dict get $scale $n]}]
+                set removed [expr {$removed + $x - $y}]
+                set x $y
+                lset w 3 [format %.6gf $x]
+                set l [join $w " "]
             }
+            set ctot [expr {$ctot + $x * 1e-15}]
         }
         lappend out $l
     }

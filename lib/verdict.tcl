@@ -156,8 +156,16 @@ proc verdict::write_tsv {path} {
 }
 
 # The verdicts as a Markdown table with the closing count, for a lab's report.
+# A full form's report says that no CI command remakes it (the reader of a committed
+# report must know which figures a rerun holds): CI reruns each lab's short form.
+proc verdict::full_form_note {} {
+    return "**A full form: no CI command remakes it.** `make test` reruns each lab's short form on both kits and holds its figures to the committed short-form results; the figures of this report stand as its run gave them and are remade only by running the full form again (`FORM=full`)."
+}
+
 proc verdict::markdown {} {
-    set md "| verdict | figure | condition | value | limit | note |\n|---|---|---|---|---|---|\n"
+    set md ""
+    if {[verdict::form] eq "full"} { append md "[verdict::full_form_note]\n\n" }
+    append md "| verdict | figure | condition | value | limit | note |\n|---|---|---|---|---|---|\n"
     foreach v [verdict::all] {
         append md [format "| %s | %s | %s | %s | %s | %s |\n" [verdict::word $v] \
             [dict get $v what] [dict get $v cond] [dict get $v value] [dict get $v limit] [dict get $v note]]

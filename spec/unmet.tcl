@@ -168,5 +168,5 @@ part later.tile {
 # ---------------------------------------------------------------- planted faults not caught
 fault lab5_merged_rail {
     kits {sky130A ihp-sg13g2}
-    why  "the pair has one supply tap: the aggressor moves both rings together and their ratio only through the mismatch of their pushing (ratio change about 0.003 % against a Δf/f spread of 0.6-3 %), so the merged rail adds no flips; the row the lab-set specification expects it to break holds (labs/lab5/README.md)"
+    why  "the pair has one supply tap: the aggressor moves both rings together and their ratio only through the mismatch of their pushing (a common ratio change of 0.004 % on SKY130 and 0.002 % on SG13G2 against a Δf/f spread of 2.2 % and 0.56 %, the committed short forms), so the merged rail adds no flips; the row the lab-set specification expects it to break holds (labs/lab5/README.md)"
 }

@@ -117,6 +117,17 @@ test lab7-ro-missing {a missing Lab 3 run is named in the comparison, never fill
     list [dict exists $d missing_lab3] [dict exists $d uniqueness_pct]
 } -result {1 0}
 
+test lab7-ro-unnamed {no Lab 3 run named: the comparison reads none, whatever runs build/ holds (a summary planted where the default run once was)} -body {
+    kit::load sky130A
+    set planted [file join $::rp::root build sky130A lab3 reference puf_pair summary.tsv]
+    set had [file exists $planted]
+    if {!$had} { file mkdir [file dirname $planted]; rp::write_file $planted "metric\tvalue\nuniqueness_pct\t50.0\n" }
+    set d [lab7::ro_figures sky130A ""]
+    set found [lab7::ro_figures sky130A reference]
+    if {!$had} { file delete $planted }
+    list [string match "no Lab 3 run named*" [dict get $d missing_lab3]] [dict exists $d uniqueness_pct] [dict exists $found uniqueness_pct]
+} -result {1 0 1}
+
 test lab7-mc-same-draws {the two forced sweeps of a population see the same cells (alter keeps the draws)} -body {
     kit::load ihp-sg13g2
     set dir [rp::build_dir test lab7 same]

@@ -62,4 +62,50 @@ foreach {label check} {lab1 lab1 lab2 lab2 lab4 lab4_verdicts lab4 lab4_report l
     } -result [short::expected $check]
 }
 
+# The case c-committed-figure: one committed figure edited in a copy of the committed
+# results (Lab 1, the default kit, ring4t f_osc at the typical condition, 318 MHz
+# written 418 MHz, its verdict left PASS). This flow's rerun of Lab 1 held to the copy
+# fails, naming the figure, the committed and the rerun value; held to the committed
+# results as they stand, it passes.
+test reference-committed-figure "c-committed-figure: Lab 1's rerun on $kit is held to each committed figure: an edited one (418 MHz for 318 MHz) is named" -body {
+    lassign [flow] rc out
+    set run [file join [file dirname [lindex [lsearch -inline -index 0 $runs lab1] 3]] verdicts.tsv]
+    set copy [rp::build_dir test committed_figure]
+    file delete -force $copy
+    file mkdir [file join $copy labs]
+    foreach d [glob -directory [file join $::rp::root labs] -type d lab*] {
+        if {[file isdirectory [file join $d results]]} {
+            file mkdir [file join $copy labs [file tail $d]]
+            file copy [file join $d results] [file join $copy labs [file tail $d] results]
+        }
+    }
+    set edited 0
+    foreach ext {tsv md} {
+        set f [file join $copy labs lab1 results $kit.$ext]
+        set t [rp::read_file $f]
+        set lines [split $t \n]
+        set i [lsearch -regexp $lines "^PASS\tf_osc_hz\tring4t f_osc_hz\t\[^\t\]+\ttt/27C/"]
+        if {$ext eq "tsv" && $i >= 0} {
+            set fields [split [lindex $lines $i] \t]
+            set x [lindex $fields 6]
+            lset fields 6 [expr {$x + 1e8}]
+            lset fields 3 [format "%.0f MHz" [expr {($x + 1e8) / 1e6}]]
+            lset lines $i [join $fields \t]
+            incr edited
+        }
+        if {$ext eq "md"} {
+            set j [lsearch -regexp $lines {^\| PASS \| ring4t f_osc_hz \| tt/27C/}]
+            if {$j >= 0} { lset lines $j [regsub {\| (\d+) MHz \|} [lindex $lines $j] "| [format %.0f [expr {$x / 1e6 + 100}]] MHz |"]; incr edited }
+        }
+        rp::write_file $f [join $lines \n]
+    }
+    set p [unmet::check_run $run 1 $copy]
+    set as_is [unmet::check_run $run 1]
+    list $edited [llength $p] \
+        [regexp {figure moved from the committed result \S+lab1/results/\S+\.tsv: ring4t f_osc_hz at tt/27C/\S+: this run (\d+) MHz \(\S+\), committed (\d+) MHz \(\S+\), -\d+\.?\d* % from it} [lindex $p 0] -> now was] \
+        [expr {[info exists was] && $was - $now == 100}] \
+        [regexp {report figure moved from the committed report \S+lab1/results/\S+\.md: line \d+: (\d+) where the committed report has (\d+): '\| PASS \| ring4t f_osc_hz \| tt/27C/} [lindex $p 1] -> rnow rwas] \
+        [expr {[info exists rwas] && $rwas - $rnow == 100}] $as_is
+} -result {2 2 1 1 1 1 {}}
+
 cleanupTests

@@ -19,6 +19,8 @@ proc planted {name from map} {
     set text [rp::read_file $from]
     set edited [string map $map $text]
     if {$map ne {} && $edited eq $text} { error "the planted edit did not apply to $from" }
+    # the committed report beside it, as a run writes its report beside its verdicts
+    file copy -force [file rootname $from].md [file join $::tmp $name.md]
     rp::write_file [file join $::tmp $name.tsv] $edited
 }
 # {result printed} of a body whose rp::say lines are kept, not printed
@@ -78,16 +80,17 @@ foreach {side past inside} {upper 600.1e6 599.9e6 lower 99.9e6 100.1e6} {
         set tsv [planted unlisted_$side [committed lab1 sky130A] [list $line $bad]]
         lassign [reference::judge $tsv 1 "" 1] n f word problems
         list $f $word [llength [lsearch -all -glob $problems "unlisted: ring4t f_osc_hz at $cond = *"]] \
-            [llength [lsearch -all -glob $problems "stale committed result *"]] [llength $problems]
-    } -result {1 FAIL 1 2 3}
+            [llength [lsearch -all -glob $problems "stale committed result *"]] \
+            [llength [lsearch -all -glob $problems "figure moved from the committed result *: ring4t f_osc_hz at $cond: *"]] [llength $problems]
+    } -result {1 FAIL 1 2 1 4}
 
-    test reference-just-inside-$side "the same figure planted just inside its $side limit ($inside) passes (the regrade decides, not the printed word)" -body {
+    test reference-just-inside-$side "the same figure planted just inside its $side limit ($inside) passes its row (the regrade decides, not the printed word): no failure, no verdict unlike the committed; only the figure's move from the committed one is named" -body {
         set text [rp::read_file [committed lab1 sky130A]]
-        regexp -line {^PASS\tf_osc_hz\tring4t f_osc_hz\t[^\t]*\ttt/27C/[^\t]*\t[^\t]*\t([^\t]*)\t.*$} $text line x
+        regexp -line {^PASS\tf_osc_hz\tring4t f_osc_hz\t[^\t]*\t(tt/27C/[^\t]*)\t[^\t]*\t([^\t]*)\t.*$} $text line cond x
         set tsv [planted inside_$side [committed lab1 sky130A] [list $line [string map [list "\t$x\t" "\t$inside\t"] $line]]]
         lassign [reference::judge $tsv 0 "" 1] n f word problems
-        list $f $word $problems
-    } -result {0 PASS {}}
+        list $f $word [llength $problems] [string match "figure moved from the committed result *: ring4t f_osc_hz at $cond: this run * ($inside), committed *" [lindex $problems 0]]
+    } -result {0 {PASS, NOT AS COMMITTED} 1 1}
 }
 
 test reference-exit-unlike-verdicts {a lab whose exit status says otherwise than its verdicts fails the flow, on each side} -body {

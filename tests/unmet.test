@@ -93,7 +93,7 @@ test unmet-text {a printed figure row names the row, the limit, the worst figure
 } -result {1 1 1 1 1}
 
 # ------------------------------------------------------------------ a run against the list
-test unmet-run-as-committed {a lab run whose every failure is listed and whose verdicts are the committed ones passes; a changed verdict is a stale committed result} -body {
+test unmet-run-as-committed {a lab run whose every failure is listed and whose verdicts and figures are the committed ones passes; a changed verdict is a stale committed result, its figure a moved one} -body {
     # the real committed Lab 2 SKY130 result stands in for a fresh run of it
     set tsv [file join $::rp::root labs lab2 results sky130A.tsv]
     set same [unmet::check_run $tsv]
@@ -107,9 +107,10 @@ test unmet-run-as-committed {a lab run whose every failure is listed and whose v
     lset f 6 7e8
     lset lines $i [join $f \t]
     set t2 [rp::write_file [file join [rp::build_dir test unmet] run.tsv] [join $lines \n]]
+    file copy -force [file rootname $tsv].md [file join [rp::build_dir test unmet] run.md]
     set p [unmet::check_run $t2]
     list $same [lsort -unique [kinds $p]]
-} -result {{} {{stale committed result labs/lab2/results/sky130A.tsv} unlisted}}
+} -result {{} {{figure moved from the committed result labs/lab2/results/sky130A.tsv} {stale committed result labs/lab2/results/sky130A.tsv} unlisted}}
 
 # ------------------------------------------------------------------ named failures, faults
 test unmet-nan-named {NaN, infinity, empty and a negative current are named failures, never graded numbers} -body {

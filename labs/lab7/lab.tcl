@@ -7,7 +7,7 @@
 # power-up state of 40 chips x 64 cells) beside the RO PUF of Lab 3.
 #
 #   tclsh labs/lab7/lab.tcl KIT=sky130A [FORM=short|full] [DESIGN=x.sch] [RUN=name]
-#                           [LAYOUT=1|0] [ENTROPY=1|0] [LAB3_RUN=reference] [VIEW=schematic|pex]
+#                           [LAYOUT=1|0] [ENTROPY=1|0] [LAB3_RUN=run] [VIEW=schematic|pex]
 #                           [PARTS=all|snm]
 #
 # DESIGN=path/sram6t.sch (with sram6t.sym beside it) replaces the bitcell in every
@@ -386,7 +386,7 @@ proc lab7::run {opts} {
 # run only as a script: a test that sources this file gets the procs, not a run
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
 rp::main {
-    set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" RUN reference LAYOUT 1 ENTROPY 1 LAB3_RUN reference VIEW "" PARTS all}]
+    set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" RUN reference LAYOUT 1 ENTROPY 1 LAB3_RUN "" VIEW "" PARTS all}]
     # the front door's VIEW: schematic = the benches without layout; pex (default) = both
     switch -- [dict get $opts VIEW] {
         "" - pex {}

@@ -133,6 +133,11 @@ proc sramlay::pex_dut {pexfile sch_pins outdir} {
         if {$p ni $ppins} { rp::fail NETLIST_ERROR "the extracted cell has no pin '$p' (has: $ppins)" }
     }
     regsub -line -nocase {^\.subckt\s+sram6t\s} $text ".subckt sram6t_pex " text
+    # the capacitors in one order, whatever order Magic wrote them in (pex::canonical_caps)
+    set lines [split $text \n]
+    set s [lsearch -regexp -nocase $lines {^\.subckt\s}]
+    set e [lsearch -regexp -nocase $lines {^\.ends}]
+    set text [join [concat [lrange $lines 0 $s] [pex::canonical_caps [lrange $lines $s+1 $e-1]] [lrange $lines $e end]] \n]
     set mapped {}
     foreach p $ppins { lappend mapped $p }
     append text "\n* the extracted cell with the schematic's pin order\n.subckt sram6t [join $sch_pins { }]\n"

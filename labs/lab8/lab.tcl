@@ -426,7 +426,9 @@ proc lab8::run {opts} {
     verdict::print "Lab 8, $kit"
     verdict::write_tsv [file join $out verdicts.tsv]
     lab8::write_datasheet $kit $info $times [file join $out datasheet.md]
-    rp::write_file [file join $out report.md] "# Lab 8 results, $kit ($form form)\n\n[verdict::markdown]"
+    # the lab's report is its datasheet, verdicts included (the committed copy is
+    # labs/lab8/results/<kit>.md; a rerun's report is held to it)
+    file copy -force [file join $out datasheet.md] [file join $out report.md]
     rp::say "times (s wall, *_cpu: s CPU of the tools): [join [lmap {k v} $times {string cat $k = $v}] {, }]"
     rp::say "datasheet: [file join $out datasheet.md]"
     verdict::exit_code

@@ -47,7 +47,7 @@ substituted.
 | command | what it does |
 |---|---|
 | `make labN KIT=sky130A\|ihp-sg13g2 [FORM=short\|full] [OPTION=value ...]` | runs lab N's benches and grader on a design (the reference by default); exits non-zero on any failed figure. Every option of the lab passes through make as given (`DESIGN=`, `VIEW=`, `RUN=`, `CHALLENGE=`, `CHIPS=` ..., the head of each `labs/labN/lab.tcl` lists its own): the lab takes an option it knows and refuses any other by name (`BAD_INPUT`), before any simulation |
-| `make reference [KIT=..] [FORM=short\|full]` | the reference flow (above): every lab in turn on its reference design, one verdict table over all of them; exits 0 when every failure is on the unmet list and every run gives its committed verdicts |
+| `make reference [KIT=..] [FORM=short\|full]` | the reference flow (above): every lab in turn on its reference design, one verdict table over all of them; exits 0 when every failure is on the unmet list and every run gives its committed verdicts and figures |
 | `make spec` | prints the specification table: the lab-set specification's figure, the limit per kit, the conditions each row is held at, and the reason |
 | `make unmet` | prints the unmet list: every figure of the table not met yet, every part of the lab-set specification not built or run, every planted fault not caught, with its figure, where it was measured and the attempts made |
 | `make faults [KIT=..] [SET=ci] [ONLY=name]` | plants every fault on every kit (`SET=ci`: each on its CI kits, what `make test` runs) and fails unless each is caught by its named check; a planted fault of the lab-set specification on the unmet list is planted all the same and shown as `MISSED (unmet list)` |
@@ -96,9 +96,19 @@ every `make test`. The list is computed, not typed:
 `tests/unmet.test` keeps the list true: a committed figure that fails and is not on
 the list fails CI, a listed row that the committed results meet fails CI (stale), and
 so does a part, row or fault of the specification with neither a result nor a row. Each
-lab's short form in CI must give the committed verdicts (a committed result that a rerun
-contradicts is stale) with every failure on the list. A row leaves the list only when
-a committed result meets it.
+lab's short form in CI (both kits, Lab 6b's post-layout re-run included) must give the
+committed verdicts and the committed figures, with every failure on the list: each
+figure's number within 0.1 % of the committed one, a verdict printed without a number by
+its printed value, and the report beside it line for line, every number of its tables
+and text held the same way (one unit of a printed last digit allowed; times, dates,
+build folders and process counts describe the run and are left out). `lib/rerun.tcl`;
+a rerun is the same deck, seeds and tools and repeats its figures to the digits printed. A committed result that a rerun contradicts is
+stale, and the failure names the figure, the committed and the rerun value. The full
+forms are not rerun by CI: each full-form report says so at its head. A handout's table
+of measured figures is quoted row for row from a committed report and held to it
+(`tests/handouts.test`); a figure in a handout's prose is the committed report's it names,
+and one from a study script (step error, bisection, precision, timing) or a planted fault's
+run says so where it is quoted: neither is rerun by CI. A row leaves the list only when a committed result meets it.
 
 ## What the tests hold
 
@@ -132,7 +142,18 @@ Beside every lab's short form on both kits and the planted faults:
   Magic, idle |VGS| by an own operating-point deck, write trip and retention voltage
   by transient against the DC methods, extracted against schematic read SNM.
 - `tests/frontdoor.test`: every option reaches its lab through make; an unknown one is
-  refused by name before any simulation.
+  refused by name before any simulation, and so are a `DESIGN=` that replaces no cell of
+  what the run simulates, a predictions file that leaves a figure out, and a number a
+  user gives that is `NaN`, `Inf` or past its bound.
+- `tests/handouts.test`: every table a handout quotes stands row for row in its committed
+  report; every full-form report says that no CI command remakes it.
+- `tests/lab6_pex.test`: besides the post-layout short form, the finished extracted
+  netlist read back against Magic's own (`lib/pex_check.tcl`): element counts, coupling,
+  substrate and same-net capacitance, resistance and the head's total; a finishing step
+  that halves every capacitor is `NETLIST_ERROR`.
+- `tests/rerun.test`: a rerun's figures held to the committed ones (0.1 %), and its report
+  to the committed report, on every committed short-form result of both kits, each side
+  of the bound.
 - `tests/unmet.test`: the unmet list is true (above).
 
 ## Layout of the project
@@ -142,9 +163,11 @@ kits/<kit>.tcl         the kit layer: supply, devices and unit style, model sect
                        .spiceinit, xschemrc, Magic rc, netgen set-up, DRC decks, standard cells
 lib/                   the shared Tcl library: simulation runner and measurement reader (spice),
                        xschem netlisting (netlist), the ring bench (ringbench), the layout
-                       flow: Magic, DRC, extraction, LVS, KLayout (layout), specification
-                       table (spec), verdicts (verdict), planted faults (fault), Monte Carlo
-                       populations of the RO pair (population), the unmet list (unmet)
+                       flow: Magic, DRC, extraction, LVS, KLayout (layout), extraction of a
+                       block and its read-back (pex, pex_check), specification table (spec),
+                       verdicts (verdict), planted faults (fault), Monte Carlo populations of
+                       the RO pair (population), the unmet list (unmet) and a rerun held to
+                       the committed results (rerun)
 spec/spec.tcl          the specification table; spec/frozen.txt its frozen revision (limits and conditions)
 spec/unmet.tcl         the unmet list's declared rows; spec/asked.tcl the specification's parts, rows and faults
 design/                reference schematics: design/common (rings), design/<kit> (leaf cells)
@@ -223,6 +246,6 @@ current, leakage, |VGS|, percentage, SNM or area) is `MEAS_FAILED`, never graded
 | [lab3](labs/lab3/README.md) | Monte Carlo statistics of the RO PUF pair: 40 fixed-seed mismatch chips x 16 challenges (lib/population.tcl); full form: 8 T/VDD conditions and the tt, ss, ff process populations; uniqueness, uniformity, bit aliasing, flips, comparison pairs, CACE datasheet | graded, both kits, point figures; the SKY130 full form committed predates the combined corners and process populations ([results](labs/lab3/results/sky130A.md): uniqueness 50.7 %, uniformity 52.2 %, worst flips 3.4 % at 125 °C); SG13G2 short form fails its point figures (18 bits): on the unmet list with the SG13G2 full form |
 | [lab4](labs/lab4/README.md) | idle stress: \|VGS\| of every PMOS in the disabled state, NBTI (An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications, §2, eq. 1–2) as a per-device gate offset, aged bit flips of the Lab 3 population | graded, both kits; every PMOS of the ring loop held: the enable NAND's PMOS sit at \|VGS\| = VDD (on the unmet list); full forms committed for both kits (20 chips x 8 challenges, 160 bits per ring type) |
 | [lab5](labs/lab5/README.md) | supply rejection beside logic: the pair on a resistive metal1 rail beside a toggling chain of kit standard cells; pushing, ratio change, added flips; separate rail + MOS decap held to the added-flips row | graded, both kits (short form committed; the full form, 40 chips x 4 challenges, not yet run); the merged-rail fault is not caught: on the unmet list |
-| [lab6](labs/lab6/README.md) | layout of the 4T stage and the whole PUF pair in Magic Tcl: folded mirrored rings, dummies, guard rings; Magic + KLayout DRC, netgen LVS, layout-rule script; 6b: Magic extraction (C, R + C) and the post-layout re-run (`VIEW=pex`) | 6a graded, both kits; 6b graded, both kits: the extracted ring meets the f_osc row at ss/125 °C/−10 % (SKY130 110 MHz, SG13G2 104.5 MHz C only, 102.8 MHz R + C); the short form's 6-bit Lab 3 re-run fails its point figures, and Lab 3's and Lab 5's full forms on the extracted pair are not run: on the unmet list; results [SKY130](labs/lab6/results/pex_sky130A.md), [SG13G2](labs/lab6/results/pex_ihp-sg13g2.md) |
+| [lab6](labs/lab6/README.md) | layout of the 4T stage and the whole PUF pair in Magic Tcl: folded mirrored rings, dummies, guard rings; Magic + KLayout DRC, netgen LVS, layout-rule script; 6b: Magic extraction (C, R + C) and the post-layout re-run (`VIEW=pex`) | 6a graded, both kits; 6b graded, both kits: the extracted ring meets the f_osc row at ss/125 °C/−10 % (C only: SKY130 110 MHz, SG13G2 104.5 MHz; R + C, a ring run no CI command remakes: 101.5 and 102.8 MHz); the short form's 6-bit Lab 3 re-run fails its point figures, and Lab 3's and Lab 5's full forms on the extracted pair are not run: on the unmet list; results [SKY130](labs/lab6/results/pex_sky130A.md), [SG13G2](labs/lab6/results/pex_ihp-sg13g2.md) |
 | [lab7](labs/lab7/README.md) | the 6T SRAM bitcell under logic rules: butterfly hold/read SNM (largest square), write trip, DRV over corners and mismatch MC; Magic layout, DRC, LVS, area; 8x8 array pattern test before and after extraction; power-up entropy beside the RO PUF | graded, both kits; full-form reports committed (40 chips x 64 cells power-up beside the RO PUF); the SG13G2 cell, 7.39 µm², fails the specification's 4 µm²: on the unmet list |
 | [lab8](labs/lab8/README.md) | hand-over views of the PUF pair: xschem symbol, Magic LEF, behavioural Verilog counter-compare model (Icarus), CACE datasheet, one-page datasheet | graded, both kits |

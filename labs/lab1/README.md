@@ -7,9 +7,9 @@ predictions against simulation. The predictions fix the project's specification 
 
 | ring | schematic | what it is |
 |---|---|---|
-| `ring4t` | `design/common/xschem/ring4t.sch` | the PUF ring: 25 configurable 4T-XOR stages (paper 000), enable AND, C/C̄ drivers |
+| `ring4t` | `design/common/xschem/ring4t.sch` | the PUF ring: 25 configurable 4T-XOR stages (*An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications*), enable AND, C/C̄ drivers |
 | `ring_conv` | `design/common/xschem/ring_conv.sch` | conventional ring: NAND enable + 24 inverters |
-| `ring_gated` | `design/common/xschem/ring_gated.sch` | 25 inverters behind an NMOS header (paper 001) |
+| `ring_gated` | `design/common/xschem/ring_gated.sch` | 25 inverters behind an NMOS header (*A Novel Aging Tolerant RO-PUF for Low Power Application*) |
 
 ## The model (labs/lab1/hand.tcl)
 

@@ -7,7 +7,7 @@ an LFSR, and compare it with a conventional ring and with a ring gated by an NMO
 header, on both kits. The grader holds the ring to the specification table
 (`make spec`) and tells you the likely cause of any failure.
 
-## 1. The stage (paper 000, Fig. 5)
+## 1. The stage (*An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications*, Fig. 5)
 
 ```
             C                        in ──┬── M3 (PMOS, gate C)  ──┬── out
@@ -34,11 +34,11 @@ Two things to notice in your results:
   at every corner and temperature: the pass gate restores what a single pass device
   would lose by a threshold.
 * **Delay.** The buffer is not free. On SKY130 it is slower than the inverter
-  (about 66/53 ps against 45/45 ps, rising/falling, at tt and 27 °C); on SG13G2 the
+  (about 65/52 ps against 45/45 ps, rising/falling, at tt and 27 °C); on SG13G2 the
   two modes are nearly equal (about 37/40 ps against 38/43 ps). The ring's
   frequency therefore depends on how many stages invert (see section 2).
 
-## 2. The ring (paper 000, Fig. 6)
+## 2. The ring (*An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications*, Fig. 6)
 
 `design/common/xschem/ring4t.sch`: 25 stages in a loop; stage k drives `n[k+1]` from
 `n[k]`; the loop closes through an enable gate, `n[0] = en AND n[25]`. Each stage's
@@ -56,7 +56,7 @@ control pair comes from a driver pair, `C̄[k] = NAND(ch[k], en)` and
 
 Comparison rings, same bench and same measurements: `ring_conv.sch` (25 plain
 inverters with the same enable gate) and `ring_gated.sch` (the same ring behind an
-NMOS header, paper 001).
+NMOS header, *A Novel Aging Tolerant RO-PUF for Low Power Application*).
 
 **The ring bench** (`lib/ringbench.tcl`, shared with Labs 1, 6 and 8): every loop node
 starts at the single-wavefront pattern of the challenge (`.ic`), so the ring is in its
@@ -114,8 +114,10 @@ PUF bit is read from.
   0.037 at 12 ps, 0.006 at 10 ps). It most likely comes from where the time points
   fall on the two edges that bound each ring's count: ngspice interpolates each
   crossing linearly between points a step apart, and the two rings meet their points
-  at different phases. Against the mismatch spread of a pair's Δf/f (about 1.3 % on
-  SKY130 and 0.18 % on SG13G2, from a σ of f_osc of 0.9 % and 0.13 %), the step
+  at different phases. Against the mismatch spread of a pair's Δf/f (a standard
+  deviation of 1.55 % on SKY130 and 1.15 % on SG13G2, from a mismatch σ of f_osc of
+  1.13 % and 0.73 %: the Lab 3 reports, [SKY130](../lab3/results/sky130A.md) and
+  [SG13G2](../lab3/results/ihp-sg13g2.md)), the step
   matters only for a bit that sits within a few hundredths of a point of zero. Such a
   bit flips with temperature or supply anyway (Lab 3's flips over corners). Lab 3 times
   its pairs on a bench of its own, with a step bound of 1/350 of the period, and
@@ -172,7 +174,7 @@ ring) and corner, one column per VDD, a held value outside the row marked.
 `lib/challenge.tcl`: a 25-bit Fibonacci LFSR, polynomial **x^25 + x^22 + 1**
 (primitive: period 2^25 − 1), seed **0x0ACE1F5**. Each candidate word is the state
 after 25 shifts (25 fresh bits); words with an even number of ones are skipped,
-and with a requested count of ones (paper 000 Fig. 8(b)) so is every word without
+and with a requested count of ones (*An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications*, Fig. 8(b)) so is every word without
 that count. Words are written MSB first: the leftmost character is `ch[24]`.
 
 ```tcl
@@ -367,15 +369,15 @@ What the Tcl/ngspice fallback does, and why not CACE:
 
 | kit | 4T ring f_osc (tt; 17/19/21 ones) | 4T enabled current (tt) | 4T idle (tt) | conventional f / I / idle | gated f / I / idle |
 |---|---|---|---|---|---|
-| SKY130 | 278 / 310 / 324 MHz (184 MHz at ss/125 °C, 460 MHz at ff/−40 °C) | 69.7–83.2 µA | 0.79 nA | 622 MHz / 84.2 µA / 3.17 nA | 140 MHz / 9.4 µA / 3.0 pA |
+| SKY130 | 278 / 310 / 324 MHz (184 MHz at ss/125 °C, 460 MHz at ff/−40 °C) | 69.7–83.2 µA | 0.79 nA | 622 MHz / 84.1 µA / 3.17 nA | 140 MHz / 9.4 µA / 3.0 pA |
 | SG13G2 | 300 / 321 / 328 MHz (182 MHz at ss/125 °C, 466 MHz at ff/−40 °C) | 54.3–62.8 µA | 1.94 nA (1.91 / 1.96 nA with 17 / 21 ones) | 672 MHz / 87.1 µA / 0.95 nA | 134 MHz / 9.7 µA / 70 pA |
 
 Things to discuss in your write-up: f_osc rises with the number of ones on both
 kits, although on SG13G2 the isolated stage is no faster as an inverter than as a
 buffer (what differs between the stage bench, with ideal C and C̄, and the ring,
 where C and C̄ come from NOR/NAND drivers?); the 4T ring draws less current than the conventional ring but
-spends more energy per cycle (378 fJ against 244 fJ on SKY130, 223 fJ against 156 fJ
+spends more energy per cycle (457 fJ against 243 fJ on SKY130, 223 fJ against 156 fJ
 on SG13G2: the C/C̄ lines and the pass pair add switched capacitance); its idle
 leakage is a quarter of the conventional ring's on SKY130 but twice it on SG13G2,
 where the NMOS held on by C̄ = VDD in the idle state leaks through its thin gate
-oxide. The header-gated ring of paper 001 leaks least of the three.
+oxide. The header-gated ring of *A Novel Aging Tolerant RO-PUF for Low Power Application* leaks least of the three.

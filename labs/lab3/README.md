@@ -132,11 +132,13 @@ Error of Δf/f against the reference (%, largest / rms):
 The step bound matters more than the number of periods (a ring started in steady state
 has no settling to average out): a 25 ps fixed bound, for comparison, moves Δf/f by up to
 0.03 % on SKY130. The bench resolves Δf/f to **0.01 % (SKY130) and 0.006 % (SG13G2)**,
-more than 100 times below the mismatch spread of Δf/f on both kits and about ten times
-below the environmental shifts of Δf/f (report, "rms shift"). Two periods would halve the
+more than 100 times below the mismatch spread of Δf/f on both kits and 10 to 30 times
+below the environmental shifts of Δf/f (the reports' "rms shift": 0.16–0.29 % on
+SKY130, 0.06–0.13 % on SG13G2). Two periods would halve the
 SG13G2 error for 1.6 times the time; both forms use one so that the short form is exactly
 a subset of the full one. Note that on SG13G2 the spread of Δf/f of the 4T pair (σ ≈ 1 %)
-is far larger than the 0.13 % f_osc sigma of a minimum conventional ring: the 4T ring's
+is far larger than the f_osc sigma of a minimum conventional ring (0.13 % in a run with
+the comparison pairs, `COMPARE=1`, which no committed result holds): the 4T ring's
 line-fed inverters and pass gates put many more small devices in the path.
 
 ## Speed
@@ -170,8 +172,10 @@ measured 134 s and 260 s of wall time on 2 processes). The engine (`lib/populati
 both ways in one run — one ngspice process per point (models read each time, a fixed
 window long enough for the slowest ring the f_osc row accepts, the default solver and
 threads), and the engine — and prints the throughput ratio, the agreement of the bits and
-the largest difference of Δf/f between the two. The measured ratios and the full-run wall
-times are in `results/<kit>.md`.
+the largest difference of Δf/f between the two. The SKY130 full-form report,
+`results/sky130A.md` (section "Speed"), holds the one committed measurement of the ratio and
+the full run's wall time; the SG13G2 report is a short form and holds none. The per-transient
+costs quoted below are a timing study of this section's scripts, not committed results.
 
 ## Where a pair transient's time goes
 

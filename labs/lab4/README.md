@@ -1,10 +1,10 @@
 # Lab 4: idle stress — |VGS| of every PMOS in the disabled state, NBTI as a gate offset, aged bit flips
 
 Builds on Labs 2 and 3. A PUF is enabled only when a key is needed, about 10 % of its
-life (paper 000, Sect. 2.1); the rest of the time it sits in its disabled state, and
+life (*An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications*, Sect. 2.1); the rest of the time it sits in its disabled state, and
 whatever PMOS that state leaves with its gate below its source ages by NBTI. In this
 lab you read that state device by device, turn each device's stress into a threshold
-shift with paper 000's equations, and age the Lab 3 population of the three RO pairs
+shift with the equations of *An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications*, and age the Lab 3 population of the three RO pairs
 to count how many response bits flip after 1, 5 and 10 years.
 
     make lab4 KIT=sky130A|ihp-sg13g2 [FORM=short|full] [DESIGN=x.sch] [RUN=name]
@@ -26,8 +26,8 @@ terminals, and part 3 changes some 300 per-device sources per chip and per age i
 simulator process, with the draws of the chip kept by its seed.
 
 Files: `lab.tcl` (benches, grader, report), `idle.tcl` (part 1), `nbti.tcl` (part 2),
-`aged.tcl` (part 3), `faults.tcl` (planted fault), `results/<kit>.md` (committed reports,
-full form).
+`aged.tcl` (part 3), `faults.tcl` (planted fault), `results/short_<kit>.md` (the short
+form, which CI reruns and holds), `results/<kit>.md` (the full form, as run; see section 5).
 
 ## 1. The disabled-state operating point
 
@@ -68,7 +68,7 @@ hold, design/README.md), VDD nominal, typical models, at 27 °C and 125 °C.
 * **Why the enable gate is held.** It sits in the loop: its output na becomes n[0] through
   the inverter after it, and its PMOS on n[25] pulls na up once per period while the ring
   runs. In the Fig. 6(c) idle state en = 0 and n[25] = 0, so both its PMOS conduct with the
-  gate at 0 V and the source at VDD: |VGS| = VDD, the full NBTI stress of paper 000's
+  gate at 0 V and the source at VDD: |VGS| = VDD, the full NBTI stress of *An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications*'s
   eq. (1), with eq. (2)'s recovery only in the 10 % of life the PUF runs — the same
   ΔVth as any fully stressed PMOS (section 2: 97.5 mV on SKY130 and 77.8 mV on SG13G2
   at 10 y, 125 °C) and, for its 0.84 µm PMOS on n[25], a spread between devices of about
@@ -90,7 +90,7 @@ Why each PMOS is or is not stressed (the report repeats this with the measured v
 
 | PMOS | idle |VGS| | why |
 |---|---|---|
-| 4T stage M1 (source on C), M3 (gate on C) (in the loop, held) | µV | Fig. 6(c): C = 0 and every ring node = 0 (paper 000 eq. 9, 11) |
+| 4T stage M1 (source on C), M3 (gate on C) (in the loop, held) | µV | Fig. 6(c): C = 0 and every ring node = 0 (*An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications*, eq. 9, 11) |
 | C driver NOR2(C̄, /en), both series PMOS (static control, reported) | gate at or above source | both inputs at VDD in the idle state: unstressed by construction |
 | C̄ driver NAND2(ch, en): PMOS on en (and on ch when ch = 0) (static control, reported) | VDD | C̄ must be held at VDD, and in static CMOS a node held high is held by a conducting PMOS with its gate low. Cannot be avoided while C̄ = VDD; outside the ring's timing (off, or a static hold, when enabled) |
 | enable gate NAND2(en, n[25]) (in the loop, held), both PMOS | VDD | en = 0 and n[25] = 0: the NAND holds na high through both PMOS. The stressed devices inside the 4T loop: the row fails here |
@@ -100,7 +100,7 @@ Why each PMOS is or is not stressed (the report repeats this with the measured v
 | conventional ring: every other stage inverter (loop, not held: a comparison bench) | VDD | the idle loop holds alternating levels: half the PMOS have their gate at 0 |
 | gated ring: every inverter (the loop held, the output buffer reported) | mV or less | the cut-off header lets the virtual rail fall to where header and ring leakage balance |
 
-## 2. The NBTI model (paper 000, eq. (1)–(2); `nbti.tcl`)
+## 2. The NBTI model (*An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications*, eq. (1)–(2); `nbti.tcl`)
 
     ΔVth,stress = A_NBTI · tox · √(Cox · Vov) · exp( Vov / (tox · E0) − Ea / (k T) ) · t_stress^0.25     (1)
     ΔVth        = ΔVth,stress · ( 1 − √( η · t_rec / (t_stress + t_rec) ) )                            (2)
@@ -115,7 +115,9 @@ inversion-charge interpolation (as in the EKV model)
 equal to `|VGS| − Vt` in strong inversion and practically 0 at |VGS| ≈ 0: a device with
 |VGS| ≈ 0 ages ≈ 0. At 10 y with the life at 125 °C, |VGS| = 0 gives 0.045 mV on SKY130 and
 0.15 mV on SG13G2 (0.05 % and 0.2 % of a device at |VGS| = VDD), |VGS| = 50 mV (the row's limit)
-0.07 mV and 0.25 mV; at 27 °C a thousand times less.
+0.07 mV and 0.25 mV; with the life at 27 °C, 0.00025 mV and 0.0085 mV (about 300 and 30
+times less; the full-form reports, [SKY130](results/sky130A.md) and
+[SG13G2](results/ihp-sg13g2.md)).
 
 **Duty.** The PUF is enabled 10 % of its life. The idle state holds the other 90 %:
 `t_stress = 0.9 t` at the device's idle |VGS|, `t_rec = 0.1 t`, the enabled time counted as
@@ -129,13 +131,13 @@ three rings.
 
 | constant | value | source / reason |
 |---|---|---|
-| E0 | 0.335 V/nm | field constant of the reaction–diffusion NBTI model of Bhardwaj, Wang, Vattikonda, Cao, Vrudhula, "Predictive modeling of the NBTI effect for reliable design", CICC 2006 — the model eq. (1) comes from (paper 000's ref. [23], Facelift, uses it). There `K_v ∝ exp(2 Eox / E0)` and ΔVth ∝ K_v^(2n) with n = 1/4 (the t^0.25 law), i.e. exactly `exp(Eox / E0)` as in eq. (1) |
+| E0 | 0.335 V/nm | field constant of the reaction–diffusion NBTI model of Bhardwaj, Wang, Vattikonda, Cao, Vrudhula, "Predictive modeling of the NBTI effect for reliable design", CICC 2006 — the model eq. (1) comes from (ref. [23] of *An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications*, Facelift, uses it). There `K_v ∝ exp(2 Eox / E0)` and ΔVth ∝ K_v^(2n) with n = 1/4 (the t^0.25 law), i.e. exactly `exp(Eox / E0)` as in eq. (1) |
 | Ea | 0.1225 eV | the same model's 0.49 eV enters K_v as `exp(−Ea/2kT)`, so ΔVth ∝ exp(−0.49/4kT): eq. (1)'s Ea is 0.49/4. It gives a factor of about 3 between 27 °C and 125 °C at equal overdrive, the usual size of NBTI's temperature dependence |
 | t exponent | 0.25 | eq. (1) |
-| η | 0.35 | paper 000, eq. (2) |
-| A_NBTI | 3.122·10⁷ V/(m·(F/m²·V)^½·s^¼) | fixed by one stated figure: paper 000, Sect. 1 (its ref. [18]): "the transistor threshold voltage can increase up to 15 % due to BTI during one year of operation". Anchor: an SG13G2 lv PMOS (the kit nearer the paper's node) at \|VGS\| = VDD = 1.2 V, DC stress without recovery, one year at 125 °C, shifts by 15 % of its \|Vt\| at 125 °C (368 mV → 55.2 mV). The same constant is used for SKY130, whose figures then follow from its own oxide, supply and Vt. The grader re-fits A on SG13G2 at every run and fails if the constant no longer reproduces its anchor within 1 %. Being the upper bound the paper quotes, the aging it gives is pessimistic |
+| η | 0.35 | *An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications*, eq. (2) |
+| A_NBTI | 3.122·10⁷ V/(m·(F/m²·V)^½·s^¼) | fixed by one stated figure: *An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications*, Sect. 1 (its ref. [18]): "the transistor threshold voltage can increase up to 15 % due to BTI during one year of operation". Anchor: an SG13G2 lv PMOS (the kit nearer the paper's node) at \|VGS\| = VDD = 1.2 V, DC stress without recovery, one year at 125 °C, shifts by 15 % of its \|Vt\| at 125 °C (368 mV → 55.2 mV). The same constant is used for SKY130, whose figures then follow from its own oxide, supply and Vt. The grader re-fits A on SG13G2 at every run and fails if the constant no longer reproduces its anchor within 1 %. Being the upper bound the paper quotes, the aging it gives is pessimistic |
 | n (Vov) | 1.5 | subthreshold slope factor of the interpolation; matters only below Vt |
-| active fraction | 0.10 | paper 000, Sect. 2.1 |
+| active fraction | 0.10 | *An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications*, Sect. 2.1 |
 
 **Kit figures** (kits/<kit>.tcl, item `nbti_oxide`, read from the kit's model files):
 
@@ -223,4 +225,8 @@ fails, the lab exits 1. `make faults` (tests/faults.test) fails unless it is cau
 
 `results/<kit>.md` (full form): every PMOS with its node voltages and |VGS| at both
 temperatures, the worst per ring and group, the model's figures, and the aged flips and
-frequency shifts per ring type vs years.
+frequency shifts per ring type vs years. The full forms were run before the grader held
+the whole ring loop: their verdicts cover the stages only (and count the gated ring's
+output-buffer PMOS among them, 26), and no CI command remakes them. The verdicts of
+section 4, the enable gate's failure included, are those of the short-form reports,
+`results/short_<kit>.md`, which CI reruns and holds figure for figure.

@@ -21,7 +21,7 @@ the population engine).
 | bench and grader | `labs/lab5/lab.tcl` (ngspice control scripts driven from Tcl, through `lib/population.tcl`) |
 | supply plan under test | `labs/lab5/plan_reference.tcl` (or `PLAN=file`) |
 | planted fault | `labs/lab5/faults.tcl`, plan `tests/cases/lab5_plan_merged.tcl` |
-| committed reports | `labs/lab5/results/<kit>.md` (full form) |
+| committed reports | `labs/lab5/results/<kit>.md` (short form: 4 chips x 1 challenge, rail bench; the full form is not committed) |
 
 ## The bench
 
@@ -48,8 +48,8 @@ Everything is stated, nothing is tuned:
 | ring A and ring B on the rail | both hang from the pair's **single** supply pin pair (top edge of `puf_pair`; the pair's own straps join the two rows and carry only the pair's current) | the tap positions of ring A and ring B are the same point of the rail: the aggressor's current never flows between them |
 | separate PUF rail | its own metal1 pair, 1.0 µm wide, 200 µm from the pads (25.0 Ω / 22.0 Ω each) | the same length as the shared path, so the only difference is who else draws current |
 | package | 1 nH + 0.1 Ω on each pad (1 mm of 25 µm bond wire), shared by both domains | the ground and package path no plan removes |
-| aggressor | a chain of 32 x4 inverters (`sky130_fd_sc_hd__inv_4`, `sg13g2_inv_4`), each cell toggling on both edges of a 100 MHz square clock with 50 ps edges; measured 68 µA mean, 0.5 mA peak (SKY130), 71 µA and 0.56 mA (SG13G2) | about the switched charge of a ~500-gate PUF controller (two counters, LFSR, compare) at 10 % activity and 100 MHz: small logic, typical beside a PUF |
-| decap | 24 x (W/L = 5/2 µm) NMOS capacitor, gate on vdd, channel on vss: 240 µm²; measured 1.92 pF (SKY130, 8 fF/µm²), 3.07 pF (SG13G2, 12.8 fF/µm²) | about eight (SKY130) and thirteen (SG13G2) times the capacitance the pair switches per cycle, I/(f·VDD) ≈ 0.23 pF; L = 2 µm keeps the channel RC near 10 ps |
+| aggressor | a chain of 32 x4 inverters (`sky130_fd_sc_hd__inv_4`, `sg13g2_inv_4`), each cell toggling on both edges of a 100 MHz square clock with 50 ps edges; measured on the shared rail 67.3 µA mean, 528 µA peak (SKY130), 71.3 µA and 579 µA (SG13G2) (rail table of [results/sky130A.md](results/sky130A.md), [results/ihp-sg13g2.md](results/ihp-sg13g2.md); on the plan's rail 67.7 / 488 µA and 71.4 / 542 µA) | about the switched charge of a ~500-gate PUF controller (two counters, LFSR, compare) at 10 % activity and 100 MHz: small logic, typical beside a PUF |
+| decap | 24 x (W/L = 5/2 µm) NMOS capacitor, gate on vdd, channel on vss: 240 µm²; measured 1.92 pF (SKY130, 8 fF/µm²), 3.07 pF (SG13G2, 12.8 fF/µm²) | about seven (SKY130) and eleven (SG13G2) times the capacitance the pair switches per cycle, I/(f·VDD), from the reports' pair current and the rail table's f: 135.9 µA / (280 MHz · 1.8 V) = 0.27 pF and 103.3 µA / (307 MHz · 1.2 V) = 0.28 pF; L = 2 µm keeps the channel RC near 10 ps |
 
 The decap's price: SKY130's model has no gate current (0 nA); SG13G2's thin oxide leaks
 107 nA at 1.2 V (0.45 nA/µm², gate tunnelling), on the PUF's rail whether the rings run or
@@ -98,15 +98,19 @@ periods, started in its steady single-wavefront state.
 
 ## The physics, by hand
 
-1. **IR drop.** The pair draws I_P ≈ 88 µA (both rings enabled). On the shared rail it
-   sees 2 · 25 Ω · I_P ≈ 4.4 mV of its own drop (VDD and VSS rails) and, with the
-   aggressor's mean current I_A ≈ 68 µA flowing through the same 200 µm,
-   another 2 · 25 Ω · I_A ≈ 3.4 mV, plus a ripple at the toggle rate (tens of mV peak at
+1. **IR drop.** The pair draws I_P = 135.9 µA on SKY130 (both rings enabled; 103.3 µA on
+   SG13G2; the rail sections of [results/sky130A.md](results/sky130A.md) and
+   [results/ihp-sg13g2.md](results/ihp-sg13g2.md)). On the shared rail it sees
+   2 · 25 Ω · I_P ≈ 6.8 mV of its own drop (VDD and VSS rails) and, with the aggressor's
+   mean current I_A = 67.3 µA flowing through the same 200 µm, another
+   2 · 25 Ω · I_A ≈ 3.37 mV, plus a ripple at the toggle rate (tens of mV peak at
    each clock edge, through the rail and the bond wire's L·di/dt). On the separate rail the
    aggressor's current flows only through the shared bond wires (0.1 Ω: µV), and the decap
    (RC with the 25 Ω rail ≈ 50 ps) smooths the rest.
-2. **Pushing.** A ring's frequency follows its supply: k = (1/f) df/dVDD ≈ 110 %/V (SKY130).
-   So the shared rail's aggressor slows both rings by k · 3.4 mV ≈ 0.4 %.
+2. **Pushing.** A ring's frequency follows its supply: k = (1/f) df/dVDD ≈ 110 %/V (SKY130;
+   from the full form's pushing runs, not a committed result). So the shared rail's
+   aggressor slows both rings by k · 3.37 mV ≈ 0.37 %; the short form's report measures
+   0.33 % (below).
 3. **The ratio.** Both rings hang from the same tap, so they see the same supply; the ratio
    fA/fB moves only through the difference of their pushing: Δ(fA/fB)/(fA/fB) ≈ (k_A − k_B)·ΔV.
    k_A − k_B comes from mismatch (a few %/V at most), so a few mV move the ratio by a few
@@ -116,8 +120,10 @@ periods, started in its steady single-wavefront state.
 4. **Flips.** A bit flips only if the ratio change crosses the pair's own margin Δf/f. A
    common shift a moves the bits whose Δf/f lies between 0 and a: with Δf/f spread
    normally (sd σ) that is |a| / (σ √(2π)) of the bits. 2 % added flips needs
-   |a| ≈ 0.05 σ: 0.15 % on SKY130 (σ ≈ 2.9 %), about 0.02 % on SG13G2 (whose rings
-   are better matched).
+   |a| = 0.02 · √(2π) · σ ≈ 0.05 σ: 0.110 % on SKY130 (σ = 2.195 %), 0.0279 % on SG13G2
+   (σ = 0.556 %: its rings are better matched), with σ the sd of Δf/f of the short
+   form's 4 bits ([results/sky130A.md](results/sky130A.md),
+   [results/ihp-sg13g2.md](results/ihp-sg13g2.md)).
 
 A second part of the measured ratio change is an artefact of the bench, and the report
 separates it: each ring is timed over its own two periods, so two rings that differ by Δf/f
@@ -144,15 +150,17 @@ strapped to the logic rail at its tap (its own rail gone, decap kept). The lab-s
 specification expects the flip row to catch it. **The physics says it does not**, and the bench is not tuned to
 make it: see the results (`results/<kit>.md`, "Ratio change and bit flips", shared rail).
 With one supply tap for both rings, merging the rails moves both rings together by
-k · 3.4 mV and their ratio only by (k_A − k_B) · 3.4 mV; the added flips stay near
+k · ΔV and their ratio only by (k_A − k_B) · ΔV (ΔV = 2 · R · I_A: 3.37 mV on SKY130,
+3.14 mV on SG13G2); the added flips stay near
 zero on both kits, far below 2 %. A pair whose rings tap the rail at different points
 would be caught; this pair, by design, is not exposed that way.
 
-In numbers (short form, 4 chips; `results/<kit>.md`): on the shared rail the aggressor
-slows both rings by 0.26 % (SKY130) and 0.37 % (SG13G2), but their ratio moves by a
-common part a = 0.003 % on both kits; with the spread of Δf/f (sd 3.1 % and 0.57 %) the
-expected added flips |a| / (σ √(2π)) are about 0.04 % and 0.2 %, ten to fifty times below
-the 2 % row.
+In numbers (short form, 4 chips; [results/sky130A.md](results/sky130A.md),
+[results/ihp-sg13g2.md](results/ihp-sg13g2.md)): on the shared rail the aggressor slows
+both rings by 0.33 % (SKY130) and 0.58–0.59 % (SG13G2), but their ratio moves by a common
+part a of only 0.00411 % (SKY130) and −0.00167 % (SG13G2); with the spread of Δf/f (sd
+2.195 % and 0.556 %) the expected added flips |a| / (σ √(2π)) are 0.075 % and 0.120 %,
+27 and 17 times below the 2 % row (2 % / 0.075 %, 2 % / 0.120 %).
 
 The lab-set specification says the graders must fail this fault, and this grader does
 not: the fault
@@ -200,7 +208,8 @@ from Tcl.
 1. From the rail table, compute the aggressor's IR drop by hand (I · R) and compare it with
    the frequency shift divided by the pushing. Which part of the ripple does the ring average?
 2. Why does the separate rail remove the mean drop, and what does the decap add to it?
-   (The full form's rail table has each half alone.)
+   (The full form, `FORM=full`, adds a rail table with each half alone; it is not among
+   the committed reports.)
 3. Move ring B's supply tap 50 µm further along the rail in your head: what ratio change,
    and how many flips on each kit? Why are SG13G2's rings more exposed than SKY130's?
 4. The bench times each ring over its own two periods. Show that the resulting error in the

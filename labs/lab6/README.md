@@ -105,20 +105,24 @@ own part of the stage row. The rows' rails are joined at the head's left end.
 
 The previous floorplan (one row, drivers between the stages, metal4 tracks, the loop
 closed by a track the length of the row) put about 6.4 fF of wiring on every loop node
-and 66 fF on n[25] (Lab 6b); this one puts 4.6–5.4 fF on a node and 7 fF on n[25]
-(C-only extraction, SKY130; 4.1–4.5 fF on SG13G2), of which about 3 fF is inside the
-stage cell itself. With the first device sizes (minimum stage, C/C̄ drivers at twice
-a stage device) that wiring halved the ring's speed: 73 MHz (SKY130) and 87 MHz
-(SG13G2) at ss/125 °C/−10 %, below the f_osc row. Because the wiring, not the
-devices, is most of every node's load, and because an inverting stage draws its
-current through its C and C̄ drivers' series stacks, the cure was in the schematic:
+and 66 fF on n[25], against 7 fF on n[25] for the folded ring (Lab 6b extractions before
+the drivers were resized, not committed results). This one puts about 5 fF on a loop
+node on SKY130 and about 4.7 fF on SG13G2 (C-only extraction:
+[results/pex_sky130A.md](results/pex_sky130A.md),
+[results/pex_ihp-sg13g2.md](results/pex_ihp-sg13g2.md)), of which about 3 fF (3.1 fF on
+SKY130) is inside the stage cell itself. With the first device sizes (minimum stage,
+C/C̄ drivers at twice a stage device) that wiring halved the ring's speed: 73 MHz
+(SKY130) and 87 MHz (SG13G2) at ss/125 °C/−10 %, below the f_osc row. Because the
+wiring, not the devices, is most of every node's load, and because an inverting stage
+draws its current through its C and C̄ drivers' series stacks, the cure was in the schematic:
 wider drivers (they sit on static lines, so they add no switched charge) and, on
 SKY130, a 1.25x stage (design/README.md, Sizing). On SG13G2 the idle-leakage row
 bounds the drivers too: there the C driver's PMOS stack has a 0.18 µm channel (less
 leakage per unit of drive) and the C̄ driver's ch device, on in the idle state, is
 6.3 µm wide (design/README.md, "The SG13G2 ring between two rows", with the sizing
 study). The rows grew with the widest driver: `puf_pair` is now 123.2 × 93.0 µm
-(SKY130, was 123.2 × 47.6) and 104.8 × 101.1 µm (SG13G2, was 104.8 × 48.2).
+(SKY130, was 123.2 × 47.6) and 104.8 × 101.1 µm (SG13G2: 10599 µm², up from 6713 µm²
+before the drivers' last resize, [results/ihp-sg13g2.md](results/ihp-sg13g2.md)).
 Figures before and after: [results/pex_sky130A.md](results/pex_sky130A.md),
 [results/pex_ihp-sg13g2.md](results/pex_ihp-sg13g2.md).
 
@@ -151,15 +155,19 @@ rails of all rows; the left ones carry the vdd and vss pins.
 changes every device's threshold a little along the die. Ring B is ring A flipped
 about the horizontal axis between them: stage k of both rings sits at the same x,
 with the same neighbours and the same wiring. A gradient along the rows (x), the long
-direction of the block (about 100 µm), therefore moves both rings alike and cancels in
-the frequency ratio. A gradient across the rows (y) is not cancelled: the two rows'
-centres are one ring pitch apart (about 24 µm; the stage rows, where the loop
-nodes are, about 6 µm). A full common-centroid pair would
+direction of the block (123 µm on SKY130, 105 µm on SG13G2), therefore moves both rings
+alike and cancels in the frequency ratio. A gradient across the rows (y) is not
+cancelled: the two rings' centres are one ring pitch apart, half the block's height
+(46.5 µm on SKY130, 50.6 µm on SG13G2: a ring's 43.47 µm / 47.76 µm plus 3.0 µm / 2.8 µm
+of guard rings and gap), and the stage rows, where the loop nodes are, face each other
+across that gap, their centres 17.5 µm (SKY130) and 18.6 µm (SG13G2) apart (a row's
+14.49 µm / 15.76 µm plus the gap; [results/sky130A.md](results/sky130A.md),
+[results/ihp-sg13g2.md](results/ihp-sg13g2.md), Areas). A full common-centroid pair would
 interleave half-rings (ABBA), at the price of a guard ring that can no longer close
 around each ring and of longer, unequal loop wiring; this block keeps each ring
-whole and in its own guard ring, and keeps the residual small by keeping the rows
-close. The mirror also cancels the well-edge and tap-distance effects, which are
-identical for both rings by construction.
+whole and in its own guard ring, and keeps the residual small by stacking the two
+rings with only their guard rings between them. The mirror also cancels the well-edge
+and tap-distance effects, which are identical for both rings by construction.
 
 **Dummies.** The devices at the end of a row see different surroundings (no
 neighbour poly, an STI edge, a well edge) than those in the middle, and their
@@ -347,8 +355,141 @@ point figures against the table, as Lab 3 does: the short form's 6 bits print th
 95 % interval beside a failing figure, but never pass one outside its row. The ring
 bench keeps both views in every form.
 
-Results, schematic and extracted side by side with the shifts explained:
+Results, schematic and extracted side by side (the shifts are explained below):
 [results/pex_sky130A.md](results/pex_sky130A.md), [results/pex_ihp-sg13g2.md](results/pex_ihp-sg13g2.md).
+
+## What the extraction shows
+
+The committed reports ([SKY130](results/pex_sky130A.md), [SG13G2](results/pex_ihp-sg13g2.md))
+hold the short form's figures, schematic and extracted side by side, and CI reruns them.
+What follows explains their shifts and records two kinds of runs that no CI command
+remakes, with their figures as those runs printed them: the sizing studies that led to the
+present drivers (each variant drawn, extracted and run on the ring bench) and the R + C ring
+run, `tclsh labs/lab6/pex.tcl KIT=<kit> VIEW=pex_rc PARTS=ring`.
+
+### SKY130: the shifts, explained
+
+- **f_osc −49 % (all three conditions).** Wiring. After extraction every loop node carries
+  about 5 fF of wire and in-cell strap beside a few fF of device load (an earlier
+  floorplan's extraction measured 4.6–5.4 fF per node, 3.1 fF of it inside the stage
+  cell); the ring's delay is nearly proportional to the node charge, so the shift is
+  the same at every corner. It is why the devices were resized (below): the schematic
+  ring runs at 318 MHz at tt, the extracted one at 163 MHz.
+- **Enabled current +8 to +12 %.** I = f·V·C plus short-circuit current: the extracted
+  ring runs at half the frequency with about twice the switched capacitance, and its
+  slower edges leave the stages' pull-up and pull-down on together longer.
+- **Idle current 0 %.** Leakage is a property of the devices, which extraction does
+  not change; the wiring carries no DC current.
+- **Uniqueness and uniformity 66.7 %.** Six bits from three chips: one bit of six is
+  17 %. Both fail their 40–60 % rows, with a 95 % sampling interval (30–90 %) that holds
+  the row, so the sample cannot tell (the unmet list holds them); the full form
+  (`FORM=full`, Lab 3's 640 bits on the R + C netlist) is where a real shift would show.
+
+### SKY130: resizing the ring for the extracted load
+
+The first sizing (minimum stage, C and C̄ drivers at twice a stage device) ran at
+72.9 MHz at ss/125 °C/−10 % once extracted, against the 100 MHz floor. An inverting
+stage draws its current through its C driver's two series PMOS and its C̄ driver's two
+series NMOS, and the C and C̄ lines are static: widening the drivers speeds the ring
+without adding switched charge, widening the stage adds charge as well as drive. The
+enabled-current row (150 µA at ff/−40 °C/+10 %) bounds how far either can go. Measured
+on the C-only extracted ring, reference challenge (each row a layout drawn and
+extracted from the schematic with those sizes):
+
+| stage (M1/M2, µm) | C̄ driver series NMOS | C driver series PMOS | f_osc ss/125 °C/1.62 V | I ff/−40 °C/1.98 V |
+|---|---|---|---|---|
+| 0.84/0.42 | 0.84 (nand2, shared with the loop gate) | 1.68 | 72.9 MHz | 86.5 µA |
+| 1.26/0.63 | 1.68 (nand2) | 3.36 | 101 MHz | 141 µA |
+| 0.84/0.42 | 2.52 (nand2) | 5.04 | 96.0 MHz | 115 µA |
+| 0.84/0.42 | 4.2 (nand2) | 8.4 | 100 MHz | 125 µA |
+| 1.05/0.53 | 3.36 (nand2) | 6.72 | 109 MHz | 139 µA |
+| **1.05/0.53** | **3.36 (cbdrv, PMOS 0.42)** | **6.72** | **110 MHz** | **136 µA** |
+
+The drivers saturate (×3 to ×5 gains 4 %), so the stage carries the rest: 1.25x. The
+C̄ driver became a cell of its own (`cbdrv`): the loop gate `n[0] = en AND n[25]` keeps
+the `nand2` it shared with the drivers, and the driver's PMOS, which only holds C̄ at
+VDD, is minimum. The rows grew with the 6.72 µm PMOS: `puf_pair` is now 123.2 × 93.0 µm
+(was 123.2 × 47.6 µm).
+
+### SKY130: R + C (extresist), with the double count removed
+
+The same ring extracted with resistance (`extract do resistance`, `extresist all`,
+`ext2spice extresist on`, `cthresh 0`, then `pex::undouble`), `VIEW=pex_rc PARTS=ring`:
+
+| condition | f_osc sch (MHz) | f_osc R + C (MHz) | shift | I sch (µA) | I R + C (µA) | idle R + C (nA) |
+|---|---|---|---|---|---|---|
+| tt/27C/1.80V | 318.0 | 146.1 | −54.0 % | 80.6 | 80.0 | 0.79 |
+| ss/125C/1.62V | 213.8 | **101.5** | −52.5 % | 51.9 | 51.7 | 34.6 |
+| ff/−40C/1.98V | 454.5 | 203.4 | −55.2 % | 121.4 | 120.0 | 0.5 |
+
+Resistance costs another 8 % (li1 and the contacts); the ring holds the f_osc row at
+ss with 1.5 % to spare and the current row at ff with 20 % (R + C), 9 % (C only). The
+margin at ss is thin: a challenge with 17 inverting stages runs 10–14 % slower than
+the reference challenge's 19 (Lab 2), so after extraction such a challenge would fall
+below 100 MHz at ss/125 °C/−10 %. Lab 6b grades the reference challenge; the rest is
+the next layout's work (shorter in-cell straps, folded driver devices so the rows
+shrink back).
+
+### SG13G2: the shifts, explained
+
+- **f_osc −47 to −48 % (all three conditions).** Wiring: about 4.7 fF of wire and
+  in-cell strap on every loop node (0.7 fF of it coupling to each neighbouring loop
+  node, which an inverting stage doubles by Miller) beside a few fF of device load;
+  the delay follows the node charge, so the shift is the same at every corner.
+- **Enabled current within ±1 %; idle 0 %.** The extracted ring switches about twice
+  the capacitance at half the frequency; leakage is the devices' own.
+- **Lab 3 figures (uniqueness 67 %, uniformity 33 %, flips at 125 °C 1 of 6 bits).**
+  Six bits from three chips: one bit is 17 %. They fail their rows with a 95 % sampling
+  interval that holds the row (the unmet list holds them); the flipped bit is a close
+  pair. Lab 3's full sample on the R + C netlist is where a real shift would show (not
+  run).
+
+### SG13G2: resizing the drivers for the extracted load
+
+The first sizing ran at 86.8 MHz at ss/125 °C/−10 % once extracted; the drivers widened
+in the previous round reached 98.1 MHz (C only) and 96.6 MHz (R + C) with the idle row
+at 1.83 nA, and that round concluded that sizing alone could not meet both rows. The
+idle operating point read device by device (ngspice `show`: PSP terminal currents)
+showed where the 1.83 nA went: the C driver's off PMOS stack 0.58 nA, the C̄ driver's
+en device 0.51 nA, the stages 0.43 nA, the rest 0.3 nA. Two changes that cost almost no
+leakage close the gap: the C̄ driver's ch device (on in the idle state) 2.52 → 6.3 µm,
+and the C driver's PMOS stack 2.4/0.13 → 4.8/0.18 µm, since a lone lv PMOS at 0.18 µm
+leaks 2.7 times less for 1.4 times less current. The whole study, each variant drawn,
+extracted and run on this bench, is in design/README.md ("The SG13G2 ring between two
+rows"). Now: **104.5 MHz (C only), 102.8 MHz (R + C)** at ss/125 °C/−10 %, idle 1.94 nA
+(1.96 nA with 21 inverting stages); both rows keep about 3 % of margin. The price is
+area: the rows are as tall as the widest driver device, and the pair grew from 6713 to
+10599 µm² ([Lab 6a report](results/ihp-sg13g2.md)).
+
+The earlier table of that round (C only, reference challenge; stage M1/M2, C̄ driver
+PMOS; series NMOS (ch, en), C driver series PMOS, f_osc at ss/125 °C/1.08 V, idle at
+tt/27 °C), for the record:
+
+| stage M1/M2 (µm) | C̄ driver: PMOS; series NMOS (ch, en) | C driver series PMOS | f_osc ss/125 °C/1.08 V | idle tt/27 °C |
+|---|---|---|---|---|
+| 0.84/0.42 | 0.84; 0.84, 0.84 (nand2, shared with the loop gate) | 1.68 | 86.8 MHz | 1.90 nA |
+| 1.26/0.63 | 1.68; 1.68, 1.68 (nand2) | 3.36 | 111 MHz | 3.65 nA |
+| 1.26/0.63 | 0.84; 1.68, 1.68 (nand2) | 3.36 | 111 MHz | 3.17 nA |
+| 0.84/0.42 | 0.84; 2.52, 2.52 (nand2) | 5.04 | 113 MHz | 3.89 nA |
+| 0.84/0.42 | 0.15; 1.68, 1.68 (nand2, the loop gate's PMOS too) | 3.36 | 99.9 MHz | 2.44 nA |
+| 0.84/0.42 | 0.15; 1.26, 1.26 (cbdrv) | 2.52 | 96.9 MHz | 1.98 nA |
+| 0.84/0.42 | 0.15; 2.52, 1.26 (cbdrv) | 2.52 | 100.0 MHz | 2.01 nA |
+| 0.84/0.42 | 0.15; 3.36, 1.26 (cbdrv) | 2.52 | 101 MHz | 2.02 nA |
+| PMOS 0.63 / 0.42 | 0.15; 2.52, 1.26 (cbdrv) | 2.4 | 98.5 MHz | 1.97 nA |
+| PMOS 1.26 / 0.42 | same | 2.4 | 95.5 MHz | 1.97 nA |
+| PMOS 1.68 / 0.42 | same | 2.4 | 89.5 MHz | 1.97 nA |
+| 0.84/0.42, loop gate nand2 1.5x | same | 2.4 | 99.6 MHz | 1.98 nA |
+| 0.84/0.42 | 0.15; 2.52, 1.05 (cbdrv) | 2.4 | 98.1 MHz | 1.83 nA |
+
+### SG13G2: R + C (extresist), with the double count removed
+
+`tclsh labs/lab6/pex.tcl KIT=ihp-sg13g2 VIEW=pex_rc PARTS=ring` (9 passed, 0 failed):
+
+| condition | f_osc sch (MHz) | f_osc R + C (MHz) | shift | I sch (µA) | I R + C (µA) | idle R + C (nA) |
+|---|---|---|---|---|---|---|
+| tt/27C/1.20V | 327.0 | 167.8 | −48.7 % | 60.8 | 59.8 | 1.9 |
+| ss/125C/1.08V | 199.7 | 102.8 | −48.5 % | 33.3 | 33.0 | 37.8 |
+| ff/-40C/1.32V | 503.3 | 259.5 | −48.4 % | 105.0 | 102.9 | 2.1 |
 
 ## Exercises
 

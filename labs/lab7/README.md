@@ -12,8 +12,9 @@ entropy source beside the RO PUF of Lab 3.
 
 Options (after `make lab7` or `tclsh labs/lab7/lab.tcl`): `KIT`, `FORM=short|full`,
 `DESIGN=path/sram6t.sch`, `RUN=name` (build folder), `LAYOUT=0` or `VIEW=schematic` (skip layout and
-post-layout), `ENTROPY=0` (skip the power-up study), `LAB3_RUN=reference` (which Lab 3
-run the comparison reads), `PARTS=snm` (only the read-SNM row's benches: the cell at
+post-layout), `ENTROPY=0` (skip the power-up study), `LAB3_RUN=run` (the run of
+`make lab3` the comparison with the RO PUF reads, e.g. `reference`; none by default, so
+that a report never depends on which runs are in `build/`), `PARTS=snm` (only the read-SNM row's benches: the cell at
 every corner and the Monte Carlo at the worst one; no Monte Carlo at tt, no write-trip
 population, no pattern test). Skipped parts are reported as skipped, never as passed.
 Everything lands in `build/<kit>/lab7/<run>/` (verdicts.tsv, report.md, decks,
@@ -91,9 +92,10 @@ nominal VDD, each skewed corner at the four extremes (−40/125 °C × VDD ±10 
 form: every corner at −40/27/125 °C × VDD −10/0/+10 %.
 
 **Monte Carlo.** Per-device mismatch sections of the kit (`tt_mm`, `mos_*_mismatch`),
-fixed seeds: at tt 27 °C (seed 7101) read/hold SNM and the write trip of every cell
-(full form also each cell's DRV), and at the corner where the nominal cell's read SNM
-is lowest (seed 7102) the read SNM. 40 cells in the short form, 200 in the full.
+fixed seeds: at tt 27 °C (seed 7101) read/hold SNM and the write trip of every cell,
+and at the corner where the nominal cell's read SNM is lowest (seed 7102) the read SNM:
+40 cells in the short form, 200 in the full. The full form adds each cell's DRV, on a
+deck of its own of 40 cells (the same seed).
 
 **What the read-SNM row holds.** The table's `read_snm_v` row (≥ 150 mV SKY130,
 ≥ 100 mV SG13G2) is held by the nominal cell at every condition, by the extracted
@@ -193,7 +195,7 @@ form 40 chips × 64 cells.
 * **energy per bit**: the supply energy of the power-up per cell plus the read energy
   per bit of the pattern test.
 
-The report sets these beside the RO PUF: Lab 3's population summary
+The report sets these beside the RO PUF, given `LAB3_RUN=`: Lab 3's population summary
 (`build/<kit>/lab3/<LAB3_RUN>/puf_pair/summary.tsv`) and Lab 6's pair area
 (`labs/lab6/results/<kit>.md`). A figure whose source is missing is named as missing,
 never filled in. The RO PUF's bits per area is counted as one bit per challenge of a

@@ -118,8 +118,9 @@ four row-end dummies (charged to the rings: the conservative side). The lab chec
 attribution against Lab 2's Tcl ring bench (`lib/ringbench.tcl`) on one `ring4t` at the
 same challenge and condition: f_osc of ring A, the enabled current per ring and the idle
 current per ring must agree within ±2 % (`lab2cace::bench_tol`). They agree to 0.00 %
-(f_osc, enabled current) and 0.02 % (idle; the dummies add 0.13 pA per ring on SKY130,
-0.01 pA on SG13G2). The short form cross-checks the typical condition (one ring
+(f_osc, enabled current) and, for the idle current, to +0.04 % on SKY130 (the dummies'
+share, about 0.3 pA of a ring's 788 pA) and +0.00 % on SG13G2 (the committed reports'
+cross-check rows). The short form cross-checks the typical condition (one ring
 simulation), `FORM=full` all three.
 
 A failed measurement fails the spec: every result is preset to 1e30 in the bench (above
@@ -129,21 +130,30 @@ value into a named failure (MEAS_FAILED) instead of a number; `tests/lab8.test` 
 the bench with an even challenge (neither ring oscillates) and requires cace to exit 2
 with both f_osc and the current at their preset values.
 
-Measured (schematic, no mismatch, challenge 1010110011111111111100111):
+Measured (schematic, no mismatch, challenge 1010110011111111111100111), the rows of the
+committed reports as they stand (ss and ff idle currents are reported, not held: the idle
+row is a 27 °C figure; `tests/handouts.test` holds every quoted row to its report):
 
-| kit | condition | f_osc A = f_osc B | I enabled, pair / per ring | I idle, pair / per ring |
-|---|---|---|---|---|
-| sky130A | tt/27C/1.80V | 310 MHz | 157 / 78.7 µA | 1.58 nA / 788 pA |
-| sky130A | ss/125C/1.62V | 208 MHz | 101 / 50.6 µA | 69.2 / 34.6 nA (reported) |
-| sky130A | ff/-40C/1.98V | 444 MHz | 238 / 119 µA | 1.04 nA / 519 pA (reported) |
-| ihp-sg13g2 | tt/27C/1.20V | 297 MHz | 111 / 55.4 µA | 3.66 / 1.83 nA |
-| ihp-sg13g2 | ss/125C/1.08V | 181 MHz | 60.6 / 30.3 µA | 51.4 / 25.7 nA (reported) |
-| ihp-sg13g2 | ff/-40C/1.32V | 459 MHz | 193 / 96.3 µA | 4.0 / 2.0 nA (reported) |
+SKY130 ([report](results/sky130A.md)):
+<!-- quoted from labs/lab8/results/sky130A.md -->
+| condition | f_osc A | f_osc B | I enabled, pair | I enabled per ring | I idle, pair | I idle per ring |
+|---|---|---|---|---|---|---|
+| tt/27C/1.80V | 310 MHz | 310 MHz | 157 µA | 78.7 µA | 1.58 nA | 788 pA |
+| ss/125C/1.62V | 208 MHz | 208 MHz | 101 µA | 50.5 µA | 69.1 nA | 34.6 nA |
+| ff/-40C/1.98V | 444 MHz | 444 MHz | 238 µA | 119 µA | 1.04 nA | 519 pA |
 
-SG13G2's idle leakage per ring at the typical condition, 1.83 nA, is within 9 % of the
-2 nA row: Lab 2's ring bench measures the same 1.83 nA for one ring4t, so it is the
-ring's own idle state (mostly the C/C̄ drivers' off paths, spec/spec.tcl), not the
-pair's dummies.
+SG13G2 ([report](results/ihp-sg13g2.md)):
+<!-- quoted from labs/lab8/results/ihp-sg13g2.md -->
+| condition | f_osc A | f_osc B | I enabled, pair | I enabled per ring | I idle, pair | I idle per ring |
+|---|---|---|---|---|---|---|
+| tt/27C/1.20V | 321 MHz | 321 MHz | 119 µA | 59.6 µA | 3.87 nA | 1.94 nA |
+| ss/125C/1.08V | 196 MHz | 196 MHz | 65.3 µA | 32.6 µA | 75.6 nA | 37.8 nA |
+| ff/-40C/1.32V | 494 MHz | 494 MHz | 206 µA | 103 µA | 4.25 nA | 2.12 nA |
+
+SG13G2's idle leakage per ring at the typical condition, 1.94 nA, is 3 % under the
+2 nA row: Lab 2's ring bench measures the same 1.94 nA for one ring4t at this word (its
+19-ones word, [Lab 2 report](../lab2/results/ihp-sg13g2.md)), so it is the ring's own idle
+state (mostly the C/C̄ drivers' off paths, spec/spec.tcl), not the pair's dummies.
 
 What CACE does not express here, and where it is done instead:
 - the rings' mismatch: the datasheet's rings are nominal and identical. The pair's

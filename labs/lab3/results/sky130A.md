@@ -199,6 +199,8 @@ Throughput ratio: **5.77x in CPU seconds, 4.63x in wall time** (goal 5x; on a ma
 
 ## Verdicts
 
+**A full form: no CI command remakes it.** `make test` reruns each lab's short form on both kits and holds its figures to the committed short-form results; the figures of this report stand as its run gave them and are remade only by running the full form again (`FORM=full`).
+
 | verdict | figure | condition | value | limit | note |
 |---|---|---|---|---|---|
 | PASS | uniqueness (eq. 13) | nominal (27 °C, VDD) | 50.7 % | 40.0 % – 60.0 % |  |

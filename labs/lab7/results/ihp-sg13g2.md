@@ -122,6 +122,8 @@ Bitcell boundary 2.790 × 2.650 µm = **7.39 µm²** (limit ≤ 4 µm²). The ce
 
 ## Verdicts
 
+**A full form: no CI command remakes it.** `make test` reruns each lab's short form on both kits and holds its figures to the committed short-form results; the figures of this report stand as its run gave them and are remade only by running the full form again (`FORM=full`).
+
 | verdict | figure | condition | value | limit | note |
 |---|---|---|---|---|---|
 | PASS | read SNM | tt/-40C/1.08V | 222 mV | ≥ 100 mV |  |

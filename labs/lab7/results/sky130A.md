@@ -122,6 +122,8 @@ Bitcell boundary 2.320 × 3.315 µm = **7.69 µm²** (limit ≤ 8 µm²). The ce
 
 ## Verdicts
 
+**A full form: no CI command remakes it.** `make test` reruns each lab's short form on both kits and holds its figures to the committed short-form results; the figures of this report stand as its run gave them and are remade only by running the full form again (`FORM=full`).
+
 | verdict | figure | condition | value | limit | note |
 |---|---|---|---|---|---|
 | PASS | read SNM | tt/-40C/1.62V | 401 mV | ≥ 150 mV |  |
