@@ -32,6 +32,9 @@ need klayout   klayout
 need iverilog  iverilog
 need python3   python3
 python3 -c 'import venv, ensurepip' 2>/dev/null || apt_install python3-venv
+# cace's command line imports matplotlib's Tk backend: Debian's python3 has no
+# tkinter without python3-tk (the venv takes it from the python3 it is made from)
+python3 -c 'import tkinter' 2>/dev/null || apt_install python3-tk
 
 # process kits: read from $PDK_ROOT, never copied
 : "${PDK_ROOT:=/opt/pdk}"
@@ -43,8 +46,10 @@ for kit in sky130A ihp-sg13g2; do
 done
 
 # Python: cace drives the datasheets, numpy computes statistics
-if [ ! -x .venv/bin/python ] || ! .venv/bin/python -c 'import cace, numpy' 2>/dev/null; then
+# (a venv made before python3-tk was there is made again: cace's command line must start)
+if [ ! -x .venv/bin/python ] || ! .venv/bin/python -c 'import cace.cace_cli, numpy' 2>/dev/null; then
     echo "setup: creating .venv with $(tr '\n' ' ' < setup/requirements.txt)"
+    rm -rf .venv
     python3 -m venv .venv
     .venv/bin/pip install -q --upgrade pip
     .venv/bin/pip install -q -r setup/requirements.txt
