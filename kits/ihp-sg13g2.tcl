@@ -95,12 +95,19 @@ proc ::kit::ihp-sg13g2::device {type name d g s b w_um l_um} {
 # areas). pitch = contacted gate pitch at which neighbours' contacts coincide (the
 # generator puts a contact 0.14 off the gate and ends the diffusion 0.07 beyond it);
 # taps are 0.44 wide so that their pSD reaches 0.25 um2 (pSD.k).
+# Tiling (the cell placed by abutment, labs/lab7/tiling.tcl): local_s = Metal1
+# spacing (M1.b): the bit lines' Metal1 pads stop half of it short of the cell's
+# sides (they were 0.03 off: 0.06 from the neighbour's), local_area = Metal1 area
+# (M1.d) that a pad cut short keeps; the strap's pSD (impl_e = 0.03 beyond a tap's
+# Activ) is drawn to the seam as a Magic mask hint (ihp-sg13g2-cifout.tech
+# 'mask-hints PSD'); ptap_nwell_s = p-tap to n-well (NW.f); no poly-contact cut.
 ::kit::extend ihp-sg13g2 {
     sram_layout {
         gen      {n sg13g2::sg13_lv_nmos p sg13g2::sg13_lv_pmos}
         gen_args {nf 1 guard 0 topc 0 botc 0 viasrc 0 viadrn 0 doports 0}
         layers   {local metal1 pc pc m1 metal2 ct1 via1 m2 metal3 ct2 via2 poly poly nwell nwell
                   ptap psd ptapc psc ntap nsd ntapc nsc}
+        hints    {pimp PSD}
         rules {
             pitch 0.57 diff_h 0.30 diff_s 0.21 diff_ext 0.37 poly_end 0.255 poly_s 0.18
             pc_ndiff_s 0.22 pc_pdiff_s 0.22 ndiff_nwell_s 0.31 nwell_dev_e 0.31
@@ -109,6 +116,7 @@ proc ::kit::ihp-sg13g2::device {type name d g s b w_um l_um} {
             ct1_local_min 0.22 ct1_local_min_h 0.30 m1_area 0.144 qb_via_dy 0.12 bl_via_dy 0.135
             ct2_draw 0.20 ct2_m1_w 0.29 ct2_m1_h 0.29 ct2_m2_w 0.29 ct2_m2_h 0.29 bl_w 0.29
             rail_h 0.26 tap_w 0.44 tap_s 0.30 tapc_draw 0.16 tapc_local_w 0.16 tapc_local_h 0.26 pin 0.16
+            local_s 0.18 local_area 0.09 impl_e 0.03 npc_e 0 ptap_nwell_s 0.24
         }
     }
 }

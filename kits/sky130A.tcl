@@ -96,12 +96,20 @@ proc ::kit::sky130A::device {type name d g s b w_um l_um} {
 # pitch = contacted gate pitch at which neighbours' source/drain contacts coincide;
 # pc_ndiff_s / pc_pdiff_s = poly-contact centre to n/p diffusion (licon.14, licon.9 +
 # psdm.5a); nwell_dev_e = n-well the generator draws beyond a device's diffusion.
+# Tiling (the cell placed by abutment, labs/lab7/tiling.tcl): hints names the
+# Magic mask-hint layers (sky130A.tech cifoutput 'mask-hints') that the floorplan
+# draws to a seam: nsdm (generated impl_e = 0.125 beyond n diffusion, it stopped
+# 0.01 inside the cell's sides: a 0.02 slot between neighbours, nsdm.1), npc
+# (npc_e = 0.10 beyond a poly contact, it stopped 0.085 inside the bottom and top:
+# 0.17 from the next row's, npc.2) and the strap's psdm; local_s = li spacing (li.3),
+# local_area = li area (li.6); ptap_nwell_s = p-tap to n-well (difftap.11).
 ::kit::extend sky130A {
     sram_layout {
         gen      {n sky130::sky130_fd_pr__nfet_01v8 p sky130::sky130_fd_pr__pfet_01v8}
         gen_args {nf 1 guard 0 topc 0 botc 0 viasrc 0 viadrn 0}
         layers   {local li pc pc m1 m1 ct1 mcon m2 m2 ct2 via1 poly poly nwell nwell
                   ptap ptap ptapc psc ntap ntap ntapc nsc}
+        hints    {nimp NSDM pimp PSDM npc NPC}
         rules {
             pitch 0.44 diff_h 0.42 diff_s 0.27 diff_ext 0.29 poly_end 0.34 poly_s 0.21
             pc_ndiff_s 0.275 pc_pdiff_s 0.32 ndiff_nwell_s 0.34 nwell_dev_e 0.31
@@ -110,6 +118,7 @@ proc ::kit::sky130A::device {type name d g s b w_um l_um} {
             ct1_local_min 0.17 ct1_local_min_h 0.17 m1_area 0.083 qb_via_dy 0 bl_via_dy 0
             ct2_draw 0.26 ct2_m1_w 0.26 ct2_m1_h 0.32 ct2_m2_w 0.26 ct2_m2_h 0.32 bl_w 0.26
             rail_h 0.30 tap_w 0.41 tap_s 0.27 tapc_draw 0.17 tapc_local_w 0.17 tapc_local_h 0.33 pin 0.17
+            local_s 0.17 local_area 0.0561 impl_e 0.125 npc_e 0.10 ptap_nwell_s 0.13
         }
     }
 }

@@ -13,7 +13,7 @@ set files [lsort [glob -directory $here *.test]]
 if {[llength $argv] > 0} { set files [lmap a $argv {file normalize $a}] }
 
 # long files first (measured order of cost), the rest after in name order
-set first {reference.test faults.test lab3.test lab2.test lab5.test lab6_pex.test lab7.test lab4.test lab6.test lab8.test lab1.test}
+set first {reference.test faults.test lab3.test lab2.test lab5.test lab6_pex.test lab7.test lab4.test lab6.test lab7_tiling.test lab8.test lab1.test}
 set order {}
 foreach f $first { foreach g $files { if {[file tail $g] eq $f} { lappend order $g } } }
 foreach g $files { if {$g ni $order} { lappend order $g } }

@@ -18,7 +18,7 @@
 # worst corner), for a planted cell whose read SNM is all that is in question: no
 # Monte Carlo at tt, no write-trip population, no pattern test (reported as skipped).
 source [file join [file dirname [info script]] .. .. lib rp.tcl]
-foreach part {cell array entropy layout report} { source [file join [file dirname [info script]] $part.tcl] }
+foreach part {cell array entropy layout tiling report} { source [file join [file dirname [info script]] $part.tcl] }
 source [file join [file dirname [info script]] .. lab8 lab.tcl]   ;# lab8::window_k, the RO counting window
 
 namespace eval lab7 {
@@ -296,7 +296,7 @@ proc lab7::run {opts} {
         set inside [sramlay::inside [dict get $lay boundary] [dict get $lay drawn]]
         verdict::check lab7 $kit "bitcell drawn inside its boundary" "sram6t_cell" \
             [format "%.3f x %.3f um" $w $h] "all shapes inside" $inside
-        verdict::figure lab7 $kit bitcell_area_um2 "bitcell area (boundary)" [format "%.3f x %.3f um" $w $h] $area
+        lab7::grade_tiling $kit $lay $w $h $area
         lassign [dict get $lay magic_drc] n rules
         verdict::check lab7 $kit "Magic DRC, cell + strap" "drc(full)" "$n errors" "0" [expr {$n == 0}] [join [lrange $rules 0 3] "; "]
         set kl [sramlay::klayout_wait $lay]

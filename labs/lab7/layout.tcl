@@ -23,11 +23,11 @@ proc sramlay::sizes {netfile} {
     return $out
 }
 
-# The Magic body: draw, report the boundary, DRC, extract (LVS and parasitic), GDS.
-proc sramlay::magic_body {sizes} {
+# The Magic text that draws the three cells and reports the boundary (shared with
+# the tiling check, labs/lab7/tiling.tcl, which tiles what this draws).
+proc sramlay::draw_tcl {sizes} {
     set script [file join $::rp::root design [kit::key] mag sram6t.tcl]
     if {![file exists $script]} { rp::fail KIT_MISSING "no layout script $script for kit [kit::key]" }
-    set style [dict get [kit::get layout_flow] extract_style]
     set t "namespace eval sram {}\n"
     append t [list set ::sram::K [kit::get sram_layout]] \n
     append t [list set ::sram::sizes $sizes] \n
@@ -40,6 +40,13 @@ puts "@RP cell_h_um [lindex $wh 1]"
 puts "@RP boundary [list [dict get $::sram::geom xl] [dict get $::sram::geom ybot] [dict get $::sram::geom xr] [dict get $::sram::geom ytop]]"
 puts "@RP drawn [list [dict get $::sram::geom drawn]]"
 }
+    return $t
+}
+
+# The Magic body: draw, report the boundary, DRC, extract (LVS and parasitic), GDS.
+proc sramlay::magic_body {sizes} {
+    set style [dict get [kit::get layout_flow] extract_style]
+    set t [sramlay::draw_tcl $sizes]
     append t [layout::magic_drc_tcl sram6t]
     append t [string map [list @STYLE@ $style] {
 load sram6t
@@ -82,16 +89,29 @@ proc sramlay::run {dir sch refnet} {
         dict set r lvs [list fail [rp::failure_name [dict get $o -errorcode]] $msg]
     }
     # KLayout runs beside the simulations: started here, collected by sramlay::klayout_wait
-    set res [file join $dir klayout_result.tcl]
-    file delete -force $res
-    set job [file join $::rp::root labs lab7 klayout_job.tcl]
-    set pid [exec tclsh $job [kit::key] [file join $dir klayout] [file join $dir sram6t.gds] sram6t $res \
-                 > [file join $dir klayout_job.log] 2>@1 &]
-    dict set r klayout_job [list $pid $res]
+    dict set r klayout_job [sramlay::klayout_start [file join $dir klayout] [file join $dir sram6t.gds] sram6t \
+        [file join $dir klayout_result.tcl]]
+    # the cell as an array places it: its area is the pitch it tiles at (tiling.tcl)
+    try {
+        dict set r tiling [tiling::lab_start [file join $dir tiling]]
+    } trap {RP} {msg o} {
+        dict set r tiling [list fail [rp::failure_name [dict get $o -errorcode]] $msg]
+    }
     return $r
 }
 
-# The KLayout result of a run started by sramlay::run: {count rules} or {fail NAME msg}.
+# Start the kit's KLayout deck on top of gds in the background, its result to res:
+# {pid res} for sramlay::klayout_wait.
+proc sramlay::klayout_start {dir gds top res} {
+    file delete -force $res
+    file mkdir [file dirname $res]
+    set job [file join $::rp::root labs lab7 klayout_job.tcl]
+    set pid [exec tclsh $job [kit::key] $dir $gds $top $res > [file rootname $res].log 2>@1 &]
+    list $pid $res
+}
+
+# The KLayout result of a job started by sramlay::klayout_start (the dict holds it
+# as klayout_job): {count rules} or {fail NAME msg}.
 proc sramlay::klayout_wait {lay {timeout_s 1500}} {
     lassign [dict get $lay klayout_job] pid res
     set t0 [clock seconds]
@@ -101,7 +121,7 @@ proc sramlay::klayout_wait {lay {timeout_s 1500}} {
             return [list fail SIM_ERROR "KLayout DRC did not finish in $timeout_s s"]
         }
         if {[catch {exec kill -0 $pid}] && ![file exists $res]} {
-            return [list fail SIM_ERROR "the KLayout DRC job ended without a result (log: [file join [file dirname $res] klayout_job.log])"]
+            return [list fail SIM_ERROR "the KLayout DRC job ended without a result (log: [file rootname $res].log)"]
         }
         after 500
     }

@@ -110,7 +110,8 @@ proc lab7::report {R} {
     if {[dict exists $R area]} {
         set A [dict get $R area]
         append md [format "Bitcell boundary %.3f × %.3f µm = **%.2f µm²** (limit %s). " [dict get $A w] [dict get $A h] [dict get $A area] [spec::limit_text bitcell_area_um2 $kit]]
-        append md "The cell is tapless, as SRAM cells are; its strap (substrate and well taps, the rails) sits beside a row of cells and is checked with it.\n\n"
+        append md "The cell is tapless, as SRAM cells are; its strap (substrate and well taps, the rails) sits beside a row of cells and is checked with it. "
+        append md "The area graded is the pitch the cell tiles at: the boundary is where the array of labs/lab7/tiling.tcl (rows mirrored, the strap in the row) places each cell, and that array is held clean in Magic and in the kit's KLayout deck (the verdicts below).\n\n"
         if {[dict exists $R pex]} {
             append md "| extracted cell | read SNM (mV) | hold SNM (mV) | write trip (mV) |\n|---|---|---|---|\n"
             dict for {cn p} [dict get $R pex] {

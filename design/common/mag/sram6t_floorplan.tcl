@@ -25,10 +25,17 @@
 # Cross-coupling: g2 (gate of M4/M3 = q) is contacted between N2 and P and joined
 # to the q column in local; g1 (gate of M2/M1 = qb) is contacted above P and joined
 # to the qb contact of P in local.
+# Tiling: the boundary is the pitch at which the cell is placed, rows mirrored about
+# x (the n-well shared by the rows above and below a vdd edge); columns as drawn or
+# mirrored about y. A shape either stays half its spacing rule inside the boundary
+# or reaches it where its neighbour's mirror image meets it: the rails and the
+# n-well across, the bit lines up, and the layers the kit generates from the drawing
+# (K hints: Magic mask-hint layers) where they would leave a slot at a seam.
 namespace eval sram {
     variable K
     variable sizes
     variable geom
+    variable hints {}
 }
 
 proc sram::r {name} { variable K; dict get $K rules $name }
@@ -65,9 +72,9 @@ proc sram::devdef {type w l} {
     delete
     return $def
 }
-proc sram::place {def name x y} {
+proc sram::place {def name x y {orient 0}} {
     magic::box values [iu $x] [iu $y] [iu $x] [iu $y]
-    set i [getcell $def child 0 0 parent [iu $x] [iu $y]]
+    set i [getcell $def $orient child 0 0 parent [iu $x] [iu $y]]
     select cell $i
     identify $name
     select clear
@@ -79,9 +86,25 @@ proc sram::pc {x y} {
     cpaint pc $x $y [r pc_draw] [r pc_draw]
     cpaint local $x $y [r pc_local_w] [r pc_local_h]
 }
+# A poly contact on the cell's bottom edge, reach below its centre, as a cell of
+# its own (a hint is one rectangle per cell) that carries the poly-contact cut
+# (npc) down to the boundary, where the mirrored row's cut meets it; left: how far
+# the cut reaches left of the contact beyond its own. Placed as drawn for the wl
+# contacts, mirrored about x for g1's contact on the top edge.
+proc sram::pcedge_def {name reach {left 0}} {
+    cellname create $name
+    load $name
+    pc 0 0
+    set ne [expr {[r pc_draw]/2 + [r npc_e]}]
+    hint npc [expr {-$ne - $left}] -$reach $ne $ne
+    hints_save
+    save $name
+    return $name
+}
 # local -> m1 contact with an m1 pad of at least the minimum area, grown along y
-# (grow: c centred, up, down: away from a rail or towards the strip it joins).
-proc sram::ct1 {x y {grow c} {pad 1}} {
+# (grow: c centred, up, down: away from a rail or towards the strip it joins);
+# xmin/xmax cut a wide local pad short of a cell side.
+proc sram::ct1 {x y {grow c} {pad 1} {xmin ""} {xmax ""}} {
     cpaint ct1 $x $y [r ct1_draw] [r ct1_draw]
     set w [r ct1_m1_w]
     set h0 [r ct1_m1_h]
@@ -94,7 +117,16 @@ proc sram::ct1 {x y {grow c} {pad 1}} {
     # local under the contact: a wide pad (also the minimum area), or without it the
     # least enclosure (pad 0: the contact sits on a local strip)
     if {$pad && [r ct1_local_w] > 0} {
-        cpaint local $x $y [r ct1_local_w] [r ct1_local_h]
+        set x1 [expr {$x - [r ct1_local_w]/2}]
+        set x2 [expr {$x + [r ct1_local_w]/2}]
+        if {$xmin ne ""} { set x1 [expr {max($x1, $xmin)}] }
+        if {$xmax ne ""} { set x2 [expr {min($x2, $xmax)}] }
+        if {$x1 > $x - [r ct1_local_min]/2 + 1e-9 || $x2 < $x + [r ct1_local_min]/2 - 1e-9} {
+            error "sram6t floorplan: a local pad cut to $x1 .. $x2 no longer encloses its contact at $x"
+        }
+        # a pad cut short grows in y to keep the minimum area (by 0.01: it stays centred on the grid)
+        set h [expr {max([r ct1_local_h], ceil(100.0 * [r local_area] / ($x2 - $x1) - 1e-9) / 100.0)}]
+        paint local $x1 [expr {$y - $h/2}] $x2 [expr {$y + $h/2}]
     } else {
         cpaint local $x $y [r ct1_local_min] [r ct1_local_min_h]
     }
@@ -104,6 +136,28 @@ proc sram::ct2 {x y} {
     cpaint ct2 $x $y [r ct2_draw] [r ct2_draw]
     cpaint m1 $x $y [r ct2_m1_w] [r ct2_m1_h]
     cpaint m2 $x $y [r ct2_m2_w] [r ct2_m2_h]
+}
+
+# A generated layer (K hints: role -> the kit's mask-hint layer, e.g. SKY130 nsdm)
+# drawn over a rectangle as well: the cell's MASKHINTS_<layer> property, which
+# Magic ORs into the layer it writes; a kit without the role draws nothing. One
+# rectangle per layer and cell: of a hint set with the property command, Magic 8.3
+# (rev. 629) keeps only the first rectangle in all but the first cell of a session
+# that gets one, so a second rectangle is an error here rather than a silent slot.
+# (The hint is not written back to the .mag file either: it lives in the GDS.)
+proc sram::hint {role x1 y1 x2 y2} {
+    variable K
+    variable hints
+    if {![dict exists $K hints $role]} return
+    set layer [dict get $K hints $role]
+    if {[dict exists $hints $layer]} { error "sram6t floorplan: a second $layer hint in one cell (Magic keeps one)" }
+    dict set hints $layer [list [iu [expr {min($x1,$x2)}]] [iu [expr {min($y1,$y2)}]] \
+        [iu [expr {max($x1,$x2)}]] [iu [expr {max($y1,$y2)}]]]
+}
+proc sram::hints_save {} {
+    variable hints
+    dict for {layer box} $hints { property MASKHINTS_$layer [join $box " "] }
+    set hints [dict create]
 }
 
 proc sram::build {} {
@@ -143,6 +197,13 @@ proc sram::build {} {
     set lw [r local_w]
     set pe [r poly_end]      ;# poly end of a device beyond its centre
     set m1w [r ct1_m1_w]
+    # the wl contacts sit as far above the bottom as g1's below the top
+    if {abs(($yw - $ybot) - ($ytop - $ya)) > 1e-6} { error "sram6t floorplan: the edge contacts' reaches differ" }
+    # g1's cut reaches back over g0, where in rows tiled unmirrored the wl contact
+    # of the row above meets it (their cuts would stand a gate pitch less the
+    # contacts' apart)
+    set pcdef [pcedge_def sram6t_pcedge [expr {$yw - $ybot}]]
+    set pc1def [pcedge_def sram6t_pcedge_top [expr {$yw - $ybot}] $p]
 
     # ---------------------------------------------------------------- bitcell
     cellname create sram6t_cell
@@ -162,8 +223,9 @@ proc sram::build {} {
     }
     foreach g [list $g0 $g3] {
         paint poly [expr {$g - $l/2}] $yw [expr {$g + $l/2}] [expr {$yN1 - $pe + 0.01}]
-        pc $g $yw
     }
+    place $pcdef xpc0 $g0 $yw
+    place $pcdef xpc3 $g3 $yw
     # wl: local between the two pass-gate contacts
     paint local $g0 [expr {$yw - $lw/2}] $g3 [expr {$yw + $lw/2}]
     # g2 (q) contacted between N2 and P, joined to the q column
@@ -183,7 +245,7 @@ proc sram::build {} {
     paint m1 [expr {$c3 - $m1w/2}] $yN2 [expr {$c3 + $m1w/2}] $yqv
     # g1 (qb) contacted above P, joined to the qb contact of P
     paint poly [expr {$g1 - $l/2}] [expr {$yP + $pe - 0.01}] [expr {$g1 + $l/2}] $ya
-    pc $g1 $ya
+    place $pc1def xpc1 $g1 $ya v
     paint local $g1 [expr {$ya - $lw/2}] [expr {$c3 + $lw/2}] [expr {$ya + $lw/2}]
     paint local [expr {$c3 - $lw/2}] $yP [expr {$c3 + $lw/2}] $ya
     # rails: vss along the bottom, vdd along the top (m1), joined to c2 of N1 and P
@@ -195,15 +257,23 @@ proc sram::build {} {
     ct1 $c2 $yP up
     paint m1 [expr {$c2 - $m1w/2}] $yP [expr {$c2 + $m1w/2}] $ya
     # bit lines: m2 verticals over c0 and c4 (their vias bl_via_dy above N1, on a
-    # local stub, to keep the m1 pads off the vss rail)
+    # local stub, to keep the m1 pads off the vss rail); a wide local pad stops half
+    # the local spacing short of the cell's side (the neighbour's pad, its bit line
+    # another net, is its mirror or its copy across the seam)
     set m2w [r bl_w]
     set ybv [expr {$yN1 + [r bl_via_dy]}]
-    foreach c [list $c0 $c4] {
+    set edge [expr {[r local_s]/2}]
+    foreach {c xmin xmax} [list $c0 [expr {$xl + $edge}] "" $c4 "" [expr {$xr - $edge}]] {
         paint local [expr {$c - $lw/2}] $yN1 [expr {$c + $lw/2}] $ybv
-        ct1 $c $ybv up
+        ct1 $c $ybv up 1 $xmin $xmax
         ct2 $c $ybv
         paint m2 [expr {$c - $m2w/2}] $ybot [expr {$c + $m2w/2}] $ytop
     }
+    # the n implant of N1 (the only diffusion near the cell's sides) across the
+    # whole width: it would stop short of the side seams (the edge contacts carry
+    # the poly-contact cut's hint, sram::pcedge_def)
+    set ie [r impl_e]
+    hint nimp $xl [expr {$yN1 - $dh - $ie}] $xr [expr {$yN1 + $dh + $ie}]
     # n-well over the P strip, to the cell's top and both sides (joins the strap's)
     paint =[L nwell] $xl [expr {$yP - $dh - [r nwell_dev_e]}] $xr $ytop
     # everything drawn must lie inside the boundary that the area counts
@@ -211,6 +281,7 @@ proc sram::build {} {
     set drawn [lmap v [select bbox] {expr {$v / 200.0}}]
     select clear
     property FIXED_BBOX "[iu $xl] [iu $ybot] [iu $xr] [iu $ytop]"
+    hints_save
     save sram6t_cell
 
     # ---------------------------------------------------------------- strap
@@ -220,18 +291,26 @@ proc sram::build {} {
     set ts [r tap_s]
     set x1 [expr {2*$ts + $tw}]
     set xc [expr {$x1 / 2.0}]
-    # substrate tap under the vss rail; well tap in the n-well at the P strip's height
-    foreach {diff ct yc} [list ptap ptapc $yw ntap ntapc $yP] {
+    # substrate tap on the vss rail, raised until its diffusion keeps half the
+    # diffusion spacing from the boundary (mirrored rows meet tap to tap there) and
+    # the p-tap to n-well spacing (unmirrored rows meet the n-well of the row below),
+    # its p implant drawn down to the boundary to meet the mirrored tap's; well tap
+    # in the n-well at the P strip's height
+    set ie [r impl_e]
+    set ypt [expr {max($yw, $ybot + $tw/2 + max([r diff_s]/2, $ie, [r ptap_nwell_s]))}]
+    hint pimp [expr {$xc - $tw/2 - $ie}] $ybot [expr {$xc + $tw/2 + $ie}] [expr {$ypt + $tw/2 + $ie}]
+    foreach {diff ct yc} [list ptap ptapc $ypt ntap ntapc $yP] {
         cpaint $diff $xc $yc $tw $tw
         cpaint $ct $xc $yc [r tapc_draw] [r tapc_draw]
         cpaint local $xc $yc [r tapc_local_w] [r tapc_local_h]
-        ct1 $xc $yc [expr {$diff eq "ptap" ? "c" : "up"}]
+        ct1 $xc $yc up
     }
     paint m1 [expr {$xc - $m1w/2}] $yP [expr {$xc + $m1w/2}] $ya
     paint m1 0 [expr {$yw - $rh/2}] $x1 [expr {$yw + $rh/2}]
     paint m1 0 [expr {$ya - $rh/2}] $x1 [expr {$ya + $rh/2}]
     paint =[L nwell] 0 [expr {$yP - $dh - [r nwell_dev_e]}] $x1 $ytop
     property FIXED_BBOX "0 [iu $ybot] [iu $x1] [iu $ytop]"
+    hints_save
     save sram6t_tap
 
     # ---------------------------------------------------------------- block

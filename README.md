@@ -147,6 +147,12 @@ Beside every lab's short form on both kits and the planted faults:
   user gives that is `NaN`, `Inf` or past its bound.
 - `tests/handouts.test`: every table a handout quotes stands row for row in its committed
   report; every full-form report says that no CI command remakes it.
+- `tests/lab7_tiling.test`: the bitcell and its strap placed as an array places them
+  (4 cells, the strap, 1 cell; 3 rows) are clean in Magic and the kit's KLayout deck in
+  all four arrangements (SKY130); one cell moved a grid step into its neighbour fails
+  both tools on both kits; the area row is graded only on a clean array, and fails by
+  name on one unclean in either tool (every Lab 7 run holds its own array, rows
+  mirrored, on both kits).
 - `tests/lab6_pex.test`: besides the post-layout short form, the finished extracted
   netlist read back against Magic's own (`lib/pex_check.tcl`): element counts, coupling,
   substrate and same-net capacitance, resistance and the head's total; a finishing step

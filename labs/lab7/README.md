@@ -129,11 +129,32 @@ substrate and well taps on the rails) sits beside a row of cells. The graded blo
 
 Checks: Magic DRC (`drc(full)`) and KLayout DRC (the kit's deck; SKY130 with
 `feol beol offgrid`, SG13G2 `run_drc.py` without density) both 0; netgen LVS against
-the schematic under grade: match, pins, **0 property errors**; the area is the cell's
-boundary (every drawn shape must lie inside it) against the `bitcell_area_um2` row
-(≤ 8 µm² SKY130, ≤ 4 µm² SG13G2, the brief's figures; the SG13G2 cell drawn here,
+the schematic under grade: match, pins, **0 property errors**; the area is the pitch
+the cell tiles at, its boundary (every drawn shape must lie inside it) held clean as an
+array (below), against the `bitcell_area_um2` row
+(≤ 8 µm² SKY130, ≤ 4 µm² SG13G2, the lab-set specification's figures; the SG13G2 cell drawn here,
 7.39 µm², does not meet its row and stands on the unmet list, `make unmet`). The strap is not in that area; one strap per
 row of cells adds its width divided by the cells per row.
+
+**Tiling.** A bitcell's area is the pitch at which it tiles, so the boundary must
+also be where neighbours can stand. `tclsh labs/lab7/tiling.tcl KIT=<kit>
+[COLS=4] [AFTER=0] [ROWS=2] [ONLY=plain,rows,cols,both] [NUDGE=row,col,dx,dy]` draws
+the cells as the lab does, places them by abutment on their `FIXED_BBOX` (per row
+`COLS` cells, the strap, `AFTER` cells; `ROWS` rows) as arrays `sram6t_array_<name>`:
+`plain`, `rows` (odd rows mirrored about x, so that rows share their vdd and vss
+edges), `cols` (odd columns mirrored about y), `both`; and runs Magic `drc(full)` on
+each and the kit's KLayout deck on each array top of the GDS with only the instances
+in it (the shapes Magic's writer adds where children meet are dropped: an array
+assembled from the cell's GDS has none). Each shape stays half its spacing rule inside
+the boundary or meets its neighbour's mirror image at it; the implants and SKY130's
+poly-contact cut, which the kits generate from the drawing, are extended to a seam by
+Magic mask hints. `COLS=4 AFTER=1 ROWS=3` (every seam kind: mirrored rows meet at
+both their edges, the strap between cells) is clean in all four arrangements on both
+kits (`tests/lab7_tiling.test`); `NUDGE=0,1,-1,0` moves one cell a grid step into its
+neighbour and fails both tools. Every run of the lab with its layout draws the array
+the area is graded on, rows mirrored with `COLS=4 AFTER=1 ROWS=3`, and holds it to 0
+errors in both tools: an array that is not clean leaves the boundary no pitch, and the
+area row then fails by name (`MEAS_FAILED`, with the rules broken) instead of grading it.
 
 **Post-layout.** The flat extraction with every parasitic capacitance (`ext2spice
 cthresh 0`) replaces the cell: the read/hold SNM and the write trip are re-run at tt
@@ -215,7 +236,8 @@ figure is a typical cost, not a bound.
 | read SNM, nominal cell, every condition | `read_snm_v` row | cell/corner decks |
 | read SNM, mismatch population at the worst condition, mean − 3σ | `read_snm_v` row | mc/worst |
 | read SNM, extracted cell, tt and worst condition | `read_snm_v` row | pex |
-| bitcell area (boundary) | `bitcell_area_um2` row | layout |
+| bitcell area (tiling pitch: the boundary, its array clean) | `bitcell_area_um2` row | layout, tiling |
+| the array the area is graded on, Magic DRC and KLayout DRC | 0 errors | tiling |
 | write trip point, every condition and the lowest of the tt population | ≥ 0.1 VDD | lab check |
 | DRV, nominal cell at tt (full form: every corner, and the worst of the population) | ≤ VDD / 2 | lab check |
 | 8x8 pattern test, schematic and extracted | every bit | lab check |
@@ -256,5 +278,6 @@ bit strings across chips and conditions.
 | `array.tcl` | 8x8 array bench and the bit-by-bit check |
 | `entropy.tcl` | power-up decks and the uniqueness/uniformity/reliability metrics |
 | `layout.tcl` | the bitcell's Magic script, flat extraction, LVS/KLayout via `lib/layout.tcl`, the extracted cell for the benches |
+| `tiling.tcl` | the tiling check: the cell and its strap as arrays, Magic and KLayout DRC on each |
 | `faults.tcl` | the planted fault |
 | `results/<kit>.md` | committed reports |
