@@ -88,9 +88,10 @@ proc layout::values {text} {
 }
 
 # Magic Tcl that runs the full DRC on a loaded cell and prints the count and the
-# distinct rule texts as @RP lines.
-proc layout::magic_drc_tcl {cell} {
-    return [string map [list @CELL@ $cell] {
+# distinct rule texts as @RP lines (drc_count, drc_rules; with a key, drc_count<key>
+# and drc_rules<key>, for several cells in one run).
+proc layout::magic_drc_tcl {cell {key ""}} {
+    return [string map [list @CELL@ $cell @KEY@ $key] {
 units internal
 load @CELL@
 select top cell
@@ -99,7 +100,7 @@ drc on
 drc check
 drc catchup
 set n [drc list count total]
-puts "@RP drc_count [expr {$n eq {} ? 0 : $n}]"
+puts "@RP drc_count@KEY@ [expr {$n eq {} ? 0 : $n}]"
 set why [drc listall why]
 set rules {}
 foreach {text boxes} $why {
@@ -107,17 +108,17 @@ foreach {text boxes} $why {
     foreach b [lrange $boxes 0 2] { lappend at [lmap v $b {expr {$v / 200.0}}] }
     lappend rules "[llength $boxes]x $text at $at"
 }
-puts "@RP drc_rules [list $rules]"
+puts "@RP drc_rules@KEY@ [list $rules]"
 }]
 }
 
-# DRC count from a magic log; a missing count is a named failure.
-proc layout::drc_result {text} {
+# DRC {count rules} from a magic log (key: as given to magic_drc_tcl); a missing count is a named failure.
+proc layout::drc_result {text {key ""}} {
     set v [layout::values $text]
-    if {![dict exists $v drc_count] || ![string is integer -strict [dict get $v drc_count]]} {
-        rp::fail MEAS_FAILED "magic printed no DRC count"
+    if {![dict exists $v drc_count$key] || ![string is integer -strict [dict get $v drc_count$key]]} {
+        rp::fail MEAS_FAILED "magic printed no DRC count[expr {$key eq "" ? "" : " ($key)"}]"
     }
-    list [dict get $v drc_count] [lindex [dict get $v drc_rules] 0]
+    list [dict get $v drc_count$key] [lindex [dict get $v drc_rules$key] 0]
 }
 
 # Magic Tcl: extract a cell hierarchically for LVS into <cell>.spice in the run dir.

@@ -22,7 +22,7 @@ source [file join [file dirname [info script]] cace.tcl]
 
 namespace eval lab2 {
     # challenges of the results table: LFSR words with these numbers of ones
-    # (paper 000 Fig. 8(b)); short form one word each, full form three each
+    # (An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications, Fig. 8(b)); short form one word each, full form three each
     variable ones_set {17 19 21}
     variable per_ones {short 1 full 3}
     # the gated ring runs from VDD - Vtn and is not held to the f_osc row: its window

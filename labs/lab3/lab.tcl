@@ -463,11 +463,11 @@ proc lab3::write_report {kit form opts results byproc wall cres path} {
         append md "Typical process (tt), nominal condition; [dict get $S bits] response bits. Each figure is graded as measured "
         append md "(the point figure against the row); the 95 % Wilson interval over the bits says how far a sample this size can be from the population's figure.\n\n"
         append md "| figure | value | equation |\n|---|---|---|\n"
-        append md "| uniqueness (mean inter-chip HD) | [lab3::sampled_text $S uniqueness_pct]; sd [lab3::num $S uniqueness_sd_pct] %, range [lab3::num $S inter_hd_min_pct]–[lab3::num $S inter_hd_max_pct] % | paper 000 eq. 13, paper 001 eq. 9 |\n"
-        append md "| uniformity (mean over chips) | [lab3::sampled_text $S uniformity_pct]; chips [lab3::num $S uniformity_chip_min_pct]–[lab3::num $S uniformity_chip_max_pct] % | paper 001 eq. 10 |\n"
+        append md "| uniqueness (mean inter-chip HD) | [lab3::sampled_text $S uniqueness_pct]; sd [lab3::num $S uniqueness_sd_pct] %, range [lab3::num $S inter_hd_min_pct]–[lab3::num $S inter_hd_max_pct] % | An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications, eq. 13; A Novel Aging Tolerant RO-PUF for Low Power Application, eq. 9 |\n"
+        append md "| uniformity (mean over chips) | [lab3::sampled_text $S uniformity_pct]; chips [lab3::num $S uniformity_chip_min_pct]–[lab3::num $S uniformity_chip_max_pct] % | A Novel Aging Tolerant RO-PUF for Low Power Application, eq. 10 |\n"
         append md "| bit aliasing (per challenge, over chips) | mean [lab3::num $S bit_aliasing_mean_pct] %, range [lab3::num $S bit_aliasing_min_pct]–[lab3::num $S bit_aliasing_max_pct] % | |\n"
         if {[dict exists $S flips_worst_pct]} {
-            append md "| worst flips vs nominal (tt) | [lab3::num $S flips_worst_pct] % at [dict get $S flips_worst_condition] (reliability [lab3::num $S reliability_worst_pct] %) | paper 001 eq. 6, 8; paper 000 eq. 14 |\n"
+            append md "| worst flips vs nominal (tt) | [lab3::num $S flips_worst_pct] % at [dict get $S flips_worst_condition] (reliability [lab3::num $S reliability_worst_pct] %) | A Novel Aging Tolerant RO-PUF for Low Power Application, eq. 6, 8; An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications, eq. 14 |\n"
         }
         append md "| pair frequency difference Δf/f = (fA-fB)/mean | mean [lab3::num $S dfrel_mean_pct %.3f] %, sd [lab3::num $S dfrel_sd_pct %.3f] %, median \\|Δf/f\\| [lab3::num $S dfrel_abs_median_pct %.3f] %, smallest [lab3::num $S dfrel_abs_min_pct %.4f] % | |\n"
         append md "| single-ring f_osc | mean [spec::fmt [dict get $S f_mean_hz] Hz], range [spec::fmt [dict get $S f_min_hz] Hz]–[spec::fmt [dict get $S f_max_hz] Hz]; mismatch sigma [lab3::num $S f_sigma_rel_pct %.3f] % | |\n"

@@ -2,7 +2,7 @@
 # ring, the conventional ring and the NMOS-header gated ring at 27 °C and
 # 125 °C, |VGS| of every PMOS, every PMOS of the ring loop (found from the
 # netlist, idle.tcl) held to the vgs_idle_v row, the rest reported; the
-# NBTI shift of paper 000 eq. (1)-(2) per device from its own idle stress; the
+# NBTI shift of An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications, eq. (1)-(2), per device from its own idle stress; the
 # Lab 3 population of the three pairs aged 1, 5 and 10 years, bit flips against
 # the fresh responses.
 #
@@ -684,7 +684,7 @@ proc lab4::explain_text {} {
     return {Why each PMOS is or is not stressed in the idle state:
 
 - **4T stages M1/M3** (loop, held): Fig. 6(c): C = 0 and every loop node at 0 V, so gate and source of both sit at
-  0 V (paper 000 eq. 9, 11).
+  0 V (An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications, eq. 9, 11).
 - **enable gate NAND2(en, n[25])** (loop, held): in the idle state en = 0 and n[25] = 0, so both its PMOS conduct
   with the gate at 0 V and the source at VDD (|VGS| = VDD): static CMOS holds its output na high through them. These
   are the held PMOS the design does not keep unstressed: the row fails here, and the unmet list holds it until the

@@ -34,14 +34,13 @@ namespace eval tiling {
 
 # The Magic Tcl that tiles the drawn cells (appended after sramlay::draw_tcl):
 # builds sram6t_array_<name> for each arrangement in `names`, prints its drc(full)
-# count as "@RP drc_<name> {count rules}", and writes sram6t_arrays.gds, whose top
+# count and rules (layout::magic_drc_tcl, key _<name>), and writes sram6t_arrays.gds, whose top
 # sram6t_arrays holds every array side by side (each array is a top of its own for
 # the KLayout deck). nudge: {} or {row col dx dy} (dx, dy in internal units).
 proc tiling::magic_tcl {names cols after rows nudge} {
     variable arrangements
     set t "namespace eval tiling {}\n"
     append t [list set ::tiling::shape [list cols $cols after $after rows $rows nudge $nudge]] \n
-    append t [list set ::tiling::names [lmap n $names { list $n {*}[dict get $arrangements $n] }]] \n
     append t {
 # a cell's boundary (FIXED_BBOX, internal units): the pitch it is placed at
 proc tiling::boundary {cell} {
@@ -97,34 +96,18 @@ proc tiling::tile {top mrow mcol} {
     load $top
     save $top
 }
-# drc(full) of a loaded top: {count {rule texts with where}}
-proc tiling::drc_count {top} {
-    load $top
-    select top cell
-    drc style drc(full)
-    drc on
-    drc check
-    drc catchup
-    set n [drc list count total]
-    set rules {}
-    foreach {text boxes} [drc listall why] {
-        set at {}
-        foreach b [lrange $boxes 0 1] { lappend at [lmap v $b {expr {$v / 200.0}}] }
-        lappend rules "[llength $boxes]x $text at $at"
-    }
-    list [expr {$n eq {} ? 0 : $n}] $rules
+set placed {}
 }
+    # each array: tiled, its drc(full) (drc_count_<name>, drc_rules_<name>), its width
+    foreach a [lmap n $names { list $n {*}[dict get $arrangements $n] }] {
+        lassign $a name mrow mcol
+        append t "tiling::tile sram6t_array_$name $mrow $mcol\n"
+        append t [layout::magic_drc_tcl sram6t_array_$name _$name]
+        append t "load sram6t_array_$name\nselect top cell\nlappend placed sram6t_array_$name \[lindex \[select bbox\] 2\]\n"
+    }
+    append t {
 set gap 2000   ;# 10 um between the arrays in the GDS's common top
 set x 0
-set placed {}
-foreach a $::tiling::names {
-    lassign $a name mrow mcol
-    tiling::tile sram6t_array_$name $mrow $mcol
-    puts "@RP drc_$name [list [tiling::drc_count sram6t_array_$name]]"
-    load sram6t_array_$name
-    select top cell
-    lappend placed sram6t_array_$name [lindex [select bbox] 2]
-}
 cellname create sram6t_arrays
 foreach {top w} $placed {
     load sram6t_arrays
@@ -176,7 +159,7 @@ proc tiling::draw {dir names cols after rows nudge} {
     if {![file exists $gds]} { rp::fail SIM_ERROR "Magic wrote no $gds" }
     set out [dict create boundary [dict get $v boundary]]
     dict set out gds [tiling::abutted_gds $gds [file join $dir sram6t_arrays_abutted.gds] [lmap n $names { string cat sram6t_array_ $n }]]
-    foreach name $names { dict set out $name magic [lindex [dict get $v drc_$name] 0] }
+    foreach name $names { dict set out $name magic [layout::drc_result $text _$name] }
     return $out
 }
 

@@ -137,7 +137,7 @@ The row "idle leakage per ring at 27 °C" (≤ 2 nA) is held at **every** proces
 and supply at 27 °C: tt, ss, ff, sf and fs, each at VDD −10 %, nominal and +10 %, 15
 conditions per kit (1.62/1.80/1.98 V on SKY130, 1.08/1.20/1.32 V on SG13G2). It is held
 for the 4T ring at every challenge the form runs and for the gated ring; the
-conventional ring is reported beside them (it is the reason for gating). The brief
+conventional ring is reported beside them (it is the reason for gating). The lab-set specification
 names only the temperature: a part from a fast lot, or on a high supply, ships all
 the same.
 

@@ -263,7 +263,7 @@ but the mismatch population at the worst corner falls far below the limit
 ## Bench driver: ngspice control scripts, not CACE
 
 CACE is the preferred driver of the lab set; this lab uses ngspice control scripts
-driven from Tcl (the fallback the brief allows) because none of its benches fits a
+driven from Tcl (the fallback the lab-set specification allows) because none of its benches fits a
 CACE datasheet: the SNM needs two coupled sweeps of the same cell with an `alter`
 between them and a geometric post-processing (the largest square), the pattern test
 checks every bit of a 32- to 144-cycle sequence, and the power-up study compares

@@ -16,10 +16,10 @@ Typical process (tt), nominal condition; 18 response bits. Each figure is graded
 
 | figure | value | equation |
 |---|---|---|
-| uniqueness (mean inter-chip HD) | 37.78 % (95 % 19–60 %); sd 26.85 %, range 0.00–66.67 % | paper 000 eq. 13, paper 001 eq. 9 |
-| uniformity (mean over chips) | 61.11 % (95 % 39–80 %); chips 33.33–100.00 % | paper 001 eq. 10 |
+| uniqueness (mean inter-chip HD) | 37.78 % (95 % 19–60 %); sd 26.85 %, range 0.00–66.67 % | An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications, eq. 13; A Novel Aging Tolerant RO-PUF for Low Power Application, eq. 9 |
+| uniformity (mean over chips) | 61.11 % (95 % 39–80 %); chips 33.33–100.00 % | A Novel Aging Tolerant RO-PUF for Low Power Application, eq. 10 |
 | bit aliasing (per challenge, over chips) | mean 61.11 %, range 33.33–100.00 % | |
-| worst flips vs nominal (tt) | 5.56 % at vlow (reliability 94.44 %) | paper 001 eq. 6, 8; paper 000 eq. 14 |
+| worst flips vs nominal (tt) | 5.56 % at vlow (reliability 94.44 %) | A Novel Aging Tolerant RO-PUF for Low Power Application, eq. 6, 8; An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications, eq. 14 |
 | pair frequency difference Δf/f = (fA-fB)/mean | mean 0.553 %, sd 1.146 %, median \|Δf/f\| 0.876 %, smallest 0.0454 % | |
 | single-ring f_osc | mean 307 MHz, range 301 MHz–315 MHz; mismatch sigma 0.733 % | |
 | close bits (\|Δf/f\| at nominal below the largest environmental shift of that bit) | 1 of 18 (5.56 %); flipped at some condition: 1 (every one of them close: yes) | |

@@ -16,10 +16,10 @@ Typical process (tt), nominal condition; 18 response bits. Each figure is graded
 
 | figure | value | equation |
 |---|---|---|
-| uniqueness (mean inter-chip HD) | 57.78 % (95 % 36–77 %); sd 28.46 %, range 0.00–100.00 % | paper 000 eq. 13, paper 001 eq. 9 |
-| uniformity (mean over chips) | 55.56 % (95 % 34–75 %); chips 0.00–100.00 % | paper 001 eq. 10 |
+| uniqueness (mean inter-chip HD) | 57.78 % (95 % 36–77 %); sd 28.46 %, range 0.00–100.00 % | An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications, eq. 13; A Novel Aging Tolerant RO-PUF for Low Power Application, eq. 9 |
+| uniformity (mean over chips) | 55.56 % (95 % 34–75 %); chips 0.00–100.00 % | A Novel Aging Tolerant RO-PUF for Low Power Application, eq. 10 |
 | bit aliasing (per challenge, over chips) | mean 55.56 %, range 50.00–66.67 % | |
-| worst flips vs nominal (tt) | 0.00 % at hot (reliability 100.00 %) | paper 001 eq. 6, 8; paper 000 eq. 14 |
+| worst flips vs nominal (tt) | 0.00 % at hot (reliability 100.00 %) | A Novel Aging Tolerant RO-PUF for Low Power Application, eq. 6, 8; An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications, eq. 14 |
 | pair frequency difference Δf/f = (fA-fB)/mean | mean 0.311 %, sd 1.520 %, median \|Δf/f\| 0.925 %, smallest 0.0325 % | |
 | single-ring f_osc | mean 281 MHz, range 272 MHz–290 MHz; mismatch sigma 0.979 % | |
 | close bits (\|Δf/f\| at nominal below the largest environmental shift of that bit) | 1 of 18 (5.56 %); flipped at some condition: 0 (every one of them close: yes) | |

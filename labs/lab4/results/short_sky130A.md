@@ -24,7 +24,7 @@ Which PMOS the row holds is read from the netlist, not from a list of names: eac
 Why each PMOS is or is not stressed in the idle state:
 
 - **4T stages M1/M3** (loop, held): Fig. 6(c): C = 0 and every loop node at 0 V, so gate and source of both sit at
-  0 V (paper 000 eq. 9, 11).
+  0 V (An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications, eq. 9, 11).
 - **enable gate NAND2(en, n[25])** (loop, held): in the idle state en = 0 and n[25] = 0, so both its PMOS conduct
   with the gate at 0 V and the source at VDD (|VGS| = VDD): static CMOS holds its output na high through them. These
   are the held PMOS the design does not keep unstressed: the row fails here, and the unmet list holds it until the
