@@ -24,12 +24,14 @@ COMMITTED`; `STOPPED, <name>` (a named failure, or `INTERNAL`, ended the lab bef
 verdicts); or `NOT CHECKED` (its verdict table could not be read). A lab that stops
 never stops the labs after it. The flow exits 0 when every run is `PASS` or `FAIL, all
 on the unmet list`, as it is today on both kits (`make reference KIT=ihp-sg13g2` runs
-the other kit; `FORM=full` the full forms, which take hours), and 1 otherwise. From a
-clean clone on 6 cores of the machine of [Running time](#running-time) it took 21
-minutes on SKY130 (1,237 s wall, 3,108 CPU-seconds, beside another test file) and 15
-minutes on SG13G2 (910 s, 2,860 CPU-seconds); on 2 cores of the idle machine, SKY130
-took 37 minutes (2,240 s, 1,960 CPU-seconds, beside another test file). Each lab's
-share is in the table's `wall_s` and `cpu_s` columns.
+the other kit; `FORM=full` the full forms, which take hours), and 1 otherwise. Last
+measured from clean clones on the machine of [Running time](#running-time): with 4
+simulations at a time on a busy machine, 19 minutes on SKY130 (1,141 s wall, 3,068
+CPU-seconds) and 21 minutes on SG13G2 (1,271 s, 3,282 CPU-seconds); on 2 cores, beside
+another test file of `make test`, SKY130 took 62 minutes (3,694 s, 3,174 CPU-seconds).
+The same flow had taken 37 minutes and 1,960 CPU-seconds on 2 cores a day earlier: see
+[Running time](#running-time) for why. Each lab's share is in the table's `wall_s` and
+`cpu_s` columns.
 
 Run the tests (what CI runs):
 
@@ -208,26 +210,33 @@ plants every fault on every kit.
 Last measured from a clean clone with an empty HOME (`bash .ci/run`) on a machine of
 8 cores (AMD EPYC, one thread a core), the test run confined by `taskset`:
 
-| cores (`taskset`) | the other cores | tests failed | wall | CPU-seconds |
-|---|---|---|---|---|
-| 2 (`-c 0,1`) | idle | 0 of 314 | 49 min (2,939 s) | 5,830 |
-| 2 (`-c 0,1`) | busy with a second clone's run | 0 of 312 | 72.5 min (4,349 s) | 8,580 |
-| 6 (`-c 2-7`) | busy with the run above | 0 of 312 | 31.5 min (1,891 s) | 9,160 |
+| date | cores (`taskset`) | the other cores | tests failed | wall | CPU-seconds |
+|---|---|---|---|---|---|
+| 2026-12-16 | 2 (`-c 0,1`) | idle | 0 of 314 | 49 min (2,939 s) | 5,830 |
+| 2026-12-16 | 2 (`-c 0,1`) | busy with a second clone's run | 0 of 312 | 72.5 min (4,349 s) | 8,580 |
+| 2026-12-16 | 6 (`-c 2-7`) | busy with the run above | 0 of 312 | 31.5 min (1,891 s) | 9,160 |
+| 2026-12-17 | 2 (`-c 0,1`) | mostly idle | 0 of 349 | 83.5 min (5,010 s) | 9,960 |
 
-Per test file on 2 cores with the other cores idle, in CPU-seconds: `make reference`
-on the default kit (`tests/reference.test`) 1,960, the planted faults 1,422, Lab 3 708,
-Lab 5 456, Lab 6b 286, Lab 7 187, Lab 6 170, Lab 2 148 + 22 unit, Lab 4 137, Lab 8 136,
-Lab 1 123, cross-checks 60, the rest under 15 each. The largest parts are the planted
-faults and the short forms of Labs 3 and 5 (6 chips x 3 challenges x 3 conditions, 4
-chips x 5 configurations, on both kits).
+Per test file on 2 cores, in CPU-seconds, on 2026-12-17 (and on 2026-12-16 where the
+file was the same then): `make reference` on the default kit (`tests/reference.test`)
+3,257 (1,960), the planted faults 2,252 (1,422), Lab 3 1,083 (708), Lab 5 786 (456),
+Lab 7 513 (187; it now also draws and checks the bitcell's array), Lab 6b 475 (286),
+Lab 2 255 + 30 unit (148 + 22), Lab 8 228 (136), Lab 6 225 (170), Lab 4 216 (137),
+Lab 1 195 (123), the tiling check 193, the front door 123, cross-checks 89 (60), the
+rest under 5 each. The largest parts are the planted faults and the short forms of
+Labs 3 and 5 (6 chips x 3 challenges x 3 conditions, 4 chips x 5 configurations, on
+both kits).
 
-**What holds and what does not: `.ci/run` on 2 cores ends within the hour (49 min)
-when the machine's other cores are idle, and not when they are busy (72.5 min).** The
-two cores are kept busy throughout either way (wall time is half the CPU time); what
-changes is the CPU time of the same simulations, half again as much beside six other
-busy cores, which share the machine's caches and memory. The suite, the runs it makes
-and its verdicts are the same on any number of cores and any load; only the times
-change.
+**What holds and what does not: `.ci/run` on 2 cores does not end within the hour on
+this machine as it ran on 2026-12-17 (83.5 min); it did on 2026-12-16 with the other
+cores idle (49 min), and not with them busy (72.5 min).** The same test files, running
+the same simulations (Lab 4, Lab 1, Lab 3, the faults), took 1.5 to 1.7 times the
+CPU-seconds they took the day before: the machine itself ran slower, as it did the day
+before beside six busy cores, which share its caches and memory. At the earlier speed
+the suite's checks added since (the tiling array, the front-door cases, the report
+comparison) cost about 530 CPU-seconds, an estimated 53 minutes in all. The suite, the
+runs it makes and its verdicts are the same on any number of cores and any load; only
+the times change.
 
 ## Named failures
 
@@ -253,5 +262,5 @@ current, leakage, |VGS|, percentage, SNM or area) is `MEAS_FAILED`, never graded
 | [lab4](labs/lab4/README.md) | idle stress: \|VGS\| of every PMOS in the disabled state, NBTI (An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications, §2, eq. 1–2) as a per-device gate offset, aged bit flips of the Lab 3 population | graded, both kits; every PMOS of the ring loop held: the enable NAND's PMOS sit at \|VGS\| = VDD (on the unmet list); full forms committed for both kits (20 chips x 8 challenges, 160 bits per ring type) |
 | [lab5](labs/lab5/README.md) | supply rejection beside logic: the pair on a resistive metal1 rail beside a toggling chain of kit standard cells; pushing, ratio change, added flips; separate rail + MOS decap held to the added-flips row | graded, both kits (short form committed; the full form, 40 chips x 4 challenges, not yet run); the merged-rail fault is not caught: on the unmet list |
 | [lab6](labs/lab6/README.md) | layout of the 4T stage and the whole PUF pair in Magic Tcl: folded mirrored rings, dummies, guard rings; Magic + KLayout DRC, netgen LVS, layout-rule script; 6b: Magic extraction (C, R + C) and the post-layout re-run (`VIEW=pex`) | 6a graded, both kits; 6b graded, both kits: the extracted ring meets the f_osc row at ss/125 °C/−10 % (C only: SKY130 110 MHz, SG13G2 104.5 MHz; R + C, a ring run no CI command remakes: 101.5 and 102.8 MHz); the short form's 6-bit Lab 3 re-run fails its point figures, and Lab 3's and Lab 5's full forms on the extracted pair are not run: on the unmet list; results [SKY130](labs/lab6/results/pex_sky130A.md), [SG13G2](labs/lab6/results/pex_ihp-sg13g2.md) |
-| [lab7](labs/lab7/README.md) | the 6T SRAM bitcell under logic rules: butterfly hold/read SNM (largest square), write trip, DRV over corners and mismatch MC; Magic layout, DRC, LVS, area; 8x8 array pattern test before and after extraction; power-up entropy beside the RO PUF | graded, both kits; full-form reports committed (40 chips x 64 cells power-up beside the RO PUF); the SG13G2 cell, 7.39 µm², fails the specification's 4 µm²: on the unmet list |
+| [lab7](labs/lab7/README.md) | the 6T SRAM bitcell under logic rules: butterfly hold/read SNM (largest square), write trip, DRV over corners and mismatch MC; Magic layout, DRC, LVS, area; 8x8 array pattern test before and after extraction; power-up entropy beside the RO PUF | graded, both kits; the area graded on the pitch the cell tiles at (its array, rows mirrored with the strap, clean in Magic and KLayout on both kits); full-form reports committed (40 chips x 64 cells power-up beside the RO PUF; run before the array check); the SG13G2 cell, 7.39 µm², fails the specification's 4 µm²: on the unmet list |
 | [lab8](labs/lab8/README.md) | hand-over views of the PUF pair: xschem symbol, Magic LEF, behavioural Verilog counter-compare model (Icarus), CACE datasheet, one-page datasheet | graded, both kits |
