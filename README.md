@@ -216,6 +216,7 @@ Last measured from a clean clone with an empty HOME (`bash .ci/run`) on a machin
 | 2026-12-16 | 2 (`-c 0,1`) | busy with a second clone's run | 0 of 312 | 72.5 min (4,349 s) | 8,580 |
 | 2026-12-16 | 6 (`-c 2-7`) | busy with the run above | 0 of 312 | 31.5 min (1,891 s) | 9,160 |
 | 2026-12-17 | 2 (`-c 0,1`) | mostly idle | 0 of 349 | 83.5 min (5,010 s) | 9,960 |
+| 2026-12-17 | 2 (`-c 2,3`) | idle but for the run above's last 6 minutes | 0 of 349 | 67 min (4,035 s) | 8,000 |
 
 Per test file on 2 cores, in CPU-seconds, on 2026-12-17 (and on 2026-12-16 where the
 file was the same then): `make reference` on the default kit (`tests/reference.test`)
@@ -228,9 +229,9 @@ Labs 3 and 5 (6 chips x 3 challenges x 3 conditions, 4 chips x 5 configurations,
 both kits).
 
 **What holds and what does not: `.ci/run` on 2 cores does not end within the hour on
-this machine as it ran on 2026-12-17 (83.5 min); it did on 2026-12-16 with the other
-cores idle (49 min), and not with them busy (72.5 min).** The same test files, running
-the same simulations (Lab 4, Lab 1, Lab 3, the faults), took 1.5 to 1.7 times the
+this machine as it ran on 2026-12-17 (83.5 and 67 min); it did on 2026-12-16 with the
+other cores idle (49 min), and not with them busy (72.5 min).** The same test files,
+running the same simulations (Lab 4, Lab 1, Lab 3, the faults), took 1.2 to 1.7 times the
 CPU-seconds they took the day before: the machine itself ran slower, as it did the day
 before beside six busy cores, which share its caches and memory. At the earlier speed
 the suite's checks added since (the tiling array, the front-door cases, the report
