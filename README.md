@@ -230,12 +230,14 @@ both kits).
 
 **What holds and what does not: `.ci/run` on 2 cores does not end within the hour on
 this machine as it ran on 2026-12-17 (83.5 and 67 min); it did on 2026-12-16 with the
-other cores idle (49 min), and not with them busy (72.5 min).** The same test files,
-running the same simulations (Lab 4, Lab 1, Lab 3, the faults), took 1.2 to 1.7 times the
-CPU-seconds they took the day before: the machine itself ran slower, as it did the day
-before beside six busy cores, which share its caches and memory. At the earlier speed
-the suite's checks added since (the tiling array, the front-door cases, the report
-comparison) cost about 530 CPU-seconds, an estimated 53 minutes in all. The suite, the
+other cores idle (49 min), and not with them busy (72.5 min).** Two things add up. The
+checks added since (the bitcell array in every Lab 7 run and the tiling test, the
+front-door cases, the report comparison) cost about 600 CPU-seconds at the earlier
+speed, about 5 minutes on 2 cores. And the same test files, running the same
+simulations, took from 1.0 to 1.7 times the CPU-seconds they took the day before, from
+run to run (Lab 1 and Lab 3 alike in the second run, Lab 4 1.7 times in both, the
+faults 1.3 and 1.6 times): the machine's speed varies, as it did the day before beside
+six busy cores, which share its caches and memory. The suite, the
 runs it makes and its verdicts are the same on any number of cores and any load; only
 the times change.
 
