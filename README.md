@@ -39,7 +39,14 @@ Run the tests (what CI runs):
 
 Both install what they need first (`setup/install.sh`: the EDA tools from Debian's
 packages where the machine image lacks them, and a Python venv `.venv` with `cace` and
-`numpy` from `setup/requirements.txt`). They need the kits under `$PDK_ROOT`
+`numpy` from `setup/requirements.txt`). Set-up says `setup: ok` only once the `cace`
+command itself starts: its command line needs `tkinter` (matplotlib's Tk backend),
+which Debian's own `python3` has only with `python3-tk`, so set-up installs that
+package where the `python3` first on PATH lacks it, and makes a venv again whose
+`cace` does not start. It stops with the cause named (and never says `ok`) where a
+package cannot be installed, where that `python3` still has no `tkinter` (a `python3`
+that is not Debian's own: put one with `tkinter` first on PATH), or where the new
+venv's `cace` still does not start (its last words are printed). They need the kits under `$PDK_ROOT`
 (default `/opt/pdk`: `sky130A`, `ihp-sg13g2`) and Magic 8.3, which Debian does not
 package. Every package the lab-set specification names is used as named; none is
 substituted.
@@ -147,6 +154,11 @@ Beside every lab's short form on both kits and the planted faults:
   refused by name before any simulation, and so are a `DESIGN=` that replaces no cell of
   what the run simulates, a predictions file that leaves a figure out, and a number a
   user gives that is `NaN`, `Inf` or past its bound.
+- `tests/setup.test`: set-up on a fresh machine, with stand-ins for `python3` and
+  `apt-get`: a `python3` without `tkinter` gets `python3-tk` and a venv whose `cace`
+  command starts; a package that cannot be installed, a `python3` that still lacks
+  `tkinter`, and a venv whose `cace` command dies each stop set-up by name, never `ok`;
+  an old venv whose module imports but whose command dies is made again.
 - `tests/handouts.test`: every table a handout quotes stands row for row in its committed
   report; every full-form report says that no CI command remakes it.
 - `tests/lab7_tiling.test`: the bitcell and its strap placed as an array places them
