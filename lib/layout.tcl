@@ -1,6 +1,7 @@
 # Layout flow shared by the layout labs (6: PUF pair, 7: SRAM bitcell, 8: LEF):
-# Magic in batch with a time limit, Magic DRC count, extraction, netgen LVS with
-# its 'Property errors' line, KLayout DRC with the kit's deck, a PNG render.
+# Magic in batch with a time limit, Magic DRC count, extraction, netgen LVS and its
+# report read (cells that do not match, property errors by property, pins), KLayout
+# DRC with the kit's deck, a PNG render.
 # Kit-specific names and commands come from kits/<kit>.tcl (items magicrc,
 # netgen_setup, klayout_drc, layout, layout_flow).
 namespace eval layout {
@@ -135,8 +136,12 @@ puts "@RP extracted @CELL@.spice"
 }]
 }
 
-# netgen LVS: returns dict {match 0|1 property_errors N pins_ok 0|1 summary text}.
-proc layout::lvs {dir lay_spice lay_cell sch_spice sch_cell {own {}}} {
+# netgen LVS: returns the dict of layout::lvs_parse (match, property_errors,
+# properties, pins_ok, pin_errors, unmatched, black_boxes, summary). netgen pairs a
+# top cell's pins by name, so their order is never compared; with in_order 1 the
+# layout top cell's pin list must also be the schematic's, in its order (a cell
+# instantiated by position: a swap there rewires every instance of it).
+proc layout::lvs {dir lay_spice lay_cell sch_spice sch_cell {own {}} {in_order 0}} {
     rp::need_tool netgen
     if {![file exists [kit::path netgen_setup]]} { rp::fail KIT_MISSING "netgen set-up [kit::path netgen_setup] not found" }
     set out [file join $dir lvs.out]
@@ -147,25 +152,76 @@ proc layout::lvs {dir lay_spice lay_cell sch_spice sch_cell {own {}}} {
     # as a mismatch: it is SIM_ERROR, so the bound never decides LVS
     if {[layout::timed_out $rc]} { rp::fail SIM_ERROR "netgen timed out after 600 s (log: $log)" }
     if {![file exists $out]} { rp::fail SIM_ERROR "netgen wrote no report ($msg)" }
-    layout::lvs_parse [rp::read_file $out] [rp::read_file $log] $own
+    set r [layout::lvs_parse [rp::read_file $out] [rp::read_file $log] $own]
+    if {$in_order} {
+        set moved [layout::pin_order_diff [netlist::pins [rp::read_file $lay_spice] $lay_cell] \
+                       [netlist::pins [rp::read_file $sch_spice] $sch_cell]]
+        if {$moved ne ""} {
+            dict set r pins_ok 0
+            dict lappend r pin_errors "$lay_cell pin order: $moved"
+        }
+    }
+    return $r
 }
 
-# Read a netgen report. 'Circuits match uniquely' is printed even when device
-# properties (W, L) differ: the property lines count as errors of their own. A cell
-# of the design treated as a black box (no contents on one side) is reported too.
+# Where two pin lists differ in order or content: "" when the same, else the first
+# positions that differ, "#k layout/schematic" (1-based), at most three.
+proc layout::pin_order_diff {lay sch} {
+    set diffs {}
+    set n [expr {max([llength $lay], [llength $sch])}]
+    for {set i 0} {$i < $n} {incr i} {
+        set a [lindex $lay $i]; set b [lindex $sch $i]
+        if {$a ne $b} {
+            lappend diffs "#[expr {$i + 1}] [expr {$a eq "" ? "-" : $a}]/[expr {$b eq "" ? "-" : $b}]"
+        }
+    }
+    if {[llength $diffs] == 0} { return "" }
+    if {[llength $diffs] > 3} { set diffs [list {*}[lrange $diffs 0 2] ...] }
+    join $diffs ", "
+}
+
+# Read a netgen report. netgen compares the hierarchy cell by cell, bottom up, the
+# top cell last, then prints 'Final result:' for the top. The verdict reads:
+#   match        the final result is a unique match and no cell printed 'Netlists do
+#                not match' (a cell that fails is flattened into its parent, which can
+#                then match; the lab holds every own cell matched as drawn)
+#   properties   'Circuits match uniquely' is printed even when device properties
+#                differ: every property line is an error of its own, named by its
+#                property (w, l, nf, m or any other the set-up compares)
+#   pins         the top cell's pin table (its pins paired by name), a cell whose
+#                pin lists do not match, a final result of failed pin matching or
+#                of port errors. A subcell's port errors alone are not read: netgen
+#                resolves them in the parent (Magic's substrate pin VSUBS, a rail
+#                joined only in the parent), and the parent's comparison decides.
+# A cell of the design treated as a black box (no contents on one side) is reported too.
 proc layout::lvs_parse {report log {own {}}} {
-    set r [dict create match 0 property_errors 0 pins_ok 1 black_boxes {} summary ""]
+    set r [dict create match 0 property_errors 0 properties {} pins_ok 1 pin_errors {} unmatched {} \
+               black_boxes {} summary ""]
     set text "$report\n$log"
-    set final [lindex [regexp -all -inline -line {^Final result:.*$} $report] end]
-    dict set r summary [string trim $final]
-    if {[regexp {Final result: Circuits match uniquely} $text] && ![regexp {Netlists do not match} $report]} {
+    set at [string last "Final result:" $report]
+    set final [expr {$at < 0 ? "" : [string trim [string range $report $at end]]}]
+    dict set r summary [lindex [split $final \n] 0]
+    set unmatched [layout::lvs_unmatched $report]
+    dict set r unmatched $unmatched
+    if {[regexp {^Final result: Circuits match uniquely} $final] && [llength $unmatched] == 0} {
         dict set r match 1
     }
-    set pe [regexp -all -line {delta=.*cutoff=} $report]
-    if {$pe == 0 && [regexp {Property errors were found|match uniquely with property errors} $text]} { set pe 1 }
+    lassign [layout::lvs_properties $report] pe names
+    if {$pe == 0 && [regexp {Property errors were found|match uniquely with property errors} $text]} {
+        set pe 1
+        set names {unnamed}
+    }
     dict set r property_errors $pe
-    if {[regexp {Cell pin lists are equivalent} $report] == 0 || [regexp {failed pin matching|pin lists are NOT equivalent|Pin mismatch} $text]} {
+    dict set r properties $names
+    set pins [layout::lvs_top_pins $report]
+    foreach {m a b} [regexp -all -inline {Cell pin lists for (\S+) and (\S+) do not match} $report] {
+        lappend pins "pin lists of $a do not match"
+    }
+    if {[regexp {failed pin matching} $final]} { lappend pins "top cell failed pin matching" }
+    if {[regexp {^Final result: [^\n]*with port errors} $final]} { lappend pins "top cell port errors" }
+    if {[llength $pins]} {
         dict set r pins_ok 0
+        dict set r pin_errors $pins
     }
     set bb {}
     foreach {m cell} [regexp -all -inline {cell (\S+) is a placeholder, treated as a black box} $text] {
@@ -176,6 +232,66 @@ proc layout::lvs_parse {report log {own {}}} {
     }
     dict set r black_boxes $bb
     return $r
+}
+
+# The cells of a netgen report that printed 'Netlists do not match', each named by
+# the 'Circuit 1:' header of the comparison it ends (the cell of circuit 1).
+proc layout::lvs_unmatched {report} {
+    set cells {}
+    set cell ""
+    foreach line [split $report \n] {
+        if {[regexp {^Circuit 1: (\S+)} $line -> c]} { set cell $c }
+        if {[string match "Netlists do not match*" $line] && $cell ni $cells} { lappend cells $cell }
+    }
+    return $cells
+}
+
+# The property errors of a netgen report: {count names}. netgen prints one line per
+# property that differs, " <name> circuit1: <value>   circuit2: <value>   (<why>)"
+# (why: delta and cutoff for a number, exact match for a string, a type mismatch),
+# and names a property one side lacks in a sentence of its own.
+proc layout::lvs_properties {report} {
+    set n 0
+    set names {}
+    foreach line [split $report \n] {
+        if {[regexp {^\s*(\S+) circuit1: } $line -> p]
+            || [regexp {^Property (\S+) in circuit[12] has no matching property} $line -> p]
+            || [regexp {^Circuit [12] \S+ instance \S+ property "([^"]*)" has no match} $line -> p]} {
+            incr n
+            set p [string tolower $p]
+            if {$p ni $names} { lappend names $p }
+        } elseif {[regexp {^Circuit [12] \S+ instance \S+ has no property match} $line]} {
+            incr n
+            if {"unnamed" ni $names} { lappend names unnamed }
+        }
+    }
+    list $n $names
+}
+
+# What is wrong in the top cell's pin table (the report's last 'Subcircuit pins:'
+# table, its pins paired by name): each pin netgen marks '**Mismatch**', '(no
+# matching pin)' or '(no pin, node is ..)', named. Empty when every pin pairs.
+proc layout::lvs_top_pins {report} {
+    set at [string last "Subcircuit pins:" $report]
+    if {$at < 0} {
+        return [expr {[regexp {Cells have no pins} $report] ? {} : {{no pin table for the top cell}}}]
+    }
+    set rows [lrange [split [string range $report $at end] \n] 3 end]
+    set bad {}
+    foreach row $rows {
+        if {[string match "-----*" $row]} break
+        if {![regexp {\*\*Mismatch\*\*|\(no matching pin\)|\(no pin} $row]} continue
+        lassign [split $row |] left right
+        set left [string trim $left]; set right [string trim $right]
+        set pin [expr {[string match "(no*" $left] ? $right : $left}]
+        regsub { \*\*Mismatch\*\*} $pin {} pin
+        if {[string match "(no*" $left] || [string match "(no*" $right]} {
+            lappend bad "$pin unpaired"
+        } else {
+            lappend bad "$pin/[regsub { \*\*Mismatch\*\*} $right {}]"
+        }
+    }
+    return $bad
 }
 
 # KLayout DRC with the kit's deck on a GDS; returns {count {rule ...}}.

@@ -30,6 +30,56 @@ test lab6-lvs-short {a short at the top level fails pin matching} -body {
     list [dict get $r match] [dict get $r pins_ok]
 } -result {0 0}
 
+# netgen's report of the SKY130 block with in and out swapped in the stage cell's
+# .subckt line of the schematic netlist (excerpt: ring4t's and the block's
+# comparisons): every stage in the ring is rewired, ring4t and puf_pair do not match
+test lab6-lvs-swap {a port swap in a subcell's line: the cells that do not match and the pins, named} -body {
+    set r [layout::lvs_parse [rp::read_file [file join $cases lab6_lvs_swap.out]] "" {puf_pair ring4t stage4t}]
+    list [dict get $r match] [dict get $r unmatched] [dict get $r pins_ok] [lrange [dict get $r pin_errors] 0 1] \
+        [lindex [dict get $r pin_errors] end] [dict get $r summary]
+} -result {0 {ring4t puf_pair} 0 {vdd/vss vss/vdd} {top cell failed pin matching} {Final result: Top level cell failed pin matching.}}
+
+# the clean SKY130 block (excerpt): ring4t matches 'with port errors' (Magic's
+# substrate pin VSUBS against the schematic's vss), which the block resolves
+test lab6-lvs-subcell-port-errors {a subcell's port errors resolved in the parent are no pin failure} -body {
+    set r [layout::lvs_parse [rp::read_file [file join $cases lab6_lvs_port_errors.out]] "" {puf_pair ring4t}]
+    list [dict get $r match] [dict get $r pins_ok] [dict get $r pin_errors] [dict get $r unmatched]
+} -result {1 1 {} {}}
+
+test lab6-lvs-top-port-errors {the top cell matching with port errors, or with a pin left unpaired, fails on its pins} -body {
+    set text [rp::read_file [file join $cases lab6_lvs_port_errors.out]]
+    set errs [string map {"Final result: Circuits match uniquely." "Final result: Circuits match uniquely with port errors."} $text]
+    # a pin of the layout's top cell that pairs with none of the schematic's
+    set at [string last "\n------" $text]
+    set extra [string replace $text $at $at "\n[format %-43s VSUBS]|(no matching pin)\n"]
+    lmap t [list $errs $extra] {
+        set r [layout::lvs_parse $t "" {puf_pair}]
+        list [dict get $r match] [dict get $r pins_ok] [dict get $r pin_errors]
+    }
+} -result {{1 0 {{top cell port errors}}} {1 0 {{VSUBS unpaired}}}}
+
+# netgen prints one line per property in error, " <name> circuit1: .. circuit2: .."
+# with the reason: a number (delta, cutoff), an integer, a string; and a sentence for
+# a property one side lacks
+test lab6-lvs-property-names {every property error counts and is named: l, w, an integer, a string, a missing one} -body {
+    set base [rp::read_file [file join $cases lab6_lvs_property.out]]
+    set l [string map {" w circuit1: 1.2   circuit2: 0.84   (delta=35.3%, cutoff=1%)" " l circuit1: 1.32e-07   circuit2: 1.3e-07   (delta=1.53%, cutoff=1%)"} $base]
+    set mixed [string map [list " w circuit1: 1.2   circuit2: 0.84   (delta=35.3%, cutoff=1%)\n" \
+        " nf circuit1: 2   circuit2: 1   (delta=1, cutoff=0)\n model circuit1: \"a\"   circuit2: \"b\"   (exact match req'd)\nProperty mult in circuit2 has no matching property in circuit1\n"] $base]
+    set words [string map {" w circuit1: 1.2   circuit2: 0.84   (delta=35.3%, cutoff=1%)\n" ""} $base]
+    lmap t [list $l $mixed $words] {
+        set r [layout::lvs_parse $t "" {stage4t}]
+        list [dict get $r match] [dict get $r property_errors] [dict get $r properties]
+    }
+} -result {{1 2 l} {1 6 {nf model mult}} {1 1 unnamed}}
+
+test lab6-lvs-pin-order {two pin lists compared in order: the positions that differ, named} -body {
+    list [layout::pin_order_diff {en ch[0] outa outb vdd vss} {en ch[0] outa outb vdd vss}] \
+         [layout::pin_order_diff {en ch[0] outb outa vdd vss} {en ch[0] outa outb vdd vss}] \
+         [layout::pin_order_diff {en ch[0] outa outb vdd vss VSUBS} {en ch[0] outa outb vdd vss}] \
+         [layout::pin_order_diff {vss vdd outb outa ch[0] en} {en ch[0] outa outb vdd vss}]
+} -result {{} {#3 outb/outa, #4 outa/outb} {#7 VSUBS/-} {#1 vss/en, #2 vdd/ch[0], #3 outb/outa, ...}}
+
 test lab6-lvs-blackbox {an own cell treated as a black box is reported} -body {
     set rep "Warning: Equate pins:  cell stage4t is a placeholder, treated as a black box.\nFinal result: Circuits match uniquely.\nCell pin lists are equivalent.\n"
     dict get [layout::lvs_parse $rep "" {stage4t puf_pair}] black_boxes

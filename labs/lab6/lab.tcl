@@ -34,7 +34,6 @@ proc lab6::checks {text} {
 
 proc lab6::run {opts} {
     variable leaves
-    variable own
     variable here
     set kit [kit::load [dict get $opts KIT]]
     spec::load
@@ -144,14 +143,7 @@ proc lab6::run {opts} {
         try {
             layout::magic $lay extract [layout::magic_extract_tcl puf_pair]
             dict set times extract [lab6::secs $t0]
-            foreach c {stage4t puf_pair} {
-                set t1 [clock milliseconds]
-                set d [file join $out lvs_$c]
-                file mkdir $d
-                set r [layout::lvs $d [file join $lay puf_pair.spice] $c $sch $c $own]
-                lab6::lvs_verdict $kit $c $r
-                dict set times lvs_$c [lab6::secs $t1]
-            }
+            set times [dict merge $times [lab6::lvs $kit $out [file join $lay puf_pair.spice] $sch]]
         } trap {RP} {msg o} {
             verdict::failure lab6 $kit - "puf_pair LVS" "netgen" [dict get $o -errorcode] $msg
         }
@@ -230,15 +222,40 @@ proc lab6::klayout_cond {} {
     return "$deck full + antenna, no density"
 }
 
+# netgen LVS of the extracted layout (lay_spice) against the schematic netlist, in
+# folders under dir: the stage cell alone, then the block. One verdict each; returns
+# their times. The block's pins must also stand in the schematic's order (a bench
+# instantiates the extracted block by position); a leaf cell's pin order is each
+# netlist's own, and a swap in it shows in its parent's connections.
+proc lab6::lvs {kit dir lay_spice sch_spice} {
+    variable own
+    set times [dict create]
+    foreach c {stage4t puf_pair} {
+        set t1 [clock milliseconds]
+        set d [file join $dir lvs_$c]
+        file mkdir $d
+        set r [layout::lvs $d $lay_spice $c $sch_spice $c $own [expr {$c eq "puf_pair"}]]
+        lab6::lvs_verdict $kit $c $r
+        dict set times lvs_$c [lab6::secs $t1]
+    }
+    return $times
+}
+
+# One LVS verdict; a failure names its cause: the cells that do not match, the
+# properties in error (w, l, ...), the pins that differ, an own cell left a black box.
 proc lab6::lvs_verdict {kit c r} {
     set m [dict get $r match]; set pe [dict get $r property_errors]
     set pins [dict get $r pins_ok]; set bb [dict get $r black_boxes]
     set ok [expr {$m && $pe == 0 && $pins && [llength $bb] == 0}]
     set val [expr {$m ? "match" : "no match"}]
+    if {[llength [dict get $r unmatched]]} { append val " ([join [dict get $r unmatched] {, }])" }
     append val ", $pe prop. err."
+    if {$pe} { append val " ([join [dict get $r properties] {, }])" }
     if {!$pins} { append val ", pins differ" }
     if {[llength $bb]} { append val ", black boxes: $bb" }
-    verdict::check lab6 $kit "$c LVS" "netgen, W/L, pins" $val "match, 0 prop. err." $ok [dict get $r summary]
+    set note [dict get $r summary]
+    if {!$pins} { append note " Pins: [join [lrange [dict get $r pin_errors] 0 3] {; }]" }
+    verdict::check lab6 $kit "$c LVS" "netgen, W/L, pins" $val "match, 0 prop. err." $ok $note
 }
 
 proc lab6::print_areas {areas times} {
@@ -269,6 +286,9 @@ proc lab6::write_report {kit form areas times path} {
     dict for {k v} $times { append md "| $k | $v |\n" }
     rp::write_file $path $md
 }
+
+# sourced by another script (a test reading the lab's procs): no run
+if {![info exists ::argv0] || [file normalize [info script]] ne [file normalize $::argv0]} return
 
 rp::main {
     # VIEW=pex (or pex_c): Lab 6b, the post-layout re-run (labs/lab6/pex.tcl)

@@ -129,7 +129,7 @@ Beside every lab's short form on both kits and the planted faults:
   its short form must (`tests/short_forms.tcl`, the expectations the lab tests hold the
   second kit's runs to). In `make test` the default kit's short forms of Labs 1 to 5, 7,
   8 and 6b are these runs and are not run a second time; Lab 6a's is run again by
-  `tests/lab6.test`, whose LVS tolerance test reads its layout (about 30 CPU-s).
+  `tests/lab6.test`, whose LVS cases damage copies of its netlists (about 30 CPU-s).
 - `tests/reference_unit.test`: the flow without the simulator: each lab's verdicts are
   checked where no table was loaded (as the flow starts from make); a failure the list
   does not hold, verdicts unlike the committed ones, an exit status unlike the verdicts,
@@ -167,6 +167,18 @@ Beside every lab's short form on both kits and the planted faults:
   both tools on both kits; the area row is graded only on a clean array, and fails by
   name on one unclean in either tool (every Lab 7 run holds its own array, rows
   mirrored, on both kits).
+- `tests/lab6.test`: besides Lab 6a's short form on both kits, the lab's own LVS step
+  (`lab6::lvs`: netgen with the kit's set-up, the lab's reader and verdicts) on copies
+  of those runs' netlists, each damaged one way, on both kits: two ports swapped in a
+  `.subckt` line, the stage cell's (`in`, `out`: the cell still matches, the block fails
+  in `ring4t` and `puf_pair` and at its pins) and the block's (`outa`, `outb`: netgen
+  matches by name, the block's pin order fails), each in the schematic netlist and in
+  the extracted one; W and L of the stage's P device in the extracted netlist at 0.9
+  times (passes) and 1.1 times (fails) the tolerance the kit's netgen set-up gives it
+  (read from the set-up: 1 % on both kits); W in a resized `stage4t.sch` one 5 nm grid
+  step inside that tolerance (passes) and the next step (fails). Each damage fails LVS
+  alone with its cause named (the cells that do not match, the pins, `(w)`, `(l)`), and
+  every other verdict of the run passes.
 - `tests/lab6_pex.test`: besides the post-layout short form, the finished extracted
   netlist read back against Magic's own (`lib/pex_check.tcl`): element counts, coupling,
   substrate and same-net capacitance, resistance and the head's total; a finishing step

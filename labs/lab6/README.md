@@ -195,7 +195,7 @@ cell, n-tap in the n-well) tie the wells locally.
 |---|---|---|---|
 | Magic DRC | Magic, `drc(full)` on a flattened copy of `stage4t` and `puf_pair` | every rule of the kit's Magic deck, including taps and latch-up (nwell/LU rules) | `lab6_cut_spacing` (the vdd strap's edge moved to half the metal3 spacing from the vss strap) |
 | KLayout DRC | SKY130: `sky130A_mr.drc` with `feol=1 beol=1 offgrid=1`; SG13G2: `run_drc.py` (full rule set, `--antenna`) with `--no_density` | the foundry decks as KLayout runs them; a block must pass both tools (they disagree on details) | `lab6_cut_spacing` (both DRC tools must fail it) |
-| LVS | Magic extraction (`ext2spice lvs`; SG13G2 in the `ngspice()` style), netgen with the kit's set-up file, against xschem's netlist of `puf_pair` | missing/extra devices, shorts, opens, wrong W or L (the `Property errors` line, not only "match"), pins, an own cell left as a black box | `lab6_short_net` (ch[3] bridged to ch[4]), `lab6_open_net` (ch[5] cut between the rings) |
+| LVS | Magic extraction (`ext2spice lvs`; SG13G2 in the `ngspice()` style), netgen with the kit's set-up file, against xschem's netlist of `puf_pair` | missing/extra devices, shorts, opens, wrong W or L (the property lines, not only "match"), pins (netgen's pairing by name, and the block's pin order), an own cell left as a black box | `lab6_short_net` (ch[3] bridged to ch[4]), `lab6_open_net` (ch[5] cut between the rings) |
 | layout rules | `labs/lab6/layout_rules.tcl` in Magic | a ring whose stage row lacks a dummy at either end (same height, same orientation as the row), a dummy that is not stage-shaped, a guard ring missing a side or with a gap (diffusion or metal1), rings that are not mirror images (device count, W, L, position, orientation), a dummy device with a terminal (gate, drain, source, body) off the rails, floating or on a signal net | `lab6_no_guard_ring` (ring A's guard ring erased), `lab6_no_dummy` (a dummy deleted), `lab6_dummy_floating_gate` (the dummy cell's M1 gate tie cut) |
 
 The Magic DRC is run on a flattened copy: Magic checks each cell of a hierarchy on
@@ -211,19 +211,29 @@ included.
 
 LVS is hierarchical: `puf_pair`, `ring4t`, `stage4t`, `nand2`, `cbdrv`, `nor2`, `inv` and
 `dummy4t` exist in both netlists and are matched cell by cell; the generators' device
-cells are flattened into them. The grader fails on any of: no unique match, a
-property error (W/L beyond netgen's 1 % tolerance, below), different pins, an own cell
-treated as a black box. The extracted top cell's pins are the schematic's, in its
-order (`en ch[24] ... ch[0] outa outb vdd vss`), so Lab 6b can drop the extracted
-netlist into the Lab 3/5 benches.
+cells are flattened into them. The grader fails on any of: a cell that does not match,
+a property error (any property the set-up compares: W or L beyond netgen's 1 %
+tolerance, below), different pins, an own cell treated as a black box; the verdict
+names the cause (`no match (ring4t, puf_pair)`, `1 prop. err. (l)`, `pins differ`, the
+pins in its note). netgen pairs a top cell's pins by name: two ports swapped in a
+leaf cell's `.subckt` line leave the cell itself matching (`stage4t LVS` passes) but
+rewire every instance of it, so `puf_pair LVS` fails in `ring4t` and `puf_pair` and at
+the block's pins. netgen never compares the order of the top cell's pins; the grader
+holds the extracted block's pins to the schematic's, in its order (`en ch[24] ... ch[0]
+outa outb vdd vss`), since a bench instantiates the block by position (Lab 6b writes
+its own extraction's header in this order). `ring4t` matches "with port errors" on
+both kits: in its own extraction the rails' vss is one pin and the `vss` label another
+(on SKY130 the rails come out as Magic's substrate pin `VSUBS`), joined in the block;
+netgen resolves this in `puf_pair`, whose comparison decides, and the grader reads a
+subcell's port errors no further.
 
-**netgen's tolerance on W.** Both kits' set-up files give the MOSFETs
-`tolerance {w 0.01} {l 0.01}`: netgen reports a property error when two widths differ
-by more than 1 % of their mean, and still prints "Circuits match uniquely" (the
-grader reads the property lines). Measured with the lab's own LVS path
-(`layout::lvs`: the extracted `stage4t` of the reference layout against its schematic
-with one device's W moved, a copy of `stage4t.sch` under `build/` edited by
-`fault::resize`), on the 5 nm grid both kits draw on:
+**netgen's tolerance on W and L.** Both kits' set-up files give the MOSFETs
+`tolerance {w 0.01} {l 0.01}`: netgen reports a property error when two widths (or two
+lengths) differ by more than 1 % of their mean, and still prints "Circuits match
+uniquely" (the grader reads the property lines, each named by its property). Measured
+with the lab's own LVS path (`layout::lvs`: the extracted `stage4t` of the reference
+layout against its schematic with one device's W moved, a copy of `stage4t.sch` under
+`build/` edited by `fault::resize`), on the 5 nm grid both kits draw on:
 
 | kit | device | W | largest grid step that passes | next step: property error |
 |---|---|---|---|---|
@@ -238,9 +248,19 @@ SG13G2 M1 +8 nm (0.95 %) passes and +9 nm (1.07 %) fails. A width drawn one grid
 (5 nm) off its schematic therefore passes LVS on any device wider than about 0.5 µm,
 two steps on one wider than about 1 µm (SKY130's M1); on SG13G2's 0.42 µm device no
 step passes. A W error under 1 % is for the schematic and the simulation to catch,
-not LVS. `tests/lab6.test` holds M1's step inside (passes) and the next one
-(one property error beside "Circuits match uniquely": fails) on both kits; netgen
-takes under a second for each.
+not LVS. On L no grid step passes: 5 nm is 3.3 % of SKY130's 0.15 µm and 3.8 % of
+SG13G2's 0.13 µm.
+
+`tests/lab6.test` holds the bound on both kits through the lab's own LVS step
+(`lab6::lvs`, both comparisons) on copies of its run's netlists, reading the tolerance
+from the kit's set-up: M1's W one grid step inside (passes) and the next step (one
+property error, `(w)`, beside "Circuits match uniquely": fails), as a resized
+`stage4t.sch` arrives; M1's W and L in the extracted layout at 0.9 times the tolerance
+(pass) and 1.1 times (fail, `(w)`, `(l)`): SKY130 L 0.151356 and 0.151659 µm against
+0.15, SG13G2 L 0.131175 and 0.131438 µm against 0.13; and `in` and `out` swapped in
+`stage4t`'s `.subckt` line, `outa` and `outb` in `puf_pair`'s, each in the schematic
+netlist and in the extracted one (`puf_pair LVS` fails, named, and every other verdict
+of the run passes). netgen takes under a second for each.
 
 The layout-rule script reads the `.mag` files Magic wrote (uses, transforms,
 the generators' parameters) and a flattened copy for the guard rings; a guard ring
