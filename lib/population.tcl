@@ -413,6 +413,11 @@ proc population::control {spec chip points {window ""} {after_point ""}} {
     return $C
 }
 
+# The faster ring of a pair over the slower: 1 for equal rings, about 3 when one
+# runs in a three-wavefront mode (in floating point: frequencies written as
+# integers divide exactly too).
+proc population::pair_ratio {fa fb} { expr {max($fa, $fb) / double(min($fa, $fb))} }
+
 # Parse one chip's ngspice output: rows {slot condition fA fB} or a named failure.
 proc population::parse_chip {spec chip result {points ""}} {
     variable UNSET
@@ -454,7 +459,7 @@ proc population::parse_chip {spec chip result {points ""}} {
             lassign $f fa fb
             # both rings of a pair run in the same mode: a ring in a multi-wavefront
             # mode would run at about three times the frequency
-            if {max($fa,$fb) / min($fa,$fb) > 1.5} {
+            if {[population::pair_ratio $fa $fb] > 1.5} {
                 rp::fail MEAS_FAILED [format "chip %d %s %s: rings at %.4g and %.4g Hz, not one wavefront each" $chip $slot $cname $fa $fb]
             }
             lappend rows [list $slot $cname $fa $fb]

@@ -222,8 +222,9 @@ proc spice::value {result key {failure MEAS_FAILED}} {
         rp::fail $failure "no value for $key (log: [dict get $result log])"
     }
     set v [dict get $values $key]
-    if {![string is double -strict $v]} {
-        rp::fail $failure "$key is '$v', not a number (log: [dict get $result log])"
+    # NaN and infinity are no measurement: NaN makes any arithmetic on it an error
+    if {![string is double -strict $v] || [catch {expr {abs(double($v))}} a] || $a > 1.7976931348623157e308} {
+        rp::fail $failure "$key is '$v', not a finite number (log: [dict get $result log])"
     }
     if {$v == $UNSET} {
         rp::fail $failure "$key was not measured (log: [dict get $result log])"

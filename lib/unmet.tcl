@@ -289,20 +289,40 @@ proc unmet::rel {file} {
     expr {[string first $root $file] == 0 ? [string range $file [string length $root] end] : $file}
 }
 
-# The worst failing verdict of a row: furthest outside its limit (relative); a
-# named failure is worse than any number.
+# How far a verdict's figure x lies outside its row's limit, relative to the
+# bound it misses: (x - max)/|max| above, (min - x)/|min| below, 0 inside; in
+# floating point, as a figure and its bound may both be written as integers
+# (6 % against 5 %). A named failure (a failure's name, NaN, infinity, empty, a
+# negative quantity: spec::unmeasurable) is no figure and is never compared to a
+# bound: it ranks past every figure (Inf), as nothing was measured to say how
+# far it lies.
+proc unmet::outside {v} {
+    set x [dict get $v x]
+    if {[spec::unmeasurable $x [dict get $v row]] ne ""} { return Inf }
+    set x [expr {double($x)}]
+    lassign [spec::limit [dict get $v row] [dict get $v kit]] lo hi
+    if {$hi ne "" && $x > $hi} { return [expr {($x - $hi) / max(abs($hi), 1e-30)}] }
+    if {$lo ne "" && $x < $lo} { return [expr {($lo - $x) / max(abs($lo), 1e-30)}] }
+    return 0.0
+}
+
+# The worst failing verdict of a row: the greatest unmet::outside, so a named
+# failure before any figure; of equals, the first measured. "" for none.
 proc unmet::worst {e} {
     set best ""; set bd -1
     foreach v [dict get $e verdicts] {
-        set x [dict get $v x]
-        if {[spec::unmeasurable $x [dict get $v row]] ne ""} { return $v }
-        lassign [spec::limit [dict get $v row] [dict get $v kit]] lo hi
-        set d 0.0
-        if {$hi ne "" && $x > $hi} { set d [expr {($x - $hi) / abs($hi)}] }
-        if {$lo ne "" && $x < $lo} { set d [expr {($lo - $x) / max(abs($lo), 1e-30)}] }
+        set d [unmet::outside $v]
         if {$d > $bd} { set bd $d; set best $v }
     }
     return $best
+}
+
+# The worst verdict at each failing condition: {cond verdict ..}, the conditions
+# in the order first measured.
+proc unmet::worst_at_each {verdicts} {
+    set bycond [dict create]
+    foreach v $verdicts { dict lappend bycond [dict get $v cond] $v }
+    dict map {c cv} $bycond { unmet::worst [dict create verdicts $cv] }
 }
 
 # The printed list, grouped by lab and kit. Returns the text.
@@ -345,14 +365,9 @@ proc unmet::row_text {e} {
                 lappend lines [format "         worst %s at %s (%s), %s form, in %s" [dict get $w value] [dict get $w cond] \
                     [dict get $w what] [dict get $w form] [unmet::rel [dict get $w file]]]
                 if {[llength $vs] > 1} {
-                    # the worst figure at each failing condition, in the order measured
-                    set bycond [dict create]
-                    foreach v $vs { dict lappend bycond [dict get $v cond] $v }
-                    set each {}
-                    dict for {c cv} $bycond {
-                        lappend each "$c [dict get [unmet::worst [dict create verdicts $cv]] value]"
-                    }
-                    lappend lines "         fails [llength $vs] verdicts at [dict size $bycond] conditions (worst at each): [join $each {; }]"
+                    set at [unmet::worst_at_each $vs]
+                    set each [lmap {c cw} $at { string cat $c " " [dict get $cw value] }]
+                    lappend lines "         fails [llength $vs] verdicts at [dict size $at] conditions (worst at each): [join $each {; }]"
                 }
             }
         }

@@ -65,8 +65,11 @@ proc finish {ch} {
     puts [format "--- %s: %.0f s wall%s" [file tail $f] $wall [expr {$cpu eq "" ? "" : [format ", %.0f s CPU" $cpu]}]]
     flush stdout
     if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p s fl]} {
-        incr passed $p; incr failed $fl
-        if {$fl > 0 || $rc} { lappend broken [file tail $f] }
+        # a test skipped (a tool or module its constraint asks for is missing) is a
+        # test not run: it fails, never passes by default
+        if {$s > 0} { puts "--- [file tail $f]: $s tests skipped, counted as failed" }
+        incr passed $p; incr failed [expr {$fl + $s}]
+        if {$fl > 0 || $s > 0 || $rc} { lappend broken [file tail $f] }
     } else {
         incr failed; lappend broken [file tail $f]
     }

@@ -1,8 +1,10 @@
 # Lab 7: the SRAM bitcell. Unit tests of the largest-square SNM, the DRV rule, the
 # pattern sequence and the entropy metrics; the butterfly method's key assumption
 # (the two forced sweeps see the same mismatch draws); a malformed cell refused by
-# name; the reference passes the short form on the second kit (the default kit's:
-# tests/reference.test); the beta = 1 cell fails the read-SNM row on both kits.
+# name; the pattern test's read-back check on reads of known sign and size (each
+# side of the sense margin, stuck and faint columns, the least and largest figures
+# in either order); the stuck-column case; the reference passes the short form on
+# the second kit (the default kit's: tests/reference.test).
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib rp.tcl]
@@ -91,6 +93,111 @@ test lab7-sequence-reads-what-was-written {every read of the short form expects 
     set bad
 } -result 0
 
+# A pattern test's result as the simulator would give it: every read of the short
+# sequence senses d = v(bl) - v(blb) = +dv for a 1 written and -dv for a 0, but where
+# override {k c d} sets the read of cycle k, column c; skip {k c} leaves one unprinted.
+proc fake_reads {ops vdd dv {override {}} {skip {}}} {
+    set vals [dict create]
+    set k 0
+    foreach op $ops {
+        lassign $op kind r word
+        if {$kind eq "r"} {
+            for {set c 0} {$c < 8} {incr c} {
+                set d [expr {[string index $word $c] ? $dv : -$dv}]
+                if {[dict exists $override "$k $c"]} { set d [dict get $override "$k $c"] }
+                if {"$k $c" eq $skip} continue
+                dict set vals rd${k}_bl$c [expr {$vdd / 2.0 + $d / 2.0}]
+                dict set vals rd${k}_blb$c [expr {$vdd / 2.0 - $d / 2.0}]
+            }
+        }
+        incr k
+    }
+    dict create status ok values $vals log fake
+}
+# {k c d} for every read of column c: d = f(bit wanted), f = {want} {expr ...}
+proc column_reads {ops c f} {
+    set o [dict create]
+    set k 0
+    foreach op $ops {
+        lassign $op kind r word
+        if {$kind eq "r"} { dict set o "$k $c" [apply $f [string index $word $c]] }
+        incr k
+    }
+    return $o
+}
+proc pattern_summary {c} {
+    set cols {}
+    dict for {col x} [dict get $c columns] {
+        lappend cols $col [dict get $x wrong1] [dict get $x wrong0] [dict get $x faint] [array8::span [dict get $x rows]]
+    }
+    list [dict get $c errors] [dict get $c total] $cols
+}
+set pcond [dict create corner tt temp_c 27 vdd_scale 1.0]
+
+test lab7-pattern-good {every read of the right sign past the margin: no error, nothing named} -body {
+    kit::load sky130A
+    set ops [array8::sequence short]
+    set c [array8::check [fake_reads $ops 1.8 1.2] $ops $pcond]
+    list [pattern_summary $c] [array8::cause $c]
+} -result {{0 128 {}} {}}
+
+test lab7-pattern-stuck {a column stuck at 0 fails its ones, one stuck at 1 its zeros, each named with its rows} -body {
+    kit::load sky130A
+    set ops [array8::sequence short]
+    set s0 [array8::check [fake_reads $ops 1.8 1.2 [column_reads $ops 3 {{w} { expr {-1.2} }}]] $ops $pcond]
+    set s1 [array8::check [fake_reads $ops 1.8 1.2 [column_reads $ops 5 {{w} { expr {1.2} }}]] $ops $pcond]
+    list [pattern_summary $s0] [pattern_summary $s1] [array8::cause $s0]
+} -result {{8 128 {3 8 0 0 0-7}} {8 128 {5 0 8 0 0-7}} {column 3, rows 0-7: 8 of 16 reads bad: 8 ones read as 0}}
+
+test lab7-pattern-margin {the sense margin (0.1 VDD = 180 mV on SKY130), each sign: 1e-4 V under it fails with the right sign, 1e-4 V over it passes; a faint read of the wrong sign is faint too, and counted apart} -body {
+    kit::load sky130A
+    set ops [array8::sequence short]
+    set out {}
+    foreach dv {0.1799 0.1801} {
+        set c [array8::check [fake_reads $ops 1.8 1.2 [column_reads $ops 6 [list {w} "expr {\$w ? $dv : -$dv}"]]] $ops $pcond]
+        lappend out [pattern_summary $c] [format %.4f [dict get $c min_diff]]
+    }
+    lappend out [array8::cause [array8::check [fake_reads $ops 1.8 1.2 [column_reads $ops 6 {{w} { expr {$w ? -0.05 : -0.1799} }}]] $ops $pcond]]
+} -result {{16 128 {6 0 0 16 0-7}} 0.1799 {0 128 {}} 0.1801 {column 6, rows 0-7: 16 of 16 reads bad: 16 under the 180 mV sense margin (|d| at most 179.9 mV; 8 of the right sign)}}
+
+test lab7-pattern-one-cell {one bad read: its column and row only; the wrong sign past the margin is wrong, not faint} -body {
+    kit::load sky130A
+    set ops [array8::sequence short]
+    # cycle 8 reads row 0 (checkerboard: column 0 holds 0)
+    set c [array8::check [fake_reads $ops 1.8 1.2 {{8 0} 0.5}] $ops $pcond]
+    list [pattern_summary $c] [array8::cause $c] [dict get $c unreadable]
+} -result {{1 128 {0 0 1 0 0}} {column 0, row 0: 1 of 16 reads bad: 1 zeros read as 1} 0}
+
+test lab7-pattern-least {the smallest sensed difference of the right sign and the largest faint one, either order of unequal reads} -body {
+    kit::load sky130A
+    set ops [array8::sequence short]
+    set out {}
+    foreach pair {{0.3 0.9} {0.9 0.3}} {
+        lassign $pair a b
+        # cycles 8 and 9 read rows 0 and 1; column 1 holds 1 then 0
+        set c [array8::check [fake_reads $ops 1.8 1.2 [list {8 1} $a {9 1} -$b]] $ops $pcond]
+        lappend out [format %.2f [dict get $c min_diff]]
+        set f [array8::check [fake_reads $ops 1.8 1.2 [list {8 1} [expr {$a / 10}] {9 1} [expr {-$b / 10}]]] $ops $pcond]
+        lappend out [format %.2f [dict get $f columns 1 faint_max]] [format %.2f [dict get $f min_diff]]
+    }
+    set out
+} -result {0.30 0.09 0.03 0.30 0.09 0.03}
+
+test lab7-pattern-missing {a read the simulator did not print, or printed as NaN, is MEAS_FAILED: never a bit} -body {
+    kit::load sky130A
+    set ops [array8::sequence short]
+    set r [fake_reads $ops 1.8 1.2 {} {8 2}]
+    set n [fake_reads $ops 1.8 1.2]
+    dict set n values rd9_bl4 NaN
+    lmap res [list $r $n] {
+        expr {[catch {array8::check $res $ops $pcond} m o] ? [rp::failure_name [dict get $o -errorcode]] : "read"}
+    }
+} -result {MEAS_FAILED MEAS_FAILED}
+
+test lab7-pattern-span {rows named as runs} -body {
+    list [array8::span {0 1 2 3 5}] [array8::span {7}] [array8::span {6 2 3}]
+} -result {{0-3, 5} 7 {2-3, 6}}
+
 test lab7-entropy-metrics {uniqueness, uniformity and flips of a known population} -body {
     set m [powerup::metrics {0000 1111 0011} [dict create hot {0001 1111 0011}]]
     list [format %.1f [dict get $m uniqueness_pct]] [format %.1f [dict get $m uniformity_pct]] \
@@ -154,6 +261,30 @@ foreach kit {ihp-sg13g2} {
     } -result [list {as committed} [short::expected lab7]]
 }
 
-# The beta = 1 fault (labs/lab7/faults.tcl) is planted by tests/faults.test.
+# The case c-stuck-column (tests/fixtures/c-stuck-column: the row with cell 3's word
+# line tied to vss), run as its README types it: only the pattern test may catch it,
+# in both views, naming column 3 of every row; every other verdict is the committed
+# short form's.
+test lab7-stuck-column {a column whose word line is tied low: 112/128 bits in both views, column 3 rows 0-7 named, the lab fails, nothing else differs} -body {
+    set rc [catch {exec make -s -C $::rp::root lab7 KIT=sky130A \
+        DESIGN=[file join $::rp::root tests fixtures c-stuck-column sram_row8.sch] ENTROPY=0 RUN=test_stuck_column 2>@1} out]
+    set got [unmet::read_tsv [file join $::rp::root build sky130A lab7 test_stuck_column verdicts.tsv]]
+    set ref [unmet::read_tsv [file join $::rp::root labs lab7 results short_sky130A.tsv]]
+    set want [dict create]
+    foreach v [dict get $ref verdicts] { dict set want [list [dict get $v what] [dict get $v cond]] [dict get $v pass] }
+    set pattern {}; set other {}
+    foreach v [dict get $got verdicts] {
+        set key [list [dict get $v what] [dict get $v cond]]
+        if {[string match "8x8 pattern test*" [dict get $v what]]} {
+            lappend pattern [dict get $v pass] [expr {[dict get $v value] eq "112/128 bits"}] [string match "column 3, rows 0-7: 16 of 16 reads bad*" [dict get $v note]]
+        } elseif {![dict exists $want $key] || [dict get $want $key] != [dict get $v pass]} {
+            lappend other $key
+        }
+    }
+    list $rc $pattern $other
+} -result {1 {0 1 1 0 1 1} {}}
+
+# The beta = 1 fault and the array faults (stuck-at-0, stuck-at-1 and faint columns,
+# labs/lab7/faults.tcl) are planted by tests/faults.test.
 
 cleanupTests

@@ -27,6 +27,10 @@ test parse-nonnumber {a value that is not a number is MEAS_FAILED} -body {
     errname {spice::value [spice::parse "@RP f nan(x)\n@RPEND\n" 0 log] f}
 } -result MEAS_FAILED
 
+test parse-nonfinite {NaN, infinity and an overflowing value are MEAS_FAILED, never a number (NaN would make any arithmetic on it an error of the flow's own)} -body {
+    lmap v {nan NaN inf -Inf 1e400} { errname {spice::value [spice::parse "@RP f $v\n@RPEND\n" 0 log] f} }
+} -result {MEAS_FAILED MEAS_FAILED MEAS_FAILED MEAS_FAILED MEAS_FAILED}
+
 test parse-nonconvergence {a convergence message is NON_CONVERGENCE whatever else was printed} -body {
     set r [spice::parse "Error: Timestep too small; time = 1e-9\n@RP f 1\n@RPEND\n" 0 log]
     list [dict get $r failure] [errname {spice::value $r f}]

@@ -92,6 +92,120 @@ test unmet-text {a printed figure row names the row, the limit, the worst figure
         [regexp {limit ≤ 2 nA} $t] [regexp {attempts: 1 \(labs/lab2/README.md\)} $t] [regexp {worst 7.39 µm²} $t]
 } -result {1 1 1 1 1}
 
+# ------------------------------------------------------------------ the worst figure
+# A row's worst failing verdict is the one furthest outside its limit, whatever
+# order the verdicts were measured in; the least-bad one standing in for it must
+# fail here. Each case holds unequal figures in every order.
+set worst_case [file join [file dirname [file normalize [info script]]] fixtures c-unmet-worst]
+
+# The worst and worst-at-each lines the list prints for a declared row of the
+# c-unmet-worst case over one of its trees (fwd, rev), run as the case's README says.
+proc worst_case_lines {tree id} {
+    set d [unmet::load_declared [file join $::worst_case declared.tcl]]
+    set lines [split [unmet::text [unmet::rows $d [unmet::results [file join $::worst_case $tree]]]] \n]
+    set i [lsearch -glob $lines "  FIGURE $id:*"]
+    lmap l [lrange $lines $i+1 $i+2] { string trim $l }
+}
+
+# A failing verdict of a SKY130 row as unmet::failures gives it; x the number
+# graded or a failure's name, printed as it is.
+proc fv {row x cond {what ring}} {
+    dict create row $row kit sky130A what $what cond $cond value $x x $x
+}
+
+# Every order of a list.
+proc orders {l} {
+    if {[llength $l] <= 1} { return [list $l] }
+    set out {}
+    for {set i 0} {$i < [llength $l]} {incr i} {
+        foreach rest [orders [lreplace $l $i $i]] { lappend out [linsert $rest 0 [lindex $l $i]] }
+    }
+    return $out
+}
+
+# What the list takes as worst from verdicts vs in every order: the distinct
+# {{worst cond} {cond worst-at-each ..}} (conditions sorted), one when no order
+# changes it.
+proc worst_every_order {vs} {
+    lsort -unique [lmap o [orders $vs] {
+        set w [unmet::worst [dict create verdicts $o]]
+        set each [dict map {c v} [unmet::worst_at_each $o] { dict get $v value }]
+        list [list [dict get $w value] [dict get $w cond]] [lsort -stride 2 $each]
+    }]
+}
+
+test unmet-worst-case {the c-unmet-worst case: an upper-limit, a lower-limit and a two-sided row failing with the same verdicts in opposite orders print the same worst and where it was measured (9.1 nA, 90 mV, 30.0 %), and the worst at each condition in the order measured} -body {
+    set out {}
+    foreach tree {fwd rev} {
+        foreach id {idle snm unif} { lappend out $tree $id [worst_case_lines $tree $id] }
+    }
+    join $out \n
+} -result {fwd
+idle
+{worst 9.1 nA at ff/27C/1.98V (ring4t[19a] i_idle_a), short form, in tests/fixtures/c-unmet-worst/fwd/labs/lab2/results/sky130A.tsv} {fails 3 verdicts at 3 conditions (worst at each): fs/27C/1.62V 2.5 nA; ff/27C/1.98V 9.1 nA; ff/27C/1.80V 4.2 nA}
+fwd
+snm
+{worst 90 mV at sf/125C/1.62V (read SNM), short form, in tests/fixtures/c-unmet-worst/fwd/labs/lab7/results/sky130A.tsv} {fails 3 verdicts at 3 conditions (worst at each): ss/125C/1.62V 140 mV; sf/125C/1.62V 90 mV; fs/-40C/1.62V 120 mV}
+fwd
+unif
+{worst 30.0 % at cold (tt, -40 °C, VDD) (uniformity (eq. 10)), short form, in tests/fixtures/c-unmet-worst/fwd/labs/lab3/results/sky130A.tsv} {fails 3 verdicts at 3 conditions (worst at each): nominal (tt, 27 °C, VDD) 38.0 %; hot (tt, 125 °C, VDD) 65.0 %; cold (tt, -40 °C, VDD) 30.0 %}
+rev
+idle
+{worst 9.1 nA at ff/27C/1.98V (ring4t[19a] i_idle_a), short form, in tests/fixtures/c-unmet-worst/rev/labs/lab2/results/sky130A.tsv} {fails 3 verdicts at 3 conditions (worst at each): ff/27C/1.80V 4.2 nA; ff/27C/1.98V 9.1 nA; fs/27C/1.62V 2.5 nA}
+rev
+snm
+{worst 90 mV at sf/125C/1.62V (read SNM), short form, in tests/fixtures/c-unmet-worst/rev/labs/lab7/results/sky130A.tsv} {fails 3 verdicts at 3 conditions (worst at each): fs/-40C/1.62V 120 mV; sf/125C/1.62V 90 mV; ss/125C/1.62V 140 mV}
+rev
+unif
+{worst 30.0 % at cold (tt, -40 °C, VDD) (uniformity (eq. 10)), short form, in tests/fixtures/c-unmet-worst/rev/labs/lab3/results/sky130A.tsv} {fails 3 verdicts at 3 conditions (worst at each): cold (tt, -40 °C, VDD) 30.0 %; hot (tt, 125 °C, VDD) 65.0 %; nominal (tt, 27 °C, VDD) 38.0 %}}
+
+test unmet-outside {how far a figure lies outside its limit, relative to the bound it misses: above a maximum, below a minimum, either side of a range (37 % is further out of 40-60 % than 64 %), a figure written as an integer too; a named failure on any row is no figure, never compared to a bound, and ranks past all (Inf)} -body {
+    set d [lmap {row x} {i_idle_a 9.1e-9 i_idle_a 2.5e-9 i_idle_a 1.5e-9 read_snm_v 0.090 read_snm_v 0.140 read_snm_v 0.2
+                         uniformity_pct 36 uniformity_pct 66 uniformity_pct 37 uniformity_pct 64 uniformity_pct 50
+                         flips_corners_pct 6 flips_corners_pct 5} {
+        format %.4g [unmet::outside [fv $row $x tt]]
+    }]
+    set named [lmap row {i_idle_a read_snm_v uniformity_pct} {
+        lmap x {MEAS_FAILED NO_OSCILLATION NaN Inf {} -1e-9} { unmet::outside [fv $row $x tt] }
+    }]
+    list $d [lsort -unique [concat {*}$named]]
+} -result {{3.55 0.25 0 0.4 0.06667 0 0.1 0.1 0.075 0.06667 0 0.2 0} Inf}
+
+test unmet-worst-upper {an upper-limit row (idle leakage ≤ 2 nA): the greatest failing figure is the worst, and the greatest at each condition, in every order measured} -body {
+    worst_every_order [list [fv i_idle_a 2.5e-9 fs/27C/1.62V a] [fv i_idle_a 3.0e-9 fs/27C/1.62V b] \
+                            [fv i_idle_a 9.1e-9 ff/27C/1.98V a] [fv i_idle_a 5.0e-9 ff/27C/1.98V b]]
+} -result {{{9.1e-9 ff/27C/1.98V} {ff/27C/1.98V 9.1e-9 fs/27C/1.62V 3.0e-9}}}
+
+test unmet-worst-lower {a lower-limit row (read SNM ≥ 150 mV): the least failing figure is the worst, and the least at each condition, in every order measured} -body {
+    worst_every_order [list [fv read_snm_v 0.140 ss/125C/1.62V a] [fv read_snm_v 0.120 ss/125C/1.62V b] \
+                            [fv read_snm_v 0.090 sf/125C/1.62V a] [fv read_snm_v 0.130 sf/125C/1.62V b]]
+} -result {{{0.090 sf/125C/1.62V} {sf/125C/1.62V 0.090 ss/125C/1.62V 0.120}}}
+
+test unmet-worst-two-sided {a two-sided row (uniformity 40-60 %): a figure failing low by more is worse than one failing high by less, and one failing high by more worse than one failing low by less, at each condition and overall, relative to the bound missed, in every order measured} -body {
+    # nominal: 36 % (0.10 low) over 62 % (0.033 high); hot: 69 % (0.15 high) over 39 % (0.025 low);
+    # cold: 37 % (0.075 low) over 64 % (0.067 high), though 64 % is further in percent
+    set high [worst_every_order [list [fv uniformity_pct 36 nominal] [fv uniformity_pct 62 nominal] \
+        [fv uniformity_pct 39 hot] [fv uniformity_pct 69 hot] [fv uniformity_pct 37 cold] [fv uniformity_pct 64 cold]]]
+    # the reverse overall: 32 % (0.20 low) over 66 % (0.10 high)
+    set low [worst_every_order [list [fv uniformity_pct 32 nominal] [fv uniformity_pct 62 nominal] \
+        [fv uniformity_pct 39 hot] [fv uniformity_pct 66 hot]]]
+    list $high $low
+} -result {{{{69 hot} {cold 37 hot 69 nominal 36}}} {{{32 nominal} {hot 66 nominal 32}}}}
+
+test unmet-worst-named {a named failure is no figure: it is worse than every failing figure on an upper-, a lower-limit and a two-sided row, overall and at its condition, in every order; of two named failures the first measured is printed} -body {
+    set upper [worst_every_order [list [fv i_idle_a 2.5e-9 fs/27C/1.62V] [fv i_idle_a 9.1e-9 ff/27C/1.98V a] \
+        [fv i_idle_a MEAS_FAILED ff/27C/1.98V b]]]
+    set lower [worst_every_order [list [fv read_snm_v 0.140 ss/125C/1.62V] [fv read_snm_v 0.090 sf/125C/1.62V a] \
+        [fv read_snm_v NO_OSCILLATION sf/125C/1.62V b]]]
+    set two [worst_every_order [list [fv uniformity_pct 38 nominal] [fv uniformity_pct 65 hot] [fv uniformity_pct MEAS_FAILED cold]]]
+    set vs [list [fv i_idle_a MEAS_FAILED ff/27C/1.98V] [fv i_idle_a 9.1e-9 tt/27C/1.80V] [fv i_idle_a SIM_ERROR fs/27C/1.62V]]
+    set first [lmap o [list $vs [lreverse $vs]] { dict get [unmet::worst [dict create verdicts $o]] value }]
+    join [list $upper $lower $two $first] \n
+} -result {{{MEAS_FAILED ff/27C/1.98V} {ff/27C/1.98V MEAS_FAILED fs/27C/1.62V 2.5e-9}}
+{{NO_OSCILLATION sf/125C/1.62V} {sf/125C/1.62V NO_OSCILLATION ss/125C/1.62V 0.140}}
+{{MEAS_FAILED cold} {cold MEAS_FAILED hot 65 nominal 38}}
+MEAS_FAILED SIM_ERROR}
+
 # ------------------------------------------------------------------ a run against the list
 test unmet-run-as-committed {a lab run whose every failure is listed and whose verdicts and figures are the committed ones passes; a changed verdict is a stale committed result, its figure a moved one} -body {
     # the real committed Lab 2 SKY130 result stands in for a fresh run of it

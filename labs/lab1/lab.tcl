@@ -199,6 +199,7 @@ proc lab1::report_head {kit form table} {
     return $md
 }
 
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
 rp::main {
     set opts [rp::options $argv {KIT sky130A FORM short DESIGN "" PREDICTIONS "" RUN reference CONDS ""}]
     exit [lab1::run $opts]

@@ -92,15 +92,19 @@ proc bisect::step {kit device factor form args} {
         set r [dict get $v row]
         set x [dict get $v x]
         if {![string is double -strict $x]} { set x [dict get $v value] }
-        if {[dict exists $figs $c $r]} {
-            set old [dict get $figs $c $r]
-            if {![string is double -strict $old]} continue
-            if {![string is double -strict $x]} { dict set figs $c $r $x; continue }
-            set x [expr {$r eq "f_osc_hz" ? min($old, $x) : max($old, $x)}]
-        }
+        if {[dict exists $figs $c $r]} { set x [bisect::bound $r [dict get $figs $c $r] $x] }
         dict set figs $c $r $x
     }
     dict create factor $factor rc $rc caught $caught figs $figs cpu $cpu run $run
+}
+
+# The 4T ring's figure of a row at a condition over the words run: of the figure
+# so far (old) and one more word's (x), the lowest f_osc, the highest current; a
+# named failure in place of a number stands, the first one kept.
+proc bisect::bound {row old x} {
+    if {![string is double -strict $old]} { return $old }
+    if {![string is double -strict $x]} { return $x }
+    expr {$row eq "f_osc_hz" ? min($old, $x) : max($old, $x)}
 }
 
 # A figure to 4 digits (an edge step moves it by well under 1 %), or its failure name.
@@ -195,6 +199,7 @@ of [format %.4f [expr {pow($to, 1.0 / ([llength $g] - 1))}]], challenge $word ([
     return $rc
 }
 
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
 rp::main {
     set opts [rp::options $argv {KIT sky130A DEVICE M4 TO 20 STEP 1.02 CHALLENGE "" CONFIRM 0}]
     exit [bisect::run $opts]

@@ -68,9 +68,13 @@ proc lab2::runs_at {form id cond} {
     set short [expr {$cond in [ringbench::conditions short]}]
     if {$form eq "full"} { return [expr {$short || [string match *a $id]}] }
     if {[lab2::typical $cond]} { return 1 }
-    set lo [lindex $lab2::ones_set 0]
-    set hi [lindex $lab2::ones_set end]
+    lassign [lab2::bounding_ones $lab2::ones_set] lo hi
     expr {$id eq "${lo}a" || $id eq "${hi}a"}
+}
+
+# The ones-counts that bound the ring's figures at an extreme: {fewest most}.
+proc lab2::bounding_ones {ones} {
+    list [tcl::mathfunc::min {*}$ones] [tcl::mathfunc::max {*}$ones]
 }
 
 proc lab2::typical {cond} {

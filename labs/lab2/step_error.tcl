@@ -115,7 +115,7 @@ proc steperr::run {opts} {
             lassign [dict get $f nom $ref] fr ir
             set err [expr {100.0 * ($fo - $fr) / $fr}]
             set ierr [expr {100.0 * ($io - $ir) / $ir}]
-            if {![dict exists $worst $tmax] || abs($err) > [dict get $worst $tmax]} { dict set worst $tmax [expr {abs($err)}] }
+            set worst [steperr::worse $worst $tmax $err]
             set d - ; set de -
             if {$pair} {
                 set d [steperr::dfof [lindex [dict get $f A $tmax] 0] [lindex [dict get $f B $tmax] 0]]
@@ -131,11 +131,7 @@ proc steperr::run {opts} {
     # the coarsest step bound run that holds f_osc within tol_pct of the reference
     # at every condition, and its cost in timepoints against the bench's
     variable tol_pct
-    set pick ""
-    foreach tmax $steps {
-        if {$tmax == $ref} continue
-        if {[dict get $worst $tmax] <= $tol_pct && ($pick eq "" || $tmax > $pick)} { set pick $tmax }
-    }
+    set pick [steperr::coarsest $steps $ref $worst $tol_pct]
     rp::say ""
     foreach tmax $steps {
         if {$tmax == $ref} continue
@@ -154,6 +150,25 @@ proc steperr::run {opts} {
 
 proc steperr::dfof {fa fb} { expr {200.0 * ($fa - $fb) / ($fa + $fb)} }
 
+# The worst |error of f_osc| (%) of each step bound over the conditions so far, a
+# dict tmax -> %, with one more condition's error err at tmax.
+proc steperr::worse {worst tmax err} {
+    if {![dict exists $worst $tmax] || abs($err) > [dict get $worst $tmax]} { dict set worst $tmax [expr {abs($err)}] }
+    return $worst
+}
+
+# The coarsest step bound, the reference ref left out, whose worst error (worst,
+# as steperr::worse) is within tol %; "" for none.
+proc steperr::coarsest {steps ref worst tol} {
+    set pick ""
+    foreach tmax $steps {
+        if {$tmax == $ref} continue
+        if {[dict get $worst $tmax] <= $tol && ($pick eq "" || $tmax > $pick)} { set pick $tmax }
+    }
+    return $pick
+}
+
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
 rp::main {
     set opts [rp::options $argv {KIT sky130A STEPS "" CHALLENGE "" PAIR 1 SEEDS "1 2"}]
     exit [steperr::run $opts]

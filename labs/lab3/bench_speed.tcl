@@ -71,7 +71,7 @@ proc bench::run {opts} {
     set engine_cpu [expr {[spice::children_cpu_s] - $c0}]
     if {[llength [dict get $pop failures]]} { rp::fail SIM_ERROR [lindex [dict get $pop failures] 0 2] }
 
-    set agree 0; set total 0; set maxd 0
+    set agree 0; set total 0; set ddf {}
     foreach row [dict get $pop rows] {
         lassign $row chip slot c fa fb bit
         lassign [dict get $naive $chip/$slot/$c] na nb
@@ -79,8 +79,9 @@ proc bench::run {opts} {
         if {($na > $nb) == $bit} { incr agree }
         set d1 [expr {200.0 * ($fa - $fb) / ($fa + $fb)}]
         set d2 [expr {200.0 * ($na - $nb) / ($na + $nb)}]
-        set maxd [expr {max($maxd, abs($d1 - $d2))}]
+        lappend ddf [expr {abs($d1 - $d2)}]
     }
+    set maxd [bench::largest $ddf]
     set ratio [expr {$naive_s / $engine_s}]
     set cpu_ratio [expr {$engine_cpu > 0 ? $naive_cpu / $engine_cpu : 0}]
     rp::say [format "\nnaive : %7.1f s wall, %8.1f CPU s, %6.3f points/CPU s" $naive_s $naive_cpu [expr {$npts / max($naive_cpu, 1e-9)}]]
@@ -99,6 +100,14 @@ proc bench::run {opts} {
     return 0
 }
 
+# The largest of a list of differences (0 for none).
+proc bench::largest {xs} {
+    set m 0
+    foreach x $xs { set m [expr {max($m, $x)}] }
+    return $m
+}
+
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
 rp::main {
     set opts [rp::options $argv {KIT sky130A CHIPS 4 CHALLENGES 3 FORM short}]
     exit [bench::run $opts]

@@ -69,18 +69,16 @@ proc lab3prec::run {opts} {
         lassign $s spp np
         set e {}
         foreach {k v} [dict get $res $name d] { lappend e [expr {$v - [dict get $ref $k]}] }
-        set mx 0; set sq 0
-        foreach x $e { set mx [expr {max($mx, abs($x))}]; set sq [expr {$sq + $x*$x}] }
+        set mx [lab3prec::largest_abs $e]
+        set sq 0
+        foreach x $e { set sq [expr {$sq + $x*$x}] }
         set rms [expr {sqrt($sq / [llength $e])}]
         rp::say [format "%-8s %6d %7d %12.5f %12.5f %8.0f" $name $spp $np $mx $rms [dict get $res $name wall]]
         lappend lines [join [list $name $spp $np [format %.6f $mx] [format %.6f $rms] [format %.0f [dict get $res $name wall]]] \t]
     }
-    set spread {}
-    foreach {k v} $ref { lappend spread [expr {abs($v)}] }
-    set mxn 0
-    foreach x $nomm { set mxn [expr {max($mxn, abs($x))}] }
+    set mxn [lab3prec::largest_abs $nomm]
     rp::say [format "pair without mismatch: largest |Δf/f| %.5f %% (pure numerical error, bench settings)" $mxn]
-    rp::say [format "mismatch: |Δf/f| of the reference runs from %.4f %% to %.4f %%" [tcl::mathfunc::min {*}$spread] [tcl::mathfunc::max {*}$spread]]
+    rp::say [format "mismatch: |Δf/f| of the reference runs from %.4f %% to %.4f %%" {*}[lab3prec::abs_range [lmap {k v} $ref { set v }]]]
     lappend lines "nomismatch\t350\t2\t[format %.6f $mxn]\t-\t-"
     rp::write_file [file join $out precision.tsv] [join $lines \n]\n
     return 0
@@ -99,6 +97,20 @@ proc lab3prec::shifted_init {spec challenge} {
     return $out
 }
 
+# The largest |x| of a list (0 for none).
+proc lab3prec::largest_abs {xs} {
+    set m 0
+    foreach x $xs { set m [expr {max($m, abs($x))}] }
+    return $m
+}
+
+# The least and the largest |x| of a list: {min max}.
+proc lab3prec::abs_range {xs} {
+    set a [lmap x $xs { expr {abs($x)} }]
+    list [tcl::mathfunc::min {*}$a] [tcl::mathfunc::max {*}$a]
+}
+
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
 rp::main {
     set opts [rp::options $argv {KIT sky130A CHIPS 4 CHALLENGES 3 CONDITION nominal}]
     exit [lab3prec::run $opts]

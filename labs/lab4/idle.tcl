@@ -418,6 +418,15 @@ proc lab4::reach {succ n} {
     dict keys $seen
 }
 
+# The stage cell of a loop: of {cell instances-on-the-loop ..} the cell most
+# repeated, the first of equals; "" when no cell is on the loop twice.
+proc lab4::most_repeated {count} {
+    set stage ""
+    set most 1
+    dict for {c k} $count { if {$k > $most} { set stage $c; set most $k } }
+    return $stage
+}
+
 # The loop of a ring cell: a dict
 #   elements  name -> {cell in out kind class why}: kind loop, after or static;
 #             class (loop elements) stages (the cell most repeated on the loop),
@@ -477,10 +486,7 @@ proc lab4::loop {file cell} {
             dict set els $name kind static
         }
     }
-    # the stage cell: the one most repeated on the loop
-    set stage ""
-    set most 1
-    dict for {c k} $count { if {$k > $most} { set stage $c; set most $k } }
+    set stage [lab4::most_repeated $count]
     dict for {name e} $els {
         set in [dict get $e in]
         set out [dict get $e out]

@@ -304,6 +304,20 @@ proc lab4::local {node} {
     return $node
 }
 
+# The rows of a PMOS table (lab4::pmos_table) whose device is one of rels.
+proc lab4::rows_of {rows rels} {
+    lmap r $rows { expr {[lab4::rel [dict get $r path]] in $rels ? $r : [continue]} }
+}
+
+# The row of the greatest |VGS| (avgs), the first of equals; "" for none.
+proc lab4::worst_vgs {rows} {
+    set worst ""
+    foreach r $rows {
+        if {$worst eq "" || [dict get $r avgs] > [dict get $worst avgs]} { set worst $r }
+    }
+    return $worst
+}
+
 proc lab4::grade_idle {kit tables loops} {
     variable temps
     foreach ring [lab4::held_rings] {
@@ -333,13 +347,9 @@ proc lab4::grade_idle {kit tables loops} {
                     verdict::failure lab4 $kit vgs_idle_v $what "idle, tt, $t °C" $code $msg
                     continue
                 }
-                set worst ""
-                set n 0
-                foreach r [dict get $tables $ring $t] {
-                    if {[lab4::rel [dict get $r path]] ni $rels} continue
-                    incr n
-                    if {$worst eq "" || [dict get $r avgs] > [dict get $worst avgs]} { set worst $r }
-                }
+                set mine [lab4::rows_of [dict get $tables $ring $t] $rels]
+                set worst [lab4::worst_vgs $mine]
+                set n [llength $mine]
                 if {$n != [llength $rels]} {
                     verdict::failure lab4 $kit vgs_idle_v $what "idle, tt, $t °C" {RP MEAS_FAILED} \
                         "MEAS_FAILED: $n of [llength $rels] PMOS of the loop read in the idle state"
@@ -545,13 +555,9 @@ proc lab4::write_report {kit form opts tables loops model aged life_t wall path}
             set elt [expr {[llength $els] == 1 ? "$cell [lindex $els 0]" : "$cell ×[llength $els]"}]
             set cells [list $ring $ctext $elt [llength $paths]]
             foreach t $temps {
-                set w -1; set at ""
-                foreach r [dict get $bt $t] {
-                    set rel [lab4::rel [dict get $r path]]
-                    if {$rel ni $paths} continue
-                    if {[dict get $r avgs] > $w} { set w [dict get $r avgs]; set at $rel }
-                }
-                lappend cells [lab4::mv $w] $at
+                set wr [lab4::worst_vgs [lab4::rows_of [dict get $bt $t] $paths]]
+                lappend cells [lab4::mv [expr {$wr eq "" ? -1 : [dict get $wr avgs]}]] \
+                    [expr {$wr eq "" ? "" : [lab4::rel [dict get $wr path]]}]
             }
             lappend cells $why
             append md "| [join $cells { | }] |\n"

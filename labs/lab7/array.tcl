@@ -168,19 +168,26 @@ proc array8::deck {dut ops cond} {
     spice::deck "lab7 8x8 array pattern test: $cell" $cond [list $file] [join $b \n]
 }
 
-# Read back every bit: returns {errors total unreadable per_pattern {label {ok n} ...}
-# min_diff energy_per_bit_j details}. A missing measurement is a named failure.
+# Read back every bit. A read is good when the sensed difference d = v(bl) - v(blb)
+# has the written bit's sign (d > 0 reads 1) and |d| >= sense_frac * VDD; a read
+# under that margin is faint (unreadable, whatever its sign); one past the margin
+# with the other sign is wrong. Returns {errors total unreadable per_pattern
+# {label {ok n} ...} min_diff energy_per_bit_j columns margin}: min_diff the
+# smallest |d| of the reads of the right sign; columns, for each column with a bad
+# read, {reads wrong1 wrong0 faint faint_right faint_max rows} (faint_right: the
+# faint reads of the right sign). A missing measurement is a named failure.
 proc array8::check {result ops cond} {
     variable cols
     variable sense_frac
-    variable timing
     set v [expr {[dict get $cond vdd_scale] * [kit::vdd_v]}]
+    set margin [expr {$sense_frac * $v}]
     set errors 0
     set total 0
     set unread 0
     set per [dict create]
     set min_diff ""
-    set details {}
+    set bycol [dict create]
+    set bad [dict create]
     set k 0
     foreach op $ops {
         lassign $op kind r word label
@@ -189,26 +196,82 @@ proc array8::check {result ops cond} {
                 set d [expr {[spice::value $result rd${k}_bl$c] - [spice::value $result rd${k}_blb$c]}]
                 set want [string index $word $c]
                 set got [expr {$d > 0 ? 1 : 0}]
-                set good [expr {$got == $want && abs($d) >= $sense_frac * $v}]
-                if {abs($d) < $sense_frac * $v} { incr unread }
+                set ad [expr {abs($d)}]
+                set faint [expr {$ad < $margin}]
+                set good [expr {$got == $want && !$faint}]
+                if {$faint} { incr unread }
+                dict incr bycol $c 0
                 if {!$good} {
                     incr errors
-                    if {[llength $details] < 8} { lappend details [format "cycle %d row %d col %d: want %s, sensed %+.0f mV" $k $r $c $want [expr {$d * 1e3}]] }
+                    dict lappend bad $c [list $r $want $faint $ad [expr {$got == $want}]]
                 }
-                set ad [expr {abs($d)}]
                 if {$got == $want && ($min_diff eq "" || $ad < $min_diff)} { set min_diff $ad }
                 incr total
                 dict incr per $label 0
                 if {$good} { dict incr per $label }
                 dict incr per ${label}_n
+                dict incr bycol $c
             }
         }
         incr k
+    }
+    set columns [dict create]
+    foreach c [lsort -integer [dict keys $bycol]] {
+        if {![dict exists $bad $c]} continue
+        set w1 0; set w0 0; set nf 0; set nfr 0; set fmax 0.0; set rows {}
+        foreach b [dict get $bad $c] {
+            lassign $b r want faint ad right
+            if {$r ni $rows} { lappend rows $r }
+            if {$faint} {
+                incr nf
+                incr nfr $right
+                set fmax [expr {max($fmax, $ad)}]
+            } elseif {$want} { incr w1 } else { incr w0 }
+        }
+        dict set columns $c [dict create reads [dict get $bycol $c] wrong1 $w1 wrong0 $w0 faint $nf faint_right $nfr \
+            faint_max $fmax rows [lsort -integer $rows]]
     }
     set e_bit ""
     if {[dict exists [dict get $result values] q_read]} {
         set e_bit [expr {abs([spice::value $result q_read]) * $v / $cols}]
     }
     dict create errors $errors total $total unreadable $unread per $per min_diff $min_diff \
-        energy_per_bit_j $e_bit details $details
+        energy_per_bit_j $e_bit columns $columns margin $margin
+}
+
+# The cause of a failed pattern test, column by column: which rows, how many reads
+# of the column failed, and how (a one read as 0, a zero read as 1, or under the
+# sense margin: the largest |d| among those, and how many had the right sign: all
+# of them for a weak cell, about half for one that is never read), e.g.
+#   column 3, rows 0-7: 8 of 16 reads bad: 8 ones read as 0
+proc array8::cause {c} {
+    set out {}
+    dict for {col x} [dict get $c columns] {
+        set how {}
+        if {[dict get $x wrong1]} { lappend how "[dict get $x wrong1] ones read as 0" }
+        if {[dict get $x wrong0]} { lappend how "[dict get $x wrong0] zeros read as 1" }
+        if {[dict get $x faint]} {
+            lappend how [format "%d under the %.0f mV sense margin (|d| at most %.1f mV; %d of the right sign)" [dict get $x faint] \
+                [expr {[dict get $c margin] * 1e3}] [expr {[dict get $x faint_max] * 1e3}] [dict get $x faint_right]]
+        }
+        set bad [expr {[dict get $x wrong1] + [dict get $x wrong0] + [dict get $x faint]}]
+        lappend out [format "column %d, %s %s: %d of %d reads bad: %s" $col \
+            [expr {[llength [dict get $x rows]] == 1 ? "row" : "rows"}] [array8::span [dict get $x rows]] \
+            $bad [dict get $x reads] [join $how ", "]]
+    }
+    join $out "; "
+}
+
+# Row numbers as runs: {0 1 2 3 5} -> "0-3, 5".
+proc array8::span {rows} {
+    set out {}
+    set a ""
+    foreach r [lsort -integer $rows] {
+        if {$a eq ""} { set a $r; set b $r; continue }
+        if {$r == $b + 1} { set b $r; continue }
+        lappend out [expr {$a == $b ? $a : "$a-$b"}]
+        set a $r; set b $r
+    }
+    if {$a ne ""} { lappend out [expr {$a == $b ? $a : "$a-$b"}] }
+    join $out ", "
 }

@@ -205,11 +205,7 @@ proc cell::drv {dir temp lo hi step n} {
     }
     set out {}
     foreach flags $ok {
-        set drv ""
-        for {set k [expr {[llength $vs] - 1}]} {$k >= 0} {incr k -1} {
-            if {![lindex $flags $k]} break
-            set drv [lindex $vs $k]
-        }
+        set drv [cell::lowest_held $vs $flags]
         if {$drv eq ""} {
             rp::fail MEAS_FAILED [format "hold butterfly has a lobe below %.0f mV even at %.2f V: no retention in the DRV grid" \
                 [expr {$drv_lobe_v * 1e3}] $hi]
@@ -217,6 +213,19 @@ proc cell::drv {dir temp lo hi step n} {
         lappend out $drv
     }
     return $out
+}
+
+# A cell's DRV on the grid: of the supplies vs (ascending) and flags (1 where both
+# hold lobes are at least drv_lobe_v) the lowest supply with every supply from it
+# up held; "" when the top of the grid is not held. A held supply below one that
+# is not is no retention voltage: the cell lost its data on the way down.
+proc cell::lowest_held {vs flags} {
+    set drv ""
+    for {set k [expr {[llength $vs] - 1}]} {$k >= 0} {incr k -1} {
+        if {![lindex $flags $k]} break
+        set drv [lindex $vs $k]
+    }
+    return $drv
 }
 
 # Write trip point of a condition (write cell i), or a named failure when the cell
@@ -230,7 +239,7 @@ proc cell::write_trip {result tag vdd {i 0}} {
     return $v
 }
 
-# Mean, standard deviation (n-1) and minimum of a list.
+# Mean, standard deviation (n-1), minimum and maximum of a list: {m sd min max}.
 proc cell::stats {xs} {
     set n [llength $xs]
     set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]

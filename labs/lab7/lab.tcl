@@ -8,7 +8,7 @@
 #
 #   tclsh labs/lab7/lab.tcl KIT=sky130A [FORM=short|full] [DESIGN=x.sch] [RUN=name]
 #                           [LAYOUT=1|0] [ENTROPY=1|0] [LAB3_RUN=run] [VIEW=schematic|pex]
-#                           [PARTS=all|snm]
+#                           [PARTS=all|snm|pattern]
 #
 # DESIGN=path/sram6t.sch (with sram6t.sym beside it) replaces the bitcell in every
 # bench, the array included; the reference layout is then held against it in LVS.
@@ -17,8 +17,13 @@
 # only the read-SNM row's benches (the cell at every corner and the Monte Carlo at the
 # worst corner), for a planted cell whose read SNM is all that is in question: no
 # Monte Carlo at tt, no write-trip population, no pattern test (reported as skipped).
+# PARTS=pattern runs only the 8x8 pattern test (the schematic array, and the array
+# of the extracted cell where the layout runs), for a planted array fault whose
+# write-and-read is all that is in question: none of the cell's benches; the cell is
+# drawn and extracted with Magic's DRC and LVS, but its KLayout DRC, the tiling check
+# and the area row are not run (reported as skipped).
 source [file join [file dirname [info script]] .. .. lib rp.tcl]
-foreach part {cell array entropy layout tiling report} { source [file join [file dirname [info script]] $part.tcl] }
+foreach part {cell array entropy layout tiling grade report} { source [file join [file dirname [info script]] $part.tcl] }
 source [file join [file dirname [info script]] .. lab8 lab.tcl]   ;# lab8::window_k, the RO counting window
 
 namespace eval lab7 {
@@ -56,6 +61,17 @@ proc lab7::cn {corner tv} {
     format "%s/%sC/%.2fV" $corner $t [expr {$vs * [kit::vdd_v]}]
 }
 
+# The condition the read-SNM row's Monte Carlo runs at: of {corner tv snm ..}
+# (each condition's nominal read SNM, in the order measured) the lowest SNM, the
+# first of equals; "" for none.
+proc lab7::worst_corner {snms} {
+    set worst ""
+    foreach s $snms {
+        if {$worst eq "" || [lindex $s 2] < [lindex $worst 2]} { set worst $s }
+    }
+    return $worst
+}
+
 # beta = (W/L)PD / (W/L)PG, gamma = (W/L)PU / (W/L)PG, each side of the cell.
 proc lab7::ratios {netfile} {
     set d [netlist::devices $netfile]
@@ -84,10 +100,12 @@ proc lab7::run {opts} {
     set do_layout [dict get $opts LAYOUT]
     set do_entropy [dict get $opts ENTROPY]
     set parts [dict get $opts PARTS]
-    if {$parts ni {all snm}} { rp::fail BAD_INPUT "PARTS must be all or snm, got '$parts'" }
+    if {$parts ni {all snm pattern}} { rp::fail BAD_INPUT "PARTS must be all, snm or pattern, got '$parts'" }
     set do_rest [expr {$parts eq "all"}]
+    set do_cells [expr {$parts ne "pattern"}]
+    set do_array [expr {$parts ne "snm"}]
     # a hand-in must replace the bitcell or a cell of the 8x8 array, where the array is simulated
-    netlist::check_design [dict get $opts DESIGN] [expr {$do_rest || $do_entropy || $do_layout ? {sram6t sram8x8} : {sram6t}}]
+    netlist::check_design [dict get $opts DESIGN] [expr {$do_array || $do_entropy || $do_layout ? {sram6t sram8x8} : {sram6t}}]
     set out [rp::build_dir $kit lab7 $run]
     file delete -force {*}[glob -nocomplain -directory $out *]
     set vdd [kit::vdd_v]
@@ -108,7 +126,7 @@ proc lab7::run {opts} {
     if {$do_layout} {
         rp::say "Lab 7 on $kit: layout (Magic draw, DRC, extraction; netgen LVS; KLayout DRC)"
         try {
-            set lay [sramlay::run [file join $out layout] $cdut $refnet]
+            set lay [sramlay::run [file join $out layout] $cdut $refnet [expr {$parts ne "pattern"}]]
         } trap {RP} {msg o} {
             verdict::failure lab7 $kit bitcell_area_um2 "bitcell layout" "Magic" [dict get $o -errorcode] $msg
             set lay ""
@@ -118,12 +136,13 @@ proc lab7::run {opts} {
     # ---------------------------------------------------------------- batch 1
     set n_mc [dict get $lab7::mc_n $form]
     set jobs {}
-    foreach corner $corners {
+    foreach corner [expr {$do_cells ? $corners : {}}] {
         set drv [expr {$corner eq "tt" || $form eq "full" ? [list 27 {*}[dict get $cell::drv_grid $form]] : ""}]
         lappend jobs [dict create name cell/$corner dir [file join $out cell $corner] \
             deck [cell::corner_deck $cdut $corner [lab7::tvs $form $corner] 1 $drv]]
     }
-    if {!$do_rest} { rp::say "Lab 7 on $kit: PARTS=snm: the Monte Carlo at tt, the write-trip population and the pattern test skipped" }
+    if {$parts eq "snm"} { rp::say "Lab 7 on $kit: PARTS=snm: the Monte Carlo at tt, the write-trip population and the pattern test skipped" }
+    if {$parts eq "pattern"} { rp::say "Lab 7 on $kit: PARTS=pattern: only the 8x8 pattern test; the cell's benches skipped" }
     if {$do_rest} {
         lappend jobs [dict create name mc/tt dir [file join $out mc tt] \
             deck [cell::corner_deck $cdut tt {{27 1.0}} $n_mc "" 1 $lab7::seed_tt 0]]
@@ -140,13 +159,17 @@ proc lab7::run {opts} {
     if {$do_rest} {
         lappend jobs [dict create name mc/wtp dir [file join $out mc wtp] \
             deck [cell::write_deck $cdut tt {27 1.0} $n_mc $lab7::seed_tt]]
+    }
+    if {$do_array} {
         lappend jobs [dict create name array/sch dir [file join $out array sch] deck [array8::deck $adut $ops $acond]]
     }
     set pcell ""
     if {$lay ne ""} {
         set pcell [sramlay::pex_dut [dict get $lay pex] [lindex $cdut 2] [file join $out layout]]
-        set parr [sramlay::pex_array $adut $pcell [file join $out layout]]
-        lappend jobs [dict create name array/pex dir [file join $out array pex] deck [array8::deck $parr $ops $acond]]
+        if {$do_array} {
+            set parr [sramlay::pex_array $adut $pcell [file join $out layout]]
+            lappend jobs [dict create name array/pex dir [file join $out array pex] deck [array8::deck $parr $ops $acond]]
+        }
     }
     set pu_decks {}
     if {!$do_entropy} { rp::say "Lab 7 on $kit: power-up study skipped (ENTROPY=0)" }
@@ -162,8 +185,8 @@ proc lab7::run {opts} {
 
     # ---------------------------------------------------------------- nominal cell
     set table {}
-    set worst ""
-    foreach corner $corners {
+    set read_snms {}
+    foreach corner [expr {$do_cells ? $corners : {}}] {
         set dir [file join $out cell $corner]
         set r [dict get $res cell/$corner]
         foreach tv [lab7::tvs $form $corner] {
@@ -180,7 +203,7 @@ proc lab7::run {opts} {
                 dict set row read_lobes [list $rhi $rlo]
                 dict set row hold $hs
                 verdict::figure lab7 $kit read_snm_v "read SNM" $cn $rs
-                if {$worst eq "" || $rs < [lindex $worst 2]} { set worst [list $corner $tv $rs] }
+                lappend read_snms [list $corner $tv $rs]
             } trap {RP} {msg o} {
                 verdict::failure lab7 $kit read_snm_v "read SNM" $cn [dict get $o -errorcode] $msg
                 dict set row read [rp::failure_name [dict get $o -errorcode]]
@@ -213,6 +236,7 @@ proc lab7::run {opts} {
         }
     }
     dict set R table $table
+    set worst [lab7::worst_corner $read_snms]
 
     # ---------------------------------------------------------------- batch 2
     set jobs {}
@@ -273,48 +297,10 @@ proc lab7::run {opts} {
     }
 
     # ---------------------------------------------------------------- pattern tests
-    foreach {view name} {sch "8x8 pattern test (schematic)" pex "8x8 pattern test (extracted cell)"} {
-        if {![dict exists $res array/$view]} continue
-        try {
-            set c [array8::check [dict get $res array/$view] $ops $acond]
-            dict set R pattern $view $c
-            set ok [expr {[dict get $c errors] == 0}]
-            verdict::check lab7 $kit $name "tt/27C/[format %.2f $vdd]V" \
-                "[expr {[dict get $c total] - [dict get $c errors]}]/[dict get $c total] bits" "every bit read back" $ok \
-                [join [dict get $c details] "; "]
-        } trap {RP} {msg o} {
-            verdict::failure lab7 $kit - $name "tt/27C" [dict get $o -errorcode] $msg
-        }
-    }
-
+    lab7::grade_pattern $kit $res $ops $acond
     # ---------------------------------------------------------------- layout checks
     if {$lay ne ""} {
-        set w [dict get $lay cell_w_um]
-        set h [dict get $lay cell_h_um]
-        set area [expr {$w * $h}]
-        dict set R area [dict create w $w h $h area $area]
-        set inside [sramlay::inside [dict get $lay boundary] [dict get $lay drawn]]
-        verdict::check lab7 $kit "bitcell drawn inside its boundary" "sram6t_cell" \
-            [format "%.3f x %.3f um" $w $h] "all shapes inside" $inside
-        lab7::grade_tiling $kit $lay $w $h $area
-        lassign [dict get $lay magic_drc] n rules
-        verdict::check lab7 $kit "Magic DRC, cell + strap" "drc(full)" "$n errors" "0" [expr {$n == 0}] [join [lrange $rules 0 3] "; "]
-        set kl [sramlay::klayout_wait $lay]
-        if {[lindex $kl 0] eq "fail"} {
-            verdict::failure lab7 $kit - "KLayout DRC, cell + strap" "kit deck" [list RP [lindex $kl 1]] [lindex $kl 2]
-        } else {
-            lassign $kl n rules
-            verdict::check lab7 $kit "KLayout DRC, cell + strap" "kit deck" "$n errors" "0" [expr {$n == 0}] [join [lrange $rules 0 3] "; "]
-        }
-        set lv [dict get $lay lvs]
-        if {[lindex $lv 0] eq "fail"} {
-            verdict::failure lab7 $kit - "LVS" "netgen" [list RP [lindex $lv 1]] [lindex $lv 2]
-        } else {
-            set ok [expr {[dict get $lv match] && [dict get $lv property_errors] == 0 && [dict get $lv pins_ok]}]
-            verdict::check lab7 $kit "LVS (devices, nets, pins, W/L)" "netgen" \
-                [expr {[dict get $lv match] ? "match, [dict get $lv property_errors] property errors" : "no match"}] \
-                "match, 0 property errors" $ok [dict get $lv summary]
-        }
+        lab7::grade_layout $kit $lay
         set pexruns [list pex/tt tt/27C/[format %.2f $vdd]V]
         if {$worst ne ""} { lappend pexruns pex/worst [lab7::cn $wc $wtv] }
         foreach {key cn} $pexruns {

@@ -67,8 +67,9 @@ puts "@RP extracted 1"
 
 # Run the whole layout flow into dir; sch = {file cell pins} of the schematic under
 # grade. Returns a dict of results; each failure is a named failure of its own key
-# (value {fail NAME message}) so that the other checks still run.
-proc sramlay::run {dir sch refnet} {
+# (value {fail NAME message}) so that the other checks still run. checks 0 stops
+# after Magic's DRC and LVS: no KLayout DRC, no tiling check.
+proc sramlay::run {dir sch refnet {checks 1}} {
     file mkdir $dir
     set r [dict create dir $dir]
     set text [layout::magic $dir draw [sramlay::magic_body [sramlay::sizes $refnet]] 300]
@@ -88,6 +89,8 @@ proc sramlay::run {dir sch refnet} {
     } trap {RP} {msg o} {
         dict set r lvs [list fail [rp::failure_name [dict get $o -errorcode]] $msg]
     }
+    # checks 0: drawn and extracted only (the pattern test's extracted cell)
+    if {!$checks} { return $r }
     # KLayout runs beside the simulations: started here, collected by sramlay::klayout_wait
     dict set r klayout_job [sramlay::klayout_start [file join $dir klayout] [file join $dir sram6t.gds] sram6t \
         [file join $dir klayout_result.tcl]]

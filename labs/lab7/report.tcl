@@ -81,6 +81,9 @@ proc lab7::report {R} {
     append md "## Static margins (nominal cell)\n\nRead and hold SNM: largest square in the butterfly (rotated coordinates, the smaller lobe); "
     append md "write trip point: bl voltage at which the cell flips with wl high, bl ramped down from VDD to 0 in [expr {$cell::ramp_s * 1e9}] ns.\n\n"
     append md "| condition | read SNM (mV) | hold SNM (mV) | write trip (mV) |\n|---|---|---|---|\n"
+    if {[dict exists $R parts] && [dict get $R parts] eq "pattern"} {
+        append md "\nPARTS=pattern: only the 8x8 pattern test run; none of the cell's benches (margins, Monte Carlo, retention, extracted cell).\n\n"
+    }
     foreach row [dict get $R table] {
         append md [format "| %s | %s | %s | %s |\n" [dict get $row cond] [lab7::v [dict get $row read] %.0f 1e3] \
             [lab7::v [expr {[dict exists $row hold] ? [dict get $row hold] : "-"}] %.0f 1e3] [lab7::v [dict get $row wtp] %.0f 1e3]]
@@ -118,6 +121,8 @@ proc lab7::report {R} {
                 append md [format "| %s | %.0f | %.0f | %.0f |\n" $cn [expr {[dict get $p read]*1e3}] [expr {[dict get $p hold]*1e3}] [expr {[dict get $p wtp]*1e3}]]
             }
         }
+    } elseif {[dict exists $R parts] && [dict get $R parts] eq "pattern" && ![dict exists $R layout_skipped]} {
+        append md "PARTS=pattern: the cell drawn and extracted for the pattern test only; its area, KLayout DRC and tiling not checked.\n"
     } else {
         append md "Layout not run (LAYOUT=0) or failed: see the verdicts.\n"
     }
@@ -140,6 +145,14 @@ proc lab7::report {R} {
     return $md
 }
 
+# The power-up population's worst condition: of {condition flips% ..} the most
+# flips, the last of equals: {flips condition}; {0.0 ""} for none.
+proc lab7::worst_flips {flips} {
+    set worst_f 0.0; set worst_c ""
+    dict for {c f} $flips { if {$f >= $worst_f} { set worst_f $f; set worst_c $c } }
+    list $worst_f $worst_c
+}
+
 proc lab7::compare_table {mdvar R} {
     upvar 1 $mdvar md
     set ro [dict get $R ro]
@@ -151,8 +164,7 @@ proc lab7::compare_table {mdvar R} {
     set E [dict get $R entropy]
     set sram_area [expr {[dict exists $R area] ? [dict get $R area area] : ""}]
     set flips [dict get $E flips_pct]
-    set worst_f 0.0; set worst_c ""
-    dict for {c f} $flips { if {$f >= $worst_f} { set worst_f $f; set worst_c $c } }
+    lassign [lab7::worst_flips $flips] worst_f worst_c
     append md "| figure | SRAM power-up (this lab) | RO PUF (Lab 3 / Lab 6) |\n|---|---|---|\n"
     set sd [powerup::seeds [dict get $R form]]
     append md [format "| population | %d chips × %d cells, mismatch at tt, seeds %s..%s, %.0f ns supply ramp | %s |\n" [dict get $E chips] [dict get $E bits] \

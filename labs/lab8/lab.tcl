@@ -211,6 +211,20 @@ proc lab8::frequencies {kit freqs} {
     list [file join $dir pop responses.tsv] "Lab 3 population engine, chips $own_chips (seeds $lab3::seed_base+k), first $own_challenges challenges, nominal"
 }
 
+# The largest |fA - fB| of the pairs (Hz): a window of half a count of it resolves none.
+proc lab8::max_df {cases} {
+    set maxdf 0
+    foreach c $cases { set maxdf [expr {max($maxdf, abs([dict get $c fa] - [dict get $c fb]))}] }
+    return $maxdf
+}
+
+# The lowest and the highest frequency of any ring of the pairs: {fmin fmax} (Hz).
+proc lab8::f_range {cases} {
+    set fmin Inf; set fmax 0
+    foreach c $cases { foreach f [list [dict get $c fa] [dict get $c fb]] { set fmin [expr {min($fmin, $f)}]; set fmax [expr {max($fmax, $f)}] } }
+    list $fmin $fmax
+}
+
 proc lab8::run {opts} {
     variable here
     set kit [kit::load [dict get $opts KIT]]
@@ -341,8 +355,7 @@ proc lab8::run {opts} {
     verdict::check $L $kit "Verilog even challenge refused" "24 ones" [dict get $g parity] ok [expr {[dict get $g parity] eq "ok"}]
     verdict::check $L $kit "Verilog disabled pair silent" "en = 0" [dict get $g disabled] ok [expr {[dict get $g disabled] eq "ok"}]
     # a window too short: half a count of the largest difference; every case must be reported
-    set maxdf 0
-    foreach c $cases { set maxdf [expr {max($maxdf, abs([dict get $c fa] - [dict get $c fb]))}] }
+    set maxdf [lab8::max_df $cases]
     set ws [expr {max(1.0, floor(0.5 / $maxdf * 1e9))}]
     set rs [lab8model::run [file join $out verilog_short] $cases $ws]
     set nun 0
@@ -352,8 +365,7 @@ proc lab8::run {opts} {
         "$nun of $n unresolved" "all $n unresolved" [expr {$nun == $n && ![llength [dict get $gs mismatches]]}]
     dict set times verilog [lab8::secs $t0]
     # the rings' frequencies against the f_osc row
-    set fmin Inf; set fmax 0
-    foreach c $cases { foreach f [list [dict get $c fa] [dict get $c fb]] { set fmin [expr {min($fmin, $f)}]; set fmax [expr {max($fmax, $f)}] } }
+    lassign [lab8::f_range $cases] fmin fmax
     verdict::figure $L $kit f_osc_hz "f_osc, lowest ring" "tt 27C, $n instances" $fmin
     verdict::figure $L $kit f_osc_hz "f_osc, highest ring" "tt 27C, $n instances" $fmax
     set mindf [lab8model::min_df $cases]

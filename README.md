@@ -121,7 +121,9 @@ run says so where it is quoted: neither is rerun by CI. A row leaves the list on
 
 ## What the tests hold
 
-Beside every lab's short form on both kits and the planted faults:
+A test that is skipped (a tool or module its constraint asks for is missing) counts as
+failed: `make test` passes only when every test ran and passed. Beside every lab's
+short form on both kits and the planted faults:
 
 - `tests/reference.test`: `make reference`, the README's first command, run as a
   newcomer runs it (the repository's root, no option): it must exit 0 with every run
@@ -161,6 +163,17 @@ Beside every lab's short form on both kits and the planted faults:
   an old venv whose module imports but whose command dies is made again.
 - `tests/handouts.test`: every table a handout quotes stands row for row in its committed
   report; every full-form report says that no CI command remakes it.
+- `tests/lab7.test`: besides Lab 7's short form on the second kit, the pattern test's
+  read-back check on reads of known sign and size: every read good; a column stuck at
+  0 and one stuck at 1, named with their rows; the sense margin (0.1 VDD) 1e-4 V under
+  (fails, right sign) and over (passes) on each sign; one bad read in one cell; the
+  smallest sensed difference and the largest faint one in either order of unequal
+  reads; a read not printed or printed as NaN (`MEAS_FAILED`). The case
+  `c-stuck-column` (`tests/fixtures/c-stuck-column`, a row whose cell 3 has its word
+  line tied to vss) run as its README types it: 112/128 bits in both views, column 3
+  of rows 0-7 named, and every other verdict the committed short form's. The planted
+  array faults (stuck-at-0, stuck-at-1, faint: `labs/lab7/faults.tcl`) each fail the
+  pattern test in both views on both kits (`tests/faults.test`).
 - `tests/lab7_tiling.test`: the bitcell and its strap placed as an array places them
   (4 cells, the strap, 1 cell; 3 rows) are clean in Magic and the kit's KLayout deck in
   all four arrangements (SKY130); one cell moved a grid step into its neighbour fails
@@ -186,7 +199,36 @@ Beside every lab's short form on both kits and the planted faults:
 - `tests/rerun.test`: a rerun's figures held to the committed ones (0.1 %), and its report
   to the committed report, on every committed short-form result of both kits, each side
   of the bound.
-- `tests/unmet.test`: the unmet list is true (above).
+- `tests/unmet.test`: the unmet list is true (above), and each figure it prints is the
+  worst. A row's worst is the failing verdict furthest outside its limit, relative to
+  the bound it misses (a figure and bound written as integers too); the worst at each
+  condition likewise. Both are held on unequal figures in every order of measurement
+  for an upper-limit row (idle leakage), a lower-limit row (read SNM) and a two-sided
+  row (uniformity: failing low by more against high by less and the reverse; 37 % is
+  further out of 40–60 % than 64 %). A named failure (a failure's name, NaN, infinity,
+  empty, a negative quantity) is no figure and is never compared to a bound: it is the
+  worst before any figure, overall and at its condition, the first measured of two.
+  The case `c-unmet-worst` (`tests/fixtures`), printed by the list's own code from two
+  results trees holding the same verdicts in opposite orders, gives 9.1 nA at
+  ff/27C/1.98V, 90 mV at sf/125C/1.62V and 30.0 % at cold in both, with the worst at
+  each condition in the order measured. Each of these fails when the least-bad verdict
+  stands in for the worst.
+- `tests/worst.test`: every other worst, least or greatest figure a lab reports or
+  judges, or uses to choose what it grades, on unequal inputs in every order (or both).
+  Lab 7: the worst corner (lowest read SNM, where the Monte Carlo runs), the SNM as the
+  smaller lobe either way round, the Monte Carlo minimum and maximum (lowest write
+  trip, worst DRV), a cell's DRV on the grid, the power-up study's worst condition, and
+  the pattern test's smallest sensed difference and largest faint one
+  (`tests/lab7.test`). Lab 4: a class's worst |VGS| (the graded verdict and the
+  report's table), a device's over an idle transient's samples, the stage class as the
+  cell most repeated, a PMOS's source as its higher diffusion. Lab 8: the lowest and
+  highest ring, and the largest and smallest pair difference behind the counting
+  windows. Lab 1's factor-of-two tolerance either way; the population bench's
+  one-wavefront ratio. Lab 2: the fewest- and most-ones words at the extremes, the
+  bisection's lowest f_osc and highest current, the step-error study's worst error and
+  coarsest step. Lab 3: the studies' largest and least figures, and the statistics'
+  least, greatest and worst-condition figures with the rows in either order. Lab 5: the
+  closest pair, the median and the largest ratio change.
 
 ## Layout of the project
 
@@ -227,7 +269,9 @@ its wall and CPU seconds, and each run ends with the totals. `RP_JOBS` (simulati
 once), `RP_TEST_JOBS` and `RP_FAULT_JOBS` set the parallelism.
 
 CI plants each fault on its CI kits (`make faults SET=ci`, `tests/faults.test`): the
-lab-set specification's planted faults on both kits, the faults the project adds (whose
+lab-set specification's planted faults on both kits, and so Lab 7's array faults (a
+stuck-at-0, a stuck-at-1 and a faint column, which only the pattern test can catch and
+no fault of the specification proves); the other faults the project adds (whose
 graders the specification's list already proves on both kits) on one; `make faults`
 plants every fault on every kit.
 
@@ -289,5 +333,5 @@ current, leakage, |VGS|, percentage, SNM or area) is `MEAS_FAILED`, never graded
 | [lab4](labs/lab4/README.md) | idle stress: \|VGS\| of every PMOS in the disabled state, NBTI (An ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications, §2, eq. 1–2) as a per-device gate offset, aged bit flips of the Lab 3 population | graded, both kits; every PMOS of the ring loop held: the enable NAND's PMOS sit at \|VGS\| = VDD (on the unmet list); full forms committed for both kits (20 chips x 8 challenges, 160 bits per ring type) |
 | [lab5](labs/lab5/README.md) | supply rejection beside logic: the pair on a resistive metal1 rail beside a toggling chain of kit standard cells; pushing, ratio change, added flips; separate rail + MOS decap held to the added-flips row | graded, both kits (short form committed; the full form, 40 chips x 4 challenges, not yet run); the merged-rail fault is not caught: on the unmet list |
 | [lab6](labs/lab6/README.md) | layout of the 4T stage and the whole PUF pair in Magic Tcl: folded mirrored rings, dummies, guard rings; Magic + KLayout DRC, netgen LVS, layout-rule script; 6b: Magic extraction (C, R + C) and the post-layout re-run (`VIEW=pex`) | 6a graded, both kits; 6b graded, both kits: the extracted ring meets the f_osc row at ss/125 °C/−10 % (C only: SKY130 110 MHz, SG13G2 104.5 MHz; R + C, a ring run no CI command remakes: 101.5 and 102.8 MHz); the short form's 6-bit Lab 3 re-run fails its point figures, and Lab 3's and Lab 5's full forms on the extracted pair are not run: on the unmet list; results [SKY130](labs/lab6/results/pex_sky130A.md), [SG13G2](labs/lab6/results/pex_ihp-sg13g2.md) |
-| [lab7](labs/lab7/README.md) | the 6T SRAM bitcell under logic rules: butterfly hold/read SNM (largest square), write trip, DRV over corners and mismatch MC; Magic layout, DRC, LVS, area; 8x8 array pattern test before and after extraction; power-up entropy beside the RO PUF | graded, both kits; the area graded on the pitch the cell tiles at (its array, rows mirrored with the strap, clean in Magic and KLayout on both kits); full-form reports committed (40 chips x 64 cells power-up beside the RO PUF; run before the array check); the SG13G2 cell, 7.39 µm², fails the specification's 4 µm²: on the unmet list |
+| [lab7](labs/lab7/README.md) | the 6T SRAM bitcell under logic rules: butterfly hold/read SNM (largest square), write trip, DRV over corners and mismatch MC; Magic layout, DRC, LVS, area; 8x8 array pattern test before and after extraction; power-up entropy beside the RO PUF | graded, both kits; the pattern test fails planted stuck-at-0, stuck-at-1 and faint columns in both views on both kits, naming the column, its rows and how each read failed; the area graded on the pitch the cell tiles at (its array, rows mirrored with the strap, clean in Magic and KLayout on both kits); full-form reports committed (40 chips x 64 cells power-up beside the RO PUF; run before the array check); the SG13G2 cell, 7.39 µm², fails the specification's 4 µm²: on the unmet list |
 | [lab8](labs/lab8/README.md) | hand-over views of the PUF pair: xschem symbol, Magic LEF, behavioural Verilog counter-compare model (Icarus), CACE datasheet, one-page datasheet | graded, both kits |

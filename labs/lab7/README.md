@@ -16,7 +16,10 @@ post-layout), `ENTROPY=0` (skip the power-up study), `LAB3_RUN=run` (the run of
 `make lab3` the comparison with the RO PUF reads, e.g. `reference`; none by default, so
 that a report never depends on which runs are in `build/`), `PARTS=snm` (only the read-SNM row's benches: the cell at
 every corner and the Monte Carlo at the worst one; no Monte Carlo at tt, no write-trip
-population, no pattern test). Skipped parts are reported as skipped, never as passed.
+population, no pattern test), `PARTS=pattern` (only the 8x8 pattern test, in both views
+where the layout runs; none of the cell's benches, and of the layout only what the
+extracted cell needs: Magic's DRC and LVS, no KLayout DRC, tiling check or area).
+Skipped parts are reported as skipped, never as passed.
 Everything lands in `build/<kit>/lab7/<run>/` (verdicts.tsv, report.md, decks,
 butterfly data, layout, extraction); the committed reports are `results/<kit>.md`.
 
@@ -183,11 +186,16 @@ does the SKY130 cell move?
 eight cells on columns `bl[k]`, `blb[k]`. The bench periphery is drawn from kit devices
 (a PMOS precharge on each bit line and an equaliser, gate `pchb`; an NMOS write driver
 on each bit line: bl low writes 0, blb low writes 1) plus ideal word-line and control
-sources and 20 fF per bit line (the rest of a longer column). A cycle is 4 ns:
-precharge, then the word line for ~2 ns; a **read senses the bit-line difference**
-v(bl) − v(blb) at a strobe just before the word line falls: its sign is the bit, and
-a difference below 0.1 VDD is an unreadable bit (a sense amplifier's offset budget).
-Every bit read back is checked against what was written.
+sources and 20 fF per bit line (the rest of a longer column). A cycle is 3 ns:
+precharge for 0.8 ns, the write drivers from 0.85 to 2.6 ns, the word line from 1.0 to
+2.4 ns; a **read senses the bit-line difference** v(bl) − v(blb) at a strobe at 2.3 ns,
+just before the word line falls: its sign is the bit, and a difference below 0.1 VDD
+(180 mV on SKY130, 120 mV on SG13G2) is an unreadable bit (a sense amplifier's offset
+budget). Every bit read back is checked against what was written: a read is good only
+with the written bit's sign *and* at least the margin. A failed test names its cause
+column by column, e.g. `column 3, rows 0-7: 8 of 16 reads bad: 8 ones read as 0` (a
+column stuck at 0), `... 16 under the 180 mV sense margin (|d| at most 150.2 mV)` (a
+column read with the right sign but too faintly to sense).
 
 * short form: checkerboard, then its inverse (write all rows, read all rows): every
   cell holds both values, every neighbour differs;
@@ -208,8 +216,9 @@ conditions (same deck, so the same draws): short form 125 °C with VDD −10 %; 
 form −40 °C, 125 °C, VDD ±10 % and a ten times slower ramp. Short form 6 chips, full
 form 40 chips × 64 cells.
 
-* **uniqueness**: mean pairwise inter-chip Hamming distance over the 64 bits (paper
-  000, eq. 13), ideal 50 %;
+* **uniqueness**: mean pairwise inter-chip Hamming distance over the 64 bits (An
+  ultra-low power, reconfigurable, aging resilient RO PUF for IoT applications, §5.1,
+  eq. 13), ideal 50 %;
 * **uniformity**: fraction of ones, ideal 50 %;
 * **reliability**: bit flips against the nominal power-up, per condition;
 * **bits per area**: one bit per cell (the strap not counted);
@@ -250,7 +259,7 @@ A figure that cannot be measured (no butterfly data, no crossing, an unresolved
 power-up, a Magic or netgen failure) is a named failure in its place
 (`MEAS_FAILED`, `SIM_ERROR`, `NETLIST_ERROR`, ...), never a number.
 
-## Planted fault (`labs/lab7/faults.tcl`, `make faults`)
+## Planted faults (`labs/lab7/faults.tcl`, `make faults`)
 
 `lab7_beta1`: the pull-down M2 resized by 0.5 in a copy of the reference
 `sram6t.sch` (W 0.84 → 0.42 µm on SKY130, 0.30 → 0.15 µm on SG13G2): beta = 1
@@ -259,6 +268,25 @@ power-up study, the layout and the benches the row is not computed from are not 
 to catch it), it must fail the `read_snm_v` row: the nominal cell keeps some read SNM,
 but the mismatch population at the worst corner falls far below the limit
 (SKY130: mean − 3σ about 30 mV against ≥ 150 mV; SG13G2 about 90 mV against ≥ 100 mV).
+
+**Array faults** (`lab7_stuck0`, `lab7_stuck1`, `lab7_weak_read`): a defect in cell 3
+of a copy of `sram_row8.sch`, drawn as resistors wired into the row, so that column 3
+of every row carries it while the cell and its layout stay the reference: only the
+pattern test can see them, and it must fail in both views (`ENTROPY=0
+PARTS=pattern`). Measured at tt/27 °C in the planted faults' runs (`make faults`; CI plants them on both kits and holds the verdicts, not these figures):
+
+| fault | defect | SKY130, schematic / extracted | SG13G2, schematic / extracted |
+|---|---|---|---|
+| `lab7_stuck0` | q bridged to vss (10 Ω) | 120/128 bits: 8 ones read as 0 / the same | 120/128: 8 ones read as 0 / the same |
+| `lab7_stuck1` | q bridged to vdd (10 Ω) | 120/128: 8 zeros read as 1 / the same | 120/128: 8 zeros read as 1 / the same |
+| `lab7_weak_read` | ground contact open: the node floats (50 MΩ to vdd, 100 MΩ to vss) | 112/128: 16 under 180 mV, \|d\| ≤ 104 mV / ≤ 153 mV, all of the right sign | 112/128: 16 under 120 mV, \|d\| ≤ 28 mV / ≤ 89 mV, all of the right sign |
+
+The faint column is the one a check of the sign alone would pass: every bit reads
+back as written, but no sense amplifier with a 0.1 VDD offset budget could tell. Why
+does an open ground contact spare the write but not the read? (Which transistors
+carry current in each?) The case `c-stuck-column` (its word line tied to vss: the
+cell is never written nor read) gives 112/128 in both views, its reads at about 0 mV
+of either sign.
 
 ## Bench driver: ngspice control scripts, not CACE
 
@@ -275,9 +303,10 @@ bit strings across chips and conditions.
 |---|---|
 | `lab.tcl` | the grader: benches, checks, report |
 | `cell.tcl` | butterfly decks, largest-square SNM, write trip, DRV |
-| `array.tcl` | 8x8 array bench and the bit-by-bit check |
+| `array.tcl` | 8x8 array bench and the bit-by-bit check, with the cause of a failure column by column |
+| `grade.tcl` | the verdicts on the pattern test and on the layout |
 | `entropy.tcl` | power-up decks and the uniqueness/uniformity/reliability metrics |
 | `layout.tcl` | the bitcell's Magic script, flat extraction, LVS/KLayout via `lib/layout.tcl`, the extracted cell for the benches |
 | `tiling.tcl` | the tiling check: the cell and its strap as arrays, Magic and KLayout DRC on each |
-| `faults.tcl` | the planted fault |
+| `faults.tcl` | the planted faults |
 | `results/<kit>.md` | committed reports |
