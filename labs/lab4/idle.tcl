@@ -107,7 +107,8 @@ proc lab4::pmos_of {file cell conn {inst xdut}} {
     return $out
 }
 
-# Bench of the idle state: en = 0, every challenge bit 0 (paper 000 Fig. 6(c);
+# Bench of the idle state: en = 0, every challenge bit 0 (An ultra-low power,
+# reconfigurable, aging resilient RO PUF for IoT applications, §4, Fig. 6(c);
 # the drivers force it whatever the bits), VDD nominal. Several designs may sit
 # side by side, each under its own instance name: duts is {inst {file cell pins} ..}.
 # Returns {lines {inst conn ..}}.

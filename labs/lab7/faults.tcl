@@ -1,6 +1,6 @@
-# Lab 7 planted faults: defective bitcells handed to the Lab 7 grader.
+# Lab 7 planted faults: defective bitcells and rows handed to the Lab 7 grader.
 #
-# The brief's fault: the 6T pull-down shrunk to a beta ratio of 1. The reference
+# The lab-set specification's fault: the 6T pull-down shrunk to a beta ratio of 1. The reference
 # cell has beta = (W/L)PD / (W/L)PG = 2 on both kits (PD 0.84 um over PG 0.42 um on
 # SKY130, 0.30 um over 0.15 um on SG13G2, one L), so halving the width of the
 # pull-down M2 gives beta = 1 exactly on the q side. The read SNM row must fail
@@ -54,19 +54,14 @@ proc lab7_faults::row_edit {defect args} {
 }
 
 # (Built with dict create: the edit's text is computed.)
-fault::declare lab7_stuck0 [dict create \
-    lab    lab7 \
-    what   "stuck-at-0 column: cell 3 of the row has its storage node q bridged to vss (10 ohm)" \
-    args   {ENTROPY=0 PARTS=pattern} \
-    design [lab7_faults::row_edit [lab7_faults::resistor Rq $lab7_faults::r_short {q[3]} vss]] \
-    expect $lab7_faults::caught_by]
-
-fault::declare lab7_stuck1 [dict create \
-    lab    lab7 \
-    what   "stuck-at-1 column: cell 3 of the row has its storage node q bridged to vdd (10 ohm)" \
-    args   {ENTROPY=0 PARTS=pattern} \
-    design [lab7_faults::row_edit [lab7_faults::resistor Rq $lab7_faults::r_short {q[3]} vdd]] \
-    expect $lab7_faults::caught_by]
+foreach {bit rail} {0 vss 1 vdd} {
+    fault::declare lab7_stuck$bit [dict create \
+        lab    lab7 \
+        what   "stuck-at-$bit column: cell 3 of the row has its storage node q bridged to $rail (10 ohm)" \
+        args   {ENTROPY=0 PARTS=pattern} \
+        design [lab7_faults::row_edit [lab7_faults::resistor Rq $lab7_faults::r_short {q[3]} $rail]] \
+        expect $lab7_faults::caught_by]
+}
 
 fault::declare lab7_weak_read [dict create \
     lab    lab7 \
