@@ -285,20 +285,23 @@ Last measured from a clean clone with an empty HOME (`bash .ci/run`) on a machin
 | 2026-12-16 | 6 (`-c 2-7`) | busy with the run above | 0 of 312 | 31.5 min (1,891 s) | 9,160 |
 | 2026-12-17 | 2 (`-c 0,1`) | mostly idle | 0 of 349 | 83.5 min (5,010 s) | 9,960 |
 | 2026-12-17 | 2 (`-c 2,3`) | idle but for the run above's last 6 minutes | 0 of 349 | 67 min (4,035 s) | 8,000 |
+| 2026-12-18 | 2 (`-c 0,1`) | idle | 0 of 406 | 84.5 min (5,064 s) | 10,030 |
 
-Per test file on 2 cores, in CPU-seconds, on 2026-12-17 (and on 2026-12-16 where the
-file was the same then): `make reference` on the default kit (`tests/reference.test`)
-3,257 (1,960), the planted faults 2,252 (1,422), Lab 3 1,083 (708), Lab 5 786 (456),
-Lab 7 513 (187; it now also draws and checks the bitcell's array), Lab 6b 475 (286),
-Lab 2 255 + 30 unit (148 + 22), Lab 8 228 (136), Lab 6 225 (170), Lab 4 216 (137),
-Lab 1 195 (123), the tiling check 193, the front door 123, cross-checks 89 (60), the
-rest under 5 each. The largest parts are the planted faults and the short forms of
-Labs 3 and 5 (6 chips x 3 challenges x 3 conditions, 4 chips x 5 configurations, on
-both kits).
+Per test file on 2 cores, in CPU-seconds, on 2026-12-18 (and on 2026-12-17): `make
+reference` on the default kit (`tests/reference.test`) 3,027 (3,257), the planted
+faults 2,726 (2,252; the six array faults of Lab 7 add about 480), Lab 3 969 (1,083),
+Lab 5 697 (786), Lab 7 586 (513; it now also runs the stuck-column case, about 230),
+Lab 6b 482 (475), Lab 6 288 (225), the tiling check 248 (193), Lab 4 223 (216), Lab 2
+219 + 46 unit (255 + 30), Lab 8 157 (228), the front door 153 (123), Lab 1 134 (195),
+cross-checks 62 (89), the rest under 5 each. The largest parts are the planted faults
+and the short forms of Labs 3 and 5 (6 chips x 3 challenges x 3 conditions, 4 chips x
+5 configurations, on both kits).
 
 **What holds and what does not: `.ci/run` on 2 cores does not end within the hour on
-this machine as it ran on 2026-12-17 (83.5 and 67 min); it did on 2026-12-16 with the
-other cores idle (49 min), and not with them busy (72.5 min).** Two things add up. The
+this machine as it ran on 2026-12-17 and 2026-12-18 (83.5, 67 and 84.5 min); it did on
+2026-12-16 with the other cores idle (49 min), and not with them busy (72.5 min).** On
+2026-12-18 the checks added that day (the array faults, the stuck-column case, the
+set-up, LVS and worst-figure cases) cost about 800 CPU-seconds. Two things add up. The
 checks added since (the bitcell array in every Lab 7 run and the tiling test, the
 front-door cases, the report comparison) cost about 600 CPU-seconds at the earlier
 speed, about 5 minutes on 2 cores. And the same test files, running the same
