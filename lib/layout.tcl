@@ -234,6 +234,21 @@ proc layout::lvs_parse {report log {own {}}} {
     return $r
 }
 
+# What a read netgen report (layout::lvs_parse) finds wrong, for a verdict's note:
+# the cells that do not match, the properties in error, the pins (at most four),
+# the black boxes; "" for a clean report.
+proc layout::lvs_cause {r} {
+    set out {}
+    if {[llength [dict get $r unmatched]]} { lappend out "cells that do not match: [join [dict get $r unmatched] {, }]" }
+    if {![dict get $r match] && [llength [dict get $r unmatched]] == 0} { lappend out "no unique match" }
+    if {[dict get $r property_errors]} {
+        lappend out "[dict get $r property_errors] property errors ([join [dict get $r properties] {, }])"
+    }
+    if {![dict get $r pins_ok]} { lappend out "pins: [join [lrange [dict get $r pin_errors] 0 3] {; }]" }
+    if {[llength [dict get $r black_boxes]]} { lappend out "black boxes: [join [dict get $r black_boxes] {, }]" }
+    join $out "; "
+}
+
 # The cells of a netgen report that printed 'Netlists do not match', each named by
 # the 'Circuit 1:' header of the comparison it ends (the cell of circuit 1).
 proc layout::lvs_unmatched {report} {

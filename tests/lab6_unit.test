@@ -39,6 +39,13 @@ test lab6-lvs-swap {a port swap in a subcell's line: the cells that do not match
         [lindex [dict get $r pin_errors] end] [dict get $r summary]
 } -result {0 {ring4t puf_pair} 0 {vdd/vss vss/vdd} {top cell failed pin matching} {Final result: Top level cell failed pin matching.}}
 
+test lab6-lvs-cause {the cause a verdict's note names: nothing for a clean report; the properties in error by name; the cells and pins of a swap} -body {
+    list [layout::lvs_cause [layout::lvs_parse [rp::read_file [file join $cases lab6_lvs_clean.out]] "" {puf_pair ring4t}]] \
+        [layout::lvs_cause [layout::lvs_parse [rp::read_file [file join $cases lab6_lvs_property.out]] "" {stage4t}]] \
+        [string match "cells that do not match: ring4t, puf_pair; pins: vdd/vss; vss/vdd; *" \
+            [layout::lvs_cause [layout::lvs_parse [rp::read_file [file join $cases lab6_lvs_swap.out]] "" {puf_pair ring4t stage4t}]]]
+} -result {{} {2 property errors (w)} 1}
+
 # the clean SKY130 block (excerpt): ring4t matches 'with port errors' (Magic's
 # substrate pin VSUBS against the schematic's vss), which the block resolves
 test lab6-lvs-subcell-port-errors {a subcell's port errors resolved in the parent are no pin failure} -body {

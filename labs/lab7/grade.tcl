@@ -22,7 +22,8 @@ proc lab7::grade_pattern {kit res ops acond} {
     }
 }
 
-# The drawn cell (lay: sramlay::run): inside its boundary, Magic DRC, LVS; where the
+# The drawn cell (lay: sramlay::run): inside its boundary, Magic DRC, LVS (a failure
+# names its cause: layout::lvs_cause); where the
 # layout's checks ran (not PARTS=pattern, which draws the cell only to extract it),
 # its KLayout DRC and the tiling check with the area row graded on it.
 proc lab7::grade_layout {kit lay} {
@@ -56,8 +57,10 @@ proc lab7::grade_layout {kit lay} {
         verdict::failure lab7 $kit - "LVS" "netgen" [list RP [lindex $lv 1]] [lindex $lv 2]
     } else {
         set ok [expr {[dict get $lv match] && [dict get $lv property_errors] == 0 && [dict get $lv pins_ok]}]
+        set note [dict get $lv summary]
+        if {!$ok} { append note " [layout::lvs_cause $lv]" }
         verdict::check lab7 $kit "LVS (devices, nets, pins, W/L)" "netgen" \
             [expr {[dict get $lv match] ? "match, [dict get $lv property_errors] property errors" : "no match"}] \
-            "match, 0 property errors" $ok [dict get $lv summary]
+            "match, 0 property errors" $ok $note
     }
 }

@@ -124,7 +124,7 @@ proc lab7::run {opts} {
     set lay ""
     if {!$do_layout} { rp::say "Lab 7 on $kit: layout and post-layout skipped (LAYOUT=0)" }
     if {$do_layout} {
-        rp::say "Lab 7 on $kit: layout (Magic draw, DRC, extraction; netgen LVS; KLayout DRC)"
+        rp::say "Lab 7 on $kit: layout (Magic draw, DRC, extraction; netgen LVS[expr {$parts eq "pattern" ? "" : "; KLayout DRC, tiling"}])"
         try {
             set lay [sramlay::run [file join $out layout] $cdut $refnet [expr {$parts ne "pattern"}]]
         } trap {RP} {msg o} {
